@@ -1,0 +1,158 @@
+//! The commands' work: characterise cells into per-cell Liberty, merge them per flavour.
+
+use crate::build::{characterise, write_netlist, Ctx, Record};
+use crate::cells::{self, CellDef};
+use crate::kit::{cell_name, lef_area, Flavour, Kit};
+use crate::liberty::{header, merge, reader, writer};
+use crate::netlist::{extract, KitNetlist};
+use crate::pool::Pool;
+use crate::sim::{read_steps, Setup, Steps, Thresholds};
+use anyhow::{bail, Context, Result};
+use std::path::{Path, PathBuf};
+
+pub const DRIVER_KIND: &str = "INVx1";
+
+/// The corner of release 1.
+pub const CORNER: &str = "tt";
+
+pub struct Project {
+    pub root: PathBuf,
+    pub kit: Kit,
+    pub cells: Vec<CellDef>,
+    steps: Option<Steps>,
+}
+
+impl Project {
+    pub fn open(root: &Path) -> Result<Project> {
+        let kit = Kit::from_env()?;
+        crate::kit::need_tool("ngspice")?;
+        Ok(Project {
+            root: root.to_path_buf(),
+            kit,
+            cells: cells::read_cells(&root.join("cells.toml"))?,
+            steps: {
+                let f = root.join("decks/steps.toml");
+                if f.is_file() { Some(read_steps(&f)?) } else { None }
+            },
+        })
+    }
+    /// The calibrated time steps; `ledger-farad calibrate` writes them.
+    pub fn steps(&self) -> Result<&Steps> {
+        self.steps.as_ref().ok_or_else(|| anyhow::anyhow!("decks/steps.toml is missing: run `make calibrate`"))
+    }
+    pub fn build(&self) -> PathBuf {
+        self.root.join("build")
+    }
+    pub fn built_dir(&self) -> PathBuf {
+        self.build().join("lib").join(CORNER).join("cells")
+    }
+    pub fn committed_dir(&self) -> PathBuf {
+        self.root.join("lib").join(CORNER).join("cells")
+    }
+    pub fn merged(&self, fl: Flavour) -> PathBuf {
+        self.build().join("lib").join(CORNER).join(format!("ledger_farad_{}_{CORNER}.lib", fl.suffix()))
+    }
+}
+
+pub fn lib_name(fl: Flavour) -> String {
+    format!("ledger_farad_{}_{CORNER}", fl.suffix())
+}
+
+/// The header of the shipped Liberty that holds a cell, checked to be one we support.
+pub fn shipped_header(kit: &Kit, fl: Flavour, cell: &str) -> Result<header::Header> {
+    let p = header::find_cell_lib(kit, fl, CORNER, cell)?;
+    let g = reader::read_file(&p)?;
+    let h = header::header_of(&g).with_context(|| format!("header of {}", p.display()))?;
+    h.check_supported().with_context(|| format!("header of {}", p.display()))?;
+    Ok(h)
+}
+
+pub fn thresholds(h: &header::Header) -> Thresholds {
+    Thresholds {
+        input_rise: h.input_threshold_pct_rise,
+        input_fall: h.input_threshold_pct_fall,
+        output_rise: h.output_threshold_pct_rise,
+        output_fall: h.output_threshold_pct_fall,
+        slew_lower_rise: h.slew_lower_threshold_pct_rise,
+        slew_upper_rise: h.slew_upper_threshold_pct_rise,
+        slew_lower_fall: h.slew_lower_threshold_pct_fall,
+        slew_upper_fall: h.slew_upper_threshold_pct_fall,
+    }
+}
+
+/// The project's set-up of the corner from a shipped header: its nominal voltage and temperature.
+pub fn project_setup(kit: &Kit, h: &header::Header) -> Result<Setup> {
+    let vdd = h.voltage_of("VDD")?;
+    if (vdd - h.nom_voltage).abs() > 1e-9 {
+        bail!("voltage_map VDD {vdd} differs from nom_voltage {}", h.nom_voltage);
+    }
+    Ok(Setup::project(&kit.model(CORNER)?, &kit.osdi()?, h.nom_temperature, vdd, thresholds(h)))
+}
+
+/// Characterise cells of one flavour; writes build/lib/tt/cells/<cell>.lib and .json.
+pub fn lib(p: &Project, kinds: &[String], fl: Flavour, jobs: usize) -> Result<Vec<(String, Record)>> {
+    let kitnet = KitNetlist::read(&p.kit.netlist(fl)?)?;
+    let lef = std::fs::read_to_string(p.kit.lef(fl)?).context("reading the kit LEF")?;
+    let pool = Pool::new(&p.build(), jobs)?;
+    let driver = cell_name(DRIVER_KIND, fl);
+    let drv_net = extract(&kitnet, &driver)?;
+    let version = crate::kit::ngspice_version()?;
+    let mut out = Vec::new();
+    std::fs::create_dir_all(p.built_dir())?;
+    for kind in kinds {
+        let def = cells::find(&p.cells, kind)?;
+        let full = cell_name(kind, fl);
+        let h = shipped_header(&p.kit, fl, &full)?;
+        let setup = project_setup(&p.kit, &h)?;
+        let dut = extract(&kitnet, &full)?;
+        let texts: Vec<&str> = if full == driver { vec![&dut.text] } else { vec![&dut.text, &drv_net.text] };
+        let netlist = write_netlist(&p.build().join("netlists"), &full, &texts)?;
+        let ctx = Ctx { pool: &pool, setup: &setup, steps: p.steps()?, netlist, driver: driver.clone() };
+        let area = lef_area(&lef, &full)?;
+        let note = format!(
+            "{full}: characterised by ledger-farad ({version}), kit netlist asap7sc7p5t_28_{}.sp, model 7nm_TT.pm, driver {driver}",
+            fl.suffix()
+        );
+        let t0 = std::time::Instant::now();
+        let (model, record) = characterise(&ctx, def, &full, &dut.ports, area, &note)?;
+        eprintln!("{full}: characterised in {:.1} s", t0.elapsed().as_secs_f64());
+        let text = writer::write_library(&lib_name(fl), &h, &[model], &generated_by("lib"))?;
+        std::fs::write(p.built_dir().join(format!("{full}.lib")), text)?;
+        std::fs::write(p.built_dir().join(format!("{full}.json")), serde_json::to_string_pretty(&record)? + "\n")?;
+        out.push((full, record));
+    }
+    Ok(out)
+}
+
+pub fn generated_by(cmd: &str) -> Vec<String> {
+    vec![
+        format!("Generated by `ledger-farad {cmd}` (make lib, make sample, make merge); do not edit."),
+        "Every number below comes from ngspice runs of the kit netlist; the header is the shipped one's.".to_string(),
+    ]
+}
+
+/// Merge per flavour: per cell, the one just built if present, else the committed one (DR-1).
+pub fn merge_all(p: &Project) -> Result<Vec<PathBuf>> {
+    let mut written = Vec::new();
+    for fl in crate::kit::FLAVOURS {
+        let mut files = Vec::new();
+        for c in p.cells.iter().filter(|c| c.built) {
+            let full = cell_name(&c.kind, fl);
+            let b = p.built_dir().join(format!("{full}.lib"));
+            let k = p.committed_dir().join(format!("{full}.lib"));
+            if b.is_file() {
+                files.push(b);
+            } else if k.is_file() {
+                files.push(k);
+            } else {
+                bail!("{full} is built in cells.toml but neither {} nor {} exists", b.display(), k.display());
+            }
+        }
+        let text = merge::merge(&lib_name(fl), &files)?;
+        let out = p.merged(fl);
+        std::fs::create_dir_all(out.parent().expect("has a parent"))?;
+        std::fs::write(&out, text)?;
+        written.push(out);
+    }
+    Ok(written)
+}

@@ -1,0 +1,87 @@
+//! Result cache (architecture, section 5.3; DR-13). Key: blake3 of the deck text and .spiceinit
+//! with every named file's path replaced by the blake3 of its bytes, plus the ngspice version.
+//! Entries are written to a temporary folder and renamed into place; a failed run is never cached.
+
+use crate::deck::Deck;
+use crate::measure::{parse_results, Results};
+use anyhow::{Context, Result};
+use std::collections::HashMap;
+use std::path::{Path, PathBuf};
+use std::sync::Mutex;
+
+pub struct Cache {
+    pub dir: PathBuf,
+    version: String,
+    file_hashes: Mutex<HashMap<PathBuf, String>>,
+}
+
+impl Cache {
+    pub fn new(dir: &Path, ngspice_version: &str) -> Result<Cache> {
+        std::fs::create_dir_all(dir).with_context(|| format!("creating {}", dir.display()))?;
+        Ok(Cache { dir: dir.to_path_buf(), version: ngspice_version.to_string(), file_hashes: Mutex::new(HashMap::new()) })
+    }
+
+    fn file_hash(&self, p: &Path) -> Result<String> {
+        if let Some(h) = self.file_hashes.lock().expect("hash table lock").get(p) {
+            return Ok(h.clone());
+        }
+        let bytes = std::fs::read(p).with_context(|| format!("reading {} for the cache key", p.display()))?;
+        let h = blake3::hash(&bytes).to_hex().to_string();
+        self.file_hashes.lock().expect("hash table lock").insert(p.to_path_buf(), h.clone());
+        Ok(h)
+    }
+
+    pub fn key(&self, deck: &Deck) -> Result<String> {
+        let mut text = deck.text.clone();
+        let mut init = deck.spiceinit.clone();
+        // longest paths first, so that a path that is a prefix of another is not replaced inside it
+        let mut files = deck.files.clone();
+        files.sort_by_key(|p| std::cmp::Reverse(p.as_os_str().len()));
+        for f in &files {
+            let h = format!("blake3:{}", self.file_hash(f)?);
+            let s = f.to_string_lossy();
+            text = text.replace(s.as_ref(), &h);
+            init = init.replace(s.as_ref(), &h);
+        }
+        let mut hasher = blake3::Hasher::new();
+        hasher.update(self.version.as_bytes());
+        hasher.update(b"\n--deck--\n");
+        hasher.update(text.as_bytes());
+        hasher.update(b"\n--spiceinit--\n");
+        hasher.update(init.as_bytes());
+        Ok(hasher.finalize().to_hex().to_string())
+    }
+
+    pub fn get(&self, key: &str) -> Result<Option<Results>> {
+        let p = self.dir.join(key).join("results.txt");
+        if !p.is_file() {
+            return Ok(None);
+        }
+        let text = std::fs::read_to_string(&p)?;
+        Ok(Some(parse_results(&text).with_context(|| format!("cache entry {}", p.display()))?))
+    }
+
+    /// Atomic: the entry appears whole or not at all.
+    pub fn put(&self, key: &str, deck: &Deck, results_text: &str) -> Result<()> {
+        let dst = self.dir.join(key);
+        if dst.exists() {
+            return Ok(());
+        }
+        let tmp = self.dir.join(format!(".tmp-{}-{}", std::process::id(), key));
+        if tmp.exists() {
+            std::fs::remove_dir_all(&tmp)?;
+        }
+        std::fs::create_dir_all(&tmp)?;
+        std::fs::write(tmp.join("deck.sp"), &deck.text)?;
+        std::fs::write(tmp.join("results.txt"), results_text)?;
+        match std::fs::rename(&tmp, &dst) {
+            Ok(()) => Ok(()),
+            Err(_) if dst.exists() => {
+                // another process filed the same entry first
+                std::fs::remove_dir_all(&tmp)?;
+                Ok(())
+            }
+            Err(e) => Err(e).with_context(|| format!("filing cache entry {}", dst.display())),
+        }
+    }
+}

@@ -1,0 +1,906 @@
+//! Chain bench (architecture, section 6 "Chain"; DR-9): per flavour, a chain of the built cells
+//! driven by an ideal ramp and loaded at its end, timed by OpenSTA (`sta/chain.tcl`, late
+//! analysis, on the merged library) and by ngspice (`decks/chain.sp`, on `$SIGNOFF_NETLIST` with
+//! `$SIGNOFF_HEADER`). Figures: the path delay of a rising and a falling input by both, their
+//! difference in percent of SPICE, and the worst difference over flavours and edges.
+//!
+//! The chain is data ([`CHAIN`]): each stage names its cell kind, the pin the path enters, the
+//! output it leaves by and the value of every side input, tied by `set_case_analysis` in OpenSTA
+//! and by a source in SPICE. Edges at each node follow from the functions in cells.toml.
+
+use crate::app;
+use crate::cells::{self, CellDef, Edge};
+use crate::deck::{fill, num, read_template, Deck, Expect};
+use crate::kit::{self, Flavour, Kit};
+use crate::liberty::{header, reader};
+use crate::measure::Results;
+use crate::pool::Pool;
+use crate::sim::{Setup, Thresholds, TD_PS};
+use anyhow::{anyhow, bail, Context, Result};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+/// One stage of the chain.
+#[derive(Debug, Clone, Copy)]
+pub struct Stage {
+    /// Cell kind of cells.toml, e.g. NAND2xp33.
+    pub kind: &'static str,
+    /// The pin the path enters by.
+    pub input: &'static str,
+    /// The output the path leaves by.
+    pub output: &'static str,
+    /// Every other input and its value (true = VDD): the arc-edge's slowest state (DR-9).
+    pub side: &'static [(&'static str, bool)],
+}
+
+/// INVx1 -> NAND2xp33 (A; B = 1, its only sensitizing state) -> INVx1 -> NAND2xp33 -> INVx1.
+pub const CHAIN: [Stage; 5] = [
+    Stage { kind: "INVx1", input: "A", output: "Y", side: &[] },
+    Stage { kind: "NAND2xp33", input: "A", output: "Y", side: &[("B", true)] },
+    Stage { kind: "INVx1", input: "A", output: "Y", side: &[] },
+    Stage { kind: "NAND2xp33", input: "A", output: "Y", side: &[("B", true)] },
+    Stage { kind: "INVx1", input: "A", output: "Y", side: &[] },
+];
+
+/// Input transition of the chain, 10-90 % (ps).
+pub const SLEW_PS: f64 = 20.0;
+/// Load on the chain's output (fF).
+pub const LOAD_FF: f64 = 2.0;
+/// Largest time step of the chain transients (ps). Measured on the R chain (20 ps input,
+/// rising input): the path delay at 0.2 ps equals a 0.05 ps run within 0.001 ps; 0.4 ps is 0.003 ps off.
+pub const STEP_PS: f64 = 0.2;
+/// Room after the ramp for each stage to switch (ps), plus a fixed tail; a measure that does
+/// not complete in it fails the run.
+pub const SETTLE_PS_PER_STAGE: f64 = 40.0;
+pub const SETTLE_TAIL_PS: f64 = 60.0;
+/// Module, input and output port names of the Verilog chain.
+pub const TOP: &str = "chain";
+pub const IN_PORT: &str = "a";
+pub const OUT_PORT: &str = "y";
+
+// ------------------------------------------------------------------------- signoff environment
+
+/// A variable of the environment, or an error naming it.
+pub fn env_var(name: &str) -> Result<String> {
+    let v = std::env::var(name).map_err(|_| anyhow!("${name} is not set"))?;
+    if v.trim().is_empty() {
+        bail!("${name} is empty");
+    }
+    Ok(v)
+}
+
+fn env_num(name: &str) -> Result<f64> {
+    let s = env_var(name)?;
+    let x: f64 = s.trim().parse().map_err(|_| anyhow!("${name} = '{s}' is not a number"))?;
+    if !x.is_finite() {
+        bail!("${name} = '{s}' is not finite");
+    }
+    Ok(x)
+}
+
+/// What signoff gives a bench.
+#[derive(Debug, Clone)]
+pub struct SignoffEnv {
+    pub corner: String,
+    pub vdd: f64,
+    pub temp: f64,
+    /// .spice file with the kit model include, `.temp` and `.param vdd`.
+    pub header: PathBuf,
+    /// .spice file with the listed cells' kit netlists.
+    pub netlist: PathBuf,
+}
+
+impl SignoffEnv {
+    pub fn from_env() -> Result<SignoffEnv> {
+        Ok(SignoffEnv {
+            corner: env_var("SIGNOFF_CORNER")?,
+            vdd: env_num("SIGNOFF_VDD")?,
+            temp: env_num("SIGNOFF_TEMP")?,
+            header: kit::need_file(Path::new(&env_var("SIGNOFF_HEADER")?))?,
+            netlist: kit::need_file(Path::new(&env_var("SIGNOFF_NETLIST")?))?,
+        })
+    }
+}
+
+/// build/lib/<corner>/, which must exist (DR-5).
+pub fn lib_dir(root: &Path, corner: &str) -> Result<PathBuf> {
+    let d = root.join("build").join("lib").join(corner);
+    if !d.is_dir() {
+        bail!("missing folder {} (run `make merge` for corner {corner})", d.display());
+    }
+    Ok(d)
+}
+
+/// The merged library of a flavour in build/lib/<corner>/, which must exist.
+pub fn merged_lib(dir: &Path, corner: &str, fl: Flavour) -> Result<PathBuf> {
+    kit::need_file(&dir.join(format!("ledger_farad_{}_{corner}.lib", fl.suffix())))
+}
+
+/// The bench's work folder: $SIGNOFF_DIR when set, else build/<name>/.
+pub fn work_dir(root: &Path, name: &str) -> Result<PathBuf> {
+    let d = match std::env::var_os("SIGNOFF_DIR") {
+        Some(d) => PathBuf::from(d),
+        None => root.join("build").join(name),
+    };
+    std::fs::create_dir_all(&d).with_context(|| format!("creating {}", d.display()))?;
+    Ok(d)
+}
+
+/// Files named by `.include` lines of a set-up file, so the cache key hashes them too.
+pub fn included_files(path: &Path) -> Result<Vec<PathBuf>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    let mut out = Vec::new();
+    for (n, l) in text.lines().enumerate() {
+        let t: Vec<&str> = l.split_whitespace().collect();
+        if t.first().map(|s| s.eq_ignore_ascii_case(".include") || s.eq_ignore_ascii_case(".inc")) == Some(true) {
+            let [_, p] = t.as_slice() else {
+                bail!("{} line {}: cannot read '{}'", path.display(), n + 1, l.trim())
+            };
+            let p = p.trim_matches(|c| c == '"' || c == '\'');
+            out.push(kit::need_file(Path::new(p))?);
+        }
+    }
+    Ok(out)
+}
+
+// ----------------------------------------------------------------------------- chain as data
+
+fn stage_def<'a>(cells: &'a [CellDef], st: &Stage) -> Result<&'a CellDef> {
+    let def = cells::find(cells, st.kind)?;
+    if !def.inputs.iter().any(|p| p == st.input) {
+        bail!("chain: {} has no input {}", st.kind, st.input);
+    }
+    if !def.outputs.iter().any(|o| o.pin == st.output) {
+        bail!("chain: {} has no output {}", st.kind, st.output);
+    }
+    let mut want: Vec<&str> = def.inputs.iter().map(|s| s.as_str()).filter(|p| *p != st.input).collect();
+    let mut have: Vec<&str> = st.side.iter().map(|(p, _)| *p).collect();
+    want.sort();
+    have.sort();
+    if want != have {
+        bail!("chain: {} pin {}: side inputs {have:?} must be exactly {want:?}", st.kind, st.input);
+    }
+    Ok(def)
+}
+
+fn side_state(st: &Stage) -> cells::State {
+    st.side.iter().map(|(p, v)| (p.to_string(), *v)).collect()
+}
+
+/// The edge at each node from..=stages.len() (node k is stage k's input, the last node the
+/// chain's output) for an edge `edge` at node `from`. A stage whose output does not follow its
+/// input in the given side state is an error.
+pub fn node_edges(cells: &[CellDef], stages: &[Stage], from: usize, edge: Edge) -> Result<Vec<Edge>> {
+    if from >= stages.len() {
+        bail!("chain: no stage {from}");
+    }
+    let mut out = vec![edge];
+    let mut e = edge;
+    for (k, st) in stages.iter().enumerate().skip(from) {
+        let def = stage_def(cells, st)?;
+        let r = cells::responses(def, st.input, &side_state(st), e)?;
+        let o = r
+            .iter()
+            .find(|r| r.output == st.output)
+            .ok_or_else(|| anyhow!("chain stage {k}: {} has no output {}", st.kind, st.output))?;
+        e = o.edge.ok_or_else(|| {
+            anyhow!(
+                "chain stage {k}: {}.{} holds when {} moves with {}",
+                st.kind,
+                st.output,
+                st.input,
+                cells::state_label(&side_state(st))
+            )
+        })?;
+        out.push(e);
+    }
+    Ok(out)
+}
+
+/// Port order of `.subckt CELL` in a netlist text (continuation lines joined).
+pub fn subckt_ports(text: &str, cell: &str) -> Result<Vec<String>> {
+    let lines: Vec<&str> = text.lines().collect();
+    let mut found: Option<Vec<String>> = None;
+    let mut i = 0;
+    while i < lines.len() {
+        let mut t = lines[i].split_whitespace();
+        let head = t.next().unwrap_or("");
+        if head.eq_ignore_ascii_case(".subckt") && t.next() == Some(cell) {
+            if found.is_some() {
+                bail!(".subckt {cell} is defined twice");
+            }
+            let mut ports: Vec<String> = t.map(|s| s.to_string()).collect();
+            while i + 1 < lines.len() && lines[i + 1].trim_start().starts_with('+') {
+                i += 1;
+                ports.extend(lines[i].trim_start()[1..].split_whitespace().map(|s| s.to_string()));
+            }
+            if ports.iter().any(|p| p.contains('=')) {
+                bail!(".subckt {cell} has parameters; the chain takes ports only");
+            }
+            found = Some(ports);
+        }
+        i += 1;
+    }
+    found.ok_or_else(|| anyhow!("no .subckt {cell} in the netlist"))
+}
+
+/// The chain as a Verilog module and the side input ports with their values.
+pub fn chain_verilog(cells: &[CellDef], stages: &[Stage], fl: Flavour) -> Result<(String, Vec<(String, bool)>)> {
+    let n = stages.len();
+    if n == 0 {
+        bail!("chain: no stage");
+    }
+    let node = |k: usize| -> String {
+        if k == 0 {
+            IN_PORT.to_string()
+        } else if k == n {
+            OUT_PORT.to_string()
+        } else {
+            format!("n{k}")
+        }
+    };
+    let mut case = Vec::new();
+    let mut insts = String::new();
+    for (k, st) in stages.iter().enumerate() {
+        let def = stage_def(cells, st)?;
+        let mut conns = Vec::new();
+        for p in &def.inputs {
+            if p == st.input {
+                conns.push(format!(".{p}({})", node(k)));
+            } else {
+                let port = format!("s{k}_{p}");
+                let v = st.side.iter().find(|(s, _)| s == p).map(|(_, v)| *v).expect("checked by stage_def");
+                conns.push(format!(".{p}({port})"));
+                case.push((port, v));
+            }
+        }
+        for o in &def.outputs {
+            if o.pin == st.output {
+                conns.push(format!(".{}({})", o.pin, node(k + 1)));
+            } else {
+                conns.push(format!(".{}()", o.pin));
+            }
+        }
+        insts.push_str(&format!("  {} u{k} ({});\n", kit::cell_name(st.kind, fl), conns.join(", ")));
+    }
+    let mut ports = vec![IN_PORT.to_string()];
+    ports.extend(case.iter().map(|(p, _)| p.clone()));
+    ports.push(OUT_PORT.to_string());
+    let mut s = format!(
+        "// ledger-farad chain bench, flavour {} (architecture, section 6 \"Chain\"); written by `ledger-farad bench chain`.\n",
+        fl.suffix()
+    );
+    s.push_str(&format!("module {TOP} ({});\n", ports.join(", ")));
+    s.push_str(&format!("  input {IN_PORT};\n"));
+    for (p, _) in &case {
+        s.push_str(&format!("  input {p};\n"));
+    }
+    s.push_str(&format!("  output {OUT_PORT};\n"));
+    for k in 1..n {
+        s.push_str(&format!("  wire {};\n", node(k)));
+    }
+    s.push_str(&insts);
+    s.push_str("endmodule\n");
+    Ok((s, case))
+}
+
+/// The pins of the chain path as OpenSTA names them, with the node each one sits on.
+fn sta_pins(cells: &[CellDef], stages: &[Stage]) -> Result<Vec<(String, usize)>> {
+    let mut v = vec![(IN_PORT.to_string(), 0)];
+    for (k, st) in stages.iter().enumerate() {
+        stage_def(cells, st)?;
+        v.push((format!("u{k}/{}", st.input), k));
+        v.push((format!("u{k}/{}", st.output), k + 1));
+    }
+    v.push((OUT_PORT.to_string(), stages.len()));
+    Ok(v)
+}
+
+// ----------------------------------------------------------------------------------- OpenSTA
+
+/// One point of an OpenSTA path.
+#[derive(Debug, Clone, PartialEq)]
+pub struct StaPoint {
+    pub pin: String,
+    pub edge: Edge,
+    pub arrival_ps: f64,
+    pub slew_ps: f64,
+}
+
+fn edge_of(s: &str) -> Result<Edge> {
+    match s {
+        "rise" | "^" => Ok(Edge::Rise),
+        "fall" | "v" => Ok(Edge::Fall),
+        _ => bail!("'{s}' is not an edge"),
+    }
+}
+
+fn finite(s: &str, what: &str) -> Result<f64> {
+    let x: f64 = s.parse().map_err(|_| anyhow!("{what} '{s}' is not a number"))?;
+    if !x.is_finite() {
+        bail!("{what} '{s}' is not finite");
+    }
+    Ok(x)
+}
+
+/// Parse what sta/chain.tcl prints: per input edge one path and its points. Any line that is
+/// not one of the script's own (a warning, a message) fails, as does a missing `lf_done`.
+pub fn parse_chain_sta(text: &str) -> Result<BTreeMap<Edge, Vec<StaPoint>>> {
+    let mut out: BTreeMap<Edge, Vec<StaPoint>> = BTreeMap::new();
+    let mut counted: BTreeMap<Edge, usize> = BTreeMap::new();
+    let mut done = false;
+    for (n, line) in text.lines().enumerate() {
+        let l = line.trim();
+        let at = || format!("OpenSTA line {}: '{l}'", n + 1);
+        if l.to_ascii_lowercase().contains("warning") {
+            bail!("{}: OpenSTA warned", at());
+        }
+        if done {
+            bail!("{}: text after lf_done", at());
+        }
+        let t: Vec<&str> = l.split_whitespace().collect();
+        match t.as_slice() {
+            ["lf_paths", rf, count] => {
+                let e = edge_of(rf).with_context(at)?;
+                let c: usize = count.parse().map_err(|_| anyhow!("{}: path count is not a number", at()))?;
+                if c != 1 {
+                    bail!("{}: {c} paths for a {} input, one expected", at(), e.name());
+                }
+                if counted.insert(e, c).is_some() {
+                    bail!("{}: {} paths reported twice", at(), e.name());
+                }
+                out.insert(e, Vec::new());
+            }
+            ["lf_point", rf, pin, edge, arrival, slew] => {
+                let e = edge_of(rf).with_context(at)?;
+                let pts = out.get_mut(&e).ok_or_else(|| anyhow!("{}: point before its lf_paths line", at()))?;
+                pts.push(StaPoint {
+                    pin: pin.to_string(),
+                    edge: edge_of(edge).with_context(at)?,
+                    arrival_ps: finite(arrival, "arrival").with_context(at)?,
+                    slew_ps: finite(slew, "slew").with_context(at)?,
+                });
+            }
+            ["lf_done"] => done = true,
+            _ => bail!("{}: not a line of sta/chain.tcl", at()),
+        }
+    }
+    if !done {
+        bail!("OpenSTA output ends before lf_done");
+    }
+    for e in cells::EDGES {
+        if !out.contains_key(&e) {
+            bail!("OpenSTA reported no path for a {} input", e.name());
+        }
+    }
+    Ok(out)
+}
+
+/// Delays of one edge of the chain, in ps: the whole path and each stage.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ChainDelays {
+    pub path_ps: f64,
+    pub stage_ps: Vec<f64>,
+    /// Transition at each node 0..=n (ps).
+    pub slew_ps: Vec<f64>,
+}
+
+/// Check an OpenSTA path against the chain (pins in order, the edge at each node) and take
+/// its delays.
+pub fn sta_delays(cells: &[CellDef], stages: &[Stage], input: Edge, pts: &[StaPoint]) -> Result<ChainDelays> {
+    let pins = sta_pins(cells, stages)?;
+    let edges = node_edges(cells, stages, 0, input)?;
+    let names: Vec<&str> = pts.iter().map(|p| p.pin.as_str()).collect();
+    let want: Vec<&str> = pins.iter().map(|(p, _)| p.as_str()).collect();
+    if names != want {
+        bail!("OpenSTA path for a {} input runs through {names:?}, not the chain {want:?}", input.name());
+    }
+    let mut slew = vec![f64::NAN; stages.len() + 1];
+    for (p, (_, node)) in pts.iter().zip(&pins) {
+        if p.edge != edges[*node] {
+            bail!(
+                "OpenSTA has a {} edge at {} for a {} input; the chain's functions give {}",
+                p.edge.name(),
+                p.pin,
+                input.name(),
+                edges[*node].name()
+            );
+        }
+        slew[*node] = p.slew_ps;
+    }
+    let stage_ps: Vec<f64> = (0..stages.len()).map(|k| pts[2 * k + 2].arrival_ps - pts[2 * k + 1].arrival_ps).collect();
+    let path_ps = pts[pts.len() - 1].arrival_ps - pts[0].arrival_ps;
+    if !(path_ps > 0.0) {
+        bail!("OpenSTA path delay for a {} input is {path_ps} ps", input.name());
+    }
+    Ok(ChainDelays { path_ps, stage_ps, slew_ps: slew })
+}
+
+/// Run sta/chain.tcl on a library and a chain netlist; returns what it printed.
+pub fn run_sta(root: &Path, lib: &Path, verilog: &Path, case: &[(String, bool)]) -> Result<String> {
+    kit::need_tool("sta")?;
+    let script = kit::need_file(&root.join("sta").join("chain.tcl"))?;
+    let case_list: Vec<String> = case.iter().map(|(p, v)| format!("{p} {}", *v as u8)).collect();
+    let out = Command::new("sta")
+        .args(["-no_init", "-no_splash", "-exit"])
+        .arg(&script)
+        .env("LF_LIBERTY", lib)
+        .env("LF_VERILOG", verilog)
+        .env("LF_TOP", TOP)
+        .env("LF_INPUT", IN_PORT)
+        .env("LF_OUTPUT", OUT_PORT)
+        .env("LF_SLEW_PS", format!("{SLEW_PS}"))
+        .env("LF_LOAD_FF", format!("{LOAD_FF}"))
+        .env("LF_CASE", case_list.join(" "))
+        .stdin(std::process::Stdio::null())
+        .output()
+        .context("starting sta")?;
+    let stdout = String::from_utf8_lossy(&out.stdout).to_string();
+    let stderr = String::from_utf8_lossy(&out.stderr).to_string();
+    if !out.status.success() {
+        bail!("sta {} on {} exited with {}:\n{stdout}{stderr}", script.display(), lib.display(), out.status);
+    }
+    if !stderr.trim().is_empty() {
+        bail!("sta {} on {} wrote to stderr:\n{stderr}", script.display(), lib.display());
+    }
+    Ok(stdout)
+}
+
+// ------------------------------------------------------------------------------------ SPICE
+
+/// One analysis of a chain deck: the edge and 10-90 % transition of the ramp at node `from`.
+#[derive(Debug, Clone, Copy)]
+pub struct Analysis {
+    pub edge: Edge,
+    pub slew_ps: f64,
+}
+
+fn stop_ps(slew_ps: f64, span: f64, stages: usize) -> f64 {
+    TD_PS + slew_ps / span + SETTLE_PS_PER_STAGE * stages as f64 + SETTLE_TAIL_PS
+}
+
+/// A chain deck from node `from` (stages from.. of the chain; the earlier ones are left out and
+/// the ramp drives node `from`). Result keys per analysis i: d_<i> (node from to the output),
+/// d_<i>_<k> (stage k), t_<i>_<k> (transition at node k), and the echoes.
+#[allow(clippy::too_many_arguments)]
+pub fn chain_deck(
+    setup: &Setup,
+    netlist: &Path,
+    netlist_text: &str,
+    cells: &[CellDef],
+    stages: &[Stage],
+    fl: Flavour,
+    from: usize,
+    analyses: &[Analysis],
+    step_ps: f64,
+) -> Result<Deck> {
+    let n = stages.len();
+    let th: &Thresholds = &setup.th;
+    let span = th.span()?;
+    let v = |pct: f64| num(setup.vdd * pct / 100.0);
+    let mut side = String::new();
+    let mut insts = String::new();
+    for (k, st) in stages.iter().enumerate().skip(from) {
+        let def = stage_def(cells, st)?;
+        let cell = kit::cell_name(st.kind, fl);
+        let ports = subckt_ports(netlist_text, &cell).with_context(|| format!("in {}", netlist.display()))?;
+        let mut nets = Vec::new();
+        for p in &ports {
+            let net = if p == "VDD" {
+                "n_vdd".to_string()
+            } else if p == "VSS" {
+                "n_vss".to_string()
+            } else if p == st.input {
+                format!("n{k}")
+            } else if p == st.output {
+                format!("n{}", k + 1)
+            } else if let Some((_, val)) = st.side.iter().find(|(s, _)| s == p) {
+                let net = format!("ns{k}_{p}");
+                side.push_str(&format!("vs{k}_{p} {net} 0 {}\n", if *val { "'vdd'" } else { "0" }));
+                net
+            } else if def.outputs.iter().any(|o| &o.pin == p) {
+                format!("no{k}_{p}")
+            } else {
+                bail!("{cell}: port {p} of the .subckt line is neither a supply nor a pin of cells.toml");
+            };
+            nets.push(net);
+        }
+        for p in def.inputs.iter().chain(def.outputs.iter().map(|o| &o.pin)) {
+            if !ports.contains(p) {
+                bail!("{cell}: pin {p} is not a port of its .subckt line");
+            }
+        }
+        insts.push_str(&format!("x{k} {} {cell}\n", nets.join(" ")));
+    }
+    let mut analyses_text = String::new();
+    let mut expect = Vec::new();
+    for (i, a) in analyses.iter().enumerate() {
+        let edges = node_edges(cells, stages, from, a.edge)?;
+        let e = |k: usize| edges[k - from];
+        let stop = stop_ps(a.slew_ps, span, n - from);
+        let (v0, v1) = if a.edge == Edge::Rise { (0.0, setup.vdd) } else { (setup.vdd, 0.0) };
+        let mut s = format!("* analysis {i}: {} ramp of {} ps at n{from}\n", a.edge.name(), a.slew_ps);
+        s.push_str(&format!("alterparam slew = {}\n", num(a.slew_ps * 1e-12)));
+        s.push_str(&format!("alterparam vstart = {}\n", num(v0)));
+        s.push_str(&format!("alterparam vend = {}\n", num(v1)));
+        s.push_str("reset\n");
+        s.push_str(&format!("tran {} {} 0 {}\n", num(step_ps * 1e-12), num(stop * 1e-12), num(step_ps * 1e-12)));
+        let mut keys = Vec::new();
+        s.push_str(&format!(
+            "meas tran d_{i} trig v(n{from}) val={} {}=1 targ v(n{n}) val={} {}=1\n",
+            v(th.input(e(from))),
+            e(from).name(),
+            v(th.output(e(n))),
+            e(n).name()
+        ));
+        keys.push(format!("d_{i}"));
+        for k in from..n {
+            s.push_str(&format!(
+                "meas tran d_{i}_{k} trig v(n{k}) val={} {}=1 targ v(n{}) val={} {}=1\n",
+                v(th.input(e(k))),
+                e(k).name(),
+                k + 1,
+                v(th.output(e(k + 1))),
+                e(k + 1).name()
+            ));
+            keys.push(format!("d_{i}_{k}"));
+        }
+        for k in from..=n {
+            let (a0, a1) = th.slew(e(k));
+            s.push_str(&format!(
+                "meas tran t_{i}_{k} trig v(n{k}) val={} {}=1 targ v(n{k}) val={} {}=1\n",
+                v(a0),
+                e(k).name(),
+                v(a1),
+                e(k).name()
+            ));
+            keys.push(format!("t_{i}_{k}"));
+        }
+        for k in &keys {
+            s.push_str(&format!("echo \"{k} = $&{k}\" >> results.txt\n"));
+            expect.push(Expect::Key(k.clone()));
+        }
+        s.push_str(&format!("let pv_{i} = @vin[pulse]\n"));
+        s.push_str(&format!("let vstart_{i} = pv_{i}[0]\n"));
+        s.push_str(&format!("let vend_{i} = pv_{i}[1]\n"));
+        s.push_str(&format!("let ramp_{i} = pv_{i}[3]\n"));
+        s.push_str(&format!("let cl_{i} = @cl[capacitance]\n"));
+        s.push_str(&format!("let tl_{i} = time[length(time)-1]\n"));
+        for k in ["vstart", "vend", "ramp", "cl"] {
+            s.push_str(&format!("echo \"{k}_{i} = $&{k}_{i}\" >> results.txt\n"));
+        }
+        s.push_str(&format!("echo \"tlast_{i} = $&tl_{i}\" >> results.txt\n"));
+        expect.push(Expect::Echo { key: format!("vstart_{i}"), value: v0 });
+        expect.push(Expect::Echo { key: format!("vend_{i}"), value: v1 });
+        expect.push(Expect::Echo { key: format!("ramp_{i}"), value: a.slew_ps * 1e-12 / span });
+        expect.push(Expect::Echo { key: format!("cl_{i}"), value: LOAD_FF * 1e-15 });
+        expect.push(Expect::LastTime { key: format!("tlast_{i}"), stop: stop * 1e-12 });
+        analyses_text.push_str(&s);
+    }
+    let label: Vec<String> = analyses.iter().map(|a| format!("{} {} ps", a.edge.name(), a.slew_ps)).collect();
+    let title = format!("{} stages {from} to {}, {}", fl.suffix(), n - 1, label.join(", "));
+    let mut vals = BTreeMap::new();
+    vals.insert("title", title.clone());
+    vals.insert("setup", setup.text.clone());
+    vals.insert("netlist", netlist.display().to_string());
+    vals.insert("first", from.to_string());
+    vals.insert("last", n.to_string());
+    vals.insert("span", format!("{span}"));
+    vals.insert("td", num(TD_PS * 1e-12));
+    vals.insert("side_sources", side.trim_end().to_string());
+    vals.insert("stages", insts.trim_end().to_string());
+    vals.insert("cl", num(LOAD_FF * 1e-15));
+    vals.insert("analyses", analyses_text.trim_end().to_string());
+    let text = fill(&read_template("chain.sp")?, &vals)?;
+    let mut files = setup.files.clone();
+    files.push(netlist.to_path_buf());
+    Ok(Deck { name: format!("chain {title}"), text, spiceinit: setup.spiceinit.clone(), files, expect })
+}
+
+fn get(r: &Results, k: &str) -> Result<f64> {
+    r.get(k).copied().ok_or_else(|| anyhow!("chain results lack {k}"))
+}
+
+/// Delays of analysis i of a chain deck from node `from`, in ps. stage_ps and slew_ps hold the
+/// stages and nodes from `from` on.
+pub fn spice_delays(r: &Results, i: usize, from: usize, n: usize) -> Result<ChainDelays> {
+    let path_ps = get(r, &format!("d_{i}"))? * 1e12;
+    let mut stage_ps = Vec::new();
+    for k in from..n {
+        stage_ps.push(get(r, &format!("d_{i}_{k}"))? * 1e12);
+    }
+    let mut slew_ps = Vec::new();
+    for k in from..=n {
+        slew_ps.push(get(r, &format!("t_{i}_{k}"))? * 1e12);
+    }
+    if !(path_ps > 0.0) {
+        bail!("SPICE path delay of analysis {i} is {path_ps} ps");
+    }
+    Ok(ChainDelays { path_ps, stage_ps, slew_ps })
+}
+
+// ----------------------------------------------------------------------------------- figures
+
+/// 100 * |sta - spice| / spice.
+pub fn pct(sta: f64, spice: f64) -> Result<f64> {
+    if !(sta.is_finite() && spice.is_finite() && spice > 0.0) {
+        bail!("cannot compare OpenSTA {sta} ps with SPICE {spice} ps");
+    }
+    Ok(100.0 * (sta - spice).abs() / spice)
+}
+
+/// The largest figure and its name; the first on a tie. Empty or non-finite fails.
+pub fn worst(figs: &[(String, f64)]) -> Result<(String, f64)> {
+    let v: Vec<f64> = figs.iter().map(|(_, x)| *x).collect();
+    let i = cells::argmax(&v)?;
+    Ok(figs[i].clone())
+}
+
+/// Relative difference in % between the sum of stage delays and a path delay, which must lie
+/// within `tol_pct`.
+pub fn sum_check(stage_sum_ps: f64, path_ps: f64, tol_pct: f64) -> Result<f64> {
+    let d = pct(stage_sum_ps, path_ps)?;
+    if d > tol_pct {
+        bail!("sum of stage delays {stage_sum_ps:.3} ps differs from the path {path_ps:.3} ps by {d:.2} %, beyond {tol_pct} %");
+    }
+    Ok(d)
+}
+
+// -------------------------------------------------------------------------------------- bench
+
+/// The signoff set-up of a flavour's library: thresholds from its header, which must name the
+/// corner's voltage and temperature.
+fn lib_thresholds(lib: &Path, env: &SignoffEnv) -> Result<Thresholds> {
+    let g = reader::read_file(lib)?;
+    let h = header::header_of(&g).with_context(|| format!("header of {}", lib.display()))?;
+    h.check_supported().with_context(|| format!("header of {}", lib.display()))?;
+    if (h.nom_voltage - env.vdd).abs() > 1e-9 * env.vdd.abs().max(1.0) {
+        bail!("{}: nom_voltage {} differs from $SIGNOFF_VDD {}", lib.display(), h.nom_voltage, env.vdd);
+    }
+    if (h.nom_temperature - env.temp).abs() > 1e-9 {
+        bail!("{}: nom_temperature {} differs from $SIGNOFF_TEMP {}", lib.display(), h.nom_temperature, env.temp);
+    }
+    Ok(app::thresholds(&h))
+}
+
+/// The chain bench. Returns the figures to print, `name = number`.
+pub fn run(root: &Path, jobs: usize) -> Result<Vec<(String, f64)>> {
+    let env = SignoffEnv::from_env()?;
+    let libs = lib_dir(root, &env.corner)?;
+    let work = work_dir(root, "chain")?;
+    let kit = Kit::from_env()?;
+    let osdi = kit.osdi()?;
+    kit::need_tool("sta")?;
+    let cells = cells::read_cells(&root.join("cells.toml"))?;
+    let net_text = std::fs::read_to_string(&env.netlist).with_context(|| format!("reading {}", env.netlist.display()))?;
+    let header_files = included_files(&env.header)?;
+    let pool = Pool::new(&root.join("build"), jobs)?;
+    let t0 = std::time::Instant::now();
+
+    let mut sta: Vec<(Flavour, BTreeMap<Edge, ChainDelays>)> = Vec::new();
+    let mut decks = Vec::new();
+    for fl in kit::FLAVOURS {
+        let lib = merged_lib(&libs, &env.corner, fl)?;
+        let th = lib_thresholds(&lib, &env)?;
+        let (v, case) = chain_verilog(&cells, &CHAIN, fl)?;
+        let vpath = work.join(format!("chain_{}.v", fl.suffix()));
+        std::fs::write(&vpath, v).with_context(|| format!("writing {}", vpath.display()))?;
+        let out = run_sta(root, &lib, &vpath, &case)?;
+        let pts = parse_chain_sta(&out).with_context(|| format!("sta/chain.tcl on {}", lib.display()))?;
+        let mut by_edge = BTreeMap::new();
+        for e in cells::EDGES {
+            by_edge.insert(e, sta_delays(&cells, &CHAIN, e, &pts[&e]).with_context(|| format!("flavour {}", fl.suffix()))?);
+        }
+        sta.push((fl, by_edge));
+        let mut setup = Setup::signoff_header(&env.header, &osdi, env.vdd, th);
+        setup.files.extend(header_files.iter().cloned());
+        let analyses: Vec<Analysis> = cells::EDGES.iter().map(|e| Analysis { edge: *e, slew_ps: SLEW_PS }).collect();
+        decks.push(chain_deck(&setup, &env.netlist, &net_text, &cells, &CHAIN, fl, 0, &analyses, STEP_PS)?);
+    }
+    let (res, counts) = pool.run(&decks)?;
+
+    let mut figs = Vec::new();
+    let mut pcts = Vec::new();
+    for ((fl, by_edge), r) in sta.iter().zip(&res) {
+        for (i, e) in cells::EDGES.iter().enumerate() {
+            let s = &by_edge[e];
+            let p = spice_delays(r, i, 0, CHAIN.len())?;
+            let d = pct(s.path_ps, p.path_ps)?;
+            let f = fl.suffix();
+            figs.push((format!("chain_{f}_{}_sta_ps", e.name()), s.path_ps));
+            figs.push((format!("chain_{f}_{}_spice_ps", e.name()), p.path_ps));
+            figs.push((format!("chain_{f}_{}_pct", e.name()), d));
+            pcts.push((format!("chain_{f}_{}_pct", e.name()), d));
+            eprintln!("chain {f} {} input: stage, OpenSTA delay, SPICE delay (ps); output transition OpenSTA, SPICE (ps)", e.name());
+            for (k, st) in CHAIN.iter().enumerate() {
+                eprintln!(
+                    "  {k} {:10} {:8.3} {:8.3}   {:8.3} {:8.3}",
+                    st.kind,
+                    s.stage_ps[k],
+                    p.stage_ps[k],
+                    s.slew_ps[k + 1],
+                    p.slew_ps[k + 1]
+                );
+            }
+        }
+    }
+    let (name, w) = worst(&pcts)?;
+    figs.push(("chain_worst_pct".to_string(), w));
+    eprintln!(
+        "chain: worst {name} = {w:.3} %; {} decks run, {} cached, {:.1} s",
+        counts.run,
+        counts.cached,
+        t0.elapsed().as_secs_f64()
+    );
+    Ok(figs)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::netlist::{extract, KitNetlist};
+
+    fn cells_toml() -> Vec<CellDef> {
+        cells::read_cells(&Path::new(env!("CARGO_MANIFEST_DIR")).join("cells.toml")).unwrap()
+    }
+
+    fn case(name: &str) -> String {
+        let p = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/chain").join(name);
+        std::fs::read_to_string(&p).unwrap_or_else(|e| panic!("{}: {e}", p.display()))
+    }
+
+    #[test]
+    fn edges_alternate_and_a_holding_state_fails() {
+        let c = cells_toml();
+        let e = node_edges(&c, &CHAIN, 0, Edge::Rise).unwrap();
+        assert_eq!(e, vec![Edge::Rise, Edge::Fall, Edge::Rise, Edge::Fall, Edge::Rise, Edge::Fall]);
+        let e = node_edges(&c, &CHAIN, 3, Edge::Fall).unwrap();
+        assert_eq!(e, vec![Edge::Fall, Edge::Rise, Edge::Fall]);
+        let held = [Stage { kind: "NAND2xp33", input: "A", output: "Y", side: &[("B", false)] }];
+        assert!(node_edges(&c, &held, 0, Edge::Rise).unwrap_err().to_string().contains("holds"));
+        let short = [Stage { kind: "NAND2xp33", input: "A", output: "Y", side: &[] }];
+        assert!(node_edges(&c, &short, 0, Edge::Rise).is_err());
+        let wrong = [Stage { kind: "INVx1", input: "B", output: "Y", side: &[] }];
+        assert!(node_edges(&c, &wrong, 0, Edge::Rise).is_err());
+    }
+
+    #[test]
+    fn verilog_names_the_side_inputs() {
+        let (v, case) = chain_verilog(&cells_toml(), &CHAIN, Flavour::SL).unwrap();
+        assert_eq!(case, vec![("s1_B".to_string(), true), ("s3_B".to_string(), true)]);
+        assert!(v.contains("NAND2xp33_ASAP7_75t_SL u1 (.A(n1), .B(s1_B), .Y(n2));"));
+        assert!(v.contains("INVx1_ASAP7_75t_SL u4 (.A(n4), .Y(y));"));
+        assert!(v.contains("module chain (a, s1_B, s3_B, y);"));
+    }
+
+    #[test]
+    fn subckt_ports_join_continuations_and_fail_when_missing() {
+        let t = ".subckt X VSS VDD\n+ A Y\nm1 a b c d e\n.ends\n.SUBCKT Z A\n.ends\n";
+        assert_eq!(subckt_ports(t, "X").unwrap(), vec!["VSS", "VDD", "A", "Y"]);
+        assert_eq!(subckt_ports(t, "Z").unwrap(), vec!["A"]);
+        assert!(subckt_ports(t, "Q").is_err());
+        assert!(subckt_ports(&format!("{t}.subckt X A\n.ends\n"), "X").is_err());
+    }
+
+    #[test]
+    fn sta_report_parses_and_matches_the_chain() {
+        let c = cells_toml();
+        let pts = parse_chain_sta(&case("sta-good.txt")).unwrap();
+        let r = sta_delays(&c, &CHAIN, Edge::Rise, &pts[&Edge::Rise]).unwrap();
+        assert!((r.path_ps - 60.0).abs() < 1e-9);
+        assert_eq!(r.stage_ps, vec![10.0, 15.0, 10.0, 15.0, 10.0]);
+        assert_eq!(r.slew_ps[0], 20.0);
+        let f = sta_delays(&c, &CHAIN, Edge::Fall, &pts[&Edge::Fall]).unwrap();
+        assert!((f.path_ps - 50.0).abs() < 1e-9);
+        // the rising input's points do not fit a falling input
+        assert!(sta_delays(&c, &CHAIN, Edge::Fall, &pts[&Edge::Rise]).is_err());
+    }
+
+    #[test]
+    fn garbled_or_missing_sta_report_fails() {
+        let c = cells_toml();
+        for (name, what) in [
+            ("sta-warning.txt", "warned"),
+            ("sta-no-done.txt", "lf_done"),
+            ("sta-garbled-arrival.txt", "not a number"),
+            ("sta-stray-line.txt", "not a line"),
+            ("sta-no-fall.txt", "no path"),
+            ("sta-two-paths.txt", "one expected"),
+            ("sta-empty.txt", "lf_done"),
+        ] {
+            let e = parse_chain_sta(&case(name)).unwrap_err();
+            assert!(format!("{e:#}").contains(what), "{name}: {e:#}");
+        }
+        // parsed, but not the chain: a pin missing, an edge that does not follow the functions
+        for name in ["sta-missing-pin.txt", "sta-wrong-edge.txt"] {
+            let pts = parse_chain_sta(&case(name)).unwrap();
+            assert!(sta_delays(&c, &CHAIN, Edge::Rise, &pts[&Edge::Rise]).is_err(), "{name}");
+        }
+    }
+
+    #[test]
+    fn pct_and_worst_pick_in_both_orders() {
+        assert!((pct(110.0, 100.0).unwrap() - 10.0).abs() < 1e-12);
+        assert!((pct(90.0, 100.0).unwrap() - 10.0).abs() < 1e-12);
+        assert!(pct(1.0, 0.0).is_err());
+        assert!(pct(f64::NAN, 1.0).is_err());
+        let a = ("chain_R_rise_pct".to_string(), 3.0);
+        let b = ("chain_SL_fall_pct".to_string(), 7.5);
+        assert_eq!(worst(&[a.clone(), b.clone()]).unwrap(), b);
+        assert_eq!(worst(&[b.clone(), a.clone()]).unwrap(), b);
+        assert!(worst(&[]).is_err());
+        assert!(worst(&[a, ("x".to_string(), f64::NAN)]).is_err());
+    }
+
+    #[test]
+    fn stage_sum_tolerance_just_past() {
+        assert!(sum_check(104.99, 100.0, 5.0).is_ok());
+        assert!(sum_check(105.01, 100.0, 5.0).is_err());
+        assert!(sum_check(94.99, 100.0, 5.0).is_err());
+    }
+
+    #[test]
+    fn missing_variable_and_folder_are_named() {
+        assert!(env_var("LEDGER_FARAD_NOKIT_VAR").unwrap_err().to_string().contains("LEDGER_FARAD_NOKIT_VAR"));
+        let d = std::env::temp_dir().join(format!("lf-chain-nolib-{}", std::process::id()));
+        std::fs::create_dir_all(&d).unwrap();
+        assert!(lib_dir(&d, "tt").unwrap_err().to_string().contains("build/lib/tt"));
+        std::fs::create_dir_all(d.join("build/lib/tt")).unwrap();
+        let libs = lib_dir(&d, "tt").unwrap();
+        assert!(merged_lib(&libs, "tt", Flavour::L).unwrap_err().to_string().contains("ledger_farad_L_tt.lib"));
+        std::fs::remove_dir_all(&d).unwrap();
+    }
+
+    /// Architecture, section 6, last bullet: at one point (R, rising input) each stage is
+    /// simulated alone, driven by an ideal ramp whose 10-90 % time is the transition measured at
+    /// its input in the chain, and loaded by the rest of the chain as it stands (the next cell's
+    /// pin with its side input tied, and so on to the 2 fF). The sum of these stage delays must
+    /// agree with the chain's SPICE path delay within 5 %; the difference is printed.
+    #[test]
+    fn stage_delays_sum_to_chain_path() {
+        const TOL_PCT: f64 = 5.0;
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let kit = Kit::from_env().unwrap();
+        let c = cells_toml();
+        let fl = Flavour::R;
+        let kn = KitNetlist::read(kit.netlist(fl).unwrap()).unwrap();
+        let dir = root.join("build").join("test-chain").join(std::process::id().to_string());
+        let mut texts = Vec::new();
+        for kind in ["INVx1", "NAND2xp33"] {
+            texts.push(extract(&kn, &kit::cell_name(kind, fl)).unwrap().text);
+        }
+        let tref: Vec<&str> = texts.iter().map(|s| s.as_str()).collect();
+        let netlist = crate::build::write_netlist(&dir, "chain_R", &tref).unwrap();
+        let net_text = std::fs::read_to_string(&netlist).unwrap();
+        let h = app::shipped_header(&kit, fl, &kit::cell_name("INVx1", fl)).unwrap();
+        let setup = app::project_setup(&kit, &h).unwrap();
+        let pool = Pool::new(&root.join("build"), 2).unwrap();
+        let n = CHAIN.len();
+
+        let whole = chain_deck(&setup, &netlist, &net_text, &c, &CHAIN, fl, 0, &[Analysis { edge: Edge::Rise, slew_ps: SLEW_PS }], STEP_PS)
+            .unwrap();
+        let (r, _) = pool.run(&[whole]).unwrap();
+        let chain = spice_delays(&r[0], 0, 0, n).unwrap();
+        let edges = node_edges(&c, &CHAIN, 0, Edge::Rise).unwrap();
+
+        let mut decks = Vec::new();
+        for k in 0..n {
+            let a = Analysis { edge: edges[k], slew_ps: chain.slew_ps[k] };
+            decks.push(chain_deck(&setup, &netlist, &net_text, &c, &CHAIN, fl, k, &[a], STEP_PS).unwrap());
+        }
+        let (rs, _) = pool.run(&decks).unwrap();
+        let mut sum = 0.0;
+        for (k, r) in rs.iter().enumerate() {
+            let alone = spice_delays(r, 0, k, n).unwrap();
+            eprintln!(
+                "stage {k} {}: in chain {:.3} ps, alone (ramp {:.3} ps) {:.3} ps",
+                CHAIN[k].kind, chain.stage_ps[k], chain.slew_ps[k], alone.stage_ps[0]
+            );
+            sum += alone.stage_ps[0];
+        }
+        let d = sum_check(sum, chain.path_ps, TOL_PCT).unwrap();
+        eprintln!("chain R rise: path {:.3} ps, sum of stages alone {sum:.3} ps, difference {d:.3} % (tolerance {TOL_PCT} %)", chain.path_ps);
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+}

@@ -1,0 +1,19 @@
+//! ledger-farad: input pin capacitance of ASAP7 combinational cells, written as Liberty.
+pub mod app;
+pub mod build;
+pub mod cache;
+pub mod calibrate;
+pub mod cells;
+pub mod deck;
+pub mod kit;
+pub mod liberty;
+pub mod measure;
+pub mod methods;
+pub mod model;
+pub mod netlist;
+pub mod pool;
+pub mod sim;
+pub mod tables;
+pub mod chain;
+pub mod mapbench;
+pub mod verify;

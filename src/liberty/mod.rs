@@ -1,0 +1,4 @@
+pub mod header;
+pub mod merge;
+pub mod reader;
+pub mod writer;

@@ -1,0 +1,889 @@
+//! Liberty writer: a whole library from the shipped header and the characterised cells
+//! (architecture, section 5.11). Times arrive in ps and capacitances in fF; they are written
+//! in the header's units. Header values are copied, never table values.
+
+use super::header::Header;
+use super::reader::fmt_num;
+use crate::model::{CellModel, InputPin, OutputPin, Table};
+use anyhow::{anyhow, bail, Result};
+use std::fmt::Write as _;
+
+/// The one table template every timing table names; each table's own index_1 and index_2
+/// override it.
+pub const TEMPLATE: &str = "delay_template";
+
+/// Significant digits of every characterised number written (header values are copied exactly).
+pub const DIGITS: usize = 7;
+
+/// A time in ps in the header's time unit.
+pub fn time_out(ps: f64, header: &Header) -> Result<f64> {
+    Ok(ps / header.time_unit_ps()?)
+}
+
+/// A capacitance in fF in the header's capacitance unit.
+pub fn cap_out(ff: f64, header: &Header) -> Result<f64> {
+    Ok(ff / header.cap_unit_ff()?)
+}
+
+/// A number rounded to [`DIGITS`] significant digits, written so it reads back to that value.
+pub fn fmt_sig(x: f64) -> String {
+    if x == 0.0 {
+        return "0".to_string();
+    }
+    let r: f64 = format!("{:.*e}", DIGITS - 1, x)
+        .parse()
+        .expect("a formatted finite number parses");
+    fmt_num(r)
+}
+
+fn is_name(s: &str) -> bool {
+    let mut cs = s.chars();
+    matches!(cs.next(), Some(c) if c.is_ascii_alphabetic() || c == '_')
+        && cs.all(|c| c.is_ascii_alphanumeric() || c == '_')
+}
+
+fn need_name(what: &str, s: &str) -> Result<()> {
+    if is_name(s) {
+        Ok(())
+    } else {
+        bail!("{what} '{s}' is not a plain Liberty name")
+    }
+}
+
+fn need_text(what: &str, s: &str) -> Result<()> {
+    if s.contains('"') || s.contains('\n') || s.contains('\\') {
+        bail!("{what} '{s}' holds '\"', '\\' or a line break");
+    }
+    Ok(())
+}
+
+fn need_comment(what: &str, s: &str) -> Result<()> {
+    if s.contains("*/") || s.contains('\n') || s.contains('\r') {
+        bail!("{what} '{s}' holds '*/' or a line break");
+    }
+    Ok(())
+}
+
+/// A measured quantity: finite and not negative.
+fn need_value(what: &str, x: f64) -> Result<()> {
+    if !x.is_finite() {
+        bail!("{what} is not finite ({x})");
+    }
+    if x < 0.0 {
+        bail!("{what} is negative ({x})");
+    }
+    Ok(())
+}
+
+fn check_header(h: &Header) -> Result<()> {
+    h.check_supported()?;
+    need_name("delay_model", &h.delay_model)?;
+    for (n, v) in [
+        ("time_unit", &h.time_unit),
+        ("voltage_unit", &h.voltage_unit),
+        ("current_unit", &h.current_unit),
+        ("pulling_resistance_unit", &h.pulling_resistance_unit),
+        ("leakage_power_unit", &h.leakage_power_unit),
+    ] {
+        need_text(n, v)?;
+    }
+    need_name("capacitive_load_unit", &h.capacitive_load_unit.1)?;
+    need_name("operating_conditions", &h.operating_conditions.name)?;
+    if h.default_operating_conditions != h.operating_conditions.name {
+        bail!(
+            "default_operating_conditions '{}' is not the operating_conditions '{}'",
+            h.default_operating_conditions,
+            h.operating_conditions.name
+        );
+    }
+    for (n, v) in &h.voltage_map {
+        need_name("voltage_map name", n)?;
+        if !v.is_finite() {
+            bail!("voltage_map ({n}, {v}) is not finite");
+        }
+    }
+    let nums = [
+        ("slew_derate_from_library", h.slew_derate_from_library),
+        ("nom_process", h.nom_process),
+        ("nom_voltage", h.nom_voltage),
+        ("nom_temperature", h.nom_temperature),
+        (
+            "operating_conditions process",
+            h.operating_conditions.process,
+        ),
+        (
+            "operating_conditions voltage",
+            h.operating_conditions.voltage,
+        ),
+        (
+            "operating_conditions temperature",
+            h.operating_conditions.temperature,
+        ),
+        ("capacitive_load_unit factor", h.capacitive_load_unit.0),
+    ];
+    for (n, v) in nums.iter().chain(h.thresholds().iter()) {
+        if !v.is_finite() {
+            bail!("{n} is not finite ({v})");
+        }
+    }
+    Ok(())
+}
+
+/// Converted, rounded numbers of an axis; strictly increasing after rounding.
+fn axis(what: &str, xs: &[f64], conv: impl Fn(f64) -> Result<f64>) -> Result<String> {
+    if xs.is_empty() {
+        bail!("{what} is empty");
+    }
+    let mut out = Vec::new();
+    let mut last: Option<f64> = None;
+    for (k, &x) in xs.iter().enumerate() {
+        need_value(&format!("{what}[{k}]"), x)?;
+        let s = fmt_sig(conv(x)?);
+        let r: f64 = s.parse()?;
+        if let Some(l) = last {
+            if r <= l {
+                bail!("{what} is not increasing at [{k}]: {l} then {r} (as written)");
+            }
+        }
+        last = Some(r);
+        out.push(s);
+    }
+    Ok(out.join(", "))
+}
+
+/// The name of the table template of one pair of indices as written: ABC (in Yosys) takes a
+/// table's size from its template, so each shape of table has a template of its own, holding
+/// its indices; a short hash of the indices keeps names apart across cells (and merges).
+pub fn template_name(i1: &str, i2: &str, n1: usize, n2: usize) -> String {
+    let h = blake3::hash(format!("{i1}|{i2}").as_bytes()).to_hex();
+    format!("{TEMPLATE}_{n1}x{n2}_{}", &h[..8])
+}
+
+/// Every distinct (index_1, index_2) of the cells' tables, as written, with its template name.
+fn templates(h: &Header, cells: &[CellModel]) -> Result<Vec<(String, String, String)>> {
+    let mut v: Vec<(String, String, String)> = Vec::new();
+    for c in cells {
+        for o in &c.outputs {
+            for tm in &o.timings {
+                for tb in [&tm.cell_rise, &tm.rise_transition, &tm.cell_fall, &tm.fall_transition] {
+                    let i1 = axis("index_1", &tb.index_1, |x| time_out(x, h))?;
+                    let i2 = axis("index_2", &tb.index_2, |x| cap_out(x, h))?;
+                    let name = template_name(&i1, &i2, tb.index_1.len(), tb.index_2.len());
+                    if !v.iter().any(|(n, _, _)| *n == name) {
+                        v.push((name, i1, i2));
+                    }
+                }
+            }
+        }
+    }
+    Ok(v)
+}
+
+fn write_table(out: &mut String, h: &Header, kind: &str, where_: &str, t: &Table) -> Result<()> {
+    let what = format!("{where_} {kind}");
+    let i1 = axis(&format!("{what} index_1"), &t.index_1, |x| time_out(x, h))?;
+    let i2 = axis(&format!("{what} index_2"), &t.index_2, |x| cap_out(x, h))?;
+    if t.values.len() != t.index_1.len() {
+        bail!(
+            "{what}: {} rows for {} index_1 points",
+            t.values.len(),
+            t.index_1.len()
+        );
+    }
+    let mut rows = Vec::new();
+    for (i, row) in t.values.iter().enumerate() {
+        if row.len() != t.index_2.len() {
+            bail!(
+                "{what}: row {i} has {} values for {} index_2 points",
+                row.len(),
+                t.index_2.len()
+            );
+        }
+        let mut cells = Vec::new();
+        for (j, &v) in row.iter().enumerate() {
+            // A cell delay may be negative (a slow input edge into a light load: the output
+            // crosses its threshold first); a transition may not.
+            if kind.starts_with("cell_") {
+                if !v.is_finite() {
+                    bail!("{what} values[{i}][{j}] is not finite ({v})");
+                }
+            } else {
+                need_value(&format!("{what} values[{i}][{j}]"), v)?;
+            }
+            cells.push(fmt_sig(time_out(v, h)?));
+        }
+        rows.push(format!("            \"{}\"", cells.join(", ")));
+    }
+    let tname = template_name(&i1, &i2, t.index_1.len(), t.index_2.len());
+    writeln!(out, "        {kind} ({tname}) {{")?;
+    writeln!(out, "          index_1 (\"{i1}\");")?;
+    writeln!(out, "          index_2 (\"{i2}\");")?;
+    writeln!(out, "          values ( \\")?;
+    writeln!(out, "{} \\", rows.join(", \\\n"))?;
+    writeln!(out, "          );")?;
+    writeln!(out, "        }}")?;
+    Ok(())
+}
+
+fn check_range(what: &str, nominal: f64, (lo, hi): (f64, f64)) -> Result<()> {
+    need_value(&format!("{what}_range min"), lo)?;
+    need_value(&format!("{what}_range max"), hi)?;
+    if lo > hi {
+        bail!("{what}_range ({lo}, {hi}): min above max");
+    }
+    if nominal < lo || nominal > hi {
+        bail!("{what} {nominal} lies outside its range ({lo}, {hi})");
+    }
+    Ok(())
+}
+
+fn write_input(out: &mut String, h: &Header, cell: &str, p: &InputPin) -> Result<()> {
+    let w = format!("cell {cell} pin {}", p.name);
+    need_value(&format!("{w} capacitance"), p.capacitance_ff)?;
+    need_value(&format!("{w} rise_capacitance"), p.rise_capacitance_ff)?;
+    need_value(&format!("{w} fall_capacitance"), p.fall_capacitance_ff)?;
+    let larger = p.rise_capacitance_ff.max(p.fall_capacitance_ff);
+    if (p.capacitance_ff - larger).abs() > 1e-12 * larger {
+        bail!(
+            "{w}: capacitance {} is not the larger of rise {} and fall {}",
+            p.capacitance_ff,
+            p.rise_capacitance_ff,
+            p.fall_capacitance_ff
+        );
+    }
+    check_range(
+        &format!("{w} rise_capacitance"),
+        p.rise_capacitance_ff,
+        p.rise_capacitance_range_ff,
+    )?;
+    check_range(
+        &format!("{w} fall_capacitance"),
+        p.fall_capacitance_ff,
+        p.fall_capacitance_range_ff,
+    )?;
+    let c = |x: f64| -> Result<String> { Ok(fmt_sig(cap_out(x, h)?)) };
+    writeln!(out, "    pin ({}) {{", p.name)?;
+    writeln!(out, "      direction : input;")?;
+    writeln!(out, "      related_power_pin : VDD;")?;
+    writeln!(out, "      related_ground_pin : VSS;")?;
+    writeln!(out, "      capacitance : {};", c(p.capacitance_ff)?)?;
+    writeln!(
+        out,
+        "      rise_capacitance : {};",
+        c(p.rise_capacitance_ff)?
+    )?;
+    writeln!(
+        out,
+        "      fall_capacitance : {};",
+        c(p.fall_capacitance_ff)?
+    )?;
+    let (lo, hi) = p.rise_capacitance_range_ff;
+    writeln!(
+        out,
+        "      rise_capacitance_range ({}, {});",
+        c(lo)?,
+        c(hi)?
+    )?;
+    let (lo, hi) = p.fall_capacitance_range_ff;
+    writeln!(
+        out,
+        "      fall_capacitance_range ({}, {});",
+        c(lo)?,
+        c(hi)?
+    )?;
+    writeln!(out, "    }}")?;
+    Ok(())
+}
+
+fn write_output(out: &mut String, h: &Header, cell: &CellModel, p: &OutputPin) -> Result<()> {
+    let w = format!("cell {} pin {}", cell.name, p.name);
+    if p.function.trim().is_empty() {
+        bail!("{w}: function is empty");
+    }
+    need_text(&format!("{w} function"), &p.function)?;
+    if p.timings.is_empty() {
+        bail!("{w}: no timing arc");
+    }
+    writeln!(out, "    pin ({}) {{", p.name)?;
+    writeln!(out, "      direction : output;")?;
+    writeln!(out, "      function : \"{}\";", p.function)?;
+    writeln!(out, "      related_power_pin : VDD;")?;
+    writeln!(out, "      related_ground_pin : VSS;")?;
+    let mut seen: Vec<&str> = Vec::new();
+    for t in &p.timings {
+        if !cell.inputs.iter().any(|i| i.name == t.related_pin) {
+            bail!(
+                "{w}: related_pin '{}' is not an input pin of the cell",
+                t.related_pin
+            );
+        }
+        if seen.contains(&t.related_pin.as_str()) {
+            bail!(
+                "{w}: two timing groups from related_pin '{}'",
+                t.related_pin
+            );
+        }
+        seen.push(&t.related_pin);
+        let wt = format!("{w} timing from {}", t.related_pin);
+        writeln!(out, "      timing () {{")?;
+        writeln!(out, "        related_pin : \"{}\";", t.related_pin)?;
+        writeln!(out, "        timing_sense : {};", t.timing_sense.liberty())?;
+        writeln!(out, "        timing_type : combinational;")?;
+        write_table(out, h, "cell_rise", &wt, &t.cell_rise)?;
+        write_table(out, h, "rise_transition", &wt, &t.rise_transition)?;
+        write_table(out, h, "cell_fall", &wt, &t.cell_fall)?;
+        write_table(out, h, "fall_transition", &wt, &t.fall_transition)?;
+        writeln!(out, "      }}")?;
+    }
+    writeln!(out, "    }}")?;
+    Ok(())
+}
+
+fn write_cell(out: &mut String, h: &Header, c: &CellModel) -> Result<()> {
+    need_name("cell name", &c.name)?;
+    if c.inputs.is_empty() || c.outputs.is_empty() {
+        bail!(
+            "cell {}: needs at least one input and one output pin",
+            c.name
+        );
+    }
+    if !(c.area_um2.is_finite() && c.area_um2 > 0.0) {
+        bail!("cell {}: area {} is not positive", c.name, c.area_um2);
+    }
+    let mut names: Vec<&str> = Vec::new();
+    for n in c
+        .inputs
+        .iter()
+        .map(|p| &p.name)
+        .chain(c.outputs.iter().map(|p| &p.name))
+    {
+        need_name(&format!("cell {} pin name", c.name), n)?;
+        if n == "VDD" || n == "VSS" || names.contains(&n.as_str()) {
+            bail!(
+                "cell {}: pin name '{n}' appears twice or is a supply",
+                c.name
+            );
+        }
+        names.push(n);
+    }
+    writeln!(out, "  cell ({}) {{", c.name)?;
+    for line in &c.comments {
+        need_comment(&format!("cell {} comment", c.name), line)?;
+        writeln!(out, "    /* {line} */")?;
+    }
+    writeln!(out, "    area : {};", fmt_sig(c.area_um2))?;
+    writeln!(out, "    pg_pin (VDD) {{")?;
+    writeln!(out, "      pg_type : primary_power;")?;
+    writeln!(out, "      voltage_name : VDD;")?;
+    writeln!(out, "    }}")?;
+    writeln!(out, "    pg_pin (VSS) {{")?;
+    writeln!(out, "      pg_type : primary_ground;")?;
+    writeln!(out, "      voltage_name : VSS;")?;
+    writeln!(out, "    }}")?;
+    for p in &c.inputs {
+        write_input(out, h, &c.name, p)?;
+    }
+    for p in &c.outputs {
+        write_output(out, h, c, p)?;
+    }
+    writeln!(out, "  }}")?;
+    Ok(())
+}
+
+/// The library header lines, from `library (...) {` to the table template, as written.
+fn write_head(out: &mut String, lib_name: &str, h: &Header) -> Result<()> {
+    let n = fmt_num;
+    writeln!(out, "library ({lib_name}) {{")?;
+    writeln!(out, "  delay_model : {};", h.delay_model)?;
+    writeln!(out, "  time_unit : \"{}\";", h.time_unit)?;
+    writeln!(out, "  voltage_unit : \"{}\";", h.voltage_unit)?;
+    writeln!(out, "  current_unit : \"{}\";", h.current_unit)?;
+    writeln!(
+        out,
+        "  pulling_resistance_unit : \"{}\";",
+        h.pulling_resistance_unit
+    )?;
+    writeln!(out, "  leakage_power_unit : \"{}\";", h.leakage_power_unit)?;
+    writeln!(
+        out,
+        "  capacitive_load_unit ({}, {});",
+        n(h.capacitive_load_unit.0),
+        h.capacitive_load_unit.1
+    )?;
+    for (name, v) in &h.voltage_map {
+        writeln!(out, "  voltage_map ({name}, {});", n(*v))?;
+    }
+    for (name, v) in h.thresholds() {
+        writeln!(out, "  {name} : {};", n(v))?;
+    }
+    writeln!(
+        out,
+        "  slew_derate_from_library : {};",
+        n(h.slew_derate_from_library)
+    )?;
+    writeln!(out, "  nom_process : {};", n(h.nom_process))?;
+    writeln!(out, "  nom_temperature : {};", n(h.nom_temperature))?;
+    writeln!(out, "  nom_voltage : {};", n(h.nom_voltage))?;
+    let oc = &h.operating_conditions;
+    writeln!(out, "  operating_conditions ({}) {{", oc.name)?;
+    writeln!(out, "    process : {};", n(oc.process))?;
+    writeln!(out, "    temperature : {};", n(oc.temperature))?;
+    writeln!(out, "    voltage : {};", n(oc.voltage))?;
+    writeln!(out, "  }}")?;
+    writeln!(
+        out,
+        "  default_operating_conditions : {};",
+        h.default_operating_conditions
+    )?;
+    Ok(())
+}
+
+fn write_templates(out: &mut String, tpl: &[(String, String, String)]) -> Result<()> {
+    for (name, i1, i2) in tpl {
+        writeln!(out, "  lu_table_template ({name}) {{")?;
+        writeln!(out, "    variable_1 : input_net_transition;")?;
+        writeln!(out, "    variable_2 : total_output_net_capacitance;")?;
+        writeln!(out, "    index_1 (\"{i1}\");")?;
+        writeln!(out, "    index_2 (\"{i2}\");")?;
+        writeln!(out, "  }}")?;
+    }
+    Ok(())
+}
+
+/// A complete library: a comment block naming how it was made, the header copied from the
+/// shipped file, one table template, then each cell. Fails on any value it cannot write
+/// faithfully (see the checks in this file).
+pub fn write_library(
+    lib_name: &str,
+    header: &Header,
+    cells: &[CellModel],
+    generated_by: &[String],
+) -> Result<String> {
+    need_name("library name", lib_name)?;
+    check_header(header).map_err(|e| anyhow!("header of {}: {e}", header.library))?;
+    if cells.is_empty() {
+        bail!("library {lib_name}: no cell to write");
+    }
+    let mut out = String::new();
+    writeln!(out, "/*")?;
+    writeln!(
+        out,
+        " * Generated by ledger-farad; do not edit this file, regenerate it."
+    )?;
+    for line in generated_by {
+        need_comment("generated_by line", line)?;
+        writeln!(out, " * {line}")?;
+    }
+    writeln!(out, " */")?;
+    write_head(&mut out, lib_name, header)?;
+    write_templates(&mut out, &templates(header, cells)?)?;
+    let mut seen: Vec<&str> = Vec::new();
+    for c in cells {
+        if seen.contains(&c.name.as_str()) {
+            bail!("library {lib_name}: cell {} given twice", c.name);
+        }
+        seen.push(&c.name);
+        write_cell(&mut out, header, c)?;
+    }
+    writeln!(out, "}}")?;
+    Ok(out)
+}
+
+#[cfg(test)]
+pub(crate) mod tests {
+    use super::super::header::{header_of, OperatingConditions};
+    use super::super::reader::{parse, Group, Value};
+    use super::*;
+    use crate::model::{Sense, Timing};
+
+    pub(crate) fn header(time_unit: &str, cap: (f64, &str)) -> Header {
+        Header {
+            library: "made_up".into(),
+            delay_model: "table_lookup".into(),
+            time_unit: time_unit.into(),
+            capacitive_load_unit: (cap.0, cap.1.into()),
+            voltage_unit: "1V".into(),
+            current_unit: "1mA".into(),
+            pulling_resistance_unit: "1kohm".into(),
+            leakage_power_unit: "1pW".into(),
+            input_threshold_pct_rise: 50.0,
+            input_threshold_pct_fall: 50.0,
+            output_threshold_pct_rise: 50.0,
+            output_threshold_pct_fall: 50.0,
+            slew_lower_threshold_pct_rise: 10.0,
+            slew_lower_threshold_pct_fall: 10.0,
+            slew_upper_threshold_pct_rise: 90.0,
+            slew_upper_threshold_pct_fall: 90.0,
+            slew_derate_from_library: 1.0,
+            nom_process: 1.0,
+            nom_voltage: 0.7,
+            nom_temperature: 25.0,
+            operating_conditions: OperatingConditions {
+                name: "PVT_0P7V_25C".into(),
+                process: 1.0,
+                voltage: 0.7,
+                temperature: 25.0,
+            },
+            default_operating_conditions: "PVT_0P7V_25C".into(),
+            voltage_map: vec![
+                ("VDD".into(), 0.7),
+                ("VSS".into(), 0.0),
+                ("GND".into(), 0.0),
+            ],
+        }
+    }
+
+    fn table(base: f64) -> Table {
+        Table {
+            index_1: vec![5.0, 40.0],
+            index_2: vec![0.25, 2.0],
+            values: vec![vec![base, base * 2.5], vec![base * 1.7, base * 3.1]],
+        }
+    }
+
+    /// A made-up inverter with a 2x2 table (no kit value).
+    pub(crate) fn inverter(name: &str) -> CellModel {
+        CellModel {
+            name: name.into(),
+            area_um2: 0.04374,
+            inputs: vec![InputPin {
+                name: "A".into(),
+                capacitance_ff: 0.5,
+                rise_capacitance_ff: 0.45,
+                fall_capacitance_ff: 0.5,
+                rise_capacitance_range_ff: (0.41, 0.47),
+                fall_capacitance_range_ff: (0.44, 0.5),
+            }],
+            outputs: vec![OutputPin {
+                name: "Y".into(),
+                function: "(!A)".into(),
+                timings: vec![Timing {
+                    related_pin: "A".into(),
+                    timing_sense: Sense::NegativeUnate,
+                    cell_rise: table(10.0),
+                    cell_fall: table(8.123456789),
+                    rise_transition: table(12.0),
+                    fall_transition: table(9.0),
+                }],
+            }],
+            comments: vec!["made-up inverter for the writer's tests".into()],
+        }
+    }
+
+    fn table_of(g: &Group, kind: &str) -> (Vec<f64>, Vec<f64>, Vec<Vec<f64>>) {
+        let t = g.groups_of(kind).next().unwrap();
+        let i1 = t.complex("index_1").unwrap()[0].nums().unwrap();
+        let i2 = t.complex("index_2").unwrap()[0].nums().unwrap();
+        let v = t
+            .complex("values")
+            .unwrap()
+            .iter()
+            .map(|v| v.nums().unwrap())
+            .collect();
+        (i1, i2, v)
+    }
+
+    fn close(a: f64, b: f64) -> bool {
+        (a - b).abs() <= 1e-6 * a.abs().max(b.abs())
+    }
+
+    #[test]
+    fn writer_then_reader_gives_the_numbers_back() {
+        for (tu, cu, tps, cff) in [
+            ("1ps", (1.0, "ff"), 1.0, 1.0),
+            ("1ns", (1.0, "pf"), 1e3, 1e3),
+        ] {
+            let h = header(tu, cu);
+            let cell = inverter("INVx1_ASAP7_75t_R");
+            let text = write_library(
+                "ledger_test",
+                &h,
+                std::slice::from_ref(&cell),
+                &["test run".into()],
+            )
+            .unwrap();
+            let lib = parse(&text).unwrap();
+            let back = header_of(&lib).unwrap();
+            assert_eq!(
+                back,
+                Header {
+                    library: "ledger_test".into(),
+                    ..h.clone()
+                }
+            );
+            // one template per table shape, holding the table's own indices (ABC reads them)
+            let tpl: Vec<&Group> = lib.groups_of("lu_table_template").collect();
+            assert_eq!(tpl.len(), 1);
+            assert_eq!(tpl[0].str("variable_1").unwrap(), "input_net_transition");
+            let cr = lib.group("cell", "INVx1_ASAP7_75t_R").unwrap().group("pin", "Y").unwrap().groups_of("timing").next().unwrap().groups_of("cell_rise").next().unwrap();
+            assert_eq!(cr.args, tpl[0].args);
+            assert_eq!(cr.complex("index_1"), tpl[0].complex("index_1"));
+            assert_eq!(cr.complex("index_2"), tpl[0].complex("index_2"));
+            let c = lib.group("cell", "INVx1_ASAP7_75t_R").unwrap();
+            assert!(close(c.num("area").unwrap(), cell.area_um2));
+            let a = c.group("pin", "A").unwrap();
+            let p = &cell.inputs[0];
+            assert!(close(a.num("capacitance").unwrap() * cff, p.capacitance_ff));
+            assert!(close(
+                a.num("rise_capacitance").unwrap() * cff,
+                p.rise_capacitance_ff
+            ));
+            assert!(close(
+                a.num("fall_capacitance").unwrap() * cff,
+                p.fall_capacitance_ff
+            ));
+            let r = a.complex("rise_capacitance_range").unwrap();
+            assert!(close(
+                r[0].as_num().unwrap() * cff,
+                p.rise_capacitance_range_ff.0
+            ));
+            assert!(close(
+                r[1].as_num().unwrap() * cff,
+                p.rise_capacitance_range_ff.1
+            ));
+            let r = a.complex("fall_capacitance_range").unwrap();
+            assert!(close(
+                r[1].as_num().unwrap() * cff,
+                p.fall_capacitance_range_ff.1
+            ));
+            let y = c.group("pin", "Y").unwrap();
+            assert_eq!(y.str("function").unwrap(), "(!A)");
+            let t = y.groups_of("timing").next().unwrap();
+            assert_eq!(t.str("related_pin").unwrap(), "A");
+            assert_eq!(
+                t.simple("timing_sense"),
+                Some(&Value::Word("negative_unate".into()))
+            );
+            assert_eq!(t.str("timing_type").unwrap(), "combinational");
+            let want = &cell.outputs[0].timings[0];
+            for (kind, tab) in [
+                ("cell_rise", &want.cell_rise),
+                ("cell_fall", &want.cell_fall),
+                ("rise_transition", &want.rise_transition),
+                ("fall_transition", &want.fall_transition),
+            ] {
+                let (i1, i2, v) = table_of(t, kind);
+                assert_eq!(i1.len(), 2);
+                for (a, b) in i1.iter().zip(&tab.index_1) {
+                    assert!(close(a * tps, *b), "{kind} index_1");
+                }
+                for (a, b) in i2.iter().zip(&tab.index_2) {
+                    assert!(close(a * cff, *b), "{kind} index_2");
+                }
+                for (ra, rb) in v.iter().zip(&tab.values) {
+                    assert_eq!(ra.len(), rb.len());
+                    for (a, b) in ra.iter().zip(rb) {
+                        assert!(close(a * tps, *b), "{kind} value {a} vs {b}");
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn units_are_converted_by_the_header() {
+        let ff = header("1ps", (1.0, "ff"));
+        let pf = header("1ns", (1.0, "pf"));
+        assert_eq!(fmt_sig(cap_out(0.5, &ff).unwrap()), "0.5");
+        assert_eq!(fmt_sig(cap_out(0.5, &pf).unwrap()), "0.0005");
+        assert_eq!(fmt_sig(time_out(10.0, &pf).unwrap()), "0.01");
+        assert_eq!(fmt_sig(time_out(10.0, &ff).unwrap()), "10");
+        let text = write_library("l", &pf, &[inverter("INV")], &[]).unwrap();
+        assert!(text.contains("capacitance : 0.0005;"), "{text}");
+        assert!(text.contains("index_1 (\"0.005, 0.04\");"), "{text}");
+        assert!(text.contains("index_2 (\"0.00025, 0.002\");"), "{text}");
+        assert!(text.contains("\"0.01, 0.025\""), "{text}");
+        assert_eq!(fmt_sig(8.123456789), "8.123457");
+        assert_eq!(fmt_sig(123456789.0), "123456800");
+        assert_eq!(fmt_sig(-0.0), "0");
+    }
+
+    fn refused(c: CellModel, what: &str) {
+        let h = header("1ps", (1.0, "ff"));
+        let e = write_library("l", &h, &[c], &[]).unwrap_err().to_string();
+        assert!(e.contains(what), "want '{what}' in: {e}");
+    }
+
+    #[test]
+    fn refuses_values_it_cannot_write() {
+        let mut c = inverter("INV");
+        c.inputs[0].rise_capacitance_ff = f64::NAN;
+        refused(c, "not finite");
+        let mut c = inverter("INV");
+        c.outputs[0].timings[0].rise_transition.values[1][0] = -1.0;
+        refused(c, "negative");
+        // a negative cell delay is legal Liberty and is written
+        let mut c = inverter("INV");
+        c.outputs[0].timings[0].cell_rise.values[1][0] = -1.0;
+        let h = header("1ps", (1.0, "ff"));
+        assert!(write_library("l", &h, &[c], &[]).unwrap().contains("-1"));
+        let mut c = inverter("INV");
+        c.outputs[0].timings[0].cell_fall.values[1][1] = f64::INFINITY;
+        refused(c, "not finite");
+        let mut c = inverter("INV");
+        c.outputs[0].timings[0].cell_rise.values.pop();
+        refused(c, "1 rows for 2 index_1");
+        let mut c = inverter("INV");
+        c.outputs[0].timings[0].fall_transition.values[0].push(3.0);
+        refused(c, "row 0 has 3 values");
+        let mut c = inverter("INV");
+        c.outputs[0].timings[0].cell_rise.index_1 = vec![40.0, 5.0];
+        refused(c, "not increasing");
+        let mut c = inverter("INV");
+        c.outputs[0].timings[0].cell_rise.index_2 = vec![2.0, 2.0];
+        refused(c, "not increasing");
+        // equal once rounded to 7 digits
+        let mut c = inverter("INV");
+        c.outputs[0].timings[0].cell_rise.index_2 = vec![1.0, 1.00000001];
+        refused(c, "not increasing");
+        let mut c = inverter("INV");
+        c.inputs[0].rise_capacitance_range_ff = (0.47, 0.41);
+        refused(c, "min above max");
+        // nominal outside its range, above and below
+        let mut c = inverter("INV");
+        c.inputs[0].fall_capacitance_range_ff = (0.44, 0.49);
+        refused(c, "outside its range");
+        let mut c = inverter("INV");
+        c.inputs[0].rise_capacitance_range_ff = (0.46, 0.47);
+        refused(c, "outside its range");
+        let mut c = inverter("INV");
+        c.inputs[0].capacitance_ff = 0.45;
+        refused(c, "not the larger");
+        let mut c = inverter("INV");
+        c.outputs[0].timings[0].related_pin = "B".into();
+        refused(c, "related_pin 'B'");
+        let mut c = inverter("INV");
+        c.comments.push("a */ b".into());
+        refused(c, "*/");
+        let mut c = inverter("INV");
+        c.outputs[0].function = "say \"no\"".into();
+        refused(c, "function");
+        let mut c = inverter("INV");
+        c.area_um2 = 0.0;
+        refused(c, "area");
+        let c = inverter("INV 1");
+        refused(c, "cell name");
+        let h = header("1ps", (1.0, "ff"));
+        assert!(write_library("l", &h, &[inverter("I"), inverter("I")], &[]).is_err());
+        assert!(write_library("l", &h, &[], &[]).is_err());
+        let e = write_library("l", &h, &[inverter("I")], &["x */".into()]).unwrap_err();
+        assert!(e.to_string().contains("generated_by"));
+        let mut g = h.clone();
+        g.time_unit = "1 fortnight".into();
+        assert!(write_library("l", &g, &[inverter("I")], &[])
+            .unwrap_err()
+            .to_string()
+            .contains("time_unit"));
+        let mut g = h.clone();
+        g.default_operating_conditions = "other".into();
+        assert!(write_library("l", &g, &[inverter("I")], &[]).is_err());
+    }
+}
+
+#[cfg(test)]
+mod tools {
+    use super::super::header::header_of;
+    use super::super::merge::merge;
+    use super::super::reader::read_file;
+    use super::tests::inverter;
+    use super::*;
+    use std::path::{Path, PathBuf};
+    use std::process::Command;
+
+    fn run(dir: &Path, prog: &str, args: &[&str]) -> String {
+        crate::kit::need_tool(prog).unwrap();
+        let out = Command::new(prog)
+            .args(args)
+            .current_dir(dir)
+            .output()
+            .unwrap();
+        let text = format!(
+            "{}{}",
+            String::from_utf8_lossy(&out.stdout),
+            String::from_utf8_lossy(&out.stderr)
+        );
+        eprintln!("---- {prog} {}\n{text}", args.join(" "));
+        assert!(out.status.success(), "{prog} failed: {text}");
+        text
+    }
+
+    /// OpenSTA and Yosys read a written library, and a merged one, with no warning.
+    #[test]
+    fn opensta_and_yosys_read_a_written_library() {
+        let flow = PathBuf::from(std::env::var("FLOW_HOME").expect("$FLOW_HOME is not set"));
+        let shipped =
+            flow.join("platforms/asap7/lib/NLDM/asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz");
+        let h = header_of(&read_file(&shipped).unwrap()).unwrap();
+        let d = std::env::temp_dir().join(format!("ledger-farad-tools-{}", std::process::id()));
+        std::fs::create_dir_all(&d).unwrap();
+        let one = write_library(
+            "ledger_test",
+            &h,
+            &[inverter("INVx1_ASAP7_75t_R")],
+            &["writer test".into()],
+        )
+        .unwrap();
+        std::fs::write(d.join("inv.lib"), &one).unwrap();
+        let two = write_library(
+            "ledger_test",
+            &h,
+            &[inverter("INVx2_ASAP7_75t_R")],
+            &["writer test".into()],
+        )
+        .unwrap();
+        std::fs::write(d.join("inv2.lib"), &two).unwrap();
+        let m = merge("ledger_merged", &[d.join("inv.lib"), d.join("inv2.lib")]).unwrap();
+        std::fs::write(d.join("merged.lib"), &m).unwrap();
+        std::fs::write(
+            d.join("read.tcl"),
+            r#"read_liberty inv.lib
+report_lib_cell ledger_test/INVx1_ASAP7_75t_R
+read_liberty merged.lib
+report_lib_cell ledger_merged/INVx2_ASAP7_75t_R
+read_verilog chain.v
+link_design chain
+create_clock -name clk -period 1000
+set_input_delay 0 -clock clk [get_ports a]
+set_output_delay 0 -clock clk [get_ports y]
+set_input_transition 5 [get_ports a]
+set_load 0 [get_ports y]
+report_checks -rise_from [get_ports a] -fields {slew cap} -digits 4
+report_checks -fall_from [get_ports a] -fields {slew cap} -digits 4
+"#,
+        )
+        .unwrap();
+        std::fs::write(
+            d.join("chain.v"),
+            "module chain (a, y);\n  input a;\n  output y;\n  wire n;\n\
+             INVx1_ASAP7_75t_R u1 (.A(a), .Y(n));\n  INVx2_ASAP7_75t_R u2 (.A(n), .Y(y));\nendmodule\n",
+        )
+        .unwrap();
+        let sta = run(&d, "sta", &["-no_init", "-exit", "read.tcl"]);
+        assert!(!sta.contains("Warning") && !sta.contains("Error"), "{sta}");
+        assert!(
+            sta.contains("INVx1_ASAP7_75t_R") && sta.contains("INVx2_ASAP7_75t_R"),
+            "{sta}"
+        );
+        // u1's delay is its table at 5 ps and a load of u2's A capacitance, which late
+        // analysis takes at its range maximum: fall 0.5 fF, rise 0.47 fF (bilinear in load).
+        let cell = inverter("INVx1_ASAP7_75t_R");
+        let t = &cell.outputs[0].timings[0];
+        let at = |tab: &Table, load: f64| {
+            let f = (load - tab.index_2[0]) / (tab.index_2[1] - tab.index_2[0]);
+            tab.values[0][0] + f * (tab.values[0][1] - tab.values[0][0])
+        };
+        let fall = format!("{:.4} v u1/Y", at(&t.cell_fall, 0.5));
+        let rise = format!("{:.4} ^ u1/Y", at(&t.cell_rise, 0.47));
+        assert!(
+            sta.contains(&fall) && sta.contains(&rise),
+            "want '{fall}' and '{rise}' in {sta}"
+        );
+        for f in ["inv.lib", "merged.lib"] {
+            let y = run(&d, "yosys", &["-p", &format!("read_liberty -lib {f}")]);
+            assert!(!y.contains("Warning") && !y.contains("ERROR"), "{y}");
+        }
+        if std::env::var_os("LEDGER_FARAD_KEEP").is_none() {
+            std::fs::remove_dir_all(&d).unwrap();
+        }
+    }
+}

@@ -1,0 +1,313 @@
+//! Map bench (architecture, section 6 "Yosys"; DR-11): Yosys maps a small adder-and-majority
+//! design (`synth/adder_maj.v`) with `abc -liberty` on each merged library (`synth/map.ys`, a
+//! template), and OpenSTA reads the library and the mapped netlist and reports its paths
+//! (`sta/read.tcl`). Figures: map_cells_<fl> (instances mapped; 0 fails the bench),
+//! map_sta_paths_<fl> (paths OpenSTA reports; 0 fails the bench), and map_foreign_cells (mapped
+//! instances, over all flavours, whose type is not a cell of that flavour's library).
+
+use crate::chain::{env_var, lib_dir, merged_lib, work_dir};
+use crate::deck::fill;
+use crate::kit::{self, Flavour};
+use crate::liberty::reader;
+use anyhow::{anyhow, bail, Context, Result};
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::Path;
+use std::process::Command;
+
+/// The design and its top module.
+pub const DESIGN: &str = "synth/adder_maj.v";
+pub const TOP: &str = "adder_maj";
+
+/// Names of the cells of a Liberty file.
+pub fn library_cells(lib: &Path) -> Result<BTreeSet<String>> {
+    let g = reader::read_file(lib)?;
+    let mut out = BTreeSet::new();
+    for c in g.groups_of("cell") {
+        let [name] = c.args.as_slice() else { bail!("{}: cell group without a single name", lib.display()) };
+        if !out.insert(name.clone()) {
+            bail!("{}: cell {name} is defined twice", lib.display());
+        }
+    }
+    if out.is_empty() {
+        bail!("{}: no cell", lib.display());
+    }
+    Ok(out)
+}
+
+/// Instances per cell type of the top module, from `stat -json`. The counts must add up to the
+/// module's num_cells; anything missing or of the wrong type fails.
+pub fn parse_stat(text: &str, top: &str) -> Result<BTreeMap<String, u64>> {
+    let v: serde_json::Value = serde_json::from_str(text).context("stat -json output is not JSON")?;
+    let mods = v
+        .get("modules")
+        .and_then(|m| m.as_object())
+        .ok_or_else(|| anyhow!("stat -json output has no 'modules' object"))?;
+    let key = format!("\\{top}");
+    if mods.len() != 1 || !mods.contains_key(&key) {
+        let names: Vec<&String> = mods.keys().collect();
+        bail!("stat -json: modules {names:?}, expected only {key}");
+    }
+    let m = &mods[&key];
+    let total = m
+        .get("num_cells")
+        .and_then(|x| x.as_u64())
+        .ok_or_else(|| anyhow!("stat -json: {key} has no integer num_cells"))?;
+    let by = m
+        .get("num_cells_by_type")
+        .and_then(|x| x.as_object())
+        .ok_or_else(|| anyhow!("stat -json: {key} has no num_cells_by_type object"))?;
+    let mut out = BTreeMap::new();
+    for (t, n) in by {
+        let n = n.as_u64().ok_or_else(|| anyhow!("stat -json: count of {t} is not an integer"))?;
+        out.insert(t.clone(), n);
+    }
+    let sum: u64 = out.values().sum();
+    if sum != total {
+        bail!("stat -json: cells by type add up to {sum}, num_cells is {total}");
+    }
+    Ok(out)
+}
+
+/// (all instances, instances whose type is not in the library).
+pub fn count_cells(by_type: &BTreeMap<String, u64>, lib_cells: &BTreeSet<String>) -> (u64, u64) {
+    let all = by_type.values().sum();
+    let foreign = by_type.iter().filter(|(t, _)| !lib_cells.contains(*t)).map(|(_, n)| n).sum();
+    (all, foreign)
+}
+
+/// Yosys's own warnings in its log or console output. Lines ABC prints (prefixed `ABC:`) are
+/// ABC's; ABC's failures stop Yosys with an error and a non-zero exit.
+pub fn yosys_warnings(text: &str) -> Vec<String> {
+    text.lines()
+        .map(|l| l.trim())
+        .filter(|l| l.starts_with("Warning") || l.starts_with("ERROR"))
+        .map(|l| l.to_string())
+        .collect()
+}
+
+/// Paths that sta/read.tcl reports: (startpoint, endpoint, arrival ps). Any other line (a
+/// warning, a message), a count that differs from the lines, or a missing `lf_done` fails.
+pub fn parse_read_sta(text: &str) -> Result<Vec<(String, String, f64)>> {
+    let mut paths = Vec::new();
+    let mut count = None;
+    let mut done = false;
+    for (n, line) in text.lines().enumerate() {
+        let l = line.trim();
+        let at = || format!("OpenSTA line {}: '{l}'", n + 1);
+        if l.to_ascii_lowercase().contains("warning") {
+            bail!("{}: OpenSTA warned", at());
+        }
+        if done {
+            bail!("{}: text after lf_done", at());
+        }
+        let t: Vec<&str> = l.split_whitespace().collect();
+        match t.as_slice() {
+            ["lf_path", s, e, a] if count.is_none() => {
+                let x: f64 = a.parse().map_err(|_| anyhow!("{}: arrival is not a number", at()))?;
+                if !x.is_finite() {
+                    bail!("{}: arrival is not finite", at());
+                }
+                paths.push((s.to_string(), e.to_string(), x));
+            }
+            ["lf_paths", c] if count.is_none() => {
+                count = Some(c.parse::<usize>().map_err(|_| anyhow!("{}: path count is not a number", at()))?);
+            }
+            ["lf_done"] => done = true,
+            _ => bail!("{}: not a line of sta/read.tcl", at()),
+        }
+    }
+    if !done {
+        bail!("OpenSTA output ends before lf_done");
+    }
+    let c = count.ok_or_else(|| anyhow!("OpenSTA output has no lf_paths line"))?;
+    if c != paths.len() {
+        bail!("OpenSTA counted {c} paths but listed {}", paths.len());
+    }
+    Ok(paths)
+}
+
+fn run_yosys(work: &Path, script: &Path, log: &Path) -> Result<()> {
+    if log.exists() {
+        std::fs::remove_file(log)?;
+    }
+    // ABC, started by Yosys, hangs with a long TMPDIR
+    let out = Command::new("yosys")
+        .arg("-q")
+        .arg("-l")
+        .arg(log)
+        .arg("-s")
+        .arg(script)
+        .current_dir(work)
+        .env("TMPDIR", "/tmp")
+        .stdin(std::process::Stdio::null())
+        .output()
+        .context("starting yosys")?;
+    let console = format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
+    let logtext = std::fs::read_to_string(log).with_context(|| format!("yosys wrote no log {}", log.display()))?;
+    if !out.status.success() {
+        let tail: Vec<&str> = logtext.lines().rev().take(15).collect::<Vec<_>>().into_iter().rev().collect();
+        bail!("yosys -s {} exited with {}:\n{console}\n... {}:\n{}", script.display(), out.status, log.display(), tail.join("\n"));
+    }
+    let mut w = yosys_warnings(&logtext);
+    w.extend(yosys_warnings(&console));
+    if !w.is_empty() {
+        bail!("yosys -s {} warned (log {}):\n{}", script.display(), log.display(), w.join("\n"));
+    }
+    Ok(())
+}
+
+fn run_sta(root: &Path, lib: &Path, netlist: &Path) -> Result<String> {
+    let script = kit::need_file(&root.join("sta").join("read.tcl"))?;
+    let out = Command::new("sta")
+        .args(["-no_init", "-no_splash", "-exit"])
+        .arg(&script)
+        .env("LF_LIBERTY", lib)
+        .env("LF_VERILOG", netlist)
+        .env("LF_TOP", TOP)
+        .stdin(std::process::Stdio::null())
+        .output()
+        .context("starting sta")?;
+    let stdout = String::from_utf8_lossy(&out.stdout).to_string();
+    let stderr = String::from_utf8_lossy(&out.stderr).to_string();
+    if !out.status.success() {
+        bail!("sta {} on {} exited with {}:\n{stdout}{stderr}", script.display(), netlist.display(), out.status);
+    }
+    if !stderr.trim().is_empty() {
+        bail!("sta {} on {} wrote to stderr:\n{stderr}", script.display(), netlist.display());
+    }
+    Ok(stdout)
+}
+
+/// One flavour: map, count, time. Returns (cells, foreign cells, paths).
+fn map_flavour(root: &Path, work: &Path, template: &str, design: &Path, lib: &Path, fl: Flavour) -> Result<(u64, u64, usize)> {
+    let lib_cells = library_cells(lib)?;
+    let f = fl.suffix();
+    let stat = work.join(format!("map_{f}.stat.json"));
+    let netlist = work.join(format!("map_{f}.v"));
+    let script = work.join(format!("map_{f}.ys"));
+    let log = work.join(format!("map_{f}.yosys.log"));
+    for p in [&stat, &netlist] {
+        if p.exists() {
+            std::fs::remove_file(p).with_context(|| format!("removing the old {}", p.display()))?;
+        }
+    }
+    let mut v = BTreeMap::new();
+    v.insert("liberty", lib.display().to_string());
+    v.insert("design", design.display().to_string());
+    v.insert("top", TOP.to_string());
+    v.insert("stat_json", stat.display().to_string());
+    v.insert("netlist", netlist.display().to_string());
+    std::fs::write(&script, fill(template, &v).context("filling synth/map.ys")?)?;
+    let t0 = std::time::Instant::now();
+    run_yosys(work, &script, &log)?;
+    let text = std::fs::read_to_string(&stat).with_context(|| format!("yosys wrote no {}", stat.display()))?;
+    let by_type = parse_stat(&text, TOP).with_context(|| format!("in {}", stat.display()))?;
+    let (all, foreign) = count_cells(&by_type, &lib_cells);
+    let types: Vec<String> = by_type.iter().map(|(t, n)| format!("{n} {t}")).collect();
+    eprintln!("map {f}: {} ({:.1} s): {}", lib.display(), t0.elapsed().as_secs_f64(), types.join(", "));
+    if all == 0 {
+        bail!("yosys mapped no cell of {} on {}", DESIGN, lib.display());
+    }
+    kit::need_file(&netlist)?;
+    let out = run_sta(root, lib, &netlist)?;
+    let paths = parse_read_sta(&out).with_context(|| format!("sta/read.tcl on {}", netlist.display()))?;
+    if paths.is_empty() {
+        bail!("OpenSTA reports no path in {}", netlist.display());
+    }
+    for (s, e, a) in &paths {
+        eprintln!("map {f}: path {s} -> {e}: {a:.3} ps");
+    }
+    Ok((all, foreign, paths.len()))
+}
+
+/// The map bench. Returns the figures to print, `name = number`.
+pub fn run(root: &Path) -> Result<Vec<(String, f64)>> {
+    let corner = env_var("SIGNOFF_CORNER")?;
+    let libs = lib_dir(root, &corner)?;
+    let work = work_dir(root, "map")?;
+    kit::need_tool("yosys")?;
+    kit::need_tool("sta")?;
+    let tpath = kit::need_file(&root.join("synth").join("map.ys"))?;
+    let template = std::fs::read_to_string(&tpath).with_context(|| format!("reading {}", tpath.display()))?;
+    let design = kit::need_file(&root.join(DESIGN))?;
+    let mut figs = Vec::new();
+    let mut foreign = 0u64;
+    for fl in kit::FLAVOURS {
+        let lib = merged_lib(&libs, &corner, fl)?;
+        let (all, fo, paths) = map_flavour(root, &work, &template, &design, &lib, fl)
+            .with_context(|| format!("map bench, flavour {}", fl.suffix()))?;
+        figs.push((format!("map_cells_{}", fl.suffix()), all as f64));
+        figs.push((format!("map_sta_paths_{}", fl.suffix()), paths as f64));
+        foreign += fo;
+    }
+    figs.push(("map_foreign_cells".to_string(), foreign as f64));
+    Ok(figs)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn case(name: &str) -> String {
+        let p = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/map").join(name);
+        std::fs::read_to_string(&p).unwrap_or_else(|e| panic!("{}: {e}", p.display()))
+    }
+
+    fn lib_cells() -> BTreeSet<String> {
+        ["INVx1_ASAP7_75t_R", "NAND2xp33_ASAP7_75t_R"].iter().map(|s| s.to_string()).collect()
+    }
+
+    #[test]
+    fn stat_counts_and_foreign_cells() {
+        let by = parse_stat(&case("stat-good.json"), TOP).unwrap();
+        assert_eq!(count_cells(&by, &lib_cells()), (24, 0));
+        let by = parse_stat(&case("stat-foreign.json"), TOP).unwrap();
+        assert_eq!(count_cells(&by, &lib_cells()), (25, 3));
+        let by = parse_stat(&case("stat-none.json"), TOP).unwrap();
+        assert_eq!(count_cells(&by, &lib_cells()), (0, 0));
+    }
+
+    #[test]
+    fn garbled_stat_fails() {
+        for name in ["stat-garbled.json", "stat-sum.json", "stat-other-top.json", "stat-no-types.json"] {
+            assert!(parse_stat(&case(name), TOP).is_err(), "{name}");
+        }
+        assert!(parse_stat("", TOP).is_err());
+    }
+
+    #[test]
+    fn sta_paths_parse_and_garble_fails() {
+        let p = parse_read_sta(&case("sta-good.txt")).unwrap();
+        assert_eq!(p.len(), 3);
+        assert_eq!(p[0], ("a[0]".to_string(), "co".to_string(), 120.5));
+        for (name, what) in [
+            ("sta-warning.txt", "warned"),
+            ("sta-no-done.txt", "lf_done"),
+            ("sta-count.txt", "counted"),
+            ("sta-garbled.txt", "not a number"),
+            ("sta-stray-line.txt", "not a line"),
+        ] {
+            let e = parse_read_sta(&case(name)).unwrap_err();
+            assert!(format!("{e:#}").contains(what), "{name}: {e:#}");
+        }
+        assert!(parse_read_sta("").is_err());
+    }
+
+    #[test]
+    fn yosys_warnings_are_found_and_abc_chatter_is_not() {
+        let log = "ABC: Warning: The network is combinational (run \"fraig\" or \"fraig_sweep\").\n\
+                   ABC: Warnings: genlib library reader cannot detect the buffer gate.\n\
+                   3.27. Printing statistics.\n";
+        assert!(yosys_warnings(log).is_empty());
+        let bad = format!("{log}Warning: Ignoring module adder_maj: no cells.\n");
+        assert_eq!(yosys_warnings(&bad).len(), 1);
+    }
+
+    #[test]
+    fn library_cells_read_and_missing_file_fails() {
+        let p = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/map/two-cells.lib");
+        let c = library_cells(&p).unwrap();
+        assert_eq!(c.into_iter().collect::<Vec<_>>(), vec!["INV_TEST", "NAND2_TEST"]);
+        assert!(library_cells(&p.with_file_name("absent.lib")).is_err());
+    }
+}

@@ -1,0 +1,3 @@
+library (bad) {
+  voltage_map (VDD 0.7);
+}

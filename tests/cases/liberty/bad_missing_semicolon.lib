@@ -1,0 +1,9 @@
+library (bad) {
+  delay_model : table_lookup;
+  cell (INV) {
+    area : 0.05
+    pin (A) {
+      direction : input;
+    }
+  }
+}

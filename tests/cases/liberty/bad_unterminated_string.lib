@@ -1,0 +1,4 @@
+library (bad) {
+  delay_model : table_lookup;
+  time_unit : "1ps;
+}
