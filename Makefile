@@ -22,10 +22,11 @@ lib: bin
 	$(MAKE) merge
 
 # The CI sample: NAND2xp33 and INVx1 in every flavour, tables and pin capacitances, from an
-# empty cache, then the merge.
+# empty cache, then the merge (the other built cells come from lib/tt/cells/, DR-1).
+SAMPLE := NAND2xp33,INVx1
 sample: bin
 	rm -rf build/cache build/lib/tt/cells
-	$(LF) lib --flavour all
+	$(LF) lib --cells $(SAMPLE) --flavour all
 	$(MAKE) merge
 
 # Per cell, build/ if rebuilt, else lib/tt/cells/ (DR-1).

@@ -131,13 +131,47 @@ pub fn generated_by(cmd: &str) -> Vec<String> {
     ]
 }
 
+/// The cells of a flavour that go into its merged library: built, and not left out.
+pub fn merged_cells(root: &Path, fl: Flavour) -> Result<Vec<String>> {
+    let cells = cells::read_cells(&root.join("cells.toml"))?;
+    let left = cells::read_left_out(&root.join("cells.toml"))?;
+    Ok(cells
+        .iter()
+        .filter(|c| c.built)
+        .map(|c| cell_name(&c.kind, fl))
+        .filter(|n| !left.iter().any(|l| &l.cell == n))
+        .collect())
+}
+
+/// The flavours that have a merged library: those with at least one merged cell.
+pub fn merged_flavours(root: &Path) -> Result<Vec<Flavour>> {
+    let mut v = Vec::new();
+    for fl in crate::kit::FLAVOURS {
+        if !merged_cells(root, fl)?.is_empty() {
+            v.push(fl);
+        }
+    }
+    if v.is_empty() {
+        bail!("no flavour has a cell to merge: every built cell is left out");
+    }
+    Ok(v)
+}
+
 /// Merge per flavour: per cell, the one just built if present, else the committed one (DR-1).
+/// Cells left out (cells.toml) are not merged; a flavour with none left has no library.
 pub fn merge_all(p: &Project) -> Result<Vec<PathBuf>> {
     let mut written = Vec::new();
     for fl in crate::kit::FLAVOURS {
+        let names = merged_cells(&p.root, fl)?;
+        let out = p.merged(fl);
+        if names.is_empty() {
+            if out.exists() {
+                std::fs::remove_file(&out)?;
+            }
+            continue;
+        }
         let mut files = Vec::new();
-        for c in p.cells.iter().filter(|c| c.built) {
-            let full = cell_name(&c.kind, fl);
+        for full in names {
             let b = p.built_dir().join(format!("{full}.lib"));
             let k = p.committed_dir().join(format!("{full}.lib"));
             if b.is_file() {
@@ -149,7 +183,6 @@ pub fn merge_all(p: &Project) -> Result<Vec<PathBuf>> {
             }
         }
         let text = merge::merge(&lib_name(fl), &files)?;
-        let out = p.merged(fl);
         std::fs::create_dir_all(out.parent().expect("has a parent"))?;
         std::fs::write(&out, text)?;
         written.push(out);

@@ -23,10 +23,39 @@ pub struct CellDef {
     pub built: bool,
 }
 
+/// A characterised cell whose model misses an accuracy row: it is kept in lib/tt/cells/ but left
+/// out of the merged library, and stands on signoff/pending by name with its measured error.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct LeftOut {
+    pub cell: String,
+    pub row: String,
+    pub measured: String,
+}
+
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 struct CellsFile {
     cell: Vec<CellDef>,
+    #[serde(default)]
+    left_out: Vec<LeftOut>,
+}
+
+/// The cells left out of the merged library (cells.toml, [[left_out]]).
+pub fn read_left_out(path: &Path) -> Result<Vec<LeftOut>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    let f: CellsFile = toml::from_str(&text).with_context(|| format!("in {}", path.display()))?;
+    for l in &f.left_out {
+        let kind = crate::kit::kind_of(&l.cell)?;
+        let c = find(&f.cell, kind)?;
+        if !c.built {
+            bail!("left_out names {}, whose kind is not built", l.cell);
+        }
+        if l.row.is_empty() || l.measured.is_empty() {
+            bail!("left_out {}: row and measured error are required", l.cell);
+        }
+    }
+    Ok(f.left_out)
 }
 
 pub fn read_cells(path: &Path) -> Result<Vec<CellDef>> {

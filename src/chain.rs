@@ -675,12 +675,13 @@ pub fn run(root: &Path, jobs: usize) -> Result<Vec<(String, f64)>> {
     let cells = cells::read_cells(&root.join("cells.toml"))?;
     let net_text = std::fs::read_to_string(&env.netlist).with_context(|| format!("reading {}", env.netlist.display()))?;
     let header_files = included_files(&env.header)?;
-    let pool = Pool::new(&root.join("build"), jobs)?;
+    // a cache of its own under the bench's folder, so the figures come from fresh runs
+    let pool = Pool::with_cache(&root.join("build"), jobs, &work.join("cache"))?;
     let t0 = std::time::Instant::now();
 
     let mut sta: Vec<(Flavour, BTreeMap<Edge, ChainDelays>)> = Vec::new();
     let mut decks = Vec::new();
-    for fl in kit::FLAVOURS {
+    for fl in crate::app::merged_flavours(root)? {
         let lib = merged_lib(&libs, &env.corner, fl)?;
         let th = lib_thresholds(&lib, &env)?;
         let (v, case) = chain_verilog(&cells, &CHAIN, fl)?;

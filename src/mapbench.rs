@@ -232,7 +232,7 @@ pub fn run(root: &Path) -> Result<Vec<(String, f64)>> {
     let design = kit::need_file(&root.join(DESIGN))?;
     let mut figs = Vec::new();
     let mut foreign = 0u64;
-    for fl in kit::FLAVOURS {
+    for fl in crate::app::merged_flavours(root)? {
         let lib = merged_lib(&libs, &corner, fl)?;
         let (all, fo, paths) = map_flavour(root, &work, &template, &design, &lib, fl)
             .with_context(|| format!("map bench, flavour {}", fl.suffix()))?;

@@ -7,6 +7,7 @@ use crate::app::{lib_name, thresholds, DRIVER_KIND};
 use crate::build::{m3_grid, M3_LOAD_UNITS, M3_SLEWS_PS};
 use crate::cells::{self, CellDef, Edge, EDGES};
 use crate::kit::{cell_name, kind_of, Flavour, Kit, FLAVOURS};
+
 use crate::liberty::{header, reader};
 use crate::methods::delay_match::{bisect, pin_delays, MatchCtx, PinCase, Target};
 use crate::pool::Pool;
@@ -105,6 +106,22 @@ pub fn merged_lib(dir: &Path, corner: &str, fl: Flavour) -> Result<PathBuf> {
     crate::kit::need_file(&dir.join(format!("ledger_farad_{}_{corner}.lib", fl.suffix())))
 }
 
+/// The merged library holds exactly the cells it should (cells.toml: built, not left out).
+pub fn same_cells(lib: &reader::Group, want: &[String]) -> Result<()> {
+    let have: Vec<String> = lib.groups_of("cell").filter_map(|c| c.args.first().cloned()).collect();
+    for w in want {
+        if !have.contains(w) {
+            bail!("{} lacks {w}", lib.title());
+        }
+    }
+    for h in &have {
+        if !want.contains(h) {
+            bail!("{} holds {h}, which cells.toml leaves out or does not build", lib.title());
+        }
+    }
+    Ok(())
+}
+
 /// abs(a - b) over max(pct % of the reference, floor).
 pub fn ratio(a: f64, b: f64, reference: f64, pct: f64, floor: f64) -> f64 {
     (a - b).abs() / (pct / 100.0 * reference.abs()).max(floor)
@@ -173,9 +190,10 @@ pub fn unseen(root: &Path, cells_def: &[CellDef], steps: &Steps, jobs: usize) ->
     let mut f_cap = Vec::new();
     let mut f_range = Vec::new();
     let mut f_ends = Vec::new();
-    for fl in FLAVOURS {
+    for fl in crate::app::merged_flavours(root)? {
         let libp = merged_lib(&dir, &corner, fl)?;
         let lib = reader::read_file(&libp)?;
+        same_cells(&lib, &crate::app::merged_cells(root, fl)?)?;
         let h = header::header_of(&lib)?;
         if (h.voltage_of("VDD")? - vdd).abs() > 1e-9 {
             bail!("{}: VDD {} differs from $SIGNOFF_VDD {vdd}", libp.display(), h.voltage_of("VDD")?);
@@ -316,8 +334,9 @@ pub fn kit_median(root: &Path) -> Result<(Vec<(String, f64)>, Vec<String>)> {
     let kit = Kit::from_env()?;
     let mut errs = Vec::new();
     let mut lines = Vec::new();
-    for fl in FLAVOURS {
+    for fl in crate::app::merged_flavours(root)? {
         let lib = reader::read_file(merged_lib(&dir, &corner, fl)?)?;
+        same_cells(&lib, &crate::app::merged_cells(root, fl)?)?;
         let pins = written_pins(&lib)?;
         let mut shipped_cache: BTreeMap<String, Vec<header::ShippedPin>> = BTreeMap::new();
         for p in &pins {

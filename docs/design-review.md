@@ -1,0 +1,42 @@
+# Design review: the project's table
+
+The findings of the design review of the plan (ledger-farad: design review, findings DR-1 to
+DR-15), each with the test or run that covers it here, or the part that will, and its state.
+"cargo test" names a test of `make test`; "signoff" names an item of `signoff run
+signoff/ledger-farad.toml`, which `.ci/run` runs whole.
+
+| id | what the fix asks | covered by | state |
+|---|---|---|---|
+| DR-1 | consumers read merged libraries built from rebuilt cells, else committed ones | `make merge` (`app::merge_all`); signoff's corner `lib`, the benches, `sta/`, `synth/` read only `build/lib/tt/ledger_farad_<fl>_tt.lib`; fault `ff_written_as_pf` (build `make sample`) is caught by signoff `arcs` | built |
+| DR-2 | `alterparam` + `reset` only; echoed inputs and last time point checked; failing log lines; an aborting deck is rejected and not cached; two bisections in one deck | decks/*.sp; cargo test `measure::tests::echo_and_last_time_limits`, `measure::tests::log_rules`; tests/pool_cache.rs (aborting deck, not cached); tests/method3.rs (two slews in one deck return both plain capacitors) | built |
+| DR-3 | written rise/fall = heaviest sensitizing state's largest value over the grid; ranges over every state; unseen_cap and unseen_range rows | `build::written`, cargo test `build::tests::heaviest_state_both_orders_and_range_over_all_states`; signoff spec rows unseen_cap, unseen_range, range_ends | built; the swap fault stands on signoff/pending |
+| DR-4 | one `[[rebuilt]]` entry per sample cell | signoff/ledger-farad.toml, signoff `rebuilt` (6 items) | built |
+| DR-5 | every spec row `corners = ["tt"]` with its reason; benches fail without `build/lib/$SIGNOFF_CORNER/` | signoff/ledger-farad.toml; `verify::corner_dir`, `chain::lib_dir` | built |
+| DR-6 | held states clamp every non-supply node of the devices the pin gates | `netlist::gated_by` finds the devices; the held runs are not built | open: methods issue (signoff/pending `methods:miller`) |
+| DR-7 | no fault rebuilds a whole cell; budget table per CI stage, measured | README budget table; the pF fault rebuilds the six sample cells (`make sample`); the doubled-L fault runs `make check-netlist` only | built |
+| DR-8 | edge-asymmetric fixture; rise and fall named at the pin | method 3: tests/method3.rs (rise above fall by at least C2/2); method 2's half waits for method 2 | method 3 built; method 2 open (signoff/pending `methods:edge-fixture-charge`) |
+| DR-9 | slowest state recorded; chain ties each stage to it; load axis from 0.25 fF | `build::pin_tables` records `slowest` in lib/tt/cells/*.json; `tables::load_axis`, cargo test `tables::tests::axes`; the chain bench ties NAND2xp33 B to 1 in OpenSTA and SPICE | built for the cells built |
+| DR-10 | bracket [0, 8 fF] checked at its upper end; shared early levels per flavour and slew; later levels split over both slots | `methods::delay_match::bisect` (ladder deck per slew and edge, cached once); cargo test `delay_match::tests::*`; tests/method3.rs (8.5 fF fails naming the bracket) | built |
+| DR-11 | INVx1 in the library | cells.toml; `synth/map.ys` | built; the Yosys map stays open on a two-cell library (signoff/pending) |
+| DR-12 | rewrite check in every build and `make check-netlist` | `netlist::check` (own tokenizer), called by `netlist::extract`; fault `doubled_l_aoi221` (command `make check-netlist`) | built; the end-to-end fault stands on signoff/pending |
+| DR-13 | slots machine-wide by flock; run folders per process; cache key from included files' bytes | `pool.rs`, `cache.rs`; tests/pool_cache.rs (changed model byte misses, same model at another path hits) | built |
+| DR-14 | one run per (pin, state, edge) for every output; per-slew time step calibrated; held runs once per slew | `sim::arc_deck` measures every output of a case; `make calibrate` writes decks/steps.toml (0.3 % against a 0.1 ps run); held runs wait for DR-6 | built but the held runs |
+| DR-15 | C(V) curves to build/report/cv/, never committed | method 1 is not built | open: methods issue (signoff/pending `methods:ac`) |
+
+## Second review of the plan (issue 4)
+
+Three cases found by reading the plan; each was run where a part exists.
+
+1. FAx1's SN tables were planned against SN's own load, with CON loaded alike. In the kit's FAx1,
+   CON gates the SN network, so a heavy load on CON delays SN; a table indexed by SN's load alone
+   is then too fast. FAx1 is not built: its row on signoff/pending carries the rule that SN's
+   tables must be measured with CON's load swept separately, and written against both loads only
+   if OpenSTA uses that axis, else left out with the measured error.
+2. Method 3 matches the delay to the 50 % point. The charge of the 10-90 % swing is larger, so a
+   driver with many such pins gets too short a transition in OpenSTA. The chain bench measures
+   OpenSTA against SPICE at a fan-out of 16 (stretch figures, gating nothing); the case stays open
+   on signoff/pending.
+3. unseen_range counted only values outside the written range, so a range written too wide passed.
+   Fixed by the spec row range_ends: every written range end against the extreme of method 3 over
+   the written grid and every state, re-measured by the bench on $SIGNOFF_NETLIST, within
+   max(5 %, 0.05 fF).
