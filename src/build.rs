@@ -26,9 +26,6 @@ pub fn m3_grid(cell: &CellDef) -> Vec<(f64, f64)> {
     v
 }
 
-/// Settling room of an arc transient, ps per fF of output load: the weakest output stage of the
-/// scope (a single-fin pull-up) takes about 2.2 R C for its 10-90 % swing.
-pub const ARC_SETTLE_PS_PER_FF: f64 = 60.0;
 /// Most analyses in one arc deck.
 pub const ARC_POINTS_PER_DECK: usize = 48;
 
@@ -98,6 +95,7 @@ pub struct Record {
 /// Values of one arc-deck run at one point: per output, (delay ps, transition ps).
 type PointVals = BTreeMap<String, (f64, f64)>;
 
+#[derive(Clone)]
 struct Case {
     state: State,
     edge: Edge,
@@ -139,7 +137,7 @@ fn fill_points(
                 &c.outs,
                 &all_outputs,
                 &pts,
-                ARC_SETTLE_PS_PER_FF,
+                cell.settle_ps_per_ff,
             )?);
             members.push((ci, chunk.to_vec()));
         }
@@ -439,11 +437,11 @@ pub fn characterise(ctx: &Ctx, cell: &CellDef, full: &str, ports: &[String], are
         wr.push(r);
         wr.push(f);
     }
-    let outputs = cell
-        .outputs
-        .iter()
-        .map(|o| OutputPin { name: o.pin.clone(), function: o.function.clone(), timings: timings.remove(&o.pin).unwrap_or_default() })
-        .collect();
+    let mut outputs = Vec::new();
+    for o in &cell.outputs {
+        let t = timings.remove(&o.pin).ok_or_else(|| anyhow!("{full}: output {} has no timing arc", o.pin))?;
+        outputs.push(OutputPin { name: o.pin.clone(), function: o.function.clone(), timings: t });
+    }
     let model = CellModel {
         name: full.to_string(),
         area_um2,
@@ -493,9 +491,46 @@ mod tests {
     }
 
     #[test]
+    fn slowest_state_both_orders() {
+        // two sensitizing states moving Y fall; the slower one wins the delay, and the worse
+        // transition is taken on its own
+        let st = |b: bool| -> State { [("B".to_string(), b)].into_iter().collect() };
+        let case = |b: bool| Case { state: st(b), edge: Edge::Rise, outs: vec![("Y".to_string(), Edge::Fall)] };
+        let vals = |d: f64, t: f64| -> BTreeMap<(u64, u64), PointVals> {
+            let mut pv = PointVals::new();
+            pv.insert("Y".to_string(), (d, t));
+            [(pt_key(5.0, 1.0), pv)].into_iter().collect()
+        };
+        let a = (case(false), vals(10.0, 30.0));
+        let b = (case(true), vals(12.0, 20.0));
+        for order in [vec![a.clone_pair(), b.clone_pair()], vec![b.clone_pair(), a.clone_pair()]] {
+            let cases: Vec<Case> = order.iter().map(|x| x.0.clone()).collect();
+            let known: Vec<_> = order.iter().map(|x| x.1.clone()).collect();
+            let (d, t, ci) = slowest_at(&cases, &known, "Y", Edge::Fall, 5.0, 1.0).unwrap();
+            assert_eq!(d, 12.0);
+            assert_eq!(t, 30.0);
+            assert_eq!(cases[ci].state, st(true));
+        }
+        // no case moves Y rise: an error, not a zero
+        let cases = vec![a.0.clone()];
+        assert!(slowest_at(&cases, &[a.1.clone()], "Y", Edge::Rise, 5.0, 1.0).is_err());
+        // a point never simulated: an error
+        assert!(slowest_at(&cases, &[a.1.clone()], "Y", Edge::Fall, 10.0, 1.0).is_err());
+    }
+
+    trait ClonePair {
+        fn clone_pair(&self) -> Self;
+    }
+    impl ClonePair for (Case, BTreeMap<(u64, u64), PointVals>) {
+        fn clone_pair(&self) -> Self {
+            (self.0.clone(), self.1.clone())
+        }
+    }
+
+    #[test]
     fn m3_grid_shape() {
         let c = crate::cells::parse_cells(
-            "[[cell]]\nkind='X'\ninputs=['A']\noutputs=[{pin='Y',function='!A'}]\nload_max_ff=32.0\nunit_load_ff=2.0\nbuilt=true\n",
+            "[[cell]]\nkind='X'\ninputs=['A']\noutputs=[{pin='Y',function='!A'}]\nload_max_ff=32.0\nunit_load_ff=2.0\nsettle_ps_per_ff=60.0\nbuilt=true\n",
         )
         .unwrap()
         .remove(0);

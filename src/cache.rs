@@ -12,7 +12,9 @@ use std::sync::Mutex;
 pub struct Cache {
     pub dir: PathBuf,
     version: String,
-    file_hashes: Mutex<HashMap<PathBuf, String>>,
+    /// Hash of each file's bytes, remembered with the length and modification time it had, so
+    /// that a file rewritten in place is hashed again.
+    file_hashes: Mutex<HashMap<PathBuf, (u64, std::time::SystemTime, String)>>,
 }
 
 impl Cache {
@@ -22,12 +24,16 @@ impl Cache {
     }
 
     fn file_hash(&self, p: &Path) -> Result<String> {
-        if let Some(h) = self.file_hashes.lock().expect("hash table lock").get(p) {
-            return Ok(h.clone());
+        let meta = std::fs::metadata(p).with_context(|| format!("reading {} for the cache key", p.display()))?;
+        let stamp = (meta.len(), meta.modified().with_context(|| format!("modification time of {}", p.display()))?);
+        if let Some((len, time, h)) = self.file_hashes.lock().expect("hash table lock").get(p) {
+            if (*len, *time) == stamp {
+                return Ok(h.clone());
+            }
         }
         let bytes = std::fs::read(p).with_context(|| format!("reading {} for the cache key", p.display()))?;
         let h = blake3::hash(&bytes).to_hex().to_string();
-        self.file_hashes.lock().expect("hash table lock").insert(p.to_path_buf(), h.clone());
+        self.file_hashes.lock().expect("hash table lock").insert(p.to_path_buf(), (stamp.0, stamp.1, h.clone()));
         Ok(h)
     }
 

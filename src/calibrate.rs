@@ -71,7 +71,7 @@ pub fn run(p: &Project, jobs: usize) -> Result<String> {
                             &[("Y".to_string(), oe)],
                             &["Y".to_string()],
                             &[ArcPoint { slew_ps: *s, load_ff: 2.0 }],
-                            crate::build::ARC_SETTLE_PS_PER_FF,
+                            crate::cells::find(&p.cells, "NAND2xp33")?.settle_ps_per_ff,
                         )?
                     } else {
                         match_deck(&setup, &tab, &netlist, &driver, &MatchLoad::Cap, e, &[MatchPoint { slew_ps: *s, value_ff: 0.5 }])?

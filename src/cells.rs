@@ -20,6 +20,9 @@ pub struct CellDef {
     pub outputs: Vec<OutputDef>,
     pub load_max_ff: f64,
     pub unit_load_ff: f64,
+    /// Settling room of an arc transient per fF of output load (sim::stop_ps): about 2.2 R C of
+    /// the cell's weakest output stage, with margin; a measure that does not finish fails.
+    pub settle_ps_per_ff: f64,
     pub built: bool,
 }
 
@@ -68,6 +71,9 @@ pub fn parse_cells(text: &str) -> Result<Vec<CellDef>> {
     for c in &f.cell {
         if c.inputs.is_empty() || c.outputs.is_empty() {
             bail!("cell {} needs inputs and outputs", c.kind);
+        }
+        if !(c.settle_ps_per_ff > 0.0) {
+            bail!("cell {}: settle_ps_per_ff must be positive", c.kind);
         }
         if !(c.load_max_ff > 0.25 && c.unit_load_ff > 0.0) {
             bail!("cell {}: load_max_ff must exceed 0.25 and unit_load_ff be positive", c.kind);
@@ -362,6 +368,7 @@ inputs = ["A", "B"]
 outputs = [{ pin = "Y", function = "!(A * B)" }]
 load_max_ff = 32.0
 unit_load_ff = 1.0
+settle_ps_per_ff = 60.0
 built = true
 "#,
         )
@@ -397,7 +404,7 @@ built = true
     #[test]
     fn xor_is_non_unate() {
         let c = parse_cells(
-            "[[cell]]\nkind='X'\ninputs=['A','B']\noutputs=[{pin='Y',function='!(A ^ B)'}]\nload_max_ff=32.0\nunit_load_ff=1.0\nbuilt=false\n",
+            "[[cell]]\nkind='X'\ninputs=['A','B']\noutputs=[{pin='Y',function='!(A ^ B)'}]\nload_max_ff=32.0\nunit_load_ff=1.0\nsettle_ps_per_ff=60.0\nbuilt=false\n",
         )
         .unwrap()
         .remove(0);
@@ -409,11 +416,11 @@ built = true
         assert!(Expr::parse("!(A * B").is_err());
         assert!(Expr::parse("A * * B").is_err());
         assert!(Expr::parse("A B").is_err());
-        let bad_pin = "[[cell]]\nkind='X'\ninputs=['A']\noutputs=[{pin='Y',function='!Q'}]\nload_max_ff=32.0\nunit_load_ff=1.0\nbuilt=false\n";
+        let bad_pin = "[[cell]]\nkind='X'\ninputs=['A']\noutputs=[{pin='Y',function='!Q'}]\nload_max_ff=32.0\nunit_load_ff=1.0\nsettle_ps_per_ff=60.0\nbuilt=false\n";
         assert!(parse_cells(bad_pin).is_err());
-        let unknown_key = "[[cell]]\nkind='X'\ninputs=['A']\noutputs=[{pin='Y',function='!A'}]\nload_max_ff=32.0\nunit_load_ff=1.0\nbuilt=false\ncolour=1\n";
+        let unknown_key = "[[cell]]\nkind='X'\ninputs=['A']\noutputs=[{pin='Y',function='!A'}]\nload_max_ff=32.0\nunit_load_ff=1.0\nsettle_ps_per_ff=60.0\nbuilt=false\ncolour=1\n";
         assert!(parse_cells(unknown_key).is_err());
-        let small_axis = "[[cell]]\nkind='X'\ninputs=['A']\noutputs=[{pin='Y',function='!A'}]\nload_max_ff=0.25\nunit_load_ff=1.0\nbuilt=false\n";
+        let small_axis = "[[cell]]\nkind='X'\ninputs=['A']\noutputs=[{pin='Y',function='!A'}]\nload_max_ff=0.25\nunit_load_ff=1.0\nsettle_ps_per_ff=60.0\nbuilt=false\n";
         assert!(parse_cells(small_axis).is_err());
     }
 

@@ -7,6 +7,14 @@
 //! The chain is data ([`CHAIN`]): each stage names its cell kind, the pin the path enters, the
 //! output it leaves by and the value of every side input, tied by `set_case_analysis` in OpenSTA
 //! and by a source in SPICE. Edges at each node follow from the functions in cells.toml.
+//!
+//! SDF: OpenSTA writes the chain's delays as SDF (`write_sdf`) and a second run reads them back
+//! (`read_sdf`, every timing arc annotated, no warning); the arrivals with and without the SDF
+//! must agree within [`SDF_TOL_PS`], else the bench fails.
+//!
+//! Fan-out: per flavour, one INVx1 drives [`FANOUT_COUNT`] INVx1 input pins (`sta/fanout.tcl`,
+//! `decks/fanout.sp`); the driver's output transition at the pins, its delay and one receiver's
+//! delay by OpenSTA against SPICE. These figures gate nothing.
 
 use crate::app;
 use crate::cells::{self, CellDef, Edge};
@@ -324,11 +332,28 @@ fn finite(s: &str, what: &str) -> Result<f64> {
     Ok(x)
 }
 
-/// Parse what sta/chain.tcl prints: per input edge one path and its points. Any line that is
-/// not one of the script's own (a warning, a message) fails, as does a missing `lf_done`.
-pub fn parse_chain_sta(text: &str) -> Result<BTreeMap<Edge, Vec<StaPoint>>> {
+/// The SDF summary of a run in read mode: timing arcs, annotated, not annotated.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Annotation {
+    pub arcs: usize,
+    pub annotated: usize,
+    pub missing: usize,
+}
+
+/// What one run of sta/chain.tcl or sta/fanout.tcl printed: per input edge one path and its
+/// points, and the SDF summary when the run read an SDF.
+#[derive(Debug, Clone, PartialEq)]
+pub struct StaReport {
+    pub paths: BTreeMap<Edge, Vec<StaPoint>>,
+    pub annotation: Option<Annotation>,
+}
+
+/// Parse what the bench's scripts print. Any line that is not one of the scripts' own (a
+/// warning, a message) fails, as does a missing `lf_done`.
+pub fn parse_sta_report(text: &str) -> Result<StaReport> {
     let mut out: BTreeMap<Edge, Vec<StaPoint>> = BTreeMap::new();
     let mut counted: BTreeMap<Edge, usize> = BTreeMap::new();
+    let mut annotation = None;
     let mut done = false;
     for (n, line) in text.lines().enumerate() {
         let l = line.trim();
@@ -362,8 +387,15 @@ pub fn parse_chain_sta(text: &str) -> Result<BTreeMap<Edge, Vec<StaPoint>>> {
                     slew_ps: finite(slew, "slew").with_context(at)?,
                 });
             }
+            ["lf_annotated", arcs, annotated, missing] => {
+                let count = |s: &str| -> Result<usize> { s.parse().map_err(|_| anyhow!("{}: '{s}' is not a count", at())) };
+                if annotation.is_some() {
+                    bail!("{}: SDF summary twice", at());
+                }
+                annotation = Some(Annotation { arcs: count(arcs)?, annotated: count(annotated)?, missing: count(missing)? });
+            }
             ["lf_done"] => done = true,
-            _ => bail!("{}: not a line of sta/chain.tcl", at()),
+            _ => bail!("{}: not a line of the bench's OpenSTA scripts", at()),
         }
     }
     if !done {
@@ -374,7 +406,62 @@ pub fn parse_chain_sta(text: &str) -> Result<BTreeMap<Edge, Vec<StaPoint>>> {
             bail!("OpenSTA reported no path for a {} input", e.name());
         }
     }
-    Ok(out)
+    Ok(StaReport { paths: out, annotation })
+}
+
+/// The paths of a run that read no SDF: an SDF summary in it fails.
+pub fn parse_chain_sta(text: &str) -> Result<BTreeMap<Edge, Vec<StaPoint>>> {
+    let r = parse_sta_report(text)?;
+    if r.annotation.is_some() {
+        bail!("OpenSTA printed an SDF summary in a run that reads no SDF");
+    }
+    Ok(r.paths)
+}
+
+/// The paths of a run that read the chain's SDF: every timing arc of the design must be
+/// annotated (a run that ignored the SDF would time the same paths from the Liberty).
+pub fn parse_chain_sta_sdf(text: &str) -> Result<BTreeMap<Edge, Vec<StaPoint>>> {
+    let r = parse_sta_report(text)?;
+    let a = r.annotation.ok_or_else(|| anyhow!("OpenSTA printed no SDF summary in a run that reads the SDF"))?;
+    if a.arcs == 0 || a.annotated != a.arcs || a.missing != 0 {
+        bail!("SDF annotates {} of {} timing arcs ({} not annotated); all expected", a.annotated, a.arcs, a.missing);
+    }
+    Ok(r.paths)
+}
+
+/// Largest difference in arrival between two reports of the same paths (ps): every edge, pin
+/// and pin edge must be the same in both.
+pub fn sdf_diff(without: &BTreeMap<Edge, Vec<StaPoint>>, with: &BTreeMap<Edge, Vec<StaPoint>>) -> Result<f64> {
+    let ka: Vec<&Edge> = without.keys().collect();
+    let kb: Vec<&Edge> = with.keys().collect();
+    if ka != kb || ka.is_empty() {
+        bail!("the runs with and without SDF report different input edges: {ka:?}, {kb:?}");
+    }
+    let mut d: f64 = 0.0;
+    for (e, a) in without {
+        let b = &with[e];
+        let pa: Vec<(&str, Edge)> = a.iter().map(|p| (p.pin.as_str(), p.edge)).collect();
+        let pb: Vec<(&str, Edge)> = b.iter().map(|p| (p.pin.as_str(), p.edge)).collect();
+        if pa != pb || pa.is_empty() {
+            bail!("for a {} input the path with SDF runs through {pb:?}, without {pa:?}", e.name());
+        }
+        for (x, y) in a.iter().zip(b) {
+            d = d.max((x.arrival_ps - y.arrival_ps).abs());
+        }
+    }
+    Ok(d)
+}
+
+/// Bound on the chain's arrival with its own SDF against without (ps): the SDF holds the same
+/// delays, written with six decimals of a ps.
+pub const SDF_TOL_PS: f64 = 0.01;
+
+/// A difference in arrival with and without SDF, which must lie below [`SDF_TOL_PS`].
+pub fn sdf_check(diff_ps: f64) -> Result<f64> {
+    if !(diff_ps.is_finite() && diff_ps < SDF_TOL_PS) {
+        bail!("arrival with the chain's SDF differs from without by {diff_ps} ps, not below {SDF_TOL_PS} ps");
+    }
+    Ok(diff_ps)
 }
 
 /// Delays of one edge of the chain, in ps: the whole path and each stage.
@@ -386,27 +473,36 @@ pub struct ChainDelays {
     pub slew_ps: Vec<f64>,
 }
 
-/// Check an OpenSTA path against the chain (pins in order, the edge at each node) and take
-/// its delays.
-pub fn sta_delays(cells: &[CellDef], stages: &[Stage], input: Edge, pts: &[StaPoint]) -> Result<ChainDelays> {
-    let pins = sta_pins(cells, stages)?;
-    let edges = node_edges(cells, stages, 0, input)?;
+/// Check an OpenSTA path against the pins it must run through (in order, each with the node it
+/// sits on) and the edge at each node.
+fn check_path(pts: &[StaPoint], pins: &[(String, usize)], edges: &[Edge], input: Edge, what: &str) -> Result<()> {
     let names: Vec<&str> = pts.iter().map(|p| p.pin.as_str()).collect();
     let want: Vec<&str> = pins.iter().map(|(p, _)| p.as_str()).collect();
     if names != want {
-        bail!("OpenSTA path for a {} input runs through {names:?}, not the chain {want:?}", input.name());
+        bail!("OpenSTA path for a {} input runs through {names:?}, not the {what} {want:?}", input.name());
     }
-    let mut slew = vec![f64::NAN; stages.len() + 1];
-    for (p, (_, node)) in pts.iter().zip(&pins) {
+    for (p, (_, node)) in pts.iter().zip(pins) {
         if p.edge != edges[*node] {
             bail!(
-                "OpenSTA has a {} edge at {} for a {} input; the chain's functions give {}",
+                "OpenSTA has a {} edge at {} for a {} input; the {what}'s functions give {}",
                 p.edge.name(),
                 p.pin,
                 input.name(),
                 edges[*node].name()
             );
         }
+    }
+    Ok(())
+}
+
+/// Check an OpenSTA path against the chain (pins in order, the edge at each node) and take
+/// its delays.
+pub fn sta_delays(cells: &[CellDef], stages: &[Stage], input: Edge, pts: &[StaPoint]) -> Result<ChainDelays> {
+    let pins = sta_pins(cells, stages)?;
+    let edges = node_edges(cells, stages, 0, input)?;
+    check_path(pts, &pins, &edges, input, "chain")?;
+    let mut slew = vec![f64::NAN; stages.len() + 1];
+    for (p, (_, node)) in pts.iter().zip(&pins) {
         slew[*node] = p.slew_ps;
     }
     let stage_ps: Vec<f64> = (0..stages.len()).map(|k| pts[2 * k + 2].arrival_ps - pts[2 * k + 1].arrival_ps).collect();
@@ -417,25 +513,17 @@ pub fn sta_delays(cells: &[CellDef], stages: &[Stage], input: Edge, pts: &[StaPo
     Ok(ChainDelays { path_ps, stage_ps, slew_ps: slew })
 }
 
-/// Run sta/chain.tcl on a library and a chain netlist; returns what it printed.
-pub fn run_sta(root: &Path, lib: &Path, verilog: &Path, case: &[(String, bool)]) -> Result<String> {
+/// Run one of the bench's scripts in sta/ with the given environment; returns what it printed.
+/// A non-zero exit or anything on stderr fails.
+fn run_script(root: &Path, script: &str, lib: &Path, vars: &[(&str, String)]) -> Result<String> {
     kit::need_tool("sta")?;
-    let script = kit::need_file(&root.join("sta").join("chain.tcl"))?;
-    let case_list: Vec<String> = case.iter().map(|(p, v)| format!("{p} {}", *v as u8)).collect();
-    let out = Command::new("sta")
-        .args(["-no_init", "-no_splash", "-exit"])
-        .arg(&script)
-        .env("LF_LIBERTY", lib)
-        .env("LF_VERILOG", verilog)
-        .env("LF_TOP", TOP)
-        .env("LF_INPUT", IN_PORT)
-        .env("LF_OUTPUT", OUT_PORT)
-        .env("LF_SLEW_PS", format!("{SLEW_PS}"))
-        .env("LF_LOAD_FF", format!("{LOAD_FF}"))
-        .env("LF_CASE", case_list.join(" "))
-        .stdin(std::process::Stdio::null())
-        .output()
-        .context("starting sta")?;
+    let script = kit::need_file(&root.join("sta").join(script))?;
+    let mut cmd = Command::new("sta");
+    cmd.args(["-no_init", "-no_splash", "-exit"]).arg(&script).env("LF_LIBERTY", lib);
+    for (k, v) in vars {
+        cmd.env(k, v);
+    }
+    let out = cmd.stdin(std::process::Stdio::null()).output().context("starting sta")?;
     let stdout = String::from_utf8_lossy(&out.stdout).to_string();
     let stderr = String::from_utf8_lossy(&out.stderr).to_string();
     if !out.status.success() {
@@ -445,6 +533,40 @@ pub fn run_sta(root: &Path, lib: &Path, verilog: &Path, case: &[(String, bool)])
         bail!("sta {} on {} wrote to stderr:\n{stderr}", script.display(), lib.display());
     }
     Ok(stdout)
+}
+
+/// What a run of sta/chain.tcl does with the SDF.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum SdfMode {
+    /// Time the chain from the Liberty, then write its delays as SDF.
+    Write,
+    /// Read the SDF, then time the chain.
+    Read,
+}
+
+/// Run sta/chain.tcl on a library and a chain netlist; returns what it printed.
+pub fn run_sta(root: &Path, lib: &Path, verilog: &Path, case: &[(String, bool)], mode: SdfMode, sdf: &Path) -> Result<String> {
+    let case_list: Vec<String> = case.iter().map(|(p, v)| format!("{p} {}", *v as u8)).collect();
+    let mode = match mode {
+        SdfMode::Write => "write",
+        SdfMode::Read => "read",
+    };
+    run_script(
+        root,
+        "chain.tcl",
+        lib,
+        &[
+            ("LF_VERILOG", verilog.display().to_string()),
+            ("LF_TOP", TOP.to_string()),
+            ("LF_INPUT", IN_PORT.to_string()),
+            ("LF_OUTPUT", OUT_PORT.to_string()),
+            ("LF_SLEW_PS", format!("{SLEW_PS}")),
+            ("LF_LOAD_FF", format!("{LOAD_FF}")),
+            ("LF_CASE", case_list.join(" ")),
+            ("LF_SDF_MODE", mode.to_string()),
+            ("LF_SDF", sdf.display().to_string()),
+        ],
+    )
 }
 
 // ------------------------------------------------------------------------------------ SPICE
@@ -458,6 +580,54 @@ pub struct Analysis {
 
 fn stop_ps(slew_ps: f64, span: f64, stages: usize) -> f64 {
     TD_PS + slew_ps / span + SETTLE_PS_PER_STAGE * stages as f64 + SETTLE_TAIL_PS
+}
+
+/// One cell of a bench deck: instance `x<tag>` with the path's input pin on `in_net` and its
+/// output on `out_net`, each side input on a source of its own (`vs<tag>_<pin>` on
+/// `ns<tag>_<pin>`), every other output free (`no<tag>_<pin>`), in the port order of the cell's
+/// `.subckt` line. Returns the instance line and the side sources.
+#[allow(clippy::too_many_arguments)]
+fn spice_instance(
+    netlist: &Path,
+    netlist_text: &str,
+    cells: &[CellDef],
+    st: &Stage,
+    fl: Flavour,
+    tag: &str,
+    in_net: &str,
+    out_net: &str,
+) -> Result<(String, String)> {
+    let def = stage_def(cells, st)?;
+    let cell = kit::cell_name(st.kind, fl);
+    let ports = subckt_ports(netlist_text, &cell).with_context(|| format!("in {}", netlist.display()))?;
+    let mut side = String::new();
+    let mut nets = Vec::new();
+    for p in &ports {
+        let net = if p == "VDD" {
+            "n_vdd".to_string()
+        } else if p == "VSS" {
+            "n_vss".to_string()
+        } else if p == st.input {
+            in_net.to_string()
+        } else if p == st.output {
+            out_net.to_string()
+        } else if let Some((_, val)) = st.side.iter().find(|(s, _)| s == p) {
+            let net = format!("ns{tag}_{p}");
+            side.push_str(&format!("vs{tag}_{p} {net} 0 {}\n", if *val { "'vdd'" } else { "0" }));
+            net
+        } else if def.outputs.iter().any(|o| &o.pin == p) {
+            format!("no{tag}_{p}")
+        } else {
+            bail!("{cell}: port {p} of the .subckt line is neither a supply nor a pin of cells.toml");
+        };
+        nets.push(net);
+    }
+    for p in def.inputs.iter().chain(def.outputs.iter().map(|o| &o.pin)) {
+        if !ports.contains(p) {
+            bail!("{cell}: pin {p} is not a port of its .subckt line");
+        }
+    }
+    Ok((format!("x{tag} {} {cell}\n", nets.join(" ")), side))
 }
 
 /// A chain deck from node `from` (stages from.. of the chain; the earlier ones are left out and
@@ -482,36 +652,10 @@ pub fn chain_deck(
     let mut side = String::new();
     let mut insts = String::new();
     for (k, st) in stages.iter().enumerate().skip(from) {
-        let def = stage_def(cells, st)?;
-        let cell = kit::cell_name(st.kind, fl);
-        let ports = subckt_ports(netlist_text, &cell).with_context(|| format!("in {}", netlist.display()))?;
-        let mut nets = Vec::new();
-        for p in &ports {
-            let net = if p == "VDD" {
-                "n_vdd".to_string()
-            } else if p == "VSS" {
-                "n_vss".to_string()
-            } else if p == st.input {
-                format!("n{k}")
-            } else if p == st.output {
-                format!("n{}", k + 1)
-            } else if let Some((_, val)) = st.side.iter().find(|(s, _)| s == p) {
-                let net = format!("ns{k}_{p}");
-                side.push_str(&format!("vs{k}_{p} {net} 0 {}\n", if *val { "'vdd'" } else { "0" }));
-                net
-            } else if def.outputs.iter().any(|o| &o.pin == p) {
-                format!("no{k}_{p}")
-            } else {
-                bail!("{cell}: port {p} of the .subckt line is neither a supply nor a pin of cells.toml");
-            };
-            nets.push(net);
-        }
-        for p in def.inputs.iter().chain(def.outputs.iter().map(|o| &o.pin)) {
-            if !ports.contains(p) {
-                bail!("{cell}: pin {p} is not a port of its .subckt line");
-            }
-        }
-        insts.push_str(&format!("x{k} {} {cell}\n", nets.join(" ")));
+        let (inst, src) =
+            spice_instance(netlist, netlist_text, cells, st, fl, &k.to_string(), &format!("n{k}"), &format!("n{}", k + 1))?;
+        insts.push_str(&inst);
+        side.push_str(&src);
     }
     let mut analyses_text = String::new();
     let mut expect = Vec::new();
@@ -647,6 +791,302 @@ pub fn sum_check(stage_sum_ps: f64, path_ps: f64, tol_pct: f64) -> Result<f64> {
     Ok(d)
 }
 
+// ----------------------------------------------------------------------------------- fan-out
+
+/// The fan-out: one driver whose output net feeds [`FANOUT_COUNT`] receivers' input pins, each
+/// receiver's output loaded by [`FANOUT_LOAD_FF`]. The written pin capacitance matches a driver's
+/// delay to the 50 % point (method 3); a fin's gate takes more charge over the full swing, so a
+/// net of many pins shows whether OpenSTA, which looks the driver's output transition up at the
+/// sum of the written pin capacitances, times that transition and the receivers after it as
+/// SPICE does. Its figures gate nothing.
+pub const FANOUT_DRIVER: Stage = Stage { kind: "INVx1", input: "A", output: "Y", side: &[] };
+pub const FANOUT_RECEIVER: Stage = Stage { kind: "INVx1", input: "A", output: "Y", side: &[] };
+/// Receivers on the driver's net.
+pub const FANOUT_COUNT: usize = 16;
+/// Load on each receiver's output (fF).
+pub const FANOUT_LOAD_FF: f64 = 1.0;
+/// Input transition of the driver, 10-90 % (ps).
+pub const FANOUT_SLEW_PS: f64 = 20.0;
+/// Room after the ramp for the driver and the receivers to switch (ps); a measure that does not
+/// complete in it fails the run.
+pub const FANOUT_SETTLE_PS: f64 = 300.0;
+/// Module and driver input port of the Verilog fan-out; receiver k drives port y<k>.
+pub const FANOUT_TOP: &str = "fanout";
+pub const FANOUT_IN: &str = "a";
+/// The receiver whose path OpenSTA reports and SPICE measures.
+pub const FANOUT_PROBE: usize = 0;
+
+/// The fan-out's timing at one input edge, in ps.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct FanoutTiming {
+    /// The driver's output transition at the receivers' pins (the header's slew thresholds).
+    pub transition_ps: f64,
+    /// The driver's delay: its input to the fan-out net.
+    pub delay_ps: f64,
+    /// The probed receiver's delay: its input pin to its output.
+    pub receiver_ps: f64,
+    /// The probed receiver's output transition (printed, no figure).
+    pub receiver_transition_ps: f64,
+}
+
+impl FanoutTiming {
+    fn checked(self, who: &str, input: Edge) -> Result<FanoutTiming> {
+        for (what, x) in [
+            ("transition", self.transition_ps),
+            ("driver delay", self.delay_ps),
+            ("receiver delay", self.receiver_ps),
+            ("receiver transition", self.receiver_transition_ps),
+        ] {
+            if !(x.is_finite() && x > 0.0) {
+                bail!("{who} fan-out {what} for a {} input is {x} ps", input.name());
+            }
+        }
+        Ok(self)
+    }
+}
+
+/// The driver and receiver stages, checked: the fan-out takes cells with no side input.
+fn fanout_stages(cells: &[CellDef]) -> Result<[Stage; 2]> {
+    for st in [&FANOUT_DRIVER, &FANOUT_RECEIVER] {
+        stage_def(cells, st)?;
+        if !st.side.is_empty() {
+            bail!("fan-out: {} has side inputs; the fan-out takes one-input cells", st.kind);
+        }
+    }
+    Ok([FANOUT_DRIVER, FANOUT_RECEIVER])
+}
+
+/// The fan-out as a Verilog module: driver `d` from port a to net nfo, receivers r0.. from nfo
+/// to ports y0...
+pub fn fanout_verilog(cells: &[CellDef], fl: Flavour) -> Result<String> {
+    let [drv, rcv] = fanout_stages(cells)?;
+    let out_pins = |st: &Stage, net: &str| -> Result<Vec<String>> {
+        let def = stage_def(cells, st)?;
+        Ok(def
+            .outputs
+            .iter()
+            .map(|o| if o.pin == st.output { format!(".{}({net})", o.pin) } else { format!(".{}()", o.pin) })
+            .collect())
+    };
+    let mut s = format!(
+        "// ledger-farad fan-out bench, flavour {}: one {} drives {FANOUT_COUNT} {} input pins; written by `ledger-farad bench chain`.\n",
+        fl.suffix(),
+        drv.kind,
+        rcv.kind
+    );
+    let outs: Vec<String> = (0..FANOUT_COUNT).map(|k| format!("y{k}")).collect();
+    s.push_str(&format!("module {FANOUT_TOP} ({FANOUT_IN}, {});\n", outs.join(", ")));
+    s.push_str(&format!("  input {FANOUT_IN};\n"));
+    for o in &outs {
+        s.push_str(&format!("  output {o};\n"));
+    }
+    s.push_str("  wire nfo;\n");
+    let mut c = vec![format!(".{}({FANOUT_IN})", drv.input)];
+    c.extend(out_pins(&drv, "nfo")?);
+    s.push_str(&format!("  {} d ({});\n", kit::cell_name(drv.kind, fl), c.join(", ")));
+    for (k, o) in outs.iter().enumerate() {
+        let mut c = vec![format!(".{}(nfo)", rcv.input)];
+        c.extend(out_pins(&rcv, o)?);
+        s.push_str(&format!("  {} r{k} ({});\n", kit::cell_name(rcv.kind, fl), c.join(", ")));
+    }
+    s.push_str("endmodule\n");
+    Ok(s)
+}
+
+/// Check the OpenSTA path from the driver's input to the probed receiver's output and take the
+/// fan-out's timing from it.
+pub fn fanout_sta(cells: &[CellDef], input: Edge, pts: &[StaPoint]) -> Result<FanoutTiming> {
+    let st = fanout_stages(cells)?;
+    let r = format!("r{FANOUT_PROBE}");
+    let pins: Vec<(String, usize)> = vec![
+        (FANOUT_IN.to_string(), 0),
+        (format!("d/{}", st[0].input), 0),
+        (format!("d/{}", st[0].output), 1),
+        (format!("{r}/{}", st[1].input), 1),
+        (format!("{r}/{}", st[1].output), 2),
+        (format!("y{FANOUT_PROBE}"), 2),
+    ];
+    let edges = node_edges(cells, &st, 0, input)?;
+    check_path(pts, &pins, &edges, input, "fan-out")?;
+    FanoutTiming {
+        transition_ps: pts[3].slew_ps,
+        delay_ps: pts[3].arrival_ps - pts[0].arrival_ps,
+        receiver_ps: pts[4].arrival_ps - pts[3].arrival_ps,
+        receiver_transition_ps: pts[4].slew_ps,
+    }
+    .checked("OpenSTA", input)
+}
+
+/// Run sta/fanout.tcl on a library and a fan-out netlist; returns what it printed.
+pub fn run_fanout_sta(root: &Path, lib: &Path, verilog: &Path) -> Result<String> {
+    run_script(
+        root,
+        "fanout.tcl",
+        lib,
+        &[
+            ("LF_VERILOG", verilog.display().to_string()),
+            ("LF_TOP", FANOUT_TOP.to_string()),
+            ("LF_INPUT", FANOUT_IN.to_string()),
+            ("LF_OUTPUT", format!("y{FANOUT_PROBE}")),
+            ("LF_SLEW_PS", format!("{FANOUT_SLEW_PS}")),
+            ("LF_LOAD_FF", format!("{FANOUT_LOAD_FF}")),
+        ],
+    )
+}
+
+/// The fan-out deck: both input edges, by alterparam + reset. Result keys per analysis i:
+/// d_<i> (driver), t_<i> (transition on the fan-out net), r_<i> (probed receiver), tr_<i> (its
+/// output transition), and the echoes.
+pub fn fanout_deck(
+    setup: &Setup,
+    netlist: &Path,
+    netlist_text: &str,
+    cells: &[CellDef],
+    fl: Flavour,
+    edges: &[Edge],
+    step_ps: f64,
+) -> Result<Deck> {
+    let st = fanout_stages(cells)?;
+    let th: &Thresholds = &setup.th;
+    let span = th.span()?;
+    let v = |pct: f64| num(setup.vdd * pct / 100.0);
+    let (driver, mut side) = spice_instance(netlist, netlist_text, cells, &st[0], fl, "d", "n_in", "n_fo")?;
+    let mut receivers = String::new();
+    let mut loads = String::new();
+    for k in 0..FANOUT_COUNT {
+        let (inst, src) = spice_instance(netlist, netlist_text, cells, &st[1], fl, &format!("r{k}"), "n_fo", &format!("n_y{k}"))?;
+        receivers.push_str(&inst);
+        side.push_str(&src);
+        loads.push_str(&format!("cl{k} n_y{k} 0 {}\n", num(FANOUT_LOAD_FF * 1e-15)));
+    }
+    if edges.is_empty() {
+        bail!("fan-out deck: no analysis");
+    }
+    let y = format!("n_y{FANOUT_PROBE}");
+    let last = FANOUT_COUNT - 1;
+    let mut analyses = String::new();
+    let mut expect = Vec::new();
+    for (i, edge) in edges.iter().enumerate() {
+        let e = node_edges(cells, &st, 0, *edge)?;
+        let stop = TD_PS + FANOUT_SLEW_PS / span + FANOUT_SETTLE_PS;
+        let (v0, v1) = if *edge == Edge::Rise { (0.0, setup.vdd) } else { (setup.vdd, 0.0) };
+        let mut s = format!("* analysis {i}: {} ramp of {FANOUT_SLEW_PS} ps at n_in\n", edge.name());
+        s.push_str(&format!("alterparam slew = {}\n", num(FANOUT_SLEW_PS * 1e-12)));
+        s.push_str(&format!("alterparam vstart = {}\n", num(v0)));
+        s.push_str(&format!("alterparam vend = {}\n", num(v1)));
+        s.push_str("reset\n");
+        s.push_str(&format!("tran {} {} 0 {}\n", num(step_ps * 1e-12), num(stop * 1e-12), num(step_ps * 1e-12)));
+        let delay = |key: String, a: &str, ea: Edge, b: &str, eb: Edge| {
+            format!(
+                "meas tran {key} trig v({a}) val={} {}=1 targ v({b}) val={} {}=1\n",
+                v(th.input(ea)),
+                ea.name(),
+                v(th.output(eb)),
+                eb.name()
+            )
+        };
+        let slew = |key: String, a: &str, ea: Edge| {
+            let (p0, p1) = th.slew(ea);
+            format!("meas tran {key} trig v({a}) val={} {}=1 targ v({a}) val={} {}=1\n", v(p0), ea.name(), v(p1), ea.name())
+        };
+        s.push_str(&delay(format!("d_{i}"), "n_in", e[0], "n_fo", e[1]));
+        s.push_str(&slew(format!("t_{i}"), "n_fo", e[1]));
+        s.push_str(&delay(format!("r_{i}"), "n_fo", e[1], &y, e[2]));
+        s.push_str(&slew(format!("tr_{i}"), &y, e[2]));
+        for k in ["d", "t", "r", "tr"] {
+            s.push_str(&format!("echo \"{k}_{i} = $&{k}_{i}\" >> results.txt\n"));
+            expect.push(Expect::Key(format!("{k}_{i}")));
+        }
+        s.push_str(&format!("let pv_{i} = @vin[pulse]\n"));
+        s.push_str(&format!("let vstart_{i} = pv_{i}[0]\n"));
+        s.push_str(&format!("let vend_{i} = pv_{i}[1]\n"));
+        s.push_str(&format!("let ramp_{i} = pv_{i}[3]\n"));
+        s.push_str(&format!("let cl_{i} = @cl{FANOUT_PROBE}[capacitance]\n"));
+        s.push_str(&format!("let cllast_{i} = @cl{last}[capacitance]\n"));
+        s.push_str(&format!("let tl_{i} = time[length(time)-1]\n"));
+        for k in ["vstart", "vend", "ramp", "cl", "cllast"] {
+            s.push_str(&format!("echo \"{k}_{i} = $&{k}_{i}\" >> results.txt\n"));
+        }
+        s.push_str(&format!("echo \"tlast_{i} = $&tl_{i}\" >> results.txt\n"));
+        expect.push(Expect::Echo { key: format!("vstart_{i}"), value: v0 });
+        expect.push(Expect::Echo { key: format!("vend_{i}"), value: v1 });
+        expect.push(Expect::Echo { key: format!("ramp_{i}"), value: FANOUT_SLEW_PS * 1e-12 / span });
+        expect.push(Expect::Echo { key: format!("cl_{i}"), value: FANOUT_LOAD_FF * 1e-15 });
+        expect.push(Expect::Echo { key: format!("cllast_{i}"), value: FANOUT_LOAD_FF * 1e-15 });
+        expect.push(Expect::LastTime { key: format!("tlast_{i}"), stop: stop * 1e-12 });
+        analyses.push_str(&s);
+    }
+    let label: Vec<&str> = edges.iter().map(|e| e.name()).collect();
+    let title = format!(
+        "{} {} driving {FANOUT_COUNT} {}, {FANOUT_SLEW_PS} ps {} input",
+        fl.suffix(),
+        st[0].kind,
+        st[1].kind,
+        label.join(" and ")
+    );
+    let mut vals = BTreeMap::new();
+    vals.insert("title", title.clone());
+    vals.insert("setup", setup.text.clone());
+    vals.insert("netlist", netlist.display().to_string());
+    vals.insert("span", format!("{span}"));
+    vals.insert("count", FANOUT_COUNT.to_string());
+    vals.insert("td", num(TD_PS * 1e-12));
+    vals.insert("side_sources", side.trim_end().to_string());
+    vals.insert("driver", driver.trim_end().to_string());
+    vals.insert("receivers", receivers.trim_end().to_string());
+    vals.insert("loads", loads.trim_end().to_string());
+    vals.insert("analyses", analyses.trim_end().to_string());
+    let text = fill(&read_template("fanout.sp")?, &vals)?;
+    let mut files = setup.files.clone();
+    files.push(netlist.to_path_buf());
+    Ok(Deck { name: format!("fanout {title}"), text, spiceinit: setup.spiceinit.clone(), files, expect })
+}
+
+/// The fan-out's timing of analysis i of a fan-out deck, in ps.
+pub fn spice_fanout(r: &Results, i: usize, input: Edge) -> Result<FanoutTiming> {
+    FanoutTiming {
+        transition_ps: get(r, &format!("t_{i}"))? * 1e12,
+        delay_ps: get(r, &format!("d_{i}"))? * 1e12,
+        receiver_ps: get(r, &format!("r_{i}"))? * 1e12,
+        receiver_transition_ps: get(r, &format!("tr_{i}"))? * 1e12,
+    }
+    .checked("SPICE", input)
+}
+
+/// The quantities of the fan-out that have figures.
+pub const FANOUT_FIGURES: [&str; 3] = ["transition", "delay", "receiver"];
+
+/// Figures of one flavour and input edge: per quantity the OpenSTA and SPICE values (ps) and
+/// their difference in percent of SPICE.
+pub fn fanout_figures(fl: Flavour, input: Edge, sta: &FanoutTiming, spice: &FanoutTiming) -> Result<Vec<(String, f64)>> {
+    let mut out = Vec::new();
+    let p = format!("fanout_{}_{}", fl.suffix(), input.name());
+    for (q, a, b) in [
+        ("transition", sta.transition_ps, spice.transition_ps),
+        ("delay", sta.delay_ps, spice.delay_ps),
+        ("receiver", sta.receiver_ps, spice.receiver_ps),
+    ] {
+        out.push((format!("{p}_{q}_sta_ps"), a));
+        out.push((format!("{p}_{q}_spice_ps"), b));
+        out.push((format!("{p}_{q}_pct"), pct(a, b).with_context(|| format!("{p} {q}"))?));
+    }
+    Ok(out)
+}
+
+/// The worst `fanout_<fl>_<edge>_<quantity>_pct` among the figures; none fails.
+pub fn fanout_worst(figs: &[(String, f64)], quantity: &str) -> Result<(String, f64)> {
+    let tail = format!("_{quantity}_pct");
+    let picked: Vec<(String, f64)> = figs
+        .iter()
+        .filter(|(n, _)| n.starts_with("fanout_") && !n.starts_with("fanout_worst_") && n.ends_with(&tail))
+        .cloned()
+        .collect();
+    if picked.is_empty() {
+        bail!("no fan-out {quantity} figure to take the worst of");
+    }
+    worst(&picked)
+}
+
 // -------------------------------------------------------------------------------------- bench
 
 /// The signoff set-up of a flavour's library: thresholds from its header, which must name the
@@ -664,7 +1104,31 @@ fn lib_thresholds(lib: &Path, env: &SignoffEnv) -> Result<Thresholds> {
     Ok(app::thresholds(&h))
 }
 
-/// The chain bench. Returns the figures to print, `name = number`.
+/// The chain bench, with the fan-out beside it. Returns the figures to print, `name = number`.
+/// The flavours whose merged library holds every cell of the chain and the fan-out. Any other
+/// merged flavour is named on stderr with the cells it lacks (they are left out, and stand on
+/// signoff/pending); none at all is an error.
+pub fn timed_flavours(root: &Path) -> Result<Vec<Flavour>> {
+    let mut kinds: Vec<&str> = CHAIN.iter().map(|s| s.kind).collect();
+    kinds.push(FANOUT_DRIVER.kind);
+    kinds.push(FANOUT_RECEIVER.kind);
+    let mut out = Vec::new();
+    for fl in crate::app::merged_flavours(root)? {
+        let merged = crate::app::merged_cells(root, fl)?;
+        let lacks: Vec<String> =
+            kinds.iter().map(|k| kit::cell_name(k, fl)).filter(|c| !merged.contains(c)).collect::<std::collections::BTreeSet<_>>().into_iter().collect();
+        if lacks.is_empty() {
+            out.push(fl);
+        } else {
+            eprintln!("chain and fanout: flavour {} not timed, its library lacks {}", fl.suffix(), lacks.join(", "));
+        }
+    }
+    if out.is_empty() {
+        bail!("chain and fanout: no merged library holds every cell of the chain");
+    }
+    Ok(out)
+}
+
 pub fn run(root: &Path, jobs: usize) -> Result<Vec<(String, f64)>> {
     let env = SignoffEnv::from_env()?;
     let libs = lib_dir(root, &env.corner)?;
@@ -679,39 +1143,76 @@ pub fn run(root: &Path, jobs: usize) -> Result<Vec<(String, f64)>> {
     let pool = Pool::with_cache(&root.join("build"), jobs, &work.join("cache"))?;
     let t0 = std::time::Instant::now();
 
-    let mut sta: Vec<(Flavour, BTreeMap<Edge, ChainDelays>)> = Vec::new();
+    struct Flav {
+        fl: Flavour,
+        chain: BTreeMap<Edge, ChainDelays>,
+        sdf: BTreeMap<Edge, ChainDelays>,
+        sdf_diff_ps: f64,
+        fanout: BTreeMap<Edge, FanoutTiming>,
+    }
+    let mut flavs: Vec<Flav> = Vec::new();
     let mut decks = Vec::new();
-    for fl in crate::app::merged_flavours(root)? {
+    let mut fanout_decks = Vec::new();
+    for fl in timed_flavours(root)? {
+        let f = fl.suffix();
         let lib = merged_lib(&libs, &env.corner, fl)?;
         let th = lib_thresholds(&lib, &env)?;
         let (v, case) = chain_verilog(&cells, &CHAIN, fl)?;
-        let vpath = work.join(format!("chain_{}.v", fl.suffix()));
+        let vpath = work.join(format!("chain_{f}.v"));
         std::fs::write(&vpath, v).with_context(|| format!("writing {}", vpath.display()))?;
-        let out = run_sta(root, &lib, &vpath, &case)?;
-        let pts = parse_chain_sta(&out).with_context(|| format!("sta/chain.tcl on {}", lib.display()))?;
-        let mut by_edge = BTreeMap::new();
-        for e in cells::EDGES {
-            by_edge.insert(e, sta_delays(&cells, &CHAIN, e, &pts[&e]).with_context(|| format!("flavour {}", fl.suffix()))?);
+        // the chain from the Liberty, writing its SDF; then again from the SDF
+        let sdf = work.join(format!("chain_{f}.sdf"));
+        if sdf.exists() {
+            std::fs::remove_file(&sdf).with_context(|| format!("removing {}", sdf.display()))?;
         }
-        sta.push((fl, by_edge));
+        let out = run_sta(root, &lib, &vpath, &case, SdfMode::Write, &sdf)?;
+        let pts = parse_chain_sta(&out).with_context(|| format!("sta/chain.tcl on {}", lib.display()))?;
+        kit::need_file(&sdf).context("sta/chain.tcl in write mode wrote no SDF")?;
+        let out = run_sta(root, &lib, &vpath, &case, SdfMode::Read, &sdf)?;
+        let pts_sdf = parse_chain_sta_sdf(&out).with_context(|| format!("sta/chain.tcl with {}", sdf.display()))?;
+        let sdf_diff_ps = sdf_check(sdf_diff(&pts, &pts_sdf)?).with_context(|| format!("flavour {f}"))?;
+        let mut chain = BTreeMap::new();
+        let mut chain_sdf = BTreeMap::new();
+        for e in cells::EDGES {
+            chain.insert(e, sta_delays(&cells, &CHAIN, e, &pts[&e]).with_context(|| format!("flavour {f}"))?);
+            chain_sdf.insert(e, sta_delays(&cells, &CHAIN, e, &pts_sdf[&e]).with_context(|| format!("flavour {f}, with SDF"))?);
+        }
+        // the fan-out
+        let fv = work.join(format!("fanout_{f}.v"));
+        std::fs::write(&fv, fanout_verilog(&cells, fl)?).with_context(|| format!("writing {}", fv.display()))?;
+        let out = run_fanout_sta(root, &lib, &fv)?;
+        let fpts = parse_chain_sta(&out).with_context(|| format!("sta/fanout.tcl on {}", lib.display()))?;
+        let mut fanout = BTreeMap::new();
+        for e in cells::EDGES {
+            fanout.insert(e, fanout_sta(&cells, e, &fpts[&e]).with_context(|| format!("flavour {f}"))?);
+        }
+        flavs.push(Flav { fl, chain, sdf: chain_sdf, sdf_diff_ps, fanout });
+
         let mut setup = Setup::signoff_header(&env.header, &osdi, env.vdd, th);
         setup.files.extend(header_files.iter().cloned());
         let analyses: Vec<Analysis> = cells::EDGES.iter().map(|e| Analysis { edge: *e, slew_ps: SLEW_PS }).collect();
         decks.push(chain_deck(&setup, &env.netlist, &net_text, &cells, &CHAIN, fl, 0, &analyses, STEP_PS)?);
+        fanout_decks.push(fanout_deck(&setup, &env.netlist, &net_text, &cells, fl, &cells::EDGES, STEP_PS)?);
     }
+    let n_chain = decks.len();
+    decks.extend(fanout_decks);
     let (res, counts) = pool.run(&decks)?;
+    if res.len() != 2 * n_chain || flavs.len() != n_chain {
+        bail!("the pool returned {} results for {} decks", res.len(), 2 * n_chain);
+    }
 
     let mut figs = Vec::new();
     let mut pcts = Vec::new();
-    for ((fl, by_edge), r) in sta.iter().zip(&res) {
+    for (fv, r) in flavs.iter().zip(&res[..n_chain]) {
+        let f = fv.fl.suffix();
         for (i, e) in cells::EDGES.iter().enumerate() {
-            let s = &by_edge[e];
+            let s = &fv.chain[e];
             let p = spice_delays(r, i, 0, CHAIN.len())?;
             let d = pct(s.path_ps, p.path_ps)?;
-            let f = fl.suffix();
             figs.push((format!("chain_{f}_{}_sta_ps", e.name()), s.path_ps));
             figs.push((format!("chain_{f}_{}_spice_ps", e.name()), p.path_ps));
             figs.push((format!("chain_{f}_{}_pct", e.name()), d));
+            figs.push((format!("chain_{f}_{}_sdf_ps", e.name()), fv.sdf[e].path_ps));
             pcts.push((format!("chain_{f}_{}_pct", e.name()), d));
             eprintln!("chain {f} {} input: stage, OpenSTA delay, SPICE delay (ps); output transition OpenSTA, SPICE (ps)", e.name());
             for (k, st) in CHAIN.iter().enumerate() {
@@ -724,12 +1225,47 @@ pub fn run(root: &Path, jobs: usize) -> Result<Vec<(String, f64)>> {
                     p.slew_ps[k + 1]
                 );
             }
+            eprintln!("  path with the SDF read back {:.6} ps, without {:.6} ps", fv.sdf[e].path_ps, s.path_ps);
         }
+        figs.push((format!("chain_{f}_sdf_diff_ps"), fv.sdf_diff_ps));
     }
     let (name, w) = worst(&pcts)?;
     figs.push(("chain_worst_pct".to_string(), w));
+    eprintln!("chain: worst {name} = {w:.3} %");
+
+    let mut ffigs = Vec::new();
+    for (fv, r) in flavs.iter().zip(&res[n_chain..]) {
+        let f = fv.fl.suffix();
+        for (i, e) in cells::EDGES.iter().enumerate() {
+            let s = &fv.fanout[e];
+            let p = spice_fanout(r, i, *e)?;
+            eprintln!(
+                "fanout {f} {} input, {} driving {FANOUT_COUNT} {}: OpenSTA, SPICE (ps), OpenSTA - SPICE in % of SPICE",
+                e.name(),
+                FANOUT_DRIVER.kind,
+                FANOUT_RECEIVER.kind
+            );
+            for (q, a, b) in [
+                ("transition at the pins", s.transition_ps, p.transition_ps),
+                ("driver delay", s.delay_ps, p.delay_ps),
+                ("receiver delay", s.receiver_ps, p.receiver_ps),
+                ("receiver output transition", s.receiver_transition_ps, p.receiver_transition_ps),
+            ] {
+                eprintln!("  {q:27} {a:8.3} {b:8.3} {:+8.2}", 100.0 * (a - b) / b);
+            }
+            ffigs.extend(fanout_figures(fv.fl, *e, s, &p)?);
+        }
+    }
+    let mut worsts = Vec::new();
+    for q in FANOUT_FIGURES {
+        let (name, w) = fanout_worst(&ffigs, q)?;
+        eprintln!("fanout: worst {name} = {w:.3} %");
+        worsts.push((format!("fanout_worst_{q}_pct"), w));
+    }
+    figs.extend(ffigs);
+    figs.extend(worsts);
     eprintln!(
-        "chain: worst {name} = {w:.3} %; {} decks run, {} cached, {:.1} s",
+        "chain and fanout: {} decks run, {} cached, {:.1} s",
         counts.run,
         counts.cached,
         t0.elapsed().as_secs_f64()
@@ -749,6 +1285,160 @@ mod tests {
     fn case(name: &str) -> String {
         let p = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/chain").join(name);
         std::fs::read_to_string(&p).unwrap_or_else(|e| panic!("{}: {e}", p.display()))
+    }
+
+    fn fcase(name: &str) -> String {
+        let p = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/fanout").join(name);
+        std::fs::read_to_string(&p).unwrap_or_else(|e| panic!("{}: {e}", p.display()))
+    }
+
+    #[test]
+    fn sdf_summary_is_required_when_read_and_refused_otherwise() {
+        let good = case("sta-good.txt");
+        let read = format!("lf_annotated 15 15 0\n{good}");
+        assert!(parse_chain_sta_sdf(&read).is_ok());
+        assert!(parse_chain_sta(&read).unwrap_err().to_string().contains("SDF summary"));
+        assert!(parse_chain_sta_sdf(&good).unwrap_err().to_string().contains("no SDF summary"));
+        for bad in ["lf_annotated 15 14 1", "lf_annotated 0 0 0", "lf_annotated 15 15 1", "lf_annotated 15 x 0"] {
+            assert!(parse_chain_sta_sdf(&format!("{bad}\n{good}")).is_err(), "{bad}");
+        }
+        let twice = format!("lf_annotated 15 15 0\nlf_annotated 15 15 0\n{good}");
+        assert!(parse_chain_sta_sdf(&twice).unwrap_err().to_string().contains("twice"));
+    }
+
+    #[test]
+    fn sdf_difference_just_past_its_bound() {
+        let good = case("sta-good.txt");
+        let a = parse_chain_sta(&good).unwrap();
+        assert_eq!(sdf_diff(&a, &a).unwrap(), 0.0);
+        // the last point of the rising path (60 ps) moved by just under and just over 0.01 ps
+        let moved = |to: &str| parse_chain_sta(&good.replace("lf_point rise y v 60.000000", &format!("lf_point rise y v {to}"))).unwrap();
+        let d = sdf_diff(&a, &moved("60.009900")).unwrap();
+        assert!((d - 0.0099).abs() < 1e-9 && sdf_check(d).is_ok());
+        let d = sdf_diff(&a, &moved("60.010100")).unwrap();
+        assert!((d - 0.0101).abs() < 1e-9 && sdf_check(d).is_err());
+        // earlier: the same bound either way round
+        let d = sdf_diff(&a, &moved("59.989900")).unwrap();
+        assert!(sdf_check(d).is_err());
+        assert!(sdf_check(f64::NAN).is_err());
+        // a different path is no comparison
+        let other = parse_chain_sta(&good.replace("u2/", "u9/")).unwrap();
+        assert!(sdf_diff(&a, &other).is_err());
+    }
+
+    #[test]
+    fn fanout_verilog_names_driver_and_receivers() {
+        let v = fanout_verilog(&cells_toml(), Flavour::L).unwrap();
+        assert!(v.contains("INVx1_ASAP7_75t_L d (.A(a), .Y(nfo));"));
+        assert!(v.contains("INVx1_ASAP7_75t_L r0 (.A(nfo), .Y(y0));"));
+        assert!(v.contains("INVx1_ASAP7_75t_L r15 (.A(nfo), .Y(y15));"));
+        assert!(!v.contains(" r16 "));
+        assert_eq!(v.matches("(.A(nfo)").count(), FANOUT_COUNT);
+        assert!(v.contains("module fanout (a, y0, y1,") && v.contains("y15);"));
+    }
+
+    #[test]
+    fn fanout_sta_report_parses_and_fails_off_the_path() {
+        let c = cells_toml();
+        let pts = parse_chain_sta(&fcase("sta-good.txt")).unwrap();
+        let r = fanout_sta(&c, Edge::Rise, &pts[&Edge::Rise]).unwrap();
+        assert_eq!((r.transition_ps, r.delay_ps, r.receiver_ps, r.receiver_transition_ps), (53.0, 33.5, 20.0, 21.0));
+        let f = fanout_sta(&c, Edge::Fall, &pts[&Edge::Fall]).unwrap();
+        assert_eq!((f.transition_ps, f.delay_ps, f.receiver_ps), (68.0, 38.5, 20.5));
+        assert!(fanout_sta(&c, Edge::Fall, &pts[&Edge::Rise]).is_err());
+        for (name, what) in [
+            ("sta-other-receiver.txt", "not the fan-out"),
+            ("sta-wrong-edge.txt", "functions give"),
+            ("sta-zero-transition.txt", "transition"),
+        ] {
+            let pts = parse_chain_sta(&fcase(name)).unwrap();
+            let e = fanout_sta(&c, Edge::Rise, &pts[&Edge::Rise]).unwrap_err();
+            assert!(e.to_string().contains(what), "{name}: {e:#}");
+        }
+    }
+
+    fn fake_setup() -> Setup {
+        let th = Thresholds {
+            input_rise: 50.0,
+            input_fall: 50.0,
+            output_rise: 50.0,
+            output_fall: 50.0,
+            slew_lower_rise: 10.0,
+            slew_upper_rise: 90.0,
+            slew_lower_fall: 10.0,
+            slew_upper_fall: 90.0,
+        };
+        Setup::project(Path::new("/nokit/model.pm"), Path::new("/nokit/bsimcmg.osdi"), 25.0, 0.7, th)
+    }
+
+    #[test]
+    fn fanout_deck_fills_the_template() {
+        let c = cells_toml();
+        let net = Path::new("/nokit/cells.spice");
+        let text = ".subckt INVx1_ASAP7_75t_R VSS VDD A Y\n.ends\n";
+        let d = fanout_deck(&fake_setup(), net, text, &c, Flavour::R, &cells::EDGES, STEP_PS).unwrap();
+        let t = &d.text;
+        assert!(t.contains("xd n_vss n_vdd n_in n_fo INVx1_ASAP7_75t_R\n"));
+        assert!(t.contains("xr15 n_vss n_vdd n_fo n_y15 INVx1_ASAP7_75t_R\n"));
+        assert_eq!(t.matches(" n_fo n_y").count(), FANOUT_COUNT);
+        assert!(t.contains("cl15 n_y15 0 1.000000000e-15\n"));
+        assert!(t.contains(".options rshunt=1e12\n") && t.contains("set num_threads=1\n"));
+        assert_eq!(t.matches("\nreset\n").count(), 2);
+        assert_eq!(t.matches("alterparam slew = 2.000000000e-11").count(), 2);
+        assert!(t.contains("meas tran d_0 trig v(n_in) val=3.500000000e-1 rise=1 targ v(n_fo) val=3.500000000e-1 fall=1\n"));
+        assert!(t.contains("meas tran t_0 trig v(n_fo) val=6.300000000e-1 fall=1 targ v(n_fo) val=7.000000000e-2 fall=1\n"));
+        assert!(t.contains("meas tran r_1 trig v(n_fo) val=3.500000000e-1 rise=1 targ v(n_y0) val=3.500000000e-1 fall=1\n"));
+        assert!(!t.contains('{') && !t.contains('}'));
+        let near = |got: f64, want: f64| ((got - want) / want).abs() < 1e-12;
+        assert!(d.expect.iter().any(|e| matches!(e, Expect::Echo { key, value } if key == "ramp_1" && near(*value, 25e-12))));
+        assert!(d.expect.iter().any(|e| matches!(e, Expect::LastTime { key, stop } if key == "tlast_0" && near(*stop, 335e-12))));
+        assert!(d.expect.contains(&Expect::Key("tr_1".to_string())));
+        assert!(d.files.contains(&net.to_path_buf()));
+        // a netlist without the cell, or no analysis, fails
+        assert!(fanout_deck(&fake_setup(), net, ".subckt X A\n.ends\n", &c, Flavour::R, &cells::EDGES, STEP_PS).is_err());
+        assert!(fanout_deck(&fake_setup(), net, text, &c, Flavour::R, &[], STEP_PS).is_err());
+    }
+
+    #[test]
+    fn fanout_spice_results_are_read_and_a_missing_one_fails() {
+        let r = crate::measure::parse_results(&fcase("spice-results.txt")).unwrap();
+        let t = spice_fanout(&r, 0, Edge::Rise).unwrap();
+        assert!((t.transition_ps - 76.3198).abs() < 1e-9 && (t.delay_ps - 33.7238).abs() < 1e-9);
+        assert!((t.receiver_ps - 22.7744).abs() < 1e-9);
+        let r = crate::measure::parse_results(&fcase("spice-no-receiver.txt")).unwrap();
+        assert!(spice_fanout(&r, 0, Edge::Rise).is_ok());
+        assert!(spice_fanout(&r, 1, Edge::Fall).unwrap_err().to_string().contains("r_1"));
+        let mut neg = r.clone();
+        neg.insert("t_0".to_string(), -1e-12);
+        assert!(spice_fanout(&neg, 0, Edge::Rise).is_err());
+    }
+
+    #[test]
+    fn fanout_worst_picks_in_both_orders() {
+        let t = |x: f64, d: f64, r: f64| FanoutTiming { transition_ps: x, delay_ps: d, receiver_ps: r, receiver_transition_ps: 20.0 };
+        let spice = t(100.0, 40.0, 20.0);
+        // R: transition 30 % off, delay 1 %; SL: transition 10 %, delay 5 %
+        let r = fanout_figures(Flavour::R, Edge::Rise, &t(70.0, 40.4, 22.0), &spice).unwrap();
+        let sl = fanout_figures(Flavour::SL, Edge::Fall, &t(110.0, 38.0, 19.0), &spice).unwrap();
+        assert_eq!(r.len(), 9);
+        assert!(r.contains(&("fanout_R_rise_transition_sta_ps".to_string(), 70.0)));
+        assert!(r.contains(&("fanout_R_rise_transition_spice_ps".to_string(), 100.0)));
+        for figs in [[r.clone(), sl.clone()].concat(), [sl.clone(), r.clone()].concat()] {
+            let (n, w) = fanout_worst(&figs, "transition").unwrap();
+            assert_eq!(n, "fanout_R_rise_transition_pct");
+            assert!((w - 30.0).abs() < 1e-9);
+            let (n, w) = fanout_worst(&figs, "delay").unwrap();
+            assert_eq!(n, "fanout_SL_fall_delay_pct");
+            assert!((w - 5.0).abs() < 1e-9);
+            let (n, _) = fanout_worst(&figs, "receiver").unwrap();
+            assert_eq!(n, "fanout_R_rise_receiver_pct");
+        }
+        // only fan-out figures count, never an earlier worst
+        let mut figs = vec![("fanout_worst_transition_pct".to_string(), 99.0), ("chain_R_rise_pct".to_string(), 50.0)];
+        assert!(fanout_worst(&figs, "transition").is_err());
+        figs.extend(sl);
+        assert_eq!(fanout_worst(&figs, "transition").unwrap().0, "fanout_SL_fall_transition_pct");
+        assert!(fanout_figures(Flavour::R, Edge::Rise, &t(70.0, 40.0, 20.0), &t(0.0, 40.0, 20.0)).is_err());
     }
 
     #[test]

@@ -221,6 +221,9 @@ fn map_flavour(root: &Path, work: &Path, template: &str, design: &Path, lib: &Pa
 }
 
 /// The map bench. Returns the figures to print, `name = number`.
+/// The fewest cell classes ABC's read_lib accepts ("Library with only 2 cell classes cannot be used").
+pub const MIN_CELLS: usize = 3;
+
 pub fn run(root: &Path) -> Result<Vec<(String, f64)>> {
     let corner = env_var("SIGNOFF_CORNER")?;
     let libs = lib_dir(root, &corner)?;
@@ -232,7 +235,20 @@ pub fn run(root: &Path) -> Result<Vec<(String, f64)>> {
     let design = kit::need_file(&root.join(DESIGN))?;
     let mut figs = Vec::new();
     let mut foreign = 0u64;
+    // ABC's read_lib refuses a library of fewer than three cell classes.
+    let mut mapped = Vec::new();
     for fl in crate::app::merged_flavours(root)? {
+        let n = crate::app::merged_cells(root, fl)?.len();
+        if n >= MIN_CELLS {
+            mapped.push(fl);
+        } else {
+            eprintln!("map: flavour {} not mapped, its library holds {n} cells and ABC needs {MIN_CELLS}", fl.suffix());
+        }
+    }
+    if mapped.is_empty() {
+        bail!("map: no merged library holds {MIN_CELLS} cells, the least ABC reads");
+    }
+    for fl in mapped {
         let lib = merged_lib(&libs, &corner, fl)?;
         let (all, fo, paths) = map_flavour(root, &work, &template, &design, &lib, fl)
             .with_context(|| format!("map bench, flavour {}", fl.suffix()))?;

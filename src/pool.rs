@@ -1,7 +1,9 @@
 //! ngspice pool (architecture, section 5.3; DR-13). Slots are machine-wide: a worker holds an
 //! flock on a slot file in the system temp folder while its ngspice runs, so benches and fault
-//! copies that run side by side share the same slots. Each process runs in its own folders,
-//! `<runs>/<pid>/w<slot>`, emptied before each deck. A job is one deck: `ngspice -b deck.sp`.
+//! copies that run side by side share the same slots. Each pool of each process runs in its own
+//! folders, `<runs>/<pid>-<n>/w<worker>`, emptied before each deck. A job is one deck:
+//! `ngspice -b deck.sp`. There is no wall-clock limit (limits are by count); a deck that never
+//! ends holds its slot.
 
 use crate::cache::Cache;
 use crate::deck::Deck;
@@ -42,10 +44,14 @@ impl Pool {
             bail!("--jobs must be at least 1");
         }
         let version = crate::kit::ngspice_version()?;
+        // run folders per process and per pool: <runs>/<pid>-<n>/w<slot>
+        static POOLS: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+        let n = POOLS.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
         let runs = match std::env::var_os("SIGNOFF_DIR") {
             Some(d) => PathBuf::from(d).join("runs"),
             None => build.join("runs"),
-        };
+        }
+        .join(format!("{}-{n}", std::process::id()));
         let slots_dir = std::env::temp_dir().join("ledger-farad-slots");
         std::fs::create_dir_all(&slots_dir).with_context(|| format!("creating {}", slots_dir.display()))?;
         Ok(Pool {
@@ -152,7 +158,7 @@ impl Pool {
     }
 
     fn run_one(&self, worker: usize, deck: &Deck, key: &str) -> Result<Results> {
-        let dir = self.runs.join(std::process::id().to_string()).join(format!("w{worker}"));
+        let dir = self.runs.join(format!("w{worker}"));
         if dir.exists() {
             std::fs::remove_dir_all(&dir).with_context(|| format!("emptying {}", dir.display()))?;
         }

@@ -145,6 +145,14 @@ pub fn worst(v: &[(String, f64)]) -> Result<(String, f64)> {
     Ok(v[i].clone())
 }
 
+/// Signed error of a written value against the shipped one, in % of the shipped one.
+pub fn error_pct(written: f64, shipped: f64) -> Result<f64> {
+    if !(shipped > 0.0 && written.is_finite()) {
+        bail!("cannot compare {written} against a shipped value of {shipped}");
+    }
+    Ok(100.0 * (written - shipped) / shipped)
+}
+
 /// Median of a list (mean of the two middle values for an even count); errors when empty.
 pub fn median(v: &[f64]) -> Result<f64> {
     if v.is_empty() {
@@ -349,12 +357,12 @@ pub fn kit_median(root: &Path) -> Result<(Vec<(String, f64)>, Vec<String>)> {
                 .iter()
                 .find(|s| s.pin == p.pin)
                 .ok_or_else(|| anyhow!("the shipped {} has no pin {}", p.cell, p.pin))?;
-            let e = 100.0 * (p.capacitance - s.capacitance) / s.capacitance;
+            let e = error_pct(p.capacitance, s.capacitance)?;
             errs.push(e.abs());
             let mut line = format!("{}.{} capacitance {:.4} fF, shipped {:.4} fF: {e:+.1} %", p.cell, p.pin, p.capacitance, s.capacitance);
             for (name, mine, theirs) in [("rise", p.rise, s.rise_capacitance), ("fall", p.fall, s.fall_capacitance)] {
                 let t = theirs.ok_or_else(|| anyhow!("the shipped {}.{} has no {name}_capacitance", p.cell, p.pin))?;
-                line.push_str(&format!("; {name} {mine:.4} against {t:.4}: {:+.1} %", 100.0 * (mine - t) / t));
+                line.push_str(&format!("; {name} {mine:.4} against {t:.4}: {:+.1} %", error_pct(mine, t)?));
             }
             lines.push(line);
         }
@@ -395,6 +403,16 @@ mod tests {
         assert!((excess(0.5, 0.2, 0.4) - 0.1).abs() < 1e-12);
         assert!((excess(0.1, 0.2, 0.4) - 0.1).abs() < 1e-12);
         assert_eq!(excess(0.3, 0.2, 0.4), 0.0);
+    }
+
+    #[test]
+    fn kit_error_by_hand() {
+        // INVx1_R A as probed: 0.463 fF written against 0.620 fF shipped is -25.3 %
+        assert!((error_pct(0.463, 0.620).unwrap() + 25.3226).abs() < 1e-3);
+        // the sense: a written value above the shipped one is positive
+        assert!(error_pct(0.7, 0.5).unwrap() > 0.0);
+        assert!(error_pct(0.5, 0.0).is_err());
+        assert!(error_pct(f64::NAN, 0.5).is_err());
     }
 
     #[test]

@@ -5,16 +5,24 @@
 #   LF_INPUT     the chain's input port; LF_OUTPUT its output port
 #   LF_SLEW_PS   input transition (10-90 %, ps); LF_LOAD_FF  load on the output (fF)
 #   LF_CASE      side input ports and their values: {port value port value ...}
+#   LF_SDF_MODE  write: time the chain, then write its delays as SDF to LF_SDF;
+#                read: read LF_SDF (written by a run in write mode) before timing the chain
+#   LF_SDF       the SDF file
 # Every line this script prints starts with `lf_`; the bench refuses any other line, so a
 # warning from OpenSTA fails the bench.
 #   lf_paths <rise|fall> <count>
 #   lf_point <rise|fall> <pin> <^|v> <arrival ps> <slew ps>
+#   lf_annotated <arcs> <annotated> <not annotated>   (read mode, before the paths)
 #   lf_done
 
-foreach v {LF_LIBERTY LF_VERILOG LF_TOP LF_INPUT LF_OUTPUT LF_SLEW_PS LF_LOAD_FF LF_CASE} {
+foreach v {LF_LIBERTY LF_VERILOG LF_TOP LF_INPUT LF_OUTPUT LF_SLEW_PS LF_LOAD_FF LF_CASE LF_SDF_MODE LF_SDF} {
   if {![info exists ::env($v)]} {
     error "chain.tcl: environment variable $v is not set"
   }
+}
+set sdf_mode $::env(LF_SDF_MODE)
+if {$sdf_mode ne "write" && $sdf_mode ne "read"} {
+  error "chain.tcl: LF_SDF_MODE is '$sdf_mode', not write or read"
 }
 
 read_liberty $::env(LF_LIBERTY)
@@ -28,6 +36,22 @@ set_input_transition $::env(LF_SLEW_PS) $in
 set_load $::env(LF_LOAD_FF) $out
 foreach {port value} $::env(LF_CASE) {
   set_case_analysis $value [get_ports $port]
+}
+
+if {$sdf_mode eq "read"} {
+  read_sdf $::env(LF_SDF)
+  # the last line of the summary holds the totals: arcs, annotated, not annotated
+  with_output_to_variable summary { report_annotated_delay }
+  set totals {}
+  foreach line [split $summary "\n"] {
+    if {[regexp {^\s*(\d+)\s+(\d+)\s+(\d+)\s*$} $line -> all done missing]} {
+      set totals "$all $done $missing"
+    }
+  }
+  if {$totals eq {}} {
+    error "chain.tcl: no totals in report_annotated_delay:\n$summary"
+  }
+  puts "lf_annotated $totals"
 }
 
 foreach rf {rise fall} {
@@ -45,5 +69,8 @@ foreach rf {rise fall} {
       puts "lf_point $rf [get_full_name $pin] $edge [get_property $pt arrival] $slew"
     }
   }
+}
+if {$sdf_mode eq "write"} {
+  write_sdf -digits 6 -no_timestamp -no_version $::env(LF_SDF)
 }
 puts "lf_done"

@@ -1,8 +1,18 @@
-* Cells just past the ends of method 3's bracket [0, 8 fF] (architecture, section 5.8).
-* CAPCELL_8P5: a plain 8.5 fF capacitor at A, above the upper end.
-* CAPCELL_1E21: a plain 1e-21 F capacitor at A, the lower end's neighbour.
-* CAPCELL_NEG: a capacitor of -0.01 fF at A, below the lower end: the driver into it is faster
-* than into no capacitor at all.
+* Cells at the ends of method 3's bracket [0, 8 fF], whose 15 halvings leave 8 fF / 2^15 =
+* 0.244 aF (architecture, section 5.8). Each holds one plain capacitor at A.
+* Inside: CAPCELL_7P5 (7.5 fF, below the upper end), CAPCELL_1AF (1e-18 F, four halvings'
+* widths above the lower end).
+* Past the ends: CAPCELL_8P5 (8.5 fF, above the upper end); CAPCELL_1E21 (1e-21 F, below the
+* last halving's width: 0 fF for any written value); CAPCELL_NEG (-0.01 fF: the driver into it is
+* faster than into no capacitor at all).
+.subckt CAPCELL_7P5 VSS VDD A Y
+c1 A VSS 7.5f
+ry Y VSS 1k
+.ends CAPCELL_7P5
+.subckt CAPCELL_1AF VSS VDD A Y
+c1 A VSS 1e-18
+ry Y VSS 1k
+.ends CAPCELL_1AF
 .subckt CAPCELL_8P5 VSS VDD A Y
 c1 A VSS 8.5f
 ry Y VSS 1k

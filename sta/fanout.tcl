@@ -1,0 +1,47 @@
+# ledger-farad fan-out bench (part of `ledger-farad bench chain`): late analysis of one driver
+# whose output net feeds many receivers' input pins, on the Verilog netlist the bench writes.
+# The bench names everything in the environment:
+#   LF_LIBERTY   the merged Liberty of one flavour
+#   LF_VERILOG   the fan-out netlist; LF_TOP its module
+#   LF_INPUT     the driver's input port
+#   LF_OUTPUT    the output port of the receiver whose path is reported
+#   LF_SLEW_PS   input transition (10-90 %, ps); LF_LOAD_FF  load on every output port (fF)
+# Every line this script prints starts with `lf_`, in the lines of sta/chain.tcl; the bench
+# refuses any other line, so a warning from OpenSTA fails the bench.
+#   lf_paths <rise|fall> <count>
+#   lf_point <rise|fall> <pin> <^|v> <arrival ps> <slew ps>
+#   lf_done
+
+foreach v {LF_LIBERTY LF_VERILOG LF_TOP LF_INPUT LF_OUTPUT LF_SLEW_PS LF_LOAD_FF} {
+  if {![info exists ::env($v)]} {
+    error "fanout.tcl: environment variable $v is not set"
+  }
+}
+
+read_liberty $::env(LF_LIBERTY)
+read_verilog $::env(LF_VERILOG)
+link_design $::env(LF_TOP)
+set_cmd_units -time ps -capacitance fF
+
+set in [get_ports $::env(LF_INPUT)]
+set out [get_ports $::env(LF_OUTPUT)]
+set_input_transition $::env(LF_SLEW_PS) $in
+set_load $::env(LF_LOAD_FF) [all_outputs]
+
+foreach rf {rise fall} {
+  set ends [find_timing_paths -unconstrained -path_delay max -${rf}_from $in -to $out]
+  puts "lf_paths $rf [llength $ends]"
+  foreach pe $ends {
+    foreach pt [get_property $pe points] {
+      set pin [get_property $pt pin]
+      set edge [$pt edge]
+      if {$edge eq "^"} {
+        set slew [get_property $pin slew_max_rise]
+      } else {
+        set slew [get_property $pin slew_max_fall]
+      }
+      puts "lf_point $rf [get_full_name $pin] $edge [get_property $pt arrival] $slew"
+    }
+  }
+}
+puts "lf_done"

@@ -1,0 +1,387 @@
+//! Own tests of the pool and the cache (architecture, sections 5.3 and 6; DR-2, DR-13).
+//! Every test works in its own folder under the system temp folder, with its own cache, so the
+//! tests run side by side; the pools share the machine-wide slots.
+
+use ledger_farad::app::{project_setup, shipped_header};
+use ledger_farad::deck::{fill, num, Deck, Expect};
+use ledger_farad::kit::{Flavour, Kit};
+use ledger_farad::pool::Pool;
+use ledger_farad::sim::Setup;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::time::{Duration, Instant};
+
+const DRIVER: &str = "INVx1_ASAP7_75t_R";
+
+/// Transient of the test decks: 0.1 ps step to 100 ps, ramp from 10 ps, 5 ps full ramp.
+const TSTEP: f64 = 0.1e-12;
+const TSTOP: f64 = 100e-12;
+const TD: f64 = 10e-12;
+const RAMP: f64 = 5e-12;
+/// An RC's 50 % delay in these decks agrees with the closed form within this share.
+const RC_REL: f64 = 2e-3;
+
+fn root() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+/// A fresh folder for one test: `<temp>/ledger-farad-test-<pid>-<name>`.
+fn work(name: &str) -> PathBuf {
+    let d = std::env::temp_dir().join(format!("ledger-farad-test-{}-{name}", std::process::id()));
+    if d.exists() {
+        std::fs::remove_dir_all(&d).unwrap();
+    }
+    std::fs::create_dir_all(&d).unwrap();
+    d
+}
+
+/// The project's TT set-up (supply, temperature, thresholds of the shipped RVT header), with
+/// the model card at `model`.
+fn setup_with_model(model: &Path) -> Setup {
+    let kit = Kit::from_env().unwrap();
+    let h = shipped_header(&kit, Flavour::R, DRIVER).unwrap();
+    let s = project_setup(&kit, &h).unwrap();
+    Setup::project(model, &kit.osdi().unwrap(), h.nom_temperature, s.vdd, s.th)
+}
+
+fn kit_setup() -> Setup {
+    let kit = Kit::from_env().unwrap();
+    setup_with_model(&kit.model("tt").unwrap())
+}
+
+fn template(name: &str) -> String {
+    let p = root().join("tests/cases/pool").join(name);
+    std::fs::read_to_string(&p).unwrap_or_else(|e| panic!("reading {}: {e}", p.display()))
+}
+
+fn common_fields(setup: &Setup, title: &str) -> BTreeMap<&'static str, String> {
+    let mut v = BTreeMap::new();
+    v.insert("title", title.to_string());
+    v.insert("setup", setup.text.clone());
+    v.insert("td", num(TD));
+    v.insert("ramp", num(RAMP));
+    v.insert("tstep", num(TSTEP));
+    v.insert("tstop", num(TSTOP));
+    v.insert("v_mid", num(setup.vdd / 2.0));
+    v
+}
+
+fn deck(setup: &Setup, name: &str, text: String, expect: Vec<Expect>) -> Deck {
+    Deck { name: name.to_string(), text, spiceinit: setup.spiceinit.clone(), files: setup.files.clone(), expect }
+}
+
+/// The RC deck (tests/cases/pool/rc.sp): keys d_0, c_0 (echo), tlast_0 (last time point).
+/// Its text names R and C, never `name`, so decks of other names can share a cache entry.
+fn rc_deck(setup: &Setup, name: &str, r: f64, c: f64) -> Deck {
+    let mut v = common_fields(setup, &format!("RC charging, R {r:.0} ohm, C {:.4} fF", c * 1e15));
+    v.insert("r", num(r));
+    v.insert("c", num(c));
+    let text = fill(&template("rc.sp"), &v).unwrap();
+    deck(
+        setup,
+        name,
+        text,
+        vec![
+            Expect::Key("d_0".into()),
+            Expect::Echo { key: "c_0".into(), value: c },
+            Expect::LastTime { key: "tlast_0".into(), stop: TSTOP },
+        ],
+    )
+}
+
+/// 50 % delay of an RC fed a linear ramp of full time `t` (input 50 % to output 50 %), for an
+/// output crossing after the ramp's end: v(s) = 1 - (tau/t) exp(-s/tau) (exp(t/tau) - 1).
+fn rc_delay(r: f64, c: f64, t: f64) -> f64 {
+    let tau = r * c;
+    let t50 = tau * (2.0 * tau / t * ((t / tau).exp() - 1.0)).ln();
+    assert!(t50 > t, "closed form holds only for a crossing after the ramp");
+    t50 - t / 2.0
+}
+
+fn assert_rc(name: &str, got: f64, r: f64, c: f64) {
+    let want = rc_delay(r, c, RAMP);
+    let rel = (got - want) / want;
+    eprintln!("{name}: RC delay {:.5} ps, closed form {:.5} ps, {:+.4} %", got * 1e12, want * 1e12, rel * 100.0);
+    assert!(rel.abs() < RC_REL, "{name}: delay {got:e} s against {want:e} s, beyond {RC_REL}");
+}
+
+/// Nothing filed in a test's cache folder: no entry, no temporary folder.
+fn cache_is_empty(pool: &Pool) -> bool {
+    std::fs::read_dir(&pool.cache.dir).unwrap().next().is_none()
+}
+
+fn results_kept(pool: &Pool, deck: &Deck, key: &str) -> String {
+    let name: String =
+        deck.name.chars().map(|c| if c.is_ascii_alphanumeric() || c == '_' || c == '-' { c } else { '_' }).collect();
+    let p = pool.failed.join(format!("{name}-{}", &key[..12]));
+    assert!(p.join("deck.sp").is_file() && p.join("ngspice.log").is_file(), "no deck and log kept in {}", p.display());
+    std::fs::read_to_string(p.join("results.txt")).unwrap_or_else(|e| panic!("no results.txt kept in {}: {e}", p.display()))
+}
+
+/// DR-13: the key hashes the model's bytes, not its path. One appended comment byte misses;
+/// the same bytes at another path hit.
+#[test]
+fn changed_model_byte_misses_the_cache() {
+    let t0 = Instant::now();
+    let dir = work("cache-model-byte");
+    let kit = Kit::from_env().unwrap();
+    let card = kit.model("tt").unwrap();
+    let a = dir.join("models-a").join("7nm_TT.pm");
+    std::fs::create_dir_all(a.parent().unwrap()).unwrap();
+    std::fs::copy(&card, &a).unwrap();
+    let pool = Pool::new(&dir, 1).unwrap();
+    let (r, c) = (10e3, 1e-15);
+
+    let sa = setup_with_model(&a);
+    let d = rc_deck(&sa, "rc model a", r, c);
+    let (res, counts) = pool.run(std::slice::from_ref(&d)).unwrap();
+    assert_eq!((counts.run, counts.cached), (1, 0), "first run");
+    assert_rc("first run", res[0]["d_0"], r, c);
+    let first = res[0]["d_0"];
+
+    let (res, counts) = pool.run(std::slice::from_ref(&d)).unwrap();
+    assert_eq!((counts.run, counts.cached), (0, 1), "same deck, same model: a hit");
+    assert_eq!(res[0]["d_0"], first, "a hit returns the filed value");
+
+    // one comment byte: the card ends in a newline, so '*' is a comment line of its own
+    let before = std::fs::metadata(&a).unwrap().len();
+    assert!(std::fs::read(&a).unwrap().ends_with(b"\n"));
+    {
+        use std::io::Write;
+        let mut f = std::fs::OpenOptions::new().append(true).open(&a).unwrap();
+        f.write_all(b"*").unwrap();
+    }
+    assert_eq!(std::fs::metadata(&a).unwrap().len(), before + 1);
+    let (res, counts) = pool.run(std::slice::from_ref(&d)).unwrap();
+    eprintln!("after one appended byte: run {}, cached {}", counts.run, counts.cached);
+    assert_eq!((counts.run, counts.cached), (1, 0), "a changed model byte must miss the cache");
+    assert_rc("after the byte", res[0]["d_0"], r, c);
+
+    // the kit's bytes at a second path: the first run's entry
+    let b = dir.join("models-b").join("7nm_TT.pm");
+    std::fs::create_dir_all(b.parent().unwrap()).unwrap();
+    std::fs::copy(&card, &b).unwrap();
+    let db = rc_deck(&setup_with_model(&b), "rc model b", r, c);
+    assert_ne!(db.text, d.text, "the decks name different paths");
+    let (res, counts) = pool.run(std::slice::from_ref(&db)).unwrap();
+    assert_eq!((counts.run, counts.cached), (0, 1), "the same model at another path must hit");
+    assert_eq!(res[0]["d_0"], first);
+    eprintln!("changed_model_byte_misses_the_cache: {:.2} s", t0.elapsed().as_secs_f64());
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+/// DR-13 again, across pools: a pool made after the change (as the next process would be)
+/// misses too, and the old bytes at another path hit in that pool.
+#[test]
+fn changed_model_byte_misses_the_cache_of_a_new_pool() {
+    let t0 = Instant::now();
+    let dir = work("cache-model-byte-new-pool");
+    let kit = Kit::from_env().unwrap();
+    let card = kit.model("tt").unwrap();
+    let a = dir.join("models-a").join("7nm_TT.pm");
+    std::fs::create_dir_all(a.parent().unwrap()).unwrap();
+    std::fs::copy(&card, &a).unwrap();
+    let (r, c) = (5e3, 2e-15);
+    let d = rc_deck(&setup_with_model(&a), "rc model a", r, c);
+    let (_, counts) = Pool::new(&dir, 1).unwrap().run(std::slice::from_ref(&d)).unwrap();
+    assert_eq!((counts.run, counts.cached), (1, 0));
+    {
+        use std::io::Write;
+        let mut f = std::fs::OpenOptions::new().append(true).open(&a).unwrap();
+        f.write_all(b"*").unwrap();
+    }
+    let pool = Pool::new(&dir, 1).unwrap();
+    let (res, counts) = pool.run(std::slice::from_ref(&d)).unwrap();
+    assert_eq!((counts.run, counts.cached), (1, 0), "a changed model byte must miss the cache");
+    assert_rc("new pool, changed byte", res[0]["d_0"], r, c);
+    let b = dir.join("models-b").join("7nm_TT.pm");
+    std::fs::create_dir_all(b.parent().unwrap()).unwrap();
+    std::fs::copy(&card, &b).unwrap();
+    let (_, counts) = pool.run(&[rc_deck(&setup_with_model(&b), "rc model b", r, c)]).unwrap();
+    assert_eq!((counts.run, counts.cached), (0, 1), "the same model at another path must hit");
+    eprintln!("changed_model_byte_misses_the_cache_of_a_new_pool: {:.2} s", t0.elapsed().as_secs_f64());
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+/// DR-2: a transient that aborts with "Timestep too small" while ngspice exits 0 and the
+/// partial plot yields a delay is rejected, kept for reading, and never cached.
+#[test]
+fn aborted_transient_is_rejected_and_not_cached() {
+    let t0 = Instant::now();
+    let dir = work("abort");
+    let setup = kit_setup();
+    let pool = Pool::new(&dir, 1).unwrap();
+    let tsw = 50e-12;
+    let mut v = common_fields(&setup, "aborting transient");
+    v.insert("tsw", num(tsw));
+    let text = fill(&template("abort.sp"), &v).unwrap();
+    let d = deck(
+        &setup,
+        "aborting transient",
+        text,
+        vec![
+            Expect::Key("d_0".into()),
+            Expect::LastTime { key: "tlast_0".into(), stop: TSTOP },
+            Expect::Key("d_1".into()),
+            Expect::LastTime { key: "tlast_1".into(), stop: TSTOP },
+        ],
+    );
+    let key = pool.cache.key(&d).unwrap();
+    let err = format!("{:#}", pool.run(std::slice::from_ref(&d)).unwrap_err());
+    eprintln!("aborting deck: {err}");
+    assert!(err.to_lowercase().contains("timestep too small"), "the log rule names the abort: {err}");
+    assert!(pool.cache.get(&key).unwrap().is_none(), "an aborted run is never cached");
+    assert!(!pool.cache.dir.join(&key).exists());
+    assert!(cache_is_empty(&pool));
+    // what ngspice wrote: a plausible delay from the partial plot, and a last time point at
+    // the abort, short of the stop
+    let kept = ledger_farad::measure::parse_results(&results_kept(&pool, &d, &key)).unwrap();
+    eprintln!(
+        "kept results: d_0 {:.4} ps, tlast_0 {:.3} ps (stop {:.0} ps), tlast_1 {:.3} ps",
+        kept["d_0"] * 1e12,
+        kept["tlast_0"] * 1e12,
+        TSTOP * 1e12,
+        kept["tlast_1"] * 1e12
+    );
+    assert!((kept["tlast_0"] - tsw).abs() < 1e-3 * tsw, "the transient stopped at the switch time");
+    assert!((kept["tlast_1"] - TSTOP).abs() < 1e-6 * TSTOP, "the second analysis ran to its stop");
+    // a second try runs again: nothing was filed
+    assert!(pool.run(std::slice::from_ref(&d)).is_err());
+    assert!(cache_is_empty(&pool));
+    eprintln!("aborted_transient_is_rejected_and_not_cached: {:.2} s", t0.elapsed().as_secs_f64());
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+/// DR-2: `alter` then `reset` runs the netlist's capacitor, not the asked one; the echo shows
+/// it, and the run is rejected and not cached.
+#[test]
+fn echo_differing_from_the_request_is_rejected_and_not_cached() {
+    let t0 = Instant::now();
+    let dir = work("echo");
+    let setup = kit_setup();
+    let pool = Pool::new(&dir, 1).unwrap();
+    let (r, c, c_alter) = (10e3, 1e-15, 2e-15);
+    let mut v = common_fields(&setup, "alter then reset");
+    v.insert("r", num(r));
+    v.insert("c", num(c));
+    v.insert("c_alter", num(c_alter));
+    let text = fill(&template("alter.sp"), &v).unwrap();
+    let d = deck(
+        &setup,
+        "alter then reset",
+        text,
+        vec![
+            Expect::Key("d_0".into()),
+            Expect::Echo { key: "c_0".into(), value: c_alter },
+            Expect::LastTime { key: "tlast_0".into(), stop: TSTOP },
+        ],
+    );
+    let key = pool.cache.key(&d).unwrap();
+    let err = format!("{:#}", pool.run(std::slice::from_ref(&d)).unwrap_err());
+    eprintln!("alter deck: {err}");
+    assert!(err.contains("echoed c_0"), "{err}");
+    assert!(pool.cache.get(&key).unwrap().is_none());
+    assert!(cache_is_empty(&pool));
+    let kept = ledger_farad::measure::parse_results(&results_kept(&pool, &d, &key)).unwrap();
+    eprintln!("kept results: c_0 {:e} F (asked {c_alter:e}), d_0 {:.4} ps", kept["c_0"], kept["d_0"] * 1e12);
+    assert!(((kept["c_0"] - c) / c).abs() < 2e-5, "reset restored the netlist's capacitor");
+    assert_rc("alter then reset", kept["d_0"], r, c);
+    eprintln!("echo_differing_from_the_request_is_rejected_and_not_cached: {:.2} s", t0.elapsed().as_secs_f64());
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+/// Section 5.4: an expected key the results lack fails the run, which is then not cached.
+#[test]
+fn missing_expected_key_is_rejected_and_not_cached() {
+    let t0 = Instant::now();
+    let dir = work("missing-key");
+    let setup = kit_setup();
+    let pool = Pool::new(&dir, 1).unwrap();
+    let (r, c) = (10e3, 1e-15);
+    let mut d = rc_deck(&setup, "rc missing t_0", r, c);
+    d.expect.push(Expect::Key("t_0".into()));
+    let key = pool.cache.key(&d).unwrap();
+    let err = format!("{:#}", pool.run(std::slice::from_ref(&d)).unwrap_err());
+    eprintln!("missing key: {err}");
+    assert!(err.contains("results lack t_0"), "{err}");
+    assert!(pool.cache.get(&key).unwrap().is_none());
+    assert!(cache_is_empty(&pool));
+    let kept = ledger_farad::measure::parse_results(&results_kept(&pool, &d, &key)).unwrap();
+    assert_rc("missing key, kept", kept["d_0"], r, c);
+    // the same deck with what it does measure runs and is filed
+    let good = rc_deck(&setup, "rc", r, c);
+    let (res, counts) = pool.run(std::slice::from_ref(&good)).unwrap();
+    assert_eq!((counts.run, counts.cached), (1, 0));
+    assert_rc("control", res[0]["d_0"], r, c);
+    assert!(pool.cache.get(&pool.cache.key(&good).unwrap()).unwrap().is_some());
+    eprintln!("missing_expected_key_is_rejected_and_not_cached: {:.2} s", t0.elapsed().as_secs_f64());
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+fn slot_file(k: usize) -> PathBuf {
+    std::env::temp_dir().join("ledger-farad-slots").join(format!("slot{k}.lock"))
+}
+
+/// DR-13: the slots are machine-wide. Two pools of one slot each, in two threads, run four
+/// decks each side by side and both return the right delays; the slot file is in the system
+/// temp folder.
+#[test]
+fn two_pools_share_the_machine_slots() {
+    let t0 = Instant::now();
+    let setup = kit_setup();
+    let dirs = [work("slots-pool-0"), work("slots-pool-1")];
+    let rs = [4e3, 8e3, 12e3, 16e3];
+    std::thread::scope(|s| {
+        let mut hs = Vec::new();
+        for (p, dir) in dirs.iter().enumerate() {
+            let setup = &setup;
+            hs.push(s.spawn(move || {
+                let pool = Pool::new(dir, 1).unwrap();
+                let c = (2 + p) as f64 * 0.5e-15;
+                let decks: Vec<Deck> = rs.iter().map(|r| rc_deck(setup, &format!("rc pool {p} r {r}"), *r, c)).collect();
+                let (res, counts) = pool.run(&decks).unwrap();
+                assert_eq!((counts.run, counts.cached), (4, 0));
+                for (r, x) in rs.iter().zip(&res) {
+                    assert_rc(&format!("pool {p}, R {r:.0} ohm, C {:.2} fF", c * 1e15), x["d_0"], *r, c);
+                }
+            }));
+        }
+        for h in hs {
+            h.join().unwrap();
+        }
+    });
+    assert!(slot_file(0).is_file(), "no slot file {}", slot_file(0).display());
+    eprintln!("two_pools_share_the_machine_slots: {:.2} s", t0.elapsed().as_secs_f64());
+    for d in dirs {
+        std::fs::remove_dir_all(d).unwrap();
+    }
+}
+
+/// DR-13: a slot held elsewhere (here by this test, as by another process) makes a pool of one
+/// slot wait: its one deck takes at least as long as the slot is held.
+#[test]
+fn a_held_slot_makes_the_pool_wait() {
+    const HOLD: Duration = Duration::from_millis(1500);
+    let setup = kit_setup();
+    let dir = work("slots-held");
+    let pool = Pool::new(&dir, 1).unwrap();
+    let d = rc_deck(&setup, "rc behind a held slot", 10e3, 1e-15);
+    let f = std::fs::File::options().create(true).truncate(false).write(true).open(slot_file(0)).unwrap();
+    f.lock().unwrap();
+    let took = std::thread::scope(|s| {
+        let h = s.spawn(|| {
+            let t = Instant::now();
+            let (res, counts) = pool.run(std::slice::from_ref(&d)).unwrap();
+            assert_eq!(counts.run, 1);
+            assert_rc("behind a held slot", res[0]["d_0"], 10e3, 1e-15);
+            t.elapsed()
+        });
+        std::thread::sleep(HOLD);
+        f.unlock().unwrap();
+        h.join().unwrap()
+    });
+    eprintln!("a_held_slot_makes_the_pool_wait: slot held {:.2} s, the pool's run took {:.2} s", HOLD.as_secs_f64(), took.as_secs_f64());
+    // the thread starts a few ms after the lock is taken
+    assert!(took >= HOLD - Duration::from_millis(100), "the pool ran while its slot was held");
+    std::fs::remove_dir_all(&dir).unwrap();
+}

@@ -55,13 +55,18 @@ findings of the design review and the test or run that covers each).
 
 ## Budget (DR-7)
 
-Minutes per CI stage, measured on this machine with `bash .ci/run` (2 ngspice slots); the run is
-named in each row.
+Minutes per CI stage, as `.ci/run` printed them in a fresh clone of commit f994b76 run with
+`taskset -c 0,1` (two cores), an empty HOME and a cold cargo registry, on 2026-12-19 (20:54 to
+21:13 UTC). The plan's estimates are beside them.
 
-| stage | minutes | run |
+| stage | minutes | plan |
 |---|---|---|
-| cargo build from a cold registry | (to be measured) | |
-| make test (cargo test) | | |
-| make sample, cold cache | | |
-| signoff run, checks, benches and faults | | |
-| whole `.ci/run` | | |
+| cargo build from a cold registry | 2.4 | 5 |
+| make test (cargo test) | 0.6 | 1 |
+| make sample, cold cache (six cells, 2 slots) | 6.5 | 8-12 |
+| signoff run whole (spec benches 95 s, faults 450 s, the other checks under 15 s) | 9.1 | 16-20 |
+| whole `.ci/run` | 18.6 | 60 at most |
+
+The pF fault rebuilds the six sample cells in its copy (`make sample`), which is most of the
+faults' time; the doubled-L fault runs `make check-netlist` only. `make lib` prints the time of
+each cell it characterises; its decks stay cached in build/cache for the next run.
