@@ -1358,16 +1358,7 @@ mod tests {
     }
 
     fn fake_setup() -> Setup {
-        let th = Thresholds {
-            input_rise: 50.0,
-            input_fall: 50.0,
-            output_rise: 50.0,
-            output_fall: 50.0,
-            slew_lower_rise: 10.0,
-            slew_upper_rise: 90.0,
-            slew_lower_fall: 10.0,
-            slew_upper_fall: 90.0,
-        };
+        let th = Thresholds::symmetric(50.0, 10.0, 90.0);
         Setup::project(Path::new("/nokit/model.pm"), Path::new("/nokit/bsimcmg.osdi"), 25.0, 0.7, th)
     }
 

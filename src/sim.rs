@@ -22,6 +22,19 @@ pub struct Thresholds {
 }
 
 impl Thresholds {
+    /// The same delay threshold on every edge, and the same slew thresholds on both edges.
+    pub fn symmetric(delay_pct: f64, lower_pct: f64, upper_pct: f64) -> Thresholds {
+        Thresholds {
+            input_rise: delay_pct,
+            input_fall: delay_pct,
+            output_rise: delay_pct,
+            output_fall: delay_pct,
+            slew_lower_rise: lower_pct,
+            slew_upper_rise: upper_pct,
+            slew_lower_fall: lower_pct,
+            slew_upper_fall: upper_pct,
+        }
+    }
     pub fn input(&self, e: Edge) -> f64 {
         match e {
             Edge::Rise => self.input_rise,
@@ -384,16 +397,7 @@ mod tests {
 
     #[test]
     fn thresholds_span() {
-        let th = Thresholds {
-            input_rise: 50.0,
-            input_fall: 50.0,
-            output_rise: 50.0,
-            output_fall: 50.0,
-            slew_lower_rise: 10.0,
-            slew_upper_rise: 90.0,
-            slew_lower_fall: 10.0,
-            slew_upper_fall: 90.0,
-        };
+        let th = Thresholds::symmetric(50.0, 10.0, 90.0);
         assert!((th.span().unwrap() - 0.8).abs() < 1e-12);
         assert_eq!(th.slew(Edge::Fall), (90.0, 10.0));
         let mut odd = th;

@@ -4,11 +4,16 @@ Characterises the input pin capacitance of ASAP7 combinational cells and writes 
 OpenSTA and Yosys read, with every written number taken from the project's own ngspice runs of
 the kit netlists. For a timing sign-off engineer who does not trust the shipped pin capacitances.
 
-Release 1 (corner TT, 0.7 V, 25 C) characterises NAND2xp33 and INVx1 in the R, L and SL flavours:
-NLDM tables (cell_rise, cell_fall, rise_transition, fall_transition, refined between grid points)
-and pin capacitances by method 3 (delay-matched: the flavour's INVx1 drives the pin, and a plain
-capacitor is bisected until the driver's delay is the same). The other cells, methods, corners and
-faults of the plan stand on `signoff/pending` with their reasons.
+Release 1 (corner TT, 0.7 V, 25 C) characterises NAND2xp33, INVx1, XNOR2xp5, MAJIxp5 and BUFx8
+in the R, L and SL flavours: NLDM tables (cell_rise, cell_fall, rise_transition, fall_transition,
+refined between grid points) and pin capacitances by method 3 (delay-matched: the flavour's INVx1
+drives the pin, and a plain capacitor is bisected until the driver's delay is the same). A cell is
+written into the merged library only if its model meets every accuracy row; today that is
+NAND2xp33, INVx1 and BUFx8 in R, and BUFx8 in L. The other eleven are kept in `lib/tt/cells/` with
+their records and stand on `signoff/pending` with the measured error (`cells.toml`, `[[left_out]]`):
+their method 3 value moves with the driver's slew by more than the rows allow, so no single written
+capacitance fits. The other cells, methods, corners and faults of the plan stand there too, with
+their reasons.
 
 ## Set-up on a fresh machine
 
@@ -36,7 +41,7 @@ written libraries again and runs the project's benches; its last line is the ver
 | command | what |
 |---|---|
 | `make lib [FLAVOUR=R\|L\|SL]` | characterise the built cells of `cells.toml` into `build/lib/tt/cells/`, copy them to `lib/tt/cells/` (committed, generated), merge |
-| `make sample` | the CI sample: NAND2xp33 and INVx1 in every flavour, from an empty cache, then the merge |
+| `make sample` | the CI sample: NAND2xp33 and INVx1 in every flavour, from an empty cache, then the merge (the other built kinds from `lib/tt/cells/`) |
 | `make merge` | `build/lib/tt/ledger_farad_<fl>_tt.lib` per flavour: each cell from `build/` if just built, else from `lib/tt/cells/` |
 | `make check-netlist` | rewrite every cell of `cells.toml` in every flavour and compare each device with the kit line |
 | `make calibrate` | the time step per slew, written to `decks/steps.toml` |
@@ -55,17 +60,17 @@ findings of the design review and the test or run that covers each).
 
 ## Budget (DR-7)
 
-Minutes per CI stage, as `.ci/run` printed them in a fresh clone of commit f994b76 run with
-`taskset -c 0,1` (two cores), an empty HOME and a cold cargo registry, on 2026-12-19 (20:54 to
-21:13 UTC). The plan's estimates are beside them.
+Minutes per CI stage, as `.ci/run` printed them in a fresh clone of commit 2fb8f6c run with
+`taskset -c 0,1` (two cores), an empty HOME and a cold cargo registry, on 2026-12-19 (21:45 to
+22:06 UTC). The plan's estimates are beside them.
 
 | stage | minutes | plan |
 |---|---|---|
-| cargo build from a cold registry | 2.4 | 5 |
-| make test (cargo test) | 0.6 | 1 |
-| make sample, cold cache (six cells, 2 slots) | 6.5 | 8-12 |
-| signoff run whole (spec benches 95 s, faults 450 s, the other checks under 15 s) | 9.1 | 16-20 |
-| whole `.ci/run` | 18.6 | 60 at most |
+| cargo build from a cold registry | 2.5 | 5 |
+| make test (cargo test; the method 3 tests run ngspice) | 1.4 | 1 |
+| make sample, cold cache (six cells, 2 slots) | 6.8 | 8-12 |
+| signoff run whole (spec benches 156 s, faults 428 s, the other checks under 30 s) | 9.8 | 16-20 |
+| whole `.ci/run` | 20.5 | 60 at most |
 
 The pF fault rebuilds the six sample cells in its copy (`make sample`), which is most of the
 faults' time; the doubled-L fault runs `make check-netlist` only. `make lib` prints the time of

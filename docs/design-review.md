@@ -17,7 +17,7 @@ signoff/ledger-farad.toml`, which `.ci/run` runs whole.
 | DR-8 | edge-asymmetric fixture; rise and fall named at the pin | method 3: tests/method3.rs (rise above fall by at least C2/2); method 2's half waits for method 2 | method 3 built; method 2 open (signoff/pending `methods:edge-fixture-charge`) |
 | DR-9 | slowest state recorded; chain ties each stage to it; load axis from 0.25 fF | `build::pin_tables` records `slowest` in lib/tt/cells/*.json; `tables::load_axis`, cargo test `tables::tests::axes`; the chain bench ties NAND2xp33 B to 1 in OpenSTA and SPICE | built for the cells built |
 | DR-10 | bracket [0, 8 fF] checked at its upper end; shared early levels per flavour and slew; later levels split over both slots | `methods::delay_match::bisect` (ladder deck per slew and edge, cached once); cargo test `delay_match::tests::*`; tests/method3.rs (8.5 fF fails naming the bracket) | built |
-| DR-11 | INVx1 in the library | cells.toml; `synth/map.ys` | built; the Yosys map stays open on a two-cell library (signoff/pending) |
+| DR-11 | INVx1 in the library | cells.toml; `synth/map.ys`; spec row map_foreign_cells (the R library: NAND2xp33, INVx1, BUFx8) | built for R; L and SL hold fewer than the three cells ABC reads (signoff/pending) |
 | DR-12 | rewrite check in every build and `make check-netlist` | `netlist::check` (own tokenizer), called by `netlist::extract`; fault `doubled_l_aoi221` (command `make check-netlist`) | built; the end-to-end fault stands on signoff/pending |
 | DR-13 | slots machine-wide by flock; run folders per process; cache key from included files' bytes | `pool.rs`, `cache.rs`; tests/pool_cache.rs (changed model byte misses, same model at another path hits) | built |
 | DR-14 | one run per (pin, state, edge) for every output; per-slew time step calibrated; held runs once per slew | `sim::arc_deck` measures every output of a case; `make calibrate` writes decks/steps.toml (0.3 % against a 0.1 ps run); held runs wait for DR-6 | built but the held runs |
@@ -34,8 +34,13 @@ Three cases found by reading the plan; each was run where a part exists.
    if OpenSTA uses that axis, else left out with the measured error.
 2. Method 3 matches the delay to the 50 % point. The charge of the 10-90 % swing is larger, so a
    driver with many such pins gets too short a transition in OpenSTA. The chain bench measures
-   OpenSTA against SPICE at a fan-out of 16 (stretch figures, gating nothing); the case stays open
-   on signoff/pending.
+   OpenSTA against SPICE with INVx1_R driving 16 INVx1_R pins (stretch rows fanout_transition and
+   fanout_receiver, gating nothing): the driver's transition is 30.3 % (rising input) and 28.7 %
+   (falling) short, the receivers' delay 11.9 % and 16.5 % short, the driver's delay within 0.6 %
+   (signoff run --only spec, 2026-12-19 21:25 UTC). In one-off SPICE and OpenSTA runs of this
+   issue, outside the bench, a plain capacitor of 0.65 to 0.67 fF a pin reproduced the transition,
+   and the shipped 0.620 fF put the driver's delay about 25 % high: no single pin capacitance
+   serves both, so the case stays open on signoff/pending.
 3. unseen_range counted only values outside the written range, so a range written too wide passed.
    Fixed by the spec row range_ends: every written range end against the extreme of method 3 over
    the written grid and every state, re-measured by the bench on $SIGNOFF_NETLIST, within
