@@ -4,12 +4,13 @@ Characterises the input pin capacitance of ASAP7 combinational cells and writes 
 OpenSTA and Yosys read, with every written number taken from the project's own ngspice runs of
 the kit netlists. For a timing sign-off engineer who does not trust the shipped pin capacitances.
 
-Release 1 (corner TT, 0.7 V, 25 C) characterises NAND2xp33, INVx1, XNOR2xp5, MAJIxp5 and BUFx8
-in the R, L and SL flavours: NLDM tables (cell_rise, cell_fall, rise_transition, fall_transition,
+Release 1 (corner TT, 0.7 V, 25 C) characterises NAND2xp33, INVx1, AOI221xp5, XNOR2xp5, MAJIxp5
+and BUFx8 in the R, L and SL flavours: NLDM tables (cell_rise, cell_fall, rise_transition, fall_transition,
 refined between grid points) and pin capacitances by method 3 (delay-matched: the flavour's INVx1
 drives the pin, and a plain capacitor is bisected until the driver's delay is the same). A cell is
 written into the merged library only if its model meets every accuracy row; today that is
-NAND2xp33, INVx1 and BUFx8 in R, and BUFx8 in L. The other eleven are kept in `lib/tt/cells/` with
+NAND2xp33, INVx1, AOI221xp5 and BUFx8 in R, and BUFx8 in L. The other thirteen are kept in
+`lib/tt/cells/` with
 their records and stand on `signoff/pending` with the measured error (`cells.toml`, `[[left_out]]`):
 their method 3 value moves with the driver's slew by more than the rows allow, so no single written
 capacitance fits. The other cells, methods, corners and faults of the plan stand there too, with
