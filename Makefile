@@ -6,7 +6,7 @@ FLAVOUR ?= all
 BIN     := target/release/ledger-farad
 LF      := $(BIN) --jobs $(JOBS)
 
-.PHONY: all bin lib sample merge check-netlist calibrate test signoff clean
+.PHONY: all bin lib sample caps merge check-netlist calibrate test signoff clean
 
 all: sample
 
@@ -27,6 +27,12 @@ SAMPLE := NAND2xp33,INVx1
 sample: bin
 	rm -rf build/cache build/lib/tt/cells
 	$(LF) lib --cells $(SAMPLE) --flavour all
+	$(MAKE) merge
+
+# The pin capacitances alone of CELLS in FLAVOUR, the tables kept from lib/tt/cells/, then the
+# merge: the build of the end-to-end doubled-L fault, which must not rebuild a whole cell (DR-7).
+caps: bin
+	$(LF) lib --cells $(CELLS) --flavour $(FLAVOUR) --caps-only
 	$(MAKE) merge
 
 # Per cell, build/ if rebuilt, else lib/tt/cells/ (DR-1).

@@ -1,6 +1,6 @@
 //! The commands' work: characterise cells into per-cell Liberty, merge them per flavour.
 
-use crate::build::{characterise, write_netlist, Ctx, Record};
+use crate::build::{characterise, write_netlist, Ctx};
 use crate::cells::{self, CellDef};
 use crate::kit::{cell_name, lef_area, Flavour, Kit};
 use crate::liberty::{header, merge, reader, writer};
@@ -89,8 +89,18 @@ pub fn project_setup(kit: &Kit, h: &header::Header) -> Result<Setup> {
     Ok(Setup::project(&kit.model(CORNER)?, &kit.osdi()?, h.nom_temperature, vdd, thresholds(h)))
 }
 
-/// Characterise cells of one flavour; writes build/lib/tt/cells/<cell>.lib and .json.
-pub fn lib(p: &Project, kinds: &[String], fl: Flavour, jobs: usize) -> Result<Vec<(String, Record)>> {
+/// What `lib` characterises.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Part {
+    /// Tables and pin capacitances: build/lib/tt/cells/<cell>.lib and its record .json.
+    Whole,
+    /// The pin capacitances alone, the tables taken from the committed lib/tt/cells/<cell>.lib:
+    /// build/lib/tt/cells/<cell>.lib only (for a fault that must not rebuild a whole cell, DR-7).
+    CapsOnly,
+}
+
+/// Characterise cells of one flavour into build/lib/tt/cells/.
+pub fn lib(p: &Project, kinds: &[String], fl: Flavour, jobs: usize, part: Part) -> Result<Vec<String>> {
     let kitnet = KitNetlist::read(&p.kit.netlist(fl)?)?;
     let lef = std::fs::read_to_string(p.kit.lef(fl)?).context("reading the kit LEF")?;
     let pool = Pool::new(&p.build(), jobs)?;
@@ -114,12 +124,26 @@ pub fn lib(p: &Project, kinds: &[String], fl: Flavour, jobs: usize) -> Result<Ve
             fl.suffix()
         );
         let t0 = std::time::Instant::now();
-        let (model, record) = characterise(&ctx, def, &full, &dut.ports, area, &note)?;
+        match part {
+            Part::Whole => {
+                let (model, record) = characterise(&ctx, def, &full, &dut.ports, area, &note)?;
+                let text = writer::write_library(&lib_name(fl), &h, &[model], &generated_by("lib"))?;
+                std::fs::write(p.built_dir().join(format!("{full}.lib")), text)?;
+                std::fs::write(p.built_dir().join(format!("{full}.json")), serde_json::to_string_pretty(&record)? + "\n")?;
+            }
+            Part::CapsOnly => {
+                let committed = p.committed_dir().join(format!("{full}.lib"));
+                let g = reader::read_own_file(&committed)?;
+                let mut model = crate::liberty::model::cell_model(&g, &full)?;
+                let (inputs, _, _, _) = crate::build::pin_caps(&ctx, def, &full, &dut.ports)?;
+                model.inputs = inputs;
+                model.comments = vec![format!("{note}; pin capacitances only, tables from lib/tt/cells/{full}.lib")];
+                let text = writer::write_library(&lib_name(fl), &h, &[model], &generated_by("lib --caps-only"))?;
+                std::fs::write(p.built_dir().join(format!("{full}.lib")), text)?;
+            }
+        }
         eprintln!("{full}: characterised in {:.1} s", t0.elapsed().as_secs_f64());
-        let text = writer::write_library(&lib_name(fl), &h, &[model], &generated_by("lib"))?;
-        std::fs::write(p.built_dir().join(format!("{full}.lib")), text)?;
-        std::fs::write(p.built_dir().join(format!("{full}.json")), serde_json::to_string_pretty(&record)? + "\n")?;
-        out.push((full, record));
+        out.push(full);
     }
     Ok(out)
 }

@@ -390,6 +390,30 @@ pub fn written(rows: &[M3Row], pin: &str, edge: Edge) -> Result<Written> {
     Ok(Written { pin: pin.to_string(), edge, heaviest_state: sens[h].state.clone(), value_ff: maxes[h], range_ff: (lo, hi) })
 }
 
+/// Method 3 over the grid and the written pin capacitances (section 5.9).
+#[allow(clippy::type_complexity)]
+pub fn pin_caps(ctx: &Ctx, cell: &CellDef, full: &str, ports: &[String]) -> Result<(Vec<InputPin>, Vec<(f64, f64)>, Vec<M3Row>, Vec<Written>)> {
+    let grid = m3_grid(cell);
+    let rows = m3_rows(ctx, cell, full, ports, &grid)?;
+    let mut inputs = Vec::new();
+    let mut wr = Vec::new();
+    for pin in &cell.inputs {
+        let r = written(&rows, pin, Edge::Rise)?;
+        let f = written(&rows, pin, Edge::Fall)?;
+        inputs.push(InputPin {
+            name: pin.clone(),
+            capacitance_ff: r.value_ff.max(f.value_ff),
+            rise_capacitance_ff: r.value_ff,
+            fall_capacitance_ff: f.value_ff,
+            rise_capacitance_range_ff: r.range_ff,
+            fall_capacitance_range_ff: f.range_ff,
+        });
+        wr.push(r);
+        wr.push(f);
+    }
+    Ok((inputs, grid, rows, wr))
+}
+
 /// Characterise a cell: tables, method 3, the CellModel and its record.
 pub fn characterise(ctx: &Ctx, cell: &CellDef, full: &str, ports: &[String], area_um2: f64, run_note: &str) -> Result<(CellModel, Record)> {
     let mut timings: BTreeMap<String, Vec<Timing>> = BTreeMap::new();
@@ -419,24 +443,7 @@ pub fn characterise(ctx: &Ctx, cell: &CellDef, full: &str, ports: &[String], are
             });
         }
     }
-    let grid = m3_grid(cell);
-    let rows = m3_rows(ctx, cell, full, ports, &grid)?;
-    let mut inputs = Vec::new();
-    let mut wr = Vec::new();
-    for pin in &cell.inputs {
-        let r = written(&rows, pin, Edge::Rise)?;
-        let f = written(&rows, pin, Edge::Fall)?;
-        inputs.push(InputPin {
-            name: pin.clone(),
-            capacitance_ff: r.value_ff.max(f.value_ff),
-            rise_capacitance_ff: r.value_ff,
-            fall_capacitance_ff: f.value_ff,
-            rise_capacitance_range_ff: r.range_ff,
-            fall_capacitance_range_ff: f.range_ff,
-        });
-        wr.push(r);
-        wr.push(f);
-    }
+    let (inputs, grid, rows, wr) = pin_caps(ctx, cell, full, ports)?;
     let mut outputs = Vec::new();
     for o in &cell.outputs {
         let t = timings.remove(&o.pin).ok_or_else(|| anyhow!("{full}: output {} has no timing arc", o.pin))?;

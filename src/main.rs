@@ -25,6 +25,9 @@ enum Cmd {
         /// R, L, SL or all.
         #[arg(long, default_value = "all")]
         flavour: String,
+        /// Pin capacitances only; the tables come from the committed lib/tt/cells/<cell>.lib.
+        #[arg(long)]
+        caps_only: bool,
     },
     /// Merge per flavour into build/lib/tt/ledger_farad_<fl>_tt.lib.
     Merge,
@@ -68,7 +71,7 @@ fn main() -> Result<()> {
     let cli = Cli::parse();
     let root = std::env::current_dir()?;
     match cli.cmd {
-        Cmd::Lib { cells, flavour } => {
+        Cmd::Lib { cells, flavour, caps_only } => {
             let p = app::Project::open(&root)?;
             let kinds: Vec<String> = if cells.is_empty() {
                 p.cells.iter().filter(|c| c.built).map(|c| c.kind.clone()).collect()
@@ -82,7 +85,8 @@ fn main() -> Result<()> {
                 }
             }
             for fl in flavours(&flavour)? {
-                app::lib(&p, &kinds, fl, cli.jobs)?;
+                let part = if caps_only { app::Part::CapsOnly } else { app::Part::Whole };
+                app::lib(&p, &kinds, fl, cli.jobs, part)?;
             }
         }
         Cmd::Merge => {

@@ -43,6 +43,7 @@ written libraries again and runs the project's benches; its last line is the ver
 |---|---|
 | `make lib [FLAVOUR=R\|L\|SL]` | characterise the built cells of `cells.toml` into `build/lib/tt/cells/`, copy them to `lib/tt/cells/` (committed, generated), merge |
 | `make sample` | the CI sample: NAND2xp33 and INVx1 in every flavour, from an empty cache, then the merge (the other built kinds from `lib/tt/cells/`) |
+| `make caps CELLS=K FLAVOUR=F` | the pin capacitances alone of a built cell, tables kept from `lib/tt/cells/`, then the merge |
 | `make merge` | `build/lib/tt/ledger_farad_<fl>_tt.lib` per flavour: each cell from `build/` if just built, else from `lib/tt/cells/` |
 | `make check-netlist` | rewrite every cell of `cells.toml` in every flavour and compare each device with the kit line |
 | `make calibrate` | the time step per slew, written to `decks/steps.toml` |

@@ -18,7 +18,7 @@ signoff/ledger-farad.toml`, which `.ci/run` runs whole.
 | DR-9 | slowest state recorded; chain ties each stage to it; load axis from 0.25 fF | `build::pin_tables` records `slowest` in lib/tt/cells/*.json; `tables::load_axis`, cargo test `tables::tests::axes`; the chain bench ties NAND2xp33 B to 1 in OpenSTA and SPICE | built for the cells built |
 | DR-10 | bracket [0, 8 fF] checked at its upper end; shared early levels per flavour and slew; later levels split over both slots | `methods::delay_match::bisect` (ladder deck per slew and edge, cached once); cargo test `delay_match::tests::*`; tests/method3.rs (8.5 fF fails naming the bracket) | built |
 | DR-11 | INVx1 in the library | cells.toml; `synth/map.ys`; spec row map_foreign_cells (the R library: NAND2xp33, INVx1, AOI221xp5, BUFx8) | built for R; L and SL hold fewer than the three cells ABC reads (signoff/pending) |
-| DR-12 | rewrite check in every build and `make check-netlist` | `netlist::check` (own tokenizer), called by `netlist::extract`; fault `doubled_l_aoi221` (command `make check-netlist`) | built; the end-to-end fault stands on signoff/pending |
+| DR-12 | rewrite check in every build and `make check-netlist` | `netlist::check` (own tokenizer), called by `netlist::extract`; fault `doubled_l_aoi221` (command `make check-netlist`); release fault `doubled_l_aoi221_end_to_end` (build `make caps CELLS=AOI221xp5 FLAVOUR=R`, pin capacitances only, caught by spec unseen_cap) | built |
 | DR-13 | slots machine-wide by flock; run folders per process; cache key from included files' bytes | `pool.rs`, `cache.rs`; tests/pool_cache.rs (changed model byte misses, same model at another path hits) | built |
 | DR-14 | one run per (pin, state, edge) for every output; per-slew time step calibrated; held runs once per slew | `sim::arc_deck` measures every output of a case; `make calibrate` writes decks/steps.toml (0.3 % against a 0.1 ps run); held runs wait for DR-6 | built but the held runs |
 | DR-15 | C(V) curves to build/report/cv/, never committed | method 1 is not built | open: methods issue (signoff/pending `methods:ac`) |
