@@ -62,18 +62,20 @@ findings of the design review and the test or run that covers each).
 
 ## Budget (DR-7)
 
-Minutes per CI stage, as `.ci/run` printed them in a fresh clone of commit 2fb8f6c run with
-`taskset -c 0,1` (two cores), an empty HOME and a cold cargo registry, on 2026-12-19 (21:45 to
-22:06 UTC). The plan's estimates are beside them.
+Minutes per CI stage, as `.ci/run` printed them in a fresh clone of commit 6a73343 run with
+`taskset -c 0,1` (two cores), an empty HOME and a cold cargo registry, on 2026-12-19/20 (23:29 to
+00:00 UTC). The plan's estimates are beside them.
 
 | stage | minutes | plan |
 |---|---|---|
-| cargo build from a cold registry | 2.5 | 5 |
-| make test (cargo test; the method 3 tests run ngspice) | 1.4 | 1 |
-| make sample, cold cache (six cells, 2 slots) | 6.8 | 8-12 |
-| signoff run whole (spec benches 156 s, faults 428 s, the other checks under 30 s) | 9.8 | 16-20 |
-| whole `.ci/run` | 20.5 | 60 at most |
+| cargo build from a cold registry | 1.9 | 5 |
+| make test (cargo test; the method 3 tests run ngspice) | 1.0 | 1 |
+| make sample, cold cache (six cells, 2 slots) | 5.1 | 8-12 |
+| signoff run whole (spec benches 947 s, faults 372 s, the other checks under 40 s) | 22.0 | 16-20 |
+| whole `.ci/run` | 30.0 | 60 at most |
 
-The pF fault rebuilds the six sample cells in its copy (`make sample`), which is most of the
-faults' time; the doubled-L fault runs `make check-netlist` only. `make lib` prints the time of
-each cell it characterises; its decks stay cached in build/cache for the next run.
+The unseen bench is most of the spec benches' time: AOI221xp5_R has 16 side states a pin, and
+range_ends measures method 3 again over the whole grid in every state. The pF fault rebuilds the
+six sample cells in its copy (`make sample`); the doubled-L fault runs `make check-netlist` only;
+the end-to-end doubled-L fault runs only with `--release`. `make lib` prints the time of each cell
+it characterises; its decks stay cached in build/cache for the next run.
