@@ -20,8 +20,8 @@ pub struct CellDef {
     pub outputs: Vec<OutputDef>,
     pub load_max_ff: f64,
     pub unit_load_ff: f64,
-    /// Settling room of an arc transient per fF of output load (sim::stop_ps): about 2.2 R C of
-    /// the cell's weakest output stage, with margin; a measure that does not finish fails.
+    /// Settling room of an arc transient per fF of output load (sim::stop_ps), chosen per cell; a
+    /// measure that does not finish inside it fails the run.
     pub settle_ps_per_ff: f64,
     pub built: bool,
 }

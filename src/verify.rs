@@ -3,11 +3,10 @@
 //! The benches read only the merged libraries in build/lib/$SIGNOFF_CORNER/ and simulate the
 //! cells of $SIGNOFF_NETLIST with the models of $SIGNOFF_HEADER, never the project's rewriter.
 
-use crate::app::{lib_name, thresholds, DRIVER_KIND};
-use crate::build::{m3_grid, M3_LOAD_UNITS, M3_SLEWS_PS};
+use crate::app::{thresholds, DRIVER_KIND};
+use crate::build::m3_grid;
 use crate::cells::{self, CellDef, Edge, EDGES};
-use crate::kit::{cell_name, kind_of, Flavour, Kit, FLAVOURS};
-
+use crate::kit::{cell_name, kind_of, Flavour, Kit};
 use crate::liberty::{header, reader};
 use crate::methods::delay_match::{bisect, pin_delays, MatchCtx, PinCase, Target};
 use crate::pool::Pool;
@@ -368,16 +367,6 @@ pub fn kit_median(root: &Path) -> Result<(Vec<(String, f64)>, Vec<String>)> {
         }
     }
     Ok((vec![("kit_median".to_string(), median(&errs)?), ("kit_pins".to_string(), errs.len() as f64)], lines))
-}
-
-/// The library names the benches expect, for messages.
-pub fn expected_libs(corner: &str) -> Vec<String> {
-    FLAVOURS.iter().map(|fl| format!("{}.lib", lib_name(*fl).replace("_tt", &format!("_{corner}")))).collect()
-}
-
-/// Unused grid constants are part of the row's definition; keep them referenced.
-pub fn grid_desc() -> String {
-    format!("slews {M3_SLEWS_PS:?} ps, loads {M3_LOAD_UNITS:?} x unit")
 }
 
 #[cfg(test)]

@@ -54,22 +54,8 @@ if {$sdf_mode eq "read"} {
   puts "lf_annotated $totals"
 }
 
-foreach rf {rise fall} {
-  set ends [find_timing_paths -unconstrained -path_delay max -${rf}_from $in -to $out]
-  puts "lf_paths $rf [llength $ends]"
-  foreach pe $ends {
-    foreach pt [get_property $pe points] {
-      set pin [get_property $pt pin]
-      set edge [$pt edge]
-      if {$edge eq "^"} {
-        set slew [get_property $pin slew_max_rise]
-      } else {
-        set slew [get_property $pin slew_max_fall]
-      }
-      puts "lf_point $rf [get_full_name $pin] $edge [get_property $pt arrival] $slew"
-    }
-  }
-}
+source [file join [file dirname [info script]] paths.tcl]
+lf_print_paths $in $out
 if {$sdf_mode eq "write"} {
   write_sdf -digits 6 -no_timestamp -no_version $::env(LF_SDF)
 }

@@ -28,20 +28,6 @@ set out [get_ports $::env(LF_OUTPUT)]
 set_input_transition $::env(LF_SLEW_PS) $in
 set_load $::env(LF_LOAD_FF) [all_outputs]
 
-foreach rf {rise fall} {
-  set ends [find_timing_paths -unconstrained -path_delay max -${rf}_from $in -to $out]
-  puts "lf_paths $rf [llength $ends]"
-  foreach pe $ends {
-    foreach pt [get_property $pe points] {
-      set pin [get_property $pt pin]
-      set edge [$pt edge]
-      if {$edge eq "^"} {
-        set slew [get_property $pin slew_max_rise]
-      } else {
-        set slew [get_property $pin slew_max_fall]
-      }
-      puts "lf_point $rf [get_full_name $pin] $edge [get_property $pt arrival] $slew"
-    }
-  }
-}
+source [file join [file dirname [info script]] paths.tcl]
+lf_print_paths $in $out
 puts "lf_done"

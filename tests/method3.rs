@@ -19,19 +19,8 @@ const DRIVER: &str = "INVx1_ASAP7_75t_R";
 /// Load on the fixtures' output Y (fF); Y is a resistor to VSS, so it does not matter.
 const CL_FF: f64 = 1.0;
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
-/// A fresh folder for one test: `<temp>/ledger-farad-test-<pid>-<name>`.
-fn work(name: &str) -> PathBuf {
-    let d = std::env::temp_dir().join(format!("ledger-farad-test-{}-{name}", std::process::id()));
-    if d.exists() {
-        std::fs::remove_dir_all(&d).unwrap();
-    }
-    std::fs::create_dir_all(&d).unwrap();
-    d
-}
+mod common;
+use common::{root, work};
 
 struct Bench {
     dir: PathBuf,

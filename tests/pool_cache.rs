@@ -21,19 +21,8 @@ const RAMP: f64 = 5e-12;
 /// An RC's 50 % delay in these decks agrees with the closed form within this share.
 const RC_REL: f64 = 2e-3;
 
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
-/// A fresh folder for one test: `<temp>/ledger-farad-test-<pid>-<name>`.
-fn work(name: &str) -> PathBuf {
-    let d = std::env::temp_dir().join(format!("ledger-farad-test-{}-{name}", std::process::id()));
-    if d.exists() {
-        std::fs::remove_dir_all(&d).unwrap();
-    }
-    std::fs::create_dir_all(&d).unwrap();
-    d
-}
+mod common;
+use common::{root, work};
 
 /// The project's TT set-up (supply, temperature, thresholds of the shipped RVT header), with
 /// the model card at `model`.
