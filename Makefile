@@ -13,29 +13,30 @@ all: sample
 bin:
 	cargo build --release --locked
 
-# Every built cell (cells.toml, built = true) of a flavour, or of all three; the per-cell Liberty
-# and its record are then committed in lib/tt/cells/.
+# Every built cell (cells.toml, built = true) of a flavour, or of all three; the records and
+# every cell's Liberty, written from them by the merge, are then committed in lib/tt/cells/.
 lib: bin
 	$(LF) lib --flavour $(FLAVOUR)
+	$(LF) merge
 	mkdir -p lib/tt/cells
 	cp build/lib/tt/cells/*.lib build/lib/tt/cells/*.json lib/tt/cells/
-	$(MAKE) merge
 
 # The CI sample: NAND2xp33 and INVx1 in every flavour, tables and pin capacitances, from an
-# empty cache, then the merge (the other built cells come from lib/tt/cells/, DR-1).
+# empty cache, then the merge (the other built cells' records come from lib/tt/cells/).
 SAMPLE := NAND2xp33,INVx1
 sample: bin
 	rm -rf build/cache build/lib/tt/cells
 	$(LF) lib --cells $(SAMPLE) --flavour all
 	$(MAKE) merge
 
-# The pin capacitances alone of CELLS in FLAVOUR, the tables kept from lib/tt/cells/, then the
-# merge: the build of the end-to-end doubled-L fault, which must not rebuild a whole cell (DR-7).
+# The pin capacitances alone of CELLS in FLAVOUR, the tables kept from the committed record, then
+# the merge: the build of the end-to-end doubled-L fault, which must not rebuild a whole cell.
 caps: bin
 	$(LF) lib --cells $(CELLS) --flavour $(FLAVOUR) --caps-only
 	$(MAKE) merge
 
-# Per cell, build/ if rebuilt, else lib/tt/cells/ (DR-1).
+# Every cell's Liberty from its record through the writer, no simulation: the record in build/
+# if rebuilt, else the committed one. Then the merged library of each flavour.
 merge: bin
 	$(LF) merge
 

@@ -1,8 +1,13 @@
 //! Chain bench (architecture, section 6 "Chain"; DR-9): per flavour, a chain of the built cells
-//! driven by an ideal ramp and loaded at its end, timed by OpenSTA (`sta/chain.tcl`, late
-//! analysis, on the merged library) and by ngspice (`decks/chain.sp`, on `$SIGNOFF_NETLIST` with
-//! `$SIGNOFF_HEADER`). Figures: the path delay of a rising and a falling input by both, their
-//! difference in percent of SPICE, and the worst difference over flavours and edges.
+//! driven by an ideal ramp and loaded at its end, timed by OpenSTA (`sta/chain.tcl`, late and
+//! early analysis, on the merged library) and by ngspice (`decks/chain.sp`, on `$SIGNOFF_NETLIST`
+//! with `$SIGNOFF_HEADER`). Figures: the path delay of a rising and a falling input by both, the
+//! difference of each OpenSTA path in percent of SPICE, and the worst difference of the max
+//! paths and of the min paths over flavours and edges.
+//!
+//! OpenSTA loads a net with the upper end of each pin's capacitance range on a max path and
+//! with the lower end on a min path. Both are compared with the one SPICE chain, whose side
+//! inputs hold the arc's slowest state.
 //!
 //! The chain is data ([`CHAIN`]): each stage names its cell kind, the pin the path enters, the
 //! output it leaves by and the value of every side input, tied by `set_case_analysis` in OpenSTA
@@ -340,19 +345,51 @@ pub struct Annotation {
     pub missing: usize,
 }
 
-/// What one run of sta/chain.tcl or sta/fanout.tcl printed: per input edge one path and its
-/// points, and the SDF summary when the run read an SDF.
+/// OpenSTA's path delay (`-path_delay`): the late (max) or the early (min) analysis.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum PathDelay {
+    Max,
+    Min,
+}
+
+impl PathDelay {
+    pub fn name(self) -> &'static str {
+        match self {
+            PathDelay::Max => "max",
+            PathDelay::Min => "min",
+        }
+    }
+}
+
+/// What sta/chain.tcl prints; sta/fanout.tcl prints the max paths only.
+pub const CHAIN_DELAYS: [PathDelay; 2] = [PathDelay::Max, PathDelay::Min];
+pub const FANOUT_DELAYS: [PathDelay; 1] = [PathDelay::Max];
+
+fn delay_of(s: &str) -> Result<PathDelay> {
+    match s {
+        "max" => Ok(PathDelay::Max),
+        "min" => Ok(PathDelay::Min),
+        _ => bail!("'{s}' is not a path delay (max or min)"),
+    }
+}
+
+/// The points of one path per path delay and input edge.
+pub type Paths = BTreeMap<(PathDelay, Edge), Vec<StaPoint>>;
+
+/// What one run of sta/chain.tcl or sta/fanout.tcl printed: per path delay and input edge one
+/// path and its points, and the SDF summary when the run read an SDF.
 #[derive(Debug, Clone, PartialEq)]
 pub struct StaReport {
-    pub paths: BTreeMap<Edge, Vec<StaPoint>>,
+    pub paths: Paths,
     pub annotation: Option<Annotation>,
 }
 
-/// Parse what the bench's scripts print. Any line that is not one of the scripts' own (a
-/// warning, a message) fails, as does a missing `lf_done`.
-pub fn parse_sta_report(text: &str) -> Result<StaReport> {
-    let mut out: BTreeMap<Edge, Vec<StaPoint>> = BTreeMap::new();
-    let mut counted: BTreeMap<Edge, usize> = BTreeMap::new();
+/// Parse what the bench's scripts print, which must hold a path of each of `delays` for each
+/// input edge and no other. Any line that is not one of the scripts' own (a warning, a
+/// message) fails, as does a point away from its path's `lf_paths` line or a missing `lf_done`.
+pub fn parse_sta_report(text: &str, delays: &[PathDelay]) -> Result<StaReport> {
+    let mut out: Paths = BTreeMap::new();
+    let mut current: Option<(PathDelay, Edge)> = None;
     let mut annotation = None;
     let mut done = false;
     for (n, line) in text.lines().enumerate() {
@@ -366,20 +403,27 @@ pub fn parse_sta_report(text: &str) -> Result<StaReport> {
         }
         let t: Vec<&str> = l.split_whitespace().collect();
         match t.as_slice() {
-            ["lf_paths", rf, count] => {
+            ["lf_paths", delay, rf, count] => {
+                let d = delay_of(delay).with_context(at)?;
                 let e = edge_of(rf).with_context(at)?;
+                if !delays.contains(&d) {
+                    bail!("{}: a {} path from a script that prints no {} path", at(), d.name(), d.name());
+                }
                 let c: usize = count.parse().map_err(|_| anyhow!("{}: path count is not a number", at()))?;
                 if c != 1 {
-                    bail!("{}: {c} paths for a {} input, one expected", at(), e.name());
+                    bail!("{}: {c} {} paths for a {} input, one expected", at(), d.name(), e.name());
                 }
-                if counted.insert(e, c).is_some() {
-                    bail!("{}: {} paths reported twice", at(), e.name());
+                if out.insert((d, e), Vec::new()).is_some() {
+                    bail!("{}: {} paths of a {} input reported twice", at(), d.name(), e.name());
                 }
-                out.insert(e, Vec::new());
+                current = Some((d, e));
             }
-            ["lf_point", rf, pin, edge, arrival, slew] => {
-                let e = edge_of(rf).with_context(at)?;
-                let pts = out.get_mut(&e).ok_or_else(|| anyhow!("{}: point before its lf_paths line", at()))?;
+            ["lf_point", delay, rf, pin, edge, arrival, slew] => {
+                let key = (delay_of(delay).with_context(at)?, edge_of(rf).with_context(at)?);
+                if current != Some(key) {
+                    bail!("{}: point away from its lf_paths line", at());
+                }
+                let pts = out.get_mut(&key).expect("inserted at its lf_paths line");
                 pts.push(StaPoint {
                     pin: pin.to_string(),
                     edge: edge_of(edge).with_context(at)?,
@@ -401,27 +445,39 @@ pub fn parse_sta_report(text: &str) -> Result<StaReport> {
     if !done {
         bail!("OpenSTA output ends before lf_done");
     }
-    for e in cells::EDGES {
-        if !out.contains_key(&e) {
-            bail!("OpenSTA reported no path for a {} input", e.name());
+    for d in delays {
+        for e in cells::EDGES {
+            if !out.contains_key(&(*d, e)) {
+                bail!("OpenSTA reported no {} path for a {} input", d.name(), e.name());
+            }
         }
     }
     Ok(StaReport { paths: out, annotation })
 }
 
-/// The paths of a run that read no SDF: an SDF summary in it fails.
-pub fn parse_chain_sta(text: &str) -> Result<BTreeMap<Edge, Vec<StaPoint>>> {
-    let r = parse_sta_report(text)?;
+fn parse_no_sdf(text: &str, delays: &[PathDelay]) -> Result<Paths> {
+    let r = parse_sta_report(text, delays)?;
     if r.annotation.is_some() {
         bail!("OpenSTA printed an SDF summary in a run that reads no SDF");
     }
     Ok(r.paths)
 }
 
-/// The paths of a run that read the chain's SDF: every timing arc of the design must be
-/// annotated (a run that ignored the SDF would time the same paths from the Liberty).
-pub fn parse_chain_sta_sdf(text: &str) -> Result<BTreeMap<Edge, Vec<StaPoint>>> {
-    let r = parse_sta_report(text)?;
+/// The max and min paths of a run of sta/chain.tcl that read no SDF: an SDF summary in it
+/// fails.
+pub fn parse_chain_sta(text: &str) -> Result<Paths> {
+    parse_no_sdf(text, &CHAIN_DELAYS)
+}
+
+/// The max paths of a run of sta/fanout.tcl.
+pub fn parse_fanout_sta(text: &str) -> Result<Paths> {
+    parse_no_sdf(text, &FANOUT_DELAYS)
+}
+
+/// The max and min paths of a run that read the chain's SDF: every timing arc of the design
+/// must be annotated (a run that ignored the SDF would time the same paths from the Liberty).
+pub fn parse_chain_sta_sdf(text: &str) -> Result<Paths> {
+    let r = parse_sta_report(text, &CHAIN_DELAYS)?;
     let a = r.annotation.ok_or_else(|| anyhow!("OpenSTA printed no SDF summary in a run that reads the SDF"))?;
     if a.arcs == 0 || a.annotated != a.arcs || a.missing != 0 {
         bail!("SDF annotates {} of {} timing arcs ({} not annotated); all expected", a.annotated, a.arcs, a.missing);
@@ -429,21 +485,21 @@ pub fn parse_chain_sta_sdf(text: &str) -> Result<BTreeMap<Edge, Vec<StaPoint>>> 
     Ok(r.paths)
 }
 
-/// Largest difference in arrival between two reports of the same paths (ps): every edge, pin
-/// and pin edge must be the same in both.
-pub fn sdf_diff(without: &BTreeMap<Edge, Vec<StaPoint>>, with: &BTreeMap<Edge, Vec<StaPoint>>) -> Result<f64> {
-    let ka: Vec<&Edge> = without.keys().collect();
-    let kb: Vec<&Edge> = with.keys().collect();
+/// Largest difference in arrival between two reports of the same paths (ps): every path
+/// delay, edge, pin and pin edge must be the same in both.
+pub fn sdf_diff(without: &Paths, with: &Paths) -> Result<f64> {
+    let ka: Vec<&(PathDelay, Edge)> = without.keys().collect();
+    let kb: Vec<&(PathDelay, Edge)> = with.keys().collect();
     if ka != kb || ka.is_empty() {
-        bail!("the runs with and without SDF report different input edges: {ka:?}, {kb:?}");
+        bail!("the runs with and without SDF report different paths: {ka:?}, {kb:?}");
     }
     let mut d: f64 = 0.0;
-    for (e, a) in without {
-        let b = &with[e];
+    for (key, a) in without {
+        let b = &with[key];
         let pa: Vec<(&str, Edge)> = a.iter().map(|p| (p.pin.as_str(), p.edge)).collect();
         let pb: Vec<(&str, Edge)> = b.iter().map(|p| (p.pin.as_str(), p.edge)).collect();
         if pa != pb || pa.is_empty() {
-            bail!("for a {} input the path with SDF runs through {pb:?}, without {pa:?}", e.name());
+            bail!("for a {} input the {} path with SDF runs through {pb:?}, without {pa:?}", key.1.name(), key.0.name());
         }
         for (x, y) in a.iter().zip(b) {
             d = d.max((x.arrival_ps - y.arrival_ps).abs());
@@ -779,6 +835,53 @@ pub fn worst(figs: &[(String, f64)]) -> Result<(String, f64)> {
     let v: Vec<f64> = figs.iter().map(|(_, x)| *x).collect();
     let i = cells::argmax(&v)?;
     Ok(figs[i].clone())
+}
+
+/// Path delays of one flavour and input edge, in ps.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct ChainPaths {
+    /// OpenSTA's max path.
+    pub max_ps: f64,
+    /// OpenSTA's min path.
+    pub min_ps: f64,
+    /// OpenSTA's max path with the chain's SDF read back.
+    pub sdf_ps: f64,
+    pub spice_ps: f64,
+}
+
+/// Figures of one flavour and input edge: the paths in ps and each OpenSTA path's difference
+/// in percent of SPICE, `chain_<fl>_<edge>_pct` for the max path and `chain_<fl>_<edge>_min_pct`
+/// for the min path.
+pub fn chain_figures(fl: Flavour, input: Edge, p: &ChainPaths) -> Result<Vec<(String, f64)>> {
+    let n = format!("chain_{}_{}", fl.suffix(), input.name());
+    Ok(vec![
+        (format!("{n}_sta_ps"), p.max_ps),
+        (format!("{n}_spice_ps"), p.spice_ps),
+        (format!("{n}_pct"), pct(p.max_ps, p.spice_ps).with_context(|| format!("{n} max path"))?),
+        (format!("{n}_sdf_ps"), p.sdf_ps),
+        (format!("{n}_min_sta_ps"), p.min_ps),
+        (format!("{n}_min_pct"), pct(p.min_ps, p.spice_ps).with_context(|| format!("{n} min path"))?),
+    ])
+}
+
+/// The worst difference of one path delay among the figures of [`chain_figures`]; none fails.
+pub fn chain_worst(figs: &[(String, f64)], delay: PathDelay) -> Result<(String, f64)> {
+    let picked: Vec<(String, f64)> = figs
+        .iter()
+        .filter(|(n, _)| {
+            let t: Vec<&str> = n.split('_').collect();
+            let edge = match (delay, t.as_slice()) {
+                (PathDelay::Max, ["chain", _, e, "pct"]) | (PathDelay::Min, ["chain", _, e, "min", "pct"]) => e,
+                _ => return false,
+            };
+            cells::EDGES.iter().any(|x| x.name() == *edge)
+        })
+        .cloned()
+        .collect();
+    if picked.is_empty() {
+        bail!("no chain {} path figure to take the worst of", delay.name());
+    }
+    worst(&picked)
 }
 
 /// Relative difference in % between the sum of stage delays and a path delay, which must lie
@@ -1139,14 +1242,13 @@ pub fn run(root: &Path, jobs: usize) -> Result<Vec<(String, f64)>> {
     let cells = cells::read_cells(&root.join("cells.toml"))?;
     let net_text = std::fs::read_to_string(&env.netlist).with_context(|| format!("reading {}", env.netlist.display()))?;
     let header_files = included_files(&env.header)?;
-    // a cache of its own under the bench's folder, so the figures come from fresh runs
-    let pool = Pool::with_cache(&root.join("build"), jobs, &work.join("cache"))?;
+    let pool = Pool::new(&root.join("build"), jobs)?;
     let t0 = std::time::Instant::now();
 
     struct Flav {
         fl: Flavour,
-        chain: BTreeMap<Edge, ChainDelays>,
-        sdf: BTreeMap<Edge, ChainDelays>,
+        chain: BTreeMap<(PathDelay, Edge), ChainDelays>,
+        sdf: BTreeMap<(PathDelay, Edge), ChainDelays>,
         sdf_diff_ps: f64,
         fanout: BTreeMap<Edge, FanoutTiming>,
     }
@@ -1173,18 +1275,24 @@ pub fn run(root: &Path, jobs: usize) -> Result<Vec<(String, f64)>> {
         let sdf_diff_ps = sdf_check(sdf_diff(&pts, &pts_sdf)?).with_context(|| format!("flavour {f}"))?;
         let mut chain = BTreeMap::new();
         let mut chain_sdf = BTreeMap::new();
-        for e in cells::EDGES {
-            chain.insert(e, sta_delays(&cells, &CHAIN, e, &pts[&e]).with_context(|| format!("flavour {f}"))?);
-            chain_sdf.insert(e, sta_delays(&cells, &CHAIN, e, &pts_sdf[&e]).with_context(|| format!("flavour {f}, with SDF"))?);
+        for d in CHAIN_DELAYS {
+            for e in cells::EDGES {
+                let k = (d, e);
+                chain.insert(k, sta_delays(&cells, &CHAIN, e, &pts[&k]).with_context(|| format!("flavour {f}, {} path", d.name()))?);
+                chain_sdf.insert(
+                    k,
+                    sta_delays(&cells, &CHAIN, e, &pts_sdf[&k]).with_context(|| format!("flavour {f}, {} path with SDF", d.name()))?,
+                );
+            }
         }
         // the fan-out
         let fv = work.join(format!("fanout_{f}.v"));
         std::fs::write(&fv, fanout_verilog(&cells, fl)?).with_context(|| format!("writing {}", fv.display()))?;
         let out = run_fanout_sta(root, &lib, &fv)?;
-        let fpts = parse_chain_sta(&out).with_context(|| format!("sta/fanout.tcl on {}", lib.display()))?;
+        let fpts = parse_fanout_sta(&out).with_context(|| format!("sta/fanout.tcl on {}", lib.display()))?;
         let mut fanout = BTreeMap::new();
         for e in cells::EDGES {
-            fanout.insert(e, fanout_sta(&cells, e, &fpts[&e]).with_context(|| format!("flavour {f}"))?);
+            fanout.insert(e, fanout_sta(&cells, e, &fpts[&(PathDelay::Max, e)]).with_context(|| format!("flavour {f}"))?);
         }
         flavs.push(Flav { fl, chain, sdf: chain_sdf, sdf_diff_ps, fanout });
 
@@ -1202,36 +1310,43 @@ pub fn run(root: &Path, jobs: usize) -> Result<Vec<(String, f64)>> {
     }
 
     let mut figs = Vec::new();
-    let mut pcts = Vec::new();
     for (fv, r) in flavs.iter().zip(&res[..n_chain]) {
         let f = fv.fl.suffix();
         for (i, e) in cells::EDGES.iter().enumerate() {
-            let s = &fv.chain[e];
+            let (s, m) = (&fv.chain[&(PathDelay::Max, *e)], &fv.chain[&(PathDelay::Min, *e)]);
+            let (s_sdf, m_sdf) = (&fv.sdf[&(PathDelay::Max, *e)], &fv.sdf[&(PathDelay::Min, *e)]);
             let p = spice_delays(r, i, 0, CHAIN.len())?;
-            let d = pct(s.path_ps, p.path_ps)?;
-            figs.push((format!("chain_{f}_{}_sta_ps", e.name()), s.path_ps));
-            figs.push((format!("chain_{f}_{}_spice_ps", e.name()), p.path_ps));
-            figs.push((format!("chain_{f}_{}_pct", e.name()), d));
-            figs.push((format!("chain_{f}_{}_sdf_ps", e.name()), fv.sdf[e].path_ps));
-            pcts.push((format!("chain_{f}_{}_pct", e.name()), d));
-            eprintln!("chain {f} {} input: stage, OpenSTA delay, SPICE delay (ps); output transition OpenSTA, SPICE (ps)", e.name());
+            let paths = ChainPaths { max_ps: s.path_ps, min_ps: m.path_ps, sdf_ps: s_sdf.path_ps, spice_ps: p.path_ps };
+            figs.extend(chain_figures(fv.fl, *e, &paths)?);
+            eprintln!(
+                "chain {f} {} input: stage, delay by OpenSTA max, min and SPICE (ps); output transition by OpenSTA max, min and SPICE (ps)",
+                e.name()
+            );
             for (k, st) in CHAIN.iter().enumerate() {
                 eprintln!(
-                    "  {k} {:10} {:8.3} {:8.3}   {:8.3} {:8.3}",
+                    "  {k} {:10} {:8.3} {:8.3} {:8.3}   {:8.3} {:8.3} {:8.3}",
                     st.kind,
                     s.stage_ps[k],
+                    m.stage_ps[k],
                     p.stage_ps[k],
                     s.slew_ps[k + 1],
+                    m.slew_ps[k + 1],
                     p.slew_ps[k + 1]
                 );
             }
-            eprintln!("  path with the SDF read back {:.6} ps, without {:.6} ps", fv.sdf[e].path_ps, s.path_ps);
+            eprintln!(
+                "  path with the SDF read back: max {:.6} ps, min {:.6} ps; without: max {:.6} ps, min {:.6} ps",
+                s_sdf.path_ps, m_sdf.path_ps, s.path_ps, m.path_ps
+            );
         }
         figs.push((format!("chain_{f}_sdf_diff_ps"), fv.sdf_diff_ps));
     }
-    let (name, w) = worst(&pcts)?;
+    let (name, w) = chain_worst(&figs, PathDelay::Max)?;
+    let (min_name, min_w) = chain_worst(&figs, PathDelay::Min)?;
     figs.push(("chain_worst_pct".to_string(), w));
+    figs.push(("chain_min_worst_pct".to_string(), min_w));
     eprintln!("chain: worst {name} = {w:.3} %");
+    eprintln!("chain: worst {min_name} = {min_w:.3} %");
 
     let mut ffigs = Vec::new();
     for (fv, r) in flavs.iter().zip(&res[n_chain..]) {
@@ -1312,7 +1427,7 @@ mod tests {
         let a = parse_chain_sta(&good).unwrap();
         assert_eq!(sdf_diff(&a, &a).unwrap(), 0.0);
         // the last point of the rising path (60 ps) moved by just under and just over 0.01 ps
-        let moved = |to: &str| parse_chain_sta(&good.replace("lf_point rise y v 60.000000", &format!("lf_point rise y v {to}"))).unwrap();
+        let moved = |to: &str| parse_chain_sta(&good.replace("lf_point max rise y v 60.000000", &format!("lf_point max rise y v {to}"))).unwrap();
         let d = sdf_diff(&a, &moved("60.009900")).unwrap();
         assert!((d - 0.0099).abs() < 1e-9 && sdf_check(d).is_ok());
         let d = sdf_diff(&a, &moved("60.010100")).unwrap();
@@ -1320,6 +1435,9 @@ mod tests {
         // earlier: the same bound either way round
         let d = sdf_diff(&a, &moved("59.989900")).unwrap();
         assert!(sdf_check(d).is_err());
+        // the min paths count as well
+        let moved_min = parse_chain_sta(&good.replace("lf_point min fall y ^ 45.000000", "lf_point min fall y ^ 45.010100")).unwrap();
+        assert!(sdf_check(sdf_diff(&a, &moved_min).unwrap()).is_err());
         assert!(sdf_check(f64::NAN).is_err());
         // a different path is no comparison
         let other = parse_chain_sta(&good.replace("u2/", "u9/")).unwrap();
@@ -1340,19 +1458,19 @@ mod tests {
     #[test]
     fn fanout_sta_report_parses_and_fails_off_the_path() {
         let c = cells_toml();
-        let pts = parse_chain_sta(&fcase("sta-good.txt")).unwrap();
-        let r = fanout_sta(&c, Edge::Rise, &pts[&Edge::Rise]).unwrap();
+        let pts = parse_fanout_sta(&fcase("sta-good.txt")).unwrap();
+        let r = fanout_sta(&c, Edge::Rise, &pts[&(PathDelay::Max, Edge::Rise)]).unwrap();
         assert_eq!((r.transition_ps, r.delay_ps, r.receiver_ps, r.receiver_transition_ps), (53.0, 33.5, 20.0, 21.0));
-        let f = fanout_sta(&c, Edge::Fall, &pts[&Edge::Fall]).unwrap();
+        let f = fanout_sta(&c, Edge::Fall, &pts[&(PathDelay::Max, Edge::Fall)]).unwrap();
         assert_eq!((f.transition_ps, f.delay_ps, f.receiver_ps), (68.0, 38.5, 20.5));
-        assert!(fanout_sta(&c, Edge::Fall, &pts[&Edge::Rise]).is_err());
+        assert!(fanout_sta(&c, Edge::Fall, &pts[&(PathDelay::Max, Edge::Rise)]).is_err());
         for (name, what) in [
             ("sta-other-receiver.txt", "not the fan-out"),
             ("sta-wrong-edge.txt", "functions give"),
             ("sta-zero-transition.txt", "transition"),
         ] {
-            let pts = parse_chain_sta(&fcase(name)).unwrap();
-            let e = fanout_sta(&c, Edge::Rise, &pts[&Edge::Rise]).unwrap_err();
+            let pts = parse_fanout_sta(&fcase(name)).unwrap();
+            let e = fanout_sta(&c, Edge::Rise, &pts[&(PathDelay::Max, Edge::Rise)]).unwrap_err();
             assert!(e.to_string().contains(what), "{name}: {e:#}");
         }
     }
@@ -1465,18 +1583,37 @@ mod tests {
         assert!(subckt_ports(&format!("{t}.subckt X A\n.ends\n"), "X").is_err());
     }
 
+    const MAX_RISE: (PathDelay, Edge) = (PathDelay::Max, Edge::Rise);
+
     #[test]
     fn sta_report_parses_and_matches_the_chain() {
         let c = cells_toml();
         let pts = parse_chain_sta(&case("sta-good.txt")).unwrap();
-        let r = sta_delays(&c, &CHAIN, Edge::Rise, &pts[&Edge::Rise]).unwrap();
+        assert_eq!(pts.len(), 4);
+        let r = sta_delays(&c, &CHAIN, Edge::Rise, &pts[&MAX_RISE]).unwrap();
         assert!((r.path_ps - 60.0).abs() < 1e-9);
         assert_eq!(r.stage_ps, vec![10.0, 15.0, 10.0, 15.0, 10.0]);
         assert_eq!(r.slew_ps[0], 20.0);
-        let f = sta_delays(&c, &CHAIN, Edge::Fall, &pts[&Edge::Fall]).unwrap();
+        let f = sta_delays(&c, &CHAIN, Edge::Fall, &pts[&(PathDelay::Max, Edge::Fall)]).unwrap();
         assert!((f.path_ps - 50.0).abs() < 1e-9);
+        let r = sta_delays(&c, &CHAIN, Edge::Rise, &pts[&(PathDelay::Min, Edge::Rise)]).unwrap();
+        assert!((r.path_ps - 54.0).abs() < 1e-9);
+        assert_eq!(r.stage_ps, vec![9.0, 13.5, 9.0, 13.5, 9.0]);
+        assert_eq!((r.slew_ps[0], r.slew_ps[5]), (20.0, 11.0));
+        let f = sta_delays(&c, &CHAIN, Edge::Fall, &pts[&(PathDelay::Min, Edge::Fall)]).unwrap();
+        assert!((f.path_ps - 45.0).abs() < 1e-9);
         // the rising input's points do not fit a falling input
-        assert!(sta_delays(&c, &CHAIN, Edge::Fall, &pts[&Edge::Rise]).is_err());
+        assert!(sta_delays(&c, &CHAIN, Edge::Fall, &pts[&MAX_RISE]).is_err());
+        assert!(sta_delays(&c, &CHAIN, Edge::Fall, &pts[&(PathDelay::Min, Edge::Rise)]).is_err());
+    }
+
+    #[test]
+    fn fanout_report_takes_max_paths_only() {
+        let max_only: String = case("sta-good.txt").lines().filter(|l| !l.contains(" min ")).map(|l| format!("{l}\n")).collect();
+        assert_eq!(parse_fanout_sta(&max_only).unwrap().len(), 2);
+        assert!(parse_chain_sta(&max_only).unwrap_err().to_string().contains("no min path"));
+        let e = parse_fanout_sta(&case("sta-good.txt")).unwrap_err();
+        assert!(e.to_string().contains("prints no min path"), "{e:#}");
     }
 
     #[test]
@@ -1487,18 +1624,150 @@ mod tests {
             ("sta-no-done.txt", "lf_done"),
             ("sta-garbled-arrival.txt", "not a number"),
             ("sta-stray-line.txt", "not a line"),
-            ("sta-no-fall.txt", "no path"),
+            ("sta-no-fall.txt", "no max path for a fall input"),
+            ("sta-no-min.txt", "no min path for a fall input"),
+            ("sta-garbled-min.txt", "not a line"),
+            ("sta-point-away.txt", "away from its lf_paths line"),
+            ("sta-no-delay-word.txt", "not a line"),
             ("sta-two-paths.txt", "one expected"),
             ("sta-empty.txt", "lf_done"),
         ] {
             let e = parse_chain_sta(&case(name)).unwrap_err();
             assert!(format!("{e:#}").contains(what), "{name}: {e:#}");
         }
+        let good = case("sta-good.txt");
+        for (from, to, what) in [
+            ("lf_paths min fall 1", "lf_paths typ fall 1", "not a path delay"),
+            ("lf_point min fall u1/Y v 18.000000", "lf_point min fall u1/Y v 18.0x0000", "not a number"),
+            ("lf_point min rise y v 54.000000 11.000000", "lf_point min rise y v 54.000000 11.000000\nlf_paths min rise 1", "twice"),
+        ] {
+            assert_eq!(good.matches(from).count(), 1, "{from}");
+            let e = parse_chain_sta(&good.replace(from, to)).unwrap_err();
+            assert!(format!("{e:#}").contains(what), "{to}: {e:#}");
+        }
         // parsed, but not the chain: a pin missing, an edge that does not follow the functions
         for name in ["sta-missing-pin.txt", "sta-wrong-edge.txt"] {
             let pts = parse_chain_sta(&case(name)).unwrap();
-            assert!(sta_delays(&c, &CHAIN, Edge::Rise, &pts[&Edge::Rise]).is_err(), "{name}");
+            assert!(sta_delays(&c, &CHAIN, Edge::Rise, &pts[&MAX_RISE]).is_err(), "{name}");
         }
+    }
+
+    #[test]
+    fn chain_figures_compare_both_paths_and_worst_picks_in_both_orders() {
+        let paths = |max_ps: f64, min_ps: f64| ChainPaths { max_ps, min_ps, sdf_ps: max_ps, spice_ps: 100.0 };
+        // R: max 3 % off, min 8 %; SL: max 6 %, min 2 %
+        let r = chain_figures(Flavour::R, Edge::Rise, &paths(103.0, 92.0)).unwrap();
+        let sl = chain_figures(Flavour::SL, Edge::Fall, &paths(94.0, 102.0)).unwrap();
+        assert_eq!(r.len(), 6);
+        assert!(r.contains(&("chain_R_rise_sta_ps".to_string(), 103.0)));
+        assert!(r.contains(&("chain_R_rise_spice_ps".to_string(), 100.0)));
+        assert!(r.contains(&("chain_R_rise_sdf_ps".to_string(), 103.0)));
+        assert!(r.contains(&("chain_R_rise_min_sta_ps".to_string(), 92.0)));
+        let near = |got: (String, f64), name: &str, want: f64| got.0 == name && (got.1 - want).abs() < 1e-9;
+        for figs in [[r.clone(), sl.clone()].concat(), [sl.clone(), r.clone()].concat()] {
+            assert!(near(chain_worst(&figs, PathDelay::Max).unwrap(), "chain_SL_fall_pct", 6.0));
+            assert!(near(chain_worst(&figs, PathDelay::Min).unwrap(), "chain_R_rise_min_pct", 8.0));
+        }
+        // only per-path figures count, never a worst or the other path delay
+        let mut figs = vec![
+            ("chain_worst_pct".to_string(), 99.0),
+            ("chain_min_worst_pct".to_string(), 99.0),
+            ("fanout_R_rise_delay_pct".to_string(), 99.0),
+        ];
+        assert!(chain_worst(&figs, PathDelay::Max).is_err());
+        assert!(chain_worst(&figs, PathDelay::Min).is_err());
+        figs.push(("chain_R_rise_min_pct".to_string(), 1.0));
+        assert!(chain_worst(&figs, PathDelay::Max).is_err());
+        assert!(near(chain_worst(&figs, PathDelay::Min).unwrap(), "chain_R_rise_min_pct", 1.0));
+        // no SPICE path, no figure
+        assert!(chain_figures(Flavour::R, Edge::Rise, &ChainPaths { spice_ps: 0.0, ..paths(1.0, 1.0) }).is_err());
+        assert!(chain_figures(Flavour::R, Edge::Rise, &paths(100.0, f64::NAN)).is_err());
+    }
+
+    /// A made-up two-input NAND with the writer's test tables, and pin A's capacitance ranges
+    /// well apart from its nominal values.
+    fn made_up_nand2(name: &str) -> crate::model::CellModel {
+        use crate::model::{CellModel, InputPin, OutputPin, Sense, Table, Timing};
+        let table = |base: f64| Table {
+            index_1: vec![5.0, 40.0],
+            index_2: vec![0.25, 2.0],
+            values: vec![vec![base, base * 2.5], vec![base * 1.7, base * 3.1]],
+        };
+        let pin = |name: &str, rise: (f64, f64), fall: (f64, f64)| InputPin {
+            name: name.into(),
+            capacitance_ff: 0.55,
+            rise_capacitance_ff: 0.5,
+            fall_capacitance_ff: 0.55,
+            rise_capacitance_range_ff: rise,
+            fall_capacitance_range_ff: fall,
+        };
+        let timing = |related: &str| Timing {
+            related_pin: related.into(),
+            timing_sense: Sense::NegativeUnate,
+            cell_rise: table(12.0),
+            cell_fall: table(9.5),
+            rise_transition: table(14.0),
+            fall_transition: table(10.0),
+        };
+        CellModel {
+            name: name.into(),
+            area_um2: 0.08748,
+            inputs: vec![pin("A", (0.3, 0.7), (0.35, 0.75)), pin("B", (0.48, 0.52), (0.53, 0.57))],
+            outputs: vec![OutputPin { name: "Y".into(), function: "(!(A * B))".into(), timings: vec![timing("A"), timing("B")] }],
+            comments: vec!["made-up NAND2 for the chain's tests".into()],
+        }
+    }
+
+    /// OpenSTA on a made-up library whose ranges lie apart from the nominal: the min path loads
+    /// u0 with the lower end of u1/A's range and the max path with the upper end, and the SDF
+    /// written and read back gives both paths again.
+    #[test]
+    fn opensta_min_path_takes_the_range_lower_end() {
+        use crate::liberty::writer::{tests as lib_tests, write_library};
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let c = cells_toml();
+        let d = std::env::temp_dir().join(format!("lf-chain-ranges-{}", std::process::id()));
+        std::fs::create_dir_all(&d).unwrap();
+        let inv = lib_tests::inverter("INVx1_ASAP7_75t_R");
+        let nand = made_up_nand2("NAND2xp33_ASAP7_75t_R");
+        let text = write_library("ledger_test", &lib_tests::header("1ps", (1.0, "ff")), &[inv.clone(), nand.clone()], &["chain test".into()])
+            .unwrap();
+        let lib = d.join("ranges.lib");
+        std::fs::write(&lib, text).unwrap();
+        let (v, case) = chain_verilog(&c, &CHAIN, Flavour::R).unwrap();
+        let vpath = d.join("chain.v");
+        std::fs::write(&vpath, v).unwrap();
+        let sdf = d.join("chain.sdf");
+        let pts = parse_chain_sta(&run_sta(root, &lib, &vpath, &case, SdfMode::Write, &sdf).unwrap()).unwrap();
+        let pts_sdf = parse_chain_sta_sdf(&run_sta(root, &lib, &vpath, &case, SdfMode::Read, &sdf).unwrap()).unwrap();
+        assert!(sdf_check(sdf_diff(&pts, &pts_sdf).unwrap()).is_ok());
+
+        // u0 falls for a rising input: INVx1's cell_fall at 20 ps and u1/A's fall capacitance
+        let t = &inv.outputs[0].timings[0].cell_fall;
+        let at = |slew: f64, load: f64| {
+            let f1 = (slew - t.index_1[0]) / (t.index_1[1] - t.index_1[0]);
+            let f2 = (load - t.index_2[0]) / (t.index_2[1] - t.index_2[0]);
+            let v = &t.values;
+            (1.0 - f1) * ((1.0 - f2) * v[0][0] + f2 * v[0][1]) + f1 * ((1.0 - f2) * v[1][0] + f2 * v[1][1])
+        };
+        let (lo, hi) = nand.inputs[0].fall_capacitance_range_ff;
+        let max = sta_delays(&c, &CHAIN, Edge::Rise, &pts[&MAX_RISE]).unwrap();
+        let min = sta_delays(&c, &CHAIN, Edge::Rise, &pts[&(PathDelay::Min, Edge::Rise)]).unwrap();
+        eprintln!(
+            "u0 fall: max path {:.6} ps (table at {hi} fF {:.6}), min path {:.6} ps (table at {lo} fF {:.6}, at the nominal {:.6})",
+            max.stage_ps[0],
+            at(SLEW_PS, hi),
+            min.stage_ps[0],
+            at(SLEW_PS, lo),
+            at(SLEW_PS, nand.inputs[0].fall_capacitance_ff)
+        );
+        assert!((max.stage_ps[0] - at(SLEW_PS, hi)).abs() < 1e-3);
+        assert!((min.stage_ps[0] - at(SLEW_PS, lo)).abs() < 1e-3);
+        assert!(min.stage_ps[0] < max.stage_ps[0] && min.path_ps < max.path_ps);
+        let max = sta_delays(&c, &CHAIN, Edge::Fall, &pts[&(PathDelay::Max, Edge::Fall)]).unwrap();
+        let min = sta_delays(&c, &CHAIN, Edge::Fall, &pts[&(PathDelay::Min, Edge::Fall)]).unwrap();
+        assert!(min.stage_ps[0] < max.stage_ps[0] && min.path_ps < max.path_ps);
+        std::fs::remove_dir_all(&d).unwrap();
     }
 
     #[test]

@@ -17,7 +17,7 @@ struct Cli {
 
 #[derive(Subcommand)]
 enum Cmd {
-    /// Characterise cells into build/lib/tt/cells/<cell>.lib and .json.
+    /// Characterise cells into their records build/lib/tt/cells/<cell>.json, and their Liberty.
     Lib {
         /// Cell kinds; default: every cell with built = true in cells.toml.
         #[arg(long, value_delimiter = ',')]
@@ -25,11 +25,12 @@ enum Cmd {
         /// R, L, SL or all.
         #[arg(long, default_value = "all")]
         flavour: String,
-        /// Pin capacitances only; the tables come from the committed lib/tt/cells/<cell>.lib.
+        /// Pin capacitances only; the tables come from the committed record lib/tt/cells/<cell>.json.
         #[arg(long)]
         caps_only: bool,
     },
-    /// Merge per flavour into build/lib/tt/ledger_farad_<fl>_tt.lib.
+    /// Write every characterised cell's Liberty from its record, and merge per flavour into
+    /// build/lib/tt/ledger_farad_<fl>_tt.lib.
     Merge,
     /// Rewrite every cell of cells.toml in every flavour and check the rewrite against the kit.
     CheckNetlist,

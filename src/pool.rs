@@ -37,8 +37,7 @@ impl Pool {
         Pool::with_cache(build, jobs, &build.join("cache"))
     }
 
-    /// A pool with its own cache folder: the benches use one under $SIGNOFF_DIR, emptied by
-    /// every signoff run, so that what they report comes from fresh runs.
+    /// A pool whose cache lies in `cache`.
     pub fn with_cache(build: &Path, jobs: usize, cache: &Path) -> Result<Pool> {
         if jobs == 0 {
             bail!("--jobs must be at least 1");

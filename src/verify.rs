@@ -8,7 +8,7 @@ use crate::build::m3_grid;
 use crate::cells::{self, CellDef, Edge, EDGES};
 use crate::kit::{cell_name, kind_of, Flavour, Kit};
 use crate::liberty::{header, reader};
-use crate::methods::delay_match::{bisect, pin_delays, MatchCtx, PinCase, Target};
+use crate::methods::delay_match::{invert, pin_delays, MatchCtx, PinCase, Target};
 use crate::pool::Pool;
 use crate::sim::{Setup, Steps};
 use anyhow::{anyhow, bail, Context, Result};
@@ -189,9 +189,14 @@ pub fn unseen(root: &Path, cells_def: &[CellDef], steps: &Steps, jobs: usize) ->
     let header_file = env_path("SIGNOFF_HEADER")?;
     let netlist = env_path("SIGNOFF_NETLIST")?;
     let vdd: f64 = std::env::var("SIGNOFF_VDD").map_err(|_| anyhow!("$SIGNOFF_VDD is not set"))?.parse().context("$SIGNOFF_VDD")?;
-    let work = PathBuf::from(std::env::var_os("SIGNOFF_DIR").ok_or_else(|| anyhow!("$SIGNOFF_DIR is not set"))?);
+    if std::env::var_os("SIGNOFF_DIR").is_none() {
+        bail!("$SIGNOFF_DIR is not set");
+    }
     let kit = Kit::from_env()?;
-    let pool = Pool::with_cache(&root.join("build"), jobs, &work.join("cache"))?;
+    // The project's cache, keyed by content: a fault copy of the project simulates only the
+    // decks its patch changes.
+    let pool = Pool::new(&root.join("build"), jobs)?;
+    let header_files = crate::chain::included_files(&header_file)?;
     let ports = subckt_ports(&std::fs::read_to_string(&netlist)?);
     let mut f_delay = Vec::new();
     let mut f_cap = Vec::new();
@@ -205,12 +210,22 @@ pub fn unseen(root: &Path, cells_def: &[CellDef], steps: &Steps, jobs: usize) ->
         if (h.voltage_of("VDD")? - vdd).abs() > 1e-9 {
             bail!("{}: VDD {} differs from $SIGNOFF_VDD {vdd}", libp.display(), h.voltage_of("VDD")?);
         }
-        let setup = Setup::signoff_header(&header_file, &kit.osdi()?, vdd, thresholds(&h));
+        let mut setup = Setup::signoff_header(&header_file, &kit.osdi()?, vdd, thresholds(&h));
+        setup.files.extend(header_files.iter().cloned());
         let driver = cell_name(DRIVER_KIND, fl);
         if !ports.contains_key(&driver) {
             bail!("$SIGNOFF_NETLIST lacks the driver {driver}");
         }
-        let ctx = MatchCtx { setup: &setup, steps: &steps.match_, pool: &pool, netlist: netlist.clone(), driver: driver.clone() };
+        // $SIGNOFF_NETLIST is one file for every cell, so capacitor decks that include it are shared
+        let ctx = MatchCtx {
+            setup: &setup,
+            steps: &steps.match_,
+            pool: &pool,
+            netlist: netlist.clone(),
+            driver_netlist: netlist.clone(),
+            driver: driver.clone(),
+            counts: Default::default(),
+        };
         let pins = written_pins(&lib)?;
         let mut cells_seen: Vec<String> = pins.iter().map(|p| p.cell.clone()).collect();
         cells_seen.dedup();
@@ -255,7 +270,8 @@ pub fn unseen(root: &Path, cells_def: &[CellDef], steps: &Steps, jobs: usize) ->
                     }
                 }
             }
-            let caps = bisect(&ctx, &targets)?;
+            let caps = invert(&ctx, &targets)?;
+            eprintln!("{cell}: {}", ctx.counts.take());
             let caps: Vec<&[f64]> = caps.chunks(pts.len()).collect();
             let wdel = written_delays(&ctx, &wtargets)?;
             let ng = grid.len();

@@ -1,5 +1,6 @@
-# ledger-farad chain bench (architecture, section 6 "Chain"): late analysis of the chain that
-# `ledger-farad bench chain` writes as Verilog. The bench names everything in the environment:
+# ledger-farad chain bench (architecture, section 6 "Chain"): late and early analysis of the
+# chain that `ledger-farad bench chain` writes as Verilog. The bench names everything in the
+# environment:
 #   LF_LIBERTY   the merged Liberty of one flavour
 #   LF_VERILOG   the chain's netlist; LF_TOP its module
 #   LF_INPUT     the chain's input port; LF_OUTPUT its output port
@@ -10,8 +11,8 @@
 #   LF_SDF       the SDF file
 # Every line this script prints starts with `lf_`; the bench refuses any other line, so a
 # warning from OpenSTA fails the bench.
-#   lf_paths <rise|fall> <count>
-#   lf_point <rise|fall> <pin> <^|v> <arrival ps> <slew ps>
+#   lf_paths <max|min> <rise|fall> <count>
+#   lf_point <max|min> <rise|fall> <pin> <^|v> <arrival ps> <slew ps>
 #   lf_annotated <arcs> <annotated> <not annotated>   (read mode, before the paths)
 #   lf_done
 
@@ -55,7 +56,7 @@ if {$sdf_mode eq "read"} {
 }
 
 source [file join [file dirname [info script]] paths.tcl]
-lf_print_paths $in $out
+lf_print_paths $in $out {max min}
 if {$sdf_mode eq "write"} {
   write_sdf -digits 6 -no_timestamp -no_version $::env(LF_SDF)
 }

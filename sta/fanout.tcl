@@ -8,8 +8,8 @@
 #   LF_SLEW_PS   input transition (10-90 %, ps); LF_LOAD_FF  load on every output port (fF)
 # Every line this script prints starts with `lf_`, in the lines of sta/chain.tcl; the bench
 # refuses any other line, so a warning from OpenSTA fails the bench.
-#   lf_paths <rise|fall> <count>
-#   lf_point <rise|fall> <pin> <^|v> <arrival ps> <slew ps>
+#   lf_paths max <rise|fall> <count>
+#   lf_point max <rise|fall> <pin> <^|v> <arrival ps> <slew ps>
 #   lf_done
 
 foreach v {LF_LIBERTY LF_VERILOG LF_TOP LF_INPUT LF_OUTPUT LF_SLEW_PS LF_LOAD_FF} {
@@ -29,5 +29,5 @@ set_input_transition $::env(LF_SLEW_PS) $in
 set_load $::env(LF_LOAD_FF) [all_outputs]
 
 source [file join [file dirname [info script]] paths.tcl]
-lf_print_paths $in $out
+lf_print_paths $in $out {max}
 puts "lf_done"

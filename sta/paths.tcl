@@ -1,21 +1,28 @@
-# ledger-farad: the path printer that sta/chain.tcl and sta/fanout.tcl share. For each input
-# edge it prints the late path from `in` to `out` as the benches read it:
-#   lf_paths <rise|fall> <count>
-#   lf_point <rise|fall> <pin> <^|v> <arrival ps> <slew ps>
-proc lf_print_paths {in out} {
-  foreach rf {rise fall} {
-    set ends [find_timing_paths -unconstrained -path_delay max -${rf}_from $in -to $out]
-    puts "lf_paths $rf [llength $ends]"
-    foreach pe $ends {
-      foreach pt [get_property $pe points] {
-        set pin [get_property $pt pin]
-        set edge [$pt edge]
-        if {$edge eq "^"} {
-          set slew [get_property $pin slew_max_rise]
-        } else {
-          set slew [get_property $pin slew_max_fall]
+# ledger-farad: the path printer that sta/chain.tcl and sta/fanout.tcl share. For each path
+# delay in `delays` (max, min or both) and each input edge it prints the path from `in` to `out`
+# as the benches read it:
+#   lf_paths <max|min> <rise|fall> <count>
+#   lf_point <max|min> <rise|fall> <pin> <^|v> <arrival ps> <slew ps>
+# A min path takes the pins' min slews, a max path their max slews.
+proc lf_print_paths {in out delays} {
+  foreach delay $delays {
+    if {$delay ne "max" && $delay ne "min"} {
+      error "paths.tcl: path delay '$delay' is not max or min"
+    }
+    foreach rf {rise fall} {
+      set ends [find_timing_paths -unconstrained -path_delay $delay -${rf}_from $in -to $out]
+      puts "lf_paths $delay $rf [llength $ends]"
+      foreach pe $ends {
+        foreach pt [get_property $pe points] {
+          set pin [get_property $pt pin]
+          set edge [$pt edge]
+          if {$edge eq "^"} {
+            set slew [get_property $pin slew_${delay}_rise]
+          } else {
+            set slew [get_property $pin slew_${delay}_fall]
+          }
+          puts "lf_point $delay $rf [get_full_name $pin] $edge [get_property $pt arrival] $slew"
         }
-        puts "lf_point $rf [get_full_name $pin] $edge [get_property $pt arrival] $slew"
       }
     }
   }

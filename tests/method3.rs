@@ -6,8 +6,8 @@
 use ledger_farad::app::{project_setup, shipped_header};
 use ledger_farad::build::write_netlist;
 use ledger_farad::cells::Edge;
-use ledger_farad::methods::delay_match::{self, MatchCtx, PinCase};
-use ledger_farad::kit::{Flavour, Kit};
+use ledger_farad::methods::delay_match::{self, MatchCtx, PinCase, Target};
+use ledger_farad::kit::{cell_name, Flavour, Kit};
 use ledger_farad::netlist::{extract, KitNetlist};
 use ledger_farad::pool::Pool;
 use ledger_farad::sim::{match_deck, read_steps, MatchLoad, MatchPoint, Setup, Steps};
@@ -15,7 +15,6 @@ use std::collections::BTreeMap;
 use std::path::PathBuf;
 use std::time::Instant;
 
-const DRIVER: &str = "INVx1_ASAP7_75t_R";
 /// Load on the fixtures' output Y (fF); Y is a resistor to VSS, so it does not matter.
 const CL_FF: f64 = 1.0;
 
@@ -28,22 +27,45 @@ struct Bench {
     steps: Steps,
     pool: Pool,
     netlist: PathBuf,
+    driver_netlist: PathBuf,
+    driver: String,
+    /// Ports of the kit cells, in their order.
+    ports: Vec<Vec<String>>,
 }
 
 impl Bench {
     /// The project's TT set-up of the RVT header, the calibrated steps, a pool of `jobs` with
     /// its own cache, and a netlist file holding the driver and the fixture `fixture`.
     fn new(name: &str, fixture: &str, jobs: usize) -> Bench {
+        let fx = std::fs::read_to_string(root().join("tests/cases/method3").join(fixture)).unwrap();
+        Bench::with(name, Flavour::R, &[], &fx, jobs)
+    }
+    /// The same in flavour `fl`, the netlist holding the driver and the kit cells `cells`.
+    fn kit(name: &str, fl: Flavour, cells: &[&str], jobs: usize) -> Bench {
+        Bench::with(name, fl, cells, "", jobs)
+    }
+    fn with(name: &str, fl: Flavour, cells: &[&str], fixture: &str, jobs: usize) -> Bench {
         let dir = work(name);
         let kit = Kit::from_env().unwrap();
-        let h = shipped_header(&kit, Flavour::R, DRIVER).unwrap();
+        let driver = cell_name("INVx1", fl);
+        let h = shipped_header(&kit, fl, &driver).unwrap();
         let setup = project_setup(&kit, &h).unwrap();
         let steps = read_steps(&root().join("decks/steps.toml")).unwrap();
         let pool = Pool::new(&dir, jobs).unwrap();
-        let drv = extract(&KitNetlist::read(kit.netlist(Flavour::R).unwrap()).unwrap(), DRIVER).unwrap();
-        let fx = std::fs::read_to_string(root().join("tests/cases/method3").join(fixture)).unwrap();
-        let netlist = write_netlist(&dir.join("netlists"), name, &[&drv.text, &fx]).unwrap();
-        Bench { dir, setup, steps, pool, netlist }
+        let kitnet = KitNetlist::read(kit.netlist(fl).unwrap()).unwrap();
+        let drv = extract(&kitnet, &driver).unwrap();
+        let mut texts = vec![drv.text.clone()];
+        let mut ports = Vec::new();
+        for c in cells {
+            let net = extract(&kitnet, c).unwrap();
+            texts.push(net.text);
+            ports.push(net.ports);
+        }
+        texts.push(fixture.to_string());
+        let refs: Vec<&str> = texts.iter().map(|t| t.as_str()).collect();
+        let netlist = write_netlist(&dir.join("netlists"), name, &refs).unwrap();
+        let driver_netlist = write_netlist(&dir.join("netlists"), &driver, &[&drv.text]).unwrap();
+        Bench { dir, setup, steps, pool, netlist, driver_netlist, driver, ports }
     }
     fn ctx(&self) -> MatchCtx<'_> {
         MatchCtx {
@@ -51,7 +73,9 @@ impl Bench {
             steps: &self.steps.match_,
             pool: &self.pool,
             netlist: self.netlist.clone(),
-            driver: DRIVER.to_string(),
+            driver_netlist: self.driver_netlist.clone(),
+            driver: self.driver.clone(),
+            counts: Default::default(),
         }
     }
     fn done(self) {
@@ -71,17 +95,26 @@ fn case(cell: &str, edge: Edge) -> PinCase {
     }
 }
 
-/// The bisection's later-level decks filed in a pool's cache (capacitor decks of fewer points
-/// than the shared ladder): per deck, its distinct slews (ps) and capacitors (fF).
-fn level_decks(pool: &Pool) -> Vec<(Vec<f64>, Vec<f64>)> {
-    let ladder = 1 + delay_match::ladder(delay_match::BRACKET_FF, delay_match::SHARED_LEVELS).len();
+/// A capacitor deck filed in a pool's cache.
+struct CapDeck {
+    edge: String,
+    /// Distinct slews (ps) and capacitors (fF).
+    slews: Vec<f64>,
+    caps: Vec<f64>,
+    points: usize,
+}
+
+/// Every capacitor deck filed in a pool's cache.
+fn cap_decks(pool: &Pool) -> Vec<CapDeck> {
     let mut out = Vec::new();
     for e in std::fs::read_dir(&pool.cache.dir).unwrap() {
         let p = e.unwrap().path().join("deck.sp");
         let text = std::fs::read_to_string(&p).unwrap_or_else(|e| panic!("{}: {e}", p.display()));
-        if !text.lines().next().unwrap().contains("load cx") {
+        let title = text.lines().next().unwrap();
+        if !title.contains("load cx") {
             continue;
         }
+        let edge = title.split("pin edge ").nth(1).and_then(|x| x.split(',').next()).unwrap_or_else(|| panic!("{title}"));
         let values = |name: &str, scale: f64| -> Vec<f64> {
             let mut v: Vec<f64> = text
                 .lines()
@@ -93,9 +126,7 @@ fn level_decks(pool: &Pool) -> Vec<(Vec<f64>, Vec<f64>)> {
             v
         };
         let points = text.lines().filter(|l| l.starts_with("tran ")).count();
-        if points < ladder {
-            out.push((values("slew", 1e12), values("cx", 1e15)));
-        }
+        out.push(CapDeck { edge: edge.to_string(), slews: values("slew", 1e12), caps: values("cx", 1e15), points });
     }
     out
 }
@@ -104,11 +135,11 @@ fn rel(got: f64, want: f64) -> f64 {
     (got - want) / want
 }
 
-/// DR-2: one deck per pin-edge holds both slews, and the later levels put the four open
-/// bisections of an edge (two capacitors, two slews) in one deck (one slot): each returns its
-/// plain capacitor within 0.5 %.
+/// DR-2: one deck per pin-edge holds both slews, and the confirmations of an edge (two
+/// capacitors, two slews) share one deck (one slot): each returns its plain capacitor within
+/// 0.5 %.
 #[test]
-fn two_bisections_in_one_deck_return_plain_capacitors() {
+fn two_slews_in_one_deck_return_plain_capacitors() {
     const TOL: f64 = 0.005;
     let t0 = Instant::now();
     let b = Bench::new("m3-plain", "capcells.sp", 1);
@@ -122,6 +153,8 @@ fn two_bisections_in_one_deck_return_plain_capacitors() {
         }
     }
     let caps = delay_match::method3(&ctx, &cases, &points).unwrap();
+    let counts = ctx.counts.take();
+    eprintln!("{counts}");
     let mut worst: f64 = 0.0;
     for (c, row) in cases.iter().zip(&caps) {
         let want = cells.iter().find(|x| x.0 == c.cell).unwrap().1;
@@ -132,6 +165,12 @@ fn two_bisections_in_one_deck_return_plain_capacitors() {
             assert!(r.abs() < TOL, "{} {} slew {s} ps: {got} fF against {want} fF", c.cell, c.edge.name());
         }
     }
+    let values = cases.len() * points.len();
+    let rungs = delay_match::rungs();
+    assert_eq!(counts.values, values);
+    assert_eq!((counts.pins.simulated, counts.pins.cached), (values, 0));
+    assert_eq!((counts.curve.simulated, counts.curve.cached), (2 * points.len() * rungs.len(), 0));
+    assert_eq!((counts.confirmations.simulated, counts.confirmations.cached), (values, 0));
     // pin_delays: one deck per case holds both slews; they are filed, so the same decks hit
     let decks: Vec<_> = cases
         .iter()
@@ -144,29 +183,42 @@ fn two_bisections_in_one_deck_return_plain_capacitors() {
                 outputs: c.outputs.clone(),
             };
             let pts: Vec<MatchPoint> = points.iter().map(|(s, v)| MatchPoint { slew_ps: *s, value_ff: *v }).collect();
-            match_deck(&b.setup, &b.steps.match_, &b.netlist, DRIVER, &load, c.edge, &pts).unwrap()
+            match_deck(&b.setup, &b.steps.match_, &b.netlist, &b.driver, &load, c.edge, &pts).unwrap()
         })
         .collect();
     for d in &decks {
         assert_eq!(d.text.lines().filter(|l| l.starts_with("tran ")).count(), points.len(), "{}", d.name);
     }
-    let (res, counts) = b.pool.run(&decks).unwrap();
-    assert_eq!((counts.run, counts.cached), (0, cases.len()), "pin_delays ran one deck per case");
+    let (res, pool_counts) = b.pool.run(&decks).unwrap();
+    assert_eq!((pool_counts.run, pool_counts.cached), (0, cases.len()), "pin_delays ran one deck per case");
     for (c, r) in cases.iter().zip(&res) {
         eprintln!("{} {}: pin delay {:.3} ps at 5 ps, {:.3} ps at 80 ps", c.cell, c.edge.name(), r["d_0"] * 1e12, r["d_1"] * 1e12);
         assert!(r["d_1"] > r["d_0"], "the slower ramp gives the longer delay");
     }
-    // the later levels' decks, as filed: with one slot, one deck per edge and level holds the
-    // four open bisections, two slews and two capacitors, each set by alterparam then reset
-    let levels = level_decks(&b.pool);
-    for (slews, cxs) in &levels {
-        eprintln!("level deck: slews {slews:?} ps, cx {cxs:?} fF");
-        assert_eq!(slews.len(), 2, "a level deck holds both slews");
-        assert!(cxs.len() >= 2, "a level deck holds both capacitors' midpoints");
+    // the capacitor decks, as filed: one curve per slew and edge over the rungs; with one slot,
+    // one confirmation deck per edge holds the four targets, two slews and two capacitors, each
+    // set by alterparam then reset
+    let filed = cap_decks(&b.pool);
+    let (curves, rest): (Vec<&CapDeck>, Vec<&CapDeck>) = filed.iter().partition(|d| d.caps == rungs);
+    for d in &curves {
+        assert_eq!((d.slews.len(), d.points), (1, rungs.len()), "a curve deck holds one slew over the rungs");
     }
-    assert_eq!(levels.len(), 2 * (delay_match::HALVINGS - delay_match::SHARED_LEVELS), "one level deck per edge and level");
+    assert_eq!(curves.len(), 2 * points.len(), "one curve deck per slew and edge");
+    for d in &rest {
+        eprintln!("{} deck: slews {:?} ps, cx {:?} fF", d.edge, d.slews, d.caps);
+    }
+    for e in [Edge::Rise, Edge::Fall] {
+        let full: Vec<&&CapDeck> = rest.iter().filter(|d| d.edge == e.name() && d.points == 4).collect();
+        assert!(!full.is_empty(), "no {} deck holds the four targets", e.name());
+        for d in full {
+            assert_eq!(d.slews.len(), 2, "a confirmation deck holds both slews");
+            assert!(d.caps.len() >= 2, "a confirmation deck holds both capacitors");
+        }
+    }
+    let steps: usize = rest.iter().map(|d| d.points).sum::<usize>() - values;
+    assert_eq!(steps, counts.secants.simulated, "secant steps filed and counted");
     eprintln!(
-        "two_bisections_in_one_deck_return_plain_capacitors: worst {:.3} % (tolerance {} %), {:.2} s",
+        "two_slews_in_one_deck_return_plain_capacitors: worst {:.3} % (tolerance {} %), {:.2} s",
         worst * 100.0,
         TOL * 100.0,
         t0.elapsed().as_secs_f64()
@@ -206,9 +258,9 @@ fn edge_asymmetric_fixture_gives_rise_above_fall() {
     b.done();
 }
 
-/// The bracket's ends and its resolution (section 5.8), at 20 ps on the rising edge. Inside:
-/// 7.5 fF returns itself within 0.5 %, 1 aF within one halving's width (0.244 aF). Past the
-/// ends: 8.5 fF is an error that names the bracket; 1e-21 F (below the last width) and
+/// The bracket's ends and the resolution (section 5.8), at 20 ps on the rising edge. Inside:
+/// 7.5 fF returns itself within 0.5 %, 1 aF within the settling step (0.2 aF). Past the ends:
+/// 8.5 fF is an error that names the bracket; 1e-21 F (below the smallest rung, 0.244 aF) and
 /// -0.01 fF (faster than no capacitor) are errors at the lower end.
 #[test]
 fn bracket_ends_and_resolution() {
@@ -216,13 +268,13 @@ fn bracket_ends_and_resolution() {
     let b = Bench::new("m3-limits", "limits.sp", 2);
     let ctx = b.ctx();
     let points = [(20.0, CL_FF)];
-    let width = delay_match::BRACKET_FF / (1u64 << delay_match::HALVINGS) as f64;
     let caps = delay_match::method3(&ctx, &[case("CAPCELL_7P5", Edge::Rise), case("CAPCELL_1AF", Edge::Rise)], &points).unwrap();
+    eprintln!("{}", ctx.counts.take());
     let (c75, c1a) = (caps[0][0], caps[1][0]);
     eprintln!("7.5 fF: method 3 {c75:.5} fF ({:+.4} %)", rel(c75, 7.5) * 100.0);
-    eprintln!("1 aF: method 3 {:.4} aF (width {:.4} aF)", c1a * 1e3, width * 1e3);
+    eprintln!("1 aF: method 3 {:.4} aF (settling step {:.4} aF)", c1a * 1e3, delay_match::SETTLE_FF * 1e3);
     assert!(rel(c75, 7.5).abs() < 0.005, "7.5 fF: {c75}");
-    assert!((c1a - 1e-3).abs() <= width, "1 aF: {c1a} fF");
+    assert!((c1a - 1e-3).abs() <= delay_match::SETTLE_FF, "1 aF: {c1a} fF");
 
     let msg = format!("{:#}", delay_match::method3(&ctx, &[case("CAPCELL_8P5", Edge::Rise)], &points).unwrap_err());
     eprintln!("8.5 fF: {msg}");
@@ -238,4 +290,62 @@ fn bracket_ends_and_resolution() {
     }
     eprintln!("bracket_ends_and_resolution: {:.2} s", t0.elapsed().as_secs_f64());
     b.done();
+}
+
+/// `invert` against the 15-halving `bisect` on real targets: the driver's delay into pin A of
+/// NAND2xp33 with B = 1, at 5 and 320 ps on both edges, in the R and SL flavours. The two agree
+/// within 1 aF.
+#[test]
+fn invert_matches_bisection() {
+    const TOL_FF: f64 = 0.001;
+    let t0 = Instant::now();
+    let mut worst: (f64, String) = (0.0, String::new());
+    let mut n = 0;
+    for fl in [Flavour::R, Flavour::SL] {
+        let cell = cell_name("NAND2xp33", fl);
+        let b = Bench::kit(&format!("m3-invert-{}", fl.suffix()), fl, &[&cell], 2);
+        let ctx = b.ctx();
+        let points = [(5.0, CL_FF), (320.0, CL_FF)];
+        let cases: Vec<PinCase> = [Edge::Rise, Edge::Fall]
+            .into_iter()
+            .map(|edge| PinCase {
+                cell: cell.clone(),
+                ports: b.ports[0].clone(),
+                pin: "A".to_string(),
+                state: [("B".to_string(), true)].into_iter().collect(),
+                outputs: vec!["Y".to_string()],
+                edge,
+            })
+            .collect();
+        let d = delay_match::pin_delays(&ctx, &cases, &points).unwrap();
+        let mut targets = Vec::new();
+        for (c, row) in cases.iter().zip(&d) {
+            for ((s, _), (dl, _)) in points.iter().zip(row) {
+                targets.push(Target { slew_ps: *s, edge: c.edge, delay_s: *dl });
+            }
+        }
+        ctx.counts.take();
+        let inv = delay_match::invert(&ctx, &targets).unwrap();
+        eprintln!("{cell} invert: {}", ctx.counts.take());
+        let bis = delay_match::bisect(&ctx, &targets).unwrap();
+        eprintln!("{cell} bisect: {}", ctx.counts.take());
+        for ((t, i), bb) in targets.iter().zip(&inv).zip(&bis) {
+            let label = format!("{cell} A {} slew {} ps", t.edge.name(), t.slew_ps);
+            eprintln!("{label}: pin delay {:.4} ps, invert {i:.5} fF, bisect {bb:.5} fF, difference {:+.4} aF", t.delay_s * 1e12, (i - bb) * 1e3);
+            if (i - bb).abs() >= worst.0 {
+                worst = ((i - bb).abs(), label.clone());
+            }
+            assert!((i - bb).abs() <= TOL_FF, "{label}: invert {i} fF against bisect {bb} fF");
+            n += 1;
+        }
+        b.done();
+    }
+    assert!(n >= 6, "only {n} targets");
+    eprintln!(
+        "invert_matches_bisection: {n} targets, largest difference {:.4} aF at {} (tolerance {} aF), {:.2} s",
+        worst.0 * 1e3,
+        worst.1,
+        TOL_FF * 1e3,
+        t0.elapsed().as_secs_f64()
+    );
 }

@@ -1,22 +1,25 @@
-//! Method 3: delay-matched capacitance (architecture, section 5.8; DR-8, DR-10).
-//! The flavour's INVx1 drives the pin: delay d_pin from driver input to pin, both at their
-//! thresholds. The pin is then replaced by a capacitor C, bisected on [0, 8 fF] until the
-//! driver's delay equals d_pin: 15 halvings. The first levels' midpoints depend only on the
-//! slew and the edge, so one ladder deck per (slew, edge) holds them all and is cached once;
-//! the later levels run only the open bisections, split over the pool's slots.
-
 use crate::cells::Edge;
+use crate::deck::{Deck, Expect};
+use crate::measure::Results;
 use crate::pool::Pool;
 use crate::sim::{match_deck, MatchLoad, MatchPoint, Setup, StepTable};
-use anyhow::{bail, Result};
+use anyhow::{anyhow, bail, Context, Result};
+use std::cell::Cell;
 use std::collections::BTreeMap;
+use std::fmt;
 use std::path::PathBuf;
 
 pub const BRACKET_FF: f64 = 8.0;
 pub const HALVINGS: usize = 15;
 pub const SHARED_LEVELS: usize = 5;
-/// Most analyses in one deck of the later levels.
+/// Most analyses in one deck of the later levels, the confirmations or the secant steps.
 pub const MAX_POINTS_PER_DECK: usize = 48;
+/// A capacitor is settled once the secant's next step would move it by less than this (fF);
+/// that step is taken without a run. 0.2 aF keeps the answer as close to the match as the
+/// bisection's final bracket of 0.244 aF.
+pub const SETTLE_FF: f64 = 0.0002;
+/// Most secant steps after the confirmation before a match is refused.
+pub const SECANT_STEPS: usize = 3;
 
 pub struct MatchCtx<'a> {
     pub setup: &'a Setup,
@@ -24,8 +27,82 @@ pub struct MatchCtx<'a> {
     pub pool: &'a Pool,
     /// Netlist file holding the driver and the cells under test.
     pub netlist: PathBuf,
+    /// Netlist file holding the driver, included by the capacitor decks so that every cell of
+    /// the flavour shares them.
+    pub driver_netlist: PathBuf,
     /// Full name of the driver, INVx1_ASAP7_75t_<flavour>.
     pub driver: String,
+    /// Analyses run since the last `take`.
+    pub counts: Cell<Counts>,
+}
+
+/// Transient analyses of one kind: simulated, or taken from the cache.
+#[derive(Debug, Default, Clone, Copy, PartialEq, Eq)]
+pub struct Tally {
+    pub simulated: usize,
+    pub cached: usize,
+}
+
+impl Tally {
+    pub fn total(&self) -> usize {
+        self.simulated + self.cached
+    }
+}
+
+/// What method 3 ran: the values it returned and its analyses by kind.
+#[derive(Debug, Default, Clone, Copy, PartialEq, Eq)]
+pub struct Counts {
+    pub values: usize,
+    pub pins: Tally,
+    pub curve: Tally,
+    pub confirmations: Tally,
+    pub secants: Tally,
+    pub ladder: Tally,
+    pub levels: Tally,
+}
+
+impl fmt::Display for Counts {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        let mut kinds = vec![("pin", self.pins)];
+        if self.curve.total() + self.confirmations.total() + self.secants.total() > 0 {
+            kinds.extend([("curve", self.curve), ("confirmation", self.confirmations), ("secant", self.secants)]);
+        }
+        if self.ladder.total() + self.levels.total() > 0 {
+            kinds.extend([("ladder", self.ladder), ("level", self.levels)]);
+        }
+        let each: Vec<String> = kinds.iter().map(|(n, t)| format!("{n} {} ({})", t.simulated, t.cached)).collect();
+        write!(f, "method 3: {} values; analyses simulated (cached): {}", self.values, each.join(", "))?;
+        if self.values > 0 {
+            let all: usize = kinds.iter().map(|(_, t)| t.total()).sum();
+            write!(f, "; {:.2} per value", all as f64 / self.values as f64)?;
+        }
+        Ok(())
+    }
+}
+
+fn analyses(deck: &Deck) -> usize {
+    deck.expect.iter().filter(|e| matches!(e, Expect::LastTime { .. })).count()
+}
+
+/// Run decks through the pool and add their analyses to one kind of the context's counts. A deck
+/// that another process files between the look-up and the run counts as simulated.
+fn run_counted(ctx: &MatchCtx, decks: &[Deck], kind: fn(&mut Counts) -> &mut Tally) -> Result<Vec<Results>> {
+    let mut filed = Vec::with_capacity(decks.len());
+    for d in decks {
+        filed.push(ctx.pool.cache.get(&ctx.pool.cache.key(d)?)?.is_some());
+    }
+    let (res, _) = ctx.pool.run(decks)?;
+    let mut c = ctx.counts.get();
+    for (d, f) in decks.iter().zip(filed) {
+        let t = kind(&mut c);
+        if f {
+            t.cached += analyses(d);
+        } else {
+            t.simulated += analyses(d);
+        }
+    }
+    ctx.counts.set(c);
+    Ok(res)
 }
 
 /// A delay to match: driver input slew, the edge at the pin, the delay in seconds.
@@ -88,7 +165,7 @@ pub fn bisect(ctx: &MatchCtx, targets: &[Target]) -> Result<Vec<f64>> {
         decks.push(match_deck(ctx.setup, ctx.steps, &ctx.netlist, &ctx.driver, &MatchLoad::Cap, k.1, &pts)?);
         order.push(*k);
     }
-    let (res, _) = ctx.pool.run(&decks)?;
+    let res = run_counted(ctx, &decks, |c| &mut c.ladder)?;
     let mut lad: BTreeMap<(u64, Edge), BTreeMap<u64, f64>> = BTreeMap::new();
     for (k, r) in order.iter().zip(&res) {
         let m = lad.entry(*k).or_default();
@@ -135,7 +212,7 @@ pub fn bisect(ctx: &MatchCtx, targets: &[Target]) -> Result<Vec<f64>> {
                 members.push(chunk.to_vec());
             }
         }
-        let (res, _) = ctx.pool.run(&decks)?;
+        let res = run_counted(ctx, &decks, |c| &mut c.levels)?;
         for (r, idx) in res.iter().zip(&members) {
             for (j, i) in idx.iter().enumerate() {
                 let (lo, hi) = brackets[*i];
@@ -153,7 +230,291 @@ pub fn bisect(ctx: &MatchCtx, targets: &[Target]) -> Result<Vec<f64>> {
             );
         }
     }
+    let mut c = ctx.counts.get();
+    c.values += targets.len();
+    ctx.counts.set(c);
     Ok(brackets.iter().map(|(lo, hi)| 0.5 * (lo + hi)).collect())
+}
+
+/// Capacitors (fF) at which the driver's delay curve is sampled, increasing. The smallest is the
+/// bisection's final bracket width rather than 0, so that a pin faster than it fails at the lower
+/// end as before. Steps of 0.125 fF up to 2.5 fF, where every pin lies, put the first guess within
+/// a few aF of the match; the rungs above only bound the odd heavy pin.
+pub fn rungs() -> Vec<f64> {
+    let mut v = vec![BRACKET_FF / (1u64 << HALVINGS) as f64, 0.0625];
+    v.extend((1..=20).map(|k| 0.125 * k as f64));
+    v.extend([3.0, 4.0, 5.0, 6.0, BRACKET_FF]);
+    v
+}
+
+/// Monotone piecewise cubic through samples whose delay rises strictly with the capacitor
+/// (Fritsch and Carlson): three-point slopes, limited so that no piece overshoots.
+#[derive(Debug, Clone)]
+pub struct Curve {
+    caps: Vec<f64>,
+    delays: Vec<f64>,
+    slopes: Vec<f64>,
+}
+
+impl Curve {
+    pub fn new(caps: &[f64], delays: &[f64]) -> Result<Curve> {
+        if caps.len() != delays.len() || caps.len() < 2 {
+            bail!("a delay curve needs at least two samples, one delay per capacitor");
+        }
+        for k in 0..caps.len() - 1 {
+            if !(caps[k + 1] > caps[k]) {
+                bail!("capacitors {} fF and {} fF are not increasing", caps[k], caps[k + 1]);
+            }
+            if !(delays[k + 1] > delays[k]) {
+                bail!(
+                    "the delay does not rise from {} fF ({:e} s) to {} fF ({:e} s)",
+                    caps[k],
+                    delays[k],
+                    caps[k + 1],
+                    delays[k + 1]
+                );
+            }
+        }
+        let n = caps.len();
+        let h: Vec<f64> = caps.windows(2).map(|w| w[1] - w[0]).collect();
+        let secant: Vec<f64> = (0..n - 1).map(|k| (delays[k + 1] - delays[k]) / h[k]).collect();
+        let mut m = vec![0.0; n];
+        if n == 2 {
+            m = vec![secant[0]; 2];
+        } else {
+            for k in 1..n - 1 {
+                m[k] = (h[k] * secant[k - 1] + h[k - 1] * secant[k]) / (h[k - 1] + h[k]);
+            }
+            m[0] = ((2.0 * h[0] + h[1]) * secant[0] - h[0] * secant[1]) / (h[0] + h[1]);
+            m[n - 1] = ((2.0 * h[n - 2] + h[n - 3]) * secant[n - 2] - h[n - 2] * secant[n - 3]) / (h[n - 2] + h[n - 3]);
+            m[0] = m[0].max(0.0);
+            m[n - 1] = m[n - 1].max(0.0);
+        }
+        // scale each piece's end slopes into the circle of radius 3, where it cannot overshoot
+        for k in 0..n - 1 {
+            let (a, b) = (m[k] / secant[k], m[k + 1] / secant[k]);
+            let r = a * a + b * b;
+            if r > 9.0 {
+                let t = 3.0 / r.sqrt();
+                m[k] = t * a * secant[k];
+                m[k + 1] = t * b * secant[k];
+            }
+        }
+        Ok(Curve { caps: caps.to_vec(), delays: delays.to_vec(), slopes: m })
+    }
+
+    fn piece(&self, k: usize, s: f64) -> f64 {
+        let h = self.caps[k + 1] - self.caps[k];
+        let (s2, s3) = (s * s, s * s * s);
+        (2.0 * s3 - 3.0 * s2 + 1.0) * self.delays[k]
+            + (s3 - 2.0 * s2 + s) * h * self.slopes[k]
+            + (-2.0 * s3 + 3.0 * s2) * self.delays[k + 1]
+            + (s3 - s2) * h * self.slopes[k + 1]
+    }
+
+    /// The interpolated delay (s) at a capacitor (fF) inside the samples.
+    pub fn delay(&self, cap: f64) -> Result<f64> {
+        let n = self.caps.len();
+        if !(cap >= self.caps[0] && cap <= self.caps[n - 1]) {
+            bail!("{cap} fF lies outside the curve's {} to {} fF", self.caps[0], self.caps[n - 1]);
+        }
+        let k = self.caps.partition_point(|c| *c <= cap).clamp(1, n - 1) - 1;
+        Ok(self.piece(k, (cap - self.caps[k]) / (self.caps[k + 1] - self.caps[k])))
+    }
+
+    /// The capacitor (fF) whose interpolated delay is `delay`, and the index of the sample that
+    /// starts its piece.
+    pub fn invert(&self, delay: f64) -> Result<(f64, usize)> {
+        let n = self.caps.len();
+        if !(delay >= self.delays[0] && delay <= self.delays[n - 1]) {
+            bail!("{delay:e} s lies outside the curve's {:e} to {:e} s", self.delays[0], self.delays[n - 1]);
+        }
+        if let Some(k) = self.delays.iter().position(|d| *d == delay) {
+            return Ok((self.caps[k], k.min(n - 2)));
+        }
+        let k = self.delays.partition_point(|d| *d < delay) - 1;
+        // bisection on the piece, which is monotone
+        let (mut lo, mut hi) = (0.0, 1.0);
+        for _ in 0..60 {
+            let mid = 0.5 * (lo + hi);
+            if self.piece(k, mid) < delay {
+                lo = mid;
+            } else {
+                hi = mid;
+            }
+        }
+        let s = 0.5 * (lo + hi);
+        Ok((self.caps[k] + s * (self.caps[k + 1] - self.caps[k]), k))
+    }
+
+    pub fn caps(&self) -> &[f64] {
+        &self.caps
+    }
+
+    pub fn delays(&self) -> &[f64] {
+        &self.delays
+    }
+}
+
+/// The secant's next capacitor (fF) toward `target` through two (capacitor fF, delay s) pairs.
+pub fn secant(a: (f64, f64), b: (f64, f64), target: f64) -> Result<f64> {
+    if a.1 == b.1 {
+        bail!("{} fF and {} fF give the same delay, {:e} s: no secant through them", a.0, b.0, a.1);
+    }
+    let c = b.0 + (target - b.1) * (b.0 - a.0) / (b.1 - a.1);
+    if !c.is_finite() {
+        bail!("the secant through {} fF and {} fF gives no number", a.0, b.0);
+    }
+    Ok(c)
+}
+
+/// Whether a capacitor is settled: the secant's next step from it is below `SETTLE_FF`.
+pub fn settled(step_ff: f64) -> bool {
+    step_ff.abs() < SETTLE_FF
+}
+
+/// The capacitance (fF) whose driver delay equals each target's: the driver's delay curve per
+/// (slew, edge) inverted, each answer confirmed by a run and mended by secant steps.
+pub fn invert(ctx: &MatchCtx, targets: &[Target]) -> Result<Vec<f64>> {
+    for t in targets {
+        // a fast driver into a light pin can cross 50 % before its input does: only a
+        // non-number is refused
+        if !t.delay_s.is_finite() {
+            bail!("method 3: target delay {} s is not a number", t.delay_s);
+        }
+    }
+
+    // delay curves
+    let ladder = rungs();
+    let mut groups: BTreeMap<(u64, Edge), f64> = BTreeMap::new();
+    for t in targets {
+        groups.insert(key(t.slew_ps, t.edge), t.slew_ps);
+    }
+    let mut decks = Vec::new();
+    for (k, slew) in &groups {
+        let pts: Vec<MatchPoint> = ladder.iter().map(|c| MatchPoint { slew_ps: *slew, value_ff: *c }).collect();
+        decks.push(match_deck(ctx.setup, ctx.steps, &ctx.driver_netlist, &ctx.driver, &MatchLoad::Cap, k.1, &pts)?);
+    }
+    let res = run_counted(ctx, &decks, |c| &mut c.curve)?;
+    let mut curves = BTreeMap::new();
+    for ((k, slew), r) in groups.iter().zip(&res) {
+        let delays: Vec<f64> = (0..ladder.len()).map(|i| r[&format!("d_{i}")]).collect();
+        let curve = Curve::new(&ladder, &delays)
+            .with_context(|| format!("method 3: {} into a capacitor at slew {slew} ps, {}", ctx.driver, k.1.name()))?;
+        curves.insert(*k, curve);
+    }
+
+    // first guesses
+    let mut pairs: Vec<Vec<(f64, f64)>> = Vec::with_capacity(targets.len());
+    let mut next = Vec::with_capacity(targets.len());
+    for t in targets {
+        let curve = &curves[&key(t.slew_ps, t.edge)];
+        let (caps, delays) = (curve.caps(), curve.delays());
+        let top = delays[delays.len() - 1];
+        if top <= t.delay_s {
+            bail!(
+                "method 3: {BRACKET_FF} fF gives {top:e} s, not above the pin's {:e} s (slew {} ps, {})",
+                t.delay_s,
+                t.slew_ps,
+                t.edge.name()
+            );
+        }
+        if t.delay_s < delays[0] {
+            bail!(
+                "method 3: the pin's {:e} s is faster than the smallest rung, {} fF at {:e} s (slew {} ps, {}); the ladder's lower end holds it",
+                t.delay_s,
+                caps[0],
+                delays[0],
+                t.slew_ps,
+                t.edge.name()
+            );
+        }
+        let (c, k) = curve.invert(t.delay_s)?;
+        // the secant's first pair: the nearer rung of the guess's piece, unless it is the guess
+        let near = if c - caps[k] <= caps[k + 1] - c { k } else { k + 1 };
+        let other = if near == k { k + 1 } else { k };
+        let rung = if caps[near] == c { other } else { near };
+        pairs.push(vec![(caps[rung], delays[rung])]);
+        next.push(c);
+    }
+
+    // confirmations, then secant steps
+    let mut answer = vec![f64::NAN; targets.len()];
+    let mut open: Vec<usize> = (0..targets.len()).collect();
+    let mut round = 0;
+    while !open.is_empty() {
+        let mut by_edge: BTreeMap<Edge, Vec<usize>> = BTreeMap::new();
+        for i in &open {
+            by_edge.entry(targets[*i].edge).or_default().push(*i);
+        }
+        let mut decks = Vec::new();
+        let mut members: Vec<Vec<usize>> = Vec::new();
+        for (edge, idx) in &by_edge {
+            let per = idx.len().div_ceil(ctx.pool.jobs).clamp(1, MAX_POINTS_PER_DECK);
+            for chunk in idx.chunks(per) {
+                let pts: Vec<MatchPoint> =
+                    chunk.iter().map(|i| MatchPoint { slew_ps: targets[*i].slew_ps, value_ff: next[*i] }).collect();
+                decks.push(match_deck(ctx.setup, ctx.steps, &ctx.driver_netlist, &ctx.driver, &MatchLoad::Cap, *edge, &pts)?);
+                members.push(chunk.to_vec());
+            }
+        }
+        let res = if round == 0 {
+            run_counted(ctx, &decks, |c| &mut c.confirmations)?
+        } else {
+            run_counted(ctx, &decks, |c| &mut c.secants)?
+        };
+        let mut still = Vec::new();
+        for (r, idx) in res.iter().zip(&members) {
+            for (j, i) in idx.iter().enumerate() {
+                let t = &targets[*i];
+                let got = (next[*i], r[&format!("d_{j}")]);
+                pairs[*i].push(got);
+                if got.1 == t.delay_s {
+                    answer[*i] = got.0;
+                    continue;
+                }
+                let p = &pairs[*i];
+                let c = secant(p[p.len() - 2], got, t.delay_s).with_context(|| {
+                    format!("method 3: matching the pin's {:e} s (slew {} ps, {})", t.delay_s, t.slew_ps, t.edge.name())
+                })?;
+                if settled(c - got.0) {
+                    answer[*i] = c;
+                    continue;
+                }
+                if round == SECANT_STEPS {
+                    bail!(
+                        "method 3: no capacitor settles on the pin's {:e} s after {SECANT_STEPS} secant steps (slew {} ps, {}): the last, {} fF, gives {:e} s",
+                        t.delay_s,
+                        t.slew_ps,
+                        t.edge.name(),
+                        got.0,
+                        got.1
+                    );
+                }
+                if !(c > 0.0 && c <= BRACKET_FF) {
+                    bail!(
+                        "method 3: a secant step toward the pin's {:e} s leaves the bracket at {c} fF (slew {} ps, {}): the last, {} fF, gives {:e} s",
+                        t.delay_s,
+                        t.slew_ps,
+                        t.edge.name(),
+                        got.0,
+                        got.1
+                    );
+                }
+                next[*i] = c;
+                still.push(*i);
+            }
+        }
+        open = still;
+        round += 1;
+    }
+    if let Some(i) = answer.iter().position(|a| !a.is_finite()) {
+        return Err(anyhow!("method 3: target {i} was left without an answer"));
+    }
+    let mut c = ctx.counts.get();
+    c.values += targets.len();
+    ctx.counts.set(c);
+    Ok(answer)
 }
 
 /// A pin of a cell in a side state, driven by the driver.
@@ -182,7 +543,7 @@ pub fn pin_delays(ctx: &MatchCtx, cases: &[PinCase], points: &[(f64, f64)]) -> R
         };
         decks.push(match_deck(ctx.setup, ctx.steps, &ctx.netlist, &ctx.driver, &load, c.edge, &pts)?);
     }
-    let (res, _) = ctx.pool.run(&decks)?;
+    let res = run_counted(ctx, &decks, |c| &mut c.pins)?;
     Ok(res
         .iter()
         .map(|r| (0..pts.len()).map(|i| (r[&format!("d_{i}")], r[&format!("t_{i}")])).collect())
@@ -198,7 +559,7 @@ pub fn method3(ctx: &MatchCtx, cases: &[PinCase], points: &[(f64, f64)]) -> Resu
             targets.push(Target { slew_ps: *s, edge: c.edge, delay_s: *dl });
         }
     }
-    let caps = bisect(ctx, &targets)?;
+    let caps = invert(ctx, &targets)?;
     Ok(caps.chunks(points.len()).map(|c| c.to_vec()).collect())
 }
 
@@ -218,6 +579,132 @@ mod tests {
         // delay below the target: the capacitor is too small, raise the lower end
         assert_eq!(step(0.0, 8.0, 1.0, 2.0), (4.0, 8.0));
         assert_eq!(step(0.0, 8.0, 3.0, 2.0), (0.0, 4.0));
+    }
+
+    /// Delays (s) of a driver-like curve: steep at no load, flattening, with a knee at 2 fF that
+    /// an unlimited cubic would overshoot.
+    fn sample() -> (Vec<f64>, Vec<f64>) {
+        let caps = rungs();
+        let delays = caps.iter().map(|c| 3e-12 + 4e-12 * c + 2e-12 * c.sqrt() + if *c > 2.0 { 20e-12 * (c - 2.0) } else { 0.0 }).collect();
+        (caps, delays)
+    }
+
+    #[test]
+    fn rungs_span_the_bracket() {
+        let r = rungs();
+        assert_eq!(r[0], BRACKET_FF / (1u64 << HALVINGS) as f64);
+        assert_eq!(*r.last().unwrap(), BRACKET_FF);
+        assert!(r.windows(2).all(|w| w[1] > w[0]));
+        // every piece below 2.5 fF is at most 0.125 fF wide
+        assert!(r.windows(2).filter(|w| w[0] < 2.5).all(|w| w[1] - w[0] <= 0.125));
+    }
+
+    #[test]
+    fn curve_is_exact_at_the_rungs() {
+        let (c, d) = sample();
+        let cv = Curve::new(&c, &d).unwrap();
+        for (ci, di) in c.iter().zip(&d) {
+            assert_eq!(cv.delay(*ci).unwrap(), *di);
+            assert_eq!(cv.invert(*di).unwrap().0, *ci);
+        }
+    }
+
+    #[test]
+    fn curve_stays_between_neighbours() {
+        let (c, d) = sample();
+        let cv = Curve::new(&c, &d).unwrap();
+        for k in 0..c.len() - 1 {
+            for j in 1..100 {
+                let x = c[k] + (c[k + 1] - c[k]) * j as f64 / 100.0;
+                let y = cv.delay(x).unwrap();
+                assert!(y >= d[k] && y <= d[k + 1], "{x} fF: {y:e} s outside {:e} to {:e} s", d[k], d[k + 1]);
+                let back = cv.invert(y).unwrap();
+                assert_eq!(back.1, k);
+                assert!((back.0 - x).abs() < 1e-9, "{x} fF comes back as {} fF", back.0);
+            }
+        }
+        // a linear curve is returned exactly by the cubic
+        let lin = Curve::new(&[0.0, 1.0, 2.0, 4.0], &[1.0, 2.0, 3.0, 5.0]).unwrap();
+        assert!((lin.invert(3.5).unwrap().0 - 2.5).abs() < 1e-12);
+        // a flat step between two steep ones: no piece leaves its samples
+        let ys = [0.0, 1.0, 1.000001, 2.0];
+        let step = Curve::new(&[0.0, 1.0, 2.0, 3.0], &ys).unwrap();
+        for j in 0..300 {
+            let x = j as f64 / 100.0;
+            let y = step.delay(x).unwrap();
+            let k = j / 100;
+            assert!(y >= ys[k] && y <= ys[k + 1], "{x}: {y}");
+        }
+    }
+
+    #[test]
+    fn curve_refuses_a_sample_that_does_not_rise() {
+        let (c, mut d) = sample();
+        d[5] = d[4];
+        let msg = format!("{:#}", Curve::new(&c, &d).unwrap_err());
+        assert!(msg.contains(&format!("from {} fF", c[4])) && msg.contains(&format!("to {} fF", c[5])), "{msg}");
+        let (c, mut d) = sample();
+        d[5] = d[4] * 0.999;
+        let msg = format!("{:#}", Curve::new(&c, &d).unwrap_err());
+        assert!(msg.contains(&format!("from {} fF", c[4])), "{msg}");
+        assert!(Curve::new(&c[..1], &d[..1]).is_err());
+        assert!(Curve::new(&c, &d[..3]).is_err());
+        assert!(Curve::new(&[1.0, 1.0], &[1.0, 2.0]).is_err());
+        assert!(Curve::new(&[1.0, 2.0], &[1.0, f64::NAN]).is_err());
+    }
+
+    #[test]
+    fn curve_refuses_targets_past_its_ends() {
+        let (c, d) = sample();
+        let cv = Curve::new(&c, &d).unwrap();
+        let (lo, hi) = (d[0], d[d.len() - 1]);
+        assert_eq!(cv.invert(lo).unwrap().0, c[0]);
+        assert_eq!(cv.invert(hi).unwrap().0, BRACKET_FF);
+        assert!(cv.invert(lo * (1.0 - 1e-12)).is_err());
+        assert!(cv.invert(hi * (1.0 + 1e-12)).is_err());
+        assert!(cv.invert(f64::NAN).is_err());
+        assert!(cv.delay(BRACKET_FF * (1.0 + 1e-12)).is_err());
+    }
+
+    #[test]
+    fn secant_steps_both_orders() {
+        // delay = 2 + 3 c: the root of 8 is 2 from either order of the pair
+        let (a, b) = ((1.0, 5.0), (3.0, 11.0));
+        assert!((secant(a, b, 8.0).unwrap() - 2.0).abs() < 1e-12);
+        assert!((secant(b, a, 8.0).unwrap() - 2.0).abs() < 1e-12);
+        // a target outside the pair extrapolates
+        assert!((secant(a, b, 14.0).unwrap() - 4.0).abs() < 1e-12);
+        // a flat pair: an error, not an infinity
+        let msg = format!("{:#}", secant((1.0, 5.0), (3.0, 5.0), 8.0).unwrap_err());
+        assert!(msg.contains("same delay"), "{msg}");
+        assert!(secant((1.0, 5.0), (1.0, 5.0), 5.0).is_err());
+    }
+
+    #[test]
+    fn settles_just_inside_the_tolerance() {
+        assert!(settled(0.0));
+        assert!(settled(SETTLE_FF * (1.0 - 1e-9)));
+        assert!(settled(-SETTLE_FF * (1.0 - 1e-9)));
+        assert!(!settled(SETTLE_FF));
+        assert!(!settled(SETTLE_FF * (1.0 + 1e-9)));
+        assert!(!settled(-SETTLE_FF * (1.0 + 1e-9)));
+        assert!(!settled(f64::NAN));
+    }
+
+    #[test]
+    fn counts_line() {
+        let mut c = Counts { values: 4, ..Counts::default() };
+        c.pins = Tally { simulated: 4, cached: 0 };
+        c.curve = Tally { simulated: 27, cached: 27 };
+        c.confirmations = Tally { simulated: 4, cached: 0 };
+        c.secants = Tally { simulated: 1, cached: 0 };
+        assert_eq!(
+            c.to_string(),
+            "method 3: 4 values; analyses simulated (cached): pin 4 (0), curve 27 (27), confirmation 4 (0), secant 1 (0); 15.75 per value"
+        );
+        let b = Counts { values: 2, pins: Tally { simulated: 2, cached: 0 }, ladder: Tally { simulated: 32, cached: 0 }, levels: Tally { simulated: 20, cached: 0 }, ..Counts::default() };
+        assert_eq!(b.to_string(), "method 3: 2 values; analyses simulated (cached): pin 2 (0), ladder 32 (0), level 20 (0); 27.00 per value");
+        assert_eq!(Counts::default().to_string(), "method 3: 0 values; analyses simulated (cached): pin 0 (0)");
     }
 
     #[test]
