@@ -5,16 +5,37 @@ OpenSTA and Yosys read, with every written number taken from the project's own n
 the kit netlists. For a timing sign-off engineer who does not trust the shipped pin capacitances.
 
 Release 1 (corner TT, 0.7 V, 25 C) characterises NAND2xp33, INVx1, AOI221xp5, XNOR2xp5, MAJIxp5
-and BUFx8 in the R, L and SL flavours: NLDM tables (cell_rise, cell_fall, rise_transition, fall_transition,
-refined between grid points) and pin capacitances by method 3 (delay-matched: the flavour's INVx1
-drives the pin, and a plain capacitor is bisected until the driver's delay is the same). A cell is
-written into the merged library only if its model meets every accuracy row; today that is
-NAND2xp33, INVx1, AOI221xp5 and BUFx8 in R, and BUFx8 in L. The other thirteen are kept in
-`lib/tt/cells/` with
-their records and stand on `signoff/pending` with the measured error (`cells.toml`, `[[left_out]]`):
-their method 3 value moves with the driver's slew by more than the rows allow, so no single written
-capacitance fits. The other cells, methods, corners and faults of the plan stand there too, with
-their reasons.
+and BUFx8 in the R, L and SL flavours: NLDM tables (cell_rise, cell_fall, rise_transition,
+fall_transition, refined between grid points) and pin capacitances by method 3.
+
+## Method 3 and the written capacitance
+
+Method 3 is the delay-matched capacitance. The flavour's INVx1 drives the pin of the cell under
+test, in each state of the other inputs and with each output loaded, and its delay is measured. The
+capacitor that gives the driver the same delay is then read off the driver's delay into a ladder of
+27 plain capacitors from 0 to 8 fF, sampled once per slew and edge and shared by every pin and
+cell. A monotone cubic inverts that curve, one run of the driver into the capacitor found confirms
+it, and up to three secant steps mend a miss, else the run fails by name.
+
+Method 3 is measured over a grid of driver slews (5, 20, 80 and 320 ps) and output loads (0.5, 2
+and 8 unit loads). At each grid point p, E(p) is the largest value among the states in which the
+pin moves an output. The written `rise_capacitance` and `fall_capacitance` are the value c that
+minimises the worst of abs(c - E(p)) / max(5 % of E(p), 0.05 fF) over the grid. The
+`rise_capacitance_range` and `fall_capacitance_range` span every state over the grid, and
+`capacitance` is the larger of rise and fall. OpenSTA loads a net with the range's upper end on max
+paths and with its lower end on min paths, so the nominal value is the best single value and the
+late pessimism lives in the range.
+
+Each cell's record (`lib/tt/cells/<cell>.json`) holds its tables, its method 3 values in every
+state, E over the grid and the worst grid ratio of the written value. `make merge` writes every
+cell's Liberty from its record through the current writer, with no simulation.
+
+A cell is written into the merged library only if its model meets every accuracy row. Today that
+is all six kinds in R, NAND2xp33, INVx1, AOI221xp5 and BUFx8 in L, and NAND2xp33, AOI221xp5 and
+BUFx8 in SL. The other five are kept in `lib/tt/cells/` and stand on `signoff/pending` with their
+measured error (`cells.toml`, `[[left_out]]`): their method 3 value moves with the driver's slew
+by more than the rows allow on either side of the best single value. The other cells, methods,
+corners and faults of the plan stand on `signoff/pending` too, with their reasons.
 
 ## Set-up on a fresh machine
 
@@ -41,10 +62,10 @@ written libraries again and runs the project's benches; its last line is the ver
 
 | command | what |
 |---|---|
-| `make lib [FLAVOUR=R\|L\|SL]` | characterise the built cells of `cells.toml` into `build/lib/tt/cells/`, copy them to `lib/tt/cells/` (committed, generated), merge |
+| `make lib [FLAVOUR=R\|L\|SL]` | characterise the built cells of `cells.toml` into records in `build/lib/tt/cells/`, merge, copy records and Liberty to `lib/tt/cells/` (committed, generated) |
 | `make sample` | the CI sample: NAND2xp33 and INVx1 in every flavour, from an empty cache, then the merge (the other built kinds from `lib/tt/cells/`) |
-| `make caps CELLS=K FLAVOUR=F` | the pin capacitances alone of a built cell, tables kept from `lib/tt/cells/`, then the merge |
-| `make merge` | `build/lib/tt/ledger_farad_<fl>_tt.lib` per flavour: each cell from `build/` if just built, else from `lib/tt/cells/` |
+| `make caps CELLS=K FLAVOUR=F` | the pin capacitances alone of a built cell, tables kept from its committed record, then the merge |
+| `make merge` | every characterised cell's Liberty from its record (the one in `build/` if just built, else the committed one), and `build/lib/tt/ledger_farad_<fl>_tt.lib` per flavour |
 | `make check-netlist` | rewrite every cell of `cells.toml` in every flavour and compare each device with the kit line |
 | `make calibrate` | the time step per slew, written to `decks/steps.toml` |
 | `make test` | `cargo test` |
