@@ -1,6 +1,5 @@
-# ledger-farad chain bench (architecture, section 6 "Chain"): late and early analysis of the
-# chain that `ledger-farad bench chain` writes as Verilog. The bench names everything in the
-# environment:
+# Late and early analysis of the chain that `ledger-farad bench chain` writes as Verilog. The
+# bench names everything in the environment:
 #   LF_LIBERTY   the merged Liberty of one flavour
 #   LF_VERILOG   the chain's netlist; LF_TOP its module
 #   LF_INPUT     the chain's input port; LF_OUTPUT its output port

@@ -135,7 +135,7 @@ fn rel(got: f64, want: f64) -> f64 {
     (got - want) / want
 }
 
-/// DR-2: one deck per pin-edge holds both slews, and the confirmations of an edge (two
+/// One deck per pin-edge holds both slews, and the confirmations of an edge (two
 /// capacitors, two slews) share one deck (one slot): each returns its plain capacitor within
 /// 0.5 %.
 #[test]
@@ -258,7 +258,7 @@ fn edge_asymmetric_fixture_gives_rise_above_fall() {
     b.done();
 }
 
-/// The bracket's ends and the resolution (section 5.8), at 20 ps on the rising edge. Inside:
+/// The bracket's ends and the resolution, at 20 ps on the rising edge. Inside:
 /// 7.5 fF returns itself within 0.5 %, 1 aF within the settling step (0.2 aF). Past the ends:
 /// 8.5 fF is an error that names the bracket; 1e-21 F (below the smallest rung, 0.244 aF) and
 /// -0.01 fF (faster than no capacitor) are errors at the lower end.

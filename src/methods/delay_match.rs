@@ -139,6 +139,19 @@ pub fn step(lo: f64, hi: f64, mid_delay: f64, target: f64) -> (f64, f64) {
     }
 }
 
+/// The driver's delay into the largest capacitor must exceed the target's.
+fn below_top(t: &Target, top: f64) -> Result<()> {
+    if top <= t.delay_s {
+        bail!(
+            "method 3: {BRACKET_FF} fF gives {top:e} s, not above the pin's {:e} s (slew {} ps, {})",
+            t.delay_s,
+            t.slew_ps,
+            t.edge.name()
+        );
+    }
+    Ok(())
+}
+
 /// The capacitance (fF) whose driver delay equals each target's.
 pub fn bisect(ctx: &MatchCtx, targets: &[Target]) -> Result<Vec<f64>> {
     for t in targets {
@@ -178,14 +191,7 @@ pub fn bisect(ctx: &MatchCtx, targets: &[Target]) -> Result<Vec<f64>> {
     for t in targets {
         let m = &lad[&key(t.slew_ps, t.edge)];
         let top = m[&BRACKET_FF.to_bits()];
-        if top <= t.delay_s {
-            bail!(
-                "method 3: {BRACKET_FF} fF gives {top:e} s, not above the pin's {:e} s (slew {} ps, {})",
-                t.delay_s,
-                t.slew_ps,
-                t.edge.name()
-            );
-        }
+        below_top(t, top)?;
         let (mut lo, mut hi) = (0.0, BRACKET_FF);
         for _ in 0..SHARED_LEVELS {
             let mid = 0.5 * (lo + hi);
@@ -411,14 +417,7 @@ pub fn invert(ctx: &MatchCtx, targets: &[Target]) -> Result<Vec<f64>> {
         let curve = &curves[&key(t.slew_ps, t.edge)];
         let (caps, delays) = (curve.caps(), curve.delays());
         let top = delays[delays.len() - 1];
-        if top <= t.delay_s {
-            bail!(
-                "method 3: {BRACKET_FF} fF gives {top:e} s, not above the pin's {:e} s (slew {} ps, {})",
-                t.delay_s,
-                t.slew_ps,
-                t.edge.name()
-            );
-        }
+        below_top(t, top)?;
         if t.delay_s < delays[0] {
             bail!(
                 "method 3: the pin's {:e} s is faster than the smallest rung, {} fF at {:e} s (slew {} ps, {}); the ladder's lower end holds it",
