@@ -81,22 +81,69 @@ OpenSTA), `synth/` (Yosys), `signoff/` (configuration, the locked limits' copy, 
 project writes), `tests/faults/` (deliberate test bugs, as patches), `docs/design-review.md` (the
 findings of the design review and the test or run that covers each).
 
-## Budget (DR-7)
+## Results
 
-Minutes per CI stage, as `.ci/run` printed them in a fresh clone of commit 6a73343 run with
-`taskset -c 0,1` (two cores), an empty HOME and a cold cargo registry, on 2026-12-19/20 (23:29 to
-00:00 UTC). The plan's estimates are beside them.
+Figures of the CI run of a fresh clone of commit 8e7e5c7 (`taskset -c 0,1 bash .ci/run`,
+2026-12-20, 05:21 to 05:37 UTC). The unseen rows are ratios to their tolerance, max 1; the chain
+rows are abs(OpenSTA - SPICE) / SPICE, max 10 %.
+
+| flavour | cells written | worst unseen_cap | chain, max paths | chain, min paths | mapped cells |
+|---|---|---|---|---|---|
+| R | NAND2xp33, INVx1, AOI221xp5, XNOR2xp5, MAJIxp5, BUFx8 | 0.80 (MAJIxp5 B) | 4.33 % | 8.34 % | 29 |
+| L | NAND2xp33, INVx1, AOI221xp5, BUFx8 | 0.64 (NAND2xp33 A) | 1.02 % | 7.83 % | 51 |
+| SL | NAND2xp33, AOI221xp5, BUFx8 | 0.86 (AOI221xp5 A1) | not timed | not timed | 36 |
+
+Over all written pins, unseen_delay is at most 0.30, unseen_range 0 and range_ends below 1e-5.
+kit_median is 19.3 % over the 31 written pins. SL is not timed in a chain because INVx1_SL is left
+out. The fan-out rows (stretch, gating nothing) stay open: OpenSTA's driver transition at a
+fan-out of 16 INVx1 pins is up to 30.4 % short of SPICE.
+
+## Budget
+
+Minutes per CI stage, as `.ci/run` printed them in that run: a fresh clone, two cores, an empty
+HOME and a cold cargo registry. The plan's estimates are beside them.
 
 | stage | minutes | plan |
 |---|---|---|
-| cargo build from a cold registry | 1.9 | 5 |
-| make test (cargo test; the method 3 tests run ngspice) | 1.0 | 1 |
-| make sample, cold cache (six cells, 2 slots) | 5.1 | 8-12 |
-| signoff run whole (spec benches 947 s, faults 372 s, the other checks under 40 s) | 22.0 | 16-20 |
-| whole `.ci/run` | 30.0 | 60 at most |
+| cargo build from a cold registry | 0.9 | 5 |
+| make test (cargo test; the method 3 tests run ngspice) | 0.8 | 1 |
+| make sample, cold cache (six cells, 2 slots) | 1.8 | 8-12 |
+| signoff run whole (spec benches 579 s, faults 175 s, each other check under 40 s) | 12.6 | 16-20 |
+| whole `.ci/run` | 16.1 | 60 at most |
 
-The unseen bench is most of the spec benches' time: AOI221xp5_R has 16 side states a pin, and
-range_ends measures method 3 again over the whole grid in every state. The pF fault rebuilds the
-six sample cells in its copy (`make sample`); the doubled-L fault runs `make check-netlist` only;
-the end-to-end doubled-L fault runs only with `--release`. `make lib` prints the time of each cell
-it characterises; its decks stay cached in build/cache for the next run.
+The unseen bench is most of the spec benches' time: AOI221xp5 has 16 side states a pin, and
+range_ends measures method 3 again over the whole grid in every state. Before the eighteen cells
+were judged, the bench was estimated from its deck count and the seconds of each deck kind, timed
+one at a time on this machine:
+
+| deck kind | analyses | seconds a deck |
+|---|---|---|
+| pin, NAND2xp33_R | 15 | 0.87 |
+| pin, INVx1_R | 15 | 0.61 |
+| pin, AOI221xp5_R | 15 | 2.48 |
+| pin, BUFx8_R | 15 | 3.23 |
+| capacitor curve | 27 | 0.85 |
+| capacitor confirmation | 48 | 0.88 |
+
+XNOR2xp5 and MAJIxp5 had no bench decks yet; their pin decks were taken as 1.3 times their
+characterisation decks. With all eighteen cells the bench holds 612 pin decks, 42 curve decks and
+about 190 confirmation decks: 1,673 slot-seconds, 14 minutes on two slots, against 13.2 minutes
+measured (signoff run --only spec, 2026-12-20 04:48 UTC). The same seconds give 12.7 minutes for
+the thirteen written cells of CI, which measured 9.7.
+
+The unseen bench was run from an empty cache with each way of solving method 3, on the cells
+written before this rule (NAND2xp33, INVx1, AOI221xp5 and BUFx8 in R, BUFx8 in L), with the same
+library, on two slots.
+
+| method 3 | unseen bench | analyses | values | analyses a value | run |
+|---|---|---|---|---|---|
+| 15-halving bisection | 11.9 min | 25,442 | 2,610 | 9.7 | signoff run --only spec, 04:19 UTC |
+| inverted delay curve | 4.1 min | 6,282 | 2,610 | 2.4 | the bench alone, same header and netlist, 04:38 UTC |
+
+The pF fault rebuilds the six sample cells in its copy (`make sample`); the doubled-L fault runs
+`make check-netlist` only. The end-to-end doubled-L fault runs only with `--release`: it took 3.2
+minutes in the release run of 05:13 UTC, nearly all of it `make caps` in its copy. The unseen
+bench shares the project's cache, keyed by content, so in the copy every method 3 analysis came
+from the cache and the row ran in 2 seconds; it caught the fault with unseen_cap 1.46 (AOI221xp5_R
+A1 fall at 10 ps / 1 fF, written 0.4146 fF, method 3 0.3414 fF). `make lib` prints the time of each cell it
+characterises; its decks stay cached in build/cache for the next run.
