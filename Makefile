@@ -1,4 +1,3 @@
-# ledger-farad: build, characterise, merge, check (architecture, sections 3 and 7).
 # Run from the project root. JOBS sets the machine-wide ngspice slots (default 2).
 
 JOBS    ?= 2

@@ -17,8 +17,8 @@ signoff/ledger-farad.toml`, which `.ci/run` runs whole.
 | DR-8 | edge-asymmetric fixture; rise and fall named at the pin | method 3: tests/method3.rs (rise above fall by at least C2/2); method 2's half waits for method 2 | method 3 built; method 2 open (signoff/pending `methods:edge-fixture-charge`) |
 | DR-9 | slowest state recorded; chain ties each stage to it; load axis from 0.25 fF | `build::pin_tables` records `slowest` in lib/tt/cells/*.json; `tables::load_axis`, cargo test `tables::tests::axes`; the chain bench ties NAND2xp33 B to 1 in OpenSTA and SPICE | built for the cells built |
 | DR-10 | bracket [0, 8 fF] checked at its upper end; no method 2 in a method 3 deck. Since the second round: the driver's delay into a ladder of capacitors sampled once per flavour, slew and edge, inverted by a monotone cubic, confirmed by a run, mended by secant steps | `methods::delay_match::invert` (curve deck per slew and edge on the driver-only netlist, shared by every cell); cargo test `delay_match::tests::curve_*`, `secant_steps_both_orders`, `settles_just_inside_the_tolerance`; tests/method3.rs `invert_matches_bisection` (within 0.001 fF of a 15-halving `bisect` on eight targets, R and SL, both edges, 5 and 320 ps) and `bracket_ends_and_resolution` (8.5 fF fails naming the upper end) | built |
-| DR-11 | INVx1 in the library | cells.toml; `synth/map.ys`; spec row map_foreign_cells (the R library: NAND2xp33, INVx1, AOI221xp5, BUFx8) | built for R; L and SL hold fewer than the three cells ABC reads (signoff/pending) |
-| DR-12 | rewrite check in every build and `make check-netlist` | `netlist::check` (own tokenizer), called by `netlist::extract`; fault `doubled_l_aoi221` (command `make check-netlist`); release fault `doubled_l_aoi221_end_to_end` (build `make caps CELLS=AOI221xp5 FLAVOUR=R`, pin capacitances only, caught by spec unseen_cap) | built |
+| DR-11 | INVx1 in the library | cells.toml; `synth/map.ys`; spec row map_foreign_cells, which maps on every flavour whose library holds three cell kinds or more (R, L and SL since the second round) | built; INVx1_SL is left out (signoff/pending), so SL maps on NAND2xp33, AOI221xp5 and BUFx8 |
+| DR-12 | rewrite check in every build and `make check-netlist` | `netlist::check` (own tokenizer), called by `netlist::extract`; fault `doubled_l_aoi221` (command `make check-netlist`); release fault `doubled_l_aoi221_end_to_end` (build `make caps CELLS=AOI221xp5 FLAVOUR=R`, pin capacitances only, caught by spec unseen_cap: 1.46 in the release run of 2026-12-20 05:13 UTC) | built |
 | DR-13 | slots machine-wide by flock; run folders per process; cache key from included files' bytes | `pool.rs`, `cache.rs`; tests/pool_cache.rs (changed model byte misses, same model at another path hits) | built |
 | DR-14 | one run per (pin, state, edge) for every output; per-slew time step calibrated; held runs once per slew | `sim::arc_deck` measures every output of a case; `make calibrate` writes decks/steps.toml (0.3 % against a 0.1 ps run); held runs wait for DR-6 | built but the held runs |
 | DR-15 | C(V) curves to build/report/cv/, never committed | method 1 is not built | open: methods issue (signoff/pending `methods:ac`) |
