@@ -637,6 +637,21 @@ mod tests {
     }
 
     #[test]
+    fn curve_worked_values_first_and_last_interval() {
+        // samples of x^3: secants 1, 7 and 19; three-point slopes 0 (clipped at the first end),
+        // 4, 13 and 25; the first piece's pair (0, 4) lies outside the circle of radius 3 and is
+        // scaled to (0, 3). Each piece is then a different cubic, so a wrong piece shows: the
+        // middle piece carried on to 2.5 fF would give 16.75
+        let cv = Curve::new(&[0.0, 1.0, 2.0, 3.0], &[0.0, 1.0, 8.0, 27.0]).unwrap();
+        assert!((cv.delay(0.5).unwrap() - 0.125).abs() < 1e-12);
+        assert!((cv.delay(1.5).unwrap() - 3.25).abs() < 1e-12);
+        assert!((cv.delay(2.5).unwrap() - 16.0).abs() < 1e-12);
+        assert!((cv.delay(2.9).unwrap() - 24.56).abs() < 1e-12);
+        let (c, k) = cv.invert(16.0).unwrap();
+        assert!((c - 2.5).abs() < 1e-9 && k == 2);
+    }
+
+    #[test]
     fn curve_refuses_a_sample_that_does_not_rise() {
         let (c, mut d) = sample();
         d[5] = d[4];
