@@ -66,25 +66,31 @@ impl Pool {
     /// Run decks, in order of the answer; cached decks are not run again. The first failure
     /// stops the batch: it names the deck and its log, and nothing of it is cached.
     pub fn run(&self, decks: &[Deck]) -> Result<(Vec<Results>, Counts)> {
+        let (res, cached) = self.run_marked(decks)?;
+        let hits = cached.iter().filter(|c| **c).count();
+        Ok((res, Counts { run: decks.len() - hits, cached: hits }))
+    }
+
+    /// As `run`, with each deck marked true where its results came from the cache.
+    pub fn run_marked(&self, decks: &[Deck]) -> Result<(Vec<Results>, Vec<bool>)> {
         let mut out: Vec<Option<Results>> = vec![None; decks.len()];
+        let mut cached = vec![false; decks.len()];
         let mut keys = Vec::with_capacity(decks.len());
         let mut todo = VecDeque::new();
-        let mut counts = Counts::default();
         for (i, d) in decks.iter().enumerate() {
             let k = self.cache.key(d)?;
             match self.cache.get(&k)? {
                 Some(r) => {
                     check(&r, &d.expect).with_context(|| format!("cached deck {} ({k})", d.name))?;
                     out[i] = Some(r);
-                    counts.cached += 1;
+                    cached[i] = true;
                 }
                 None => todo.push_back(i),
             }
             keys.push(k);
         }
-        counts.run = todo.len();
         if todo.is_empty() {
-            return Ok((out.into_iter().map(|r| r.expect("filled")).collect(), counts));
+            return Ok((out.into_iter().map(|r| r.expect("filled")).collect(), cached));
         }
         let bar = if todo.len() > 20 && !self.quiet {
             let b = indicatif::ProgressBar::new(todo.len() as u64);
@@ -145,7 +151,7 @@ impl Pool {
         for (i, r) in out.into_iter().enumerate() {
             done.push(r.ok_or_else(|| anyhow!("deck {} was not run", decks[i].name))?);
         }
-        Ok((done, counts))
+        Ok((done, cached))
     }
 
     fn slot_lock(&self, worker: usize) -> Result<File> {

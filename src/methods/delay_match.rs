@@ -84,18 +84,13 @@ fn analyses(deck: &Deck) -> usize {
     deck.expect.iter().filter(|e| matches!(e, Expect::LastTime { .. })).count()
 }
 
-/// Run decks through the pool and add their analyses to one kind of the context's counts. A deck
-/// that another process files between the look-up and the run counts as simulated.
+/// Run decks through the pool and add their analyses to one kind of the context's counts.
 fn run_counted(ctx: &MatchCtx, decks: &[Deck], kind: fn(&mut Counts) -> &mut Tally) -> Result<Vec<Results>> {
-    let mut filed = Vec::with_capacity(decks.len());
-    for d in decks {
-        filed.push(ctx.pool.cache.get(&ctx.pool.cache.key(d)?)?.is_some());
-    }
-    let (res, _) = ctx.pool.run(decks)?;
+    let (res, cached) = ctx.pool.run_marked(decks)?;
     let mut c = ctx.counts.get();
-    for (d, f) in decks.iter().zip(filed) {
+    for (d, hit) in decks.iter().zip(cached) {
         let t = kind(&mut c);
-        if f {
+        if hit {
             t.cached += analyses(d);
         } else {
             t.simulated += analyses(d);

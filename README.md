@@ -13,7 +13,7 @@ fall_transition, refined between grid points) and pin capacitances by method 3.
 Method 3 is the delay-matched capacitance. The flavour's INVx1 drives the pin of the cell under
 test, in each state of the other inputs and with each output loaded, and its delay is measured. The
 capacitor that gives the driver the same delay is then read off the driver's delay into a ladder of
-27 plain capacitors from 0 to 8 fF, sampled once per slew and edge and shared by every pin and
+27 plain capacitors from 0.244 aF to 8 fF, sampled once per slew and edge and shared by every pin and
 cell. A monotone cubic inverts that curve, one run of the driver into the capacitor found confirms
 it, and up to three secant steps mend a miss, else the run fails by name.
 
