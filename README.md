@@ -83,8 +83,9 @@ findings of the design review and the test or run that covers each).
 
 ## Results
 
-Figures of the CI run of a fresh clone of commit fe3c1c0 (`taskset -c 0,1 bash .ci/run`,
-2026-12-20, 06:02 to 06:17 UTC). The unseen rows are ratios to their tolerance, max 1; the chain
+Figures of the CI run of a fresh clone of commit 4f97245 (`taskset -c 0,1 bash .ci/run`,
+2026-12-20, 06:23 to 06:44 UTC). The runs of 8e7e5c7, 6342e45 and fe3c1c0 printed the same
+figures. The unseen rows are ratios to their tolerance, max 1; the chain
 rows are abs(OpenSTA - SPICE) / SPICE, max 10 %.
 
 | flavour | cells written | worst unseen_cap | chain, max paths | chain, min paths | mapped cells |
@@ -106,10 +107,10 @@ HOME and a cold cargo registry. The plan's estimates are beside them.
 | stage | minutes | plan |
 |---|---|---|
 | cargo build from a cold registry | 0.9 | 5 |
-| make test (cargo test; the method 3 tests run ngspice) | 0.6 | 1 |
-| make sample, cold cache (six cells, 2 slots) | 1.6 | 8-12 |
-| signoff run whole (spec benches 544 s, faults 160 s, each other check under 40 s) | 11.8 | 16-20 |
-| whole `.ci/run` | 14.9 | 60 at most |
+| make test (cargo test; the method 3 tests run ngspice) | 0.7 | 1 |
+| make sample, cold cache (six cells, 2 slots) | 1.8 | 8-12 |
+| signoff run whole (spec benches 812 s, faults 257 s, each other check under 45 s) | 17.9 | 16-20 |
+| whole `.ci/run` | 21.3 | 60 at most |
 
 The unseen bench is most of the spec benches' time: AOI221xp5 has 16 side states a pin, and
 range_ends measures method 3 again over the whole grid in every state. Before the eighteen cells
@@ -129,7 +130,8 @@ XNOR2xp5 and MAJIxp5 had no bench decks yet; their pin decks were taken as 1.3 t
 characterisation decks. With all eighteen cells the bench holds 612 pin decks, 42 curve decks and
 about 190 confirmation decks: 1,673 slot-seconds, 14 minutes on two slots, against 13.2 minutes
 measured (signoff run --only spec, 2026-12-20 04:48 UTC). The same seconds give 12.7 minutes for
-the thirteen written cells of CI, which measured 9.1.
+the thirteen written cells of CI, which measured 13.5 in that run and 9.1 in the run of fe3c1c0
+(06:02 UTC, 14.9 minutes in all), with the same count of analyses.
 
 The unseen bench was run from an empty cache with each way of solving method 3, on the cells
 written before this rule (NAND2xp33, INVx1, AOI221xp5 and BUFx8 in R, BUFx8 in L), with the same
