@@ -14,11 +14,14 @@ bin:
 
 # Every built cell (cells.toml, built = true) of a flavour, or of all three; the records and
 # every cell's Liberty, written from them by the merge, are then committed in lib/tt/cells/.
+# The manifests stay in build/: they describe the files beside them there.
 lib: bin
 	$(LF) lib --flavour $(FLAVOUR)
 	$(LF) merge
 	mkdir -p lib/tt/cells
-	cp build/lib/tt/cells/*.lib build/lib/tt/cells/*.json lib/tt/cells/
+	for f in build/lib/tt/cells/*.lib build/lib/tt/cells/*.json; do \
+	  case $$f in *.manifest.json) ;; *) cp $$f lib/tt/cells/ ;; esac; \
+	done
 
 # The CI sample: NAND2xp33 and INVx1 in every flavour, tables and pin capacitances, from an
 # empty cache, then the merge (the other built cells' records come from lib/tt/cells/).
@@ -35,15 +38,16 @@ caps: bin
 	$(MAKE) merge
 
 # Every cell's Liberty from its record through the writer, no simulation: the record in build/
-# if rebuilt, else the committed one. Then the merged library of each flavour.
+# when its manifest matches the inputs now, else the committed one. Then the merged library of
+# each flavour.
 merge: bin
 	$(LF) merge
 
-# The rewrite check over every cell of cells.toml in every flavour (DR-12).
+# The rewrite check over every cell of cells.toml in every flavour.
 check-netlist: bin
 	$(LF) check-netlist
 
-# Time step per slew (DR-14); writes decks/steps.toml.
+# Time step per slew; writes decks/steps.toml.
 calibrate: bin
 	$(LF) calibrate
 

@@ -1,12 +1,10 @@
 * ledger-farad arc deck: {title}
-* An ideal ramp (10-90 % time = slew, full ramp = slew / 0.8) at the pin, the side inputs held
-* at their state, every output loaded by cl. Each analysis changes only .param values, by
-* alterparam then reset, and echoes what it simulated and its last time point.
 {setup}
 .include {netlist}
-* rshunt: 1 Tohm from every node to ground. BSIM-CMG's thermal node carries no conductance
-* with self-heating off, and ngspice's first operating-point matrix is then singular; 0.7 pA
-* at 0.7 V moves no measured delay.
+* rshunt puts 1 Tohm from every node to ground. ngspice-45 finds the operating point without it
+* as well, and it moved measured times by 2.3 parts per million at most in the two decks tried
+* both ways (an XNOR2xp5_R arc deck and an INVx1_SL capacitor deck). It stays so that the
+* committed records keep the values they were characterised with.
 .options rshunt=1e12
 .param slew=10p cl=1f
 vdd n_vdd 0 'vdd'

@@ -1,10 +1,8 @@
 * ledger-farad chain deck: {title}
-* The chain of architecture section 6 from node n{first} to n{last}: an ideal ramp (10-90 % time
-* = slew, full ramp = slew / {span}) at n{first}, each stage's side inputs tied to its state, the
-* last output loaded by cl. Each analysis changes only .param values (slew and the ramp's start
-* and end levels), by alterparam then reset, and echoes what it simulated and its last time point.
 {setup}
 .include {netlist}
+* rshunt is left out: this deck's operating point solves without it, and 1 Tohm from every node
+* to ground moves the R chain's falling-input path from 52.0531 ps to 52.0467 ps.
 .param slew=20p vstart=0 vend=0
 vdd n_vdd 0 'vdd'
 vss n_vss 0 0

@@ -1,14 +1,18 @@
-//! Result cache (architecture, section 5.3; DR-13). Key: blake3 of the deck text and .spiceinit
-//! with every named file's path replaced by the blake3 of its bytes, plus the ngspice version.
-//! Entries are written to a temporary folder and renamed into place; a failed run is never cached.
-
 use crate::deck::Deck;
 use crate::measure::{parse_results, Results};
 use anyhow::{Context, Result};
 use std::collections::HashMap;
 use std::path::{Path, PathBuf};
+use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
 
+/// Entries filed so far by this process, to give each temporary folder a name of its own.
+static FILED: AtomicUsize = AtomicUsize::new(0);
+
+/// Results of ngspice runs, one folder a deck, keyed by the blake3 of the deck text and
+/// .spiceinit with every named file's path replaced by the blake3 of its bytes, and the ngspice
+/// version. An entry is written whole to a temporary folder and renamed into place; a failed run
+/// is never filed.
 pub struct Cache {
     pub dir: PathBuf,
     version: String,
@@ -67,13 +71,14 @@ impl Cache {
         Ok(Some(parse_results(&text).with_context(|| format!("cache entry {}", p.display()))?))
     }
 
-    /// Atomic: the entry appears whole or not at all.
+    /// The entry appears whole or not at all, also when threads or processes file it at once.
     pub fn put(&self, key: &str, deck: &Deck, results_text: &str) -> Result<()> {
         let dst = self.dir.join(key);
         if dst.exists() {
             return Ok(());
         }
-        let tmp = self.dir.join(format!(".tmp-{}-{}", std::process::id(), key));
+        let filed = FILED.fetch_add(1, Ordering::Relaxed);
+        let tmp = self.dir.join(format!(".tmp-{}-{filed}-{key}", std::process::id()));
         if tmp.exists() {
             std::fs::remove_dir_all(&tmp)?;
         }
@@ -83,11 +88,55 @@ impl Cache {
         match std::fs::rename(&tmp, &dst) {
             Ok(()) => Ok(()),
             Err(_) if dst.exists() => {
-                // another process filed the same entry first
+                // another thread or process filed the same entry first
                 std::fs::remove_dir_all(&tmp)?;
                 Ok(())
             }
             Err(e) => Err(e).with_context(|| format!("filing cache entry {}", dst.display())),
         }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn scratch(name: &str) -> PathBuf {
+        let d = std::env::temp_dir().join(format!("ledger-farad-cache-{}-{name}", std::process::id()));
+        if d.exists() {
+            std::fs::remove_dir_all(&d).unwrap();
+        }
+        d
+    }
+
+    fn deck(text: &str) -> Deck {
+        Deck { name: "rc".into(), text: text.into(), spiceinit: String::new(), files: vec![], expect: vec![] }
+    }
+
+    #[test]
+    fn same_entry_filed_by_threads_at_once() {
+        let dir = scratch("same-entry");
+        let cache = Cache::new(&dir, "ngspice-45").unwrap();
+        let threads = 8;
+        for n in 0..100 {
+            let d = deck(&format!("deck {n}"));
+            let key = cache.key(&d).unwrap();
+            let text = format!("d_0 = {n}\n");
+            let start = std::sync::Barrier::new(threads);
+            let failures: Vec<String> = std::thread::scope(|s| {
+                let handles: Vec<_> = (0..threads)
+                    .map(|_| s.spawn(|| {
+                        start.wait();
+                        cache.put(&key, &d, &text)
+                    }))
+                    .collect();
+                handles.into_iter().filter_map(|h| h.join().unwrap().err()).map(|e| format!("{e:#}")).collect()
+            });
+            assert!(failures.is_empty(), "entry {n}: {failures:?}");
+            assert_eq!(cache.get(&key).unwrap().unwrap()["d_0"], n as f64);
+        }
+        let left: Vec<_> = std::fs::read_dir(&dir).unwrap().map(|e| e.unwrap().file_name()).filter(|n| n.to_string_lossy().starts_with(".tmp")).collect();
+        assert!(left.is_empty(), "temporary folders left: {left:?}");
+        std::fs::remove_dir_all(&dir).unwrap();
     }
 }

@@ -1,5 +1,3 @@
-//! Cell kinds (cells.toml): functions, arcs, unateness, side states (architecture, section 5.5).
-
 use anyhow::{anyhow, bail, Context, Result};
 use serde::Deserialize;
 use std::collections::BTreeMap;
@@ -44,50 +42,100 @@ struct CellsFile {
     left_out: Vec<LeftOut>,
 }
 
-/// The cells left out of the merged library (cells.toml, [[left_out]]).
+/// The cells left out of the merged library, `[[left_out]]`.
 pub fn read_left_out(path: &Path) -> Result<Vec<LeftOut>> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
-    let f: CellsFile = toml::from_str(&text).with_context(|| format!("in {}", path.display()))?;
-    for l in &f.left_out {
-        let kind = crate::kit::kind_of(&l.cell)?;
-        let c = find(&f.cell, kind)?;
-        if !c.built {
-            bail!("left_out names {}, whose kind is not built", l.cell);
-        }
-        if l.row.is_empty() || l.measured.is_empty() {
-            bail!("left_out {}: row and measured error are required", l.cell);
-        }
-    }
-    Ok(f.left_out)
+    Ok(read_file(path)?.left_out)
 }
 
 pub fn read_cells(path: &Path) -> Result<Vec<CellDef>> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
-    parse_cells(&text).with_context(|| format!("in {}", path.display()))
+    Ok(read_file(path)?.cell)
 }
 
+/// Cell kinds from the text of a cells.toml.
 pub fn parse_cells(text: &str) -> Result<Vec<CellDef>> {
-    let f: CellsFile = toml::from_str(text)?;
-    for c in &f.cell {
-        if c.inputs.is_empty() || c.outputs.is_empty() {
-            bail!("cell {} needs inputs and outputs", c.kind);
-        }
-        if !(c.settle_ps_per_ff > 0.0) {
-            bail!("cell {}: settle_ps_per_ff must be positive", c.kind);
-        }
-        if !(c.load_max_ff > 0.25 && c.unit_load_ff > 0.0) {
-            bail!("cell {}: load_max_ff must exceed 0.25 and unit_load_ff be positive", c.kind);
-        }
-        for o in &c.outputs {
-            let e = Expr::parse(&o.function).with_context(|| format!("function of {}.{}", c.kind, o.pin))?;
-            for v in e.vars() {
-                if !c.inputs.contains(&v) {
-                    bail!("function of {}.{} names '{}', which is not an input", c.kind, o.pin, v);
-                }
-            }
+    Ok(parse_file(text, "cells.toml")?.cell)
+}
+
+// errors name the file by its name alone and carry no context of their own, so that the caret
+// under a faulty function lines up with the first line of the message
+fn read_file(path: &Path) -> Result<CellsFile> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    let label = path.file_name().map(|n| n.to_string_lossy().into_owned()).unwrap_or_else(|| path.display().to_string());
+    parse_file(&text, &label)
+}
+
+fn parse_file(text: &str, label: &str) -> Result<CellsFile> {
+    let file: CellsFile = toml::from_str(text).map_err(|e| anyhow!("{label}{}", toml_error(text, &e)))?;
+
+    // each kind once
+    for (i, cell) in file.cell.iter().enumerate() {
+        if let Some(j) = file.cell[i + 1..].iter().position(|c| c.kind == cell.kind) {
+            bail!("{label}: cell {} is defined twice, entries {} and {}", cell.kind, i + 1, i + j + 2);
         }
     }
-    Ok(f.cell)
+
+    for cell in &file.cell {
+        check_cell(cell, label)?;
+    }
+
+    // left-out cells
+    for (i, entry) in file.left_out.iter().enumerate() {
+        if let Some(j) = file.left_out[i + 1..].iter().position(|e| e.cell == entry.cell) {
+            bail!("{label}: left_out {} is named twice, entries {} and {}", entry.cell, i + 1, i + j + 2);
+        }
+        crate::kit::Flavour::of_cell(&entry.cell).map_err(|e| anyhow!("{label}: left_out {}: {e}", entry.cell))?;
+        let kind = crate::kit::kind_of(&entry.cell)?;
+        let cell = find(&file.cell, kind).map_err(|_| anyhow!("{label}: left_out {}: kind {kind} has no [[cell]]", entry.cell))?;
+        if !cell.built {
+            bail!("{label}: left_out names {}, whose kind is not built", entry.cell);
+        }
+        if entry.row.trim().is_empty() || entry.measured.trim().is_empty() {
+            bail!("{label}: left_out {}: row and measured error are required", entry.cell);
+        }
+    }
+    Ok(file)
+}
+
+fn check_cell(cell: &CellDef, label: &str) -> Result<()> {
+    let kind = &cell.kind;
+    if cell.inputs.is_empty() || cell.outputs.is_empty() {
+        bail!("{label}: cell {kind} needs inputs and outputs");
+    }
+    if !(cell.settle_ps_per_ff > 0.0) {
+        bail!("{label}: cell {kind}: settle_ps_per_ff must be positive");
+    }
+    if !(cell.load_max_ff > 0.25 && cell.unit_load_ff > 0.0) {
+        bail!("{label}: cell {kind}: load_max_ff must exceed 0.25 and unit_load_ff be positive");
+    }
+
+    // pin names once
+    let mut pins: Vec<&str> = cell.inputs.iter().map(String::as_str).collect();
+    pins.extend(cell.outputs.iter().map(|o| o.pin.as_str()));
+    for (i, pin) in pins.iter().enumerate() {
+        if pins[i + 1..].contains(pin) {
+            bail!("{label}: cell {kind} names pin {pin} twice");
+        }
+    }
+
+    // functions over the inputs
+    for output in &cell.outputs {
+        let function = &output.function;
+        let prefix = format!("{label}: cell {kind}, output {}: function \"{function}\"", output.pin);
+        let fault = match Expr::parse_located(function) {
+            Ok(expr) => expr
+                .vars()
+                .into_iter()
+                .find(|v| !cell.inputs.contains(v))
+                .map(|v| Fault { at: word_at(function, &v).unwrap_or(0), problem: format!("{v} is not an input") }),
+            Err(fault) => Some(fault),
+        };
+        if let Some(fault) = fault {
+            let column = function[..fault.at].chars().count() + 1;
+            let caret = prefix.chars().count() - function.chars().count() - 2 + column;
+            bail!("{prefix}: {}\n{}^ (column {column})", fault.problem, " ".repeat(caret));
+        }
+    }
+    Ok(())
 }
 
 pub fn find<'a>(cells: &'a [CellDef], kind: &str) -> Result<&'a CellDef> {
@@ -97,7 +145,8 @@ pub fn find<'a>(cells: &'a [CellDef], kind: &str) -> Result<&'a CellDef> {
         .ok_or_else(|| anyhow!("cell kind {kind} is not in cells.toml"))
 }
 
-/// A Boolean function in Liberty's operators.
+/// A Boolean function in Liberty's operators: `!` (not), `*` or `&` (and), `^` (xor), `+` or `|`
+/// (or), parentheses, 0 and 1. Liberty's postfix `'` and its space for and are not accepted.
 #[derive(Debug, Clone, PartialEq)]
 pub enum Expr {
     Var(String),
@@ -108,90 +157,168 @@ pub enum Expr {
     Xor(Box<Expr>, Box<Expr>),
 }
 
-struct P<'a> {
-    s: &'a [u8],
-    i: usize,
+/// What is wrong in a function, at a byte of its text.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Fault {
+    pub at: usize,
+    pub problem: String,
 }
 
-impl<'a> P<'a> {
-    fn ws(&mut self) {
-        while self.i < self.s.len() && self.s[self.i].is_ascii_whitespace() {
-            self.i += 1;
+fn is_word(c: u8) -> bool {
+    c.is_ascii_alphanumeric() || c == b'_'
+}
+
+/// Byte where the word `name` first stands whole in `text`.
+fn word_at(text: &str, name: &str) -> Option<usize> {
+    let bytes = text.as_bytes();
+    let mut i = 0;
+    while i < bytes.len() {
+        if is_word(bytes[i]) {
+            let start = i;
+            while i < bytes.len() && is_word(bytes[i]) {
+                i += 1;
+            }
+            if &text[start..i] == name {
+                return Some(start);
+            }
+        } else {
+            i += 1;
         }
     }
+    None
+}
+
+fn quoted(c: char) -> String {
+    if c == '\'' {
+        "\"'\"".to_string()
+    } else {
+        format!("'{c}'")
+    }
+}
+
+// or := xor ('+' xor)*, xor := and ('^' and)*, and := unary ('*' unary)*,
+// unary := '!' unary | '(' or ')' | word
+struct Parser<'a> {
+    text: &'a str,
+    at: usize,
+}
+
+impl Parser<'_> {
     fn peek(&mut self) -> Option<u8> {
-        self.ws();
-        self.s.get(self.i).copied()
+        let bytes = self.text.as_bytes();
+        while self.at < bytes.len() && bytes[self.at].is_ascii_whitespace() {
+            self.at += 1;
+        }
+        bytes.get(self.at).copied()
     }
-    // or := xor ('+' xor)* ; xor := and ('^' and)* ; and := un ('*' un)* ; un := '!' un | atom
-    fn or(&mut self) -> Result<Expr> {
-        let mut l = self.xor()?;
+
+    fn fault(&self, problem: String) -> Fault {
+        Fault { at: self.at, problem }
+    }
+
+    fn or(&mut self) -> Result<Expr, Fault> {
+        let mut left = self.xor()?;
         while matches!(self.peek(), Some(b'+') | Some(b'|')) {
-            self.i += 1;
-            let r = self.xor()?;
-            l = Expr::Or(Box::new(l), Box::new(r));
+            self.at += 1;
+            let right = self.xor()?;
+            left = Expr::Or(Box::new(left), Box::new(right));
         }
-        Ok(l)
+        Ok(left)
     }
-    fn xor(&mut self) -> Result<Expr> {
-        let mut l = self.and()?;
+
+    fn xor(&mut self) -> Result<Expr, Fault> {
+        let mut left = self.and()?;
         while self.peek() == Some(b'^') {
-            self.i += 1;
-            let r = self.and()?;
-            l = Expr::Xor(Box::new(l), Box::new(r));
+            self.at += 1;
+            let right = self.and()?;
+            left = Expr::Xor(Box::new(left), Box::new(right));
         }
-        Ok(l)
+        Ok(left)
     }
-    fn and(&mut self) -> Result<Expr> {
-        let mut l = self.un()?;
+
+    fn and(&mut self) -> Result<Expr, Fault> {
+        let mut left = self.unary()?;
         while matches!(self.peek(), Some(b'*') | Some(b'&')) {
-            self.i += 1;
-            let r = self.un()?;
-            l = Expr::And(Box::new(l), Box::new(r));
+            self.at += 1;
+            let right = self.unary()?;
+            left = Expr::And(Box::new(left), Box::new(right));
         }
-        Ok(l)
+        Ok(left)
     }
-    fn un(&mut self) -> Result<Expr> {
+
+    fn unary(&mut self) -> Result<Expr, Fault> {
         match self.peek() {
+            None => Err(self.fault("an operand is missing at the end".to_string())),
             Some(b'!') => {
-                self.i += 1;
-                Ok(Expr::Not(Box::new(self.un()?)))
+                self.at += 1;
+                Ok(Expr::Not(Box::new(self.unary()?)))
             }
             Some(b'(') => {
-                self.i += 1;
-                let e = self.or()?;
-                if self.peek() != Some(b')') {
-                    bail!("missing ')' at {}", self.i);
+                let open = self.at;
+                self.at += 1;
+                let inner = self.or()?;
+                match self.peek() {
+                    Some(b')') => {
+                        self.at += 1;
+                        Ok(inner)
+                    }
+                    None => Err(Fault { at: open, problem: "unclosed '('".to_string() }),
+                    Some(_) => Err(self.after_operand()),
                 }
-                self.i += 1;
-                Ok(e)
             }
-            Some(c) if c.is_ascii_alphanumeric() || c == b'_' => {
-                let st = self.i;
-                while self.i < self.s.len() && (self.s[self.i].is_ascii_alphanumeric() || self.s[self.i] == b'_') {
-                    self.i += 1;
+            Some(c) if is_word(c) => {
+                let start = self.at;
+                let bytes = self.text.as_bytes();
+                while self.at < bytes.len() && is_word(bytes[self.at]) {
+                    self.at += 1;
                 }
-                let w = std::str::from_utf8(&self.s[st..self.i])?;
-                Ok(match w {
+                Ok(match &self.text[start..self.at] {
                     "0" => Expr::Const(false),
                     "1" => Expr::Const(true),
-                    _ => Expr::Var(w.to_string()),
+                    word => Expr::Var(word.to_string()),
                 })
             }
-            other => bail!("unexpected {:?} at {}", other.map(|c| c as char), self.i),
+            Some(_) => Err(self.fault(format!("unexpected {}", quoted(self.next_char())))),
+        }
+    }
+
+    fn next_char(&self) -> char {
+        self.text[self.at..].chars().next().unwrap_or(' ')
+    }
+
+    // the fault at a character that cannot follow an operand
+    fn after_operand(&self) -> Fault {
+        let c = self.next_char();
+        match c {
+            '\'' => self.fault("postfix \"'\" is not accepted, write ! before the operand".to_string()),
+            ')' => self.fault("unmatched ')'".to_string()),
+            '(' | '!' => self.fault(format!("missing operator before {}", quoted(c))),
+            _ if c.is_ascii() && is_word(c as u8) => self.fault(format!("missing operator before {}", quoted(c))),
+            _ => self.fault(format!("unexpected {}", quoted(c))),
         }
     }
 }
 
 impl Expr {
-    pub fn parse(s: &str) -> Result<Expr> {
-        let mut p = P { s: s.as_bytes(), i: 0 };
-        let e = p.or()?;
-        if p.peek().is_some() {
-            bail!("trailing text at {} in '{s}'", p.i);
-        }
-        Ok(e)
+    pub fn parse(text: &str) -> Result<Expr> {
+        Expr::parse_located(text).map_err(|f| {
+            anyhow!("function \"{text}\": {} at column {}", f.problem, text[..f.at].chars().count() + 1)
+        })
     }
+
+    /// The function, or the fault and the byte it stands at.
+    pub fn parse_located(text: &str) -> Result<Expr, Fault> {
+        if text.trim().is_empty() {
+            return Err(Fault { at: 0, problem: "the function is empty".to_string() });
+        }
+        let mut parser = Parser { text, at: 0 };
+        let expr = parser.or()?;
+        if parser.peek().is_some() {
+            return Err(parser.after_operand());
+        }
+        Ok(expr)
+    }
+
     pub fn eval(&self, v: &BTreeMap<String, bool>) -> Result<bool> {
         Ok(match self {
             Expr::Var(n) => *v.get(n).ok_or_else(|| anyhow!("no value for {n}"))?,
@@ -202,6 +329,8 @@ impl Expr {
             Expr::Xor(a, b) => a.eval(v)? ^ b.eval(v)?,
         })
     }
+
+    /// Variables in order of first appearance.
     pub fn vars(&self) -> Vec<String> {
         let mut out = Vec::new();
         fn walk(e: &Expr, out: &mut Vec<String>) {
@@ -224,7 +353,7 @@ impl Expr {
     }
 }
 
-/// Rise or fall, named at the pin that moves (DR-8).
+/// Rise or fall, named at the pin that moves.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord, serde::Serialize, serde::Deserialize)]
 pub enum Edge {
     Rise,
@@ -240,12 +369,14 @@ impl Edge {
             Edge::Fall => "fall",
         }
     }
+
     pub fn other(self) -> Edge {
         match self {
             Edge::Rise => Edge::Fall,
             Edge::Fall => Edge::Rise,
         }
     }
+
     /// Level before the edge (true = VDD).
     pub fn start_high(self) -> bool {
         self == Edge::Fall
@@ -262,19 +393,24 @@ pub fn state_label(st: &State) -> String {
     st.iter().map(|(k, v)| format!("{k}={}", *v as u8)).collect::<Vec<_>>().join(",")
 }
 
+// every assignment of the pins, the first pin the most significant
+fn assignments(pins: &[&String]) -> Vec<State> {
+    let n = pins.len();
+    (0..(1u32 << n))
+        .map(|m| pins.iter().enumerate().map(|(i, p)| ((*p).clone(), (m >> (n - 1 - i)) & 1 == 1)).collect())
+        .collect()
+}
+
 /// All assignments of the inputs other than `pin`.
 pub fn side_states(cell: &CellDef, pin: &str) -> Vec<State> {
     let others: Vec<&String> = cell.inputs.iter().filter(|p| p.as_str() != pin).collect();
-    let n = others.len();
-    (0..(1u32 << n))
-        .map(|m| {
-            others
-                .iter()
-                .enumerate()
-                .map(|(i, p)| ((*p).clone(), (m >> (n - 1 - i)) & 1 == 1))
-                .collect()
-        })
-        .collect()
+    assignments(&others)
+}
+
+/// All assignments of every input.
+pub fn input_states(cell: &CellDef) -> Vec<State> {
+    let all: Vec<&String> = cell.inputs.iter().collect();
+    assignments(&all)
 }
 
 /// One output's response to an edge at a pin, in a side state.
@@ -312,20 +448,20 @@ pub fn is_sensitizing(cell: &CellDef, pin: &str, st: &State) -> Result<bool> {
 /// timing_sense of the arc pin -> output over its sensitizing states; None if no state sensitizes it.
 pub fn sense(cell: &CellDef, pin: &str, output: &str) -> Result<Option<crate::model::Sense>> {
     use crate::model::Sense;
-    let mut pos = false;
-    let mut neg = false;
+    let mut positive = false;
+    let mut negative = false;
     for st in side_states(cell, pin) {
         for r in responses(cell, pin, &st, Edge::Rise)? {
             if r.output == output {
                 match r.edge {
-                    Some(Edge::Rise) => pos = true,
-                    Some(Edge::Fall) => neg = true,
+                    Some(Edge::Rise) => positive = true,
+                    Some(Edge::Fall) => negative = true,
                     None => {}
                 }
             }
         }
     }
-    Ok(match (pos, neg) {
+    Ok(match (positive, negative) {
         (true, false) => Some(Sense::PositiveUnate),
         (false, true) => Some(Sense::NegativeUnate),
         (true, true) => Some(Sense::NonUnate),
@@ -356,24 +492,58 @@ pub fn argmin(v: &[f64]) -> Result<usize> {
     argmax(&neg)
 }
 
+/// A TOML error as " line L, column C: message", on one line.
+pub fn toml_error(text: &str, e: &toml::de::Error) -> String {
+    let message = e.message().trim().replace('\n', " ");
+    match e.span() {
+        Some(span) => {
+            let before = &text[..span.start.min(text.len())];
+            let line = before.matches('\n').count() + 1;
+            let column = before.rsplit('\n').next().map_or(0, |l| l.chars().count()) + 1;
+            format!(" line {line}, column {column}: {message}")
+        }
+        None => format!(": {message}"),
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::model::Sense;
+
+    fn cases(name: &str) -> std::path::PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/cells").join(name)
+    }
+
+    fn one_cell(inputs: &str, outputs: &str) -> String {
+        format!(
+            "[[cell]]\nkind = 'X'\ninputs = [{inputs}]\noutputs = [{outputs}]\nload_max_ff = 32.0\nunit_load_ff = 1.0\nsettle_ps_per_ff = 60.0\nbuilt = true\n"
+        )
+    }
+
+    fn cell(inputs: &str, function: &str) -> CellDef {
+        parse_cells(&one_cell(inputs, &format!("{{ pin = 'Y', function = '{function}' }}"))).unwrap().remove(0)
+    }
 
     fn nand2() -> CellDef {
-        parse_cells(
-            r#"[[cell]]
-kind = "NAND2xp33"
-inputs = ["A", "B"]
-outputs = [{ pin = "Y", function = "!(A * B)" }]
-load_max_ff = 32.0
-unit_load_ff = 1.0
-settle_ps_per_ff = 60.0
-built = true
-"#,
-        )
-        .unwrap()
-        .remove(0)
+        cell("'A', 'B'", "!(A * B)")
+    }
+
+    // the error of a one-output cell X with inputs A and B, and the column its caret points at
+    fn function_error(function: &str) -> (String, usize) {
+        let text = one_cell("'A', 'B'", &format!("{{ pin = 'Y', function = \"{function}\" }}"));
+        let message = parse_cells(&text).unwrap_err().to_string();
+        let lines: Vec<&str> = message.lines().collect();
+        assert_eq!(lines.len(), 2, "{message}");
+        let caret = lines[1].find('^').unwrap();
+        let start = lines[0].find(&format!("\"{function}\"")).unwrap() + 1;
+        assert!(caret >= start, "{message}");
+        assert!(lines[1].ends_with(&format!("^ (column {})", caret - start + 1)), "{message}");
+        (message, caret - start)
+    }
+
+    fn at(function: &str, column: usize) -> char {
+        function.chars().nth(column).unwrap()
     }
 
     #[test]
@@ -398,17 +568,68 @@ built = true
         assert!(is_sensitizing(&c, "A", &sts[1]).unwrap()); // B=1
         let r = responses(&c, "A", &sts[1], Edge::Rise).unwrap();
         assert_eq!(r[0].edge, Some(Edge::Fall));
-        assert_eq!(sense(&c, "A", "Y").unwrap(), Some(crate::model::Sense::NegativeUnate));
+        assert_eq!(sense(&c, "A", "Y").unwrap(), Some(Sense::NegativeUnate));
     }
 
     #[test]
-    fn xor_is_non_unate() {
-        let c = parse_cells(
-            "[[cell]]\nkind='X'\ninputs=['A','B']\noutputs=[{pin='Y',function='!(A ^ B)'}]\nload_max_ff=32.0\nunit_load_ff=1.0\nsettle_ps_per_ff=60.0\nbuilt=false\n",
-        )
+    fn input_states_count_with_the_first_input_high_last() {
+        let states = input_states(&nand2());
+        let labels: Vec<String> = states.iter().map(state_label).collect();
+        assert_eq!(labels, ["A=0,B=0", "A=0,B=1", "A=1,B=0", "A=1,B=1"]);
+        assert_eq!(side_states(&nand2(), "B").iter().map(state_label).collect::<Vec<_>>(), ["A=0", "A=1"]);
+    }
+
+    #[test]
+    fn edges() {
+        assert_eq!(Edge::Rise.other(), Edge::Fall);
+        assert_eq!(Edge::Fall.other(), Edge::Rise);
+        assert!(!Edge::Rise.start_high());
+        assert!(Edge::Fall.start_high());
+    }
+
+    #[test]
+    fn sense_both_orders() {
+        // the rising state comes first (xor: B=0) or last (xnor: B=1)
+        assert_eq!(sense(&cell("'A', 'B'", "A ^ B"), "A", "Y").unwrap(), Some(Sense::NonUnate));
+        assert_eq!(sense(&cell("'A', 'B'", "!(A ^ B)"), "A", "Y").unwrap(), Some(Sense::NonUnate));
+
+        // the one sensitizing state comes first (B=0) or last (B=1)
+        assert_eq!(sense(&cell("'A', 'B'", "A * !B"), "A", "Y").unwrap(), Some(Sense::PositiveUnate));
+        assert_eq!(sense(&cell("'A', 'B'", "A * B"), "A", "Y").unwrap(), Some(Sense::PositiveUnate));
+        assert_eq!(sense(&cell("'A', 'B'", "!A + B"), "A", "Y").unwrap(), Some(Sense::NegativeUnate));
+        assert_eq!(sense(&cell("'A', 'B'", "!(A + B)"), "A", "Y").unwrap(), Some(Sense::NegativeUnate));
+
+        // no sensitizing state
+        assert_eq!(sense(&cell("'A', 'B'", "B"), "A", "Y").unwrap(), None);
+
+        // the output named, first or second
+        let fa = parse_cells(&one_cell(
+            "'A', 'B', 'CI'",
+            "{ pin = 'CON', function = '!((A * B) + (B * CI) + (A * CI))' }, { pin = 'SN', function = '!(A ^ B ^ CI)' }",
+        ))
         .unwrap()
         .remove(0);
-        assert_eq!(sense(&c, "A", "Y").unwrap(), Some(crate::model::Sense::NonUnate));
+        assert_eq!(sense(&fa, "A", "CON").unwrap(), Some(Sense::NegativeUnate));
+        assert_eq!(sense(&fa, "A", "SN").unwrap(), Some(Sense::NonUnate));
+        let swapped = parse_cells(&one_cell(
+            "'A', 'B', 'CI'",
+            "{ pin = 'SN', function = '!(A ^ B ^ CI)' }, { pin = 'CON', function = '!((A * B) + (B * CI) + (A * CI))' }",
+        ))
+        .unwrap()
+        .remove(0);
+        assert_eq!(sense(&swapped, "A", "CON").unwrap(), Some(Sense::NegativeUnate));
+        assert_eq!(sense(&swapped, "A", "SN").unwrap(), Some(Sense::NonUnate));
+    }
+
+    #[test]
+    fn toml_errors_name_line_and_column_on_one_line() {
+        let text = "[[cell]]\nkind = 'INVx1'\ninputs = ['A'\n";
+        let e = toml::from_str::<toml::Value>(text).unwrap_err();
+        let m = toml_error(text, &e);
+        assert!(m.starts_with(" line 4, column 1: "), "{m}");
+        assert!(!m.contains('\n'), "{m}");
+        let e = parse_cells("[[cell]]\nkind = 'INVx1'\n").unwrap_err().to_string();
+        assert!(e.starts_with("cells.toml line 1, column 1: missing field `inputs`"), "{e}");
     }
 
     #[test]
@@ -416,12 +637,117 @@ built = true
         assert!(Expr::parse("!(A * B").is_err());
         assert!(Expr::parse("A * * B").is_err());
         assert!(Expr::parse("A B").is_err());
-        let bad_pin = "[[cell]]\nkind='X'\ninputs=['A']\noutputs=[{pin='Y',function='!Q'}]\nload_max_ff=32.0\nunit_load_ff=1.0\nsettle_ps_per_ff=60.0\nbuilt=false\n";
-        assert!(parse_cells(bad_pin).is_err());
+        assert!(Expr::parse("").is_err());
         let unknown_key = "[[cell]]\nkind='X'\ninputs=['A']\noutputs=[{pin='Y',function='!A'}]\nload_max_ff=32.0\nunit_load_ff=1.0\nsettle_ps_per_ff=60.0\nbuilt=false\ncolour=1\n";
         assert!(parse_cells(unknown_key).is_err());
-        let small_axis = "[[cell]]\nkind='X'\ninputs=['A']\noutputs=[{pin='Y',function='!A'}]\nload_max_ff=0.25\nunit_load_ff=1.0\nsettle_ps_per_ff=60.0\nbuilt=false\n";
-        assert!(parse_cells(small_axis).is_err());
+        let twice = one_cell("'A', 'A'", "{ pin = 'Y', function = '!A' }");
+        assert!(parse_cells(&twice).unwrap_err().to_string().contains("names pin A twice"));
+        let output_as_input = one_cell("'A', 'Y'", "{ pin = 'Y', function = '!A' }");
+        assert!(parse_cells(&output_as_input).unwrap_err().to_string().contains("names pin Y twice"));
+    }
+
+    #[test]
+    fn load_axis_limit() {
+        let text = |load: &str| one_cell("'A'", "{ pin = 'Y', function = '!A' }").replace("load_max_ff = 32.0", &format!("load_max_ff = {load}"));
+        assert!(parse_cells(&text("0.25")).is_err());
+        parse_cells(&text("0.2500001")).unwrap();
+    }
+
+    #[test]
+    fn a_kind_twice_names_both_entries() {
+        let message = read_cells(&cases("kind-twice.toml")).unwrap_err().to_string();
+        assert_eq!(message, "kind-twice.toml: cell NAND2xp33 is defined twice, entries 1 and 4");
+    }
+
+    #[test]
+    fn function_faults_point_at_their_character() {
+        let (message, column) = function_error("A ~ B");
+        assert!(message.starts_with("cells.toml: cell X, output Y: function \"A ~ B\": unexpected '~'\n"), "{message}");
+        assert_eq!(at("A ~ B", column), '~');
+        assert!(message.ends_with("^ (column 3)"), "{message}");
+
+        let (message, column) = function_error("~A");
+        assert!(message.contains("unexpected '~'"), "{message}");
+        assert_eq!(column, 0);
+
+        let (message, column) = function_error("A' * B");
+        assert!(message.contains("postfix \"'\""), "{message}");
+        assert_eq!(at("A' * B", column), '\'');
+
+        let (message, column) = function_error("A * B'");
+        assert!(message.contains("postfix \"'\""), "{message}");
+        assert_eq!(column, 5);
+
+        let (message, column) = function_error("!(A B)");
+        assert!(message.contains("missing operator before 'B'"), "{message}");
+        assert_eq!(column, 4);
+
+        let (message, column) = function_error("(A)(B)");
+        assert!(message.contains("missing operator before '('"), "{message}");
+        assert_eq!(column, 3);
+
+        let (message, column) = function_error("A * !Q");
+        assert!(message.contains("Q is not an input"), "{message}");
+        assert_eq!(at("A * !Q", column), 'Q');
+
+        // a pin whose name holds an input's name stands whole
+        let (message, column) = function_error("A * AB");
+        assert!(message.contains("AB is not an input"), "{message}");
+        assert_eq!(column, 4);
+
+        let (message, column) = function_error("A * (B + !(A * B)");
+        assert!(message.contains("unclosed '('"), "{message}");
+        assert_eq!(column, 4);
+
+        let (message, column) = function_error("A * B)");
+        assert!(message.contains("unmatched ')'"), "{message}");
+        assert_eq!(column, 5);
+
+        let (message, column) = function_error("A * * B");
+        assert!(message.contains("unexpected '*'"), "{message}");
+        assert_eq!(column, 4);
+
+        let (message, column) = function_error("A *");
+        assert!(message.contains("missing at the end"), "{message}");
+        assert_eq!(column, 3);
+
+        let (message, column) = function_error(" ");
+        assert!(message.contains("the function is empty"), "{message}");
+        assert_eq!(column, 0);
+    }
+
+    #[test]
+    fn function_columns_count_characters() {
+        let (message, column) = function_error("A ¬ B");
+        assert!(message.contains("unexpected '¬'"), "{message}");
+        assert_eq!(at("A ¬ B", column), '¬');
+        let (_, column) = function_error("¬A * B ~");
+        assert_eq!(column, 0);
+    }
+
+    #[test]
+    fn left_out_reads_the_project_file() {
+        let left = read_left_out(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/cells.toml"))).unwrap();
+        assert_eq!(left.len(), 5);
+    }
+
+    #[test]
+    fn left_out_missing_or_garbled_fails() {
+        let message = format!("{:#}", read_left_out(&cases("no-such-file.toml")).unwrap_err());
+        assert!(message.contains("reading") && message.contains("no-such-file.toml"), "{message}");
+        for (file, says) in [
+            ("garbled.toml", "garbled.toml line 23, column 11: invalid table header"),
+            ("left-out-no-kind.toml", "kind NOR2xp33 has no [[cell]]"),
+            ("left-out-not-built.toml", "whose kind is not built"),
+            ("left-out-no-row.toml", "row and measured error are required"),
+            ("left-out-no-measured.toml", "missing field `measured`"),
+            ("left-out-twice.toml", "left_out INVx1_ASAP7_75t_SL is named twice, entries 1 and 2"),
+            ("left-out-not-asap7.toml", "is not an ASAP7 7.5-track name"),
+            ("left-out-flavour.toml", "unknown flavour 'XL'"),
+        ] {
+            let message = format!("{:#}", read_left_out(&cases(file)).unwrap_err());
+            assert!(message.contains(says), "{file}: {message}");
+        }
     }
 
     #[test]
@@ -430,7 +756,25 @@ built = true
         assert_eq!(argmax(&[2.0, 1.0]).unwrap(), 0);
         assert_eq!(argmin(&[1.0, 2.0]).unwrap(), 0);
         assert_eq!(argmin(&[2.0, 1.0]).unwrap(), 1);
+
+        // the extreme inside, and below zero
+        assert_eq!(argmax(&[-3.0, -1.0, -2.0]).unwrap(), 1);
+        assert_eq!(argmin(&[-1.0, -3.0, -2.0]).unwrap(), 1);
+
+        // the first of a tie
+        assert_eq!(argmax(&[1.0, 2.0, 2.0]).unwrap(), 1);
+        assert_eq!(argmin(&[2.0, 1.0, 1.0]).unwrap(), 1);
+
+        // one unit in the last place apart
+        let up = f64::from_bits(1.0f64.to_bits() + 1);
+        assert_eq!(argmax(&[1.0, up]).unwrap(), 1);
+        assert_eq!(argmax(&[up, 1.0]).unwrap(), 0);
+        assert_eq!(argmin(&[1.0, up]).unwrap(), 0);
+        assert_eq!(argmin(&[up, 1.0]).unwrap(), 1);
+
         assert!(argmax(&[]).is_err());
+        assert!(argmin(&[]).is_err());
         assert!(argmax(&[1.0, f64::NAN]).is_err());
+        assert!(argmin(&[f64::INFINITY, 1.0]).is_err());
     }
 }

@@ -1,12 +1,8 @@
-//! Deck templates (architecture, section 5.2). A template in decks/ holds `{name}` fields; every
-//! field must be filled and every given value must be used. Expressions inside the decks use
-//! single quotes, never braces, so a brace always marks a field.
-
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-/// What the parser checks in a deck's results (section 5.4, DR-2).
+/// What the parser checks in a deck's results.
 #[derive(Debug, Clone, PartialEq)]
 pub enum Expect {
     /// A measured value that must be present once and finite.
@@ -27,7 +23,7 @@ pub struct Deck {
     pub text: String,
     /// The .spiceinit beside the deck (the OSDI load).
     pub spiceinit: String,
-    /// Every file the deck or .spiceinit names by path; the cache key hashes their bytes (DR-13).
+    /// Every file the deck or .spiceinit names by path; the cache key hashes their bytes.
     pub files: Vec<PathBuf>,
     pub expect: Vec<Expect>,
 }
@@ -42,7 +38,9 @@ pub fn read_template(name: &str) -> Result<String> {
     std::fs::read_to_string(&p).with_context(|| format!("reading deck template {}", p.display()))
 }
 
-/// Fill `{name}` fields. A field with no value, or a value with no field, is an error.
+/// Fill a template's `{name}` fields. A field with no value, or a value with no field, is an
+/// error. Expressions inside the decks use single quotes, never braces, so a brace always marks
+/// a field.
 pub fn fill(template: &str, values: &BTreeMap<&str, String>) -> Result<String> {
     let mut out = String::with_capacity(template.len() + 256);
     let mut used: BTreeMap<&str, bool> = values.keys().map(|k| (*k, false)).collect();

@@ -1,11 +1,7 @@
-//! Kit paths, flavours and tool versions (architecture, sections 2 and 5.1-5.2).
-//! Everything is read in place; a missing variable, file or tool stops with its name.
-
 use anyhow::{anyhow, bail, Context, Result};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-/// Threshold-voltage flavour of the ASAP7 7.5-track library.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
 pub enum Flavour {
     R,
@@ -49,7 +45,6 @@ impl Flavour {
     }
 }
 
-/// Full cell name of a cell kind in a flavour.
 pub fn cell_name(kind: &str, fl: Flavour) -> String {
     format!("{kind}_ASAP7_75t_{}", fl.suffix())
 }
@@ -76,7 +71,6 @@ fn env_dir(var: &str) -> Result<PathBuf> {
     Ok(p)
 }
 
-/// A file that must exist, or an error naming it.
 pub fn need_file(p: &Path) -> Result<PathBuf> {
     if p.is_file() {
         Ok(p.to_path_buf())
@@ -173,7 +167,6 @@ pub fn lef_area(lef_text: &str, cell: &str) -> Result<f64> {
     bail!("LEF: no macro {cell}")
 }
 
-/// A tool on PATH, or an error naming it.
 pub fn need_tool(name: &str) -> Result<PathBuf> {
     let path = std::env::var_os("PATH").ok_or_else(|| anyhow!("$PATH is not set"))?;
     for d in std::env::split_paths(&path) {
@@ -185,7 +178,8 @@ pub fn need_tool(name: &str) -> Result<PathBuf> {
     bail!("tool '{name}' is not on PATH")
 }
 
-/// First line of `ngspice --version`'s banner that names the version; part of every cache key.
+/// The banner line of `ngspice --version`, "** ngspice-45 : Circuit level simulation program".
+/// Every cache key holds it as it is: a change here would make every cached deck a miss.
 pub fn ngspice_version() -> Result<String> {
     need_tool("ngspice")?;
     let out = Command::new("ngspice")
@@ -198,6 +192,24 @@ pub fn ngspice_version() -> Result<String> {
         .find(|l| l.contains("ngspice-"))
         .ok_or_else(|| anyhow!("ngspice --version printed no version line"))?;
     Ok(line.trim().to_string())
+}
+
+/// The release alone, "ngspice-45", for the comments of records and Liberty.
+pub fn ngspice_release() -> Result<String> {
+    release_of(&ngspice_version()?)
+}
+
+pub fn release_of(banner: &str) -> Result<String> {
+    let word = banner
+        .split_whitespace()
+        .find(|w| w.starts_with("ngspice-"))
+        .ok_or_else(|| anyhow!("ngspice banner '{}' names no release", banner.trim()))?;
+    let number = &word["ngspice-".len()..];
+    let plain = number.chars().all(|c| c.is_ascii_alphanumeric() || c == '.' || c == '+');
+    if !number.starts_with(|c: char| c.is_ascii_digit()) || !plain {
+        bail!("ngspice banner '{}': '{word}' is not a release such as ngspice-45", banner.trim());
+    }
+    Ok(word.to_string())
 }
 
 #[cfg(test)]
@@ -225,5 +237,15 @@ mod tests {
     fn missing_env_is_named() {
         let e = env_dir("LEDGER_FARAD_NOKIT_ROOT").unwrap_err().to_string();
         assert!(e.contains("LEDGER_FARAD_NOKIT_ROOT"));
+    }
+
+    #[test]
+    fn release_from_banner() {
+        let banner = "** ngspice-45 : Circuit level simulation program";
+        assert_eq!(release_of(banner).unwrap(), "ngspice-45");
+        assert_eq!(release_of("  ** ngspice-44.2 : Circuit level simulation program").unwrap(), "ngspice-44.2");
+        for bad in ["", "** ngspice : Circuit level simulation program", "** ngspice- : Circuit", "** ngspice-x45 : Circuit", "** ngspice-45: Circuit"] {
+            assert!(release_of(bad).is_err(), "{bad}");
+        }
     }
 }

@@ -1,10 +1,11 @@
-//! ledger-farad: input pin capacitance of ASAP7 combinational cells, written as Liberty.
 pub mod app;
+pub mod bench;
 pub mod build;
 pub mod cache;
 pub mod calibrate;
 pub mod cells;
 pub mod deck;
+pub mod function;
 pub mod kit;
 pub mod liberty;
 pub mod measure;
@@ -12,8 +13,6 @@ pub mod methods;
 pub mod model;
 pub mod netlist;
 pub mod pool;
+pub mod progress;
 pub mod sim;
 pub mod tables;
-pub mod chain;
-pub mod mapbench;
-pub mod verify;

@@ -1,9 +1,8 @@
-//! ledger-farad: characterise ASAP7 input pin capacitance and write Liberty.
-
 use anyhow::{bail, Result};
 use clap::{Parser, Subcommand};
 use ledger_farad::{app, calibrate, kit};
 use std::path::PathBuf;
+use std::process::ExitCode;
 
 #[derive(Parser)]
 #[command(name = "ledger-farad", version, about = "Input pin capacitance of ASAP7 cells, written as Liberty and proved against ngspice")]
@@ -19,10 +18,10 @@ struct Cli {
 enum Cmd {
     /// Characterise cells into their records build/lib/tt/cells/<cell>.json, and their Liberty.
     Lib {
-        /// Cell kinds; default: every cell with built = true in cells.toml.
+        /// Cell kinds, separated by commas; default: every cell with built = true in cells.toml.
         #[arg(long, value_delimiter = ',')]
         cells: Vec<String>,
-        /// R, L, SL or all.
+        /// R, L or SL, several separated by commas (R,L), or all.
         #[arg(long, default_value = "all")]
         flavour: String,
         /// Pin capacitances only; the tables come from the committed record lib/tt/cells/<cell>.json.
@@ -65,10 +64,47 @@ fn flavours(s: &str) -> Result<Vec<kit::Flavour>> {
     if s == "all" {
         return Ok(kit::FLAVOURS.to_vec());
     }
-    s.split(',').map(kit::Flavour::parse).collect()
+    let mut out: Vec<kit::Flavour> = Vec::new();
+    for name in s.split(',') {
+        let fl = kit::Flavour::parse(name.trim())?;
+        if out.contains(&fl) {
+            bail!("--flavour names {} twice", fl.suffix());
+        }
+        out.push(fl);
+    }
+    Ok(out)
 }
 
-fn main() -> Result<()> {
+fn cell_kinds(given: Vec<String>) -> Result<Vec<String>> {
+    let mut out: Vec<String> = Vec::new();
+    for k in given {
+        let k = k.trim().to_string();
+        if k.is_empty() {
+            bail!("--cells holds an empty name");
+        }
+        if out.contains(&k) {
+            bail!("--cells names {k} twice");
+        }
+        out.push(k);
+    }
+    Ok(out)
+}
+
+// Print the error chain alone, never a backtrace or debug text, even with RUST_BACKTRACE set.
+// Continuation lines are indented by the prefix's width, so a caret stays under its character.
+fn main() -> ExitCode {
+    match run() {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(e) => {
+            let prefix = "ledger-farad: ";
+            let text = format!("{e:#}").replace('\n', &format!("\n{}", " ".repeat(prefix.len())));
+            eprintln!("{prefix}{text}");
+            ExitCode::FAILURE
+        }
+    }
+}
+
+fn run() -> Result<()> {
     let cli = Cli::parse();
     let root = std::env::current_dir()?;
     match cli.cmd {
@@ -77,25 +113,32 @@ fn main() -> Result<()> {
             let kinds: Vec<String> = if cells.is_empty() {
                 p.cells.iter().filter(|c| c.built).map(|c| c.kind.clone()).collect()
             } else {
-                cells
+                cell_kinds(cells)?
             };
+
+            // every kind built, then each flavour under one progress bar
             for k in &kinds {
                 let def = ledger_farad::cells::find(&p.cells, k)?;
                 if !def.built {
                     bail!("{k} has built = false in cells.toml");
                 }
             }
-            for fl in flavours(&flavour)? {
-                let part = if caps_only { app::Part::CapsOnly } else { app::Part::Whole };
-                app::lib(&p, &kinds, fl, cli.jobs, part)?;
+            let flavour_list = flavours(&flavour)?;
+            let part = if caps_only { app::Part::CapsOnly } else { app::Part::Whole };
+            let progress = ledger_farad::progress::Progress::new(kinds.len() * flavour_list.len());
+            for fl in flavour_list {
+                app::lib(&p, &kinds, fl, cli.jobs, part, &progress)?;
             }
+            progress.finish();
         }
+
         Cmd::Merge => {
             let p = app::Project::open(&root)?;
             for f in app::merge_all(&p)? {
                 println!("{}", f.display());
             }
         }
+
         Cmd::CheckNetlist => {
             let p = app::Project::open(&root)?;
             let mut names = Vec::new();
@@ -104,32 +147,58 @@ fn main() -> Result<()> {
                     names.push(kit::cell_name(&c.kind, fl));
                 }
             }
-            let t0 = std::time::Instant::now();
+            let started = std::time::Instant::now();
             let n = ledger_farad::netlist::check_all(&p.kit, &names)?;
-            println!("check-netlist: {} cells, {n} devices rewritten and equal to the kit lines ({:.1} s)", names.len(), t0.elapsed().as_secs_f64());
+            println!("check-netlist: {} cells, {n} devices rewritten and equal to the kit lines ({:.1} s)", names.len(), started.elapsed().as_secs_f64());
         }
+
         Cmd::Calibrate => {
             let p = app::Project::open(&root)?;
             let text = calibrate::run(&p, cli.jobs)?;
-            let out = PathBuf::from("decks/steps.toml");
-            std::fs::write(&out, &text)?;
+            app::write_file(&PathBuf::from("decks/steps.toml"), &text)?;
             print!("{text}");
         }
+
         Cmd::Bench { which } => match which {
             Bench::Unseen => {
                 let p = app::Project::open(&root)?;
-                print_figures(&ledger_farad::verify::unseen(&root, &p.cells, p.steps()?, cli.jobs)?);
+                print_figures(&ledger_farad::bench::unseen::run(&root, &p.cells, p.steps()?, cli.jobs)?);
             }
             Bench::Kit => {
-                let (f, lines) = ledger_farad::verify::kit_median(&root)?;
+                let (f, lines) = ledger_farad::bench::kit_median::run(&root)?;
                 for l in lines {
                     eprintln!("{l}");
                 }
                 print_figures(&f);
             }
-            Bench::Chain => print_figures(&ledger_farad::chain::run(&root, cli.jobs)?),
-            Bench::Map => print_figures(&ledger_farad::mapbench::run(&root)?),
+            Bench::Chain => print_figures(&ledger_farad::bench::chain::run(&root, cli.jobs)?),
+            Bench::Map => print_figures(&ledger_farad::bench::map::run(&root)?),
         },
     }
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn flavour_lists() {
+        assert_eq!(flavours("all").unwrap(), kit::FLAVOURS.to_vec());
+        assert_eq!(flavours("R,L").unwrap(), vec![kit::Flavour::R, kit::Flavour::L]);
+        assert_eq!(flavours("SL").unwrap(), vec![kit::Flavour::SL]);
+        assert!(flavours("").is_err());
+        assert!(flavours("R,").is_err());
+        assert!(flavours("R,R").unwrap_err().to_string().contains("twice"));
+        assert!(flavours("nokit").unwrap_err().to_string().contains("nokit"));
+    }
+
+    #[test]
+    fn cell_lists() {
+        let v = |s: &[&str]| s.iter().map(|x| x.to_string()).collect::<Vec<_>>();
+        assert_eq!(cell_kinds(v(&["INVx1", "NAND2xp33"])).unwrap(), v(&["INVx1", "NAND2xp33"]));
+        assert!(cell_kinds(v(&[""])).unwrap_err().to_string().contains("empty"));
+        assert!(cell_kinds(v(&["INVx1", " "])).is_err());
+        assert!(cell_kinds(v(&["INVx1", "INVx1"])).unwrap_err().to_string().contains("twice"));
+    }
 }

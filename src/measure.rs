@@ -1,14 +1,11 @@
-//! Measures (architecture, sections 5.3-5.4): results.txt holds `key = number` lines; every line
-//! must parse, every expected key must be there once, a non-finite number is an error; echoed
-//! inputs and last time points are checked against the request; the log is searched for the
-//! lines that void a run.
-
 use crate::deck::{Expect, ECHO_REL};
 use anyhow::{anyhow, bail, Result};
 use std::collections::BTreeMap;
 
 pub type Results = BTreeMap<String, f64>;
 
+/// Read results.txt, one `key = number` a line. A line that does not parse, a number that is
+/// not finite and a key given twice are errors that name the line.
 pub fn parse_results(text: &str) -> Result<Results> {
     let mut out = Results::new();
     for (n, line) in text.lines().enumerate() {
@@ -37,8 +34,8 @@ pub fn parse_results(text: &str) -> Result<Results> {
     Ok(out)
 }
 
-/// Every expected key there, echoes equal to the request, last time points at the stop; no
-/// key that was not expected.
+/// Check results against the deck's request. Every expected key must be there, each echo must
+/// equal what was asked, each last time point must reach its stop, and no other key may appear.
 pub fn check(results: &Results, expect: &[Expect]) -> Result<()> {
     let mut seen = 0;
     for e in expect {
@@ -76,7 +73,7 @@ pub fn check(results: &Results, expect: &[Expect]) -> Result<()> {
     Ok(())
 }
 
-/// Log lines that void a run (section 5.3, DR-2).
+/// Text that voids a run wherever it appears in the log, in lower case.
 pub const FAILING: [&str; 8] = [
     "error",
     "aborted",
@@ -131,6 +128,22 @@ mod tests {
         assert!(parse_results("d_0 = nan\n").is_err());
         assert!(parse_results("d_0 = 1\n\nx = 2\n").is_err());
         assert!(parse_results("d 0 = 1\n").is_err());
+    }
+
+    fn message(text: &str) -> String {
+        format!("{:#}", parse_results(text).unwrap_err())
+    }
+
+    #[test]
+    fn errors_name_the_line() {
+        assert_eq!(message("d_0 = inf\n"), "results line 1: d_0 is not finite");
+        assert_eq!(message("d_0 = 1\nd_1 = NaN\n"), "results line 2: d_1 is not finite");
+        assert_eq!(message("d_0 = 1\nd_0 = 1\n"), "results line 2: key d_0 twice");
+        assert_eq!(message("d_0 = 1\nd_1 = 2\nd_2 = 3\nd_1 = 2\n"), "results line 4: key d_1 twice");
+        assert!(message("d_0 = 1\n\n").starts_with("results line 2: "));
+        assert!(message("d_0 = 1\nd_1 2\n").starts_with("results line 2: "));
+        assert!(message("d_0 = 1\nd-1 = 2\n").starts_with("results line 2: "));
+        assert!(message("d_0 = 1\nd_1 = 2\nd_2 = x\n").starts_with("results line 3: "));
     }
 
     #[test]

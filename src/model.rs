@@ -1,8 +1,7 @@
-//! The characterised view of one cell, as the Liberty writer consumes it.
-//! Times are in ps, capacitances in fF; the writer converts to the header's units.
-
 use serde::{Deserialize, Serialize};
 
+/// One characterised cell as the Liberty writer takes it. Times are in ps and capacitances in
+/// fF; the writer converts them to the header's units.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct CellModel {
     /// Full cell name, e.g. NAND2xp33_ASAP7_75t_R.

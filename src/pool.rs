@@ -1,27 +1,34 @@
-//! ngspice pool (architecture, section 5.3; DR-13). Slots are machine-wide: a worker holds an
-//! flock on a slot file in the system temp folder while its ngspice runs, so benches and fault
-//! copies that run side by side share the same slots. Each pool of each process runs in its own
-//! folders, `<runs>/<pid>-<n>/w<worker>`, emptied before each deck. A job is one deck:
-//! `ngspice -b deck.sp`. There is no wall-clock limit (limits are by count); a deck that never
-//! ends holds its slot.
-
 use crate::cache::Cache;
 use crate::deck::Deck;
 use crate::measure::{check, check_log, parse_results, Results};
 use anyhow::{anyhow, bail, Context, Result};
 use std::collections::VecDeque;
-use std::fs::File;
+use std::fs::{File, TryLockError};
 use std::path::{Path, PathBuf};
-use std::process::Command;
+use std::process::{Command, Stdio};
+use std::sync::atomic::{AtomicBool, AtomicUsize, Ordering};
 use std::sync::Mutex;
+use std::time::Instant;
 
+pub use crate::progress::{Progress, Tally};
+
+/// Runs decks through ngspice (`ngspice -b deck.sp`), one run a worker thread, `jobs` workers.
+/// A worker holds an flock on a slot file while its ngspice runs, so that pools of every process
+/// on the machine share the same `jobs` slots. Each deck runs in a folder of its own,
+/// `<runs>/d<n>`, removed when the run ends well and kept when it fails. There is no wall-clock
+/// limit: a deck that never ends holds its slot.
 pub struct Pool {
     pub jobs: usize,
     pub runs: PathBuf,
     pub failed: PathBuf,
     pub cache: Cache,
-    slots_dir: PathBuf,
-    pub quiet: bool,
+    slots: PathBuf,
+    workers: rayon::ThreadPool,
+    started: AtomicUsize,
+    keys: Mutex<Vec<String>>,
+    spans: Mutex<Vec<Span>>,
+    progress: Mutex<Option<Progress>>,
+    replay: bool,
 }
 
 /// Counts of what a pool did, for reports and budgets.
@@ -31,44 +38,106 @@ pub struct Counts {
     pub cached: usize,
 }
 
+/// When one ngspice run held its slot.
+#[derive(Debug, Clone)]
+pub struct Span {
+    pub deck: String,
+    pub start: Instant,
+    pub end: Instant,
+}
+
+/// The machine-wide slot folder in the system temp folder.
+pub fn machine_slots() -> PathBuf {
+    std::env::temp_dir().join("ledger-farad-slots")
+}
+
 impl Pool {
     /// `build` is the project's build folder; runs go under $SIGNOFF_DIR when it is set.
     pub fn new(build: &Path, jobs: usize) -> Result<Pool> {
         Pool::with_cache(build, jobs, &build.join("cache"))
     }
 
-    /// A pool whose cache lies in `cache`.
     pub fn with_cache(build: &Path, jobs: usize, cache: &Path) -> Result<Pool> {
+        Pool::with_slots(build, jobs, cache, &machine_slots())
+    }
+
+    /// A pool whose slot files lie in `slots`: only pools given the same folder share slots.
+    pub fn with_slots(build: &Path, jobs: usize, cache: &Path, slots: &Path) -> Result<Pool> {
         if jobs == 0 {
             bail!("--jobs must be at least 1");
         }
         let version = crate::kit::ngspice_version()?;
-        // run folders per process and per pool: <runs>/<pid>-<n>/w<slot>
-        static POOLS: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
-        let n = POOLS.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+
+        // run folders per process and per pool
+        static POOLS: AtomicUsize = AtomicUsize::new(0);
+        let n = POOLS.fetch_add(1, Ordering::SeqCst);
         let runs = match std::env::var_os("SIGNOFF_DIR") {
             Some(d) => PathBuf::from(d).join("runs"),
             None => build.join("runs"),
         }
         .join(format!("{}-{n}", std::process::id()));
-        let slots_dir = std::env::temp_dir().join("ledger-farad-slots");
-        std::fs::create_dir_all(&slots_dir).with_context(|| format!("creating {}", slots_dir.display()))?;
+
+        std::fs::create_dir_all(slots).with_context(|| format!("creating {}", slots.display()))?;
+        let workers = rayon::ThreadPoolBuilder::new()
+            .num_threads(jobs)
+            .thread_name(|k| format!("ngspice-{k}"))
+            .build()
+            .context("starting the pool's worker threads")?;
         Ok(Pool {
             jobs,
             runs,
             failed: build.join("failed"),
             cache: Cache::new(cache, &version)?,
-            slots_dir,
-            quiet: false,
+            slots: slots.to_path_buf(),
+            workers,
+            started: AtomicUsize::new(0),
+            keys: Mutex::new(Vec::new()),
+            spans: Mutex::new(Vec::new()),
+            progress: Mutex::new(None),
+            replay: false,
         })
+    }
+
+    pub fn is_replaying(&self) -> bool {
+        self.replay
+    }
+
+    /// A line on stderr, above the progress bar when there is one.
+    pub fn println(&self, line: &str) {
+        match self.progress.lock().expect("progress").as_ref() {
+            Some(progress) => progress.println(line),
+            None => eprintln!("{line}"),
+        }
+    }
+
+    /// A pool that answers from the cache alone and fails on the first deck it would have to run.
+    pub fn replaying(mut self) -> Pool {
+        self.replay = true;
+        self
+    }
+
+    /// Decks planned, run and cached from now on count in `progress`.
+    pub fn set_progress(&self, progress: Option<&Progress>) {
+        *self.progress.lock().expect("progress") = progress.cloned();
+    }
+
+    /// The cache keys of every deck passed to `run` or `run_marked` since the last call, in
+    /// order, hits and runs alike.
+    pub fn take_keys(&self) -> Vec<String> {
+        std::mem::take(&mut *self.keys.lock().expect("keys"))
+    }
+
+    /// The slot time of every ngspice run since the last call, in the order the runs ended.
+    pub fn take_spans(&self) -> Vec<Span> {
+        std::mem::take(&mut *self.spans.lock().expect("spans"))
     }
 
     /// Run decks, in order of the answer; cached decks are not run again. The first failure
     /// stops the batch: it names the deck and its log, and nothing of it is cached.
     pub fn run(&self, decks: &[Deck]) -> Result<(Vec<Results>, Counts)> {
-        let (res, cached) = self.run_marked(decks)?;
+        let (results, cached) = self.run_marked(decks)?;
         let hits = cached.iter().filter(|c| **c).count();
-        Ok((res, Counts { run: decks.len() - hits, cached: hits }))
+        Ok((results, Counts { run: decks.len() - hits, cached: hits }))
     }
 
     /// As `run`, with each deck marked true where its results came from the cache.
@@ -77,74 +146,67 @@ impl Pool {
         let mut cached = vec![false; decks.len()];
         let mut keys = Vec::with_capacity(decks.len());
         let mut todo = VecDeque::new();
-        for (i, d) in decks.iter().enumerate() {
-            let k = self.cache.key(d)?;
-            match self.cache.get(&k)? {
+
+        // cache look-ups
+        for (i, deck) in decks.iter().enumerate() {
+            let key = self.cache.key(deck)?;
+            match self.cache.get(&key)? {
                 Some(r) => {
-                    check(&r, &d.expect).with_context(|| format!("cached deck {} ({k})", d.name))?;
+                    check(&r, &deck.expect).with_context(|| format!("cached deck {} ({key})", deck.name))?;
                     out[i] = Some(r);
                     cached[i] = true;
                 }
                 None => todo.push_back(i),
             }
-            keys.push(k);
+            keys.push(key);
         }
-        if todo.is_empty() {
-            return Ok((out.into_iter().map(|r| r.expect("filled")).collect(), cached));
+        self.keys.lock().expect("keys").extend(keys.iter().cloned());
+        if self.replay {
+            if let Some(&i) = todo.front() {
+                bail!("deck {} ({}) is not in the cache", decks[i].name, keys[i]);
+            }
         }
-        let bar = if todo.len() > 20 && !self.quiet {
-            let b = indicatif::ProgressBar::new(todo.len() as u64);
-            b.set_style(
-                indicatif::ProgressStyle::with_template("{msg} [{bar:30}] {pos}/{len} decks, {elapsed}")
-                    .expect("progress template"),
-            );
-            b.set_message(decks[todo[0]].name.clone());
-            Some(b)
-        } else {
-            None
-        };
+
+        let progress = self.progress.lock().expect("progress").clone();
+        if let Some(p) = &progress {
+            p.decks_planned(decks.len());
+            p.decks_cached(decks.len() - todo.len());
+        }
+
+        // ngspice runs, in the order asked, until the first failure
+        let workers = self.jobs.min(todo.len());
         let queue = Mutex::new(todo);
-        let results: Mutex<Vec<(usize, Result<Results>)>> = Mutex::new(Vec::new());
-        let stop = std::sync::atomic::AtomicBool::new(false);
-        let workers = self.jobs.min(queue.lock().expect("queue").len());
-        std::thread::scope(|s| {
-            for w in 0..workers {
-                let queue = &queue;
-                let results = &results;
-                let stop = &stop;
-                let keys = &keys;
-                let bar = &bar;
-                s.spawn(move || loop {
-                    if stop.load(std::sync::atomic::Ordering::SeqCst) {
+        let finished: Mutex<Vec<(usize, Result<Results>)>> = Mutex::new(Vec::new());
+        let stop = AtomicBool::new(false);
+        self.workers.scope(|scope| {
+            for _ in 0..workers {
+                let (queue, finished, stop, keys, progress) = (&queue, &finished, &stop, &keys, &progress);
+                scope.spawn(move |_| loop {
+                    if stop.load(Ordering::SeqCst) {
                         break;
                     }
                     let Some(i) = queue.lock().expect("queue").pop_front() else { break };
-                    let r = self.run_one(w, &decks[i], &keys[i]);
-                    if r.is_err() {
-                        stop.store(true, std::sync::atomic::Ordering::SeqCst);
+                    let result = self.run_one(&decks[i], &keys[i]);
+                    match (&result, progress) {
+                        (Err(_), _) => stop.store(true, Ordering::SeqCst),
+                        (Ok(_), Some(p)) => p.deck_run(),
+                        (Ok(_), None) => {}
                     }
-                    if let Some(b) = bar {
-                        b.inc(1);
-                    }
-                    results.lock().expect("results").push((i, r));
+                    finished.lock().expect("finished").push((i, result));
                 });
             }
         });
-        if let Some(b) = bar {
-            b.finish_and_clear();
-        }
-        let mut first_err = None;
-        for (i, r) in results.into_inner().expect("results") {
-            match r {
+
+        // the first failure in time is the answer, the others are printed
+        let mut first = None;
+        for (i, result) in finished.into_inner().expect("finished") {
+            match result {
                 Ok(r) => out[i] = Some(r),
-                Err(e) => {
-                    if first_err.is_none() {
-                        first_err = Some(e)
-                    }
-                }
+                Err(e) if first.is_none() => first = Some(e),
+                Err(e) => self.say(&format!("also failed: {e:#}")),
             }
         }
-        if let Some(e) = first_err {
+        if let Some(e) = first {
             return Err(e);
         }
         let mut done = Vec::with_capacity(out.len());
@@ -154,48 +216,44 @@ impl Pool {
         Ok((done, cached))
     }
 
-    fn slot_lock(&self, worker: usize) -> Result<File> {
-        let p = self.slots_dir.join(format!("slot{}.lock", worker % self.jobs));
-        let f = File::options().create(true).truncate(false).write(true).open(&p)
-            .with_context(|| format!("opening slot file {}", p.display()))?;
-        f.lock().with_context(|| format!("locking slot file {}", p.display()))?;
-        Ok(f)
+    /// A free slot, the worker's own first, else a wait for the worker's own.
+    fn slot(&self, worker: usize) -> Result<File> {
+        let open = |k: usize| -> Result<(File, PathBuf)> {
+            let path = self.slots.join(format!("slot{k}.lock"));
+            let file = File::options()
+                .create(true)
+                .truncate(false)
+                .write(true)
+                .open(&path)
+                .with_context(|| format!("opening slot file {}", path.display()))?;
+            Ok((file, path))
+        };
+        for k in (0..self.jobs).map(|k| (worker + k) % self.jobs) {
+            let (file, path) = open(k)?;
+            match file.try_lock() {
+                Ok(()) => return Ok(file),
+                Err(TryLockError::WouldBlock) => continue,
+                Err(TryLockError::Error(e)) => {
+                    return Err(e).with_context(|| format!("locking slot file {}", path.display()))
+                }
+            }
+        }
+        let (file, path) = open(worker % self.jobs)?;
+        file.lock().with_context(|| format!("locking slot file {}", path.display()))?;
+        Ok(file)
     }
 
-    fn run_one(&self, worker: usize, deck: &Deck, key: &str) -> Result<Results> {
-        let dir = self.runs.join(format!("w{worker}"));
+    fn run_one(&self, deck: &Deck, key: &str) -> Result<Results> {
+        let dir = self.runs.join(format!("d{}", self.started.fetch_add(1, Ordering::SeqCst)));
         if dir.exists() {
             std::fs::remove_dir_all(&dir).with_context(|| format!("emptying {}", dir.display()))?;
         }
-        std::fs::create_dir_all(&dir)?;
-        std::fs::write(dir.join("deck.sp"), &deck.text)?;
-        std::fs::write(dir.join(".spiceinit"), &deck.spiceinit)?;
-        let status = {
-            let _slot = self.slot_lock(worker)?;
-            Command::new("ngspice")
-                .args(["-b", "deck.sp", "-o", "ngspice.log"])
-                .current_dir(&dir)
-                .env("OMP_NUM_THREADS", "1")
-                .stdin(std::process::Stdio::null())
-                .stdout(std::process::Stdio::null())
-                .stderr(std::process::Stdio::null())
-                .status()
-                .context("starting ngspice")?
-        };
-        let verdict = (|| -> Result<(Results, String)> {
-            if !status.success() {
-                bail!("ngspice exited with {status}");
-            }
-            let log = std::fs::read_to_string(dir.join("ngspice.log")).context("no ngspice.log")?;
-            check_log(&log)?;
-            let text = std::fs::read_to_string(dir.join("results.txt")).context("no results.txt")?;
-            let r = parse_results(&text)?;
-            check(&r, &deck.expect)?;
-            Ok((r, text))
-        })();
-        match verdict {
+        std::fs::create_dir_all(&dir).with_context(|| format!("creating {}", dir.display()))?;
+
+        match self.simulate(&dir, deck) {
             Ok((r, text)) => {
                 self.cache.put(key, deck, &text)?;
+                std::fs::remove_dir_all(&dir).with_context(|| format!("removing {}", dir.display()))?;
                 Ok(r)
             }
             Err(e) => {
@@ -207,12 +265,61 @@ impl Pool {
                     }
                 }
                 Err(e.context(format!(
-                    "deck {} failed; deck and log kept in {}",
+                    "deck {} failed; deck and log kept in {}, the run in {}",
                     deck.name,
-                    keep.display()
+                    keep.display(),
+                    dir.display()
                 )))
             }
         }
+    }
+
+    fn simulate(&self, dir: &Path, deck: &Deck) -> Result<(Results, String)> {
+        std::fs::write(dir.join("deck.sp"), &deck.text)?;
+        std::fs::write(dir.join(".spiceinit"), &deck.spiceinit)?;
+
+        // ngspice under a slot
+        let worker = rayon::current_thread_index().unwrap_or(0);
+        let (status, start, end) = {
+            let _slot = self.slot(worker)?;
+            let start = Instant::now();
+            let status = Command::new("ngspice")
+                .args(["-b", "deck.sp", "-o", "ngspice.log"])
+                .current_dir(dir)
+                .env("OMP_NUM_THREADS", "1")
+                .stdin(Stdio::null())
+                .stdout(Stdio::null())
+                .stderr(Stdio::null())
+                .status()
+                .context("starting ngspice")?;
+            (status, start, Instant::now())
+        };
+        self.spans.lock().expect("spans").push(Span { deck: deck.name.clone(), start, end });
+
+        // verdict
+        if !status.success() {
+            bail!("ngspice exited with {status}");
+        }
+        let log = std::fs::read_to_string(dir.join("ngspice.log")).context("no ngspice.log")?;
+        check_log(&log)?;
+        let text = std::fs::read_to_string(dir.join("results.txt")).context("no results.txt")?;
+        let r = parse_results(&text)?;
+        check(&r, &deck.expect)?;
+        Ok((r, text))
+    }
+
+    fn say(&self, line: &str) {
+        match &*self.progress.lock().expect("progress") {
+            Some(p) => p.println(line),
+            None => eprintln!("{line}"),
+        }
+    }
+}
+
+impl Drop for Pool {
+    /// The pool's run folder goes when no failed run is kept in it.
+    fn drop(&mut self) {
+        let _ = std::fs::remove_dir(&self.runs);
     }
 }
 

@@ -1,6 +1,3 @@
-//! What every deck shares: the corner's set-up lines, the header's thresholds, the calibrated
-//! time steps, and the builders of arc and match decks (architecture, sections 5.2, 5.8, 5.10).
-
 use crate::cells::Edge;
 use crate::deck::{fill, num, read_template, spiceinit, Deck, Expect};
 use anyhow::{anyhow, bail, Context, Result};
@@ -99,13 +96,13 @@ impl Setup {
             osdi: osdi.to_path_buf(),
         }
     }
-    fn v(&self, pct: f64) -> String {
+    fn volts(&self, pct: f64) -> String {
         num(self.vdd * pct / 100.0)
     }
 }
 
-/// Time steps per template and per slew (DR-14), from decks/steps.toml, which
-/// `ledger-farad calibrate` writes.
+/// Time steps per slew of one template, from decks/steps.toml, which `ledger-farad calibrate`
+/// writes.
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct StepTable {
@@ -137,18 +134,23 @@ impl StepTable {
     }
 }
 
+/// Read the time steps. A missing table, lists of unequal length and a step that is not a
+/// positive number are errors.
 pub fn read_steps(path: &Path) -> Result<Steps> {
-    let t = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
-    let s: Steps = toml::from_str(&t).with_context(|| format!("in {}", path.display()))?;
-    for tab in [&s.arc, &s.match_] {
-        if tab.slew_ps.len() != tab.step_ps.len() || tab.slew_ps.is_empty() {
+    let text = std::fs::read_to_string(path).with_context(|| format!("reading {}", path.display()))?;
+    let steps: Steps = toml::from_str(&text).with_context(|| format!("in {}", path.display()))?;
+    for table in [&steps.arc, &steps.match_] {
+        if table.slew_ps.len() != table.step_ps.len() || table.slew_ps.is_empty() {
             bail!("{}: slew_ps and step_ps differ in length", path.display());
         }
-        if tab.step_ps.iter().any(|x| !(*x > 0.0)) {
+        if table.step_ps.iter().any(|x| !(*x > 0.0)) {
             bail!("{}: a step is not positive", path.display());
         }
+        if !table.slew_ps.windows(2).all(|w| w[1] > w[0]) {
+            bail!("{}: slew_ps is not increasing", path.display());
+        }
     }
-    Ok(s)
+    Ok(steps)
 }
 
 /// Delay before the ramp starts, so the operating point settles on the start level.
@@ -160,7 +162,7 @@ pub fn stop_ps(slew_ps: f64, span: f64, load_ff: f64, settle_ps_per_ff: f64) -> 
     TD_PS + slew_ps / span + 100.0 + settle_ps_per_ff * load_ff
 }
 
-/// One analysis of an arc deck.
+/// One analysis of an arc deck: the input slew and the output load.
 #[derive(Debug, Clone)]
 pub struct ArcPoint {
     pub slew_ps: f64,
@@ -186,7 +188,9 @@ pub fn arc_deck(
     settle_ps_per_ff: f64,
 ) -> Result<Deck> {
     let span = setup.th.span()?;
-    let (v0, v1) = if edge == Edge::Rise { (0.0, setup.vdd) } else { (setup.vdd, 0.0) };
+    let (v_start, v_end) = if edge == Edge::Rise { (0.0, setup.vdd) } else { (setup.vdd, 0.0) };
+
+    // side inputs, ports and loads
     let mut side = String::new();
     for (p, v) in state {
         side.push_str(&format!("vside_{p} n_{p} 0 {}\n", if *v { "'vdd'" } else { "0" }));
@@ -203,57 +207,61 @@ pub fn arc_deck(
     for o in all_outputs {
         loads.push_str(&format!("cl_{o} n_{o} 0 'cl'\n"));
     }
-    let point_t = read_template("arc-point.sp")?;
+
+    // one analysis per point
+    let point_template = read_template("arc-point.sp")?;
     let mut analyses = String::new();
     let mut expect = Vec::new();
     let first_out = all_outputs.first().ok_or_else(|| anyhow!("{cell} has no output"))?;
-    for (i, pt) in points.iter().enumerate() {
-        let stop = stop_ps(pt.slew_ps, span, pt.load_ff, settle_ps_per_ff);
-        let mut meas = String::new();
-        for (o, oe) in outputs {
-            let (a, b) = setup.th.slew(*oe);
-            meas.push_str(&format!(
+    for (i, point) in points.iter().enumerate() {
+        let stop = stop_ps(point.slew_ps, span, point.load_ff, settle_ps_per_ff);
+        let mut measures = String::new();
+        for (o, out_edge) in outputs {
+            let (from, to) = setup.th.slew(*out_edge);
+            measures.push_str(&format!(
                 "meas tran d_{i}_{o} trig v(n_{pin}) val={} {}=1 targ v(n_{o}) val={} {}=1\n",
-                setup.v(setup.th.input(edge)),
+                setup.volts(setup.th.input(edge)),
                 edge.name(),
-                setup.v(setup.th.output(*oe)),
-                oe.name()
+                setup.volts(setup.th.output(*out_edge)),
+                out_edge.name()
             ));
-            meas.push_str(&format!(
+            measures.push_str(&format!(
                 "meas tran t_{i}_{o} trig v(n_{o}) val={} {}=1 targ v(n_{o}) val={} {}=1\n",
-                setup.v(a),
-                oe.name(),
-                setup.v(b),
-                oe.name()
+                setup.volts(from),
+                out_edge.name(),
+                setup.volts(to),
+                out_edge.name()
             ));
-            meas.push_str(&format!("echo \"d_{i}_{o} = $&d_{i}_{o}\" >> results.txt\n"));
-            meas.push_str(&format!("echo \"t_{i}_{o} = $&t_{i}_{o}\" >> results.txt"));
+            measures.push_str(&format!("echo \"d_{i}_{o} = $&d_{i}_{o}\" >> results.txt\n"));
+            measures.push_str(&format!("echo \"t_{i}_{o} = $&t_{i}_{o}\" >> results.txt"));
             if outputs.last().map(|x| &x.0) != Some(o) {
-                meas.push('\n');
+                measures.push('\n');
             }
             expect.push(Expect::Key(format!("d_{i}_{o}")));
             expect.push(Expect::Key(format!("t_{i}_{o}")));
         }
         let mut v = BTreeMap::new();
         v.insert("i", i.to_string());
-        v.insert("slew", num(pt.slew_ps * 1e-12));
-        v.insert("cl", num(pt.load_ff * 1e-15));
-        v.insert("tstep", num(steps.step(pt.slew_ps)? * 1e-12));
+        v.insert("slew", num(point.slew_ps * 1e-12));
+        v.insert("cl", num(point.load_ff * 1e-15));
+        v.insert("tstep", num(steps.step(point.slew_ps)? * 1e-12));
         v.insert("tstop", num(stop * 1e-12));
-        v.insert("measures", meas);
+        v.insert("measures", measures);
         v.insert("cap", format!("cl_{first_out}"));
-        analyses.push_str(&fill(&point_t, &v)?);
-        expect.push(Expect::Echo { key: format!("ramp_{i}"), value: pt.slew_ps * 1e-12 / span });
-        expect.push(Expect::Echo { key: format!("cl_{i}"), value: pt.load_ff * 1e-15 });
+        analyses.push_str(&fill(&point_template, &v)?);
+        expect.push(Expect::Echo { key: format!("ramp_{i}"), value: point.slew_ps * 1e-12 / span });
+        expect.push(Expect::Echo { key: format!("cl_{i}"), value: point.load_ff * 1e-15 });
         expect.push(Expect::LastTime { key: format!("tlast_{i}"), stop: stop * 1e-12 });
     }
+
+    // the deck
     let mut v = BTreeMap::new();
     v.insert("title", format!("{cell} pin {pin} {} side {}", edge.name(), crate::cells::state_label(state)));
     v.insert("setup", setup.text.clone());
     v.insert("netlist", netlist.display().to_string());
     v.insert("pin", pin.to_string());
-    v.insert("v_start", num(v0));
-    v.insert("v_end", num(v1));
+    v.insert("v_start", num(v_start));
+    v.insert("v_end", num(v_end));
     v.insert("td", num(TD_PS * 1e-12));
     v.insert("span", format!("{span}"));
     v.insert("side_sources", side);
@@ -293,8 +301,8 @@ pub struct MatchPoint {
 /// to settle, only drv's crossing.
 pub const MATCH_SETTLE_PS_PER_FF: f64 = 20.0;
 
-/// A match deck. `pin_edge` is the edge at drv, the pin (DR-8); the driver's input moves the
-/// other way. Result keys: d_<i> (driver input to drv), t_<i> (drv transition).
+/// A match deck. `pin_edge` is the edge at drv, the pin; the driver's input moves the other way.
+/// Result keys: d_<i> (driver input to drv), t_<i> (drv transition).
 pub fn match_deck(
     setup: &Setup,
     steps: &StepTable,
@@ -306,7 +314,9 @@ pub fn match_deck(
 ) -> Result<Deck> {
     let span = setup.th.span()?;
     let in_edge = pin_edge.other();
-    let (v0, v1) = if in_edge == Edge::Rise { (0.0, setup.vdd) } else { (setup.vdd, 0.0) };
+    let (v_start, v_end) = if in_edge == Edge::Rise { (0.0, setup.vdd) } else { (setup.vdd, 0.0) };
+
+    // the load on drv
     let (load_lines, param, cap, label) = match load {
         MatchLoad::Cap => ("cx drv 0 'cx'\n".to_string(), "cx", "cx".to_string(), "cx".to_string()),
         MatchLoad::Pin { cell, ports, pin, state, outputs } => {
@@ -331,43 +341,47 @@ pub fn match_deck(
             (s, "cl", format!("cl_{first}"), format!("{cell} {pin} {}", crate::cells::state_label(state)))
         }
     };
-    let point_t = read_template("match-point.sp")?;
-    let (tf, tt) = setup.th.slew(pin_edge);
+
+    // one analysis per point
+    let point_template = read_template("match-point.sp")?;
+    let (from, to) = setup.th.slew(pin_edge);
     let mut analyses = String::new();
     let mut expect = Vec::new();
-    for (i, pt) in points.iter().enumerate() {
+    for (i, point) in points.iter().enumerate() {
         let load_for_stop = match load {
-            MatchLoad::Cap => pt.value_ff,
+            MatchLoad::Cap => point.value_ff,
             MatchLoad::Pin { .. } => 2.0,
         };
-        let stop = stop_ps(pt.slew_ps, span, load_for_stop, MATCH_SETTLE_PS_PER_FF);
+        let stop = stop_ps(point.slew_ps, span, load_for_stop, MATCH_SETTLE_PS_PER_FF);
         let mut v = BTreeMap::new();
         v.insert("i", i.to_string());
-        v.insert("slew", num(pt.slew_ps * 1e-12));
+        v.insert("slew", num(point.slew_ps * 1e-12));
         v.insert("param", param.to_string());
-        v.insert("value", num(pt.value_ff * 1e-15));
-        v.insert("tstep", num(steps.step(pt.slew_ps)? * 1e-12));
+        v.insert("value", num(point.value_ff * 1e-15));
+        v.insert("tstep", num(steps.step(point.slew_ps)? * 1e-12));
         v.insert("tstop", num(stop * 1e-12));
-        v.insert("v_in_mid", setup.v(setup.th.input(in_edge)));
-        v.insert("v_out_mid", setup.v(setup.th.output(pin_edge)));
+        v.insert("v_in_mid", setup.volts(setup.th.input(in_edge)));
+        v.insert("v_out_mid", setup.volts(setup.th.output(pin_edge)));
         v.insert("in_edge", in_edge.name().to_string());
         v.insert("out_edge", pin_edge.name().to_string());
-        v.insert("v_t_from", setup.v(tf));
-        v.insert("v_t_to", setup.v(tt));
+        v.insert("v_t_from", setup.volts(from));
+        v.insert("v_t_to", setup.volts(to));
         v.insert("cap", cap.clone());
-        analyses.push_str(&fill(&point_t, &v)?);
+        analyses.push_str(&fill(&point_template, &v)?);
         expect.push(Expect::Key(format!("d_{i}")));
         expect.push(Expect::Key(format!("t_{i}")));
-        expect.push(Expect::Echo { key: format!("ramp_{i}"), value: pt.slew_ps * 1e-12 / span });
-        expect.push(Expect::Echo { key: format!("c_{i}"), value: pt.value_ff * 1e-15 });
+        expect.push(Expect::Echo { key: format!("ramp_{i}"), value: point.slew_ps * 1e-12 / span });
+        expect.push(Expect::Echo { key: format!("c_{i}"), value: point.value_ff * 1e-15 });
         expect.push(Expect::LastTime { key: format!("tlast_{i}"), stop: stop * 1e-12 });
     }
+
+    // the deck
     let mut v = BTreeMap::new();
     v.insert("title", format!("driver {driver}, pin edge {}, load {label}", pin_edge.name()));
     v.insert("setup", setup.text.clone());
     v.insert("netlist", netlist.display().to_string());
-    v.insert("v_start", num(v0));
-    v.insert("v_end", num(v1));
+    v.insert("v_start", num(v_start));
+    v.insert("v_end", num(v_end));
     v.insert("td", num(TD_PS * 1e-12));
     v.insert("span", format!("{span}"));
     v.insert("driver", driver.to_string());
@@ -403,5 +417,103 @@ mod tests {
         let mut odd = th;
         odd.slew_upper_fall = 80.0;
         assert!(odd.span().is_err());
+    }
+
+    const GOOD: &str = "[arc]\nslew_ps = [5, 20]\nstep_ps = [1, 2]\n[match]\nslew_ps = [5]\nstep_ps = [0.2]\n";
+
+    // the steps file `text` in a folder of its own, read back
+    fn read_text(name: &str, text: &str) -> Result<Steps> {
+        let dir = std::env::temp_dir().join(format!("ledger-farad-steps-{}-{name}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let path = dir.join("steps.toml");
+        std::fs::write(&path, text).unwrap();
+        let steps = read_steps(&path);
+        std::fs::remove_dir_all(&dir).unwrap();
+        steps
+    }
+
+    #[test]
+    fn read_steps_reads_both_tables() {
+        let steps = read_text("good", GOOD).unwrap();
+        assert_eq!(steps.arc.step_ps, vec![1.0, 2.0]);
+        assert_eq!(steps.match_.slew_ps, vec![5.0]);
+        assert_eq!(steps.match_.step(320.0).unwrap(), 0.2);
+    }
+
+    #[test]
+    fn read_steps_refuses_missing_and_garbled_files() {
+        let missing = std::env::temp_dir().join(format!("ledger-farad-steps-{}-none/steps.toml", std::process::id()));
+        let msg = format!("{:#}", read_steps(&missing).unwrap_err());
+        assert!(msg.contains("reading") && msg.contains("steps.toml"), "{msg}");
+
+        let garbled = [
+            ("no-match", "[arc]\nslew_ps = [5]\nstep_ps = [1]\n"),
+            ("no-arc", "[match]\nslew_ps = [5]\nstep_ps = [1]\n"),
+            ("empty", ""),
+            ("unequal", "[arc]\nslew_ps = [5, 20]\nstep_ps = [1]\n[match]\nslew_ps = [5]\nstep_ps = [0.2]\n"),
+            ("unequal-match", "[arc]\nslew_ps = [5]\nstep_ps = [1]\n[match]\nslew_ps = [5]\nstep_ps = [0.2, 0.5]\n"),
+            ("no-points", "[arc]\nslew_ps = []\nstep_ps = []\n[match]\nslew_ps = [5]\nstep_ps = [0.2]\n"),
+            ("word", "[arc]\nslew_ps = [5, 20]\nstep_ps = [1, two]\n[match]\nslew_ps = [5]\nstep_ps = [0.2]\n"),
+            ("string", "[arc]\nslew_ps = [5, \"20\"]\nstep_ps = [1, 2]\n[match]\nslew_ps = [5]\nstep_ps = [0.2]\n"),
+            ("zero", "[arc]\nslew_ps = [5]\nstep_ps = [0]\n[match]\nslew_ps = [5]\nstep_ps = [0.2]\n"),
+            ("nan", "[arc]\nslew_ps = [5]\nstep_ps = [nan]\n[match]\nslew_ps = [5]\nstep_ps = [0.2]\n"),
+            ("unknown", "[arc]\nslew_ps = [5]\nstep_ps = [1]\nstep = 2\n[match]\nslew_ps = [5]\nstep_ps = [0.2]\n"),
+        ];
+        for (name, text) in garbled {
+            assert!(read_text(name, text).is_err(), "{name} was read");
+        }
+    }
+
+    #[test]
+    fn read_steps_refuses_slews_out_of_order() {
+        let text = "[arc]\nslew_ps = [20, 5]\nstep_ps = [2, 1]\n[match]\nslew_ps = [5]\nstep_ps = [0.2]\n";
+        assert!(read_text("order", text).is_err());
+    }
+
+    // thresholds that differ per edge, so that a threshold taken from the wrong edge shows
+    fn setup() -> Setup {
+        let mut th = Thresholds::symmetric(50.0, 20.0, 80.0);
+        th.input_rise = 40.0;
+        th.input_fall = 60.0;
+        th.output_rise = 45.0;
+        th.output_fall = 55.0;
+        Setup::project(Path::new("/models/tt.pm"), Path::new("/models/bsimcmg.osdi"), 25.0, 1.0, th)
+    }
+
+    fn line<'a>(text: &'a str, start: &str) -> &'a str {
+        text.lines().find(|l| l.starts_with(start)).unwrap_or_else(|| panic!("no line starts with '{start}'"))
+    }
+
+    #[test]
+    fn match_deck_drives_the_pin_edge_from_the_other_input_edge() {
+        let steps = StepTable { slew_ps: vec![5.0], step_ps: vec![0.5] };
+        let point = [MatchPoint { slew_ps: 20.0, value_ff: 0.5 }];
+        let deck = |edge| match_deck(&setup(), &steps, Path::new("/netlists/x.sp"), "INVx1", &MatchLoad::Cap, edge, &point).unwrap();
+
+        // the pin rises: the driver's input falls from VDD
+        let rise = deck(Edge::Rise);
+        assert_eq!(rise.name, "match INVx1 rise cx");
+        assert!(line(&rise.text, "vin ").starts_with("vin n_in 0 pulse(1.000000000e0 0.000000000e0 "), "{}", rise.text);
+        assert_eq!(
+            line(&rise.text, "meas tran d_0 "),
+            "meas tran d_0 trig v(n_in) val=6.000000000e-1 fall=1 targ v(drv) val=4.500000000e-1 rise=1"
+        );
+        assert_eq!(
+            line(&rise.text, "meas tran t_0 "),
+            "meas tran t_0 trig v(drv) val=2.000000000e-1 rise=1 targ v(drv) val=8.000000000e-1 rise=1"
+        );
+
+        // the pin falls: the driver's input rises from 0
+        let fall = deck(Edge::Fall);
+        assert_eq!(fall.name, "match INVx1 fall cx");
+        assert!(line(&fall.text, "vin ").starts_with("vin n_in 0 pulse(0.000000000e0 1.000000000e0 "), "{}", fall.text);
+        assert_eq!(
+            line(&fall.text, "meas tran d_0 "),
+            "meas tran d_0 trig v(n_in) val=4.000000000e-1 rise=1 targ v(drv) val=5.500000000e-1 fall=1"
+        );
+        assert_eq!(
+            line(&fall.text, "meas tran t_0 "),
+            "meas tran t_0 trig v(drv) val=8.000000000e-1 fall=1 targ v(drv) val=2.000000000e-1 fall=1"
+        );
     }
 }

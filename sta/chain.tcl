@@ -1,5 +1,4 @@
-# Late and early analysis of the chain that `ledger-farad bench chain` writes as Verilog. The
-# bench names everything in the environment:
+# reads
 #   LF_LIBERTY   the merged Liberty of one flavour
 #   LF_VERILOG   the chain's netlist; LF_TOP its module
 #   LF_INPUT     the chain's input port; LF_OUTPUT its output port
@@ -8,8 +7,8 @@
 #   LF_SDF_MODE  write: time the chain, then write its delays as SDF to LF_SDF;
 #                read: read LF_SDF (written by a run in write mode) before timing the chain
 #   LF_SDF       the SDF file
-# Every line this script prints starts with `lf_`; the bench refuses any other line, so a
-# warning from OpenSTA fails the bench.
+# prints these lines and no other; the bench refuses any other line, so an OpenSTA warning
+# fails it
 #   lf_paths <max|min> <rise|fall> <count>
 #   lf_point <max|min> <rise|fall> <pin> <^|v> <arrival ps> <slew ps>
 #   lf_annotated <arcs> <annotated> <not annotated>   (read mode, before the paths)

@@ -1,13 +1,11 @@
-# ledger-farad fan-out bench (part of `ledger-farad bench chain`): late analysis of one driver
-# whose output net feeds many receivers' input pins, on the Verilog netlist the bench writes.
-# The bench names everything in the environment:
+# reads
 #   LF_LIBERTY   the merged Liberty of one flavour
 #   LF_VERILOG   the fan-out netlist; LF_TOP its module
 #   LF_INPUT     the driver's input port
 #   LF_OUTPUT    the output port of the receiver whose path is reported
 #   LF_SLEW_PS   input transition (10-90 %, ps); LF_LOAD_FF  load on every output port (fF)
-# Every line this script prints starts with `lf_`, in the lines of sta/chain.tcl; the bench
-# refuses any other line, so a warning from OpenSTA fails the bench.
+# prints these lines and no other; the bench refuses any other line, so an OpenSTA warning
+# fails it
 #   lf_paths max <rise|fall> <count>
 #   lf_point max <rise|fall> <pin> <^|v> <arrival ps> <slew ps>
 #   lf_done

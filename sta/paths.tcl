@@ -1,6 +1,5 @@
-# ledger-farad: the path printer that sta/chain.tcl and sta/fanout.tcl share. For each path
-# delay in `delays` (max, min or both) and each input edge it prints the path from `in` to `out`
-# as the benches read it:
+# prints, for each path delay of `delays` (max, min or both) and each input edge, the path from
+# `in` to `out`
 #   lf_paths <max|min> <rise|fall> <count>
 #   lf_point <max|min> <rise|fall> <pin> <^|v> <arrival ps> <slew ps>
 # A min path takes the pins' min slews, a max path their max slews.

@@ -1,10 +1,8 @@
-# ledger-farad map bench (architecture, section 6 "Yosys"): OpenSTA reads a written library and
-# the netlist that Yosys mapped on it, and reports its unconstrained paths (late analysis).
-# The bench names everything in the environment:
+# reads
 #   LF_LIBERTY  the merged Liberty of one flavour
 #   LF_VERILOG  the mapped netlist; LF_TOP its module
-# Every line this script prints starts with `lf_`; the bench refuses any other line, so a
-# warning from OpenSTA fails the bench.
+# prints these lines and no other; the bench refuses any other line, so an OpenSTA warning
+# fails it
 #   lf_path <startpoint> <endpoint> <arrival ps>
 #   lf_paths <count>
 #   lf_done

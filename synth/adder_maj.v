@@ -1,6 +1,3 @@
-// ledger-farad map bench (architecture, section 6 "Yosys"): a small combinational design that
-// synth/map.ys maps on each written library: a 4-bit ripple adder with carry in and out, and a
-// 3-input majority.
 module adder_maj (a, b, ci, s, co, x, y, z, m);
   input [3:0] a;
   input [3:0] b;

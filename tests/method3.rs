@@ -1,12 +1,7 @@
-//! Own tests of method 3, the delay-matched capacitance (architecture, sections 5.8 and 6;
-//! DR-2, DR-8, DR-10). The driver is the kit's INVx1_ASAP7_75t_R, extracted and rewritten by the
-//! project; the cells under test are the fixtures in tests/cases/method3/. Every test works in
-//! its own folder under the system temp folder, with its own cache.
-
 use ledger_farad::app::{project_setup, shipped_header};
 use ledger_farad::build::write_netlist;
 use ledger_farad::cells::Edge;
-use ledger_farad::methods::delay_match::{self, MatchCtx, PinCase, Target};
+use ledger_farad::methods::delay_match::{self, MatchContext, PinCase, Target};
 use ledger_farad::kit::{cell_name, Flavour, Kit};
 use ledger_farad::netlist::{extract, KitNetlist};
 use ledger_farad::pool::Pool;
@@ -21,6 +16,8 @@ const CL_FF: f64 = 1.0;
 mod common;
 use common::{root, work};
 
+/// The driver, the cells under test and a pool, in a folder of the test's own under the system
+/// temp folder, with its own cache.
 struct Bench {
     dir: PathBuf,
     setup: Setup,
@@ -34,41 +31,47 @@ struct Bench {
 }
 
 impl Bench {
-    /// The project's TT set-up of the RVT header, the calibrated steps, a pool of `jobs` with
-    /// its own cache, and a netlist file holding the driver and the fixture `fixture`.
+    /// The project's TT set-up of the RVT header, the calibrated steps, a pool of `jobs`, and a
+    /// netlist file holding the driver and the fixture `fixture`.
     fn new(name: &str, fixture: &str, jobs: usize) -> Bench {
-        let fx = std::fs::read_to_string(root().join("tests/cases/method3").join(fixture)).unwrap();
-        Bench::with(name, Flavour::R, &[], &fx, jobs)
+        let fixture_text = std::fs::read_to_string(root().join("tests/cases/method3").join(fixture)).unwrap();
+        Bench::with(name, Flavour::R, &[], &fixture_text, jobs)
     }
-    /// The same in flavour `fl`, the netlist holding the driver and the kit cells `cells`.
-    fn kit(name: &str, fl: Flavour, cells: &[&str], jobs: usize) -> Bench {
-        Bench::with(name, fl, cells, "", jobs)
+
+    /// The same in `flavour`, the netlist holding the driver and the kit cells `cells`.
+    fn kit(name: &str, flavour: Flavour, cells: &[&str], jobs: usize) -> Bench {
+        Bench::with(name, flavour, cells, "", jobs)
     }
-    fn with(name: &str, fl: Flavour, cells: &[&str], fixture: &str, jobs: usize) -> Bench {
+
+    fn with(name: &str, flavour: Flavour, cells: &[&str], fixture: &str, jobs: usize) -> Bench {
         let dir = work(name);
         let kit = Kit::from_env().unwrap();
-        let driver = cell_name("INVx1", fl);
-        let h = shipped_header(&kit, fl, &driver).unwrap();
-        let setup = project_setup(&kit, &h).unwrap();
+        let driver = cell_name("INVx1", flavour);
+        let header = shipped_header(&kit, flavour, &driver).unwrap();
+        let setup = project_setup(&kit, &header).unwrap();
         let steps = read_steps(&root().join("decks/steps.toml")).unwrap();
         let pool = Pool::new(&dir, jobs).unwrap();
-        let kitnet = KitNetlist::read(kit.netlist(fl).unwrap()).unwrap();
-        let drv = extract(&kitnet, &driver).unwrap();
-        let mut texts = vec![drv.text.clone()];
+
+        // netlists: the driver with the cells, and the driver alone
+        let kit_netlist = KitNetlist::read(kit.netlist(flavour).unwrap()).unwrap();
+        let driver_net = extract(&kit_netlist, &driver).unwrap();
+        let mut texts = vec![driver_net.text.clone()];
         let mut ports = Vec::new();
         for c in cells {
-            let net = extract(&kitnet, c).unwrap();
+            let net = extract(&kit_netlist, c).unwrap();
             texts.push(net.text);
             ports.push(net.ports);
         }
         texts.push(fixture.to_string());
         let refs: Vec<&str> = texts.iter().map(|t| t.as_str()).collect();
         let netlist = write_netlist(&dir.join("netlists"), name, &refs).unwrap();
-        let driver_netlist = write_netlist(&dir.join("netlists"), &driver, &[&drv.text]).unwrap();
+        let driver_netlist = write_netlist(&dir.join("netlists"), &driver, &[&driver_net.text]).unwrap();
         Bench { dir, setup, steps, pool, netlist, driver_netlist, driver, ports }
     }
-    fn ctx(&self) -> MatchCtx<'_> {
-        MatchCtx {
+
+
+    fn context(&self) -> MatchContext<'_> {
+        MatchContext {
             setup: &self.setup,
             steps: &self.steps.match_,
             pool: &self.pool,
@@ -78,6 +81,7 @@ impl Bench {
             counts: Default::default(),
         }
     }
+
     fn done(self) {
         std::fs::remove_dir_all(&self.dir).unwrap();
     }
@@ -131,7 +135,7 @@ fn cap_decks(pool: &Pool) -> Vec<CapDeck> {
     out
 }
 
-fn rel(got: f64, want: f64) -> f64 {
+fn relative(got: f64, want: f64) -> f64 {
     (got - want) / want
 }
 
@@ -140,10 +144,10 @@ fn rel(got: f64, want: f64) -> f64 {
 /// 0.5 %.
 #[test]
 fn two_slews_in_one_deck_return_plain_capacitors() {
-    const TOL: f64 = 0.005;
-    let t0 = Instant::now();
-    let b = Bench::new("m3-plain", "capcells.sp", 1);
-    let ctx = b.ctx();
+    const TOLERANCE: f64 = 0.005;
+    let started = Instant::now();
+    let bench = Bench::new("m3-plain", "capcells.sp", 1);
+    let context = bench.context();
     let cells = [("CAPCELL_0P3", 0.3), ("CAPCELL_0P9", 0.9)];
     let points = [(5.0, CL_FF), (80.0, CL_FF)];
     let mut cases = Vec::new();
@@ -152,25 +156,30 @@ fn two_slews_in_one_deck_return_plain_capacitors() {
             cases.push(case(cell, e));
         }
     }
-    let caps = delay_match::method3(&ctx, &cases, &points).unwrap();
-    let counts = ctx.counts.take();
+
+    // each value against its plain capacitor
+    let caps = delay_match::method3(&context, &cases, &points).unwrap();
+    let counts = context.counts.take();
     eprintln!("{counts}");
     let mut worst: f64 = 0.0;
     for (c, row) in cases.iter().zip(&caps) {
         let want = cells.iter().find(|x| x.0 == c.cell).unwrap().1;
         for ((s, _), got) in points.iter().zip(row) {
-            let r = rel(*got, want);
+            let r = relative(*got, want);
             worst = worst.max(r.abs());
             eprintln!("{} {} slew {s} ps: method 3 {got:.5} fF, plain {want} fF, {:+.3} %", c.cell, c.edge.name(), r * 100.0);
-            assert!(r.abs() < TOL, "{} {} slew {s} ps: {got} fF against {want} fF", c.cell, c.edge.name());
+            assert!(r.abs() < TOLERANCE, "{} {} slew {s} ps: {got} fF against {want} fF", c.cell, c.edge.name());
         }
     }
+
+    // analyses by kind
     let values = cases.len() * points.len();
     let rungs = delay_match::rungs();
     assert_eq!(counts.values, values);
     assert_eq!((counts.pins.simulated, counts.pins.cached), (values, 0));
     assert_eq!((counts.curve.simulated, counts.curve.cached), (2 * points.len() * rungs.len(), 0));
     assert_eq!((counts.confirmations.simulated, counts.confirmations.cached), (values, 0));
+
     // pin_delays: one deck per case holds both slews; they are filed, so the same decks hit
     let decks: Vec<_> = cases
         .iter()
@@ -182,23 +191,24 @@ fn two_slews_in_one_deck_return_plain_capacitors() {
                 state: c.state.clone(),
                 outputs: c.outputs.clone(),
             };
-            let pts: Vec<MatchPoint> = points.iter().map(|(s, v)| MatchPoint { slew_ps: *s, value_ff: *v }).collect();
-            match_deck(&b.setup, &b.steps.match_, &b.netlist, &b.driver, &load, c.edge, &pts).unwrap()
+            let match_points: Vec<MatchPoint> = points.iter().map(|(s, v)| MatchPoint { slew_ps: *s, value_ff: *v }).collect();
+            match_deck(&bench.setup, &bench.steps.match_, &bench.netlist, &bench.driver, &load, c.edge, &match_points).unwrap()
         })
         .collect();
     for d in &decks {
         assert_eq!(d.text.lines().filter(|l| l.starts_with("tran ")).count(), points.len(), "{}", d.name);
     }
-    let (res, pool_counts) = b.pool.run(&decks).unwrap();
+    let (results, pool_counts) = bench.pool.run(&decks).unwrap();
     assert_eq!((pool_counts.run, pool_counts.cached), (0, cases.len()), "pin_delays ran one deck per case");
-    for (c, r) in cases.iter().zip(&res) {
+    for (c, r) in cases.iter().zip(&results) {
         eprintln!("{} {}: pin delay {:.3} ps at 5 ps, {:.3} ps at 80 ps", c.cell, c.edge.name(), r["d_0"] * 1e12, r["d_1"] * 1e12);
         assert!(r["d_1"] > r["d_0"], "the slower ramp gives the longer delay");
     }
+
     // the capacitor decks, as filed: one curve per slew and edge over the rungs; with one slot,
     // one confirmation deck per edge holds the four targets, two slews and two capacitors, each
     // set by alterparam then reset
-    let filed = cap_decks(&b.pool);
+    let filed = cap_decks(&bench.pool);
     let (curves, rest): (Vec<&CapDeck>, Vec<&CapDeck>) = filed.iter().partition(|d| d.caps == rungs);
     for d in &curves {
         assert_eq!((d.slews.len(), d.points), (1, rungs.len()), "a curve deck holds one slew over the rungs");
@@ -215,18 +225,19 @@ fn two_slews_in_one_deck_return_plain_capacitors() {
             assert!(d.caps.len() >= 2, "a confirmation deck holds both capacitors");
         }
     }
+
     let steps: usize = rest.iter().map(|d| d.points).sum::<usize>() - values;
     assert_eq!(steps, counts.secants.simulated, "secant steps filed and counted");
     eprintln!(
         "two_slews_in_one_deck_return_plain_capacitors: worst {:.3} % (tolerance {} %), {:.2} s",
         worst * 100.0,
-        TOL * 100.0,
-        t0.elapsed().as_secs_f64()
+        TOLERANCE * 100.0,
+        started.elapsed().as_secs_f64()
     );
-    b.done();
+    bench.done();
 }
 
-/// DR-8: C1 to ground and C2 to a node that steps from VDD to 0 only on the pin's rising
+/// C1 to ground and C2 to a node that steps from VDD to 0 only on the pin's rising
 /// edge. Rise and fall are named at the pin: method 3 gives rise above fall by at least C2/2;
 /// on the fall run C2's far side stays put, so fall is the plain C1 + C2 within 2 %. The
 /// fall fixture's rising edge is the control: C1 + C2 too.
@@ -234,28 +245,28 @@ fn two_slews_in_one_deck_return_plain_capacitors() {
 fn edge_asymmetric_fixture_gives_rise_above_fall() {
     const C1: f64 = 0.3;
     const C2: f64 = 0.2;
-    const TOL: f64 = 0.02;
-    let t0 = Instant::now();
-    let b = Bench::new("m3-edges", "edges.sp", 2);
-    let ctx = b.ctx();
+    const TOLERANCE: f64 = 0.02;
+    let started = Instant::now();
+    let bench = Bench::new("m3-edges", "edges.sp", 2);
+    let context = bench.context();
     let points = [(20.0, CL_FF)];
     let cases = [case("EDGECELL_RISE", Edge::Rise), case("EDGECELL_FALL", Edge::Fall), case("EDGECELL_FALL", Edge::Rise)];
-    let caps = delay_match::method3(&ctx, &cases, &points).unwrap();
+    let caps = delay_match::method3(&context, &cases, &points).unwrap();
     for (i, (s, _)) in points.iter().enumerate() {
-        let (rise, fall, ctrl) = (caps[0][i], caps[1][i], caps[2][i]);
+        let (rise, fall, control) = (caps[0][i], caps[1][i], caps[2][i]);
         eprintln!(
-            "slew {s} ps: rise {rise:.4} fF, fall {fall:.4} fF, rise - fall {:.4} fF (C2/2 = {:.3}); fixed-node rise {ctrl:.4} fF; C1 + C2 = {:.3}, C1 + 2 C2 = {:.3}",
+            "slew {s} ps: rise {rise:.4} fF, fall {fall:.4} fF, rise - fall {:.4} fF (C2/2 = {:.3}); fixed-node rise {control:.4} fF; C1 + C2 = {:.3}, C1 + 2 C2 = {:.3}",
             rise - fall,
             C2 / 2.0,
             C1 + C2,
             C1 + 2.0 * C2
         );
         assert!(rise - fall >= C2 / 2.0, "slew {s} ps: rise {rise} fF not above fall {fall} fF by C2/2");
-        assert!(rel(fall, C1 + C2).abs() < TOL, "slew {s} ps: fall {fall} fF against C1 + C2");
-        assert!(rel(ctrl, C1 + C2).abs() < TOL, "slew {s} ps: fixed-node rise {ctrl} fF against C1 + C2");
+        assert!(relative(fall, C1 + C2).abs() < TOLERANCE, "slew {s} ps: fall {fall} fF against C1 + C2");
+        assert!(relative(control, C1 + C2).abs() < TOLERANCE, "slew {s} ps: fixed-node rise {control} fF against C1 + C2");
     }
-    eprintln!("edge_asymmetric_fixture_gives_rise_above_fall: {:.2} s", t0.elapsed().as_secs_f64());
-    b.done();
+    eprintln!("edge_asymmetric_fixture_gives_rise_above_fall: {:.2} s", started.elapsed().as_secs_f64());
+    bench.done();
 }
 
 /// The bracket's ends and the resolution, at 20 ps on the rising edge. Inside:
@@ -264,32 +275,35 @@ fn edge_asymmetric_fixture_gives_rise_above_fall() {
 /// -0.01 fF (faster than no capacitor) are errors at the lower end.
 #[test]
 fn bracket_ends_and_resolution() {
-    let t0 = Instant::now();
-    let b = Bench::new("m3-limits", "limits.sp", 2);
-    let ctx = b.ctx();
+    let started = Instant::now();
+    let bench = Bench::new("m3-limits", "limits.sp", 2);
+    let context = bench.context();
     let points = [(20.0, CL_FF)];
-    let caps = delay_match::method3(&ctx, &[case("CAPCELL_7P5", Edge::Rise), case("CAPCELL_1AF", Edge::Rise)], &points).unwrap();
-    eprintln!("{}", ctx.counts.take());
-    let (c75, c1a) = (caps[0][0], caps[1][0]);
-    eprintln!("7.5 fF: method 3 {c75:.5} fF ({:+.4} %)", rel(c75, 7.5) * 100.0);
-    eprintln!("1 aF: method 3 {:.4} aF (settling step {:.4} aF)", c1a * 1e3, delay_match::SETTLE_FF * 1e3);
-    assert!(rel(c75, 7.5).abs() < 0.005, "7.5 fF: {c75}");
-    assert!((c1a - 1e-3).abs() <= delay_match::SETTLE_FF, "1 aF: {c1a} fF");
+    let caps = delay_match::method3(&context, &[case("CAPCELL_7P5", Edge::Rise), case("CAPCELL_1AF", Edge::Rise)], &points).unwrap();
+    eprintln!("{}", context.counts.take());
+    let (at_7p5, at_1af) = (caps[0][0], caps[1][0]);
+    eprintln!("7.5 fF: method 3 {at_7p5:.5} fF ({:+.4} %)", relative(at_7p5, 7.5) * 100.0);
+    eprintln!("1 aF: method 3 {:.4} aF (settling step {:.4} aF)", at_1af * 1e3, delay_match::SETTLE_FF * 1e3);
+    assert!(relative(at_7p5, 7.5).abs() < 0.005, "7.5 fF: {at_7p5}");
+    assert!((at_1af - 1e-3).abs() <= delay_match::SETTLE_FF, "1 aF: {at_1af} fF");
 
-    let msg = format!("{:#}", delay_match::method3(&ctx, &[case("CAPCELL_8P5", Edge::Rise)], &points).unwrap_err());
-    eprintln!("8.5 fF: {msg}");
-    assert!(msg.contains(&format!("{} fF gives", delay_match::BRACKET_FF)) && msg.contains("not above"), "{msg}");
+    // past the upper end
+    let message = format!("{:#}", delay_match::method3(&context, &[case("CAPCELL_8P5", Edge::Rise)], &points).unwrap_err());
+    eprintln!("8.5 fF: {message}");
+    assert!(message.contains(&format!("{} fF gives", delay_match::BRACKET_FF)) && message.contains("not above"), "{message}");
+
+    // past the lower end
     for cell in ["CAPCELL_1E21", "CAPCELL_NEG"] {
-        let r = delay_match::method3(&ctx, &[case(cell, Edge::Rise)], &points);
+        let r = delay_match::method3(&context, &[case(cell, Edge::Rise)], &points);
         if let Ok(c) = &r {
             eprintln!("{cell}: method 3 returned {:e} fF", c[0][0]);
         }
-        let msg = format!("{:#}", r.unwrap_err());
-        eprintln!("{cell}: {msg}");
-        assert!(msg.contains("lower end"), "{cell}: {msg}");
+        let message = format!("{:#}", r.unwrap_err());
+        eprintln!("{cell}: {message}");
+        assert!(message.contains("lower end"), "{cell}: {message}");
     }
-    eprintln!("bracket_ends_and_resolution: {:.2} s", t0.elapsed().as_secs_f64());
-    b.done();
+    eprintln!("bracket_ends_and_resolution: {:.2} s", started.elapsed().as_secs_f64());
+    bench.done();
 }
 
 /// `invert` against the 15-halving `bisect` on real targets: the driver's delay into pin A of
@@ -297,55 +311,61 @@ fn bracket_ends_and_resolution() {
 /// within 1 aF.
 #[test]
 fn invert_matches_bisection() {
-    const TOL_FF: f64 = 0.001;
-    let t0 = Instant::now();
+    const TOLERANCE_FF: f64 = 0.001;
+    let started = Instant::now();
     let mut worst: (f64, String) = (0.0, String::new());
     let mut n = 0;
-    for fl in [Flavour::R, Flavour::SL] {
-        let cell = cell_name("NAND2xp33", fl);
-        let b = Bench::kit(&format!("m3-invert-{}", fl.suffix()), fl, &[&cell], 2);
-        let ctx = b.ctx();
+    for flavour in [Flavour::R, Flavour::SL] {
+        let cell = cell_name("NAND2xp33", flavour);
+        let bench = Bench::kit(&format!("m3-invert-{}", flavour.suffix()), flavour, &[&cell], 2);
+        let context = bench.context();
         let points = [(5.0, CL_FF), (320.0, CL_FF)];
         let cases: Vec<PinCase> = [Edge::Rise, Edge::Fall]
             .into_iter()
             .map(|edge| PinCase {
                 cell: cell.clone(),
-                ports: b.ports[0].clone(),
+                ports: bench.ports[0].clone(),
                 pin: "A".to_string(),
                 state: [("B".to_string(), true)].into_iter().collect(),
                 outputs: vec!["Y".to_string()],
                 edge,
             })
             .collect();
-        let d = delay_match::pin_delays(&ctx, &cases, &points).unwrap();
+        let delays = delay_match::pin_delays(&context, &cases, &points).unwrap();
         let mut targets = Vec::new();
-        for (c, row) in cases.iter().zip(&d) {
-            for ((s, _), (dl, _)) in points.iter().zip(row) {
-                targets.push(Target { slew_ps: *s, edge: c.edge, delay_s: *dl });
+        for (c, row) in cases.iter().zip(&delays) {
+            for ((s, _), (delay, _)) in points.iter().zip(row) {
+                targets.push(Target { slew_ps: *s, edge: c.edge, delay_s: *delay });
             }
         }
-        ctx.counts.take();
-        let inv = delay_match::invert(&ctx, &targets).unwrap();
-        eprintln!("{cell} invert: {}", ctx.counts.take());
-        let bis = delay_match::bisect(&ctx, &targets).unwrap();
-        eprintln!("{cell} bisect: {}", ctx.counts.take());
-        for ((t, i), bb) in targets.iter().zip(&inv).zip(&bis) {
+        context.counts.take();
+
+        let inverted = delay_match::invert(&context, &targets).unwrap();
+        eprintln!("{cell} invert: {}", context.counts.take());
+        let bisected = delay_match::bisect(&context, &targets).unwrap();
+        eprintln!("{cell} bisect: {}", context.counts.take());
+        for ((t, by_invert), by_bisect) in targets.iter().zip(&inverted).zip(&bisected) {
             let label = format!("{cell} A {} slew {} ps", t.edge.name(), t.slew_ps);
-            eprintln!("{label}: pin delay {:.4} ps, invert {i:.5} fF, bisect {bb:.5} fF, difference {:+.4} aF", t.delay_s * 1e12, (i - bb) * 1e3);
-            if (i - bb).abs() >= worst.0 {
-                worst = ((i - bb).abs(), label.clone());
+            let difference = by_invert - by_bisect;
+            eprintln!(
+                "{label}: pin delay {:.4} ps, invert {by_invert:.5} fF, bisect {by_bisect:.5} fF, difference {:+.4} aF",
+                t.delay_s * 1e12,
+                difference * 1e3
+            );
+            if difference.abs() >= worst.0 {
+                worst = (difference.abs(), label.clone());
             }
-            assert!((i - bb).abs() <= TOL_FF, "{label}: invert {i} fF against bisect {bb} fF");
+            assert!(difference.abs() <= TOLERANCE_FF, "{label}: invert {by_invert} fF against bisect {by_bisect} fF");
             n += 1;
         }
-        b.done();
+        bench.done();
     }
     assert!(n >= 6, "only {n} targets");
     eprintln!(
         "invert_matches_bisection: {n} targets, largest difference {:.4} aF at {} (tolerance {} aF), {:.2} s",
         worst.0 * 1e3,
         worst.1,
-        TOL_FF * 1e3,
-        t0.elapsed().as_secs_f64()
+        TOLERANCE_FF * 1e3,
+        started.elapsed().as_secs_f64()
     );
 }

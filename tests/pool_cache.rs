@@ -1,19 +1,16 @@
-//! Own tests of the pool and the cache (architecture, sections 5.3 and 6; DR-2, DR-13).
-//! Every test works in its own folder under the system temp folder, with its own cache, so the
-//! tests run side by side; the pools share the machine-wide slots.
-
 use ledger_farad::app::{project_setup, shipped_header};
 use ledger_farad::deck::{fill, num, Deck, Expect};
 use ledger_farad::kit::{Flavour, Kit};
-use ledger_farad::pool::Pool;
+use ledger_farad::pool::{Pool, Progress, Span};
 use ledger_farad::sim::Setup;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
+use std::sync::Barrier;
 use std::time::{Duration, Instant};
 
 const DRIVER: &str = "INVx1_ASAP7_75t_R";
 
-/// Transient of the test decks: 0.1 ps step to 100 ps, ramp from 10 ps, 5 ps full ramp.
+// transient: 0.1 ps step to 100 ps, 5 ps full ramp from 10 ps
 const TSTEP: f64 = 0.1e-12;
 const TSTOP: f64 = 100e-12;
 const TD: f64 = 10e-12;
@@ -107,11 +104,11 @@ fn results_kept(pool: &Pool, deck: &Deck, key: &str) -> String {
     std::fs::read_to_string(p.join("results.txt")).unwrap_or_else(|e| panic!("no results.txt kept in {}: {e}", p.display()))
 }
 
-/// DR-13: the key hashes the model's bytes, not its path. One appended comment byte misses;
-/// the same bytes at another path hit.
+/// The key hashes the model's bytes, not its path: one appended comment byte misses, the same
+/// bytes at another path hit.
 #[test]
 fn changed_model_byte_misses_the_cache() {
-    let t0 = Instant::now();
+    let started = Instant::now();
     let dir = work("cache-model-byte");
     let kit = Kit::from_env().unwrap();
     let card = kit.model("tt").unwrap();
@@ -155,15 +152,15 @@ fn changed_model_byte_misses_the_cache() {
     let (res, counts) = pool.run(std::slice::from_ref(&db)).unwrap();
     assert_eq!((counts.run, counts.cached), (0, 1), "the same model at another path must hit");
     assert_eq!(res[0]["d_0"], first);
-    eprintln!("changed_model_byte_misses_the_cache: {:.2} s", t0.elapsed().as_secs_f64());
+    eprintln!("changed_model_byte_misses_the_cache: {:.2} s", started.elapsed().as_secs_f64());
     std::fs::remove_dir_all(&dir).unwrap();
 }
 
-/// DR-13 again, across pools: a pool made after the change (as the next process would be)
-/// misses too, and the old bytes at another path hit in that pool.
+/// A pool made after the change, as the next process would be, misses too, and the old bytes at
+/// another path hit in that pool.
 #[test]
 fn changed_model_byte_misses_the_cache_of_a_new_pool() {
-    let t0 = Instant::now();
+    let started = Instant::now();
     let dir = work("cache-model-byte-new-pool");
     let kit = Kit::from_env().unwrap();
     let card = kit.model("tt").unwrap();
@@ -188,21 +185,23 @@ fn changed_model_byte_misses_the_cache_of_a_new_pool() {
     std::fs::copy(&card, &b).unwrap();
     let (_, counts) = pool.run(&[rc_deck(&setup_with_model(&b), "rc model b", r, c)]).unwrap();
     assert_eq!((counts.run, counts.cached), (0, 1), "the same model at another path must hit");
-    eprintln!("changed_model_byte_misses_the_cache_of_a_new_pool: {:.2} s", t0.elapsed().as_secs_f64());
+    eprintln!("changed_model_byte_misses_the_cache_of_a_new_pool: {:.2} s", started.elapsed().as_secs_f64());
     std::fs::remove_dir_all(&dir).unwrap();
 }
 
-/// DR-2: a transient that aborts with "Timestep too small" while ngspice exits 0 and the
-/// partial plot yields a delay is rejected, kept for reading, and never cached.
+/// A transient that aborts with "Timestep too small" while ngspice exits 0 and the partial plot
+/// yields a delay is rejected, kept for reading, and never cached.
 #[test]
 fn aborted_transient_is_rejected_and_not_cached() {
-    let t0 = Instant::now();
+    let started = Instant::now();
     let dir = work("abort");
     let setup = kit_setup();
     let pool = Pool::new(&dir, 1).unwrap();
-    let tsw = 50e-12;
+
+    // a deck whose first transient aborts at the switch time
+    let switch_time = 50e-12;
     let mut v = common_fields(&setup, "aborting transient");
-    v.insert("tsw", num(tsw));
+    v.insert("tsw", num(switch_time));
     let text = fill(&template("abort.sp"), &v).unwrap();
     let d = deck(
         &setup,
@@ -215,6 +214,8 @@ fn aborted_transient_is_rejected_and_not_cached() {
             Expect::LastTime { key: "tlast_1".into(), stop: TSTOP },
         ],
     );
+
+    // refused, and nothing filed
     let key = pool.cache.key(&d).unwrap();
     let err = format!("{:#}", pool.run(std::slice::from_ref(&d)).unwrap_err());
     eprintln!("aborting deck: {err}");
@@ -222,6 +223,7 @@ fn aborted_transient_is_rejected_and_not_cached() {
     assert!(pool.cache.get(&key).unwrap().is_none(), "an aborted run is never cached");
     assert!(!pool.cache.dir.join(&key).exists());
     assert!(cache_is_empty(&pool));
+
     // what ngspice wrote: a plausible delay from the partial plot, and a last time point at
     // the abort, short of the stop
     let kept = ledger_farad::measure::parse_results(&results_kept(&pool, &d, &key)).unwrap();
@@ -232,20 +234,21 @@ fn aborted_transient_is_rejected_and_not_cached() {
         TSTOP * 1e12,
         kept["tlast_1"] * 1e12
     );
-    assert!((kept["tlast_0"] - tsw).abs() < 1e-3 * tsw, "the transient stopped at the switch time");
+    assert!((kept["tlast_0"] - switch_time).abs() < 1e-3 * switch_time, "the transient stopped at the switch time");
     assert!((kept["tlast_1"] - TSTOP).abs() < 1e-6 * TSTOP, "the second analysis ran to its stop");
-    // a second try runs again: nothing was filed
+
+    // a second try runs again, because nothing was filed
     assert!(pool.run(std::slice::from_ref(&d)).is_err());
     assert!(cache_is_empty(&pool));
-    eprintln!("aborted_transient_is_rejected_and_not_cached: {:.2} s", t0.elapsed().as_secs_f64());
+    eprintln!("aborted_transient_is_rejected_and_not_cached: {:.2} s", started.elapsed().as_secs_f64());
     std::fs::remove_dir_all(&dir).unwrap();
 }
 
-/// DR-2: `alter` then `reset` runs the netlist's capacitor, not the asked one; the echo shows
-/// it, and the run is rejected and not cached.
+/// `alter` then `reset` runs the netlist's capacitor, not the asked one. The echo shows it, and
+/// the run is rejected and not cached.
 #[test]
 fn echo_differing_from_the_request_is_rejected_and_not_cached() {
-    let t0 = Instant::now();
+    let started = Instant::now();
     let dir = work("echo");
     let setup = kit_setup();
     let pool = Pool::new(&dir, 1).unwrap();
@@ -275,14 +278,14 @@ fn echo_differing_from_the_request_is_rejected_and_not_cached() {
     eprintln!("kept results: c_0 {:e} F (asked {c_alter:e}), d_0 {:.4} ps", kept["c_0"], kept["d_0"] * 1e12);
     assert!(((kept["c_0"] - c) / c).abs() < 2e-5, "reset restored the netlist's capacitor");
     assert_rc("alter then reset", kept["d_0"], r, c);
-    eprintln!("echo_differing_from_the_request_is_rejected_and_not_cached: {:.2} s", t0.elapsed().as_secs_f64());
+    eprintln!("echo_differing_from_the_request_is_rejected_and_not_cached: {:.2} s", started.elapsed().as_secs_f64());
     std::fs::remove_dir_all(&dir).unwrap();
 }
 
-/// Section 5.4: an expected key the results lack fails the run, which is then not cached.
+/// An expected key the results lack fails the run, which is then not cached.
 #[test]
 fn missing_expected_key_is_rejected_and_not_cached() {
-    let t0 = Instant::now();
+    let started = Instant::now();
     let dir = work("missing-key");
     let setup = kit_setup();
     let pool = Pool::new(&dir, 1).unwrap();
@@ -303,60 +306,121 @@ fn missing_expected_key_is_rejected_and_not_cached() {
     assert_eq!((counts.run, counts.cached), (1, 0));
     assert_rc("control", res[0]["d_0"], r, c);
     assert!(pool.cache.get(&pool.cache.key(&good).unwrap()).unwrap().is_some());
-    eprintln!("missing_expected_key_is_rejected_and_not_cached: {:.2} s", t0.elapsed().as_secs_f64());
+    eprintln!("missing_expected_key_is_rejected_and_not_cached: {:.2} s", started.elapsed().as_secs_f64());
     std::fs::remove_dir_all(&dir).unwrap();
 }
 
-fn slot_file(k: usize) -> PathBuf {
-    std::env::temp_dir().join("ledger-farad-slots").join(format!("slot{k}.lock"))
+/// A pool of `jobs` whose slot files lie in `slots`, with its cache and run folders in `dir`.
+fn pool_on_slots(dir: &Path, jobs: usize, slots: &Path) -> Pool {
+    Pool::with_slots(dir, jobs, &dir.join("cache"), slots).unwrap()
 }
 
-/// DR-13: the slots are machine-wide. Two pools of one slot each, in two threads, run four
-/// decks each side by side and both return the right delays; the slot file is in the system
-/// temp folder.
-#[test]
-fn two_pools_share_the_machine_slots() {
-    let t0 = Instant::now();
-    let setup = kit_setup();
-    let dirs = [work("slots-pool-0"), work("slots-pool-1")];
+fn overlap(a: &Span, b: &Span) -> bool {
+    a.start < b.end && b.start < a.end
+}
+
+/// Two pools of one job each run four decks each at the same time, with their slot files in one
+/// folder or in two; the answer is each pool's run spans.
+fn two_pools_at_once(setup: &Setup, name: &str, shared: bool) -> [Vec<Span>; 2] {
+    let dirs = [work(&format!("{name}-pool-0")), work(&format!("{name}-pool-1"))];
+    let slots = [dirs[0].join("slots"), dirs[if shared { 0 } else { 1 }].join("slots")];
     let rs = [4e3, 8e3, 12e3, 16e3];
-    std::thread::scope(|s| {
-        let mut hs = Vec::new();
-        for (p, dir) in dirs.iter().enumerate() {
-            let setup = &setup;
-            hs.push(s.spawn(move || {
-                let pool = Pool::new(dir, 1).unwrap();
-                let c = (2 + p) as f64 * 0.5e-15;
-                let decks: Vec<Deck> = rs.iter().map(|r| rc_deck(setup, &format!("rc pool {p} r {r}"), *r, c)).collect();
-                let (res, counts) = pool.run(&decks).unwrap();
-                assert_eq!((counts.run, counts.cached), (4, 0));
-                for (r, x) in rs.iter().zip(&res) {
-                    assert_rc(&format!("pool {p}, R {r:.0} ohm, C {:.2} fF", c * 1e15), x["d_0"], *r, c);
-                }
-            }));
-        }
-        for h in hs {
-            h.join().unwrap();
-        }
+    let start = Barrier::new(2);
+    let spans = std::thread::scope(|s| {
+        let handles: Vec<_> = (0..2)
+            .map(|p| {
+                let (dir, slots, start) = (&dirs[p], &slots[p], &start);
+                s.spawn(move || {
+                    let pool = pool_on_slots(dir, 1, slots);
+                    let c = (2 + p) as f64 * 0.5e-15;
+                    let decks: Vec<Deck> =
+                        rs.iter().map(|r| rc_deck(setup, &format!("rc pool {p} r {r}"), *r, c)).collect();
+                    start.wait();
+                    let (res, counts) = pool.run(&decks).unwrap();
+                    assert_eq!((counts.run, counts.cached), (4, 0));
+                    for (r, x) in rs.iter().zip(&res) {
+                        assert_rc(&format!("pool {p}, R {r:.0} ohm, C {:.2} fF", c * 1e15), x["d_0"], *r, c);
+                    }
+                    pool.take_spans()
+                })
+            })
+            .collect();
+        let mut out = handles.into_iter().map(|h| h.join().unwrap());
+        [out.next().unwrap(), out.next().unwrap()]
     });
-    assert!(slot_file(0).is_file(), "no slot file {}", slot_file(0).display());
-    eprintln!("two_pools_share_the_machine_slots: {:.2} s", t0.elapsed().as_secs_f64());
     for d in dirs {
         std::fs::remove_dir_all(d).unwrap();
     }
+    spans
 }
 
-/// DR-13: a slot held elsewhere (here by this test, as by another process) makes a pool of one
-/// slot wait: its one deck takes at least as long as the slot is held.
+/// Two pools of one job on one slot file take turns: no run of one overlaps a run of the other.
+/// On two slot files, as a control, they do overlap.
+#[test]
+fn two_pools_contend_for_one_slot() {
+    let started = Instant::now();
+    let setup = kit_setup();
+
+    let [a, b] = two_pools_at_once(&setup, "one-slot", true);
+    assert_eq!((a.len(), b.len()), (4, 4));
+    let crossed: Vec<_> =
+        a.iter().flat_map(|x| b.iter().filter(move |y| overlap(x, y)).map(move |y| (&x.deck, &y.deck))).collect();
+    assert!(crossed.is_empty(), "runs of two pools overlapped on one slot: {crossed:?}");
+    let first = a.iter().chain(&b).map(|s| s.start).min().unwrap();
+    let last = a.iter().chain(&b).map(|s| s.end).max().unwrap();
+    let busy: Duration = a.iter().chain(&b).map(|s| s.end - s.start).sum();
+    eprintln!("one slot: 8 runs, {:.3} s of ngspice in {:.3} s", busy.as_secs_f64(), (last - first).as_secs_f64());
+
+    let [a, b] = two_pools_at_once(&setup, "two-slots", false);
+    assert!(
+        a.iter().any(|x| b.iter().any(|y| overlap(x, y))),
+        "the pools never ran side by side on two slots, so the contention above shows nothing"
+    );
+    eprintln!("two_pools_contend_for_one_slot: {:.2} s", started.elapsed().as_secs_f64());
+}
+
+/// A pool of two jobs runs two decks at a time: its runs overlap, on slot files 0 and 1.
+#[test]
+fn two_jobs_run_side_by_side() {
+    let setup = kit_setup();
+    let dir = work("two-jobs");
+    let slots = dir.join("slots");
+    let pool = pool_on_slots(&dir, 2, &slots);
+    let rs = [4e3, 6e3, 8e3, 10e3, 12e3, 14e3];
+    let decks: Vec<Deck> = rs.iter().map(|r| rc_deck(&setup, &format!("rc r {r}"), *r, 1e-15)).collect();
+    let (res, _) = pool.run(&decks).unwrap();
+    for (r, x) in rs.iter().zip(&res) {
+        assert_rc(&format!("two jobs, R {r:.0} ohm"), x["d_0"], *r, 1e-15);
+    }
+    let spans = pool.take_spans();
+    assert_eq!(spans.len(), 6);
+    assert!(spans.iter().enumerate().any(|(i, x)| spans[i + 1..].iter().any(|y| overlap(x, y))), "no two runs overlapped");
+    for k in 0..2 {
+        assert!(slots.join(format!("slot{k}.lock")).is_file(), "no slot file {k}");
+    }
+    assert!(!slots.join("slot2.lock").exists(), "a pool of two jobs used a third slot");
+    drop(pool);
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+fn hold_slot(slots: &Path, k: usize) -> std::fs::File {
+    std::fs::create_dir_all(slots).unwrap();
+    let f = std::fs::File::options().create(true).truncate(false).write(true).open(slots.join(format!("slot{k}.lock"))).unwrap();
+    f.lock().unwrap();
+    f
+}
+
+/// A slot held elsewhere (here by this test, as by another process) makes a pool of one slot
+/// wait: its one deck takes at least as long as the slot is held.
 #[test]
 fn a_held_slot_makes_the_pool_wait() {
     const HOLD: Duration = Duration::from_millis(1500);
     let setup = kit_setup();
     let dir = work("slots-held");
-    let pool = Pool::new(&dir, 1).unwrap();
+    let slots = dir.join("slots");
+    let pool = pool_on_slots(&dir, 1, &slots);
     let d = rc_deck(&setup, "rc behind a held slot", 10e3, 1e-15);
-    let f = std::fs::File::options().create(true).truncate(false).write(true).open(slot_file(0)).unwrap();
-    f.lock().unwrap();
+    let f = hold_slot(&slots, 0);
     let took = std::thread::scope(|s| {
         let h = s.spawn(|| {
             let t = Instant::now();
@@ -372,5 +436,145 @@ fn a_held_slot_makes_the_pool_wait() {
     eprintln!("a_held_slot_makes_the_pool_wait: slot held {:.2} s, the pool's run took {:.2} s", HOLD.as_secs_f64(), took.as_secs_f64());
     // the thread starts a few ms after the lock is taken
     assert!(took >= HOLD - Duration::from_millis(100), "the pool ran while its slot was held");
+    drop(pool);
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+/// A pool of two jobs whose slot 0 is held runs at once on slot 1.
+#[test]
+fn a_pool_takes_a_free_slot_past_a_held_one() {
+    const HOLD: Duration = Duration::from_secs(5);
+    let setup = kit_setup();
+    let dir = work("slots-free");
+    let slots = dir.join("slots");
+    let pool = pool_on_slots(&dir, 2, &slots);
+    let d = rc_deck(&setup, "rc past a held slot", 10e3, 1e-15);
+    let f = hold_slot(&slots, 0);
+    let took = std::thread::scope(|s| {
+        let h = s.spawn(|| {
+            let t = Instant::now();
+            let (res, _) = pool.run(std::slice::from_ref(&d)).unwrap();
+            assert_rc("past a held slot", res[0]["d_0"], 10e3, 1e-15);
+            t.elapsed()
+        });
+        // released after HOLD at the latest, so that a wrong pool ends too
+        let t = Instant::now();
+        while !h.is_finished() && t.elapsed() < HOLD {
+            std::thread::sleep(Duration::from_millis(10));
+        }
+        f.unlock().unwrap();
+        h.join().unwrap()
+    });
+    eprintln!("a_pool_takes_a_free_slot_past_a_held_one: {:.2} s with slot 0 held", took.as_secs_f64());
+    assert!(took < HOLD, "the pool waited for the held slot with another free");
+    drop(pool);
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+fn run_folders(pool: &Pool) -> Vec<PathBuf> {
+    match std::fs::read_dir(&pool.runs) {
+        Ok(entries) => entries.map(|e| e.unwrap().path()).collect(),
+        Err(_) => Vec::new(),
+    }
+}
+
+/// A run that ends well leaves no folder, and the pool's own folder goes with the pool.
+#[test]
+fn good_runs_leave_no_run_folder() {
+    let setup = kit_setup();
+    let dir = work("runs-good");
+    let pool = pool_on_slots(&dir, 2, &dir.join("slots"));
+    let decks: Vec<Deck> = (1..=3).map(|k| rc_deck(&setup, &format!("rc {k}"), k as f64 * 3e3, 1e-15)).collect();
+    pool.run(&decks).unwrap();
+    assert_eq!(run_folders(&pool), Vec::<PathBuf>::new());
+    let runs = pool.runs.clone();
+    drop(pool);
+    assert!(!runs.exists(), "{} outlived its pool", runs.display());
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+/// A failed run's folder is kept, named in the error, beside no folder of the good run before it,
+/// and the pool's folder outlives the pool.
+#[test]
+fn a_failed_run_keeps_its_folder() {
+    let setup = kit_setup();
+    let dir = work("runs-failed");
+    let pool = pool_on_slots(&dir, 1, &dir.join("slots"));
+    let good = rc_deck(&setup, "rc", 10e3, 1e-15);
+    let mut bad = rc_deck(&setup, "rc missing t_0", 20e3, 1e-15);
+    bad.expect.push(Expect::Key("t_0".into()));
+    let err = format!("{:#}", pool.run(&[good, bad]).unwrap_err());
+    eprintln!("failed run: {err}");
+
+    let kept = run_folders(&pool);
+    assert_eq!(kept.len(), 1, "one run folder kept: {kept:?}");
+    assert!(kept[0].join("deck.sp").is_file() && kept[0].join("ngspice.log").is_file());
+    assert!(err.contains(&kept[0].display().to_string()), "the error names {}: {err}", kept[0].display());
+    let runs = pool.runs.clone();
+    drop(pool);
+    assert!(runs.join(kept[0].file_name().unwrap()).is_dir(), "the failed run's folder went with the pool");
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+/// Every deck passed counts in the progress: planned when its batch arrives, done when it is run
+/// or found in the cache, hits apart. The pool lists the keys of every deck passed, in order.
+#[test]
+fn progress_and_keys_of_hits_and_runs() {
+    let setup = kit_setup();
+    let dir = work("progress");
+    let pool = pool_on_slots(&dir, 2, &dir.join("slots"));
+    let progress = Progress::with_target(1, indicatif::ProgressDrawTarget::hidden());
+    pool.set_progress(Some(&progress));
+    progress.cell_started("rc");
+    let a = rc_deck(&setup, "rc a", 3e3, 1e-15);
+    let b = rc_deck(&setup, "rc b", 6e3, 1e-15);
+    let (key_a, key_b) = (pool.cache.key(&a).unwrap(), pool.cache.key(&b).unwrap());
+    assert_ne!(key_a, key_b);
+
+    pool.run(std::slice::from_ref(&a)).unwrap();
+    let t = progress.tally();
+    assert_eq!((t.decks_planned, t.decks_done, t.hits), (1, 1, 0));
+
+    let (_, counts) = pool.run(&[b.clone(), a.clone()]).unwrap();
+    assert_eq!((counts.run, counts.cached), (1, 1));
+    let t = progress.tally();
+    assert_eq!((t.decks_planned, t.decks_done, t.hits), (3, 3, 1));
+    assert_eq!(pool.take_keys(), vec![key_a.clone(), key_b.clone(), key_a.clone()]);
+    assert_eq!(pool.take_keys(), Vec::<String>::new(), "taken keys are gone");
+
+    // a failing batch: its keys are listed, its planned decks are not all done
+    let mut bad = rc_deck(&setup, "rc missing t_0", 9e3, 1e-15);
+    bad.expect.push(Expect::Key("t_0".into()));
+    let key_bad = pool.cache.key(&bad).unwrap();
+    assert!(pool.run(&[b, bad]).is_err());
+    let t = progress.tally();
+    assert_eq!((t.decks_planned, t.decks_done, t.hits), (5, 4, 2));
+    assert_eq!(pool.take_keys(), vec![key_b, key_bad]);
+
+    progress.finish();
+    assert_eq!(progress.tally().cells_done, 1);
+    pool.set_progress(None);
+    drop(pool);
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+#[test]
+fn a_replaying_pool_answers_hits_and_fails_on_a_miss() {
+    let setup = kit_setup();
+    let dir = work("replay");
+    let filed = rc_deck(&setup, "rc filed", 3e3, 1e-15);
+    let unfiled = rc_deck(&setup, "rc unfiled", 5e3, 1e-15);
+    let pool = pool_on_slots(&dir, 1, &dir.join("slots"));
+    let (first, _) = pool.run(std::slice::from_ref(&filed)).unwrap();
+    drop(pool);
+
+    // the filed deck comes back whole, the unfiled one fails by name and is not run
+    let replay = pool_on_slots(&dir, 1, &dir.join("slots")).replaying();
+    let (again, counts) = replay.run(std::slice::from_ref(&filed)).unwrap();
+    assert_eq!((counts.run, counts.cached), (0, 1));
+    assert_eq!(again[0].get("d_0"), first[0].get("d_0"));
+    let e = format!("{:#}", replay.run(&[filed.clone(), unfiled.clone()]).unwrap_err());
+    assert!(e.contains("rc unfiled") && e.contains("not in the cache"), "{e}");
+    assert!(replay.cache.get(&replay.cache.key(&unfiled).unwrap()).unwrap().is_none());
     std::fs::remove_dir_all(&dir).unwrap();
 }

@@ -1,8 +1,4 @@
-//! The library header read from a shipped Liberty file (units, thresholds, nominal PVT,
-//! operating conditions, voltage map), the shipped input pin capacitances, and which shipped
-//! file holds a cell (architecture, sections 2 and 5.11). Every field is required.
-
-use super::reader::{read_text, Group, Value};
+use super::reader::{read_text, value_text, values_text, Group, Value};
 use crate::kit::{Flavour, Kit};
 use anyhow::{anyhow, bail, Result};
 use std::path::PathBuf;
@@ -60,7 +56,7 @@ pub const THRESHOLDS: [&str; 8] = [
 ];
 
 /// The header's simple attributes and capacitive_load_unit: each may appear once only.
-const SIMPLE_FIELDS: [&str; 20] = [
+const SINGLE_FIELDS: [&str; 20] = [
     "delay_model",
     "time_unit",
     "capacitive_load_unit",
@@ -83,7 +79,7 @@ const SIMPLE_FIELDS: [&str; 20] = [
     "default_operating_conditions",
 ];
 
-fn text_attr(lib: &Group, name: &str) -> Result<String> {
+fn text_attribute(lib: &Group, name: &str) -> Result<String> {
     let s = lib.str(name)?.trim().to_string();
     if s.is_empty() {
         bail!("{}: attribute '{name}' is empty", lib.title());
@@ -91,12 +87,35 @@ fn text_attr(lib: &Group, name: &str) -> Result<String> {
     Ok(s)
 }
 
+/// capacitive_load_unit as (factor, unit).
+fn load_unit(lib: &Group) -> Result<(f64, String)> {
+    let title = lib.title();
+    let values = lib
+        .complex("capacitive_load_unit")
+        .ok_or_else(|| anyhow!("{title}: attribute 'capacitive_load_unit' is missing"))?;
+    match values {
+        [v, Value::Word(u)] | [v, Value::Str(u)] => match v.as_num() {
+            Some(x) => Ok((x, u.clone())),
+            None => bail!(
+                "{title}: capacitive_load_unit: {} is not a number",
+                value_text(v)
+            ),
+        },
+        _ => bail!(
+            "{title}: capacitive_load_unit {} is not (number, unit)",
+            values_text(values)
+        ),
+    }
+}
+
 /// The header of a library group. A missing or garbled field fails naming it.
 pub fn header_of(lib: &Group) -> Result<Header> {
     if lib.kind != "library" {
-        bail!("header_of: '{}' is not a library group", lib.title());
+        bail!("'{}' is not a library group", lib.title());
     }
-    for name in SIMPLE_FIELDS {
+
+    // each field at most once
+    for name in SINGLE_FIELDS {
         let n = lib.attrs.iter().filter(|a| a.name() == name).count();
         if n > 1 {
             bail!("{}: attribute '{name}' appears {n} times", lib.title());
@@ -107,43 +126,42 @@ pub fn header_of(lib: &Group) -> Result<Header> {
         _ => bail!("library group has no single name: {}", lib.title()),
     };
     let title = lib.title();
-
-    let clu = lib
-        .complex("capacitive_load_unit")
-        .ok_or_else(|| anyhow!("{title}: attribute 'capacitive_load_unit' is missing"))?;
-    let capacitive_load_unit = match clu {
-        [v, Value::Word(u)] | [v, Value::Str(u)] => match v.as_num() {
-            Some(x) => (x, u.clone()),
-            None => bail!("{title}: capacitive_load_unit: '{v:?}' is not a number"),
-        },
-        _ => bail!("{title}: capacitive_load_unit is not (number, unit): {clu:?}"),
-    };
+    let capacitive_load_unit = load_unit(lib)?;
 
     let mut voltage_map = Vec::new();
-    for vals in lib.complexes("voltage_map") {
-        match vals {
+    for values in lib.complexes("voltage_map") {
+        match values {
             [n, v] => {
-                let name = n
-                    .text()
-                    .ok_or_else(|| anyhow!("{title}: voltage_map name is not text: {vals:?}"))?;
-                let volt = v
-                    .as_num()
-                    .ok_or_else(|| anyhow!("{title}: voltage_map ({name}, ...) is not a number"))?;
-                voltage_map.push((name.to_string(), volt));
+                let name = n.text().ok_or_else(|| {
+                    anyhow!(
+                        "{title}: voltage_map {}: the name is not text",
+                        values_text(values)
+                    )
+                })?;
+                let volts = v.as_num().ok_or_else(|| {
+                    anyhow!(
+                        "{title}: voltage_map {}: the voltage is not a number",
+                        values_text(values)
+                    )
+                })?;
+                voltage_map.push((name.to_string(), volts));
             }
-            _ => bail!("{title}: voltage_map is not (name, voltage): {vals:?}"),
+            _ => bail!(
+                "{title}: voltage_map {} is not (name, voltage)",
+                values_text(values)
+            ),
         }
     }
     if voltage_map.is_empty() {
         bail!("{title}: attribute 'voltage_map' is missing");
     }
 
-    let default_operating_conditions = text_attr(lib, "default_operating_conditions")?;
-    let ocs: Vec<&Group> = lib
+    let default_operating_conditions = text_attribute(lib, "default_operating_conditions")?;
+    let named: Vec<&Group> = lib
         .groups_of("operating_conditions")
         .filter(|g| g.args.first() == Some(&default_operating_conditions))
         .collect();
-    let oc = match ocs.as_slice() {
+    let conditions = match named.as_slice() {
         [g] => g,
         [] => bail!(
             "{title}: operating_conditions ({default_operating_conditions}), named by \
@@ -153,20 +171,20 @@ pub fn header_of(lib: &Group) -> Result<Header> {
     };
     let operating_conditions = OperatingConditions {
         name: default_operating_conditions.clone(),
-        process: oc.num("process")?,
-        voltage: oc.num("voltage")?,
-        temperature: oc.num("temperature")?,
+        process: conditions.num("process")?,
+        voltage: conditions.num("voltage")?,
+        temperature: conditions.num("temperature")?,
     };
 
     Ok(Header {
         library,
-        delay_model: text_attr(lib, "delay_model")?,
-        time_unit: text_attr(lib, "time_unit")?,
+        delay_model: text_attribute(lib, "delay_model")?,
+        time_unit: text_attribute(lib, "time_unit")?,
         capacitive_load_unit,
-        voltage_unit: text_attr(lib, "voltage_unit")?,
-        current_unit: text_attr(lib, "current_unit")?,
-        pulling_resistance_unit: text_attr(lib, "pulling_resistance_unit")?,
-        leakage_power_unit: text_attr(lib, "leakage_power_unit")?,
+        voltage_unit: text_attribute(lib, "voltage_unit")?,
+        current_unit: text_attribute(lib, "current_unit")?,
+        pulling_resistance_unit: text_attribute(lib, "pulling_resistance_unit")?,
+        leakage_power_unit: text_attribute(lib, "leakage_power_unit")?,
         input_threshold_pct_rise: lib.num("input_threshold_pct_rise")?,
         input_threshold_pct_fall: lib.num("input_threshold_pct_fall")?,
         output_threshold_pct_rise: lib.num("output_threshold_pct_rise")?,
@@ -228,7 +246,7 @@ impl Header {
 
     /// Femtofarads per capacitance unit: (1,ff) -> 1, (1,pf) -> 1000.
     pub fn cap_unit_ff(&self) -> Result<f64> {
-        cap_unit_ff(&self.capacitive_load_unit)
+        femtofarads_per_unit(&self.capacitive_load_unit)
     }
 
     /// Volts per voltage unit: "1V" -> 1, "1mV" -> 0.001.
@@ -265,6 +283,7 @@ impl Header {
     /// 1 V voltage unit, delay at 50 %, slew 10-90 %, no slew derating, VDD equal to
     /// nom_voltage and to the operating conditions, VSS at 0. Fails naming the value.
     pub fn check_supported(&self) -> Result<()> {
+        // units and thresholds
         if self.delay_model != "table_lookup" {
             bail!(
                 "delay_model '{}' is not supported (table_lookup)",
@@ -288,6 +307,8 @@ impl Header {
                 self.slew_derate_from_library
             );
         }
+
+        // supplies and operating conditions
         if self.nom_voltage.is_nan() || self.nom_voltage <= 0.0 {
             bail!("nom_voltage = {} is not a supply voltage", self.nom_voltage);
         }
@@ -302,28 +323,28 @@ impl Header {
         if vss != 0.0 {
             bail!("voltage_map VSS = {vss} is not 0");
         }
-        let oc = &self.operating_conditions;
-        if oc.voltage != self.nom_voltage {
+        let conditions = &self.operating_conditions;
+        if conditions.voltage != self.nom_voltage {
             bail!(
                 "operating_conditions ({}) voltage = {} differs from nom_voltage = {}",
-                oc.name,
-                oc.voltage,
+                conditions.name,
+                conditions.voltage,
                 self.nom_voltage
             );
         }
-        if oc.temperature != self.nom_temperature {
+        if conditions.temperature != self.nom_temperature {
             bail!(
                 "operating_conditions ({}) temperature = {} differs from nom_temperature = {}",
-                oc.name,
-                oc.temperature,
+                conditions.name,
+                conditions.temperature,
                 self.nom_temperature
             );
         }
-        if oc.process != self.nom_process {
+        if conditions.process != self.nom_process {
             bail!(
                 "operating_conditions ({}) process = {} differs from nom_process = {}",
-                oc.name,
-                oc.process,
+                conditions.name,
+                conditions.process,
                 self.nom_process
             );
         }
@@ -331,8 +352,8 @@ impl Header {
     }
 }
 
-fn cap_unit_ff(clu: &(f64, String)) -> Result<f64> {
-    let (x, u) = clu;
+fn femtofarads_per_unit(load_unit: &(f64, String)) -> Result<f64> {
+    let (x, u) = load_unit;
     if !(x.is_finite() && *x > 0.0) {
         bail!("capacitive_load_unit ({x},{u}): the factor is not positive");
     }
@@ -357,24 +378,8 @@ pub struct ShippedPin {
 /// library's capacitive_load_unit. Fails if the cell, a pin's direction or its capacitance
 /// is missing.
 pub fn shipped_pins(lib: &Group, cell: &str) -> Result<Vec<ShippedPin>> {
-    let clu = match lib.complex("capacitive_load_unit") {
-        Some([v, Value::Word(u)]) | Some([v, Value::Str(u)]) => match v.as_num() {
-            Some(x) => (x, u.clone()),
-            None => bail!(
-                "{}: capacitive_load_unit factor is not a number",
-                lib.title()
-            ),
-        },
-        Some(other) => bail!(
-            "{}: capacitive_load_unit is not (number, unit): {other:?}",
-            lib.title()
-        ),
-        None => bail!(
-            "{}: attribute 'capacitive_load_unit' is missing",
-            lib.title()
-        ),
-    };
-    let scale = cap_unit_ff(&clu)?;
+    let scale = femtofarads_per_unit(&load_unit(lib)?)?;
+
     let cells: Vec<&Group> = lib
         .groups_of("cell")
         .filter(|g| g.args.first().map(String::as_str) == Some(cell))
@@ -384,15 +389,16 @@ pub fn shipped_pins(lib: &Group, cell: &str) -> Result<Vec<ShippedPin>> {
         [] => bail!("{}: no cell ({cell})", lib.title()),
         _ => bail!("{}: cell ({cell}) appears more than once", lib.title()),
     };
+
     let mut out = Vec::new();
     for p in c.groups_of("pin") {
         if p.args.is_empty() {
             bail!("cell ({cell}): a pin group has no name");
         }
-        let dir = p
+        let direction = p
             .str("direction")
             .map_err(|e| anyhow!("cell ({cell}): {e}"))?;
-        if dir != "input" {
+        if direction != "input" {
             continue;
         }
         let cap = |name: &str| -> Result<Option<f64>> {
@@ -443,8 +449,8 @@ fn holds_cell(text: &str, cell: &str) -> bool {
 
 /// The one shipped Liberty file of a flavour and process corner that holds `cell (NAME)`.
 /// A text search of each decompressed file; none or more than one is an error.
-pub fn find_cell_lib(kit: &Kit, fl: Flavour, process: &str, cell: &str) -> Result<PathBuf> {
-    let libs = kit.shipped_libs(fl, process)?;
+pub fn find_cell_lib(kit: &Kit, flavour: Flavour, process: &str, cell: &str) -> Result<PathBuf> {
+    let libs = kit.shipped_libs(flavour, process)?;
     let mut hits = Vec::new();
     for p in &libs {
         let text = read_text(p)?;
@@ -456,7 +462,7 @@ pub fn find_cell_lib(kit: &Kit, fl: Flavour, process: &str, cell: &str) -> Resul
         1 => Ok(hits.remove(0)),
         0 => bail!(
             "no shipped Liberty of {} {process} holds cell ({cell}); searched {}",
-            fl.vt(),
+            flavour.vt(),
             libs.iter()
                 .map(|p| p.display().to_string())
                 .collect::<Vec<_>>()
@@ -508,7 +514,7 @@ mod tests {
         h.check_supported().unwrap();
     }
 
-    /// Each field removed or garbled in turn: header_of fails naming it.
+    // each field removed or garbled in turn
     #[test]
     fn a_missing_or_garbled_field_is_named() {
         let text = header_text();
@@ -570,86 +576,124 @@ mod tests {
         );
         let e = header_of(&parse(&t).unwrap()).unwrap_err().to_string();
         assert!(e.contains("nom_voltage") && e.contains("2 times"), "{e}");
-        // garbled capacitive_load_unit
-        let t = text.replace("capacitive_load_unit (1,pf);", "capacitive_load_unit (pf);");
+
+        // garbled lists name their values as written
+        for (from, to, says) in [
+            ("capacitive_load_unit (1,pf);", "capacitive_load_unit (pf);", "capacitive_load_unit (pf) is not"),
+            ("capacitive_load_unit (1,pf);", "capacitive_load_unit (x, pf);", "capacitive_load_unit: x is not a number"),
+            ("voltage_map (VDD, 0.7);", "voltage_map (VDD);", "voltage_map (VDD) is not"),
+            ("voltage_map (VDD, 0.7);", "voltage_map (VDD, high);", "voltage_map (VDD, high): the voltage"),
+            ("voltage_map (VDD, 0.7);", "voltage_map (1, 0.7);", "voltage_map (1, 0.7): the name"),
+        ] {
+            let t = text.replace(from, to);
+            let e = header_of(&parse(&t).unwrap()).unwrap_err().to_string();
+            assert!(e.contains(says), "want '{says}' in: {e}");
+        }
+
+        // the default operating conditions twice, an empty unit, not a library
+        let t = text.replace(
+            "default_operating_conditions : typ;",
+            "operating_conditions (typ) {\n    process : 1;\n  }\n  default_operating_conditions : typ;",
+        );
         let e = header_of(&parse(&t).unwrap()).unwrap_err().to_string();
-        assert!(e.contains("capacitive_load_unit"), "{e}");
+        assert!(e.contains("operating_conditions (typ) appears twice"), "{e}");
+        let t = text.replace("time_unit : \"1ns\";", "time_unit : \" \";");
+        let e = header_of(&parse(&t).unwrap()).unwrap_err().to_string();
+        assert!(e.contains("time_unit") && e.contains("empty"), "{e}");
+        let lib = parse(&text).unwrap();
+        let cell = lib.group("cell", "NAND2").unwrap();
+        assert!(header_of(cell).unwrap_err().to_string().contains("not a library"));
     }
 
     #[test]
-    fn units_and_support_checks() {
+    fn units_convert_and_a_unit_past_its_limits_fails() {
         let mut h = header_of(&case("header.lib")).unwrap();
-        for (u, ps) in [("1ps", 1.0), ("1ns", 1000.0), ("10ps", 10.0), ("1fs", 1e-3)] {
-            h.time_unit = u.to_string();
-            assert_eq!(h.time_unit_ps().unwrap(), ps, "{u}");
+
+        // time: a positive factor and fs, ps, ns or us
+        for (unit, ps) in [
+            ("1ps", 1.0),
+            ("1ns", 1000.0),
+            ("10ps", 10.0),
+            ("1fs", 1e-3),
+            ("0.001ps", 1e-3),
+        ] {
+            h.time_unit = unit.to_string();
+            assert_eq!(h.time_unit_ps().unwrap(), ps, "{unit}");
         }
-        for u in ["1s", "ps", "1 parsec", "-1ps"] {
-            h.time_unit = u.to_string();
-            assert!(h.time_unit_ps().is_err(), "{u}");
+        for unit in ["1s", "ps", "1 parsec", "-1ps", "0ps"] {
+            h.time_unit = unit.to_string();
+            assert!(h.time_unit_ps().is_err(), "{unit}");
             let e = h.check_supported().unwrap_err().to_string();
             assert!(e.contains("time_unit"), "{e}");
         }
         h.time_unit = "1ps".into();
-        for (c, ff) in [
-            ((1.0, "ff"), 1.0),
-            ((1.0, "pf"), 1000.0),
-            ((10.0, "ff"), 10.0),
+
+        // capacitance: a positive factor and ff or pf
+        for (factor, unit, ff) in [
+            (1.0, "ff", 1.0),
+            (1.0, "pf", 1000.0),
+            (10.0, "ff", 10.0),
+            (1e-3, "ff", 1e-3),
         ] {
-            h.capacitive_load_unit = (c.0, c.1.to_string());
+            h.capacitive_load_unit = (factor, unit.to_string());
             assert_eq!(h.cap_unit_ff().unwrap(), ff);
         }
-        h.capacitive_load_unit = (1.0, "nf".into());
-        assert!(h.cap_unit_ff().unwrap_err().to_string().contains("nf"));
-        h.capacitive_load_unit = (0.0, "ff".into());
-        assert!(h.cap_unit_ff().is_err());
+        for (factor, unit) in [(1.0, "nf"), (0.0, "ff"), (-1.0, "ff")] {
+            h.capacitive_load_unit = (factor, unit.to_string());
+            let e = h.cap_unit_ff().unwrap_err().to_string();
+            assert!(e.contains("capacitive_load_unit") && e.contains(unit), "{e}");
+        }
         h.capacitive_load_unit = (1.0, "ff".into());
-        h.check_supported().unwrap();
 
-        let base = h.clone();
-        let mut g = base.clone();
-        g.delay_model = "polynomial".into();
-        assert!(g
-            .check_supported()
-            .unwrap_err()
-            .to_string()
-            .contains("polynomial"));
-        let mut g = base.clone();
-        g.slew_lower_threshold_pct_rise = 20.0;
-        assert!(g
-            .check_supported()
-            .unwrap_err()
-            .to_string()
-            .contains("slew_lower_threshold_pct_rise = 20"));
-        let mut g = base.clone();
-        g.output_threshold_pct_fall = 40.0;
-        assert!(g
-            .check_supported()
-            .unwrap_err()
-            .to_string()
-            .contains("output_threshold_pct_fall"));
-        let mut g = base.clone();
-        g.voltage_unit = "1mV".into();
-        assert!(g.check_supported().unwrap_err().to_string().contains("1mV"));
-        let mut g = base.clone();
-        g.slew_derate_from_library = 0.5;
-        assert!(g
-            .check_supported()
-            .unwrap_err()
-            .to_string()
-            .contains("slew_derate_from_library"));
-        let mut g = base.clone();
-        g.voltage_map[0].1 = 0.8;
-        assert!(g.check_supported().unwrap_err().to_string().contains("VDD"));
-        let mut g = base.clone();
-        g.voltage_map.remove(1);
-        assert!(g.check_supported().unwrap_err().to_string().contains("VSS"));
-        let mut g = base.clone();
-        g.operating_conditions.temperature = 100.0;
-        assert!(g
-            .check_supported()
-            .unwrap_err()
-            .to_string()
-            .contains("temperature"));
+        // voltage
+        for (unit, volts) in [("1V", 1.0), ("1mV", 1e-3)] {
+            h.voltage_unit = unit.to_string();
+            assert_eq!(h.voltage_unit_v().unwrap(), volts);
+        }
+        h.voltage_unit = "1kV".into();
+        assert!(h.voltage_unit_v().unwrap_err().to_string().contains("1kV"));
+    }
+
+    #[test]
+    fn the_support_check_names_each_refusal() {
+        let base = header_of(&case("header.lib")).unwrap();
+        base.check_supported().unwrap();
+        type Change = fn(&mut Header);
+        let refusals: [(&str, Change); 15] = [
+            ("polynomial", |h| h.delay_model = "polynomial".into()),
+            ("1mV", |h| h.voltage_unit = "1mV".into()),
+            ("'2V'", |h| h.voltage_unit = "2V".into()),
+            ("slew_lower_threshold_pct_rise = 20", |h| {
+                h.slew_lower_threshold_pct_rise = 20.0
+            }),
+            ("output_threshold_pct_fall = 49.999", |h| {
+                h.output_threshold_pct_fall = 49.999
+            }),
+            ("slew_derate_from_library", |h| h.slew_derate_from_library = 0.5),
+            ("nom_voltage = 0 is not", |h| h.nom_voltage = 0.0),
+            ("VDD = 0.700000001", |h| h.voltage_map[0].1 = 0.700000001),
+            ("no VDD", |h| {
+                h.voltage_map.remove(0);
+            }),
+            ("no VSS", |h| {
+                h.voltage_map.remove(1);
+            }),
+            ("VSS = 0.001", |h| h.voltage_map[1].1 = 0.001),
+            ("VDD more than once", |h| h.voltage_map.push(("VDD".into(), 0.7))),
+            ("(typ) voltage = 0.700000001", |h| {
+                h.operating_conditions.voltage = 0.700000001
+            }),
+            ("(typ) temperature = 25.001", |h| {
+                h.operating_conditions.temperature = 25.001
+            }),
+            ("(typ) process = 1.001", |h| h.operating_conditions.process = 1.001),
+        ];
+        for (says, change) in refusals {
+            let mut h = base.clone();
+            change(&mut h);
+            let e = h.check_supported().unwrap_err().to_string();
+            assert!(e.contains(says), "want '{says}' in: {e}");
+        }
     }
 
     #[test]
@@ -672,6 +716,51 @@ mod tests {
             e.contains("rise_capacitance") && e.contains("not a number"),
             "{e}"
         );
+    }
+
+    #[test]
+    fn shipped_pins_refuse_a_negative_capacitance_a_doubled_cell_and_no_input() {
+        let cell = |name: &str, pin: &str, lines: &str| {
+            format!("  cell ({name}) {{\n    pin ({pin}) {{\n{lines}    }}\n  }}\n")
+        };
+        let input = |capacitance: &str| {
+            format!("      direction : input;\n      capacitance : {capacitance};\n")
+        };
+        let more = [
+            cell("ZERO", "A", &input("0")),
+            cell("NEGATIVE", "A", &input("-0.000001")),
+            cell("TWICE", "A", &input("0.0001")),
+            cell("TWICE", "A", &input("0.0001")),
+            cell("OUTPUT", "Y", "      direction : output;\n"),
+            cell("UNDIRECTED", "A", "      capacitance : 0.0001;\n"),
+            cell("PAIR", "A, B", &input("0.0002")),
+        ]
+        .concat();
+        let text = format!("{}{more}}}\n", header_text().strip_suffix("}\n").unwrap());
+        let lib = parse(&text).unwrap();
+
+        // zero is a capacitance, one unit below it is not
+        assert_eq!(shipped_pins(&lib, "ZERO").unwrap()[0].capacitance, 0.0);
+        let e = shipped_pins(&lib, "NEGATIVE").unwrap_err().to_string();
+        assert!(e.contains("NEGATIVE") && e.contains("not a capacitance"), "{e}");
+
+        for (cell, says) in [
+            ("TWICE", "more than once"),
+            ("OUTPUT", "no input pin"),
+            ("UNDIRECTED", "direction"),
+        ] {
+            let e = shipped_pins(&lib, cell).unwrap_err().to_string();
+            assert!(e.contains(cell) && e.contains(says), "want '{says}' in: {e}");
+        }
+        let pins = shipped_pins(&lib, "PAIR").unwrap();
+        let names: Vec<&str> = pins.iter().map(|p| p.pin.as_str()).collect();
+        assert_eq!(names, ["A", "B"]);
+        assert!((pins[1].capacitance - 0.2).abs() < 1e-12);
+
+        // a capacitive_load_unit that is not (number, unit)
+        let bad = parse(&text.replace("capacitive_load_unit (1,pf);", "capacitive_load_unit (1, 2);")).unwrap();
+        let e = shipped_pins(&bad, "ZERO").unwrap_err().to_string();
+        assert!(e.contains("capacitive_load_unit (1, 2)"), "{e}");
     }
 
     fn flow_home() -> PathBuf {
@@ -708,7 +797,7 @@ mod tests {
         let names: Vec<&str> = pins.iter().map(|p| p.pin.as_str()).collect();
         assert_eq!(names, ["A", "B"]);
         for p in &pins {
-            assert!((0.25..0.4).contains(&p.capacitance), "{p:?}");
+            assert!((0.25..0.4).contains(&p.capacitance), "{} {}", p.pin, p.capacitance);
             assert!(p.rise_capacitance.is_some() && p.fall_capacitance.is_some());
         }
         assert!(shipped_pins(&lib, "NAND2xp33_ASAP7_75t_nokit").is_err());

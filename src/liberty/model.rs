@@ -1,30 +1,27 @@
-//! Read a cell that `write_library` wrote back into a CellModel (times ps, capacitances fF), so
-//! that one part of it can be characterised again while the rest is kept as committed.
-
 use super::header::header_of;
 use super::reader::Group;
 use crate::model::{CellModel, InputPin, OutputPin, Sense, Table, Timing};
 use anyhow::{anyhow, bail, Context, Result};
 
-fn table(g: &Group, kind: &str, tps: f64, cff: f64) -> Result<Table> {
-    let mut it = g.groups_of(kind);
-    let t = it.next().ok_or_else(|| anyhow!("{}: no {kind}", g.title()))?;
-    if it.next().is_some() {
+fn table(g: &Group, kind: &str, ps_per_unit: f64, ff_per_unit: f64) -> Result<Table> {
+    let mut found = g.groups_of(kind);
+    let t = found.next().ok_or_else(|| anyhow!("{}: no {kind}", g.title()))?;
+    if found.next().is_some() {
         bail!("{}: {kind} given twice", g.title());
     }
-    let one = |name: &str| -> Result<Vec<f64>> {
+    let list = |name: &str| -> Result<Vec<f64>> {
         let v = t.complex(name).ok_or_else(|| anyhow!("{}: {kind} has no {name}", g.title()))?;
         match v {
             [x] => x.nums(),
             _ => bail!("{}: {kind} {name} is not one list", g.title()),
         }
     };
-    let index_1: Vec<f64> = one("index_1")?.iter().map(|x| x * tps).collect();
-    let index_2: Vec<f64> = one("index_2")?.iter().map(|x| x * cff).collect();
+    let index_1: Vec<f64> = list("index_1")?.iter().map(|x| x * ps_per_unit).collect();
+    let index_2: Vec<f64> = list("index_2")?.iter().map(|x| x * ff_per_unit).collect();
     let rows = t.complex("values").ok_or_else(|| anyhow!("{}: {kind} has no values", g.title()))?;
     let mut values = Vec::new();
     for r in rows {
-        let row: Vec<f64> = r.nums()?.iter().map(|x| x * tps).collect();
+        let row: Vec<f64> = r.nums()?.iter().map(|x| x * ps_per_unit).collect();
         if row.len() != index_2.len() {
             bail!("{}: a {kind} row holds {} values for {} index_2 points", g.title(), row.len(), index_2.len());
         }
@@ -36,22 +33,24 @@ fn table(g: &Group, kind: &str, tps: f64, cff: f64) -> Result<Table> {
     Ok(Table { index_1, index_2, values })
 }
 
-fn pair(g: &Group, name: &str, k: f64) -> Result<(f64, f64)> {
+fn pair(g: &Group, name: &str, scale: f64) -> Result<(f64, f64)> {
     let v = g.complex(name).ok_or_else(|| anyhow!("{}: no {name}", g.title()))?;
     match v {
         [a, b] => Ok((
-            k * a.as_num().ok_or_else(|| anyhow!("{}: {name} is not numeric", g.title()))?,
-            k * b.as_num().ok_or_else(|| anyhow!("{}: {name} is not numeric", g.title()))?,
+            scale * a.as_num().ok_or_else(|| anyhow!("{}: {name} is not numeric", g.title()))?,
+            scale * b.as_num().ok_or_else(|| anyhow!("{}: {name} is not numeric", g.title()))?,
         )),
         _ => bail!("{}: {name} does not hold two numbers", g.title()),
     }
 }
 
-/// The CellModel of `cell` in a library written by this project.
+/// A cell of a library that `write_library` wrote, read back with times in ps and
+/// capacitances in fF, so that one part of it can be characterised again while the rest is kept.
 pub fn cell_model(lib: &Group, cell: &str) -> Result<CellModel> {
     let h = header_of(lib)?;
-    let (tps, cff) = (h.time_unit_ps()?, h.cap_unit_ff()?);
+    let (ps_per_unit, ff_per_unit) = (h.time_unit_ps()?, h.cap_unit_ff()?);
     let c = lib.group("cell", cell).ok_or_else(|| anyhow!("{}: no cell {cell}", lib.title()))?;
+
     let mut inputs = Vec::new();
     let mut outputs = Vec::new();
     for p in c.groups_of("pin") {
@@ -59,11 +58,11 @@ pub fn cell_model(lib: &Group, cell: &str) -> Result<CellModel> {
         match p.str("direction")? {
             "input" => inputs.push(InputPin {
                 name,
-                capacitance_ff: cff * p.num("capacitance")?,
-                rise_capacitance_ff: cff * p.num("rise_capacitance")?,
-                fall_capacitance_ff: cff * p.num("fall_capacitance")?,
-                rise_capacitance_range_ff: pair(p, "rise_capacitance_range", cff)?,
-                fall_capacitance_range_ff: pair(p, "fall_capacitance_range", cff)?,
+                capacitance_ff: ff_per_unit * p.num("capacitance")?,
+                rise_capacitance_ff: ff_per_unit * p.num("rise_capacitance")?,
+                fall_capacitance_ff: ff_per_unit * p.num("fall_capacitance")?,
+                rise_capacitance_range_ff: pair(p, "rise_capacitance_range", ff_per_unit)?,
+                fall_capacitance_range_ff: pair(p, "fall_capacitance_range", ff_per_unit)?,
             }),
             "output" => {
                 let mut timings = Vec::new();
@@ -77,10 +76,10 @@ pub fn cell_model(lib: &Group, cell: &str) -> Result<CellModel> {
                     timings.push(Timing {
                         related_pin: t.str("related_pin")?.to_string(),
                         timing_sense: sense,
-                        cell_rise: table(t, "cell_rise", tps, cff)?,
-                        cell_fall: table(t, "cell_fall", tps, cff)?,
-                        rise_transition: table(t, "rise_transition", tps, cff)?,
-                        fall_transition: table(t, "fall_transition", tps, cff)?,
+                        cell_rise: table(t, "cell_rise", ps_per_unit, ff_per_unit)?,
+                        cell_fall: table(t, "cell_fall", ps_per_unit, ff_per_unit)?,
+                        rise_transition: table(t, "rise_transition", ps_per_unit, ff_per_unit)?,
+                        fall_transition: table(t, "fall_transition", ps_per_unit, ff_per_unit)?,
                     });
                 }
                 outputs.push(OutputPin { name, function: p.str("function")?.to_string(), timings });
@@ -88,6 +87,7 @@ pub fn cell_model(lib: &Group, cell: &str) -> Result<CellModel> {
             d => bail!("{cell}.{name}: direction '{d}'"),
         }
     }
+
     Ok(CellModel {
         name: cell.to_string(),
         area_um2: c.num("area").with_context(|| format!("{cell} area"))?,
@@ -102,10 +102,18 @@ mod tests {
     use super::*;
     use crate::liberty::reader::parse;
 
+    fn committed_inverter() -> String {
+        std::fs::read_to_string(concat!(
+            env!("CARGO_MANIFEST_DIR"),
+            "/lib/tt/cells/INVx1_ASAP7_75t_R.lib"
+        ))
+        .unwrap()
+    }
+
     #[test]
     fn written_cell_reads_back_whole() {
         // the committed INVx1_R file: every number back within the written digits
-        let text = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/lib/tt/cells/INVx1_ASAP7_75t_R.lib")).unwrap();
+        let text = committed_inverter();
         let lib = parse(&text).unwrap();
         let m = cell_model(&lib, "INVx1_ASAP7_75t_R").unwrap();
         assert_eq!(m.inputs.len(), 1);
@@ -115,15 +123,43 @@ mod tests {
         assert_eq!(t.cell_rise.index_1[0], 5.0);
         assert_eq!(t.cell_rise.index_2[0], 0.25);
         assert!(m.inputs[0].rise_capacitance_ff > 0.3 && m.inputs[0].rise_capacitance_ff < 0.7);
+
         // rewriting it gives the same cell text
         let h = header_of(&lib).unwrap();
-        let again = crate::liberty::writer::write_library("x", &h, &[m.clone()], &[]).unwrap();
+        let again = crate::liberty::writer::write_library("x", &h, std::slice::from_ref(&m), &[]).unwrap();
         let m2 = cell_model(&parse(&again).unwrap(), "INVx1_ASAP7_75t_R").unwrap();
         assert_eq!(m, m2);
-        // a garbled table fails
-        let at = text.find("cell_rise (").unwrap();
-        let bad = format!("{}{}", &text[..at], text[at..].replacen("index_2 (\"0.25,", "index_2 (\"0.25, 0.3,", 1));
-        assert!(cell_model(&parse(&bad).unwrap(), "INVx1_ASAP7_75t_R").is_err());
         assert!(cell_model(&lib, "NAND2xp33_ASAP7_75t_R").is_err());
+    }
+
+    #[test]
+    fn a_garbled_written_cell_fails_naming_what() {
+        let text = committed_inverter();
+        let rise = text.find("cell_rise (").unwrap();
+        let in_rise = |from: &str, to: &str| {
+            format!("{}{}", &text[..rise], text[rise..].replacen(from, to, 1))
+        };
+        for (garbled, says) in [
+            (in_rise("index_2 (\"0.25,", "index_2 (\"0.25, 0.3,"), "values for"),
+            (in_rise("index_1 (\"", "index_1 (\"1, "), "rows for"),
+            (in_rise("index_2 (\"", "index_2 (\"0.25\", \""), "index_2 is not one list"),
+            (text.replacen("negative_unate", "positive_nonsense", 1), "timing_sense 'positive_nonsense'"),
+            (text.replacen("direction : input;", "direction : inout;", 1), "direction 'inout'"),
+            (
+                text.replacen("cell_fall (", "cell_rise (", 1),
+                "cell_rise given twice",
+            ),
+            (
+                text.replacen("rise_capacitance_range (", "rise_capacitance_range (0.1, ", 1),
+                "rise_capacitance_range does not hold two numbers",
+            ),
+            (text.replacen("    area : ", "    size : ", 1), "area"),
+        ] {
+            let e = format!(
+                "{:#}",
+                cell_model(&parse(&garbled).unwrap(), "INVx1_ASAP7_75t_R").unwrap_err()
+            );
+            assert!(e.contains(says), "want '{says}' in: {e}");
+        }
     }
 }

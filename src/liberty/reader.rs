@@ -1,11 +1,3 @@
-//! Liberty reader: a nom parser into a generic tree of groups and attributes, and a
-//! serialiser that writes such a tree back as Liberty text (architecture, section 5.11).
-//!
-//! Grammar read: `name (args) { statements }` groups, `name : value ;` simple attributes,
-//! `name (values) ;` complex attributes, C comments, `\` line continuations, quoted strings
-//! (which may span lines), numbers and bare words (`table_lookup`, `1ps`). Anything else
-//! is an error naming its line.
-
 use anyhow::{anyhow, bail, Result};
 use nom::{
     bytes::complete::{tag, take_till, take_until, take_while, take_while1},
@@ -46,6 +38,15 @@ impl Attr {
     pub fn name(&self) -> &str {
         match self {
             Attr::Simple { name, .. } | Attr::Complex { name, .. } => name,
+        }
+    }
+
+    /// The value as written after the name: `"1ps"` for a simple attribute, `(1, ff)` for a
+    /// complex one.
+    pub fn value_text(&self) -> String {
+        match self {
+            Attr::Simple { value, .. } => value_text(value),
+            Attr::Complex { values, .. } => values_text(values),
         }
     }
 }
@@ -93,18 +94,18 @@ pub fn num_list(s: &str) -> Result<Vec<f64>> {
 }
 
 /// A finite number written as Liberty writes numbers; `inf`, `nan` and words are refused.
-fn parse_number(tok: &str) -> Option<f64> {
-    let first = tok.chars().next()?;
+fn parse_number(token: &str) -> Option<f64> {
+    let first = token.chars().next()?;
     if !(first.is_ascii_digit() || first == '.' || first == '-' || first == '+') {
         return None;
     }
-    if tok
+    if token
         .bytes()
         .any(|b| !(b.is_ascii_digit() || b"+-.eE".contains(&b)))
     {
         return None;
     }
-    tok.parse::<f64>().ok().filter(|x| x.is_finite())
+    token.parse::<f64>().ok().filter(|x| x.is_finite())
 }
 
 impl Group {
@@ -115,7 +116,6 @@ impl Group {
             .find(|g| g.kind == kind && g.args.first().map(String::as_str) == Some(arg))
     }
 
-    /// Every child group of this kind, in file order.
     pub fn groups_of<'a>(&'a self, kind: &'a str) -> impl Iterator<Item = &'a Group> + 'a {
         self.groups.iter().filter(move |g| g.kind == kind)
     }
@@ -136,7 +136,6 @@ impl Group {
         })
     }
 
-    /// Every complex attribute of this name (e.g. each `voltage_map`).
     pub fn complexes<'a>(&'a self, name: &'a str) -> impl Iterator<Item = &'a [Value]> + 'a {
         self.attrs.iter().filter_map(move |a| match a {
             Attr::Complex { name: n, values } if n == name => Some(values.as_slice()),
@@ -157,7 +156,7 @@ impl Group {
                 anyhow!(
                     "{}: attribute '{name}' is not a number: {}",
                     self.title(),
-                    show_value(v)
+                    value_text(v)
                 )
             }),
         }
@@ -171,27 +170,25 @@ impl Group {
                 anyhow!(
                     "{}: attribute '{name}' is a number ({}), not text",
                     self.title(),
-                    show_value(v)
+                    value_text(v)
                 )
             }),
         }
     }
 }
 
-// ---------------------------------------------------------------- parser
-
-/// A parse error: where (the rest of the input) and what.
+/// Where the text stopped parsing (the rest of the input) and why.
 #[derive(Debug)]
-struct PErr<'a> {
+struct SyntaxError<'a> {
     at: &'a str,
-    msg: String,
+    message: String,
 }
 
-impl<'a> ParseError<&'a str> for PErr<'a> {
-    fn from_error_kind(input: &'a str, kind: ErrorKind) -> Self {
-        PErr {
+impl<'a> ParseError<&'a str> for SyntaxError<'a> {
+    fn from_error_kind(input: &'a str, _: ErrorKind) -> Self {
+        SyntaxError {
             at: input,
-            msg: format!("unexpected text ({kind:?})"),
+            message: format!("unexpected text {}", near(input)),
         }
     }
     fn append(_: &'a str, _: ErrorKind, other: Self) -> Self {
@@ -199,16 +196,16 @@ impl<'a> ParseError<&'a str> for PErr<'a> {
     }
 }
 
-type PR<'a, T> = IResult<&'a str, T, PErr<'a>>;
+type Parsed<'a, T> = IResult<&'a str, T, SyntaxError<'a>>;
 
-fn fail<'a, T>(at: &'a str, msg: impl Into<String>) -> PR<'a, T> {
-    Err(NomErr::Failure(PErr {
+fn fail<'a, T>(at: &'a str, message: impl Into<String>) -> Parsed<'a, T> {
+    Err(NomErr::Failure(SyntaxError {
         at,
-        msg: msg.into(),
+        message: message.into(),
     }))
 }
 
-/// A short quote of the text at a position, for messages.
+/// A quote of at most 40 characters of the line at a position, for messages.
 fn near(i: &str) -> String {
     let line = i.lines().next().unwrap_or("").trim();
     if line.is_empty() {
@@ -222,12 +219,12 @@ fn near(i: &str) -> String {
 }
 
 /// Skip white space, C comments and `\` line continuations.
-fn sp(mut i: &str) -> PR<'_, ()> {
+fn skip_blank(mut i: &str) -> Parsed<'_, ()> {
     loop {
         let (r, _) = take_while(|c: char| c.is_ascii_whitespace())(i)?;
         i = r;
-        if let Ok((r, _)) = tag::<_, _, PErr>("/*")(i) {
-            match take_until::<_, _, PErr>("*/")(r) {
+        if let Ok((r, _)) = tag::<_, _, SyntaxError>("/*")(i) {
+            match take_until::<_, _, SyntaxError>("*/")(r) {
                 Ok((r, _)) => {
                     i = &r[2..];
                     continue;
@@ -235,9 +232,9 @@ fn sp(mut i: &str) -> PR<'_, ()> {
                 Err(_) => return fail(i, "comment '/*' is not closed"),
             }
         }
-        if let Ok((r, _)) = char::<_, PErr>('\\')(i) {
+        if let Ok((r, _)) = char::<_, SyntaxError>('\\')(i) {
             let (r, _) = take_while(|c: char| c == ' ' || c == '\t' || c == '\r')(r)?;
-            if let Ok((r, _)) = char::<_, PErr>('\n')(r) {
+            if let Ok((r, _)) = char::<_, SyntaxError>('\n')(r) {
                 i = r;
                 continue;
             }
@@ -255,8 +252,8 @@ fn is_word_char(c: char) -> bool {
     !(c.is_whitespace() || matches!(c, ';' | ',' | '(' | ')' | '{' | '}' | '"' | ':' | '\\'))
 }
 
-fn name(i: &str) -> PR<'_, &str> {
-    match take_while1::<_, _, PErr>(is_name_char)(i) {
+fn name(i: &str) -> Parsed<'_, &str> {
+    match take_while1::<_, _, SyntaxError>(is_name_char)(i) {
         Ok(r) => Ok(r),
         Err(_) => fail(
             i,
@@ -266,31 +263,31 @@ fn name(i: &str) -> PR<'_, &str> {
 }
 
 /// One value: a quoted string or a bare token. Returns the raw text too (for group args).
-fn value(i: &str) -> PR<'_, (&str, Value)> {
-    if let Ok((r, _)) = char::<_, PErr>('"')(i) {
+fn value(i: &str) -> Parsed<'_, (&str, Value)> {
+    if let Ok((r, _)) = char::<_, SyntaxError>('"')(i) {
         let (r, body) = take_till(|c| c == '"')(r)?;
-        return match char::<_, PErr>('"')(r) {
+        return match char::<_, SyntaxError>('"')(r) {
             Ok((r, _)) => Ok((r, (body, Value::Str(body.to_string())))),
             Err(_) => fail(i, "string is not closed"),
         };
     }
-    match take_while1::<_, _, PErr>(is_word_char)(i) {
-        Ok((r, tok)) => {
-            let v = match parse_number(tok) {
+    match take_while1::<_, _, SyntaxError>(is_word_char)(i) {
+        Ok((r, token)) => {
+            let v = match parse_number(token) {
                 Some(x) => Value::Num(x),
-                None => Value::Word(tok.to_string()),
+                None => Value::Word(token.to_string()),
             };
-            Ok((r, (tok, v)))
+            Ok((r, (token, v)))
         }
         Err(_) => fail(i, format!("expected a value, found {}", near(i))),
     }
 }
 
 /// `( v1 , v2 , ... )` with the '(' already seen at `open`.
-fn value_list<'a>(open: &'a str, i: &'a str) -> PR<'a, Vec<(&'a str, Value)>> {
+fn value_list<'a>(open: &'a str, i: &'a str) -> Parsed<'a, Vec<(&'a str, Value)>> {
     let mut out = Vec::new();
-    let (mut i, _) = sp(i)?;
-    if let Ok((r, _)) = char::<_, PErr>(')')(i) {
+    let (mut i, _) = skip_blank(i)?;
+    if let Ok((r, _)) = char::<_, SyntaxError>(')')(i) {
         return Ok((r, out));
     }
     loop {
@@ -299,13 +296,13 @@ fn value_list<'a>(open: &'a str, i: &'a str) -> PR<'a, Vec<(&'a str, Value)>> {
         }
         let (r, v) = value(i)?;
         out.push(v);
-        let (r, _) = sp(r)?;
-        if let Ok((r, _)) = char::<_, PErr>(',')(r) {
-            let (r, _) = sp(r)?;
+        let (r, _) = skip_blank(r)?;
+        if let Ok((r, _)) = char::<_, SyntaxError>(',')(r) {
+            let (r, _) = skip_blank(r)?;
             i = r;
             continue;
         }
-        if let Ok((r, _)) = char::<_, PErr>(')')(r) {
+        if let Ok((r, _)) = char::<_, SyntaxError>(')')(r) {
             return Ok((r, out));
         }
         if r.is_empty() {
@@ -321,15 +318,15 @@ fn value_list<'a>(open: &'a str, i: &'a str) -> PR<'a, Vec<(&'a str, Value)>> {
 /// The statements of a group body, up to and including its closing '}'.
 /// `start` is where the group's name begins (for the unterminated-group message).
 fn body<'a>(
-    d: Dialect,
+    dialect: Dialect,
     start: &'a str,
     title: &str,
     mut i: &'a str,
-) -> PR<'a, (Vec<Attr>, Vec<Group>)> {
+) -> Parsed<'a, (Vec<Attr>, Vec<Group>)> {
     let mut attrs = Vec::new();
     let mut groups = Vec::new();
     loop {
-        let (r, _) = sp(i)?;
+        let (r, _) = skip_blank(i)?;
         i = r;
         if i.is_empty() {
             return fail(
@@ -337,76 +334,78 @@ fn body<'a>(
                 format!("group '{title}' is not closed before the end of the text"),
             );
         }
-        if let Ok((r, _)) = char::<_, PErr>('}')(i) {
+        if let Ok((r, _)) = char::<_, SyntaxError>('}')(i) {
             return Ok((r, (attrs, groups)));
         }
-        let stmt = i;
-        let (r, n) = name(i)?;
-        let (r, _) = sp(r)?;
-        if let Ok((r, _)) = char::<_, PErr>(':')(r) {
-            let (r, _) = sp(r)?;
+
+        let statement = i;
+        let (r, key) = name(i)?;
+        let (r, _) = skip_blank(r)?;
+
+        if let Ok((r, _)) = char::<_, SyntaxError>(':')(r) {
+            let (r, _) = skip_blank(r)?;
             let (r, (_, v)) = value(r)?;
             let (after, _) = take_while(|c: char| c == ' ' || c == '\t' || c == '\r')(r)?;
-            let eol = d == Dialect::Shipped && after.starts_with('\n');
-            let (r, _) = sp(r)?;
-            let semi = char::<_, PErr>(';')(r);
-            if eol && semi.is_err() {
+            let line_end = dialect == Dialect::Shipped && after.starts_with('\n');
+            let (r, _) = skip_blank(r)?;
+            let semicolon = char::<_, SyntaxError>(';')(r);
+            if line_end && semicolon.is_err() {
                 attrs.push(Attr::Simple {
-                    name: n.to_string(),
+                    name: key.to_string(),
                     value: v,
                 });
                 i = after;
                 continue;
             }
-            match semi {
+            match semicolon {
                 Ok((r, _)) => {
                     attrs.push(Attr::Simple {
-                        name: n.to_string(),
+                        name: key.to_string(),
                         value: v,
                     });
                     i = r;
                 }
                 Err(_) => {
                     return fail(
-                        stmt,
-                        format!("attribute '{n}' has no ';' (found {})", near(r)),
+                        statement,
+                        format!("attribute '{key}' has no ';' (found {})", near(r)),
                     )
                 }
             }
-        } else if let Ok((r, _)) = char::<_, PErr>('(')(r) {
-            let (r, vals) = value_list(r, r)?;
-            let (r, _) = sp(r)?;
-            if let Ok((r, _)) = char::<_, PErr>(';')(r) {
+        } else if let Ok((r, _)) = char::<_, SyntaxError>('(')(r) {
+            let (r, values) = value_list(r, r)?;
+            let (r, _) = skip_blank(r)?;
+            if let Ok((r, _)) = char::<_, SyntaxError>(';')(r) {
                 attrs.push(Attr::Complex {
-                    name: n.to_string(),
-                    values: vals.into_iter().map(|(_, v)| v).collect(),
+                    name: key.to_string(),
+                    values: values.into_iter().map(|(_, v)| v).collect(),
                 });
                 i = r;
-            } else if let Ok((r, _)) = char::<_, PErr>('{')(r) {
-                let args: Vec<String> = vals.iter().map(|(raw, _)| raw.to_string()).collect();
-                let t = format!("{n} ({})", args.join(", "));
-                let (r, (a, g)) = body(d, stmt, &t, r)?;
+            } else if let Ok((r, _)) = char::<_, SyntaxError>('{')(r) {
+                let args: Vec<String> = values.iter().map(|(raw, _)| raw.to_string()).collect();
+                let group_title = format!("{key} ({})", args.join(", "));
+                let (r, (inner_attrs, inner_groups)) = body(dialect, statement, &group_title, r)?;
                 groups.push(Group {
-                    kind: n.to_string(),
+                    kind: key.to_string(),
                     args,
-                    attrs: a,
-                    groups: g,
+                    attrs: inner_attrs,
+                    groups: inner_groups,
                 });
                 i = r;
             } else {
                 return fail(
-                    stmt,
+                    statement,
                     format!(
-                        "'{n} (...)' is followed by neither ';' nor '{{' (found {})",
+                        "'{key} (...)' is followed by neither ';' nor '{{' (found {})",
                         near(r)
                     ),
                 );
             }
         } else {
             return fail(
-                stmt,
+                statement,
                 format!(
-                    "'{n}' is followed by neither ':' nor '(' (found {})",
+                    "'{key}' is followed by neither ':' nor '(' (found {})",
                     near(r)
                 ),
             );
@@ -414,28 +413,28 @@ fn body<'a>(
     }
 }
 
-fn library(d: Dialect, text: &str) -> PR<'_, Group> {
-    let (i, _) = sp(text)?;
+fn library(dialect: Dialect, text: &str) -> Parsed<'_, Group> {
+    let (i, _) = skip_blank(text)?;
     let start = i;
     let (i, n) = name(i)?;
     if n != "library" {
         return fail(start, format!("expected 'library', found '{n}'"));
     }
-    let (i, _) = sp(i)?;
-    let i = match char::<_, PErr>('(')(i) {
+    let (i, _) = skip_blank(i)?;
+    let i = match char::<_, SyntaxError>('(')(i) {
         Ok((r, _)) => r,
         Err(_) => return fail(i, "expected '(' after 'library'"),
     };
-    let (i, vals) = value_list(i, i)?;
-    let args: Vec<String> = vals.iter().map(|(raw, _)| raw.to_string()).collect();
-    let (i, _) = sp(i)?;
-    let i = match char::<_, PErr>('{')(i) {
+    let (i, values) = value_list(i, i)?;
+    let args: Vec<String> = values.iter().map(|(raw, _)| raw.to_string()).collect();
+    let (i, _) = skip_blank(i)?;
+    let i = match char::<_, SyntaxError>('{')(i) {
         Ok((r, _)) => r,
         Err(_) => return fail(i, "expected '{' after 'library (...)'"),
     };
     let title = format!("library ({})", args.join(", "));
-    let (i, (attrs, groups)) = body(d, start, &title, i)?;
-    let (i, _) = sp(i)?;
+    let (i, (attrs, groups)) = body(dialect, start, &title, i)?;
+    let (i, _) = skip_blank(i)?;
     if !i.is_empty() {
         return fail(i, format!("text after the library group: {}", near(i)));
     }
@@ -451,15 +450,14 @@ fn library(d: Dialect, text: &str) -> PR<'_, Group> {
 }
 
 fn line_of(text: &str, at: &str) -> usize {
-    let off = text.len() - at.len();
-    text.as_bytes()[..off]
+    let offset = text.len() - at.len();
+    text.as_bytes()[..offset]
         .iter()
         .filter(|&&b| b == b'\n')
         .count()
         + 1
 }
 
-/// Which texts are read.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Dialect {
     /// Every statement ends with ';' (the project's own files and test cases).
@@ -476,16 +474,19 @@ pub fn parse(text: &str) -> Result<Group> {
     parse_as(Dialect::Strict, text)
 }
 
-/// Parse a shipped Liberty text (see [`Dialect::Shipped`]).
 pub fn parse_shipped(text: &str) -> Result<Group> {
     parse_as(Dialect::Shipped, text)
 }
 
-pub fn parse_as(d: Dialect, text: &str) -> Result<Group> {
-    match library(d, text) {
+/// Reads `name (args) { statements }` groups, `name : value ;` simple attributes,
+/// `name (values) ;` complex attributes, C comments, `\` line continuations, quoted strings
+/// (which may span lines), numbers and bare words (`table_lookup`, `1ps`). Anything else is an
+/// error naming its line.
+pub fn parse_as(dialect: Dialect, text: &str) -> Result<Group> {
+    match library(dialect, text) {
         Ok((_, g)) => Ok(g),
         Err(NomErr::Failure(e)) | Err(NomErr::Error(e)) => {
-            bail!("line {}: {}", line_of(text, e.at), e.msg)
+            bail!("line {}: {}", line_of(text, e.at), e.message)
         }
         Err(NomErr::Incomplete(_)) => bail!("incomplete input"),
     }
@@ -516,16 +517,14 @@ pub fn read_own_file(path: impl AsRef<Path>) -> Result<Group> {
     read_file_as(Dialect::Strict, path)
 }
 
-pub fn read_file_as(d: Dialect, path: impl AsRef<Path>) -> Result<Group> {
+pub fn read_file_as(dialect: Dialect, path: impl AsRef<Path>) -> Result<Group> {
     let path = path.as_ref();
     let text = read_text(path)?;
-    parse_as(d, &text).map_err(|e| anyhow!("{}: {e}", path.display()))
+    parse_as(dialect, &text).map_err(|e| anyhow!("{}: {e}", path.display()))
 }
 
-// ---------------------------------------------------------------- serialiser
-
 /// A number as text that reads back to the same f64.
-pub fn fmt_num(x: f64) -> String {
+pub fn format_number(x: f64) -> String {
     let a = x.abs();
     if x == 0.0 {
         "0".to_string()
@@ -542,7 +541,7 @@ fn needs_quotes(s: &str) -> bool {
 
 fn write_value(v: &Value, out: &mut String) {
     match v {
-        Value::Num(x) => out.push_str(&fmt_num(*x)),
+        Value::Num(x) => out.push_str(&format_number(*x)),
         Value::Str(s) => {
             out.push('"');
             out.push_str(s);
@@ -552,14 +551,21 @@ fn write_value(v: &Value, out: &mut String) {
     }
 }
 
-fn show_value(v: &Value) -> String {
+/// A value as written: `"1ps"`, `table_lookup`, `0.7`.
+pub fn value_text(v: &Value) -> String {
     let mut s = String::new();
     write_value(v, &mut s);
     s
 }
 
+/// A complex attribute's values as written: `(VDD, 0.7)`.
+pub fn values_text(values: &[Value]) -> String {
+    let items: Vec<String> = values.iter().map(value_text).collect();
+    format!("({})", items.join(", "))
+}
+
 fn write_group_into(g: &Group, depth: usize, out: &mut String) {
-    let pad = "  ".repeat(depth);
+    let indent = "  ".repeat(depth);
     let args: Vec<String> = g
         .args
         .iter()
@@ -571,7 +577,9 @@ fn write_group_into(g: &Group, depth: usize, out: &mut String) {
             }
         })
         .collect();
-    out.push_str(&format!("{pad}{} ({}) {{\n", g.kind, args.join(", ")));
+    out.push_str(&format!("{indent}{} ({}) {{\n", g.kind, args.join(", ")));
+
+    // attributes; a list of several strings takes a line each, as the tables' values do
     let inner = "  ".repeat(depth + 1);
     for a in &g.attrs {
         match a {
@@ -606,10 +614,12 @@ fn write_group_into(g: &Group, depth: usize, out: &mut String) {
             }
         }
     }
+
+    // child groups
     for c in &g.groups {
         write_group_into(c, depth + 1, out);
     }
-    out.push_str(&format!("{pad}}}\n"));
+    out.push_str(&format!("{indent}}}\n"));
 }
 
 /// Write a group back as Liberty text, indented by 2 a level. Numbers round-trip exactly.
@@ -636,14 +646,14 @@ fn check_writable(g: &Group) -> Result<()> {
         }
     }
     for a in &g.attrs {
-        let (n, vals): (&str, Vec<&Value>) = match a {
+        let (n, values): (&str, Vec<&Value>) = match a {
             Attr::Simple { name, value } => (name, vec![value]),
             Attr::Complex { name, values } => (name, values.iter().collect()),
         };
         if n.is_empty() || !n.chars().all(is_name_char) {
             bail!("{}: attribute name '{n}' is not a Liberty name", g.title());
         }
-        for v in vals {
+        for v in values {
             match v {
                 Value::Num(x) if !x.is_finite() => bail!("{}: '{n}' is not finite", g.title()),
                 Value::Str(s) if s.contains('"') => bail!("{}: '{n}' holds '\"'", g.title()),
@@ -689,9 +699,11 @@ mod tests {
         assert_eq!(lib.num("neg").unwrap(), -0.25);
         assert_eq!(lib.num("expo").unwrap(), 1.5e-3);
         assert_eq!(lib.num("expo_plus").unwrap(), -2E+2);
-        let vm: Vec<_> = lib.complexes("voltage_map").collect();
-        assert_eq!(vm.len(), 2);
-        assert_eq!(vm[1], &[Value::Word("VSS".into()), Value::Num(0.0)]);
+        let maps: Vec<_> = lib.complexes("voltage_map").collect();
+        assert_eq!(maps.len(), 2);
+        assert_eq!(maps[1], &[Value::Word("VSS".into()), Value::Num(0.0)]);
+
+        // cell, pins and a table
         let cell = lib.group("cell", "INV").unwrap();
         assert_eq!(cell.num("area").unwrap(), 0.05);
         let pin = cell.group("pin", "A").unwrap();
@@ -700,19 +712,24 @@ mod tests {
         let y = cell.group("pin", "Y").unwrap();
         let t = y.groups_of("timing").next().unwrap();
         assert!(t.args.is_empty());
-        let cr = t.group("cell_rise", "tmpl").unwrap();
+        let rise = t.group("cell_rise", "tmpl").unwrap();
         assert_eq!(
-            cr.complex("index_1").unwrap()[0].nums().unwrap(),
+            rise.complex("index_1").unwrap()[0].nums().unwrap(),
             vec![5.0, 10.0]
         );
-        let v = cr.complex("values").unwrap();
+        let v = rise.complex("values").unwrap();
         assert_eq!(v.len(), 2);
         assert_eq!(v[0].nums().unwrap(), vec![1.0, 2.0]);
         assert_eq!(v[1].nums().unwrap(), vec![3.0, 4.0e1]);
+
         // a quoted string over two lines keeps its line break
         assert_eq!(cell.str("long_text").unwrap(), "first\nsecond");
         // quoted group argument
         assert!(cell.group("pin", "Y").is_some());
+        assert_eq!(lib.attrs[0].value_text(), "table_lookup");
+        assert_eq!(lib.attrs[1].value_text(), "\"1ps\"");
+        let map = lib.attrs.iter().find(|a| a.name() == "voltage_map").unwrap();
+        assert_eq!(map.value_text(), "(VDD, 0.7)");
     }
 
     #[test]
@@ -737,6 +754,33 @@ mod tests {
         let e = parse(&case(name)).unwrap_err().to_string();
         eprintln!("{name}: {e}");
         e
+    }
+
+    #[test]
+    fn garbled_statements_fail_naming_line_and_fault() {
+        for (text, line, says) in [
+            ("library (x) {\n  : 1;\n}\n", 2, "expected an attribute or group name"),
+            ("library (x) {\n  a 1;\n}\n", 2, "neither ':' nor '('"),
+            ("library (x) {\n  a (1)\n  b : 2;\n}\n", 2, "neither ';' nor '{'"),
+            ("library (x) {\n  a (1, 2;\n}\n", 2, "expected ',' or ')'"),
+            ("library (x) {\n  a (1,\n", 2, "'(' is not closed"),
+            ("library (x) {\n  a : ;\n}\n", 2, "expected a value"),
+            ("library x {\n}\n", 1, "expected '(' after 'library'"),
+            ("library (x)\n  a : 1;\n", 2, "expected '{'"),
+            ("library (x) {\n  a : 1;\n}\n}\n", 4, "text after the library"),
+            ("library (x) {\n  a : 1; \\ b : 2;\n}\n", 2, "not at the end of a line"),
+        ] {
+            let e = parse(text).unwrap_err().to_string();
+            assert!(e.starts_with(&format!("line {line}:")) && e.contains(says), "{text:?}: {e}");
+        }
+    }
+
+    #[test]
+    fn a_quote_in_a_message_stops_at_forty_characters() {
+        let forty = "a".repeat(40);
+        assert_eq!(near(&forty), format!("'{forty}'"));
+        assert_eq!(near(&format!("{forty}b")), format!("'{forty}...'"));
+        assert_eq!(near("\nnext"), "end of line");
     }
 
     #[test]
@@ -798,27 +842,54 @@ mod tests {
         let text = write_group(&lib).unwrap();
         let back = parse(&text).unwrap();
         assert_eq!(lib, back);
-        for x in [
-            0.1,
-            1.0 / 3.0,
-            -2.5e-12,
-            6.02e23,
-            1e-5,
-            9.999e-6,
-            123456.789,
+
+        // plain notation from 1e-5 up to 1e15, exponents outside; all read back exactly
+        for (x, text) in [
+            (1e-5, "0.00001"),
+            (9.999e-6, "9.999e-6"),
+            (999999999999999.0, "999999999999999"),
+            (1e15, "1e15"),
+            (-2.5e-12, "-2.5e-12"),
         ] {
-            assert_eq!(fmt_num(x).parse::<f64>().unwrap(), x);
+            assert_eq!(format_number(x), text);
         }
-        let bad = Group {
+        for x in [0.1, 1.0 / 3.0, -2.5e-12, 6.02e23, 1e-5, 9.999e-6, 123456.789, 1e15] {
+            assert_eq!(format_number(x).parse::<f64>().unwrap(), x);
+        }
+    }
+
+    #[test]
+    fn write_group_refuses_what_cannot_be_read_back() {
+        let good = Group {
             kind: "library".into(),
             args: vec!["x".into()],
             attrs: vec![Attr::Simple {
                 name: "a".into(),
-                value: Value::Str("say \"hi\"".into()),
+                value: Value::Word("w".into()),
             }],
             groups: vec![],
         };
-        assert!(write_group(&bad).is_err());
+        assert!(write_group(&good).is_ok());
+        let with = |name: &str, value: Value| Group {
+            attrs: vec![Attr::Simple {
+                name: name.into(),
+                value,
+            }],
+            ..good.clone()
+        };
+        for (g, says) in [
+            (with("a", Value::Str("say \"hi\"".into())), "holds '\"'"),
+            (with("a", Value::Num(f64::INFINITY)), "not finite"),
+            (with("a", Value::Word("two words".into())), "cannot be written bare"),
+            (with("a", Value::Word("1.5".into())), "cannot be written bare"),
+            (with("a-b", Value::Num(1.0)), "not a Liberty name"),
+            (Group { kind: "".into(), ..good.clone() }, "not a Liberty name"),
+            (Group { args: vec!["a\"b".into()], ..good.clone() }, "argument"),
+            (Group { groups: vec![with("", Value::Num(1.0))], ..good.clone() }, "attribute name ''"),
+        ] {
+            let e = write_group(&g).unwrap_err().to_string();
+            assert!(e.contains(says), "want '{says}' in: {e}");
+        }
     }
 
     #[test]
@@ -838,6 +909,16 @@ mod tests {
         let e = read_own_file(&bad).unwrap_err().to_string();
         assert!(e.contains("bad.lib: line 2:"), "{e}");
         assert_eq!(read_file(&bad).unwrap().num("a").unwrap(), 1.0);
+
+        // a .gz that is not gzip, and bytes that are not UTF-8
+        let fake = dir.join("fake.lib.gz");
+        std::fs::write(&fake, "library (x) { }\n").unwrap();
+        let e = read_file(&fake).unwrap_err().to_string();
+        assert!(e.contains("decompressing") && e.contains("fake.lib.gz"), "{e}");
+        let latin = dir.join("latin.lib");
+        std::fs::write(&latin, b"library (x) { a : \"\xe9\"; }\n").unwrap();
+        let e = read_file(&latin).unwrap_err().to_string();
+        assert!(e.contains("latin.lib") && e.contains("UTF-8"), "{e}");
         std::fs::remove_dir_all(&dir).unwrap();
     }
 }
@@ -846,38 +927,39 @@ mod tests {
 mod shipped {
     use super::*;
 
-    /// Every shipped TT file of the three flavours in the cell families of the scope parses.
+    // every shipped TT file of the three flavours in the cell families of the scope
     #[test]
     fn reads_the_shipped_files() {
         let flow = std::env::var("FLOW_HOME").expect("$FLOW_HOME is not set");
         let dir = Path::new(&flow).join("platforms/asap7/lib/NLDM");
         let mut n = 0;
-        for fam in ["SIMPLE", "INVBUF", "AO"] {
+        for family in ["SIMPLE", "INVBUF", "AO"] {
             for vt in ["RVT", "LVT", "SLVT"] {
                 let mut found = Vec::new();
                 for e in std::fs::read_dir(&dir).unwrap() {
                     let p = e.unwrap().path();
                     let f = p.file_name().unwrap().to_str().unwrap().to_string();
-                    if f.starts_with(&format!("asap7sc7p5t_{fam}_{vt}_TT_nldm_"))
+                    if f.starts_with(&format!("asap7sc7p5t_{family}_{vt}_TT_nldm_"))
                         && f.ends_with(".lib.gz")
                     {
                         found.push(p);
                     }
                 }
-                assert_eq!(found.len(), 1, "{fam} {vt}: {found:?}");
-                let t0 = std::time::Instant::now();
+                let names: Vec<String> = found.iter().map(|p| p.display().to_string()).collect();
+                assert_eq!(found.len(), 1, "{family} {vt}: {}", names.join(", "));
+                let started = std::time::Instant::now();
                 let text = read_text(&found[0]).unwrap();
-                let t1 = t0.elapsed();
+                let unzipped = started.elapsed();
                 let g = parse_shipped(&text).unwrap();
-                let t2 = t0.elapsed() - t1;
+                let parsed = started.elapsed() - unzipped;
                 let cells = g.groups_of("cell").count();
                 eprintln!(
                     "{}: {} bytes, {} cells, gunzip {:.3} s, parse {:.3} s",
                     found[0].file_name().unwrap().to_str().unwrap(),
                     text.len(),
                     cells,
-                    t1.as_secs_f64(),
-                    t2.as_secs_f64()
+                    unzipped.as_secs_f64(),
+                    parsed.as_secs_f64()
                 );
                 assert!(cells > 0);
                 n += 1;

@@ -1,15 +1,10 @@
-//! Liberty writer: a whole library from the shipped header and the characterised cells
-//! (architecture, section 5.11). Times arrive in ps and capacitances in fF; they are written
-//! in the header's units. Header values are copied, never table values.
-
 use super::header::Header;
-use super::reader::fmt_num;
+use super::reader::format_number;
 use crate::model::{CellModel, InputPin, OutputPin, Table};
 use anyhow::{anyhow, bail, Result};
 use std::fmt::Write as _;
 
-/// The one table template every timing table names; each table's own index_1 and index_2
-/// override it.
+/// The first part of every table template's name (see [`template_name`]).
 pub const TEMPLATE: &str = "delay_template";
 
 /// Significant digits of every characterised number written (header values are copied exactly).
@@ -21,7 +16,7 @@ pub fn time_out(ps: f64, header: &Header) -> Result<f64> {
 }
 
 /// A capacitance in fF in the header's capacitance unit.
-pub fn cap_out(ff: f64, header: &Header) -> Result<f64> {
+pub fn capacitance_out(ff: f64, header: &Header) -> Result<f64> {
     Ok(ff / header.cap_unit_ff()?)
 }
 
@@ -33,16 +28,16 @@ pub fn fmt_sig(x: f64) -> String {
     let r: f64 = format!("{:.*e}", DIGITS - 1, x)
         .parse()
         .expect("a formatted finite number parses");
-    fmt_num(r)
+    format_number(r)
 }
 
 fn is_name(s: &str) -> bool {
-    let mut cs = s.chars();
-    matches!(cs.next(), Some(c) if c.is_ascii_alphabetic() || c == '_')
-        && cs.all(|c| c.is_ascii_alphanumeric() || c == '_')
+    let mut chars = s.chars();
+    matches!(chars.next(), Some(c) if c.is_ascii_alphabetic() || c == '_')
+        && chars.all(|c| c.is_ascii_alphanumeric() || c == '_')
 }
 
-fn need_name(what: &str, s: &str) -> Result<()> {
+pub(super) fn need_name(what: &str, s: &str) -> Result<()> {
     if is_name(s) {
         Ok(())
     } else {
@@ -57,7 +52,7 @@ fn need_text(what: &str, s: &str) -> Result<()> {
     Ok(())
 }
 
-fn need_comment(what: &str, s: &str) -> Result<()> {
+pub(super) fn need_comment(what: &str, s: &str) -> Result<()> {
     if s.contains("*/") || s.contains('\n') || s.contains('\r') {
         bail!("{what} '{s}' holds '*/' or a line break");
     }
@@ -77,6 +72,8 @@ fn need_value(what: &str, x: f64) -> Result<()> {
 
 fn check_header(h: &Header) -> Result<()> {
     h.check_supported()?;
+
+    // text copied into the file
     need_name("delay_model", &h.delay_model)?;
     for (n, v) in [
         ("time_unit", &h.time_unit),
@@ -102,7 +99,9 @@ fn check_header(h: &Header) -> Result<()> {
             bail!("voltage_map ({n}, {v}) is not finite");
         }
     }
-    let nums = [
+
+    // numbers copied into the file
+    let numbers = [
         ("slew_derate_from_library", h.slew_derate_from_library),
         ("nom_process", h.nom_process),
         ("nom_voltage", h.nom_voltage),
@@ -121,7 +120,7 @@ fn check_header(h: &Header) -> Result<()> {
         ),
         ("capacitive_load_unit factor", h.capacitive_load_unit.0),
     ];
-    for (n, v) in nums.iter().chain(h.thresholds().iter()) {
+    for (n, v) in numbers.iter().chain(h.thresholds().iter()) {
         if !v.is_finite() {
             bail!("{n} is not finite ({v})");
         }
@@ -130,7 +129,7 @@ fn check_header(h: &Header) -> Result<()> {
 }
 
 /// Converted, rounded numbers of an axis; strictly increasing after rounding.
-fn axis(what: &str, xs: &[f64], conv: impl Fn(f64) -> Result<f64>) -> Result<String> {
+fn axis(what: &str, xs: &[f64], convert: impl Fn(f64) -> Result<f64>) -> Result<String> {
     if xs.is_empty() {
         bail!("{what} is empty");
     }
@@ -138,7 +137,7 @@ fn axis(what: &str, xs: &[f64], conv: impl Fn(f64) -> Result<f64>) -> Result<Str
     let mut last: Option<f64> = None;
     for (k, &x) in xs.iter().enumerate() {
         need_value(&format!("{what}[{k}]"), x)?;
-        let s = fmt_sig(conv(x)?);
+        let s = fmt_sig(convert(x)?);
         let r: f64 = s.parse()?;
         if let Some(l) = last {
             if r <= l {
@@ -154,35 +153,41 @@ fn axis(what: &str, xs: &[f64], conv: impl Fn(f64) -> Result<f64>) -> Result<Str
 /// The name of the table template of one pair of indices as written: ABC (in Yosys) takes a
 /// table's size from its template, so each shape of table has a template of its own, holding
 /// its indices; a short hash of the indices keeps names apart across cells (and merges).
-pub fn template_name(i1: &str, i2: &str, n1: usize, n2: usize) -> String {
-    let h = blake3::hash(format!("{i1}|{i2}").as_bytes()).to_hex();
-    format!("{TEMPLATE}_{n1}x{n2}_{}", &h[..8])
+pub fn template_name(index_1: &str, index_2: &str, rows: usize, columns: usize) -> String {
+    let hash = blake3::hash(format!("{index_1}|{index_2}").as_bytes()).to_hex();
+    format!("{TEMPLATE}_{rows}x{columns}_{}", &hash[..8])
 }
 
 /// Every distinct (index_1, index_2) of the cells' tables, as written, with its template name.
 fn templates(h: &Header, cells: &[CellModel]) -> Result<Vec<(String, String, String)>> {
-    let mut v: Vec<(String, String, String)> = Vec::new();
+    let mut found: Vec<(String, String, String)> = Vec::new();
     for c in cells {
         for o in &c.outputs {
-            for tm in &o.timings {
-                for tb in [&tm.cell_rise, &tm.rise_transition, &tm.cell_fall, &tm.fall_transition] {
-                    let i1 = axis("index_1", &tb.index_1, |x| time_out(x, h))?;
-                    let i2 = axis("index_2", &tb.index_2, |x| cap_out(x, h))?;
-                    let name = template_name(&i1, &i2, tb.index_1.len(), tb.index_2.len());
-                    if !v.iter().any(|(n, _, _)| *n == name) {
-                        v.push((name, i1, i2));
+            for timing in &o.timings {
+                for table in [
+                    &timing.cell_rise,
+                    &timing.rise_transition,
+                    &timing.cell_fall,
+                    &timing.fall_transition,
+                ] {
+                    let index_1 = axis("index_1", &table.index_1, |x| time_out(x, h))?;
+                    let index_2 = axis("index_2", &table.index_2, |x| capacitance_out(x, h))?;
+                    let name =
+                        template_name(&index_1, &index_2, table.index_1.len(), table.index_2.len());
+                    if !found.iter().any(|(n, _, _)| *n == name) {
+                        found.push((name, index_1, index_2));
                     }
                 }
             }
         }
     }
-    Ok(v)
+    Ok(found)
 }
 
-fn write_table(out: &mut String, h: &Header, kind: &str, where_: &str, t: &Table) -> Result<()> {
-    let what = format!("{where_} {kind}");
-    let i1 = axis(&format!("{what} index_1"), &t.index_1, |x| time_out(x, h))?;
-    let i2 = axis(&format!("{what} index_2"), &t.index_2, |x| cap_out(x, h))?;
+fn write_table(out: &mut String, h: &Header, kind: &str, place: &str, t: &Table) -> Result<()> {
+    let what = format!("{place} {kind}");
+    let index_1 = axis(&format!("{what} index_1"), &t.index_1, |x| time_out(x, h))?;
+    let index_2 = axis(&format!("{what} index_2"), &t.index_2, |x| capacitance_out(x, h))?;
     if t.values.len() != t.index_1.len() {
         bail!(
             "{what}: {} rows for {} index_1 points",
@@ -190,6 +195,8 @@ fn write_table(out: &mut String, h: &Header, kind: &str, where_: &str, t: &Table
             t.index_1.len()
         );
     }
+
+    // rows of values, checked and rounded
     let mut rows = Vec::new();
     for (i, row) in t.values.iter().enumerate() {
         if row.len() != t.index_2.len() {
@@ -199,7 +206,7 @@ fn write_table(out: &mut String, h: &Header, kind: &str, where_: &str, t: &Table
                 t.index_2.len()
             );
         }
-        let mut cells = Vec::new();
+        let mut written = Vec::new();
         for (j, &v) in row.iter().enumerate() {
             // A cell delay may be negative (a slow input edge into a light load: the output
             // crosses its threshold first); a transition may not.
@@ -210,14 +217,15 @@ fn write_table(out: &mut String, h: &Header, kind: &str, where_: &str, t: &Table
             } else {
                 need_value(&format!("{what} values[{i}][{j}]"), v)?;
             }
-            cells.push(fmt_sig(time_out(v, h)?));
+            written.push(fmt_sig(time_out(v, h)?));
         }
-        rows.push(format!("            \"{}\"", cells.join(", ")));
+        rows.push(format!("            \"{}\"", written.join(", ")));
     }
-    let tname = template_name(&i1, &i2, t.index_1.len(), t.index_2.len());
-    writeln!(out, "        {kind} ({tname}) {{")?;
-    writeln!(out, "          index_1 (\"{i1}\");")?;
-    writeln!(out, "          index_2 (\"{i2}\");")?;
+
+    let template = template_name(&index_1, &index_2, t.index_1.len(), t.index_2.len());
+    writeln!(out, "        {kind} ({template}) {{")?;
+    writeln!(out, "          index_1 (\"{index_1}\");")?;
+    writeln!(out, "          index_2 (\"{index_2}\");")?;
     writeln!(out, "          values ( \\")?;
     writeln!(out, "{} \\", rows.join(", \\\n"))?;
     writeln!(out, "          );")?;
@@ -238,30 +246,33 @@ fn check_range(what: &str, nominal: f64, (lo, hi): (f64, f64)) -> Result<()> {
 }
 
 fn write_input(out: &mut String, h: &Header, cell: &str, p: &InputPin) -> Result<()> {
-    let w = format!("cell {cell} pin {}", p.name);
-    need_value(&format!("{w} capacitance"), p.capacitance_ff)?;
-    need_value(&format!("{w} rise_capacitance"), p.rise_capacitance_ff)?;
-    need_value(&format!("{w} fall_capacitance"), p.fall_capacitance_ff)?;
+    let place = format!("cell {cell} pin {}", p.name);
+    need_value(&format!("{place} capacitance"), p.capacitance_ff)?;
+    need_value(&format!("{place} rise_capacitance"), p.rise_capacitance_ff)?;
+    need_value(&format!("{place} fall_capacitance"), p.fall_capacitance_ff)?;
+
+    // capacitance is the larger of rise and fall, to a part in 1e12
     let larger = p.rise_capacitance_ff.max(p.fall_capacitance_ff);
     if (p.capacitance_ff - larger).abs() > 1e-12 * larger {
         bail!(
-            "{w}: capacitance {} is not the larger of rise {} and fall {}",
+            "{place}: capacitance {} is not the larger of rise {} and fall {}",
             p.capacitance_ff,
             p.rise_capacitance_ff,
             p.fall_capacitance_ff
         );
     }
     check_range(
-        &format!("{w} rise_capacitance"),
+        &format!("{place} rise_capacitance"),
         p.rise_capacitance_ff,
         p.rise_capacitance_range_ff,
     )?;
     check_range(
-        &format!("{w} fall_capacitance"),
+        &format!("{place} fall_capacitance"),
         p.fall_capacitance_ff,
         p.fall_capacitance_range_ff,
     )?;
-    let c = |x: f64| -> Result<String> { Ok(fmt_sig(cap_out(x, h)?)) };
+
+    let c = |x: f64| -> Result<String> { Ok(fmt_sig(capacitance_out(x, h)?)) };
     writeln!(out, "    pin ({}) {{", p.name)?;
     writeln!(out, "      direction : input;")?;
     writeln!(out, "      related_power_pin : VDD;")?;
@@ -296,43 +307,46 @@ fn write_input(out: &mut String, h: &Header, cell: &str, p: &InputPin) -> Result
 }
 
 fn write_output(out: &mut String, h: &Header, cell: &CellModel, p: &OutputPin) -> Result<()> {
-    let w = format!("cell {} pin {}", cell.name, p.name);
+    let place = format!("cell {} pin {}", cell.name, p.name);
     if p.function.trim().is_empty() {
-        bail!("{w}: function is empty");
+        bail!("{place}: function is empty");
     }
-    need_text(&format!("{w} function"), &p.function)?;
+    need_text(&format!("{place} function"), &p.function)?;
     if p.timings.is_empty() {
-        bail!("{w}: no timing arc");
+        bail!("{place}: no timing arc");
     }
+
     writeln!(out, "    pin ({}) {{", p.name)?;
     writeln!(out, "      direction : output;")?;
     writeln!(out, "      function : \"{}\";", p.function)?;
     writeln!(out, "      related_power_pin : VDD;")?;
     writeln!(out, "      related_ground_pin : VSS;")?;
+
+    // one timing group per related pin
     let mut seen: Vec<&str> = Vec::new();
     for t in &p.timings {
         if !cell.inputs.iter().any(|i| i.name == t.related_pin) {
             bail!(
-                "{w}: related_pin '{}' is not an input pin of the cell",
+                "{place}: related_pin '{}' is not an input pin of the cell",
                 t.related_pin
             );
         }
         if seen.contains(&t.related_pin.as_str()) {
             bail!(
-                "{w}: two timing groups from related_pin '{}'",
+                "{place}: two timing groups from related_pin '{}'",
                 t.related_pin
             );
         }
         seen.push(&t.related_pin);
-        let wt = format!("{w} timing from {}", t.related_pin);
+        let arc = format!("{place} timing from {}", t.related_pin);
         writeln!(out, "      timing () {{")?;
         writeln!(out, "        related_pin : \"{}\";", t.related_pin)?;
         writeln!(out, "        timing_sense : {};", t.timing_sense.liberty())?;
         writeln!(out, "        timing_type : combinational;")?;
-        write_table(out, h, "cell_rise", &wt, &t.cell_rise)?;
-        write_table(out, h, "rise_transition", &wt, &t.rise_transition)?;
-        write_table(out, h, "cell_fall", &wt, &t.cell_fall)?;
-        write_table(out, h, "fall_transition", &wt, &t.fall_transition)?;
+        write_table(out, h, "cell_rise", &arc, &t.cell_rise)?;
+        write_table(out, h, "rise_transition", &arc, &t.rise_transition)?;
+        write_table(out, h, "cell_fall", &arc, &t.cell_fall)?;
+        write_table(out, h, "fall_transition", &arc, &t.fall_transition)?;
         writeln!(out, "      }}")?;
     }
     writeln!(out, "    }}")?;
@@ -350,6 +364,8 @@ fn write_cell(out: &mut String, h: &Header, c: &CellModel) -> Result<()> {
     if !(c.area_um2.is_finite() && c.area_um2 > 0.0) {
         bail!("cell {}: area {} is not positive", c.name, c.area_um2);
     }
+
+    // pin names, each once and none a supply
     let mut names: Vec<&str> = Vec::new();
     for n in c
         .inputs
@@ -366,6 +382,7 @@ fn write_cell(out: &mut String, h: &Header, c: &CellModel) -> Result<()> {
         }
         names.push(n);
     }
+
     writeln!(out, "  cell ({}) {{", c.name)?;
     for line in &c.comments {
         need_comment(&format!("cell {} comment", c.name), line)?;
@@ -380,6 +397,7 @@ fn write_cell(out: &mut String, h: &Header, c: &CellModel) -> Result<()> {
     writeln!(out, "      pg_type : primary_ground;")?;
     writeln!(out, "      voltage_name : VSS;")?;
     writeln!(out, "    }}")?;
+
     for p in &c.inputs {
         write_input(out, h, &c.name, p)?;
     }
@@ -390,10 +408,12 @@ fn write_cell(out: &mut String, h: &Header, c: &CellModel) -> Result<()> {
     Ok(())
 }
 
-/// The library header lines, from `library (...) {` to the table template, as written.
+/// The library header lines, from `library (...) {` to the table templates, as written.
 fn write_head(out: &mut String, lib_name: &str, h: &Header) -> Result<()> {
-    let n = fmt_num;
+    let number = format_number;
     writeln!(out, "library ({lib_name}) {{")?;
+
+    // units
     writeln!(out, "  delay_model : {};", h.delay_model)?;
     writeln!(out, "  time_unit : \"{}\";", h.time_unit)?;
     writeln!(out, "  voltage_unit : \"{}\";", h.voltage_unit)?;
@@ -407,28 +427,32 @@ fn write_head(out: &mut String, lib_name: &str, h: &Header) -> Result<()> {
     writeln!(
         out,
         "  capacitive_load_unit ({}, {});",
-        n(h.capacitive_load_unit.0),
+        number(h.capacitive_load_unit.0),
         h.capacitive_load_unit.1
     )?;
+
+    // supplies and thresholds
     for (name, v) in &h.voltage_map {
-        writeln!(out, "  voltage_map ({name}, {});", n(*v))?;
+        writeln!(out, "  voltage_map ({name}, {});", number(*v))?;
     }
     for (name, v) in h.thresholds() {
-        writeln!(out, "  {name} : {};", n(v))?;
+        writeln!(out, "  {name} : {};", number(v))?;
     }
     writeln!(
         out,
         "  slew_derate_from_library : {};",
-        n(h.slew_derate_from_library)
+        number(h.slew_derate_from_library)
     )?;
-    writeln!(out, "  nom_process : {};", n(h.nom_process))?;
-    writeln!(out, "  nom_temperature : {};", n(h.nom_temperature))?;
-    writeln!(out, "  nom_voltage : {};", n(h.nom_voltage))?;
-    let oc = &h.operating_conditions;
-    writeln!(out, "  operating_conditions ({}) {{", oc.name)?;
-    writeln!(out, "    process : {};", n(oc.process))?;
-    writeln!(out, "    temperature : {};", n(oc.temperature))?;
-    writeln!(out, "    voltage : {};", n(oc.voltage))?;
+
+    // nominal and operating conditions
+    writeln!(out, "  nom_process : {};", number(h.nom_process))?;
+    writeln!(out, "  nom_temperature : {};", number(h.nom_temperature))?;
+    writeln!(out, "  nom_voltage : {};", number(h.nom_voltage))?;
+    let conditions = &h.operating_conditions;
+    writeln!(out, "  operating_conditions ({}) {{", conditions.name)?;
+    writeln!(out, "    process : {};", number(conditions.process))?;
+    writeln!(out, "    temperature : {};", number(conditions.temperature))?;
+    writeln!(out, "    voltage : {};", number(conditions.voltage))?;
     writeln!(out, "  }}")?;
     writeln!(
         out,
@@ -438,21 +462,21 @@ fn write_head(out: &mut String, lib_name: &str, h: &Header) -> Result<()> {
     Ok(())
 }
 
-fn write_templates(out: &mut String, tpl: &[(String, String, String)]) -> Result<()> {
-    for (name, i1, i2) in tpl {
+fn write_templates(out: &mut String, templates: &[(String, String, String)]) -> Result<()> {
+    for (name, index_1, index_2) in templates {
         writeln!(out, "  lu_table_template ({name}) {{")?;
         writeln!(out, "    variable_1 : input_net_transition;")?;
         writeln!(out, "    variable_2 : total_output_net_capacitance;")?;
-        writeln!(out, "    index_1 (\"{i1}\");")?;
-        writeln!(out, "    index_2 (\"{i2}\");")?;
+        writeln!(out, "    index_1 (\"{index_1}\");")?;
+        writeln!(out, "    index_2 (\"{index_2}\");")?;
         writeln!(out, "  }}")?;
     }
     Ok(())
 }
 
 /// A complete library: a comment block naming how it was made, the header copied from the
-/// shipped file, one table template, then each cell. Fails on any value it cannot write
-/// faithfully (see the checks in this file).
+/// shipped file, a table template for each distinct pair of table indices, then each cell.
+/// Fails on any value it cannot write faithfully.
 pub fn write_library(
     lib_name: &str,
     header: &Header,
@@ -477,6 +501,7 @@ pub fn write_library(
     writeln!(out, " */")?;
     write_head(&mut out, lib_name, header)?;
     write_templates(&mut out, &templates(header, cells)?)?;
+
     let mut seen: Vec<&str> = Vec::new();
     for c in cells {
         if seen.contains(&c.name.as_str()) {
@@ -611,15 +636,19 @@ pub(crate) mod tests {
                     ..h.clone()
                 }
             );
+
             // one template per table shape, holding the table's own indices (ABC reads them)
-            let tpl: Vec<&Group> = lib.groups_of("lu_table_template").collect();
-            assert_eq!(tpl.len(), 1);
-            assert_eq!(tpl[0].str("variable_1").unwrap(), "input_net_transition");
-            let cr = lib.group("cell", "INVx1_ASAP7_75t_R").unwrap().group("pin", "Y").unwrap().groups_of("timing").next().unwrap().groups_of("cell_rise").next().unwrap();
-            assert_eq!(cr.args, tpl[0].args);
-            assert_eq!(cr.complex("index_1"), tpl[0].complex("index_1"));
-            assert_eq!(cr.complex("index_2"), tpl[0].complex("index_2"));
+            let templates: Vec<&Group> = lib.groups_of("lu_table_template").collect();
+            assert_eq!(templates.len(), 1);
+            assert_eq!(templates[0].str("variable_1").unwrap(), "input_net_transition");
             let c = lib.group("cell", "INVx1_ASAP7_75t_R").unwrap();
+            let timing = c.group("pin", "Y").unwrap().groups_of("timing").next().unwrap();
+            let rise = timing.groups_of("cell_rise").next().unwrap();
+            assert_eq!(rise.args, templates[0].args);
+            assert_eq!(rise.complex("index_1"), templates[0].complex("index_1"));
+            assert_eq!(rise.complex("index_2"), templates[0].complex("index_2"));
+
+            // area and input pin
             assert!(close(c.num("area").unwrap(), cell.area_um2));
             let a = c.group("pin", "A").unwrap();
             let p = &cell.inputs[0];
@@ -646,6 +675,8 @@ pub(crate) mod tests {
                 r[1].as_num().unwrap() * cff,
                 p.fall_capacitance_range_ff.1
             ));
+
+            // output pin and its tables
             let y = c.group("pin", "Y").unwrap();
             assert_eq!(y.str("function").unwrap(), "(!A)");
             let t = y.groups_of("timing").next().unwrap();
@@ -684,8 +715,8 @@ pub(crate) mod tests {
     fn units_are_converted_by_the_header() {
         let ff = header("1ps", (1.0, "ff"));
         let pf = header("1ns", (1.0, "pf"));
-        assert_eq!(fmt_sig(cap_out(0.5, &ff).unwrap()), "0.5");
-        assert_eq!(fmt_sig(cap_out(0.5, &pf).unwrap()), "0.0005");
+        assert_eq!(fmt_sig(capacitance_out(0.5, &ff).unwrap()), "0.5");
+        assert_eq!(fmt_sig(capacitance_out(0.5, &pf).unwrap()), "0.0005");
         assert_eq!(fmt_sig(time_out(10.0, &pf).unwrap()), "0.01");
         assert_eq!(fmt_sig(time_out(10.0, &ff).unwrap()), "10");
         let text = write_library("l", &pf, &[inverter("INV")], &[]).unwrap();
@@ -698,6 +729,102 @@ pub(crate) mod tests {
         assert_eq!(fmt_sig(-0.0), "0");
     }
 
+    #[test]
+    fn each_shape_of_table_gets_its_own_template() {
+        let h = header("1ps", (1.0, "ff"));
+        let one = inverter("INVx1_ASAP7_75t_R");
+        let mut other = inverter("INVx2_ASAP7_75t_R");
+        let timing = &mut other.outputs[0].timings[0];
+        timing.cell_rise.index_1 = vec![5.0, 10.0, 40.0];
+        timing.cell_rise.values.insert(1, vec![12.0, 20.0]);
+        let text = write_library("l", &h, &[one, other], &[]).unwrap();
+        let lib = parse(&text).unwrap();
+        let names: Vec<&str> = lib
+            .groups_of("lu_table_template")
+            .map(|g| g.args[0].as_str())
+            .collect();
+        assert_eq!(names.len(), 2, "{}", names.join(", "));
+        assert!(names[0].starts_with("delay_template_2x2_"), "{}", names[0]);
+        assert!(names[1].starts_with("delay_template_3x2_"), "{}", names[1]);
+        let rise_of = |cell: &str| {
+            let pin = lib.group("cell", cell).unwrap().group("pin", "Y").unwrap();
+            let timing = pin.groups_of("timing").next().unwrap();
+            timing.groups_of("cell_rise").next().unwrap().args[0].clone()
+        };
+        assert_eq!(rise_of("INVx1_ASAP7_75t_R"), names[0]);
+        assert_eq!(rise_of("INVx2_ASAP7_75t_R"), names[1]);
+    }
+
+    #[test]
+    fn capacitance_is_the_larger_of_rise_and_fall_in_either_order() {
+        let h = header("1ps", (1.0, "ff"));
+        let written = |c: CellModel| write_library("l", &h, &[c], &[]);
+
+        // fall the larger (the made-up inverter), then rise the larger
+        let fall_larger = inverter("INV");
+        assert!(written(fall_larger.clone()).is_ok());
+        let mut c = fall_larger.clone();
+        c.inputs[0].capacitance_ff = 0.45;
+        refused(c, "not the larger");
+        let mut rise_larger = inverter("INV");
+        let pin = &mut rise_larger.inputs[0];
+        pin.rise_capacitance_ff = 0.5;
+        pin.rise_capacitance_range_ff = (0.44, 0.5);
+        pin.fall_capacitance_ff = 0.45;
+        pin.fall_capacitance_range_ff = (0.41, 0.47);
+        assert!(written(rise_larger.clone()).is_ok());
+        let mut c = rise_larger.clone();
+        c.inputs[0].capacitance_ff = 0.45;
+        refused(c, "not the larger");
+
+        // agreement to a part in 1e12: just inside, just outside either way, one written digit off
+        for (capacitance, ok) in [
+            (0.5 * (1.0 + 0.5e-12), true),
+            (0.5 * (1.0 + 2e-12), false),
+            (0.5 * (1.0 - 2e-12), false),
+            (0.5000001, false),
+        ] {
+            let mut c = rise_larger.clone();
+            c.inputs[0].capacitance_ff = capacitance;
+            assert_eq!(written(c).is_ok(), ok, "{capacitance}");
+        }
+    }
+
+    #[test]
+    fn values_just_inside_each_limit_are_written() {
+        let h = header("1ps", (1.0, "ff"));
+        let written = |c: CellModel| write_library("l", &h, &[c], &[]).unwrap();
+
+        // axis points one unit apart in the seventh digit stay apart
+        let mut c = inverter("INV");
+        c.outputs[0].timings[0].cell_rise.index_2 = vec![1.0, 1.000001];
+        assert!(written(c).contains("index_2 (\"1, 1.000001\");"));
+
+        // a nominal at either end of its range, and a range of one point
+        let mut c = inverter("INV");
+        c.inputs[0].rise_capacitance_range_ff = (0.45, 0.47);
+        written(c);
+        let mut c = inverter("INV");
+        c.inputs[0].rise_capacitance_range_ff = (0.45, 0.45);
+        written(c);
+
+        // a transition of zero is written, one just below zero is not
+        let mut c = inverter("INV");
+        c.outputs[0].timings[0].rise_transition.values[0][0] = 0.0;
+        written(c);
+        let mut c = inverter("INV");
+        c.outputs[0].timings[0].rise_transition.values[0][0] = -1e-9;
+        refused(c, "negative");
+
+        // a tiny positive area is written, a tiny negative one is not
+        let mut c = inverter("INV");
+        c.area_um2 = 1e-9;
+        written(c);
+        let mut c = inverter("INV");
+        c.area_um2 = -1e-9;
+        refused(c, "area");
+    }
+
     fn refused(c: CellModel, what: &str) {
         let h = header("1ps", (1.0, "ff"));
         let e = write_library("l", &h, &[c], &[]).unwrap_err().to_string();
@@ -706,6 +833,7 @@ pub(crate) mod tests {
 
     #[test]
     fn refuses_values_it_cannot_write() {
+        // tables
         let mut c = inverter("INV");
         c.inputs[0].rise_capacitance_ff = f64::NAN;
         refused(c, "not finite");
@@ -736,6 +864,8 @@ pub(crate) mod tests {
         let mut c = inverter("INV");
         c.outputs[0].timings[0].cell_rise.index_2 = vec![1.0, 1.00000001];
         refused(c, "not increasing");
+
+        // pin capacitances
         let mut c = inverter("INV");
         c.inputs[0].rise_capacitance_range_ff = (0.47, 0.41);
         refused(c, "min above max");
@@ -749,6 +879,8 @@ pub(crate) mod tests {
         let mut c = inverter("INV");
         c.inputs[0].capacitance_ff = 0.45;
         refused(c, "not the larger");
+
+        // names, text and area
         let mut c = inverter("INV");
         c.outputs[0].timings[0].related_pin = "B".into();
         refused(c, "related_pin 'B'");
@@ -763,6 +895,8 @@ pub(crate) mod tests {
         refused(c, "area");
         let c = inverter("INV 1");
         refused(c, "cell name");
+
+        // the library and its header
         let h = header("1ps", (1.0, "ff"));
         assert!(write_library("l", &h, &[inverter("I"), inverter("I")], &[]).is_err());
         assert!(write_library("l", &h, &[], &[]).is_err());
@@ -807,7 +941,7 @@ mod tools {
         text
     }
 
-    /// OpenSTA and Yosys read a written library, and a merged one, with no warning.
+    // a written library and a merged one, read with no warning
     #[test]
     fn opensta_and_yosys_read_a_written_library() {
         let flow = PathBuf::from(std::env::var("FLOW_HOME").expect("$FLOW_HOME is not set"));
@@ -816,6 +950,8 @@ mod tools {
         let h = header_of(&read_file(&shipped).unwrap()).unwrap();
         let d = std::env::temp_dir().join(format!("ledger-farad-tools-{}", std::process::id()));
         std::fs::create_dir_all(&d).unwrap();
+
+        // two one-cell libraries and their merge
         let one = write_library(
             "ledger_test",
             &h,
@@ -834,6 +970,8 @@ mod tools {
         std::fs::write(d.join("inv2.lib"), &two).unwrap();
         let m = merge("ledger_merged", &[d.join("inv.lib"), d.join("inv2.lib")]).unwrap();
         std::fs::write(d.join("merged.lib"), &m).unwrap();
+
+        // OpenSTA times a two-inverter chain
         std::fs::write(
             d.join("read.tcl"),
             r#"read_liberty inv.lib
@@ -864,13 +1002,14 @@ report_checks -fall_from [get_ports a] -fields {slew cap} -digits 4
             sta.contains("INVx1_ASAP7_75t_R") && sta.contains("INVx2_ASAP7_75t_R"),
             "{sta}"
         );
+
         // u1's delay is its table at 5 ps and a load of u2's A capacitance, which late
         // analysis takes at its range maximum: fall 0.5 fF, rise 0.47 fF (bilinear in load).
         let cell = inverter("INVx1_ASAP7_75t_R");
         let t = &cell.outputs[0].timings[0];
-        let at = |tab: &Table, load: f64| {
-            let f = (load - tab.index_2[0]) / (tab.index_2[1] - tab.index_2[0]);
-            tab.values[0][0] + f * (tab.values[0][1] - tab.values[0][0])
+        let at = |table: &Table, load: f64| {
+            let f = (load - table.index_2[0]) / (table.index_2[1] - table.index_2[0]);
+            table.values[0][0] + f * (table.values[0][1] - table.values[0][0])
         };
         let fall = format!("{:.4} v u1/Y", at(&t.cell_fall, 0.5));
         let rise = format!("{:.4} ^ u1/Y", at(&t.cell_rise, 0.47));
@@ -878,6 +1017,8 @@ report_checks -fall_from [get_ports a] -fields {slew cap} -digits 4
             sta.contains(&fall) && sta.contains(&rise),
             "want '{fall}' and '{rise}' in {sta}"
         );
+
+        // Yosys reads both
         for f in ["inv.lib", "merged.lib"] {
             let y = run(&d, "yosys", &["-p", &format!("read_liberty -lib {f}")]);
             assert!(!y.contains("Warning") && !y.contains("ERROR"), "{y}");

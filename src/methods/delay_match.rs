@@ -21,7 +21,7 @@ pub const SETTLE_FF: f64 = 0.0002;
 /// Most secant steps after the confirmation before a match is refused.
 pub const SECANT_STEPS: usize = 3;
 
-pub struct MatchCtx<'a> {
+pub struct MatchContext<'a> {
     pub setup: &'a Setup,
     pub steps: &'a StepTable,
     pub pool: &'a Pool,
@@ -85,9 +85,9 @@ fn analyses(deck: &Deck) -> usize {
 }
 
 /// Run decks through the pool and add their analyses to one kind of the context's counts.
-fn run_counted(ctx: &MatchCtx, decks: &[Deck], kind: fn(&mut Counts) -> &mut Tally) -> Result<Vec<Results>> {
-    let (res, cached) = ctx.pool.run_marked(decks)?;
-    let mut c = ctx.counts.get();
+fn run_counted(context: &MatchContext, decks: &[Deck], kind: fn(&mut Counts) -> &mut Tally) -> Result<Vec<Results>> {
+    let (results, cached) = context.pool.run_marked(decks)?;
+    let mut c = context.counts.get();
     for (d, hit) in decks.iter().zip(cached) {
         let t = kind(&mut c);
         if hit {
@@ -96,8 +96,8 @@ fn run_counted(ctx: &MatchCtx, decks: &[Deck], kind: fn(&mut Counts) -> &mut Tal
             t.simulated += analyses(d);
         }
     }
-    ctx.counts.set(c);
-    Ok(res)
+    context.counts.set(c);
+    Ok(results)
 }
 
 /// A delay to match: driver input slew, the edge at the pin, the delay in seconds.
@@ -147,8 +147,21 @@ fn below_top(t: &Target, top: f64) -> Result<()> {
     Ok(())
 }
 
-/// The capacitance (fF) whose driver delay equals each target's.
-pub fn bisect(ctx: &MatchCtx, targets: &[Target]) -> Result<Vec<f64>> {
+/// The bracket (fF) left by `levels` halvings of `bracket` toward the capacitor whose delay is
+/// `target`, asking `delay` for the delay (s) at each midpoint. The delay must rise with the
+/// capacitor; a midpoint whose delay equals the target keeps the lower half.
+pub fn walk(bracket: (f64, f64), levels: usize, target: f64, mut delay: impl FnMut(f64) -> Result<f64>) -> Result<(f64, f64)> {
+    let (mut lo, mut hi) = bracket;
+    for _ in 0..levels {
+        let mid = 0.5 * (lo + hi);
+        (lo, hi) = step(lo, hi, delay(mid)?, target);
+    }
+    Ok((lo, hi))
+}
+
+/// The capacitance (fF) whose driver delay equals each target's, by `HALVINGS` halvings of
+/// [0, `BRACKET_FF`].
+pub fn bisect(context: &MatchContext, targets: &[Target]) -> Result<Vec<f64>> {
     for t in targets {
         // A fast driver into a light pin can cross 50 % before its input does: a negative delay
         // is a measurement, and the bisection handles it; only a non-number is refused.
@@ -156,71 +169,75 @@ pub fn bisect(ctx: &MatchCtx, targets: &[Target]) -> Result<Vec<f64>> {
             bail!("method 3: target delay {} s is not a number", t.delay_s);
         }
     }
-    // Shared ladder: the bracket's upper end and the first levels' midpoints.
+
+    // shared ladder: the upper end and the first levels' midpoints
     let mut groups: BTreeMap<(u64, Edge), f64> = BTreeMap::new();
     for t in targets {
         groups.insert(key(t.slew_ps, t.edge), t.slew_ps);
     }
-    let rungs = {
-        let mut r = vec![BRACKET_FF];
-        r.extend(ladder(BRACKET_FF, SHARED_LEVELS));
-        r
-    };
+    let mut shared = vec![BRACKET_FF];
+    shared.extend(ladder(BRACKET_FF, SHARED_LEVELS));
     let mut decks = Vec::new();
     let mut order = Vec::new();
     for (k, slew) in &groups {
-        let pts: Vec<MatchPoint> = rungs.iter().map(|c| MatchPoint { slew_ps: *slew, value_ff: *c }).collect();
-        decks.push(match_deck(ctx.setup, ctx.steps, &ctx.netlist, &ctx.driver, &MatchLoad::Cap, k.1, &pts)?);
+        let points: Vec<MatchPoint> = shared.iter().map(|c| MatchPoint { slew_ps: *slew, value_ff: *c }).collect();
+        decks.push(match_deck(context.setup, context.steps, &context.netlist, &context.driver, &MatchLoad::Cap, k.1, &points)?);
         order.push(*k);
     }
-    let res = run_counted(ctx, &decks, |c| &mut c.ladder)?;
-    let mut lad: BTreeMap<(u64, Edge), BTreeMap<u64, f64>> = BTreeMap::new();
-    for (k, r) in order.iter().zip(&res) {
-        let m = lad.entry(*k).or_default();
-        for (i, c) in rungs.iter().enumerate() {
-            m.insert(c.to_bits(), r[&format!("d_{i}")]);
+    let results = run_counted(context, &decks, |c| &mut c.ladder)?;
+    let mut ladder_delays: BTreeMap<(u64, Edge), BTreeMap<u64, f64>> = BTreeMap::new();
+    for (k, r) in order.iter().zip(&results) {
+        let delays = ladder_delays.entry(*k).or_default();
+        for (i, c) in shared.iter().enumerate() {
+            delays.insert(c.to_bits(), r[&format!("d_{i}")]);
         }
     }
-    // Walk the shared levels.
+
+    // shared levels
     let mut brackets = Vec::with_capacity(targets.len());
     for t in targets {
-        let m = &lad[&key(t.slew_ps, t.edge)];
-        let top = m[&BRACKET_FF.to_bits()];
-        below_top(t, top)?;
-        let (mut lo, mut hi) = (0.0, BRACKET_FF);
-        for _ in 0..SHARED_LEVELS {
-            let mid = 0.5 * (lo + hi);
-            (lo, hi) = step(lo, hi, m[&mid.to_bits()], t.delay_s);
-        }
-        brackets.push((lo, hi));
+        let delays = &ladder_delays[&key(t.slew_ps, t.edge)];
+        below_top(t, delays[&BRACKET_FF.to_bits()])?;
+        let bracket = walk((0.0, BRACKET_FF), SHARED_LEVELS, t.delay_s, |c| {
+            delays.get(&c.to_bits()).copied().ok_or_else(|| anyhow!("method 3: the shared ladder has no {c} fF"))
+        })?;
+        brackets.push(bracket);
     }
-    // Later levels: only the open bisections, split over decks per edge.
+
+    // later levels, every target's midpoint in decks per edge
     for _ in SHARED_LEVELS..HALVINGS {
         let mut by_edge: BTreeMap<Edge, Vec<usize>> = BTreeMap::new();
         for (i, t) in targets.iter().enumerate() {
             by_edge.entry(t.edge).or_default().push(i);
         }
+
         let mut decks = Vec::new();
-        let mut members: Vec<Vec<usize>> = Vec::new();
-        for (edge, idx) in &by_edge {
-            let per = idx.len().div_ceil(ctx.pool.jobs).clamp(1, MAX_POINTS_PER_DECK);
-            for chunk in idx.chunks(per) {
-                let pts: Vec<MatchPoint> = chunk
-                    .iter()
-                    .map(|i| MatchPoint { slew_ps: targets[*i].slew_ps, value_ff: 0.5 * (brackets[*i].0 + brackets[*i].1) })
-                    .collect();
-                decks.push(match_deck(ctx.setup, ctx.steps, &ctx.netlist, &ctx.driver, &MatchLoad::Cap, *edge, &pts)?);
-                members.push(chunk.to_vec());
+        let mut members: Vec<Vec<(usize, f64)>> = Vec::new();
+        for (edge, indices) in &by_edge {
+            let per = indices.len().div_ceil(context.pool.jobs).clamp(1, MAX_POINTS_PER_DECK);
+            for chunk in indices.chunks(per) {
+                let asked: Vec<(usize, f64)> = chunk.iter().map(|i| (*i, 0.5 * (brackets[*i].0 + brackets[*i].1))).collect();
+                let points: Vec<MatchPoint> =
+                    asked.iter().map(|(i, c)| MatchPoint { slew_ps: targets[*i].slew_ps, value_ff: *c }).collect();
+                decks.push(match_deck(context.setup, context.steps, &context.netlist, &context.driver, &MatchLoad::Cap, *edge, &points)?);
+                members.push(asked);
             }
         }
-        let res = run_counted(ctx, &decks, |c| &mut c.levels)?;
-        for (r, idx) in res.iter().zip(&members) {
-            for (j, i) in idx.iter().enumerate() {
-                let (lo, hi) = brackets[*i];
-                brackets[*i] = step(lo, hi, r[&format!("d_{j}")], targets[*i].delay_s);
+        let results = run_counted(context, &decks, |c| &mut c.levels)?;
+
+        for (r, asked) in results.iter().zip(&members) {
+            for (j, (i, run_ff)) in asked.iter().enumerate() {
+                let ran = r[&format!("d_{j}")];
+                brackets[*i] = walk(brackets[*i], 1, targets[*i].delay_s, |c| {
+                    if c.to_bits() != run_ff.to_bits() {
+                        bail!("method 3: the level ran {run_ff} fF, the bisection asks {c} fF");
+                    }
+                    Ok(ran)
+                })?;
             }
         }
     }
+
     for (t, (lo, _)) in targets.iter().zip(&brackets) {
         if *lo == 0.0 {
             bail!(
@@ -231,9 +248,9 @@ pub fn bisect(ctx: &MatchCtx, targets: &[Target]) -> Result<Vec<f64>> {
             );
         }
     }
-    let mut c = ctx.counts.get();
+    let mut c = context.counts.get();
     c.values += targets.len();
-    ctx.counts.set(c);
+    context.counts.set(c);
     Ok(brackets.iter().map(|(lo, hi)| 0.5 * (lo + hi)).collect())
 }
 
@@ -276,6 +293,8 @@ impl Curve {
                 );
             }
         }
+
+        // three-point slopes, none negative at the ends
         let n = caps.len();
         let h: Vec<f64> = caps.windows(2).map(|w| w[1] - w[0]).collect();
         let secant: Vec<f64> = (0..n - 1).map(|k| (delays[k + 1] - delays[k]) / h[k]).collect();
@@ -291,6 +310,7 @@ impl Curve {
             m[0] = m[0].max(0.0);
             m[n - 1] = m[n - 1].max(0.0);
         }
+
         // scale each piece's end slopes into the circle of radius 3, where it cannot overshoot
         for k in 0..n - 1 {
             let (a, b) = (m[k] / secant[k], m[k + 1] / secant[k]);
@@ -376,7 +396,7 @@ pub fn settled(step_ff: f64) -> bool {
 
 /// The capacitance (fF) whose driver delay equals each target's: the driver's delay curve per
 /// (slew, edge) inverted, each answer confirmed by a run and mended by secant steps.
-pub fn invert(ctx: &MatchCtx, targets: &[Target]) -> Result<Vec<f64>> {
+pub fn invert(context: &MatchContext, targets: &[Target]) -> Result<Vec<f64>> {
     for t in targets {
         // a fast driver into a light pin can cross 50 % before its input does: only a
         // non-number is refused
@@ -393,15 +413,15 @@ pub fn invert(ctx: &MatchCtx, targets: &[Target]) -> Result<Vec<f64>> {
     }
     let mut decks = Vec::new();
     for (k, slew) in &groups {
-        let pts: Vec<MatchPoint> = ladder.iter().map(|c| MatchPoint { slew_ps: *slew, value_ff: *c }).collect();
-        decks.push(match_deck(ctx.setup, ctx.steps, &ctx.driver_netlist, &ctx.driver, &MatchLoad::Cap, k.1, &pts)?);
+        let points: Vec<MatchPoint> = ladder.iter().map(|c| MatchPoint { slew_ps: *slew, value_ff: *c }).collect();
+        decks.push(match_deck(context.setup, context.steps, &context.driver_netlist, &context.driver, &MatchLoad::Cap, k.1, &points)?);
     }
-    let res = run_counted(ctx, &decks, |c| &mut c.curve)?;
+    let results = run_counted(context, &decks, |c| &mut c.curve)?;
     let mut curves = BTreeMap::new();
-    for ((k, slew), r) in groups.iter().zip(&res) {
+    for ((k, slew), r) in groups.iter().zip(&results) {
         let delays: Vec<f64> = (0..ladder.len()).map(|i| r[&format!("d_{i}")]).collect();
         let curve = Curve::new(&ladder, &delays)
-            .with_context(|| format!("method 3: {} into a capacitor at slew {slew} ps, {}", ctx.driver, k.1.name()))?;
+            .with_context(|| format!("method 3: {} into a capacitor at slew {slew} ps, {}", context.driver, k.1.name()))?;
         curves.insert(*k, curve);
     }
 
@@ -441,25 +461,27 @@ pub fn invert(ctx: &MatchCtx, targets: &[Target]) -> Result<Vec<f64>> {
         for i in &open {
             by_edge.entry(targets[*i].edge).or_default().push(*i);
         }
+
         let mut decks = Vec::new();
         let mut members: Vec<Vec<usize>> = Vec::new();
-        for (edge, idx) in &by_edge {
-            let per = idx.len().div_ceil(ctx.pool.jobs).clamp(1, MAX_POINTS_PER_DECK);
-            for chunk in idx.chunks(per) {
-                let pts: Vec<MatchPoint> =
+        for (edge, indices) in &by_edge {
+            let per = indices.len().div_ceil(context.pool.jobs).clamp(1, MAX_POINTS_PER_DECK);
+            for chunk in indices.chunks(per) {
+                let points: Vec<MatchPoint> =
                     chunk.iter().map(|i| MatchPoint { slew_ps: targets[*i].slew_ps, value_ff: next[*i] }).collect();
-                decks.push(match_deck(ctx.setup, ctx.steps, &ctx.driver_netlist, &ctx.driver, &MatchLoad::Cap, *edge, &pts)?);
+                decks.push(match_deck(context.setup, context.steps, &context.driver_netlist, &context.driver, &MatchLoad::Cap, *edge, &points)?);
                 members.push(chunk.to_vec());
             }
         }
-        let res = if round == 0 {
-            run_counted(ctx, &decks, |c| &mut c.confirmations)?
+        let results = if round == 0 {
+            run_counted(context, &decks, |c| &mut c.confirmations)?
         } else {
-            run_counted(ctx, &decks, |c| &mut c.secants)?
+            run_counted(context, &decks, |c| &mut c.secants)?
         };
+
         let mut still = Vec::new();
-        for (r, idx) in res.iter().zip(&members) {
-            for (j, i) in idx.iter().enumerate() {
+        for (r, indices) in results.iter().zip(&members) {
+            for (j, i) in indices.iter().enumerate() {
                 let t = &targets[*i];
                 let got = (next[*i], r[&format!("d_{j}")]);
                 pairs[*i].push(got);
@@ -467,8 +489,8 @@ pub fn invert(ctx: &MatchCtx, targets: &[Target]) -> Result<Vec<f64>> {
                     answer[*i] = got.0;
                     continue;
                 }
-                let p = &pairs[*i];
-                let c = secant(p[p.len() - 2], got, t.delay_s).with_context(|| {
+                let tried = &pairs[*i];
+                let c = secant(tried[tried.len() - 2], got, t.delay_s).with_context(|| {
                     format!("method 3: matching the pin's {:e} s (slew {} ps, {})", t.delay_s, t.slew_ps, t.edge.name())
                 })?;
                 if settled(c - got.0) {
@@ -502,12 +524,13 @@ pub fn invert(ctx: &MatchCtx, targets: &[Target]) -> Result<Vec<f64>> {
         open = still;
         round += 1;
     }
+
     if let Some(i) = answer.iter().position(|a| !a.is_finite()) {
         return Err(anyhow!("method 3: target {i} was left without an answer"));
     }
-    let mut c = ctx.counts.get();
+    let mut c = context.counts.get();
     c.values += targets.len();
-    ctx.counts.set(c);
+    context.counts.set(c);
     Ok(answer)
 }
 
@@ -524,8 +547,8 @@ pub struct PinCase {
 
 /// Driver delays into the pin, one deck per case over its points (slew ps, cl fF).
 /// Answer: per case, per point, (delay s, transition at the pin s).
-pub fn pin_delays(ctx: &MatchCtx, cases: &[PinCase], points: &[(f64, f64)]) -> Result<Vec<Vec<(f64, f64)>>> {
-    let pts: Vec<MatchPoint> = points.iter().map(|(s, c)| MatchPoint { slew_ps: *s, value_ff: *c }).collect();
+pub fn pin_delays(context: &MatchContext, cases: &[PinCase], points: &[(f64, f64)]) -> Result<Vec<Vec<(f64, f64)>>> {
+    let match_points: Vec<MatchPoint> = points.iter().map(|(s, c)| MatchPoint { slew_ps: *s, value_ff: *c }).collect();
     let mut decks = Vec::new();
     for c in cases {
         let load = MatchLoad::Pin {
@@ -535,25 +558,25 @@ pub fn pin_delays(ctx: &MatchCtx, cases: &[PinCase], points: &[(f64, f64)]) -> R
             state: c.state.clone(),
             outputs: c.outputs.clone(),
         };
-        decks.push(match_deck(ctx.setup, ctx.steps, &ctx.netlist, &ctx.driver, &load, c.edge, &pts)?);
+        decks.push(match_deck(context.setup, context.steps, &context.netlist, &context.driver, &load, c.edge, &match_points)?);
     }
-    let res = run_counted(ctx, &decks, |c| &mut c.pins)?;
-    Ok(res
+    let results = run_counted(context, &decks, |c| &mut c.pins)?;
+    Ok(results
         .iter()
-        .map(|r| (0..pts.len()).map(|i| (r[&format!("d_{i}")], r[&format!("t_{i}")])).collect())
+        .map(|r| (0..match_points.len()).map(|i| (r[&format!("d_{i}")], r[&format!("t_{i}")])).collect())
         .collect())
 }
 
 /// Method 3 for cases over points: the matched capacitance (fF) per case and point.
-pub fn method3(ctx: &MatchCtx, cases: &[PinCase], points: &[(f64, f64)]) -> Result<Vec<Vec<f64>>> {
-    let d = pin_delays(ctx, cases, points)?;
+pub fn method3(context: &MatchContext, cases: &[PinCase], points: &[(f64, f64)]) -> Result<Vec<Vec<f64>>> {
+    let delays = pin_delays(context, cases, points)?;
     let mut targets = Vec::new();
-    for (c, row) in cases.iter().zip(&d) {
-        for ((s, _), (dl, _)) in points.iter().zip(row) {
-            targets.push(Target { slew_ps: *s, edge: c.edge, delay_s: *dl });
+    for (c, row) in cases.iter().zip(&delays) {
+        for ((s, _), (delay, _)) in points.iter().zip(row) {
+            targets.push(Target { slew_ps: *s, edge: c.edge, delay_s: *delay });
         }
     }
-    let caps = invert(ctx, &targets)?;
+    let caps = invert(context, &targets)?;
     Ok(caps.chunks(points.len()).map(|c| c.to_vec()).collect())
 }
 
@@ -596,30 +619,30 @@ mod tests {
     #[test]
     fn curve_is_exact_at_the_rungs() {
         let (c, d) = sample();
-        let cv = Curve::new(&c, &d).unwrap();
+        let curve = Curve::new(&c, &d).unwrap();
         for (ci, di) in c.iter().zip(&d) {
-            assert_eq!(cv.delay(*ci).unwrap(), *di);
-            assert_eq!(cv.invert(*di).unwrap().0, *ci);
+            assert_eq!(curve.delay(*ci).unwrap(), *di);
+            assert_eq!(curve.invert(*di).unwrap().0, *ci);
         }
     }
 
     #[test]
     fn curve_stays_between_neighbours() {
         let (c, d) = sample();
-        let cv = Curve::new(&c, &d).unwrap();
+        let curve = Curve::new(&c, &d).unwrap();
         for k in 0..c.len() - 1 {
             for j in 1..100 {
                 let x = c[k] + (c[k + 1] - c[k]) * j as f64 / 100.0;
-                let y = cv.delay(x).unwrap();
+                let y = curve.delay(x).unwrap();
                 assert!(y >= d[k] && y <= d[k + 1], "{x} fF: {y:e} s outside {:e} to {:e} s", d[k], d[k + 1]);
-                let back = cv.invert(y).unwrap();
+                let back = curve.invert(y).unwrap();
                 assert_eq!(back.1, k);
                 assert!((back.0 - x).abs() < 1e-9, "{x} fF comes back as {} fF", back.0);
             }
         }
         // a linear curve is returned exactly by the cubic
-        let lin = Curve::new(&[0.0, 1.0, 2.0, 4.0], &[1.0, 2.0, 3.0, 5.0]).unwrap();
-        assert!((lin.invert(3.5).unwrap().0 - 2.5).abs() < 1e-12);
+        let linear = Curve::new(&[0.0, 1.0, 2.0, 4.0], &[1.0, 2.0, 3.0, 5.0]).unwrap();
+        assert!((linear.invert(3.5).unwrap().0 - 2.5).abs() < 1e-12);
         // a flat step between two steep ones: no piece leaves its samples
         let ys = [0.0, 1.0, 1.000001, 2.0];
         let step = Curve::new(&[0.0, 1.0, 2.0, 3.0], &ys).unwrap();
@@ -637,12 +660,12 @@ mod tests {
         // 4, 13 and 25; the first piece's pair (0, 4) lies outside the circle of radius 3 and is
         // scaled to (0, 3). Each piece is then a different cubic, so a wrong piece shows: the
         // middle piece carried on to 2.5 fF would give 16.75
-        let cv = Curve::new(&[0.0, 1.0, 2.0, 3.0], &[0.0, 1.0, 8.0, 27.0]).unwrap();
-        assert!((cv.delay(0.5).unwrap() - 0.125).abs() < 1e-12);
-        assert!((cv.delay(1.5).unwrap() - 3.25).abs() < 1e-12);
-        assert!((cv.delay(2.5).unwrap() - 16.0).abs() < 1e-12);
-        assert!((cv.delay(2.9).unwrap() - 24.56).abs() < 1e-12);
-        let (c, k) = cv.invert(16.0).unwrap();
+        let curve = Curve::new(&[0.0, 1.0, 2.0, 3.0], &[0.0, 1.0, 8.0, 27.0]).unwrap();
+        assert!((curve.delay(0.5).unwrap() - 0.125).abs() < 1e-12);
+        assert!((curve.delay(1.5).unwrap() - 3.25).abs() < 1e-12);
+        assert!((curve.delay(2.5).unwrap() - 16.0).abs() < 1e-12);
+        assert!((curve.delay(2.9).unwrap() - 24.56).abs() < 1e-12);
+        let (c, k) = curve.invert(16.0).unwrap();
         assert!((c - 2.5).abs() < 1e-9 && k == 2);
     }
 
@@ -665,14 +688,14 @@ mod tests {
     #[test]
     fn curve_refuses_targets_past_its_ends() {
         let (c, d) = sample();
-        let cv = Curve::new(&c, &d).unwrap();
+        let curve = Curve::new(&c, &d).unwrap();
         let (lo, hi) = (d[0], d[d.len() - 1]);
-        assert_eq!(cv.invert(lo).unwrap().0, c[0]);
-        assert_eq!(cv.invert(hi).unwrap().0, BRACKET_FF);
-        assert!(cv.invert(lo * (1.0 - 1e-12)).is_err());
-        assert!(cv.invert(hi * (1.0 + 1e-12)).is_err());
-        assert!(cv.invert(f64::NAN).is_err());
-        assert!(cv.delay(BRACKET_FF * (1.0 + 1e-12)).is_err());
+        assert_eq!(curve.invert(lo).unwrap().0, c[0]);
+        assert_eq!(curve.invert(hi).unwrap().0, BRACKET_FF);
+        assert!(curve.invert(lo * (1.0 - 1e-12)).is_err());
+        assert!(curve.invert(hi * (1.0 + 1e-12)).is_err());
+        assert!(curve.invert(f64::NAN).is_err());
+        assert!(curve.delay(BRACKET_FF * (1.0 + 1e-12)).is_err());
     }
 
     #[test]
@@ -711,15 +734,84 @@ mod tests {
             c.to_string(),
             "method 3: 4 values; analyses simulated (cached): pin 4 (0), curve 27 (27), confirmation 4 (0), secant 1 (0); 15.75 per value"
         );
-        let b = Counts { values: 2, pins: Tally { simulated: 2, cached: 0 }, ladder: Tally { simulated: 32, cached: 0 }, levels: Tally { simulated: 20, cached: 0 }, ..Counts::default() };
-        assert_eq!(b.to_string(), "method 3: 2 values; analyses simulated (cached): pin 2 (0), ladder 32 (0), level 20 (0); 27.00 per value");
+        let bisection = Counts { values: 2, pins: Tally { simulated: 2, cached: 0 }, ladder: Tally { simulated: 32, cached: 0 }, levels: Tally { simulated: 20, cached: 0 }, ..Counts::default() };
+        assert_eq!(bisection.to_string(), "method 3: 2 values; analyses simulated (cached): pin 2 (0), ladder 32 (0), level 20 (0); 27.00 per value");
         assert_eq!(Counts::default().to_string(), "method 3: 0 values; analyses simulated (cached): pin 0 (0)");
     }
 
+    // a driver-like delay (s) that rises with the capacitor (fF), steep at no load
+    fn driver_delay(c: f64) -> f64 {
+        3e-12 + 4e-12 * c + 2e-12 * c.sqrt()
+    }
+
+    fn full_walk(target: f64) -> ((f64, f64), Vec<f64>) {
+        let mut asked = Vec::new();
+        let bracket = walk((0.0, BRACKET_FF), HALVINGS, target, |c| {
+            asked.push(c);
+            Ok(driver_delay(c))
+        })
+        .unwrap();
+        (bracket, asked)
+    }
+
     #[test]
-    fn bisection_resolution() {
-        // 15 halvings of 8 fF leave a bracket of 8 / 2^15 fF = 0.244 aF
-        let w = BRACKET_FF / (1u64 << HALVINGS) as f64;
-        assert!(w < 0.25e-3 && w > 0.24e-3);
+    fn walk_converges_to_the_resolution_in_halvings_steps() {
+        // 8 fF / 2^15 = 0.244 aF, exact in binary
+        let width = BRACKET_FF / (1u64 << HALVINGS) as f64;
+        assert_eq!(width, 0.000244140625);
+
+        // one root in each half, so the first step goes each way
+        for (root, second) in [(0.3, 2.0), (7.77, 6.0)] {
+            let target = driver_delay(root);
+            let ((lo, hi), asked) = full_walk(target);
+            assert_eq!(asked.len(), HALVINGS);
+            assert_eq!(asked[..2], [4.0, second], "{root} fF");
+            assert_eq!(hi - lo, width, "{root} fF");
+            assert!(driver_delay(lo) < target && driver_delay(hi) >= target, "{root} fF: [{lo}, {hi}]");
+            assert!((0.5 * (lo + hi) - root).abs() <= 0.5 * width, "{root} fF: [{lo}, {hi}]");
+        }
+    }
+
+    #[test]
+    fn walk_keeps_the_lower_half_on_a_tie_and_zero_below_the_bracket() {
+        let width = BRACKET_FF / (1u64 << HALVINGS) as f64;
+
+        // the first midpoint matches: the answer sits just below it
+        let ((lo, hi), _) = full_walk(driver_delay(4.0));
+        assert_eq!((lo, hi), (4.0 - width, 4.0));
+
+        // faster than no capacitor: the lower end never leaves 0, which bisect refuses
+        let ((lo, hi), _) = full_walk(driver_delay(0.0) - 1e-15);
+        assert_eq!((lo, hi), (0.0, width));
+
+        // slower than the upper end: the upper end never moves
+        let ((lo, hi), _) = full_walk(driver_delay(BRACKET_FF) + 1e-15);
+        assert_eq!((lo, hi), (BRACKET_FF - width, BRACKET_FF));
+    }
+
+    #[test]
+    fn walk_in_parts_equals_one_walk() {
+        let target = driver_delay(1.234);
+        let (whole, _) = full_walk(target);
+        let mut bracket = walk((0.0, BRACKET_FF), SHARED_LEVELS, target, |c| Ok(driver_delay(c))).unwrap();
+        for _ in SHARED_LEVELS..HALVINGS {
+            bracket = walk(bracket, 1, target, |c| Ok(driver_delay(c))).unwrap();
+        }
+        assert_eq!(bracket, whole);
+        assert_eq!(walk((1.0, 2.0), 0, target, |_| bail!("asked")).unwrap(), (1.0, 2.0));
+    }
+
+    #[test]
+    fn walk_stops_at_a_failed_lookup() {
+        let mut asked = 0;
+        let r = walk((0.0, BRACKET_FF), HALVINGS, 1.0, |c| {
+            asked += 1;
+            if c < 2.0 {
+                bail!("no delay at {c} fF");
+            }
+            Ok(2.0)
+        });
+        assert!(format!("{:#}", r.unwrap_err()).contains("no delay at 1 fF"));
+        assert_eq!(asked, 3);
     }
 }

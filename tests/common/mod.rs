@@ -1,4 +1,3 @@
-//! Helpers the integration tests share.
 use std::path::PathBuf;
 
 pub fn root() -> PathBuf {

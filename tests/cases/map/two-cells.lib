@@ -1,4 +1,3 @@
-/* ledger-farad test case: a library of two made-up cells, for the map bench's cell list. */
 library (two_cells) {
   cell (INV_TEST) {
     area : 1;

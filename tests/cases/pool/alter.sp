@@ -1,7 +1,4 @@
 * ledger-farad test deck: {title}
-* The RC of rc.sp with its capacitor changed by `alter` before `reset` (DR-2): `reset` reloads
-* the circuit and undoes the change, so the transient runs with the netlist's {c} F while
-* {c_alter} F was asked. The echoed capacitance shows it.
 {setup}
 vin a 0 pulse(0 'vdd' {td} {ramp} {ramp} 1 2)
 r1 a b {r}
@@ -9,6 +6,7 @@ cx b 0 {c}
 .control
 set num_threads=1
 option noinit
+* reset reloads the circuit and undoes the alter: the transient runs with {c} F, not {c_alter} F
 alter cx {c_alter}
 reset
 tran {tstep} {tstop} 0 {tstep}

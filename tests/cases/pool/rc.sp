@@ -1,6 +1,4 @@
 * ledger-farad test deck: {title}
-* An RC charging from an ideal ramp (full ramp {ramp} s). It echoes the capacitor it simulated
-* and its last time point, as the project's decks do (architecture, sections 5.2-5.3).
 {setup}
 .param rval={r} cval={c}
 vin a 0 pulse(0 'vdd' {td} {ramp} {ramp} 1 2)

@@ -1,4 +1,3 @@
-/* A small library written for the verify tests: one cell, one input pin. */
 library (ledger_farad_R_tt) {
   delay_model : table_lookup;
   time_unit : "1ps";

@@ -1,11 +1,7 @@
-//! Map bench (architecture, section 6 "Yosys"; DR-11): Yosys maps a small adder-and-majority
-//! design (`synth/adder_maj.v`) with `abc -liberty` on each merged library (`synth/map.ys`, a
-//! template), and OpenSTA reads the library and the mapped netlist and reports its paths
-//! (`sta/read.tcl`). Figures: map_cells_<fl> (instances mapped; 0 fails the bench),
-//! map_sta_paths_<fl> (paths OpenSTA reports; 0 fails the bench), and map_foreign_cells (mapped
-//! instances, over all flavours, whose type is not a cell of that flavour's library).
-
-use crate::chain::{env_var, lib_dir, merged_lib, work_dir};
+use super::env::{env_var, lib_dir, merged_lib, work_dir};
+use super::library::cell_names;
+use super::sta::{parse_read_sta, run_script};
+use crate::app::{merged_cells, merged_flavours};
 use crate::deck::fill;
 use crate::kit::{self, Flavour};
 use crate::liberty::reader;
@@ -18,36 +14,28 @@ use std::process::Command;
 pub const DESIGN: &str = "synth/adder_maj.v";
 pub const TOP: &str = "adder_maj";
 
+/// The fewest cell classes ABC's read_lib accepts ("Library with only 2 cell classes cannot be used").
+pub const MIN_CELLS: usize = 3;
+
 /// Names of the cells of a Liberty file.
 pub fn library_cells(lib: &Path) -> Result<BTreeSet<String>> {
-    let g = reader::read_file(lib)?;
-    let mut out = BTreeSet::new();
-    for c in g.groups_of("cell") {
-        let [name] = c.args.as_slice() else { bail!("{}: cell group without a single name", lib.display()) };
-        if !out.insert(name.clone()) {
-            bail!("{}: cell {name} is defined twice", lib.display());
-        }
-    }
-    if out.is_empty() {
-        bail!("{}: no cell", lib.display());
-    }
-    Ok(out)
+    cell_names(&reader::read_file(lib)?).with_context(|| format!("in {}", lib.display()))
 }
 
 /// Instances per cell type of the top module, from `stat -json`. The counts must add up to the
 /// module's num_cells; anything missing or of the wrong type fails.
 pub fn parse_stat(text: &str, top: &str) -> Result<BTreeMap<String, u64>> {
     let v: serde_json::Value = serde_json::from_str(text).context("stat -json output is not JSON")?;
-    let mods = v
+    let modules = v
         .get("modules")
         .and_then(|m| m.as_object())
         .ok_or_else(|| anyhow!("stat -json output has no 'modules' object"))?;
     let key = format!("\\{top}");
-    if mods.len() != 1 || !mods.contains_key(&key) {
-        let names: Vec<&String> = mods.keys().collect();
+    if modules.len() != 1 || !modules.contains_key(&key) {
+        let names: Vec<&String> = modules.keys().collect();
         bail!("stat -json: modules {names:?}, expected only {key}");
     }
-    let m = &mods[&key];
+    let m = &modules[&key];
     let total = m
         .get("num_cells")
         .and_then(|x| x.as_u64())
@@ -85,45 +73,21 @@ pub fn yosys_warnings(text: &str) -> Vec<String> {
         .collect()
 }
 
-/// Paths that sta/read.tcl reports: (startpoint, endpoint, arrival ps). Any other line (a
-/// warning, a message), a count that differs from the lines, or a missing `lf_done` fails.
-pub fn parse_read_sta(text: &str) -> Result<Vec<(String, String, f64)>> {
-    let mut paths = Vec::new();
-    let mut count = None;
-    let mut done = false;
-    for (n, line) in text.lines().enumerate() {
-        let l = line.trim();
-        let at = || format!("OpenSTA line {}: '{l}'", n + 1);
-        if l.to_ascii_lowercase().contains("warning") {
-            bail!("{}: OpenSTA warned", at());
-        }
-        if done {
-            bail!("{}: text after lf_done", at());
-        }
-        let t: Vec<&str> = l.split_whitespace().collect();
-        match t.as_slice() {
-            ["lf_path", s, e, a] if count.is_none() => {
-                let x: f64 = a.parse().map_err(|_| anyhow!("{}: arrival is not a number", at()))?;
-                if !x.is_finite() {
-                    bail!("{}: arrival is not finite", at());
-                }
-                paths.push((s.to_string(), e.to_string(), x));
-            }
-            ["lf_paths", c] if count.is_none() => {
-                count = Some(c.parse::<usize>().map_err(|_| anyhow!("{}: path count is not a number", at()))?);
-            }
-            ["lf_done"] => done = true,
-            _ => bail!("{}: not a line of sta/read.tcl", at()),
+/// The flavours whose merged library ABC reads, from each flavour's count of merged cells. Any
+/// other is named on stderr; none at all is an error.
+pub fn mapped_flavours(counts: &[(Flavour, usize)]) -> Result<Vec<Flavour>> {
+    let mut mapped = Vec::new();
+    for (fl, n) in counts {
+        if *n >= MIN_CELLS {
+            mapped.push(*fl);
+        } else {
+            eprintln!("map: flavour {} not mapped, its library holds {n} cells and ABC needs {MIN_CELLS}", fl.suffix());
         }
     }
-    if !done {
-        bail!("OpenSTA output ends before lf_done");
+    if mapped.is_empty() {
+        bail!("map: no merged library holds {MIN_CELLS} cells, the least ABC reads");
     }
-    let c = count.ok_or_else(|| anyhow!("OpenSTA output has no lf_paths line"))?;
-    if c != paths.len() {
-        bail!("OpenSTA counted {c} paths but listed {}", paths.len());
-    }
-    Ok(paths)
+    Ok(mapped)
 }
 
 fn run_yosys(work: &Path, script: &Path, log: &Path) -> Result<()> {
@@ -143,39 +107,17 @@ fn run_yosys(work: &Path, script: &Path, log: &Path) -> Result<()> {
         .output()
         .context("starting yosys")?;
     let console = format!("{}{}", String::from_utf8_lossy(&out.stdout), String::from_utf8_lossy(&out.stderr));
-    let logtext = std::fs::read_to_string(log).with_context(|| format!("yosys wrote no log {}", log.display()))?;
+    let log_text = std::fs::read_to_string(log).with_context(|| format!("yosys wrote no log {}", log.display()))?;
     if !out.status.success() {
-        let tail: Vec<&str> = logtext.lines().rev().take(15).collect::<Vec<_>>().into_iter().rev().collect();
+        let tail: Vec<&str> = log_text.lines().rev().take(15).collect::<Vec<_>>().into_iter().rev().collect();
         bail!("yosys -s {} exited with {}:\n{console}\n... {}:\n{}", script.display(), out.status, log.display(), tail.join("\n"));
     }
-    let mut w = yosys_warnings(&logtext);
+    let mut w = yosys_warnings(&log_text);
     w.extend(yosys_warnings(&console));
     if !w.is_empty() {
         bail!("yosys -s {} warned (log {}):\n{}", script.display(), log.display(), w.join("\n"));
     }
     Ok(())
-}
-
-fn run_sta(root: &Path, lib: &Path, netlist: &Path) -> Result<String> {
-    let script = kit::need_file(&root.join("sta").join("read.tcl"))?;
-    let out = Command::new("sta")
-        .args(["-no_init", "-no_splash", "-exit"])
-        .arg(&script)
-        .env("LF_LIBERTY", lib)
-        .env("LF_VERILOG", netlist)
-        .env("LF_TOP", TOP)
-        .stdin(std::process::Stdio::null())
-        .output()
-        .context("starting sta")?;
-    let stdout = String::from_utf8_lossy(&out.stdout).to_string();
-    let stderr = String::from_utf8_lossy(&out.stderr).to_string();
-    if !out.status.success() {
-        bail!("sta {} on {} exited with {}:\n{stdout}{stderr}", script.display(), netlist.display(), out.status);
-    }
-    if !stderr.trim().is_empty() {
-        bail!("sta {} on {} wrote to stderr:\n{stderr}", script.display(), netlist.display());
-    }
-    Ok(stdout)
 }
 
 /// One flavour: map, count, time. Returns (cells, foreign cells, paths).
@@ -191,6 +133,8 @@ fn map_flavour(root: &Path, work: &Path, template: &str, design: &Path, lib: &Pa
             std::fs::remove_file(p).with_context(|| format!("removing the old {}", p.display()))?;
         }
     }
+
+    // map
     let mut v = BTreeMap::new();
     v.insert("liberty", lib.display().to_string());
     v.insert("design", design.display().to_string());
@@ -198,18 +142,22 @@ fn map_flavour(root: &Path, work: &Path, template: &str, design: &Path, lib: &Pa
     v.insert("stat_json", stat.display().to_string());
     v.insert("netlist", netlist.display().to_string());
     std::fs::write(&script, fill(template, &v).context("filling synth/map.ys")?)?;
-    let t0 = std::time::Instant::now();
+    let start = std::time::Instant::now();
     run_yosys(work, &script, &log)?;
+
+    // count
     let text = std::fs::read_to_string(&stat).with_context(|| format!("yosys wrote no {}", stat.display()))?;
     let by_type = parse_stat(&text, TOP).with_context(|| format!("in {}", stat.display()))?;
     let (all, foreign) = count_cells(&by_type, &lib_cells);
     let types: Vec<String> = by_type.iter().map(|(t, n)| format!("{n} {t}")).collect();
-    eprintln!("map {f}: {} ({:.1} s): {}", lib.display(), t0.elapsed().as_secs_f64(), types.join(", "));
+    eprintln!("map {f}: {} ({:.1} s): {}", lib.display(), start.elapsed().as_secs_f64(), types.join(", "));
     if all == 0 {
         bail!("yosys mapped no cell of {} on {}", DESIGN, lib.display());
     }
+
+    // time
     kit::need_file(&netlist)?;
-    let out = run_sta(root, lib, &netlist)?;
+    let out = run_script(root, "read.tcl", lib, &[("LF_VERILOG", netlist.display().to_string()), ("LF_TOP", TOP.to_string())])?;
     let paths = parse_read_sta(&out).with_context(|| format!("sta/read.tcl on {}", netlist.display()))?;
     if paths.is_empty() {
         bail!("OpenSTA reports no path in {}", netlist.display());
@@ -221,43 +169,32 @@ fn map_flavour(root: &Path, work: &Path, template: &str, design: &Path, lib: &Pa
 }
 
 /// The map bench. Returns the figures to print, `name = number`.
-/// The fewest cell classes ABC's read_lib accepts ("Library with only 2 cell classes cannot be used").
-pub const MIN_CELLS: usize = 3;
-
 pub fn run(root: &Path) -> Result<Vec<(String, f64)>> {
     let corner = env_var("SIGNOFF_CORNER")?;
     let libs = lib_dir(root, &corner)?;
     let work = work_dir(root, "map")?;
     kit::need_tool("yosys")?;
     kit::need_tool("sta")?;
-    let tpath = kit::need_file(&root.join("synth").join("map.ys"))?;
-    let template = std::fs::read_to_string(&tpath).with_context(|| format!("reading {}", tpath.display()))?;
+    let template_path = kit::need_file(&root.join("synth").join("map.ys"))?;
+    let template = std::fs::read_to_string(&template_path).with_context(|| format!("reading {}", template_path.display()))?;
     let design = kit::need_file(&root.join(DESIGN))?;
-    let mut figs = Vec::new();
+
+    let mut counts = Vec::new();
+    for fl in merged_flavours(root)? {
+        counts.push((fl, merged_cells(root, fl)?.len()));
+    }
+    let mut figures = Vec::new();
     let mut foreign = 0u64;
-    // ABC's read_lib refuses a library of fewer than three cell classes.
-    let mut mapped = Vec::new();
-    for fl in crate::app::merged_flavours(root)? {
-        let n = crate::app::merged_cells(root, fl)?.len();
-        if n >= MIN_CELLS {
-            mapped.push(fl);
-        } else {
-            eprintln!("map: flavour {} not mapped, its library holds {n} cells and ABC needs {MIN_CELLS}", fl.suffix());
-        }
-    }
-    if mapped.is_empty() {
-        bail!("map: no merged library holds {MIN_CELLS} cells, the least ABC reads");
-    }
-    for fl in mapped {
+    for fl in mapped_flavours(&counts)? {
         let lib = merged_lib(&libs, &corner, fl)?;
-        let (all, fo, paths) = map_flavour(root, &work, &template, &design, &lib, fl)
-            .with_context(|| format!("map bench, flavour {}", fl.suffix()))?;
-        figs.push((format!("map_cells_{}", fl.suffix()), all as f64));
-        figs.push((format!("map_sta_paths_{}", fl.suffix()), paths as f64));
-        foreign += fo;
+        let (all, foreign_here, paths) =
+            map_flavour(root, &work, &template, &design, &lib, fl).with_context(|| format!("map bench, flavour {}", fl.suffix()))?;
+        figures.push((format!("map_cells_{}", fl.suffix()), all as f64));
+        figures.push((format!("map_sta_paths_{}", fl.suffix()), paths as f64));
+        foreign += foreign_here;
     }
-    figs.push(("map_foreign_cells".to_string(), foreign as f64));
-    Ok(figs)
+    figures.push(("map_foreign_cells".to_string(), foreign as f64));
+    Ok(figures)
 }
 
 #[cfg(test)]
@@ -292,24 +229,6 @@ mod tests {
     }
 
     #[test]
-    fn sta_paths_parse_and_garble_fails() {
-        let p = parse_read_sta(&case("sta-good.txt")).unwrap();
-        assert_eq!(p.len(), 3);
-        assert_eq!(p[0], ("a[0]".to_string(), "co".to_string(), 120.5));
-        for (name, what) in [
-            ("sta-warning.txt", "warned"),
-            ("sta-no-done.txt", "lf_done"),
-            ("sta-count.txt", "counted"),
-            ("sta-garbled.txt", "not a number"),
-            ("sta-stray-line.txt", "not a line"),
-        ] {
-            let e = parse_read_sta(&case(name)).unwrap_err();
-            assert!(format!("{e:#}").contains(what), "{name}: {e:#}");
-        }
-        assert!(parse_read_sta("").is_err());
-    }
-
-    #[test]
     fn yosys_warnings_are_found_and_abc_chatter_is_not() {
         let log = "ABC: Warning: The network is combinational (run \"fraig\" or \"fraig_sweep\").\n\
                    ABC: Warnings: genlib library reader cannot detect the buffer gate.\n\
@@ -325,5 +244,29 @@ mod tests {
         let c = library_cells(&p).unwrap();
         assert_eq!(c.into_iter().collect::<Vec<_>>(), vec!["INV_TEST", "NAND2_TEST"]);
         assert!(library_cells(&p.with_file_name("absent.lib")).is_err());
+    }
+
+    #[test]
+    fn the_script_template_fills() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let template = std::fs::read_to_string(root.join("synth/map.ys")).unwrap();
+        let mut v = BTreeMap::new();
+        for k in ["liberty", "design", "top", "stat_json", "netlist"] {
+            v.insert(k, format!("<{k}>"));
+        }
+        let script = fill(&template, &v).unwrap();
+        assert!(script.contains("abc -liberty <liberty> -script +strash;dch,-f;map,-a;topo\n"));
+        v.remove("netlist");
+        assert!(fill(&template, &v).is_err());
+    }
+
+    #[test]
+    fn three_cell_gate_just_past_its_limit() {
+        assert_eq!(mapped_flavours(&[(Flavour::R, 3), (Flavour::L, 2)]).unwrap(), vec![Flavour::R]);
+        assert_eq!(mapped_flavours(&[(Flavour::L, 2), (Flavour::R, 3)]).unwrap(), vec![Flavour::R]);
+        assert_eq!(mapped_flavours(&[(Flavour::SL, 4)]).unwrap(), vec![Flavour::SL]);
+        let e = mapped_flavours(&[(Flavour::R, 2), (Flavour::L, 0)]).unwrap_err();
+        assert!(e.to_string().contains("no merged library"), "{e:#}");
+        assert!(mapped_flavours(&[]).is_err());
     }
 }

@@ -1,0 +1,994 @@
+use super::env::{included_files, lib_dir, library_thresholds, merged_lib, work_dir, SignoffEnv};
+use super::fanout::{self, FanoutTiming, FANOUT_DRIVER, FANOUT_RECEIVER};
+use super::sta::{check_path, parse_chain_sta, parse_chain_sta_sdf, run_script, PathDelay, Paths, StaPoint, CHAIN_DELAYS};
+use super::worst;
+use crate::cells::{self, CellDef, Edge};
+use crate::deck::{fill, num, read_template, Deck, Expect};
+use crate::kit::{self, Flavour, Kit};
+use crate::liberty::reader;
+use crate::measure::Results;
+use crate::netlist::subckt_ports;
+use crate::pool::Pool;
+use crate::sim::{Setup, Thresholds, TD_PS};
+use anyhow::{anyhow, bail, Context, Result};
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::Path;
+
+#[derive(Debug, Clone, Copy)]
+pub struct Stage {
+    /// Cell kind of cells.toml, e.g. NAND2xp33.
+    pub kind: &'static str,
+    /// The pin the path enters by.
+    pub input: &'static str,
+    /// The output the path leaves by.
+    pub output: &'static str,
+    /// Every other input and its value (true = VDD): the arc-edge's slowest state.
+    pub side: &'static [(&'static str, bool)],
+}
+
+/// INVx1 -> NAND2xp33 (A; B = 1, its only sensitizing state) -> INVx1 -> NAND2xp33 -> INVx1.
+pub const CHAIN: [Stage; 5] = [
+    Stage { kind: "INVx1", input: "A", output: "Y", side: &[] },
+    Stage { kind: "NAND2xp33", input: "A", output: "Y", side: &[("B", true)] },
+    Stage { kind: "INVx1", input: "A", output: "Y", side: &[] },
+    Stage { kind: "NAND2xp33", input: "A", output: "Y", side: &[("B", true)] },
+    Stage { kind: "INVx1", input: "A", output: "Y", side: &[] },
+];
+
+/// Input transition of the chain, 10-90 % (ps).
+pub const SLEW_PS: f64 = 20.0;
+/// Load on the chain's output (fF).
+pub const LOAD_FF: f64 = 2.0;
+/// Largest time step of the chain transients (ps). Measured on the R chain (20 ps input,
+/// rising input): the path delay at 0.2 ps equals a 0.05 ps run within 0.001 ps; 0.4 ps is 0.003 ps off.
+pub const STEP_PS: f64 = 0.2;
+/// Room after the ramp for each stage to switch (ps), plus a fixed tail; a measure that does
+/// not complete in it fails the run.
+pub const SETTLE_PS_PER_STAGE: f64 = 40.0;
+pub const SETTLE_TAIL_PS: f64 = 60.0;
+/// Module, input and output port names of the Verilog chain.
+pub const TOP: &str = "chain";
+pub const IN_PORT: &str = "a";
+pub const OUT_PORT: &str = "y";
+
+/// Bound on the chain's arrival with its own SDF against without (ps): the SDF holds the same
+/// delays, written with six decimals of a ps.
+pub const SDF_TOL_PS: f64 = 0.01;
+
+pub fn stage_def<'a>(cells: &'a [CellDef], st: &Stage) -> Result<&'a CellDef> {
+    let def = cells::find(cells, st.kind)?;
+    if !def.inputs.iter().any(|p| p == st.input) {
+        bail!("chain: {} has no input {}", st.kind, st.input);
+    }
+    if !def.outputs.iter().any(|o| o.pin == st.output) {
+        bail!("chain: {} has no output {}", st.kind, st.output);
+    }
+    let mut want: Vec<&str> = def.inputs.iter().map(|s| s.as_str()).filter(|p| *p != st.input).collect();
+    let mut have: Vec<&str> = st.side.iter().map(|(p, _)| *p).collect();
+    want.sort();
+    have.sort();
+    if want != have {
+        bail!("chain: {} pin {}: side inputs {have:?} must be exactly {want:?}", st.kind, st.input);
+    }
+    Ok(def)
+}
+
+fn side_state(st: &Stage) -> cells::State {
+    st.side.iter().map(|(p, v)| (p.to_string(), *v)).collect()
+}
+
+/// The edge at each node from..=stages.len() (node k is stage k's input, the last node the
+/// chain's output) for an edge `edge` at node `from`. A stage whose output does not follow its
+/// input in the given side state is an error.
+pub fn node_edges(cells: &[CellDef], stages: &[Stage], from: usize, edge: Edge) -> Result<Vec<Edge>> {
+    if from >= stages.len() {
+        bail!("chain: no stage {from}");
+    }
+    let mut out = vec![edge];
+    let mut e = edge;
+    for (k, st) in stages.iter().enumerate().skip(from) {
+        let def = stage_def(cells, st)?;
+        let r = cells::responses(def, st.input, &side_state(st), e)?;
+        let o = r
+            .iter()
+            .find(|r| r.output == st.output)
+            .ok_or_else(|| anyhow!("chain stage {k}: {} has no output {}", st.kind, st.output))?;
+        e = o.edge.ok_or_else(|| {
+            anyhow!(
+                "chain stage {k}: {}.{} holds when {} moves with {}",
+                st.kind,
+                st.output,
+                st.input,
+                cells::state_label(&side_state(st))
+            )
+        })?;
+        out.push(e);
+    }
+    Ok(out)
+}
+
+/// The chain as a Verilog module and the side input ports with their values.
+pub fn chain_verilog(cells: &[CellDef], stages: &[Stage], fl: Flavour) -> Result<(String, Vec<(String, bool)>)> {
+    let n = stages.len();
+    if n == 0 {
+        bail!("chain: no stage");
+    }
+    let node = |k: usize| -> String {
+        if k == 0 {
+            IN_PORT.to_string()
+        } else if k == n {
+            OUT_PORT.to_string()
+        } else {
+            format!("n{k}")
+        }
+    };
+
+    let mut case = Vec::new();
+    let mut instances = String::new();
+    for (k, st) in stages.iter().enumerate() {
+        let def = stage_def(cells, st)?;
+        let mut connections = Vec::new();
+        for p in &def.inputs {
+            if p == st.input {
+                connections.push(format!(".{p}({})", node(k)));
+            } else {
+                let port = format!("s{k}_{p}");
+                let v = st.side.iter().find(|(s, _)| s == p).map(|(_, v)| *v).expect("checked by stage_def");
+                connections.push(format!(".{p}({port})"));
+                case.push((port, v));
+            }
+        }
+        for o in &def.outputs {
+            if o.pin == st.output {
+                connections.push(format!(".{}({})", o.pin, node(k + 1)));
+            } else {
+                connections.push(format!(".{}()", o.pin));
+            }
+        }
+        instances.push_str(&format!("  {} u{k} ({});\n", kit::cell_name(st.kind, fl), connections.join(", ")));
+    }
+
+    let mut ports = vec![IN_PORT.to_string()];
+    ports.extend(case.iter().map(|(p, _)| p.clone()));
+    ports.push(OUT_PORT.to_string());
+    let mut s = format!("// ledger-farad chain bench, flavour {}; written by `ledger-farad bench chain`.\n", fl.suffix());
+    s.push_str(&format!("module {TOP} ({});\n", ports.join(", ")));
+    s.push_str(&format!("  input {IN_PORT};\n"));
+    for (p, _) in &case {
+        s.push_str(&format!("  input {p};\n"));
+    }
+    s.push_str(&format!("  output {OUT_PORT};\n"));
+    for k in 1..n {
+        s.push_str(&format!("  wire {};\n", node(k)));
+    }
+    s.push_str(&instances);
+    s.push_str("endmodule\n");
+    Ok((s, case))
+}
+
+/// The pins of the chain path as OpenSTA names them, with the node each one sits on.
+fn sta_pins(cells: &[CellDef], stages: &[Stage]) -> Result<Vec<(String, usize)>> {
+    let mut v = vec![(IN_PORT.to_string(), 0)];
+    for (k, st) in stages.iter().enumerate() {
+        stage_def(cells, st)?;
+        v.push((format!("u{k}/{}", st.input), k));
+        v.push((format!("u{k}/{}", st.output), k + 1));
+    }
+    v.push((OUT_PORT.to_string(), stages.len()));
+    Ok(v)
+}
+
+/// Delays of one edge of the chain, in ps: the whole path and each stage.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ChainDelays {
+    pub path_ps: f64,
+    pub stage_ps: Vec<f64>,
+    /// Transition at each node 0..=n (ps).
+    pub slew_ps: Vec<f64>,
+}
+
+/// Check an OpenSTA path against the chain (pins in order, the edge at each node) and take
+/// its delays.
+pub fn sta_delays(cells: &[CellDef], stages: &[Stage], input: Edge, points: &[StaPoint]) -> Result<ChainDelays> {
+    let pins = sta_pins(cells, stages)?;
+    let edges = node_edges(cells, stages, 0, input)?;
+    check_path(points, &pins, &edges, input, "chain")?;
+    let mut slew = vec![f64::NAN; stages.len() + 1];
+    for (p, (_, node)) in points.iter().zip(&pins) {
+        slew[*node] = p.slew_ps;
+    }
+    let stage_ps: Vec<f64> = (0..stages.len()).map(|k| points[2 * k + 2].arrival_ps - points[2 * k + 1].arrival_ps).collect();
+    let path_ps = points[points.len() - 1].arrival_ps - points[0].arrival_ps;
+    if !(path_ps > 0.0) {
+        bail!("OpenSTA path delay for a {} input is {path_ps} ps", input.name());
+    }
+    Ok(ChainDelays { path_ps, stage_ps, slew_ps: slew })
+}
+
+/// Largest difference in arrival between two reports of the same paths (ps): every path
+/// delay, edge, pin and pin edge must be the same in both.
+pub fn sdf_diff(without: &Paths, with: &Paths) -> Result<f64> {
+    let keys_without: Vec<&(PathDelay, Edge)> = without.keys().collect();
+    let keys_with: Vec<&(PathDelay, Edge)> = with.keys().collect();
+    if keys_without != keys_with || keys_without.is_empty() {
+        bail!("the runs with and without SDF report different paths: {keys_without:?}, {keys_with:?}");
+    }
+    let mut d: f64 = 0.0;
+    for (key, a) in without {
+        let b = &with[key];
+        let pins_a: Vec<(&str, Edge)> = a.iter().map(|p| (p.pin.as_str(), p.edge)).collect();
+        let pins_b: Vec<(&str, Edge)> = b.iter().map(|p| (p.pin.as_str(), p.edge)).collect();
+        if pins_a != pins_b || pins_a.is_empty() {
+            bail!("for a {} input the {} path with SDF runs through {pins_b:?}, without {pins_a:?}", key.1.name(), key.0.name());
+        }
+        for (x, y) in a.iter().zip(b) {
+            d = d.max((x.arrival_ps - y.arrival_ps).abs());
+        }
+    }
+    Ok(d)
+}
+
+/// A difference in arrival with and without SDF, which must lie below [`SDF_TOL_PS`].
+pub fn sdf_check(diff_ps: f64) -> Result<f64> {
+    if !(diff_ps.is_finite() && diff_ps < SDF_TOL_PS) {
+        bail!("arrival with the chain's SDF differs from without by {diff_ps} ps, not below {SDF_TOL_PS} ps");
+    }
+    Ok(diff_ps)
+}
+
+/// What a run of sta/chain.tcl does with the SDF.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum SdfMode {
+    /// Time the chain from the Liberty, then write its delays as SDF.
+    Write,
+    /// Read the SDF, then time the chain.
+    Read,
+}
+
+/// Run sta/chain.tcl on a library and a chain netlist; returns what it printed.
+pub fn run_sta(root: &Path, lib: &Path, verilog: &Path, case: &[(String, bool)], mode: SdfMode, sdf: &Path) -> Result<String> {
+    let case_list: Vec<String> = case.iter().map(|(p, v)| format!("{p} {}", *v as u8)).collect();
+    let mode = match mode {
+        SdfMode::Write => "write",
+        SdfMode::Read => "read",
+    };
+    run_script(
+        root,
+        "chain.tcl",
+        lib,
+        &[
+            ("LF_VERILOG", verilog.display().to_string()),
+            ("LF_TOP", TOP.to_string()),
+            ("LF_INPUT", IN_PORT.to_string()),
+            ("LF_OUTPUT", OUT_PORT.to_string()),
+            ("LF_SLEW_PS", format!("{SLEW_PS}")),
+            ("LF_LOAD_FF", format!("{LOAD_FF}")),
+            ("LF_CASE", case_list.join(" ")),
+            ("LF_SDF_MODE", mode.to_string()),
+            ("LF_SDF", sdf.display().to_string()),
+        ],
+    )
+}
+
+/// One flavour's chain by OpenSTA: its paths from the Liberty and from the SDF written of them.
+struct ChainTiming {
+    flavour: Flavour,
+    paths: BTreeMap<(PathDelay, Edge), ChainDelays>,
+    sdf: BTreeMap<(PathDelay, Edge), ChainDelays>,
+    sdf_diff_ps: f64,
+}
+
+fn sta_chain(root: &Path, cells: &[CellDef], lib: &Path, work: &Path, fl: Flavour) -> Result<ChainTiming> {
+    let f = fl.suffix();
+    let (v, case) = chain_verilog(cells, &CHAIN, fl)?;
+    let verilog = work.join(format!("chain_{f}.v"));
+    std::fs::write(&verilog, v).with_context(|| format!("writing {}", verilog.display()))?;
+
+    // from the Liberty, writing the SDF
+    let sdf = work.join(format!("chain_{f}.sdf"));
+    if sdf.exists() {
+        std::fs::remove_file(&sdf).with_context(|| format!("removing {}", sdf.display()))?;
+    }
+    let out = run_sta(root, lib, &verilog, &case, SdfMode::Write, &sdf)?;
+    let points = parse_chain_sta(&out).with_context(|| format!("sta/chain.tcl on {}", lib.display()))?;
+    kit::need_file(&sdf).context("sta/chain.tcl in write mode wrote no SDF")?;
+
+    // from the SDF
+    let out = run_sta(root, lib, &verilog, &case, SdfMode::Read, &sdf)?;
+    let points_sdf = parse_chain_sta_sdf(&out).with_context(|| format!("sta/chain.tcl with {}", sdf.display()))?;
+    let sdf_diff_ps = sdf_check(sdf_diff(&points, &points_sdf)?).with_context(|| format!("flavour {f}"))?;
+
+    let mut paths = BTreeMap::new();
+    let mut paths_sdf = BTreeMap::new();
+    for d in CHAIN_DELAYS {
+        for e in cells::EDGES {
+            let k = (d, e);
+            paths.insert(k, sta_delays(cells, &CHAIN, e, &points[&k]).with_context(|| format!("flavour {f}, {} path", d.name()))?);
+            paths_sdf.insert(
+                k,
+                sta_delays(cells, &CHAIN, e, &points_sdf[&k]).with_context(|| format!("flavour {f}, {} path with SDF", d.name()))?,
+            );
+        }
+    }
+    Ok(ChainTiming { flavour: fl, paths, sdf: paths_sdf, sdf_diff_ps })
+}
+
+/// One analysis of a chain deck: the edge and 10-90 % transition of the ramp at node `from`.
+#[derive(Debug, Clone, Copy)]
+pub struct Analysis {
+    pub edge: Edge,
+    pub slew_ps: f64,
+}
+
+fn stop_ps(slew_ps: f64, span: f64, stages: usize) -> f64 {
+    TD_PS + slew_ps / span + SETTLE_PS_PER_STAGE * stages as f64 + SETTLE_TAIL_PS
+}
+
+/// One cell of a bench deck: instance `x<tag>` with the path's input pin on `in_net` and its
+/// output on `out_net`, each side input on a source of its own (`vs<tag>_<pin>` on
+/// `ns<tag>_<pin>`), every other output free (`no<tag>_<pin>`), in the port order of the cell's
+/// `.subckt` line. Returns the instance line and the side sources.
+#[allow(clippy::too_many_arguments)]
+pub fn spice_instance(
+    netlist: &Path,
+    netlist_text: &str,
+    cells: &[CellDef],
+    st: &Stage,
+    fl: Flavour,
+    tag: &str,
+    in_net: &str,
+    out_net: &str,
+) -> Result<(String, String)> {
+    let def = stage_def(cells, st)?;
+    let cell = kit::cell_name(st.kind, fl);
+    let ports = subckt_ports(netlist_text, &cell).with_context(|| format!("in {}", netlist.display()))?;
+    let mut side = String::new();
+    let mut nets = Vec::new();
+    for p in &ports {
+        let net = if p == "VDD" {
+            "n_vdd".to_string()
+        } else if p == "VSS" {
+            "n_vss".to_string()
+        } else if p == st.input {
+            in_net.to_string()
+        } else if p == st.output {
+            out_net.to_string()
+        } else if let Some((_, val)) = st.side.iter().find(|(s, _)| s == p) {
+            let net = format!("ns{tag}_{p}");
+            side.push_str(&format!("vs{tag}_{p} {net} 0 {}\n", if *val { "'vdd'" } else { "0" }));
+            net
+        } else if def.outputs.iter().any(|o| &o.pin == p) {
+            format!("no{tag}_{p}")
+        } else {
+            bail!("{cell}: port {p} of the .subckt line is neither a supply nor a pin of cells.toml");
+        };
+        nets.push(net);
+    }
+    for p in def.inputs.iter().chain(def.outputs.iter().map(|o| &o.pin)) {
+        if !ports.contains(p) {
+            bail!("{cell}: pin {p} is not a port of its .subckt line");
+        }
+    }
+    Ok((format!("x{tag} {} {cell}\n", nets.join(" ")), side))
+}
+
+/// A chain deck from node `from` (stages from.. of the chain; the earlier ones are left out and
+/// the ramp drives node `from`). Result keys per analysis i: d_<i> (node from to the output),
+/// d_<i>_<k> (stage k), t_<i>_<k> (transition at node k), and the echoes.
+#[allow(clippy::too_many_arguments)]
+pub fn chain_deck(
+    setup: &Setup,
+    netlist: &Path,
+    netlist_text: &str,
+    cells: &[CellDef],
+    stages: &[Stage],
+    fl: Flavour,
+    from: usize,
+    analyses: &[Analysis],
+    step_ps: f64,
+) -> Result<Deck> {
+    let n = stages.len();
+    let th: &Thresholds = &setup.th;
+    let span = th.span()?;
+    let v = |pct: f64| num(setup.vdd * pct / 100.0);
+
+    // stages and side sources
+    let mut side = String::new();
+    let mut instances = String::new();
+    for (k, st) in stages.iter().enumerate().skip(from) {
+        let (inst, src) =
+            spice_instance(netlist, netlist_text, cells, st, fl, &k.to_string(), &format!("n{k}"), &format!("n{}", k + 1))?;
+        instances.push_str(&inst);
+        side.push_str(&src);
+    }
+
+    // analyses
+    let mut analyses_text = String::new();
+    let mut expect = Vec::new();
+    for (i, a) in analyses.iter().enumerate() {
+        let edges = node_edges(cells, stages, from, a.edge)?;
+        let e = |k: usize| edges[k - from];
+        let stop = stop_ps(a.slew_ps, span, n - from);
+        let (v0, v1) = if a.edge == Edge::Rise { (0.0, setup.vdd) } else { (setup.vdd, 0.0) };
+        let mut s = format!("* analysis {i}: {} ramp of {} ps at n{from}\n", a.edge.name(), a.slew_ps);
+        s.push_str(&format!("alterparam slew = {}\n", num(a.slew_ps * 1e-12)));
+        s.push_str(&format!("alterparam vstart = {}\n", num(v0)));
+        s.push_str(&format!("alterparam vend = {}\n", num(v1)));
+        s.push_str("reset\n");
+        s.push_str(&format!("tran {} {} 0 {}\n", num(step_ps * 1e-12), num(stop * 1e-12), num(step_ps * 1e-12)));
+
+        let mut keys = Vec::new();
+        s.push_str(&format!(
+            "meas tran d_{i} trig v(n{from}) val={} {}=1 targ v(n{n}) val={} {}=1\n",
+            v(th.input(e(from))),
+            e(from).name(),
+            v(th.output(e(n))),
+            e(n).name()
+        ));
+        keys.push(format!("d_{i}"));
+        for k in from..n {
+            s.push_str(&format!(
+                "meas tran d_{i}_{k} trig v(n{k}) val={} {}=1 targ v(n{}) val={} {}=1\n",
+                v(th.input(e(k))),
+                e(k).name(),
+                k + 1,
+                v(th.output(e(k + 1))),
+                e(k + 1).name()
+            ));
+            keys.push(format!("d_{i}_{k}"));
+        }
+        for k in from..=n {
+            let (a0, a1) = th.slew(e(k));
+            s.push_str(&format!(
+                "meas tran t_{i}_{k} trig v(n{k}) val={} {}=1 targ v(n{k}) val={} {}=1\n",
+                v(a0),
+                e(k).name(),
+                v(a1),
+                e(k).name()
+            ));
+            keys.push(format!("t_{i}_{k}"));
+        }
+        for k in &keys {
+            s.push_str(&format!("echo \"{k} = $&{k}\" >> results.txt\n"));
+            expect.push(Expect::Key(k.clone()));
+        }
+
+        // echoes of what was simulated
+        s.push_str(&format!("let pv_{i} = @vin[pulse]\n"));
+        s.push_str(&format!("let vstart_{i} = pv_{i}[0]\n"));
+        s.push_str(&format!("let vend_{i} = pv_{i}[1]\n"));
+        s.push_str(&format!("let ramp_{i} = pv_{i}[3]\n"));
+        s.push_str(&format!("let cl_{i} = @cl[capacitance]\n"));
+        s.push_str(&format!("let tl_{i} = time[length(time)-1]\n"));
+        for k in ["vstart", "vend", "ramp", "cl"] {
+            s.push_str(&format!("echo \"{k}_{i} = $&{k}_{i}\" >> results.txt\n"));
+        }
+        s.push_str(&format!("echo \"tlast_{i} = $&tl_{i}\" >> results.txt\n"));
+        expect.push(Expect::Echo { key: format!("vstart_{i}"), value: v0 });
+        expect.push(Expect::Echo { key: format!("vend_{i}"), value: v1 });
+        expect.push(Expect::Echo { key: format!("ramp_{i}"), value: a.slew_ps * 1e-12 / span });
+        expect.push(Expect::Echo { key: format!("cl_{i}"), value: LOAD_FF * 1e-15 });
+        expect.push(Expect::LastTime { key: format!("tlast_{i}"), stop: stop * 1e-12 });
+        analyses_text.push_str(&s);
+    }
+
+    // the template
+    let label: Vec<String> = analyses.iter().map(|a| format!("{} {} ps", a.edge.name(), a.slew_ps)).collect();
+    let title = format!("{} stages {from} to {}, {}", fl.suffix(), n - 1, label.join(", "));
+    let mut values = BTreeMap::new();
+    values.insert("title", title.clone());
+    values.insert("setup", setup.text.clone());
+    values.insert("netlist", netlist.display().to_string());
+    values.insert("first", from.to_string());
+    values.insert("last", n.to_string());
+    values.insert("span", format!("{span}"));
+    values.insert("td", num(TD_PS * 1e-12));
+    values.insert("side_sources", side.trim_end().to_string());
+    values.insert("stages", instances.trim_end().to_string());
+    values.insert("cl", num(LOAD_FF * 1e-15));
+    values.insert("analyses", analyses_text.trim_end().to_string());
+    let text = fill(&read_template("chain.sp")?, &values)?;
+    let mut files = setup.files.clone();
+    files.push(netlist.to_path_buf());
+    Ok(Deck { name: format!("chain {title}"), text, spiceinit: setup.spiceinit.clone(), files, expect })
+}
+
+/// A measured value of a bench deck, in s.
+pub fn result(r: &Results, k: &str) -> Result<f64> {
+    r.get(k).copied().ok_or_else(|| anyhow!("chain results lack {k}"))
+}
+
+/// Delays of analysis i of a chain deck from node `from`, in ps. stage_ps and slew_ps hold the
+/// stages and nodes from `from` on.
+pub fn spice_delays(r: &Results, i: usize, from: usize, n: usize) -> Result<ChainDelays> {
+    let path_ps = result(r, &format!("d_{i}"))? * 1e12;
+    let mut stage_ps = Vec::new();
+    for k in from..n {
+        stage_ps.push(result(r, &format!("d_{i}_{k}"))? * 1e12);
+    }
+    let mut slew_ps = Vec::new();
+    for k in from..=n {
+        slew_ps.push(result(r, &format!("t_{i}_{k}"))? * 1e12);
+    }
+    if !(path_ps > 0.0) {
+        bail!("SPICE path delay of analysis {i} is {path_ps} ps");
+    }
+    Ok(ChainDelays { path_ps, stage_ps, slew_ps })
+}
+
+/// 100 * |sta - spice| / spice.
+pub fn pct(sta: f64, spice: f64) -> Result<f64> {
+    if !(sta.is_finite() && spice.is_finite() && spice > 0.0) {
+        bail!("cannot compare OpenSTA {sta} ps with SPICE {spice} ps");
+    }
+    Ok(100.0 * (sta - spice).abs() / spice)
+}
+
+/// Path delays of one flavour and input edge, in ps.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct ChainPaths {
+    /// OpenSTA's max path.
+    pub max_ps: f64,
+    /// OpenSTA's min path.
+    pub min_ps: f64,
+    /// OpenSTA's max path with the chain's SDF read back.
+    pub sdf_ps: f64,
+    pub spice_ps: f64,
+}
+
+/// Figures of one flavour and input edge: the paths in ps and each OpenSTA path's difference
+/// in percent of SPICE, `chain_<fl>_<edge>_pct` for the max path and `chain_<fl>_<edge>_min_pct`
+/// for the min path.
+pub fn chain_figures(fl: Flavour, input: Edge, p: &ChainPaths) -> Result<Vec<(String, f64)>> {
+    let n = format!("chain_{}_{}", fl.suffix(), input.name());
+    Ok(vec![
+        (format!("{n}_sta_ps"), p.max_ps),
+        (format!("{n}_spice_ps"), p.spice_ps),
+        (format!("{n}_pct"), pct(p.max_ps, p.spice_ps).with_context(|| format!("{n} max path"))?),
+        (format!("{n}_sdf_ps"), p.sdf_ps),
+        (format!("{n}_min_sta_ps"), p.min_ps),
+        (format!("{n}_min_pct"), pct(p.min_ps, p.spice_ps).with_context(|| format!("{n} min path"))?),
+    ])
+}
+
+/// The worst difference of one path delay among the figures of [`chain_figures`]; none fails.
+pub fn chain_worst(figures: &[(String, f64)], delay: PathDelay) -> Result<(String, f64)> {
+    let picked: Vec<(String, f64)> = figures
+        .iter()
+        .filter(|(n, _)| {
+            let t: Vec<&str> = n.split('_').collect();
+            let edge = match (delay, t.as_slice()) {
+                (PathDelay::Max, ["chain", _, e, "pct"]) | (PathDelay::Min, ["chain", _, e, "min", "pct"]) => e,
+                _ => return false,
+            };
+            cells::EDGES.iter().any(|x| x.name() == *edge)
+        })
+        .cloned()
+        .collect();
+    if picked.is_empty() {
+        bail!("no chain {} path figure to take the worst of", delay.name());
+    }
+    worst(&picked)
+}
+
+/// Relative difference in % between the sum of stage delays and a path delay, which must lie
+/// within `tol_pct`.
+pub fn sum_check(stage_sum_ps: f64, path_ps: f64, tol_pct: f64) -> Result<f64> {
+    let d = pct(stage_sum_ps, path_ps)?;
+    if d > tol_pct {
+        bail!("sum of stage delays {stage_sum_ps:.3} ps differs from the path {path_ps:.3} ps by {d:.2} %, beyond {tol_pct} %");
+    }
+    Ok(d)
+}
+
+/// The figures of the chain, per flavour and input edge, and the worst max and min path, with
+/// each stage printed on stderr.
+fn chain_report(chains: &[ChainTiming], results: &[Results]) -> Result<Vec<(String, f64)>> {
+    let mut figures = Vec::new();
+    for (timing, r) in chains.iter().zip(results) {
+        let f = timing.flavour.suffix();
+        for (i, e) in cells::EDGES.iter().enumerate() {
+            let (max, min) = (&timing.paths[&(PathDelay::Max, *e)], &timing.paths[&(PathDelay::Min, *e)]);
+            let (max_sdf, min_sdf) = (&timing.sdf[&(PathDelay::Max, *e)], &timing.sdf[&(PathDelay::Min, *e)]);
+            let spice = spice_delays(r, i, 0, CHAIN.len())?;
+            let paths = ChainPaths { max_ps: max.path_ps, min_ps: min.path_ps, sdf_ps: max_sdf.path_ps, spice_ps: spice.path_ps };
+            figures.extend(chain_figures(timing.flavour, *e, &paths)?);
+            eprintln!(
+                "chain {f} {} input: stage, delay by OpenSTA max, min and SPICE (ps); output transition by OpenSTA max, min and SPICE (ps)",
+                e.name()
+            );
+            for (k, st) in CHAIN.iter().enumerate() {
+                eprintln!(
+                    "  {k} {:10} {:8.3} {:8.3} {:8.3}   {:8.3} {:8.3} {:8.3}",
+                    st.kind,
+                    max.stage_ps[k],
+                    min.stage_ps[k],
+                    spice.stage_ps[k],
+                    max.slew_ps[k + 1],
+                    min.slew_ps[k + 1],
+                    spice.slew_ps[k + 1]
+                );
+            }
+            eprintln!(
+                "  path with the SDF read back: max {:.6} ps, min {:.6} ps; without: max {:.6} ps, min {:.6} ps",
+                max_sdf.path_ps, min_sdf.path_ps, max.path_ps, min.path_ps
+            );
+        }
+        figures.push((format!("chain_{f}_sdf_diff_ps"), timing.sdf_diff_ps));
+    }
+
+    let (name, w) = chain_worst(&figures, PathDelay::Max)?;
+    let (min_name, min_w) = chain_worst(&figures, PathDelay::Min)?;
+    figures.push(("chain_worst_pct".to_string(), w));
+    figures.push(("chain_min_worst_pct".to_string(), min_w));
+    eprintln!("chain: worst {name} = {w:.3} %");
+    eprintln!("chain: worst {min_name} = {min_w:.3} %");
+    Ok(figures)
+}
+
+/// The flavours whose merged library holds every cell of the chain and the fan-out. Any other
+/// merged flavour is named on stderr with the cells it lacks (they are left out, and stand on
+/// signoff/pending); none at all is an error.
+pub fn timed_flavours(root: &Path) -> Result<Vec<Flavour>> {
+    let mut kinds: Vec<&str> = CHAIN.iter().map(|s| s.kind).collect();
+    kinds.push(FANOUT_DRIVER.kind);
+    kinds.push(FANOUT_RECEIVER.kind);
+    let mut out = Vec::new();
+    for fl in crate::app::merged_flavours(root)? {
+        let merged = crate::app::merged_cells(root, fl)?;
+        let lacks: BTreeSet<String> = kinds.iter().map(|k| kit::cell_name(k, fl)).filter(|c| !merged.contains(c)).collect();
+        if lacks.is_empty() {
+            out.push(fl);
+        } else {
+            eprintln!(
+                "chain and fanout: flavour {} not timed, its library lacks {}",
+                fl.suffix(),
+                lacks.into_iter().collect::<Vec<_>>().join(", ")
+            );
+        }
+    }
+    if out.is_empty() {
+        bail!("chain and fanout: no merged library holds every cell of the chain");
+    }
+    Ok(out)
+}
+
+/// The chain bench, with the fan-out beside it. Returns the figures to print, `name = number`.
+pub fn run(root: &Path, jobs: usize) -> Result<Vec<(String, f64)>> {
+    let env = SignoffEnv::from_env()?;
+    let libs = lib_dir(root, &env.corner)?;
+    let work = work_dir(root, "chain")?;
+    let kit = Kit::from_env()?;
+    let osdi = kit.osdi()?;
+    kit::need_tool("sta")?;
+    let cells = cells::read_cells(&root.join("cells.toml"))?;
+    let netlist_text = std::fs::read_to_string(&env.netlist).with_context(|| format!("reading {}", env.netlist.display()))?;
+    let header_files = included_files(&env.header)?;
+    let pool = Pool::new(&root.join("build"), jobs)?;
+    let start = std::time::Instant::now();
+
+    // OpenSTA, and the decks of each flavour
+    let mut chains: Vec<ChainTiming> = Vec::new();
+    let mut fanouts: Vec<(Flavour, BTreeMap<Edge, FanoutTiming>)> = Vec::new();
+    let mut decks = Vec::new();
+    let mut fanout_decks = Vec::new();
+    for fl in timed_flavours(root)? {
+        let lib = merged_lib(&libs, &env.corner, fl)?;
+        let th = library_thresholds(&lib, &reader::read_file(&lib)?, &env)?;
+        chains.push(sta_chain(root, &cells, &lib, &work, fl)?);
+        fanouts.push((fl, fanout::sta_timing(root, &cells, &lib, &work, fl)?));
+
+        let mut setup = Setup::signoff_header(&env.header, &osdi, env.vdd, th);
+        setup.files.extend(header_files.iter().cloned());
+        let analyses: Vec<Analysis> = cells::EDGES.iter().map(|e| Analysis { edge: *e, slew_ps: SLEW_PS }).collect();
+        decks.push(chain_deck(&setup, &env.netlist, &netlist_text, &cells, &CHAIN, fl, 0, &analyses, STEP_PS)?);
+        fanout_decks.push(fanout::fanout_deck(&setup, &env.netlist, &netlist_text, &cells, fl, &cells::EDGES, STEP_PS)?);
+    }
+
+    // SPICE, one batch for both
+    let count = decks.len();
+    decks.extend(fanout_decks);
+    let (results, counts) = pool.run(&decks)?;
+    if results.len() != 2 * count || chains.len() != count {
+        bail!("the pool returned {} results for {} decks", results.len(), 2 * count);
+    }
+
+    let mut figures = chain_report(&chains, &results[..count])?;
+    figures.extend(fanout::report(&fanouts, &results[count..])?);
+    eprintln!("chain and fanout: {} decks run, {} cached, {:.1} s", counts.run, counts.cached, start.elapsed().as_secs_f64());
+    Ok(figures)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::app;
+    use crate::netlist::{extract, KitNetlist};
+
+    fn cells_toml() -> Vec<CellDef> {
+        cells::read_cells(&Path::new(env!("CARGO_MANIFEST_DIR")).join("cells.toml")).unwrap()
+    }
+
+    fn case(name: &str) -> String {
+        let p = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/chain").join(name);
+        std::fs::read_to_string(&p).unwrap_or_else(|e| panic!("{}: {e}", p.display()))
+    }
+
+    const MAX_RISE: (PathDelay, Edge) = (PathDelay::Max, Edge::Rise);
+
+    #[test]
+    fn edges_alternate_and_a_holding_state_fails() {
+        let c = cells_toml();
+        let e = node_edges(&c, &CHAIN, 0, Edge::Rise).unwrap();
+        assert_eq!(e, vec![Edge::Rise, Edge::Fall, Edge::Rise, Edge::Fall, Edge::Rise, Edge::Fall]);
+        let e = node_edges(&c, &CHAIN, 3, Edge::Fall).unwrap();
+        assert_eq!(e, vec![Edge::Fall, Edge::Rise, Edge::Fall]);
+        let held = [Stage { kind: "NAND2xp33", input: "A", output: "Y", side: &[("B", false)] }];
+        assert!(node_edges(&c, &held, 0, Edge::Rise).unwrap_err().to_string().contains("holds"));
+        let short = [Stage { kind: "NAND2xp33", input: "A", output: "Y", side: &[] }];
+        assert!(node_edges(&c, &short, 0, Edge::Rise).is_err());
+        let wrong = [Stage { kind: "INVx1", input: "B", output: "Y", side: &[] }];
+        assert!(node_edges(&c, &wrong, 0, Edge::Rise).is_err());
+        assert!(node_edges(&c, &CHAIN, CHAIN.len(), Edge::Rise).is_err());
+    }
+
+    #[test]
+    fn verilog_names_the_side_inputs() {
+        let (v, case) = chain_verilog(&cells_toml(), &CHAIN, Flavour::SL).unwrap();
+        assert_eq!(case, vec![("s1_B".to_string(), true), ("s3_B".to_string(), true)]);
+        assert!(v.contains("NAND2xp33_ASAP7_75t_SL u1 (.A(n1), .B(s1_B), .Y(n2));"));
+        assert!(v.contains("INVx1_ASAP7_75t_SL u4 (.A(n4), .Y(y));"));
+        assert!(v.contains("module chain (a, s1_B, s3_B, y);"));
+        assert!(chain_verilog(&cells_toml(), &[], Flavour::SL).is_err());
+    }
+
+    #[test]
+    fn sta_report_parses_and_matches_the_chain() {
+        let c = cells_toml();
+        let points = parse_chain_sta(&case("sta-good.txt")).unwrap();
+        assert_eq!(points.len(), 4);
+        let r = sta_delays(&c, &CHAIN, Edge::Rise, &points[&MAX_RISE]).unwrap();
+        assert!((r.path_ps - 60.0).abs() < 1e-9);
+        assert_eq!(r.stage_ps, vec![10.0, 15.0, 10.0, 15.0, 10.0]);
+        assert_eq!(r.slew_ps[0], 20.0);
+        let f = sta_delays(&c, &CHAIN, Edge::Fall, &points[&(PathDelay::Max, Edge::Fall)]).unwrap();
+        assert!((f.path_ps - 50.0).abs() < 1e-9);
+        let r = sta_delays(&c, &CHAIN, Edge::Rise, &points[&(PathDelay::Min, Edge::Rise)]).unwrap();
+        assert!((r.path_ps - 54.0).abs() < 1e-9);
+        assert_eq!(r.stage_ps, vec![9.0, 13.5, 9.0, 13.5, 9.0]);
+        assert_eq!((r.slew_ps[0], r.slew_ps[5]), (20.0, 11.0));
+        let f = sta_delays(&c, &CHAIN, Edge::Fall, &points[&(PathDelay::Min, Edge::Fall)]).unwrap();
+        assert!((f.path_ps - 45.0).abs() < 1e-9);
+        // the rising input's points do not fit a falling input
+        assert!(sta_delays(&c, &CHAIN, Edge::Fall, &points[&MAX_RISE]).is_err());
+        assert!(sta_delays(&c, &CHAIN, Edge::Fall, &points[&(PathDelay::Min, Edge::Rise)]).is_err());
+    }
+
+    #[test]
+    fn a_path_off_the_chain_fails() {
+        let c = cells_toml();
+        for name in ["sta-missing-pin.txt", "sta-wrong-edge.txt"] {
+            let points = parse_chain_sta(&case(name)).unwrap();
+            assert!(sta_delays(&c, &CHAIN, Edge::Rise, &points[&MAX_RISE]).is_err(), "{name}");
+        }
+    }
+
+    #[test]
+    fn sdf_difference_just_past_its_bound() {
+        let good = case("sta-good.txt");
+        let a = parse_chain_sta(&good).unwrap();
+        assert_eq!(sdf_diff(&a, &a).unwrap(), 0.0);
+        // the last point of the rising path (60 ps) moved by just under and just over 0.01 ps
+        let moved = |to: &str| parse_chain_sta(&good.replace("lf_point max rise y v 60.000000", &format!("lf_point max rise y v {to}"))).unwrap();
+        let d = sdf_diff(&a, &moved("60.009900")).unwrap();
+        assert!((d - 0.0099).abs() < 1e-9 && sdf_check(d).is_ok());
+        let d = sdf_diff(&a, &moved("60.010100")).unwrap();
+        assert!((d - 0.0101).abs() < 1e-9 && sdf_check(d).is_err());
+        // earlier: the same bound either way round
+        let d = sdf_diff(&a, &moved("59.989900")).unwrap();
+        assert!(sdf_check(d).is_err());
+        // the min paths count as well
+        let moved_min = parse_chain_sta(&good.replace("lf_point min fall y ^ 45.000000", "lf_point min fall y ^ 45.010100")).unwrap();
+        assert!(sdf_check(sdf_diff(&a, &moved_min).unwrap()).is_err());
+        assert!(sdf_check(f64::NAN).is_err());
+        // a different path is no comparison
+        let other = parse_chain_sta(&good.replace("u2/", "u9/")).unwrap();
+        assert!(sdf_diff(&a, &other).is_err());
+    }
+
+    #[test]
+    fn chain_figures_compare_both_paths_and_worst_picks_in_both_orders() {
+        let paths = |max_ps: f64, min_ps: f64| ChainPaths { max_ps, min_ps, sdf_ps: max_ps, spice_ps: 100.0 };
+        // R: max 3 % off, min 8 %; SL: max 6 %, min 2 %
+        let r = chain_figures(Flavour::R, Edge::Rise, &paths(103.0, 92.0)).unwrap();
+        let sl = chain_figures(Flavour::SL, Edge::Fall, &paths(94.0, 102.0)).unwrap();
+        assert_eq!(r.len(), 6);
+        assert!(r.contains(&("chain_R_rise_sta_ps".to_string(), 103.0)));
+        assert!(r.contains(&("chain_R_rise_spice_ps".to_string(), 100.0)));
+        assert!(r.contains(&("chain_R_rise_sdf_ps".to_string(), 103.0)));
+        assert!(r.contains(&("chain_R_rise_min_sta_ps".to_string(), 92.0)));
+        let near = |got: (String, f64), name: &str, want: f64| got.0 == name && (got.1 - want).abs() < 1e-9;
+        for figures in [[r.clone(), sl.clone()].concat(), [sl.clone(), r.clone()].concat()] {
+            assert!(near(chain_worst(&figures, PathDelay::Max).unwrap(), "chain_SL_fall_pct", 6.0));
+            assert!(near(chain_worst(&figures, PathDelay::Min).unwrap(), "chain_R_rise_min_pct", 8.0));
+        }
+        // only per-path figures count, never a worst or the other path delay
+        let mut figures = vec![
+            ("chain_worst_pct".to_string(), 99.0),
+            ("chain_min_worst_pct".to_string(), 99.0),
+            ("fanout_R_rise_delay_pct".to_string(), 99.0),
+        ];
+        assert!(chain_worst(&figures, PathDelay::Max).is_err());
+        assert!(chain_worst(&figures, PathDelay::Min).is_err());
+        figures.push(("chain_R_rise_min_pct".to_string(), 1.0));
+        assert!(chain_worst(&figures, PathDelay::Max).is_err());
+        assert!(near(chain_worst(&figures, PathDelay::Min).unwrap(), "chain_R_rise_min_pct", 1.0));
+        // no SPICE path, no figure
+        assert!(chain_figures(Flavour::R, Edge::Rise, &ChainPaths { spice_ps: 0.0, ..paths(1.0, 1.0) }).is_err());
+        assert!(chain_figures(Flavour::R, Edge::Rise, &paths(100.0, f64::NAN)).is_err());
+    }
+
+    #[test]
+    fn pct_both_ways_and_garbled() {
+        assert!((pct(110.0, 100.0).unwrap() - 10.0).abs() < 1e-12);
+        assert!((pct(90.0, 100.0).unwrap() - 10.0).abs() < 1e-12);
+        assert!(pct(1.0, 0.0).is_err());
+        assert!(pct(f64::NAN, 1.0).is_err());
+    }
+
+    #[test]
+    fn stage_sum_tolerance_just_past() {
+        assert!(sum_check(104.99, 100.0, 5.0).is_ok());
+        assert!(sum_check(105.01, 100.0, 5.0).is_err());
+        assert!(sum_check(94.99, 100.0, 5.0).is_err());
+    }
+
+    #[test]
+    fn spice_delays_read_and_a_missing_one_fails() {
+        let text = "d_0 = 6e-11\nd_0_3 = 1.5e-11\nd_0_4 = 1e-11\nt_0_3 = 2e-11\nt_0_4 = 1e-11\nt_0_5 = 1.2e-11\n";
+        let r = crate::measure::parse_results(text).unwrap();
+        let d = spice_delays(&r, 0, 3, 5).unwrap();
+        assert_eq!((d.stage_ps.len(), d.slew_ps.len()), (2, 3));
+        assert!((d.path_ps - 60.0).abs() < 1e-9 && (d.slew_ps[2] - 12.0).abs() < 1e-9);
+        assert!(spice_delays(&r, 0, 2, 5).unwrap_err().to_string().contains("d_0_2"));
+        assert!(spice_delays(&r, 1, 3, 5).unwrap_err().to_string().contains("d_1"));
+    }
+
+    /// A made-up two-input NAND with the writer's test tables, and pin A's capacitance ranges
+    /// well apart from its nominal values.
+    fn made_up_nand2(name: &str) -> crate::model::CellModel {
+        use crate::model::{CellModel, InputPin, OutputPin, Sense, Table, Timing};
+        let table = |base: f64| Table {
+            index_1: vec![5.0, 40.0],
+            index_2: vec![0.25, 2.0],
+            values: vec![vec![base, base * 2.5], vec![base * 1.7, base * 3.1]],
+        };
+        let pin = |name: &str, rise: (f64, f64), fall: (f64, f64)| InputPin {
+            name: name.into(),
+            capacitance_ff: 0.55,
+            rise_capacitance_ff: 0.5,
+            fall_capacitance_ff: 0.55,
+            rise_capacitance_range_ff: rise,
+            fall_capacitance_range_ff: fall,
+        };
+        let timing = |related: &str| Timing {
+            related_pin: related.into(),
+            timing_sense: Sense::NegativeUnate,
+            cell_rise: table(12.0),
+            cell_fall: table(9.5),
+            rise_transition: table(14.0),
+            fall_transition: table(10.0),
+        };
+        CellModel {
+            name: name.into(),
+            area_um2: 0.08748,
+            inputs: vec![pin("A", (0.3, 0.7), (0.35, 0.75)), pin("B", (0.48, 0.52), (0.53, 0.57))],
+            outputs: vec![OutputPin { name: "Y".into(), function: "(!(A * B))".into(), timings: vec![timing("A"), timing("B")] }],
+            comments: vec!["made-up NAND2 for the chain's tests".into()],
+        }
+    }
+
+    /// OpenSTA on a made-up library whose ranges lie apart from the nominal: the min path loads
+    /// u0 with the lower end of u1/A's range and the max path with the upper end, and the SDF
+    /// written and read back gives both paths again.
+    #[test]
+    fn opensta_min_path_takes_the_range_lower_end() {
+        use crate::liberty::writer::{tests as lib_tests, write_library};
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let c = cells_toml();
+        let d = std::env::temp_dir().join(format!("lf-chain-ranges-{}", std::process::id()));
+        std::fs::create_dir_all(&d).unwrap();
+        let inv = lib_tests::inverter("INVx1_ASAP7_75t_R");
+        let nand = made_up_nand2("NAND2xp33_ASAP7_75t_R");
+        let text = write_library("ledger_test", &lib_tests::header("1ps", (1.0, "ff")), &[inv.clone(), nand.clone()], &["chain test".into()])
+            .unwrap();
+        let lib = d.join("ranges.lib");
+        std::fs::write(&lib, text).unwrap();
+        let (v, case) = chain_verilog(&c, &CHAIN, Flavour::R).unwrap();
+        let verilog = d.join("chain.v");
+        std::fs::write(&verilog, v).unwrap();
+        let sdf = d.join("chain.sdf");
+        let points = parse_chain_sta(&run_sta(root, &lib, &verilog, &case, SdfMode::Write, &sdf).unwrap()).unwrap();
+        let points_sdf = parse_chain_sta_sdf(&run_sta(root, &lib, &verilog, &case, SdfMode::Read, &sdf).unwrap()).unwrap();
+        assert!(sdf_check(sdf_diff(&points, &points_sdf).unwrap()).is_ok());
+
+        // u0 falls for a rising input: INVx1's cell_fall at 20 ps and u1/A's fall capacitance
+        let t = &inv.outputs[0].timings[0].cell_fall;
+        let at = |slew: f64, load: f64| {
+            let f1 = (slew - t.index_1[0]) / (t.index_1[1] - t.index_1[0]);
+            let f2 = (load - t.index_2[0]) / (t.index_2[1] - t.index_2[0]);
+            let v = &t.values;
+            (1.0 - f1) * ((1.0 - f2) * v[0][0] + f2 * v[0][1]) + f1 * ((1.0 - f2) * v[1][0] + f2 * v[1][1])
+        };
+        let (lo, hi) = nand.inputs[0].fall_capacitance_range_ff;
+        let max = sta_delays(&c, &CHAIN, Edge::Rise, &points[&MAX_RISE]).unwrap();
+        let min = sta_delays(&c, &CHAIN, Edge::Rise, &points[&(PathDelay::Min, Edge::Rise)]).unwrap();
+        eprintln!(
+            "u0 fall: max path {:.6} ps (table at {hi} fF {:.6}), min path {:.6} ps (table at {lo} fF {:.6}, at the nominal {:.6})",
+            max.stage_ps[0],
+            at(SLEW_PS, hi),
+            min.stage_ps[0],
+            at(SLEW_PS, lo),
+            at(SLEW_PS, nand.inputs[0].fall_capacitance_ff)
+        );
+        assert!((max.stage_ps[0] - at(SLEW_PS, hi)).abs() < 1e-3);
+        assert!((min.stage_ps[0] - at(SLEW_PS, lo)).abs() < 1e-3);
+        assert!(min.stage_ps[0] < max.stage_ps[0] && min.path_ps < max.path_ps);
+        let max = sta_delays(&c, &CHAIN, Edge::Fall, &points[&(PathDelay::Max, Edge::Fall)]).unwrap();
+        let min = sta_delays(&c, &CHAIN, Edge::Fall, &points[&(PathDelay::Min, Edge::Fall)]).unwrap();
+        assert!(min.stage_ps[0] < max.stage_ps[0] && min.path_ps < max.path_ps);
+        std::fs::remove_dir_all(&d).unwrap();
+    }
+
+    /// At one point (R, rising input) each stage is simulated alone, driven by an ideal ramp
+    /// whose 10-90 % time is the transition measured at its input in the chain, and loaded by the
+    /// rest of the chain as it stands (the next cell's pin with its side input tied, and so on to
+    /// the 2 fF). The sum of these stage delays must agree with the chain's SPICE path delay
+    /// within 5 %; the difference is printed.
+    #[test]
+    fn stage_delays_sum_to_chain_path() {
+        const TOL_PCT: f64 = 5.0;
+        let kit = Kit::from_env().unwrap();
+        let c = cells_toml();
+        let fl = Flavour::R;
+        let kit_netlist = KitNetlist::read(kit.netlist(fl).unwrap()).unwrap();
+        let dir = std::env::temp_dir().join(format!("lf-chain-stages-{}", std::process::id()));
+        let mut texts = Vec::new();
+        for kind in ["INVx1", "NAND2xp33"] {
+            texts.push(extract(&kit_netlist, &kit::cell_name(kind, fl)).unwrap().text);
+        }
+        let text_refs: Vec<&str> = texts.iter().map(|s| s.as_str()).collect();
+        let netlist = crate::build::write_netlist(&dir, "chain_R", &text_refs).unwrap();
+        let netlist_text = std::fs::read_to_string(&netlist).unwrap();
+        let h = app::shipped_header(&kit, fl, &kit::cell_name("INVx1", fl)).unwrap();
+        let setup = app::project_setup(&kit, &h).unwrap();
+        let pool = Pool::new(&dir, 2).unwrap();
+        let n = CHAIN.len();
+
+        let whole =
+            chain_deck(&setup, &netlist, &netlist_text, &c, &CHAIN, fl, 0, &[Analysis { edge: Edge::Rise, slew_ps: SLEW_PS }], STEP_PS)
+                .unwrap();
+        let (r, _) = pool.run(&[whole]).unwrap();
+        let chain = spice_delays(&r[0], 0, 0, n).unwrap();
+        let edges = node_edges(&c, &CHAIN, 0, Edge::Rise).unwrap();
+
+        let mut decks = Vec::new();
+        for k in 0..n {
+            let a = Analysis { edge: edges[k], slew_ps: chain.slew_ps[k] };
+            decks.push(chain_deck(&setup, &netlist, &netlist_text, &c, &CHAIN, fl, k, &[a], STEP_PS).unwrap());
+        }
+        let (rs, _) = pool.run(&decks).unwrap();
+        let mut sum = 0.0;
+        for (k, r) in rs.iter().enumerate() {
+            let alone = spice_delays(r, 0, k, n).unwrap();
+            eprintln!(
+                "stage {k} {}: in chain {:.3} ps, alone (ramp {:.3} ps) {:.3} ps",
+                CHAIN[k].kind, chain.stage_ps[k], chain.slew_ps[k], alone.stage_ps[0]
+            );
+            sum += alone.stage_ps[0];
+        }
+        let d = sum_check(sum, chain.path_ps, TOL_PCT).unwrap();
+        eprintln!("chain R rise: path {:.3} ps, sum of stages alone {sum:.3} ps, difference {d:.3} % (tolerance {TOL_PCT} %)", chain.path_ps);
+        std::fs::remove_dir_all(&dir).unwrap();
+    }
+}

@@ -27,8 +27,39 @@ paths and with its lower end on min paths, so the nominal value is the best sing
 late pessimism lives in the range.
 
 Each cell's record (`lib/tt/cells/<cell>.json`) holds its tables, its method 3 values in every
-state, E over the grid and the worst grid ratio of the written value. `make merge` writes every
-cell's Liberty from its record through the current writer, with no simulation.
+state, E over the grid and the worst grid ratio of the written value, and is stamped with the
+version of the written-value rule and of the Liberty writer. `make merge` writes every cell's
+Liberty from its record through the current writer, with no simulation.
+
+## Records and the merge
+
+`ledger-farad lib` writes three files per cell into `build/lib/tt/cells/`: the record, the cell's
+Liberty and a manifest (`<cell>.manifest.json`). The manifest holds the hash of every input the
+record depends on (the rewritten netlists of the cell and its driver, the model, the OSDI
+library, the deck templates, `decks/steps.toml`, the cell's entry in `cells.toml`, the shipped
+header's thresholds, VDD and temperature, the LEF area, the ngspice version and both stamps), the
+ngspice slots of the run and the cache key of every deck that made the record.
+
+`make merge` takes a record from `build/` only when it is current. Every input hash must equal
+the one computed now, and the cell made again from the cache alone, by a pool that refuses to run
+any deck, must give the same deck keys and the same record. A deck that the current code writes
+differently has another key, so a change of the code that writes decks makes the record stale as
+well as a change of an input. Otherwise the merge takes the committed record in `lib/tt/cells/`.
+It prints one line per cell, naming the file it took and why:
+
+    merge: INVx1_ASAP7_75t_R from build/lib/tt/cells/INVx1_ASAP7_75t_R.json (current)
+    merge: BUFx8_ASAP7_75t_R from lib/tt/cells/BUFx8_ASAP7_75t_R.json (build/lib/tt/cells/BUFx8_ASAP7_75t_R.json does not exist)
+
+A committed record stamped with another written-value rule stops the merge: run `make lib`.
+Making the eighteen cells again from a full cache took 24 s on this machine.
+
+## Function check
+
+Before its arcs, each cell is checked against its function in `cells.toml`. One DC deck
+(`decks/function.sp`) sets every combination of the inputs and reads every output. An output above
+90 % of VDD reads 1, below 10 % reads 0, and a level in between, or one that differs from the
+function, stops the run with a message that names `cells.toml`, the cell, the output, the
+function, the input combination and both levels.
 
 A cell is written into the merged library only if its model meets every accuracy row. Today that
 is all six kinds in R, NAND2xp33, INVx1, AOI221xp5 and BUFx8 in L, and NAND2xp33, AOI221xp5 and
@@ -43,6 +74,9 @@ Two commands, from the project root:
 
     make lib        # the main job: characterise every built cell in R, L and SL, commit-ready
     make test       # the tests (cargo test)
+
+A long run shows one progress bar on stderr for the whole job: cells done, decks done of decks
+planned so far and cache hits. The bar is drawn only when stderr is a terminal.
 
 The kit is read in place from `$PDK_ROOT` (models, cell netlists) and `$FLOW_HOME` (the shipped
 Liberty, for its header and reference pin capacitances; the LEF, for area). A missing variable,
@@ -62,24 +96,64 @@ written libraries again and runs the project's benches; its last line is the ver
 
 | command | what |
 |---|---|
-| `make lib [FLAVOUR=R\|L\|SL]` | characterise the built cells of `cells.toml` into records in `build/lib/tt/cells/`, merge, copy records and Liberty to `lib/tt/cells/` (committed, generated) |
+| `make lib [FLAVOUR=R\|L\|SL\|R,L]` | characterise the built cells of `cells.toml` into records in `build/lib/tt/cells/`, merge, copy records and Liberty to `lib/tt/cells/` (committed, generated) |
 | `make sample` | the CI sample: NAND2xp33 and INVx1 in every flavour, from an empty cache, then the merge (the other built kinds from `lib/tt/cells/`) |
 | `make caps CELLS=K FLAVOUR=F` | the pin capacitances alone of a built cell, tables kept from its committed record, then the merge |
-| `make merge` | every characterised cell's Liberty from its record (the one in `build/` if just built, else the committed one), and `build/lib/tt/ledger_farad_<fl>_tt.lib` per flavour |
+| `make merge` | every characterised cell's Liberty from its record (the one in `build/` when current, else the committed one), and `build/lib/tt/ledger_farad_<fl>_tt.lib` per flavour |
 | `make check-netlist` | rewrite every cell of `cells.toml` in every flavour and compare each device with the kit line |
 | `make calibrate` | the time step per slew, written to `decks/steps.toml` |
 | `make test` | `cargo test` |
 | `make signoff` | `signoff run signoff/ledger-farad.toml` |
 
-`JOBS=N` sets the ngspice slots, which are shared machine-wide (default 2).
+`JOBS=N` sets the ngspice slots, which are shared machine-wide (default 2). `FLAVOUR` takes R, L,
+SL, a list such as R,L, or all (the default); `ledger-farad lib --cells` takes a list of kinds.
 
 ## Layout
 
-`cells.toml` (the cell kinds), `src/` (the crate), `decks/` (SPICE deck templates), `sta/` (Tcl for
-OpenSTA), `synth/` (Yosys), `signoff/` (configuration, the locked limits' copy, the pending list),
-`lib/tt/cells/` (committed Liberty and records, generated by `make lib`), `tests/cases/` (inputs the
-project writes), `tests/faults/` (deliberate test bugs, as patches), `docs/design-review.md` (the
-findings of the design review and the test or run that covers each).
+| path | what |
+|---|---|
+| `cells.toml` | the cell kinds, their pins and functions, and the cells left out |
+| `decks/` | SPICE deck templates: `arc.sp` and `arc-point.sp` (tables), `match.sp` and `match-point.sp` (method 3), `function.sp` (function check), `chain.sp` and `fanout.sp` (benches); `steps.toml`, the time step per slew |
+| `src/app.rs` | the `lib` and `merge` commands, records' manifests |
+| `src/build.rs` | one cell's tables, slowest states, refinement and written capacitance; the record |
+| `src/methods/delay_match.rs` | method 3 |
+| `src/function.rs` | the function check |
+| `src/sim.rs`, `src/deck.rs`, `src/measure.rs` | deck filling, set-up and the checks of ngspice's results |
+| `src/pool.rs`, `src/cache.rs`, `src/progress.rs` | the ngspice pool, its content-keyed cache and the progress bar |
+| `src/netlist/mod.rs`, `src/netlist/check.rs` | the kit netlist rewriter, and the check of its rewrite against the kit lines |
+| `src/liberty/` | the Liberty reader, writer, merge and the shipped header |
+| `src/bench/` | the signoff benches: `unseen.rs`, `kit_median.rs`, `chain.rs`, `fanout.rs`, `map.rs`, with the OpenSTA runner and report parsers (`sta.rs`), the signoff environment (`env.rs`) and the written pins of a library (`library.rs`) |
+| `sta/`, `synth/` | Tcl for OpenSTA, the Yosys script and design of the map bench |
+| `signoff/` | configuration, the locked limits' copy, the pending list |
+| `lib/tt/cells/` | committed Liberty and records, generated by `make lib` |
+| `tests/cases/`, `tests/faults/` | inputs the project writes, and deliberate test bugs as patches |
+| `docs/design-review.md` | the findings of the design review and the test or run that covers each |
+
+## Benches
+
+`signoff run` calls four benches of `ledger-farad bench`. Each reads only the merged libraries in
+`build/lib/$SIGNOFF_CORNER/`. The simulating ones take the cells from `$SIGNOFF_NETLIST` and the
+models from `$SIGNOFF_HEADER`, never the project's rewriter, and share the project's cache.
+
+The unseen bench measures method 3 again at three points off the grid (10 ps and 1 fF, 40 ps and
+3 fF, 200 ps and 5 fF) in every state, and the range ends over the whole grid, and compares them
+with the written values. The kit bench compares each written capacitance with the shipped one.
+
+The chain bench times, per flavour, INVx1, NAND2xp33, INVx1, NAND2xp33 and INVx1 in a chain,
+driven by an ideal ramp and loaded at its end. OpenSTA times it on the merged library
+(`sta/chain.tcl`, late and early analysis) and ngspice with `decks/chain.sp`. OpenSTA loads a net
+with the upper end of each pin's capacitance range on a max path and with the lower end on a min
+path. Both are compared with the one SPICE chain, whose side inputs hold the arc's slowest state.
+Each stage names its cell kind, the pin the path enters, the output it leaves by and the value of
+every side input, which `set_case_analysis` ties in OpenSTA and a source ties in SPICE. OpenSTA
+also writes the chain's delays as SDF and a second run reads them back. Every timing arc must be
+annotated with no warning, and the arrivals with and without the SDF must agree within 0.01 ps.
+Beside the chain, one INVx1 drives 16 INVx1 input pins in each flavour (`sta/fanout.tcl`,
+`decks/fanout.sp`), and these figures gate nothing.
+
+The map bench has Yosys map `synth/adder_maj.v`, a 4-bit ripple adder with carry in and out and a
+3-input majority, with `abc -liberty` on each merged library that holds three cell kinds or
+more, and OpenSTA reports the mapped netlist's paths (`sta/read.tcl`).
 
 ## Results
 

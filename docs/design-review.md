@@ -11,15 +11,15 @@ signoff/ledger-farad.toml`, which `.ci/run` runs whole.
 | DR-2 | `alterparam` + `reset` only; echoed inputs and last time point checked; failing log lines; an aborting deck is rejected and not cached; two bisections in one deck | decks/*.sp; cargo test `measure::tests::echo_and_last_time_limits`, `measure::tests::log_rules`; tests/pool_cache.rs (aborting deck, not cached); tests/method3.rs (two slews in one deck return both plain capacitors) | built |
 | DR-3 | written rise/fall from method 3 of the heaviest sensitizing state; ranges over every state; unseen_cap and unseen_range rows. Revised rule: at each grid point E(p) is the heaviest sensitizing state's value, and the written value is the c that minimises the worst of abs(c - E(p)) / max(5 % of E(p), 0.05 fF) over the grid; each record keeps E and the worst grid ratio | `build::minimax`, `build::written`, `build::input_pins`; cargo test `build::tests::minimax_extremes_both_orders_by_hand`, `minimax_single_point_and_limit`, `minimax_bad_input_fails`, `heaviest_state_per_point_both_orders_and_range_over_all_states`, `input_pin_takes_each_edge_from_its_own_rows`; signoff spec rows unseen_cap, unseen_range, range_ends | built; the swap fault stands on signoff/pending (no written XNOR2xp5 pin differs beyond tolerance) |
 | DR-4 | one `[[rebuilt]]` entry per sample cell | signoff/ledger-farad.toml, signoff `rebuilt` (6 items) | built |
-| DR-5 | every spec row `corners = ["tt"]` with its reason; benches fail without `build/lib/$SIGNOFF_CORNER/` | signoff/ledger-farad.toml; `verify::corner_dir`, `chain::lib_dir` | built |
+| DR-5 | every spec row `corners = ["tt"]` with its reason; benches fail without `build/lib/$SIGNOFF_CORNER/` | signoff/ledger-farad.toml; `bench::env::lib_dir`, which every bench reads its libraries through | built |
 | DR-6 | held states clamp every non-supply node of the devices the pin gates | `netlist::gated_by` finds the devices; the held runs are not built | open: methods issue (signoff/pending `methods:miller`) |
 | DR-7 | no fault rebuilds a whole cell; budget table per CI stage, measured | README budget table; the pF fault rebuilds the six sample cells (`make sample`); the doubled-L fault runs `make check-netlist` only | built |
 | DR-8 | edge-asymmetric fixture; rise and fall named at the pin | method 3: tests/method3.rs (rise above fall by at least C2/2); method 2's half waits for method 2 | method 3 built; method 2 open (signoff/pending `methods:edge-fixture-charge`) |
 | DR-9 | slowest state recorded; chain ties each stage to it; load axis from 0.25 fF | `build::pin_tables` records `slowest` in lib/tt/cells/*.json; `tables::load_axis`, cargo test `tables::tests::axes`; the chain bench ties NAND2xp33 B to 1 in OpenSTA and SPICE | built for the cells built |
 | DR-10 | bracket [0, 8 fF] checked at its upper end; no method 2 in a method 3 deck. Since the second round: the driver's delay into a ladder of capacitors sampled once per flavour, slew and edge, inverted by a monotone cubic, confirmed by a run, mended by secant steps | `methods::delay_match::invert` (curve deck per slew and edge on the driver-only netlist, shared by every cell); cargo test `delay_match::tests::curve_*`, `secant_steps_both_orders`, `settles_just_inside_the_tolerance`; tests/method3.rs `invert_matches_bisection` (within 0.001 fF of a 15-halving `bisect` on eight targets, R and SL, both edges, 5 and 320 ps) and `bracket_ends_and_resolution` (8.5 fF fails naming the upper end) | built |
 | DR-11 | INVx1 in the library | cells.toml; `synth/map.ys`; spec row map_foreign_cells, which maps on every flavour whose library holds three cell kinds or more (R, L and SL since the second round) | built; INVx1_SL is left out (signoff/pending), so SL maps on NAND2xp33, AOI221xp5 and BUFx8 |
-| DR-12 | rewrite check in every build and `make check-netlist` | `netlist::check` (own tokenizer), called by `netlist::extract`; fault `doubled_l_aoi221` (command `make check-netlist`); release fault `doubled_l_aoi221_end_to_end` (build `make caps CELLS=AOI221xp5 FLAVOUR=R`, pin capacitances only, caught by spec unseen_cap: 1.46 in the release run of 2026-12-20 05:13 UTC) | built |
-| DR-13 | slots machine-wide by flock; run folders per process; cache key from included files' bytes | `pool.rs`, `cache.rs`; tests/pool_cache.rs (changed model byte misses, same model at another path hits) | built |
+| DR-12 | rewrite check in every build and `make check-netlist` | `netlist::check` (src/netlist/check.rs, its own tokenizer, apart from the rewriter), called by `netlist::extract`; fault `doubled_l_aoi221` (command `make check-netlist`); release fault `doubled_l_aoi221_end_to_end` (build `make caps CELLS=AOI221xp5 FLAVOUR=R`, pin capacitances only, caught by spec unseen_cap: 1.46 in the release run of 2026-12-20 05:13 UTC) | built |
+| DR-13 | slots machine-wide by flock; run folders per process; cache key from included files' bytes | `pool.rs` (workers on a rayon thread pool of `--jobs` threads, one ngspice run a thread, a run folder per deck removed when its run ends well), `cache.rs`; tests/pool_cache.rs (changed model byte misses, same model at another path hits, `two_pools_contend_for_one_slot`, `good_runs_leave_no_run_folder`, `a_failed_run_keeps_its_folder`) | built |
 | DR-14 | one run per (pin, state, edge) for every output; per-slew time step calibrated; held runs once per slew | `sim::arc_deck` measures every output of a case; `make calibrate` writes decks/steps.toml (0.3 % against a 0.1 ps run); held runs wait for DR-6 | built but the held runs |
 | DR-15 | C(V) curves to build/report/cv/, never committed | method 1 is not built | open: methods issue (signoff/pending `methods:ac`) |
 
@@ -51,7 +51,7 @@ Three cases found by reading the plan; each was run where a part exists.
 | id | what the fix asks | covered by | state |
 |---|---|---|---|
 | DR-16 | kit_median and the chain never decide which cell is left out | cells.toml `[[left_out]]` holds the five cells that miss unseen_cap, each with its error from the unseen bench with all eighteen characterised cells merged (signoff run --only spec, 2026-12-20 04:48 UTC); kit_median is a spec row over the written pins | built |
-| DR-17 | range_ends proves each range end; the chain also times min paths, which OpenSTA loads with the range's lower end, within 10 % | spec rows range_ends and chain_min (figure `chain_min_worst_pct`); cargo test `chain::tests::opensta_min_path_takes_the_range_lower_end` (on a library whose range ends lie far from the nominal, the min path's stage delay is the table at the lower end, the max path's at the upper end) | built |
+| DR-17 | range_ends proves each range end; the chain also times min paths, which OpenSTA loads with the range's lower end, within 10 % | spec rows range_ends and chain_min (figure `chain_min_worst_pct`); cargo test `bench::chain::tests::opensta_min_path_takes_the_range_lower_end` (on a library whose range ends lie far from the nominal, the min path's stage delay is the table at the lower end, the max path's at the upper end) | built |
 | DR-18 | `make merge` writes every cell's Liberty from its record through the current writer, without simulation; the end-to-end doubled-L fault follows the swap fault's pending rule | `app::merge_all`, `build::model_of`, `build::read_record`; cargo test `build::tests::model_from_record`, `record_missing_or_garbled_fails`, `record_json_puts_number_lists_on_one_line_and_reads_back`; AOI221xp5_R is written, so the end-to-end fault runs with `--release` | built; the swap fault stands on signoff/pending |
 | DR-19 | the bench cache is keyed by content and shared with the clean run; a deck count times seconds per deck kind is estimated before cells are added | the unseen and chain benches use the project's cache (`build/cache`), with the files the signoff header includes hashed into the key; the estimate and the measured minutes stand in the README's budget table | built |
-
+| DR-20 | a built record is taken only when it was built from the current inputs: a manifest keyed by the cache keys of every deck that made it, with the written-value rule and the writer stamped in each record; a figure may move only where a named bug explains it | `lib` writes `<cell>.manifest.json` beside each built record (the input hashes, the slots of the run and the cache key of every deck); `make merge` takes the built record only when every input hash is current and the cell made again from the cache alone, with a pool that refuses to run a deck (`Pool::replaying`), gives the same deck keys and the same record; it says for each cell which record it took and why; a record of another rule fails. Cargo test `app::tests::current_manifest_is_taken`, `changed_input_makes_the_built_record_stale`, `missing_or_garbled_manifest_is_never_taken`, `committed_record_of_another_rule_fails`; tests/pool_cache.rs `a_replaying_pool_answers_hits_and_fails_on_a_miss` | built |
