@@ -41,6 +41,9 @@ pub fn interval(axis: &[f64], x: f64) -> Result<usize> {
             bail!("axis is not increasing: {axis:?}");
         }
     }
+    if !x.is_finite() {
+        bail!("{x} is not a point on an axis");
+    }
     let n = axis.len();
     if x <= axis[0] {
         return Ok(0);
@@ -175,6 +178,8 @@ mod tests {
         assert!(interval(&[1.0, 1.0], 1.0).is_err());
         assert!(interval(&[1.0, 3.0, 2.0], 1.5).is_err());
         assert!(interval(&[1.0, f64::NAN], 1.5).is_err());
+        assert!(interval(&[1.0, 2.0], f64::NAN).is_err());
+        assert!(interval(&[1.0, 2.0], f64::INFINITY).is_err());
     }
 
     #[test]

@@ -1,4 +1,5 @@
 use crate::cells::Edge;
+use crate::liberty::model::pair;
 use crate::liberty::{header, reader};
 use anyhow::{anyhow, bail, Result};
 use std::collections::BTreeSet;
@@ -31,15 +32,6 @@ impl WrittenPin {
     }
 }
 
-fn pair(g: &reader::Group, name: &str) -> Result<(f64, f64)> {
-    let v = g.complex(name).ok_or_else(|| anyhow!("{}: no {name}", g.title()))?;
-    let n: Vec<f64> = v.iter().map(|x| x.as_num().ok_or_else(|| anyhow!("{}: {name} is not numeric", g.title()))).collect::<Result<_>>()?;
-    match n.as_slice() {
-        [a, b] => Ok((*a, *b)),
-        _ => bail!("{}: {name} does not hold two numbers", g.title()),
-    }
-}
-
 /// The input pins of a written library, capacitances converted to fF.
 pub fn written_pins(lib: &reader::Group) -> Result<Vec<WrittenPin>> {
     let h = header::header_of(lib)?;
@@ -51,16 +43,16 @@ pub fn written_pins(lib: &reader::Group) -> Result<Vec<WrittenPin>> {
             if p.str("direction")? != "input" {
                 continue;
             }
-            let (rise_low, rise_high) = pair(p, "rise_capacitance_range")?;
-            let (fall_low, fall_high) = pair(p, "fall_capacitance_range")?;
+            let (rise_low, rise_high) = pair(p, "rise_capacitance_range", k)?;
+            let (fall_low, fall_high) = pair(p, "fall_capacitance_range", k)?;
             out.push(WrittenPin {
                 cell: cell.clone(),
                 pin: p.args.first().ok_or_else(|| anyhow!("{cell}: a pin has no name"))?.clone(),
                 capacitance: k * p.num("capacitance")?,
                 rise: k * p.num("rise_capacitance")?,
                 fall: k * p.num("fall_capacitance")?,
-                rise_range: (k * rise_low, k * rise_high),
-                fall_range: (k * fall_low, k * fall_high),
+                rise_range: (rise_low, rise_high),
+                fall_range: (fall_low, fall_high),
             });
         }
     }

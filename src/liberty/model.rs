@@ -33,7 +33,8 @@ fn table(g: &Group, kind: &str, ps_per_unit: f64, ff_per_unit: f64) -> Result<Ta
     Ok(Table { index_1, index_2, values })
 }
 
-fn pair(g: &Group, name: &str, scale: f64) -> Result<(f64, f64)> {
+/// A two-number attribute such as a capacitance range, each number times `scale`.
+pub fn pair(g: &Group, name: &str, scale: f64) -> Result<(f64, f64)> {
     let v = g.complex(name).ok_or_else(|| anyhow!("{}: no {name}", g.title()))?;
     match v {
         [a, b] => Ok((
