@@ -203,7 +203,7 @@ impl Pool {
             match result {
                 Ok(r) => out[i] = Some(r),
                 Err(e) if first.is_none() => first = Some(e),
-                Err(e) => self.say(&format!("also failed: {e:#}")),
+                Err(e) => self.println(&format!("also failed: {e:#}")),
             }
         }
         if let Some(e) = first {
@@ -306,13 +306,6 @@ impl Pool {
         let r = parse_results(&text)?;
         check(&r, &deck.expect)?;
         Ok((r, text))
-    }
-
-    fn say(&self, line: &str) {
-        match &*self.progress.lock().expect("progress") {
-            Some(p) => p.println(line),
-            None => eprintln!("{line}"),
-        }
     }
 }
 

@@ -139,16 +139,13 @@ pub fn subckt_ports(text: &str, cell: &str) -> Result<Vec<String>> {
             if found.is_some() {
                 bail!(".subckt {cell} is defined twice");
             }
-            let mut header: Vec<&str> = fields.collect();
+            // a `$` comment ends its own line only
+            let mut header: Vec<&str> = fields.take_while(|f| !f.starts_with('$')).collect();
             while i + 1 < lines.len() && lines[i + 1].trim_start().starts_with('+') {
                 i += 1;
-                header.extend(lines[i].trim_start()[1..].split_whitespace());
+                header.extend(lines[i].trim_start()[1..].split_whitespace().take_while(|f| !f.starts_with('$')));
             }
-            let ports: Vec<String> = header
-                .into_iter()
-                .take_while(|f| !f.starts_with('$'))
-                .map(String::from)
-                .collect();
+            let ports: Vec<String> = header.into_iter().map(String::from).collect();
             if let Some(p) = ports.iter().find(|p| p.contains('=')) {
                 bail!(".subckt {cell} has parameter '{p}' in its header; ports only are read");
             }
@@ -605,6 +602,8 @@ mod tests {
             ".subckt X VSS VDD\n+ A B\n+ Y $ output\nMM0 a b c d e\n.ends\n.SUBCKT Z A\n.ends\n";
         assert_eq!(subckt_ports(t, "X").unwrap(), ["VSS", "VDD", "A", "B", "Y"]);
         assert_eq!(subckt_ports(t, "Z").unwrap(), ["A"]);
+        let commented = ".subckt X VSS VDD $ supplies\n+ A B\n+ Y\n.ends\n";
+        assert_eq!(subckt_ports(commented, "X").unwrap(), ["VSS", "VDD", "A", "B", "Y"]);
         assert_eq!(
             subckt_ports(".subckt E\n.ends\n", "E").unwrap(),
             Vec::<String>::new()

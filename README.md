@@ -51,7 +51,9 @@ It prints one line per cell, naming the file it took and why:
     merge: BUFx8_ASAP7_75t_R from lib/tt/cells/BUFx8_ASAP7_75t_R.json (build/lib/tt/cells/BUFx8_ASAP7_75t_R.json does not exist)
 
 A committed record stamped with another written-value rule stops the merge: run `make lib`.
-Making the eighteen cells again from a full cache took 24 s on this machine.
+With all eighteen built records current, `make merge` took 39 s on this machine, nearly all of
+it making the cells again from the cache (2026-12-20, after a full `ledger-farad lib --flavour
+all`).
 
 ## Function check
 
@@ -221,5 +223,9 @@ The pF fault rebuilds the six sample cells in its copy (`make sample`); the doub
 minutes in the release run of 05:13 UTC, nearly all of it `make caps` in its copy. The unseen
 bench shares the project's cache, keyed by content, so in the copy every method 3 analysis came
 from the cache and the row ran in 2 seconds; it caught the fault with unseen_cap 1.46 (AOI221xp5_R
-A1 fall at 10 ps / 1 fF, written 0.4146 fF, method 3 0.3414 fF). `make lib` prints the time of each cell it
-characterises; its decks stay cached in build/cache for the next run.
+A1 fall at 10 ps / 1 fF, written 0.4146 fF, method 3 0.3414 fF).
+
+`make lib` prints the time of each cell it characterises, and its decks stay cached in
+build/cache for the next run. All eighteen cells from a cache that held none of their decks took
+27 minutes on six slots (`ledger-farad --jobs 6 lib --flavour all`, 2026-12-20 08:35 to 09:03
+UTC, for part of that time beside a CI run on two other cores).

@@ -54,4 +54,4 @@ Three cases found by reading the plan; each was run where a part exists.
 | DR-17 | range_ends proves each range end; the chain also times min paths, which OpenSTA loads with the range's lower end, within 10 % | spec rows range_ends and chain_min (figure `chain_min_worst_pct`); cargo test `bench::chain::tests::opensta_min_path_takes_the_range_lower_end` (on a library whose range ends lie far from the nominal, the min path's stage delay is the table at the lower end, the max path's at the upper end) | built |
 | DR-18 | `make merge` writes every cell's Liberty from its record through the current writer, without simulation; the end-to-end doubled-L fault follows the swap fault's pending rule | `app::merge_all`, `build::model_of`, `build::read_record`; cargo test `build::tests::model_from_record`, `record_missing_or_garbled_fails`, `record_json_puts_number_lists_on_one_line_and_reads_back`; AOI221xp5_R is written, so the end-to-end fault runs with `--release` | built; the swap fault stands on signoff/pending |
 | DR-19 | the bench cache is keyed by content and shared with the clean run; a deck count times seconds per deck kind is estimated before cells are added | the unseen and chain benches use the project's cache (`build/cache`), with the files the signoff header includes hashed into the key; the estimate and the measured minutes stand in the README's budget table | built |
-| DR-20 | a built record is taken only when it was built from the current inputs: a manifest keyed by the cache keys of every deck that made it, with the written-value rule and the writer stamped in each record; a figure may move only where a named bug explains it | `lib` writes `<cell>.manifest.json` beside each built record (the input hashes, the slots of the run and the cache key of every deck); `make merge` takes the built record only when every input hash is current and the cell made again from the cache alone, with a pool that refuses to run a deck (`Pool::replaying`), gives the same deck keys and the same record; it says for each cell which record it took and why; a record of another rule fails. Cargo test `app::tests::current_manifest_is_taken`, `changed_input_makes_the_built_record_stale`, `missing_or_garbled_manifest_is_never_taken`, `committed_record_of_another_rule_fails`; tests/pool_cache.rs `a_replaying_pool_answers_hits_and_fails_on_a_miss` | built |
+| DR-20 | a built record is taken only when it was built from the current inputs: a manifest keyed by the cache keys of every deck that made it, with the written-value rule and the writer stamped in each record; a figure may move only where a named bug explains it | `lib` writes `<cell>.manifest.json` beside each built record (the input hashes, the slots of the run and the cache key of every deck); `make merge` takes the built record only when every input hash is current and the cell made again from the cache alone, with a pool that refuses to run a deck (`Pool::replaying`), gives the same deck keys and the same record; it says for each cell which record it took and why; a record of another rule fails. Cargo test `app::tests::current_manifest_is_taken`, `changed_input_makes_the_built_record_stale`, `missing_or_garbled_manifest_is_never_taken`, `committed_record_of_another_rule_fails`; tests/pool_cache.rs `a_replaying_pool_answers_hits_and_fails_on_a_miss`. The clean-clone CI run of 1eb081a (2026-12-20 08:47 to 09:16 UTC) printed the spec figures of the run of 4f97245 | built |
