@@ -159,10 +159,10 @@ more, and OpenSTA reports the mapped netlist's paths (`sta/read.tcl`).
 
 ## Results
 
-Figures of the CI run of a fresh clone of commit 4f97245 (`taskset -c 0,1 bash .ci/run`,
-2026-12-20, 06:23 to 06:44 UTC). The runs of 8e7e5c7, 6342e45 and fe3c1c0 printed the same
-figures. The unseen rows are ratios to their tolerance, max 1; the chain
-rows are abs(OpenSTA - SPICE) / SPICE, max 10 %.
+Figures of the CI run of a fresh clone of commit b35a4c6 (`taskset -c 0,1 bash .ci/run`,
+2026-12-20, 09:20 to 09:56 UTC). The runs of 4f97245 (06:23 UTC) and 1eb081a (08:47 UTC)
+printed the same figures. The unseen rows are ratios to their tolerance, max 1. The chain rows
+are abs(OpenSTA - SPICE) / SPICE, max 10 %.
 
 | flavour | cells written | worst unseen_cap | chain, max paths | chain, min paths | mapped cells |
 |---|---|---|---|---|---|
@@ -182,11 +182,16 @@ HOME and a cold cargo registry. The plan's estimates are beside them.
 
 | stage | minutes | plan |
 |---|---|---|
-| cargo build from a cold registry | 0.9 | 5 |
-| make test (cargo test; the method 3 tests run ngspice) | 0.7 | 1 |
-| make sample, cold cache (six cells, 2 slots) | 1.8 | 8-12 |
-| signoff run whole (spec benches 812 s, faults 257 s, each other check under 45 s) | 17.9 | 16-20 |
-| whole `.ci/run` | 21.3 | 60 at most |
+| cargo build from a cold registry | 2.0 | 5 |
+| make test (cargo test; the method 3, pool and function tests run ngspice) | 1.8 | 1 |
+| make sample, cold cache (six cells, 2 slots) | 4.1 | 8-12 |
+| signoff run whole (spec benches 1255 s, faults 404 s, each other check under 81 s) | 27.7 | 16-20 |
+| whole `.ci/run` | 35.6 | 60 at most |
+
+The run of 4f97245 did the same simulations in 21.3 minutes (spec benches 812 s, faults 257 s).
+The difference is the machine's: the binaries of 3aeb4c3 and b35a4c6 characterised NAND2xp33_R
+and INVx1_R from an empty cache, one after the other on the same two cores, in 75.7 s and
+65.5 s (2026-12-20, 10:00 UTC).
 
 The unseen bench is most of the spec benches' time: AOI221xp5 has 16 side states a pin, and
 range_ends measures method 3 again over the whole grid in every state. Before the eighteen cells
