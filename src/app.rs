@@ -213,20 +213,9 @@ pub fn fingerprint(inputs: &[Input]) -> String {
     h.finalize().to_hex().to_string()
 }
 
-/// A cell's cells.toml entry as fixed text, field by field.
-pub fn cell_entry(def: &CellDef) -> String {
-    let outputs: Vec<serde_json::Value> =
-        def.outputs.iter().map(|o| serde_json::json!({ "pin": o.pin, "function": o.function })).collect();
-    serde_json::json!({
-        "kind": def.kind,
-        "inputs": def.inputs,
-        "outputs": outputs,
-        "load_max_ff": def.load_max_ff,
-        "unit_load_ff": def.unit_load_ff,
-        "settle_ps_per_ff": def.settle_ps_per_ff,
-        "built": def.built,
-    })
-    .to_string()
+/// A cell's cells.toml entry as fixed text, every field in the order of `CellDef`.
+pub fn cell_entry(def: &CellDef) -> Result<String> {
+    serde_json::to_string(def).map_err(|e| anyhow!("cells.toml entry of {}: {e}", def.kind))
 }
 
 /// The shipped header's values that a record depends on: thresholds, VDD and temperature.
@@ -383,7 +372,7 @@ pub fn inputs_now(p: &Project, fk: &FlavourKit, def: &CellDef, full: &str, netli
         model: &p.kit.model(CORNER)?,
         osdi: &p.kit.osdi()?,
         decks: &p.root.join("decks"),
-        cell_entry: cell_entry(def),
+        cell_entry: cell_entry(def)?,
         header: header_values(h)?,
         area_um2: fk.area(full)?,
         ngspice,
@@ -843,6 +832,27 @@ mod tests {
         assert!(take_record(&c.committed(), "INVx2_nokit").unwrap_err().to_string().contains("not of INVx2_nokit"));
         std::fs::write(c.committed(), text.replace(&format!("  \"rule\": \"{RULE_VERSION}\",\n"), "")).unwrap();
         assert!(take_record(&c.committed(), CELL).unwrap_err().to_string().contains("run make lib"));
+    }
+
+    #[test]
+    fn every_field_of_a_cell_entry_counts() {
+        let cells = cells::parse_cells(&std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/cells.toml")).unwrap()).unwrap();
+        let base = cells.iter().find(|c| c.kind == "INVx1").unwrap().clone();
+        let text = cell_entry(&base).unwrap();
+        let changes: [fn(&mut CellDef); 7] = [
+            |c| c.kind.push('x'),
+            |c| c.inputs.push("B".into()),
+            |c| c.outputs[0].function.push_str(" + A"),
+            |c| c.load_max_ff *= 2.0,
+            |c| c.unit_load_ff *= 2.0,
+            |c| c.settle_ps_per_ff += 1.0,
+            |c| c.built = !c.built,
+        ];
+        for change in changes {
+            let mut changed = base.clone();
+            change(&mut changed);
+            assert_ne!(cell_entry(&changed).unwrap(), text);
+        }
     }
 
     #[test]

@@ -431,7 +431,7 @@ fn pin_tables(
 
 /// Method 3 rows over every pin, edge and state.
 pub fn m3_rows(context: &Characterisation, cell: &CellDef, full: &str, ports: &[String], grid: &[(f64, f64)]) -> Result<Vec<M3Row>> {
-    let match_ctx = MatchContext {
+    let match_context = MatchContext {
         setup: context.setup,
         steps: &context.steps.match_,
         pool: context.pool,
@@ -461,9 +461,9 @@ pub fn m3_rows(context: &Characterisation, cell: &CellDef, full: &str, ports: &[
         }
     }
 
-    let caps = method3(&match_ctx, &cases, grid)?;
+    let caps = method3(&match_context, &cases, grid)?;
     if !context.pool.is_replaying() {
-        context.pool.println(&format!("{full}: {}", match_ctx.counts.get()));
+        context.pool.println(&format!("{full}: {}", match_context.counts.get()));
     }
     Ok(labels
         .into_iter()
