@@ -159,9 +159,9 @@ more, and OpenSTA reports the mapped netlist's paths (`sta/read.tcl`).
 
 ## Results
 
-Figures of the CI run of a fresh clone of commit b35a4c6 (`taskset -c 0,1 bash .ci/run`,
-2026-12-20, 09:20 to 09:56 UTC). The runs of 4f97245 (06:23 UTC) and 1eb081a (08:47 UTC)
-printed the same figures. The unseen rows are ratios to their tolerance, max 1. The chain rows
+Figures of the CI run of a fresh clone of commit 689e820 (`taskset -c 0,1 bash .ci/run`,
+2026-12-20, 10:04 to 10:37 UTC). The runs of 4f97245 (06:23 UTC), 1eb081a (08:47 UTC) and
+b35a4c6 (09:20 UTC) printed the same figures. The unseen rows are ratios to their tolerance, max 1. The chain rows
 are abs(OpenSTA - SPICE) / SPICE, max 10 %.
 
 | flavour | cells written | worst unseen_cap | chain, max paths | chain, min paths | mapped cells |
@@ -183,10 +183,10 @@ HOME and a cold cargo registry. The plan's estimates are beside them.
 | stage | minutes | plan |
 |---|---|---|
 | cargo build from a cold registry | 2.0 | 5 |
-| make test (cargo test; the method 3, pool and function tests run ngspice) | 1.8 | 1 |
-| make sample, cold cache (six cells, 2 slots) | 4.1 | 8-12 |
-| signoff run whole (spec benches 1255 s, faults 404 s, each other check under 81 s) | 27.7 | 16-20 |
-| whole `.ci/run` | 35.6 | 60 at most |
+| make test (cargo test; the method 3, pool and function tests run ngspice) | 1.6 | 1 |
+| make sample, cold cache (six cells, 2 slots) | 3.2 | 8-12 |
+| signoff run whole (spec benches 1134 s, faults 383 s, each other check under 60 s) | 25.4 | 16-20 |
+| whole `.ci/run` | 32.2 | 60 at most |
 
 The run of 4f97245 did the same simulations in 21.3 minutes (spec benches 812 s, faults 257 s).
 The difference is the machine's: the binaries of 3aeb4c3 and b35a4c6 characterised NAND2xp33_R
