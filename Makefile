@@ -5,7 +5,7 @@ FLAVOUR ?= all
 BIN     := target/release/ledger-farad
 LF      := $(BIN) --jobs $(JOBS)
 
-.PHONY: all bin lib sample caps merge check-netlist calibrate test signoff clean
+.PHONY: all bin lib sample caps merge check-netlist check-methods calibrate test signoff clean
 
 all: sample
 
@@ -46,6 +46,11 @@ merge: bin
 # The rewrite check over every cell of cells.toml in every flavour.
 check-netlist: bin
 	$(LF) check-netlist
+
+# Methods 1 and 2 against closed forms and fixtures, the junction form, method 1's frequency,
+# method 2 against method 1 on NAND2xp33 and INVx1 in every flavour, and BUFx8's Miller part.
+check-methods: bin
+	$(LF) check-methods
 
 # Time step per slew; writes decks/steps.toml.
 calibrate: bin

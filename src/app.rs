@@ -2,7 +2,9 @@ use crate::build::{characterise, model_of, read_record, write_netlist, Character
 use crate::cells::{self, CellDef};
 use crate::kit::{cell_name, lef_area, Flavour, Kit};
 use crate::liberty::{header, merge, reader, writer};
-use crate::netlist::{extract, KitNetlist};
+use crate::methods::checks::{self, Finding};
+use crate::methods::{held, pins};
+use crate::netlist::{extract, CellNetlist, KitNetlist};
 use crate::pool::{Pool, Progress};
 use crate::sim::{read_steps, Setup, Steps, Thresholds};
 use anyhow::{anyhow, bail, Context, Result};
@@ -415,7 +417,10 @@ pub fn make_record(p: &Project, fk: &FlavourKit, pool: &Pool, def: &CellDef, fl:
     pool.take_keys();
     crate::function::check(pool, &setup, &context.netlist, def, &full, &dut.ports)?;
     let record = match part {
-        Part::Whole => characterise(&context, def, &full, &dut.ports, area, &note)?.1,
+        Part::Whole => {
+            let methods = cell_methods(p, pool, &setup, def, &full, &dut)?;
+            characterise(&context, def, &full, &dut.ports, area, &note, methods)?.1
+        }
         Part::CapsOnly => {
             let committed = p.committed_dir().join(format!("{full}.json"));
             let mut rec = read_record(&committed)?;
@@ -434,6 +439,88 @@ pub fn make_record(p: &Project, fk: &FlavourKit, pool: &Pool, def: &CellDef, fl:
     };
     let deck_keys = pool.take_keys();
     Ok(Made { record, header, inputs, deck_keys })
+}
+
+/// Methods 1 and 2 of every pin of a cell in each sensitizing state, switching and held, on a
+/// netlist whose cell subcircuit also has the held inner nodes as ports. Method 1's curves go to
+/// build/report/cv/.
+pub fn cell_methods(p: &Project, pool: &Pool, setup: &Setup, def: &CellDef, full: &str, dut: &CellNetlist) -> Result<Vec<pins::PinMethods>> {
+    let nodes = pins::inner_nodes(def, dut)?;
+    let (text, subckt, ports) = held::exposed(dut, &nodes)?;
+    let netlist = write_netlist(&p.build().join("netlists"), &subckt, &[&text])?;
+    let circuits = pins::circuits(def, full, dut, &netlist, &subckt, &ports)?;
+    pins::pin_methods(pool, setup, &p.steps()?.arc, &circuits, def.settle_ps_per_ff, Some(&p.build().join("report").join("cv")))
+        .with_context(|| format!("{full}: methods 1 and 2"))
+}
+
+/// The cells whose methods `check-methods` runs: the CI sample for the quasi-static check, and
+/// BUFx8, whose Miller part must be above zero.
+pub const QUASI_STATIC_KINDS: [&str; 2] = ["NAND2xp33", "INVx1"];
+pub const MILLER_KIND: &str = "BUFx8";
+
+/// The pin of the frequency check: NAND2xp33_R A with B = 1, whose stack node is slow.
+pub const FREQUENCY_KIND: &str = "NAND2xp33";
+
+/// The checks of methods 1 and 2: the fixtures, the junction form, the frequency of method 1,
+/// the quasi-static agreement on the CI sample in every flavour, and BUFx8's Miller part. The
+/// lecture notes' example is printed and gates nothing.
+pub fn check_methods(p: &Project, jobs: usize, say: &mut dyn FnMut(&str)) -> Result<Vec<Finding>> {
+    let pool = Pool::new(&p.build(), jobs)?;
+    let steps = &p.steps()?.arc;
+    let mut findings = Vec::new();
+    let mut note = |f: Finding, say: &mut dyn FnMut(&str)| {
+        say(&format!("check-methods: {} {}: {}", if f.pass { "pass" } else { "MISS" }, f.check, f.detail));
+        findings.push(f);
+    };
+
+    // fixtures on the RVT corner set-up
+    let header = shipped_header(&p.kit, Flavour::R, &cell_name(DRIVER_KIND, Flavour::R))?;
+    let setup = project_setup(&p.kit, &header)?;
+    use crate::methods::fixtures;
+    for f in [
+        fixtures::capacitor(&pool, &setup, steps, &p.root)?,
+        fixtures::junction(&pool, &setup, steps, &p.root)?,
+        fixtures::edges(&pool, &setup, steps, &p.root)?,
+        fixtures::miller(&pool, &setup, steps, &p.root)?,
+        checks::ac_capacitor(&pool, &setup, &p.root)?,
+        crate::methods::junction::keq_check(),
+    ] {
+        note(f, say);
+    }
+    for line in crate::methods::junction::lecture_example()? {
+        say(&format!("check-methods: lecture example (gates nothing): {line}"));
+    }
+
+    // cells of every flavour
+    for fl in crate::kit::FLAVOURS {
+        let fk = FlavourKit::read(&p.kit, fl)?;
+        for kind in QUASI_STATIC_KINDS.iter().chain([&MILLER_KIND]) {
+            let def = cells::find(&p.cells, kind)?;
+            let full = cell_name(kind, fl);
+            let header = shipped_header(&p.kit, fl, &full)?;
+            let setup = project_setup(&p.kit, &header)?;
+            let dut = extract(&fk.netlist, &full)?;
+            if fl == Flavour::R && *kind == FREQUENCY_KIND {
+                let nodes = pins::inner_nodes(def, &dut)?;
+                let (text, subckt, ports) = held::exposed(&dut, &nodes)?;
+                let netlist = write_netlist(&p.build().join("netlists"), &subckt, &[&text])?;
+                let circuit = pins::circuits(def, &full, &dut, &netlist, &subckt, &ports)?.remove(0);
+                let unloaded = crate::methods::PinCircuit { load_ff: 0.0, ..circuit };
+                note(crate::methods::ac::frequency_check(&pool, &setup, &unloaded)?, say);
+            }
+            for m in cell_methods(p, &pool, &setup, def, &full, &dut)? {
+                if *kind == MILLER_KIND {
+                    note(checks::miller_above_zero(&full, &m)?, say);
+                } else {
+                    for f in checks::quasi_static(&full, &m)? {
+                        note(f, say);
+                    }
+                }
+            }
+        }
+    }
+    drop(note);
+    Ok(findings)
 }
 
 /// Characterise cells of one flavour into build/lib/tt/cells/: each cell's record, its Liberty

@@ -1,5 +1,6 @@
 use crate::cells::{self, side_states, CellDef, Edge, State, EDGES};
 use crate::methods::delay_match::{method3, MatchContext, PinCase};
+use crate::methods::pins::PinMethods;
 use crate::model::{CellModel, InputPin, OutputPin, Sense, Table, Timing};
 use crate::bench::unseen::{ratio, CAP_FF, CAP_PCT};
 use crate::pool::Pool;
@@ -109,6 +110,8 @@ pub struct Record {
     pub written: Vec<Written>,
     pub slowest: Vec<Slowest>,
     pub refinement: Vec<Refinement>,
+    /// Methods 1 and 2 of each pin in each sensitizing state, switching and held.
+    pub methods: Vec<PinMethods>,
 }
 
 /// Version of the Liberty writer, stamped in every record; a change to what the writer prints
@@ -506,7 +509,8 @@ pub fn minimax(e: &[f64]) -> Result<(f64, f64, usize)> {
 
 /// Written capacitance of a pin-edge: at each grid point E(p), the largest method 3 value among
 /// the sensitizing states; the written value is the minimax fit to E over the grid. The range
-/// spans every state over the grid, sensitizing or not.
+/// spans every state over the grid, sensitizing or not. The held runs of methods 1 and 2 clamp
+/// nodes that no input state holds, so they are not circuit states and stay out of the range.
 pub fn written(rows: &[M3Row], grid: &[(f64, f64)], pin: &str, edge: Edge) -> Result<Written> {
     let mine: Vec<&M3Row> = rows.iter().filter(|r| r.pin == pin && r.edge == edge).collect();
     if mine.is_empty() {
@@ -633,7 +637,33 @@ pub fn record_json(rec: &Record) -> Result<String> {
     }
     out.push_str(rest);
     out.push('\n');
-    Ok(out)
+    Ok(flat_objects(&out))
+}
+
+/// Each object that holds no list and no object goes on one line: the summaries and charge rows
+/// of methods 1 and 2 stay a line each. An object whose text holds a brace or bracket anywhere,
+/// in a string too, is left as it is.
+fn flat_objects(text: &str) -> String {
+    let mut out = String::with_capacity(text.len());
+    let mut rest = text;
+    while let Some(i) = rest.find("{\n") {
+        out.push_str(&rest[..i]);
+        rest = &rest[i..];
+        let end = rest[1..].find(['{', '}', '[', ']']).map(|j| j + 1);
+        match end {
+            Some(j) if rest[j..].starts_with('}') => {
+                let fields: Vec<&str> = rest[1..j].lines().map(str::trim).filter(|l| !l.is_empty()).collect();
+                out.push_str(&format!("{{ {} }}", fields.join(" ")));
+                rest = &rest[j + 1..];
+            }
+            _ => {
+                out.push_str("{\n");
+                rest = &rest[2..];
+            }
+        }
+    }
+    out.push_str(rest);
+    out
 }
 
 pub fn read_record(path: &Path) -> Result<Record> {
@@ -664,7 +694,7 @@ fn timing_of(tables: &[(String, Edge, Table, Table)], full: &str, pin: &str, out
 }
 
 /// Characterise a cell: tables, method 3, the CellModel and its record.
-pub fn characterise(context: &Characterisation, cell: &CellDef, full: &str, ports: &[String], area_um2: f64, run_note: &str) -> Result<(CellModel, Record)> {
+pub fn characterise(context: &Characterisation, cell: &CellDef, full: &str, ports: &[String], area_um2: f64, run_note: &str, methods: Vec<PinMethods>) -> Result<(CellModel, Record)> {
     // tables of every pin
     let mut timings: BTreeMap<String, Vec<Timing>> = BTreeMap::new();
     let mut slowest = Vec::new();
@@ -708,6 +738,7 @@ pub fn characterise(context: &Characterisation, cell: &CellDef, full: &str, port
         written: fits,
         slowest,
         refinement,
+        methods,
     };
     Ok((model, record))
 }
@@ -856,6 +887,8 @@ mod tests {
         assert!(text.contains("\"caps_ff\": [0.47, 0.48, 0.49, 0.5, 0.49, 0.5, 0.54, 0.52, 0.51, 0.61, 0.56, 0.53]"), "{text}");
         assert!(text.contains("[5.0, 0.5]"));
         assert!(text.contains("\"values\": [\n"));
+        assert!(text.contains("{ \"edge\": \"Rise\", \"slew_ps\": 5.0, \"switching_ff\": 0.61, \"held_ff\": 0.45, \"miller_ff\": 0.16 }"), "{text}");
+        assert!(text.contains("\"ac_held_fall\": { \"average_ff\": 0.44,"), "{text}");
         let back: Record = serde_json::from_str(&text).unwrap();
         assert_eq!(back, rec);
     }

@@ -71,8 +71,14 @@ impl Cache {
         Ok(Some(parse_results(&text).with_context(|| format!("cache entry {}", p.display()))?))
     }
 
+    /// A file the deck wrote beside results.txt, from the entry of `key`.
+    pub fn wave(&self, key: &str, name: &str) -> Result<String> {
+        let p = self.dir.join(key).join(name);
+        std::fs::read_to_string(&p).with_context(|| format!("reading {} of cache entry {key}", name))
+    }
+
     /// The entry appears whole or not at all, also when threads or processes file it at once.
-    pub fn put(&self, key: &str, deck: &Deck, results_text: &str) -> Result<()> {
+    pub fn put(&self, key: &str, deck: &Deck, results_text: &str, waves: &[(String, String)]) -> Result<()> {
         let dst = self.dir.join(key);
         if dst.exists() {
             return Ok(());
@@ -85,6 +91,9 @@ impl Cache {
         std::fs::create_dir_all(&tmp)?;
         std::fs::write(tmp.join("deck.sp"), &deck.text)?;
         std::fs::write(tmp.join("results.txt"), results_text)?;
+        for (name, text) in waves {
+            std::fs::write(tmp.join(name), text)?;
+        }
         match std::fs::rename(&tmp, &dst) {
             Ok(()) => Ok(()),
             Err(_) if dst.exists() => {
@@ -110,7 +119,7 @@ mod tests {
     }
 
     fn deck(text: &str) -> Deck {
-        Deck { name: "rc".into(), text: text.into(), spiceinit: String::new(), files: vec![], expect: vec![] }
+        Deck { name: "rc".into(), text: text.into(), spiceinit: String::new(), files: vec![], expect: vec![], waves: vec![] }
     }
 
     #[test]
@@ -127,7 +136,7 @@ mod tests {
                 let handles: Vec<_> = (0..threads)
                     .map(|_| s.spawn(|| {
                         start.wait();
-                        cache.put(&key, &d, &text)
+                        cache.put(&key, &d, &text, &[])
                     }))
                     .collect();
                 handles.into_iter().filter_map(|h| h.join().unwrap().err()).map(|e| format!("{e:#}")).collect()

@@ -26,6 +26,9 @@ pub struct Deck {
     /// Every file the deck or .spiceinit names by path; the cache key hashes their bytes.
     pub files: Vec<PathBuf>,
     pub expect: Vec<Expect>,
+    /// Files the deck writes beside results.txt (`wrdata` waveforms); each must be there after
+    /// the run and is filed in the cache with it.
+    pub waves: Vec<String>,
 }
 
 /// The decks/ folder of the project: commands run from the project root.

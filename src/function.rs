@@ -75,7 +75,7 @@ pub fn function_deck(setup: &Setup, netlist: &Path, cell: &CellDef, full: &str, 
     let text = fill(&read_template("function.sp")?, &values)?;
     let mut files = setup.files.clone();
     files.push(netlist.to_path_buf());
-    Ok(Deck { name: format!("function {full}"), text, spiceinit: setup.spiceinit.clone(), files, expect })
+    Ok(Deck { name: format!("function {full}"), text, spiceinit: setup.spiceinit.clone(), files, expect, waves: vec![] })
 }
 
 /// Each output's level at each combination against its function in cells.toml. The first

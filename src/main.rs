@@ -35,6 +35,9 @@ enum Cmd {
     CheckNetlist,
     /// Calibrate the time step per slew and print decks/steps.toml.
     Calibrate,
+    /// The checks of methods 1 and 2 against closed forms, fixtures and each other; exits
+    /// non-zero when one misses.
+    CheckMethods,
     /// A signoff bench: prints `name = number` figures; exits non-zero when anything fails.
     Bench {
         #[command(subcommand)]
@@ -150,6 +153,26 @@ fn run() -> Result<()> {
             let started = std::time::Instant::now();
             let n = ledger_farad::netlist::check_all(&p.kit, &names)?;
             println!("check-netlist: {} cells, {n} devices rewritten and equal to the kit lines ({:.1} s)", names.len(), started.elapsed().as_secs_f64());
+        }
+
+        Cmd::CheckMethods => {
+            let p = app::Project::open(&root)?;
+            let started = std::time::Instant::now();
+            let findings = app::check_methods(&p, cli.jobs, &mut |line| println!("{line}"))?;
+            let pending = std::fs::read_to_string(root.join("signoff/pending")).map_err(|e| anyhow::anyhow!("reading signoff/pending: {e}"))?;
+            let listed = ledger_farad::methods::checks::listed_checks(&pending);
+            let missed = ledger_farad::methods::checks::unlisted_misses(&findings, &listed)?;
+            let passed = findings.iter().filter(|f| f.pass).count();
+            println!(
+                "check-methods: {passed} of {} checks pass, {} missed and listed in signoff/pending ({:.0} s)",
+                findings.len(),
+                findings.len() - passed - missed.len(),
+                started.elapsed().as_secs_f64()
+            );
+            if !missed.is_empty() {
+                let names: Vec<&str> = missed.iter().map(|f| f.check.as_str()).collect();
+                bail!("check-methods: {} missed and not listed in signoff/pending: {}", missed.len(), names.join("; "));
+            }
         }
 
         Cmd::Calibrate => {

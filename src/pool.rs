@@ -127,6 +127,16 @@ impl Pool {
         std::mem::take(&mut *self.keys.lock().expect("keys"))
     }
 
+    /// A file that `deck` wrote beside its results (one of `deck.waves`), from the cache, where
+    /// `run` filed it.
+    pub fn wave(&self, deck: &Deck, name: &str) -> Result<String> {
+        if !deck.waves.iter().any(|w| w == name) {
+            bail!("deck {} writes no {name}", deck.name);
+        }
+        let key = self.cache.key(deck)?;
+        self.cache.wave(&key, name).with_context(|| format!("deck {}", deck.name))
+    }
+
     /// The slot time of every ngspice run since the last call, in the order the runs ended.
     pub fn take_spans(&self) -> Vec<Span> {
         std::mem::take(&mut *self.spans.lock().expect("spans"))
@@ -251,8 +261,8 @@ impl Pool {
         std::fs::create_dir_all(&dir).with_context(|| format!("creating {}", dir.display()))?;
 
         match self.simulate(&dir, deck) {
-            Ok((r, text)) => {
-                self.cache.put(key, deck, &text)?;
+            Ok((r, text, waves)) => {
+                self.cache.put(key, deck, &text, &waves)?;
                 std::fs::remove_dir_all(&dir).with_context(|| format!("removing {}", dir.display()))?;
                 Ok(r)
             }
@@ -274,7 +284,7 @@ impl Pool {
         }
     }
 
-    fn simulate(&self, dir: &Path, deck: &Deck) -> Result<(Results, String)> {
+    fn simulate(&self, dir: &Path, deck: &Deck) -> Result<(Results, String, Vec<(String, String)>)> {
         std::fs::write(dir.join("deck.sp"), &deck.text)?;
         std::fs::write(dir.join(".spiceinit"), &deck.spiceinit)?;
 
@@ -305,7 +315,15 @@ impl Pool {
         let text = std::fs::read_to_string(dir.join("results.txt")).context("no results.txt")?;
         let r = parse_results(&text)?;
         check(&r, &deck.expect)?;
-        Ok((r, text))
+        let mut waves = Vec::new();
+        for name in &deck.waves {
+            let wave = std::fs::read_to_string(dir.join(name)).with_context(|| format!("no {name}"))?;
+            if wave.trim().is_empty() {
+                bail!("{name} is empty");
+            }
+            waves.push((name.clone(), wave));
+        }
+        Ok((r, text, waves))
     }
 }
 

@@ -278,6 +278,7 @@ pub fn arc_deck(
         spiceinit: setup.spiceinit.clone(),
         files,
         expect,
+        waves: vec![],
     })
 }
 
@@ -390,7 +391,7 @@ pub fn match_deck(
     let text = fill(&read_template("match.sp")?, &v)?;
     let mut files = setup.files.clone();
     files.push(netlist.to_path_buf());
-    Ok(Deck { name: format!("match {driver} {} {label}", pin_edge.name()), text, spiceinit: setup.spiceinit.clone(), files, expect })
+    Ok(Deck { name: format!("match {driver} {} {label}", pin_edge.name()), text, spiceinit: setup.spiceinit.clone(), files, expect, waves: vec![] })
 }
 
 #[cfg(test)]

@@ -53,7 +53,7 @@ fn common_fields(setup: &Setup, title: &str) -> BTreeMap<&'static str, String> {
 }
 
 fn deck(setup: &Setup, name: &str, text: String, expect: Vec<Expect>) -> Deck {
-    Deck { name: name.to_string(), text, spiceinit: setup.spiceinit.clone(), files: setup.files.clone(), expect }
+    Deck { name: name.to_string(), text, spiceinit: setup.spiceinit.clone(), files: setup.files.clone(), expect, waves: vec![] }
 }
 
 /// The RC deck (tests/cases/pool/rc.sp): keys d_0, c_0 (echo), tlast_0 (last time point).

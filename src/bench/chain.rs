@@ -490,7 +490,7 @@ pub fn chain_deck(
     let text = fill(&read_template("chain.sp")?, &values)?;
     let mut files = setup.files.clone();
     files.push(netlist.to_path_buf());
-    Ok(Deck { name: format!("chain {title}"), text, spiceinit: setup.spiceinit.clone(), files, expect })
+    Ok(Deck { name: format!("chain {title}"), text, spiceinit: setup.spiceinit.clone(), files, expect, waves: vec![] })
 }
 
 /// A measured value of a bench deck, in s.

@@ -280,7 +280,7 @@ pub fn fanout_deck(
     let text = fill(&read_template("fanout.sp")?, &values)?;
     let mut files = setup.files.clone();
     files.push(netlist.to_path_buf());
-    Ok(Deck { name: format!("fanout {title}"), text, spiceinit: setup.spiceinit.clone(), files, expect })
+    Ok(Deck { name: format!("fanout {title}"), text, spiceinit: setup.spiceinit.clone(), files, expect, waves: vec![] })
 }
 
 /// The fan-out's timing of analysis i of a fan-out deck, in ps.

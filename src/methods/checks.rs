@@ -1,0 +1,264 @@
+use super::ac::{self, AcJob};
+use super::pins::PinMethods;
+use super::{Mode, PinCircuit};
+use crate::cells::{Edge, EDGES};
+use crate::pool::Pool;
+use crate::sim::Setup;
+use anyhow::{anyhow, bail, Result};
+use std::path::Path;
+
+/// One check of `ledger-farad check-methods`: what it compared, and whether it met its limit.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Finding {
+    pub check: String,
+    pub detail: String,
+    pub pass: bool,
+}
+
+/// The key of a check's own row in signoff/pending: `methods:` and its name, words joined by `/`.
+pub fn pending_key(check: &str) -> String {
+    format!("methods:{}", check.split_whitespace().collect::<Vec<_>>().join("/"))
+}
+
+/// The keys of signoff/pending's rows that stand for single checks of `check-methods`: those
+/// under `methods:` whose key holds a `/`.
+pub fn listed_checks(pending: &str) -> Vec<String> {
+    pending
+        .lines()
+        .map(str::trim)
+        .filter(|l| !l.is_empty() && !l.starts_with('#'))
+        .filter_map(|l| l.split_whitespace().next())
+        .filter(|k| k.starts_with("methods:") && k.contains('/'))
+        .map(String::from)
+        .collect()
+}
+
+/// The misses that fail the run: every miss not listed in signoff/pending. A listed row whose
+/// check passes, or that names no check, is an error: it must go.
+pub fn unlisted_misses<'a>(findings: &'a [Finding], listed: &[String]) -> Result<Vec<&'a Finding>> {
+    for key in listed {
+        match findings.iter().find(|f| pending_key(&f.check) == *key) {
+            None => bail!("signoff/pending row {key} names no check of check-methods"),
+            Some(f) if f.pass => bail!("signoff/pending row {key} stands under a check that passes; remove it"),
+            Some(_) => {}
+        }
+    }
+    Ok(findings.iter().filter(|f| !f.pass && !listed.contains(&pending_key(&f.check))).collect())
+}
+
+/// Method 2 at the slowest slew against method 1's swing average with the outputs free.
+pub const QUASI_STATIC_PCT: f64 = 2.0;
+
+/// Method 1 of the 1 fF capacitor fixture, at every bias.
+pub const CAPACITOR_PCT: f64 = 0.5;
+
+/// The value furthest from `expected`, as its index and its distance in % of `expected`.
+pub fn furthest(values: &[f64], expected: f64) -> Result<(usize, f64)> {
+    if values.is_empty() || !(expected.is_finite() && expected != 0.0) {
+        bail!("no values, or an expected value of {expected}");
+    }
+    let mut best = (0, -1.0);
+    for (k, v) in values.iter().enumerate() {
+        if !v.is_finite() {
+            bail!("value {k} is not finite");
+        }
+        let off = ((v - expected) / expected).abs() * 100.0;
+        if off > best.1 {
+            best = (k, off);
+        }
+    }
+    Ok(best)
+}
+
+/// Method 1 of tests/cases/methods/capacitor.sp (1 fF from A to VSS) at every bias point.
+pub fn ac_capacitor(pool: &Pool, setup: &Setup, root: &Path) -> Result<Finding> {
+    let circuit = PinCircuit {
+        cell: "CAPACITOR_1F".into(),
+        netlist: root.join("tests/cases/methods/capacitor.sp"),
+        subckt: "CAPACITOR_1F".into(),
+        ports: ["VSS", "VDD", "A", "Y"].iter().map(|s| s.to_string()).collect(),
+        pin: "A".into(),
+        state: Default::default(),
+        outputs: vec!["Y".into()],
+        load_ff: 0.0,
+        held: vec!["Y".into()],
+    };
+    let job = AcJob { circuit, mode: Mode::Switching, frequency_hz: ac::FREQUENCY_HZ };
+    let curve = ac::curves(pool, setup, &[job])?.remove(0);
+    let (k, off) = furthest(&curve.cap_ff, 1.0)?;
+    Ok(Finding {
+        check: "method 1 on a 1 fF capacitor".into(),
+        detail: format!(
+            "{} bias points, furthest {:.5} fF at {:.3} V, off {:.3} % (limit {CAPACITOR_PCT} %)",
+            curve.cap_ff.len(),
+            curve.cap_ff[k],
+            curve.bias_v[k],
+            off
+        ),
+        pass: off <= CAPACITOR_PCT,
+    })
+}
+
+/// The row of `edge` at the slowest slew.
+fn slowest_row(m: &PinMethods, edge: Edge) -> Result<&super::pins::ChargeRow> {
+    let mut best: Option<&super::pins::ChargeRow> = None;
+    for row in m.charge.iter().filter(|r| r.edge == edge) {
+        if best.is_none_or(|b| row.slew_ps > b.slew_ps) {
+            best = Some(row);
+        }
+    }
+    best.ok_or_else(|| anyhow!("pin {} state {}: no {} charge row", m.pin, m.state, edge.name()))
+}
+
+/// Per edge: abs(method 2 switching at the slowest slew - method 1 free average) / method 1, in %.
+pub fn quasi_static(cell: &str, m: &PinMethods) -> Result<Vec<Finding>> {
+    let ac = m.ac_free.average_ff;
+    if !(ac > 0.0 && ac.is_finite()) {
+        bail!("{cell} pin {} state {}: method 1 average {ac} fF", m.pin, m.state);
+    }
+    let mut out = Vec::new();
+    for edge in EDGES {
+        let row = slowest_row(m, edge)?;
+        let off = (row.switching_ff - ac).abs() / ac * 100.0;
+        out.push(Finding {
+            check: format!("quasi-static {cell} {} {} {}", m.pin, m.state, edge.name()),
+            detail: format!(
+                "method 2 at {} ps {:.4} fF, method 1 swing average {:.4} fF, off {:.2} % (limit {QUASI_STATIC_PCT} %)",
+                row.slew_ps, row.switching_ff, ac, off
+            ),
+            pass: off <= QUASI_STATIC_PCT,
+        });
+    }
+    Ok(out)
+}
+
+/// The least Miller part over the edges and slews, which must be above zero.
+pub fn miller_above_zero(cell: &str, m: &PinMethods) -> Result<Finding> {
+    let least = m
+        .charge
+        .iter()
+        .min_by(|a, b| a.miller_ff.total_cmp(&b.miller_ff))
+        .ok_or_else(|| anyhow!("{cell} pin {}: no charge row", m.pin))?;
+    if !least.miller_ff.is_finite() {
+        bail!("{cell} pin {}: Miller part not finite", m.pin);
+    }
+    Ok(Finding {
+        check: format!("miller above zero {cell} {} {}", m.pin, m.state),
+        detail: format!(
+            "least Miller part {:.4} fF ({} at {} ps: switching {:.4}, held {:.4} fF)",
+            least.miller_ff,
+            least.edge.name(),
+            least.slew_ps,
+            least.switching_ff,
+            least.held_ff
+        ),
+        pass: least.miller_ff > 0.0,
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::methods::ac::Summary;
+    use crate::methods::pins::ChargeRow;
+
+    fn summary(average: f64) -> Summary {
+        Summary { average_ff: average, min_ff: average, max_ff: average, bias_at_max_v: 0.0, points: 15, refined_fully: true }
+    }
+
+    fn row(edge: Edge, slew: f64, switching: f64, held: f64) -> ChargeRow {
+        ChargeRow { edge, slew_ps: slew, switching_ff: switching, held_ff: held, miller_ff: switching - held }
+    }
+
+    fn methods(rows: Vec<ChargeRow>, average: f64) -> PinMethods {
+        PinMethods {
+            pin: "A".into(),
+            state: "B=1".into(),
+            held_nodes: vec!["Y".into()],
+            ac_free: summary(average),
+            ac_held_rise: summary(average),
+            ac_held_fall: summary(average),
+            charge: rows,
+        }
+    }
+
+    fn finding(check: &str, pass: bool) -> Finding {
+        Finding { check: check.into(), detail: String::new(), pass }
+    }
+
+    #[test]
+    fn pending_rows_list_misses() {
+        let pending = "# comment\nmethods:ac  not built\nmethods:quasi-static/X/A/B=1/fall  2.46 %\nother:row  x\n";
+        let listed = listed_checks(pending);
+        assert_eq!(listed, ["methods:quasi-static/X/A/B=1/fall"]);
+        let listed_miss = finding("quasi-static X A B=1 fall", false);
+        let other_miss = finding("quasi-static X A B=1 rise", false);
+        let pass = finding("miller above zero BUF A -", true);
+
+        let all = [listed_miss.clone(), pass.clone()];
+        assert!(unlisted_misses(&all, &listed).unwrap().is_empty());
+        let all = [listed_miss.clone(), other_miss.clone(), pass.clone()];
+        assert_eq!(unlisted_misses(&all, &listed).unwrap(), [&other_miss]);
+        assert_eq!(unlisted_misses(&all, &[]).unwrap(), [&listed_miss, &other_miss]);
+
+        // a listed row over a pass, or over no check, must go
+        let healed = [finding("quasi-static X A B=1 fall", true)];
+        assert!(unlisted_misses(&healed, &listed).unwrap_err().to_string().contains("remove it"));
+        assert!(unlisted_misses(&[pass], &listed).unwrap_err().to_string().contains("names no check"));
+    }
+
+    #[test]
+    fn furthest_in_either_order_and_bad_input() {
+        assert_eq!(furthest(&[1.001, 0.997], 1.0).unwrap().0, 1);
+        assert_eq!(furthest(&[0.997, 1.001], 1.0).unwrap().0, 0);
+        assert!((furthest(&[0.997, 1.001], 1.0).unwrap().1 - 0.3).abs() < 1e-9);
+        assert!(furthest(&[], 1.0).is_err());
+        assert!(furthest(&[1.0, f64::NAN], 1.0).is_err());
+        assert!(furthest(&[1.0], 0.0).is_err());
+    }
+
+    #[test]
+    fn quasi_static_takes_the_slowest_slew_in_either_order() {
+        for rows in [
+            vec![row(Edge::Rise, 5.0, 0.9, 0.5), row(Edge::Rise, 320.0, 1.0, 0.5), row(Edge::Fall, 320.0, 1.0, 0.5)],
+            vec![row(Edge::Rise, 320.0, 1.0, 0.5), row(Edge::Rise, 5.0, 0.9, 0.5), row(Edge::Fall, 320.0, 1.0, 0.5)],
+        ] {
+            let f = quasi_static("X", &methods(rows, 1.0)).unwrap();
+            assert_eq!(f.len(), 2);
+            assert!(f.iter().all(|x| x.pass), "{f:?}");
+        }
+    }
+
+    #[test]
+    fn quasi_static_limit_is_two_percent() {
+        let inside = methods(vec![row(Edge::Rise, 320.0, 1.0199, 0.5), row(Edge::Fall, 320.0, 0.9801, 0.5)], 1.0);
+        assert!(quasi_static("X", &inside).unwrap().iter().all(|f| f.pass));
+        let rise_out = methods(vec![row(Edge::Rise, 320.0, 1.0201, 0.5), row(Edge::Fall, 320.0, 1.0, 0.5)], 1.0);
+        let f = quasi_static("X", &rise_out).unwrap();
+        assert!(!f[0].pass && f[1].pass);
+        let fall_out = methods(vec![row(Edge::Rise, 320.0, 1.0, 0.5), row(Edge::Fall, 320.0, 0.9799, 0.5)], 1.0);
+        let f = quasi_static("X", &fall_out).unwrap();
+        assert!(f[0].pass && !f[1].pass);
+    }
+
+    #[test]
+    fn quasi_static_missing_edge_or_bad_average_fails() {
+        assert!(quasi_static("X", &methods(vec![row(Edge::Rise, 320.0, 1.0, 0.5)], 1.0)).is_err());
+        assert!(quasi_static("X", &methods(vec![row(Edge::Rise, 320.0, 1.0, 0.5), row(Edge::Fall, 320.0, 1.0, 0.5)], 0.0)).is_err());
+        assert!(quasi_static("X", &methods(vec![row(Edge::Rise, 320.0, 1.0, 0.5), row(Edge::Fall, 320.0, 1.0, 0.5)], f64::NAN)).is_err());
+    }
+
+    #[test]
+    fn miller_takes_the_least_in_either_order() {
+        let a = row(Edge::Rise, 5.0, 1.0, 0.9);
+        let b = row(Edge::Fall, 20.0, 1.0, 1.0000001);
+        for rows in [vec![a.clone(), b.clone()], vec![b.clone(), a.clone()]] {
+            let f = miller_above_zero("BUF", &methods(rows, 1.0)).unwrap();
+            assert!(!f.pass, "{f:?}");
+            assert!(f.detail.contains("fall at 20 ps"), "{}", f.detail);
+        }
+        let c = row(Edge::Fall, 20.0, 1.0, 0.9999999);
+        assert!(miller_above_zero("BUF", &methods(vec![a, c], 1.0)).unwrap().pass);
+        assert!(miller_above_zero("BUF", &methods(vec![], 1.0)).is_err());
+    }
+}

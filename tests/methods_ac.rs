@@ -1,0 +1,117 @@
+use ledger_farad::app::{project_setup, shipped_header};
+use ledger_farad::build::write_netlist;
+use ledger_farad::kit::{cell_name, Flavour, Kit};
+use ledger_farad::methods::ac::{self, AcJob, Curve};
+use ledger_farad::methods::{Mode, PinCircuit};
+use ledger_farad::netlist::{extract, KitNetlist};
+use ledger_farad::pool::Pool;
+use ledger_farad::sim::Setup;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+mod common;
+use common::work;
+
+const CAPACITOR: &str = "\
+.subckt CAPACITOR_1F VSS VDD A Y
+c1 A VSS 1f
+ry Y VSS 1k
+.ends CAPACITOR_1F
+";
+
+/// Pools of every test here share the two slots of the temp folder.
+const JOBS: usize = 2;
+
+fn setup() -> Setup {
+    let kit = Kit::from_env().unwrap();
+    let header = shipped_header(&kit, Flavour::R, &cell_name("INVx1", Flavour::R)).unwrap();
+    project_setup(&kit, &header).unwrap()
+}
+
+fn pin_a(cell: &str, netlist: &Path, ports: Vec<String>) -> PinCircuit {
+    PinCircuit {
+        cell: cell.to_string(),
+        netlist: netlist.to_path_buf(),
+        subckt: cell.to_string(),
+        ports,
+        pin: "A".into(),
+        state: BTreeMap::new(),
+        outputs: vec!["Y".into()],
+        load_ff: 1.0,
+        held: vec!["Y".into()],
+    }
+}
+
+fn capacitor(dir: &Path) -> PinCircuit {
+    let netlist = write_netlist(&dir.join("netlists"), "CAPACITOR_1F", &[CAPACITOR]).unwrap();
+    let ports = ["VSS", "VDD", "A", "Y"].iter().map(|s| s.to_string()).collect();
+    pin_a("CAPACITOR_1F", &netlist, ports)
+}
+
+#[test]
+fn capacitor_is_one_femtofarad_at_every_bias() {
+    let dir = work("ac-capacitor");
+    let setup = setup();
+    let pool = Pool::new(&dir, JOBS).unwrap();
+    let job = AcJob { circuit: capacitor(&dir), mode: Mode::Switching, frequency_hz: ac::FREQUENCY_HZ };
+
+    let curve = ac::curves(&pool, &setup, &[job]).unwrap().remove(0);
+    assert_eq!(curve.bias_v, ac::uniform_biases(setup.vdd));
+    assert!(curve.refined_fully);
+    for (v, c) in curve.bias_v.iter().zip(&curve.cap_ff) {
+        assert!((c - 1.0).abs() <= 0.005, "{c} fF at {v} V");
+    }
+    let s = ac::summary(&curve, setup.vdd).unwrap();
+    assert!((s.average_ff - 1.0).abs() <= 0.005, "{s:?}");
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+#[test]
+fn missing_netlist_or_pin_fails() {
+    let dir = work("ac-missing");
+    let setup = setup();
+    let pool = Pool::new(&dir, JOBS).unwrap();
+    let mut circuit = capacitor(&dir);
+
+    circuit.pin = "B".into();
+    let job = AcJob { circuit: circuit.clone(), mode: Mode::Switching, frequency_hz: ac::FREQUENCY_HZ };
+    assert!(ac::curves(&pool, &setup, &[job]).is_err());
+
+    circuit.pin = "A".into();
+    circuit.netlist = dir.join("netlists/none.sp");
+    let job = AcJob { circuit, mode: Mode::Switching, frequency_hz: ac::FREQUENCY_HZ };
+    assert!(ac::curves(&pool, &setup, &[job]).is_err());
+    std::fs::remove_dir_all(&dir).unwrap();
+}
+
+#[test]
+fn inverter_pin_a_outputs_free() {
+    let dir = work("ac-inverter");
+    let setup = setup();
+    let pool = Pool::new(&dir, JOBS).unwrap();
+    let kit = Kit::from_env().unwrap();
+    let cell = cell_name("INVx1", Flavour::R);
+    let net = extract(&KitNetlist::read(kit.netlist(Flavour::R).unwrap()).unwrap(), &cell).unwrap();
+    let netlist: PathBuf = write_netlist(&dir.join("netlists"), &cell, &[&net.text]).unwrap();
+    let circuit = pin_a(&cell, &netlist, net.ports.clone());
+
+    // curve and summary
+    let job = AcJob { circuit: circuit.clone(), mode: Mode::Switching, frequency_hz: ac::FREQUENCY_HZ };
+    let curve: Curve = ac::curves(&pool, &setup, &[job]).unwrap().remove(0);
+    let s = ac::summary(&curve, setup.vdd).unwrap();
+    println!("{cell} pin A switching: {s:?}");
+    assert!(s.points >= ac::BIAS_POINTS && s.points <= ac::MAX_POINTS, "{s:?}");
+    assert!(s.min_ff > 0.0 && s.min_ff <= s.average_ff && s.average_ff <= s.max_ff, "{s:?}");
+
+    // csv
+    let csv = dir.join("INVx1_A.csv");
+    ac::write_csv(&csv, &curve).unwrap();
+    let text = std::fs::read_to_string(&csv).unwrap();
+    assert_eq!(text.lines().count(), s.points + 1);
+    assert!(text.starts_with("bias_v,cap_ff\n0,"));
+
+    // frequency check
+    let f = ac::frequency_check(&pool, &setup, &circuit).unwrap();
+    println!("{} {}: {}", if f.pass { "pass" } else { "MISS" }, f.check, f.detail);
+    std::fs::remove_dir_all(&dir).unwrap();
+}

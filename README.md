@@ -6,7 +6,10 @@ the kit netlists. For a timing sign-off engineer who does not trust the shipped 
 
 Release 1 (corner TT, 0.7 V, 25 C) characterises NAND2xp33, INVx1, AOI221xp5, XNOR2xp5, MAJIxp5
 and BUFx8 in the R, L and SL flavours: NLDM tables (cell_rise, cell_fall, rise_transition,
-fall_transition, refined between grid points) and pin capacitances by method 3.
+fall_transition, refined between grid points) and pin capacitances by method 3, the delay-matched
+capacitance, which the Liberty carries. Each pin is also measured by method 1 (small-signal C(V)
+from AC analysis) and method 2 (the charge over the swing, per edge), switching and with every
+stage it drives held; these stay in the records.
 
 ## Method 3 and the written capacitance
 
@@ -22,7 +25,9 @@ and 8 unit loads). At each grid point p, E(p) is the largest value among the sta
 pin moves an output. The written `rise_capacitance` and `fall_capacitance` are the value c that
 minimises the worst of abs(c - E(p)) / max(5 % of E(p), 0.05 fF) over the grid. The
 `rise_capacitance_range` and `fall_capacitance_range` span every state over the grid, and
-`capacitance` is the larger of rise and fall. OpenSTA loads a net with the range's upper end on max
+`capacitance` is the larger of rise and fall. The ranges hold the sensitizing and the
+non-sensitizing states only: the held runs of methods 1 and 2 clamp nodes that no input state
+holds, so they are measurement states, not circuit states, and stay out of the ranges. OpenSTA loads a net with the range's upper end on max
 paths and with its lower end on min paths, so the nominal value is the best single value and the
 late pessimism lives in the range.
 
@@ -30,6 +35,75 @@ Each cell's record (`lib/tt/cells/<cell>.json`) holds its tables, its method 3 v
 state, E over the grid and the worst grid ratio of the written value, and is stamped with the
 version of the written-value rule and of the Liberty writer. `make merge` writes every cell's
 Liberty from its record through the current writer, with no simulation.
+
+## Methods 1 and 2, and the held states
+
+Methods 1 and 2 measure each input pin of every characterised cell in each state of the other
+inputs in which the pin moves an output. They are kept in the cell's record beside method 3
+(`methods`: averages and extremes, never curves) and are not written into the Liberty.
+
+A pin is measured switching or held. Switching, its outputs are free, each loaded by 2 unit loads.
+Held, every output and every drain or source node of the devices that the pin gates, other than
+the supplies and the ports, is clamped by an ideal source at its level before the edge, so that no
+stage the pin drives can move (BUFx8's inner node, the stack nodes of NAND2xp33). The levels come
+from one operating point with the pin low and one with it high (`decks/levels.sp`). The decks
+reach the inner nodes through a copy of the cell's rewritten subcircuit, `<cell>_nodes`, that has
+them as extra ports.
+
+Method 1 is the small-signal capacitance C(V) = Im(I_pin) / (2 pi f V_ac), with 1 mV of AC on a DC
+bias V of the pin (`decks/cv.sp`). The bias runs over 15 uniform points from 0 to VDD. Points are
+then added, round by round, at the middle of every interval across which C changes by more than
+10 %, up to 64 points. Across an interval whose two neighbours slope in opposite directions, a
+peak between two samples of about equal C, the change that the steeper neighbour's slope predicts
+counts as well. The record keeps the swing average (1 / VDD times the trapezoid integral of C dV),
+the least and greatest C and the bias of the greatest, with the outputs free (unloaded) and held
+before each edge. The curves are written to `build/report/cv/<cell>_<pin>_<state>_<mode>.csv` and
+never committed.
+
+The AC frequency is 1 MHz. At 100 MHz, the stack node of NAND2xp33 A (held by an n-device in
+subthreshold) and the output near the switching point lag the pin and drop out of C. The frequency
+check of `make check-methods` measures this on NAND2xp33_R A with B = 1.
+
+Method 2 is the large-signal charge. A ramp at the pin, at each slew of method 3's grid (5, 20, 80
+and 320 ps, 10 to 90 %), runs in a transient whose waveform ngspice saves (`decks/charge.sp`). The
+project's integrator (`methods::charge::integrate`) sums the current into the pin by the trapezoid
+rule from the ramp's start until the pin and every output stay within 0.1 % of VDD of their final
+values, and C = |Q| / VDD for each edge, switching and held. The Miller part is C(switching) -
+C(held). The time step is the calibrated one, and at most a fiftieth of the ramp: ngspice's first
+step after the ramp's corner is short and carries the current of before the corner, and a coarse
+step there loses up to 0.8 % of the charge at 5 ps. A transient that has not settled, with a quiet
+tail of at least a quarter of its window, runs again with twice the room after the ramp, three
+times at most, and then fails naming the cell, pin, state, mode, edge and slew.
+
+The cv, levels and charge decks set `noopiter` and `rshunt`. Without them, ngspice's first Newton
+solve of INVx1_R at a bias of 0.45 V gave an output of 3e14 V with no warning, and with `noopiter`
+alone, gmin stepping met a singular matrix on an AOI221xp5_R gate node, which fails the run.
+
+### Checks of the methods
+
+`make check-methods` (`ledger-farad check-methods`) runs these checks and prints one line for each,
+with its figure and limit.
+
+| check | compares | limit |
+|---|---|---|
+| method 2 capacitor | a 1 fF capacitor, both edges at 5 and 320 ps | 0.5 % |
+| method 2 junction | a reverse-biased diode, whose charge over the swing follows from the closed form of the junction averaging form K_eq, both edges at 5 and 320 ps | 0.5 % |
+| method 2 edges | C1 to ground and C2 to a node that steps from VDD to 0 only on the pin's rising edge: rise C1 + 2 C2, fall C1 + C2, at 20 ps | 2 % |
+| method 2 Miller | C from the pin to a node driven inverted: switching 2C, held C, Miller C, both edges at 20 ps | 2 % |
+| method 1 capacitor | a 1 fF capacitor at every bias point | 0.5 % |
+| junction K_eq | K_eq = 1 / (V2 - V1) times the integral of C_j0 / (1 - V / phi0)^m dV, closed form against Simpson's rule at four junctions | 0.1 % |
+| cv frequency | NAND2xp33_R A with B = 1, outputs free: C at 1 MHz against C at 100 kHz, at every bias and in the swing average; the move from 10 MHz to 1 GHz is printed | 1 % |
+| quasi-static | NAND2xp33 and INVx1 in R, L and SL, each pin and edge: method 2 switching at 320 ps against method 1's swing average with the outputs free | 2 % |
+| Miller above zero | BUFx8 in R, L and SL: the least Miller part over both edges and the four slews | above 0 |
+
+The fixtures are the subcircuits of `tests/cases/methods/` and `tests/cases/method3/edges.sp`. The
+command also prints the worked example of the junction capacitance in the lecture notes (EE222
+Lecture 3, the junction capacitance derivation), recomputed from its own formulas beside its
+printed figures. That example gates nothing.
+
+A check that misses fails the command unless its own row stands on `signoff/pending`, keyed
+`methods:` and the check's name with its words joined by `/`. A row under a check that passes
+fails the command too, so that the row goes once the check passes.
 
 ## Records and the merge
 
@@ -103,6 +177,7 @@ written libraries again and runs the project's benches; its last line is the ver
 | `make caps CELLS=K FLAVOUR=F` | the pin capacitances alone of a built cell, tables kept from its committed record, then the merge |
 | `make merge` | every characterised cell's Liberty from its record (the one in `build/` when current, else the committed one), and `build/lib/tt/ledger_farad_<fl>_tt.lib` per flavour |
 | `make check-netlist` | rewrite every cell of `cells.toml` in every flavour and compare each device with the kit line |
+| `make check-methods` | the checks of methods 1 and 2 (closed forms, fixtures, frequency, quasi-static agreement on NAND2xp33 and INVx1, BUFx8's Miller part) |
 | `make calibrate` | the time step per slew, written to `decks/steps.toml` |
 | `make test` | `cargo test` |
 | `make signoff` | `signoff run signoff/ledger-farad.toml` |
@@ -115,10 +190,12 @@ SL, a list such as R,L, or all (the default); `ledger-farad lib --cells` takes a
 | path | what |
 |---|---|
 | `cells.toml` | the cell kinds, their pins and functions, and the cells left out |
-| `decks/` | SPICE deck templates: `arc.sp` and `arc-point.sp` (tables), `match.sp` and `match-point.sp` (method 3), `function.sp` (function check), `chain.sp` and `fanout.sp` (benches); `steps.toml`, the time step per slew |
+| `decks/` | SPICE deck templates: `arc.sp` and `arc-point.sp` (tables), `match.sp` and `match-point.sp` (method 3), `cv.sp` and `cv-point.sp` (method 1), `charge.sp` and `charge-point.sp` (method 2), `levels.sp` (the held levels), `function.sp` (function check), `chain.sp` and `fanout.sp` (benches); `steps.toml`, the time step per slew |
 | `src/app.rs` | the `lib` and `merge` commands, records' manifests |
 | `src/build.rs` | one cell's tables, slowest states, refinement and written capacitance; the record |
 | `src/methods/delay_match.rs` | method 3 |
+| `src/methods/ac.rs`, `charge.rs`, `held.rs`, `pins.rs` | method 1, method 2 and its integrator, the held nodes and levels, both methods over a cell's pins |
+| `src/methods/junction.rs`, `fixtures.rs`, `checks.rs` | the junction averaging form and the lecture example, the fixture checks, the other checks of `make check-methods` |
 | `src/function.rs` | the function check |
 | `src/sim.rs`, `src/deck.rs`, `src/measure.rs` | deck filling, set-up and the checks of ngspice's results |
 | `src/pool.rs`, `src/cache.rs`, `src/progress.rs` | the ngspice pool, its content-keyed cache and the progress bar |
@@ -174,6 +251,51 @@ Over all written pins, unseen_delay is at most 0.30, unseen_range 0 and range_en
 kit_median is 19.3 % over the 31 written pins. SL is not timed in a chain because INVx1_SL is left
 out. The fan-out rows (stretch, gating nothing) stay open: OpenSTA's driver transition at a
 fan-out of 16 INVx1 pins is up to 30.4 % short of SPICE.
+
+### Methods 1, 2 and 3 beside the shipped values
+
+Pin A of NAND2xp33 (B = 1) and of INVx1, in fF, from the committed records, which
+`ledger-farad --jobs 6 lib --flavour all` made on 2026-12-20 (11:41 to 12:13 UTC, 32 minutes on
+six slots, tables and method 3 included). Each pair is rise / fall. Method 2 spans the four slews
+of the grid, and method 3 is the written value. The shipped values are the kit's TT Liberty.
+
+| cell, pin (state) | method 1, free | method 1, held | method 2, switching | method 2, held | method 3 | shipped |
+|---|---|---|---|---|---|---|
+| NAND2xp33 R A (B=1) | 0.3321 | 0.2579 / 0.2633 | 0.3322 / 0.3243 to 0.3247 | 0.2571 to 0.2578 / 0.2627 to 0.2631 | 0.2418 / 0.2786 | 0.3367 / 0.3283 |
+| NAND2xp33 L A (B=1) | 0.3449 | 0.2692 / 0.2741 | 0.3443 to 0.3444 / 0.3388 to 0.3394 | 0.2683 to 0.2691 / 0.2735 to 0.2740 | 0.2798 / 0.2899 | 0.3495 / 0.3435 |
+| NAND2xp33 SL A (B=1) | 0.3567 | 0.2808 / 0.2848 | 0.3559 to 0.3560 / 0.3530 to 0.3536 | 0.2799 to 0.2807 / 0.2842 to 0.2847 | 0.3057 / 0.3044 | 0.3616 / 0.3578 |
+| INVx1 R A (-) | 0.6155 | 0.4498 / 0.4481 | 0.6149 / 0.6148 to 0.6149 | 0.4481 to 0.4497 / 0.4465 to 0.4479 | 0.4445 / 0.4466 | 0.6199 / 0.6196 |
+| INVx1 L A (-) | 0.6389 | 0.4722 / 0.4686 | 0.6378 to 0.6380 / 0.6379 to 0.6380 | 0.4703 to 0.4720 / 0.4670 to 0.4684 | 0.4825 / 0.4799 | 0.6429 / 0.6432 |
+| INVx1 SL A (-) | 0.6622 | 0.4954 / 0.4891 | 0.6608 to 0.6610 / 0.6609 to 0.6610 | 0.4935 to 0.4952 / 0.4875 to 0.4890 | 0.5443 / 0.5260 | 0.6670 / 0.6674 |
+
+Method 2 switching lies 0.8 to 1.6 % below the shipped value on these pins, and keeps its
+rise-above-fall order on NAND2xp33. Its Miller part (switching less held) is 0.06 to 0.08 fF on
+NAND2xp33 A and 0.17 fF on INVx1 A. The held values of methods 1 and 2 agree within 0.5 %.
+
+`make check-methods` (12:16 UTC, after that run) passed 27 of its 28 checks. Quasi-static agreement,
+method 2 at 320 ps against method 1's swing average, in %:
+
+| cell | A rise | A fall | B rise | B fall |
+|---|---|---|---|---|
+| NAND2xp33 R | 0.03 | 2.35 | 0.19 | 0.18 |
+| NAND2xp33 L | 0.16 | 1.75 | 0.20 | 0.19 |
+| NAND2xp33 SL | 0.21 | 1.03 | 0.22 | 0.21 |
+| INVx1 R | 0.09 | 0.09 | | |
+| INVx1 L | 0.18 | 0.15 | | |
+| INVx1 SL | 0.21 | 0.19 | | |
+
+NAND2xp33_R A fall misses the 2 % and stands on `signoff/pending` with its figure: after the
+falling edge the stack node between the n-devices is still rising in subthreshold when the pin and
+Y have settled, so method 2 holds less of its charge than method 1's DC path. The fixtures met
+their closed forms within 0.12 %, and BUFx8's least Miller part is 0.222 fF in R, 0.223 fF in L
+and 0.223 fF in SL. On NAND2xp33_R A with B = 1, method 1 at 1 MHz is within 0.64 % of 100 kHz
+at every bias. Between 10 MHz and 1 GHz, C moves by up to 36.6 % at single biases near the
+switching point and by 6.1 % in the swing average.
+
+The lecture notes' junction example, recomputed from its formulas, gives phi0 = 0.9713 V (printed
+0.97 V), C_j0 = 2.813e-7 F/cm^2 with q in the formula (printed 2.3e-2 F/cm^2), K_eq = 0.8249 for
+m = 1/2 from 0 to -1 V (printed 0.97, and 0.82 in the next line) and C_jf = 232 fF for 100 um^2
+(printed 230 F).
 
 ## Budget
 
@@ -233,4 +355,7 @@ A1 fall at 10 ps / 1 fF, written 0.4146 fF, method 3 0.3414 fF).
 `make lib` prints the time of each cell it characterises, and its decks stay cached in
 build/cache for the next run. All eighteen cells from a cache that held none of their decks took
 27 minutes on six slots (`ledger-farad --jobs 6 lib --flavour all`, 2026-12-20 08:35 to 09:03
-UTC, for part of that time beside a CI run on two other cores).
+UTC, for part of that time beside a CI run on two other cores). With methods 1 and 2 added, the
+same command took 32 minutes (11:41 to 12:13 UTC). In that run every deck ran again but those of
+NAND2xp33_R and INVx1_R and the driver's capacitor curves, which the cache held, and the
+committed Liberty files came out byte-identical.

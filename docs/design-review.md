@@ -12,16 +12,16 @@ signoff/ledger-farad.toml`, which `.ci/run` runs whole.
 | DR-3 | written rise/fall from method 3 of the heaviest sensitizing state; ranges over every state; unseen_cap and unseen_range rows. Revised rule: at each grid point E(p) is the heaviest sensitizing state's value, and the written value is the c that minimises the worst of abs(c - E(p)) / max(5 % of E(p), 0.05 fF) over the grid; each record keeps E and the worst grid ratio | `build::minimax`, `build::written`, `build::input_pins`; cargo test `build::tests::minimax_extremes_both_orders_by_hand`, `minimax_single_point_and_limit`, `minimax_bad_input_fails`, `heaviest_state_per_point_both_orders_and_range_over_all_states`, `input_pin_takes_each_edge_from_its_own_rows`; signoff spec rows unseen_cap, unseen_range, range_ends | built; the swap fault stands on signoff/pending (no written XNOR2xp5 pin differs beyond tolerance) |
 | DR-4 | one `[[rebuilt]]` entry per sample cell | signoff/ledger-farad.toml, signoff `rebuilt` (6 items) | built |
 | DR-5 | every spec row `corners = ["tt"]` with its reason; benches fail without `build/lib/$SIGNOFF_CORNER/` | signoff/ledger-farad.toml; `bench::env::lib_dir`, which every bench reads its libraries through | built |
-| DR-6 | held states clamp every non-supply node of the devices the pin gates | `netlist::gated_by` finds the devices; the held runs are not built | open: methods issue (signoff/pending `methods:miller`) |
+| DR-6 | held states clamp every non-supply node of the devices the pin gates | `methods::held::held_nodes` (the outputs, then every drain and source of the devices `netlist::gated_by` finds, supplies and ports left out), `held::exposed` (the cell's subcircuit with those nodes as ports), `held::levels` (each node's level before either edge, decks/levels.sp); cargo test `held::tests::held_nodes_are_outputs_then_inner_drains_and_sources`, `exposed_adds_ports_to_the_cell_only`, `exposed_refuses_unknown_nodes_and_ports`; `make check-methods`: the Miller fixture (switching 2C, held C, Miller C) and BUFx8's Miller part above zero in R, L and SL | built; the INV -> INV pair by hand stands on signoff/pending |
 | DR-7 | no fault rebuilds a whole cell; budget table per CI stage, measured | README budget table; the pF fault rebuilds the six sample cells (`make sample`); the doubled-L fault runs `make check-netlist` only | built |
-| DR-8 | edge-asymmetric fixture; rise and fall named at the pin | method 3: tests/method3.rs (rise above fall by at least C2/2); method 2's half waits for method 2 | method 3 built; method 2 open (signoff/pending `methods:edge-fixture-charge`) |
+| DR-8 | edge-asymmetric fixture; rise and fall named at the pin | method 3: tests/method3.rs (rise above fall by at least C2/2); method 2: `make check-methods` check `method 2 edges` and tests/methods_charge.rs (rise C1 + 2 C2, fall C1 + C2, within 2 %) | built |
 | DR-9 | slowest state recorded; chain ties each stage to it; load axis from 0.25 fF | `build::pin_tables` records `slowest` in lib/tt/cells/*.json; `tables::load_axis`, cargo test `tables::tests::axes`; the chain bench ties NAND2xp33 B to 1 in OpenSTA and SPICE | built for the cells built |
 | DR-10 | bracket [0, 8 fF] checked at its upper end; no method 2 in a method 3 deck. Since the second round: the driver's delay into a ladder of capacitors sampled once per flavour, slew and edge, inverted by a monotone cubic, confirmed by a run, mended by secant steps | `methods::delay_match::invert` (curve deck per slew and edge on the driver-only netlist, shared by every cell); cargo test `delay_match::tests::curve_*`, `secant_steps_both_orders`, `settles_just_inside_the_tolerance`; tests/method3.rs `invert_matches_bisection` (within 0.001 fF of a 15-halving `bisect` on eight targets, R and SL, both edges, 5 and 320 ps) and `bracket_ends_and_resolution` (8.5 fF fails naming the upper end) | built |
 | DR-11 | INVx1 in the library | cells.toml; `synth/map.ys`; spec row map_foreign_cells, which maps on every flavour whose library holds three cell kinds or more (R, L and SL since the second round) | built; INVx1_SL is left out (signoff/pending), so SL maps on NAND2xp33, AOI221xp5 and BUFx8 |
 | DR-12 | rewrite check in every build and `make check-netlist` | `netlist::check` (src/netlist/check.rs, its own tokenizer, apart from the rewriter), called by `netlist::extract`; fault `doubled_l_aoi221` (command `make check-netlist`); release fault `doubled_l_aoi221_end_to_end` (build `make caps CELLS=AOI221xp5 FLAVOUR=R`, pin capacitances only, caught by spec unseen_cap: 1.46 in the release run of 2026-12-20 05:13 UTC) | built |
 | DR-13 | slots machine-wide by flock; run folders per process; cache key from included files' bytes | `pool.rs` (workers on a rayon thread pool of `--jobs` threads, one ngspice run a thread, a run folder per deck removed when its run ends well), `cache.rs`; tests/pool_cache.rs (changed model byte misses, same model at another path hits, `two_pools_contend_for_one_slot`, `good_runs_leave_no_run_folder`, `a_failed_run_keeps_its_folder`) | built |
-| DR-14 | one run per (pin, state, edge) for every output; per-slew time step calibrated; held runs once per slew | `sim::arc_deck` measures every output of a case; `make calibrate` writes decks/steps.toml (0.3 % against a 0.1 ps run); held runs wait for DR-6 | built but the held runs |
-| DR-15 | C(V) curves to build/report/cv/, never committed | method 1 is not built | open: methods issue (signoff/pending `methods:ac`) |
+| DR-14 | one run per (pin, state, edge) for every output; per-slew time step calibrated; held runs once per slew | `sim::arc_deck` measures every output of a case; `make calibrate` writes decks/steps.toml (0.3 % against a 0.1 ps run); method 2's held runs are one transient per slew and edge, with no output load | built |
+| DR-15 | C(V) curves to build/report/cv/, never committed | `methods::pins::pin_methods` writes each curve to build/report/cv/ through `methods::ac::write_csv`; the records keep the swing average, the extremes and the bias of the greatest | built |
 
 ## Second review of the plan (issue 4)
 
