@@ -508,7 +508,14 @@ pub fn check_methods(p: &Project, jobs: usize, say: &mut dyn FnMut(&str)) -> Res
                 let unloaded = crate::methods::PinCircuit { load_ff: 0.0, ..circuit };
                 note(crate::methods::ac::frequency_check(&pool, &setup, &unloaded)?, say);
             }
-            for m in cell_methods(p, &pool, &setup, def, &full, &dut)? {
+            let methods = cell_methods(p, &pool, &setup, def, &full, &dut)?;
+            if fl == Flavour::R && *kind == DRIVER_KIND {
+                let pair = inverter_pair(p, &dut)?;
+                for f in checks::inverter_pair(&pool, &setup, steps, &pair, &methods[0])? {
+                    note(f, say);
+                }
+            }
+            for m in methods {
                 if *kind == MILLER_KIND {
                     note(checks::miller_above_zero(&full, &m)?, say);
                 } else {
@@ -521,6 +528,25 @@ pub fn check_methods(p: &Project, jobs: usize, say: &mut dyn FnMut(&str)) -> Res
     }
     drop(note);
     Ok(findings)
+}
+
+/// Pin A of tests/cases/methods/invpair.sp, two of `inverter` in a row, on a netlist that holds
+/// both; Y and the inner node M are clamped when held.
+fn inverter_pair(p: &Project, inverter: &CellNetlist) -> Result<crate::methods::PinCircuit> {
+    let fixture = p.root.join("tests/cases/methods/invpair.sp");
+    let text = std::fs::read_to_string(&fixture).with_context(|| format!("reading {}", fixture.display()))?;
+    let netlist = write_netlist(&p.build().join("netlists"), "INVPAIR", &[&inverter.text, &text])?;
+    Ok(crate::methods::PinCircuit {
+        cell: "INVPAIR".to_string(),
+        netlist,
+        subckt: "INVPAIR".to_string(),
+        ports: ["VSS", "VDD", "A", "Y", "M"].iter().map(|s| s.to_string()).collect(),
+        pin: "A".to_string(),
+        state: Default::default(),
+        outputs: vec!["Y".to_string()],
+        load_ff: pins::LOAD_UNITS,
+        held: vec!["Y".to_string(), "M".to_string()],
+    })
 }
 
 /// Characterise cells of one flavour into build/lib/tt/cells/: each cell's record, its Liberty

@@ -2,7 +2,7 @@ use ledger_farad::app::{project_setup, shipped_header};
 use ledger_farad::build::write_netlist;
 use ledger_farad::kit::{cell_name, Flavour, Kit};
 use ledger_farad::methods::ac::{self, AcJob, Curve};
-use ledger_farad::methods::{Mode, PinCircuit};
+use ledger_farad::methods::{fixtures, Mode, PinCircuit};
 use ledger_farad::netlist::{extract, KitNetlist};
 use ledger_farad::pool::Pool;
 use ledger_farad::sim::Setup;
@@ -10,14 +10,7 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 mod common;
-use common::work;
-
-const CAPACITOR: &str = "\
-.subckt CAPACITOR_1F VSS VDD A Y
-c1 A VSS 1f
-ry Y VSS 1k
-.ends CAPACITOR_1F
-";
+use common::{root, work};
 
 /// Pools of every test here share the two slots of the temp folder.
 const JOBS: usize = 2;
@@ -42,10 +35,8 @@ fn pin_a(cell: &str, netlist: &Path, ports: Vec<String>) -> PinCircuit {
     }
 }
 
-fn capacitor(dir: &Path) -> PinCircuit {
-    let netlist = write_netlist(&dir.join("netlists"), "CAPACITOR_1F", &[CAPACITOR]).unwrap();
-    let ports = ["VSS", "VDD", "A", "Y"].iter().map(|s| s.to_string()).collect();
-    pin_a("CAPACITOR_1F", &netlist, ports)
+fn capacitor() -> PinCircuit {
+    fixtures::fixture(&root(), "methods/capacitor.sp", "CAPACITOR_1F").unwrap()
 }
 
 #[test]
@@ -53,7 +44,7 @@ fn capacitor_is_one_femtofarad_at_every_bias() {
     let dir = work("ac-capacitor");
     let setup = setup();
     let pool = Pool::new(&dir, JOBS).unwrap();
-    let job = AcJob { circuit: capacitor(&dir), mode: Mode::Switching, frequency_hz: ac::FREQUENCY_HZ };
+    let job = AcJob { circuit: capacitor(), mode: Mode::Switching, frequency_hz: ac::FREQUENCY_HZ };
 
     let curve = ac::curves(&pool, &setup, &[job]).unwrap().remove(0);
     assert_eq!(curve.bias_v, ac::uniform_biases(setup.vdd));
@@ -71,7 +62,7 @@ fn missing_netlist_or_pin_fails() {
     let dir = work("ac-missing");
     let setup = setup();
     let pool = Pool::new(&dir, JOBS).unwrap();
-    let mut circuit = capacitor(&dir);
+    let mut circuit = capacitor();
 
     circuit.pin = "B".into();
     let job = AcJob { circuit: circuit.clone(), mode: Mode::Switching, frequency_hz: ac::FREQUENCY_HZ };

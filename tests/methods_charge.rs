@@ -2,7 +2,7 @@ use ledger_farad::app::{project_setup, shipped_header};
 use ledger_farad::cells::Edge;
 use ledger_farad::kit::{cell_name, Flavour, Kit};
 use ledger_farad::methods::charge::{charges, ChargeJob, EXTENSIONS};
-use ledger_farad::methods::{fixtures, Mode, PinCircuit};
+use ledger_farad::methods::{fixtures, Mode};
 use ledger_farad::pool::Pool;
 use ledger_farad::sim::{read_steps, Setup, StepTable};
 use std::path::PathBuf;
@@ -64,17 +64,7 @@ fn fixtures_pass() {
 #[test]
 fn short_windows_are_extended_then_fail() {
     let bench = Bench::new("charge-extensions");
-    let circuit = PinCircuit {
-        cell: "CAPACITOR_1F".into(),
-        netlist: root().join("tests/cases/methods/capacitor.sp"),
-        subckt: "CAPACITOR_1F".into(),
-        ports: ["VSS", "VDD", "A", "Y"].iter().map(|s| s.to_string()).collect(),
-        pin: "A".into(),
-        state: Default::default(),
-        outputs: vec!["Y".into()],
-        load_ff: 1.0,
-        held: vec!["Y".into()],
-    };
+    let circuit = fixtures::fixture(&root(), "methods/capacitor.sp", "CAPACITOR_1F").unwrap();
     let job = |settle_ps| ChargeJob { circuit: circuit.clone(), mode: Mode::Switching, edge: Edge::Fall, slews_ps: vec![5.0, 320.0], settle_ps };
 
     let answers = charges(&bench.pool, &bench.setup, &bench.steps, &[job(20.0)]).unwrap();

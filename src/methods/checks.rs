@@ -1,9 +1,10 @@
 use super::ac::{self, AcJob};
+use super::charge::ChargeJob;
 use super::pins::PinMethods;
 use super::{Mode, PinCircuit};
 use crate::cells::{Edge, EDGES};
 use crate::pool::Pool;
-use crate::sim::Setup;
+use crate::sim::{Setup, StepTable};
 use anyhow::{anyhow, bail, Result};
 use std::path::Path;
 
@@ -72,17 +73,7 @@ pub fn furthest(values: &[f64], expected: f64) -> Result<(usize, f64)> {
 
 /// Method 1 of tests/cases/methods/capacitor.sp (1 fF from A to VSS) at every bias point.
 pub fn ac_capacitor(pool: &Pool, setup: &Setup, root: &Path) -> Result<Finding> {
-    let circuit = PinCircuit {
-        cell: "CAPACITOR_1F".into(),
-        netlist: root.join("tests/cases/methods/capacitor.sp"),
-        subckt: "CAPACITOR_1F".into(),
-        ports: ["VSS", "VDD", "A", "Y"].iter().map(|s| s.to_string()).collect(),
-        pin: "A".into(),
-        state: Default::default(),
-        outputs: vec!["Y".into()],
-        load_ff: 0.0,
-        held: vec!["Y".into()],
-    };
+    let circuit = super::fixtures::fixture(root, "methods/capacitor.sp", "CAPACITOR_1F")?;
     let job = AcJob { circuit, mode: Mode::Switching, frequency_hz: ac::FREQUENCY_HZ };
     let curve = ac::curves(pool, setup, &[job])?.remove(0);
     let (k, off) = furthest(&curve.cap_ff, 1.0)?;
@@ -97,6 +88,65 @@ pub fn ac_capacitor(pool: &Pool, setup: &Setup, root: &Path) -> Result<Finding> 
         ),
         pass: off <= CAPACITOR_PCT,
     })
+}
+
+/// The inverter pair against the lone inverter, and the pair held at Y alone against it switching.
+pub const PAIR_PCT: f64 = 1.0;
+
+/// Slew of the inverter pair's runs, ps.
+pub const PAIR_SLEW_PS: f64 = 20.0;
+
+/// Method 2 of an INV -> INV pair against the answers worked out from the lone inverter. Its
+/// first stage is the inverter, whose output swings rail to rail whatever loads it, so switching
+/// the pair draws what the inverter draws, and with the inner node M and Y clamped it draws what
+/// the inverter draws held. Clamping Y alone leaves the first stage switching, so the pair held
+/// at Y alone should draw what it draws switching: the second finding.
+pub fn inverter_pair(pool: &Pool, setup: &Setup, steps: &StepTable, pair: &PinCircuit, inverter: &PinMethods) -> Result<[Finding; 2]> {
+    let levels = super::held::levels(pool, setup, std::slice::from_ref(pair))?.remove(0);
+    let mut only_y = pair.clone();
+    only_y.held = vec!["Y".to_string()];
+    let only_y_levels = super::held::levels(pool, setup, std::slice::from_ref(&only_y))?.remove(0);
+
+    let mut jobs = Vec::new();
+    for edge in EDGES {
+        for (circuit, mode) in [(pair, Mode::Switching), (pair, levels.held(edge)), (&only_y, only_y_levels.held(edge))] {
+            jobs.push(ChargeJob { circuit: circuit.clone(), mode, edge, slews_ps: vec![PAIR_SLEW_PS], settle_ps: 200.0 });
+        }
+    }
+    let answers = super::charge::charges(pool, setup, steps, &jobs)?;
+    let measured: Vec<[f64; 3]> = (0..EDGES.len()).map(|e| [answers[e * 3][0].cap_ff, answers[e * 3 + 1][0].cap_ff, answers[e * 3 + 2][0].cap_ff]).collect();
+    pair_findings(&measured, inverter)
+}
+
+/// The two findings of the inverter pair from its switching, held and held-at-Y-alone values in
+/// fF, one triple an edge in the order of EDGES.
+pub fn pair_findings(measured: &[[f64; 3]], inverter: &PinMethods) -> Result<[Finding; 2]> {
+    if measured.len() != EDGES.len() {
+        bail!("inverter pair: {} edges measured", measured.len());
+    }
+    let mut worst = [0.0f64; 2];
+    let mut parts: [Vec<String>; 2] = [Vec::new(), Vec::new()];
+    for (edge, [switching, held, held_y]) in EDGES.iter().zip(measured) {
+        let row = inverter
+            .charge
+            .iter()
+            .find(|r| r.edge == *edge && r.slew_ps == PAIR_SLEW_PS)
+            .ok_or_else(|| anyhow!("the inverter has no {} row at {PAIR_SLEW_PS} ps", edge.name()))?;
+        for (k, label, got, want) in [(0, "switching", *switching, row.switching_ff), (0, "held", *held, row.held_ff), (1, "held at Y alone", *held_y, *switching)] {
+            let off = ((got - want) / want).abs() * 100.0;
+            if !off.is_finite() {
+                bail!("inverter pair {} {label}: {got} fF against {want} fF", edge.name());
+            }
+            worst[k] = worst[k].max(off);
+            parts[k].push(format!("{} {label} {got:.4} fF, expected {want:.4} fF, off {off:.2} %", edge.name()));
+        }
+    }
+    let finding = |k: usize, check: String| Finding {
+        check,
+        detail: format!("{} at {PAIR_SLEW_PS} ps (limit {PAIR_PCT} %)", parts[k].join("; ")),
+        pass: worst[k] <= PAIR_PCT,
+    };
+    Ok([finding(0, format!("inverter pair {}", inverter.pin)), finding(1, format!("inverter pair held at Y alone {}", inverter.pin))])
 }
 
 /// The row of `edge` at the slowest slew.
@@ -205,6 +255,26 @@ mod tests {
         let healed = [finding("quasi-static X A B=1 fall", true)];
         assert!(unlisted_misses(&healed, &listed).unwrap_err().to_string().contains("remove it"));
         assert!(unlisted_misses(&[pass], &listed).unwrap_err().to_string().contains("names no check"));
+    }
+
+    #[test]
+    fn inverter_pair_limits_in_either_edge() {
+        let inverter = methods(vec![row(Edge::Rise, 20.0, 0.6, 0.45), row(Edge::Fall, 20.0, 0.6, 0.44)], 0.6);
+        let [pair, only_y] = pair_findings(&[[0.6059, 0.4456, 0.6], [0.5941, 0.4357, 0.6]], &inverter).unwrap();
+        assert!(pair.pass && only_y.pass, "{pair:?} {only_y:?}");
+        let [pair, _] = pair_findings(&[[0.6061, 0.45, 0.6], [0.6, 0.44, 0.6]], &inverter).unwrap();
+        assert!(!pair.pass);
+        let [pair, _] = pair_findings(&[[0.6, 0.45, 0.6], [0.6, 0.4355, 0.6]], &inverter).unwrap();
+        assert!(!pair.pass);
+        let [pair, only_y] = pair_findings(&[[0.6, 0.45, 0.6], [0.6, 0.44, 0.5939]], &inverter).unwrap();
+        assert!(pair.pass && !only_y.pass);
+        assert!(only_y.detail.contains("fall held at Y alone 0.5939 fF, expected 0.6000 fF"), "{}", only_y.detail);
+
+        // one edge measured, no 20 ps row, a zero expectation
+        assert!(pair_findings(&[[0.6, 0.45, 0.6]], &inverter).is_err());
+        let other = methods(vec![row(Edge::Rise, 5.0, 0.6, 0.45), row(Edge::Fall, 20.0, 0.6, 0.44)], 0.6);
+        assert!(pair_findings(&[[0.6, 0.45, 0.6], [0.6, 0.44, 0.6]], &other).is_err());
+        assert!(pair_findings(&[[0.0, 0.45, 0.6], [0.6, 0.44, 0.6]], &inverter).is_err());
     }
 
     #[test]

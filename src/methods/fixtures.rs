@@ -33,7 +33,7 @@ const EDGE_C2_FF: f64 = 0.2;
 const MILLER_FF: f64 = 0.5;
 
 /// Pin A of a fixture subcircuit with ports VSS VDD A Y, no side inputs, Y the output.
-fn fixture(root: &Path, file: &str, subckt: &str) -> Result<PinCircuit> {
+pub fn fixture(root: &Path, file: &str, subckt: &str) -> Result<PinCircuit> {
     let netlist = root.join("tests/cases").join(file);
     if !netlist.is_file() {
         bail!("fixture {} is missing", netlist.display());

@@ -95,6 +95,8 @@ with its figure and limit.
 | cv frequency | NAND2xp33_R A with B = 1, outputs free: C at 1 MHz against C at 100 kHz, at every bias and in the swing average; the move from 10 MHz to 1 GHz is printed | 1 % |
 | quasi-static | NAND2xp33 and INVx1 in R, L and SL, each pin and edge: method 2 switching at 320 ps against method 1's swing average with the outputs free | 2 % |
 | Miller above zero | BUFx8 in R, L and SL: the least Miller part over both edges and the four slews | above 0 |
+| inverter pair | two INVx1_R in a row (`tests/cases/methods/invpair.sp`) at 20 ps, both edges: switching against the lone inverter switching, held (Y and the inner node clamped) against the lone inverter held | 1 % |
+| inverter pair held at Y alone | the same pair with Y alone clamped, against the pair switching, since its first stage still switches | 1 % |
 
 The fixtures are the subcircuits of `tests/cases/methods/` and `tests/cases/method3/edges.sp`. The
 command also prints the worked example of the junction capacitance in the lecture notes (EE222
@@ -272,8 +274,9 @@ Method 2 switching lies 0.8 to 1.6 % below the shipped value on these pins, and 
 rise-above-fall order on NAND2xp33. Its Miller part (switching less held) is 0.06 to 0.08 fF on
 NAND2xp33 A and 0.17 fF on INVx1 A. The held values of methods 1 and 2 agree within 0.5 %.
 
-`make check-methods` (12:16 UTC, after that run) passed 27 of its 28 checks. Quasi-static agreement,
-method 2 at 320 ps against method 1's swing average, in %:
+`make check-methods` (12:23 UTC, after that run) passed 28 of its 30 checks, and the two misses
+stand on `signoff/pending`. Quasi-static agreement, method 2 at 320 ps against method 1's swing
+average, in %:
 
 | cell | A rise | A fall | B rise | B fall |
 |---|---|---|---|---|
@@ -286,9 +289,19 @@ method 2 at 320 ps against method 1's swing average, in %:
 
 NAND2xp33_R A fall misses the 2 % and stands on `signoff/pending` with its figure: after the
 falling edge the stack node between the n-devices is still rising in subthreshold when the pin and
-Y have settled, so method 2 holds less of its charge than method 1's DC path. The fixtures met
-their closed forms within 0.12 %, and BUFx8's least Miller part is 0.222 fF in R, 0.223 fF in L
-and 0.223 fF in SL. On NAND2xp33_R A with B = 1, method 1 at 1 MHz is within 0.64 % of 100 kHz
+Y have settled, so method 2 holds less of its charge than method 1's DC path. The inverter pair
+matches the lone inverter within 0.14 %, switching and held. Held at Y alone, it draws 3.85 %
+(rise) and 7.67 % (fall) less than switching, where it should draw the same: the integration ends
+once the pin and Y have settled, and with Y clamped that comes before the inner node has finished
+its swing. This miss stands on `signoff/pending` too.
+
+The records of the other cells allow the same comparison, which no check makes. It is above 2 %
+on MAJIxp5_R B and C (up to 2.93 %), MAJIxp5_L C (2.14 %) and XNOR2xp5_R B with A = 1 (4.84 %).
+On XNOR2xp5 B with A = 1 the Miller part falls below zero at some slews in every flavour (down to
+-0.034 fF in SL): the pin draws less charge switching than held. Why was not examined.
+
+The fixtures met their closed forms within 0.12 %, and BUFx8's least Miller part is 0.222 fF in
+R, 0.223 fF in L and 0.223 fF in SL. On NAND2xp33_R A with B = 1, method 1 at 1 MHz is within 0.64 % of 100 kHz
 at every bias. Between 10 MHz and 1 GHz, C moves by up to 36.6 % at single biases near the
 switching point and by 6.1 % in the swing average.
 

@@ -12,7 +12,7 @@ signoff/ledger-farad.toml`, which `.ci/run` runs whole.
 | DR-3 | written rise/fall from method 3 of the heaviest sensitizing state; ranges over every state; unseen_cap and unseen_range rows. Revised rule: at each grid point E(p) is the heaviest sensitizing state's value, and the written value is the c that minimises the worst of abs(c - E(p)) / max(5 % of E(p), 0.05 fF) over the grid; each record keeps E and the worst grid ratio | `build::minimax`, `build::written`, `build::input_pins`; cargo test `build::tests::minimax_extremes_both_orders_by_hand`, `minimax_single_point_and_limit`, `minimax_bad_input_fails`, `heaviest_state_per_point_both_orders_and_range_over_all_states`, `input_pin_takes_each_edge_from_its_own_rows`; signoff spec rows unseen_cap, unseen_range, range_ends | built; the swap fault stands on signoff/pending (no written XNOR2xp5 pin differs beyond tolerance) |
 | DR-4 | one `[[rebuilt]]` entry per sample cell | signoff/ledger-farad.toml, signoff `rebuilt` (6 items) | built |
 | DR-5 | every spec row `corners = ["tt"]` with its reason; benches fail without `build/lib/$SIGNOFF_CORNER/` | signoff/ledger-farad.toml; `bench::env::lib_dir`, which every bench reads its libraries through | built |
-| DR-6 | held states clamp every non-supply node of the devices the pin gates | `methods::held::held_nodes` (the outputs, then every drain and source of the devices `netlist::gated_by` finds, supplies and ports left out), `held::exposed` (the cell's subcircuit with those nodes as ports), `held::levels` (each node's level before either edge, decks/levels.sp); cargo test `held::tests::held_nodes_are_outputs_then_inner_drains_and_sources`, `exposed_adds_ports_to_the_cell_only`, `exposed_refuses_unknown_nodes_and_ports`; `make check-methods`: the Miller fixture (switching 2C, held C, Miller C) and BUFx8's Miller part above zero in R, L and SL | built; the INV -> INV pair by hand stands on signoff/pending |
+| DR-6 | held states clamp every non-supply node of the devices the pin gates | `methods::held::held_nodes` (the outputs, then every drain and source of the devices `netlist::gated_by` finds, supplies and ports left out), `held::exposed` (the cell's subcircuit with those nodes as ports), `held::levels` (each node's level before either edge, decks/levels.sp); cargo test `held::tests::held_nodes_are_outputs_then_inner_drains_and_sources`, `exposed_adds_ports_to_the_cell_only`, `exposed_refuses_unknown_nodes_and_ports`; `make check-methods`: the Miller fixture (switching 2C, held C, Miller C), BUFx8's Miller part above zero in R, L and SL, and an INV -> INV pair against the lone inverter (within 0.14 %, switching and held) | built; the pair held at Y alone misses its expected value and stands on signoff/pending |
 | DR-7 | no fault rebuilds a whole cell; budget table per CI stage, measured | README budget table; the pF fault rebuilds the six sample cells (`make sample`); the doubled-L fault runs `make check-netlist` only | built |
 | DR-8 | edge-asymmetric fixture; rise and fall named at the pin | method 3: tests/method3.rs (rise above fall by at least C2/2); method 2: `make check-methods` check `method 2 edges` and tests/methods_charge.rs (rise C1 + 2 C2, fall C1 + C2, within 2 %) | built |
 | DR-9 | slowest state recorded; chain ties each stage to it; load axis from 0.25 fF | `build::pin_tables` records `slowest` in lib/tt/cells/*.json; `tables::load_axis`, cargo test `tables::tests::axes`; the chain bench ties NAND2xp33 B to 1 in OpenSTA and SPICE | built for the cells built |
