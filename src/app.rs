@@ -3,7 +3,7 @@ use crate::cells::{self, CellDef};
 use crate::kit::{cell_name, lef_area, Flavour, Kit};
 use crate::liberty::{header, merge, reader, writer};
 use crate::methods::checks::{self, Finding};
-use crate::methods::{held, pins};
+use crate::methods::{fixtures, held, pins};
 use crate::netlist::{extract, CellNetlist, KitNetlist};
 use crate::pool::{Pool, Progress};
 use crate::sim::{read_steps, Setup, Steps, Thresholds};
@@ -441,14 +441,19 @@ pub fn make_record(p: &Project, fk: &FlavourKit, pool: &Pool, def: &CellDef, fl:
     Ok(Made { record, header, inputs, deck_keys })
 }
 
-/// Methods 1 and 2 of every pin of a cell in each sensitizing state, switching and held, on a
-/// netlist whose cell subcircuit also has the held inner nodes as ports. Method 1's curves go to
-/// build/report/cv/.
-pub fn cell_methods(p: &Project, pool: &Pool, setup: &Setup, def: &CellDef, full: &str, dut: &CellNetlist) -> Result<Vec<pins::PinMethods>> {
+/// The circuit of every pin of a cell in each sensitizing state, on a netlist whose cell
+/// subcircuit also has the held inner nodes as ports.
+fn cell_circuits(p: &Project, def: &CellDef, full: &str, dut: &CellNetlist) -> Result<Vec<crate::methods::PinCircuit>> {
     let nodes = pins::inner_nodes(def, dut)?;
     let (text, subckt, ports) = held::exposed(dut, &nodes)?;
     let netlist = write_netlist(&p.build().join("netlists"), &subckt, &[&text])?;
-    let circuits = pins::circuits(def, full, dut, &netlist, &subckt, &ports)?;
+    pins::circuits(def, full, dut, &netlist, &subckt, &ports)
+}
+
+/// Methods 1 and 2 of every pin of a cell in each sensitizing state, switching and held.
+/// Method 1's curves go to build/report/cv/.
+pub fn cell_methods(p: &Project, pool: &Pool, setup: &Setup, def: &CellDef, full: &str, dut: &CellNetlist) -> Result<Vec<pins::PinMethods>> {
+    let circuits = cell_circuits(p, def, full, dut)?;
     pins::pin_methods(pool, setup, &p.steps()?.arc, &circuits, def.settle_ps_per_ff, Some(&p.build().join("report").join("cv")))
         .with_context(|| format!("{full}: methods 1 and 2"))
 }
@@ -462,8 +467,8 @@ pub const MILLER_KIND: &str = "BUFx8";
 pub const FREQUENCY_KIND: &str = "NAND2xp33";
 
 /// The checks of methods 1 and 2: the fixtures, the junction form, the frequency of method 1,
-/// the quasi-static agreement on the CI sample in every flavour, and BUFx8's Miller part. The
-/// lecture notes' example is printed and gates nothing.
+/// the quasi-static agreement on the CI sample in every flavour, the inverter pair and BUFx8's
+/// Miller part. The lecture notes' example is printed and gates nothing.
 pub fn check_methods(p: &Project, jobs: usize, say: &mut dyn FnMut(&str)) -> Result<Vec<Finding>> {
     let pool = Pool::new(&p.build(), jobs)?;
     let steps = &p.steps()?.arc;
@@ -476,7 +481,6 @@ pub fn check_methods(p: &Project, jobs: usize, say: &mut dyn FnMut(&str)) -> Res
     // fixtures on the RVT corner set-up
     let header = shipped_header(&p.kit, Flavour::R, &cell_name(DRIVER_KIND, Flavour::R))?;
     let setup = project_setup(&p.kit, &header)?;
-    use crate::methods::fixtures;
     for f in [
         fixtures::capacitor(&pool, &setup, steps, &p.root)?,
         fixtures::junction(&pool, &setup, steps, &p.root)?,
@@ -501,16 +505,13 @@ pub fn check_methods(p: &Project, jobs: usize, say: &mut dyn FnMut(&str)) -> Res
             let setup = project_setup(&p.kit, &header)?;
             let dut = extract(&fk.netlist, &full)?;
             if fl == Flavour::R && *kind == FREQUENCY_KIND {
-                let nodes = pins::inner_nodes(def, &dut)?;
-                let (text, subckt, ports) = held::exposed(&dut, &nodes)?;
-                let netlist = write_netlist(&p.build().join("netlists"), &subckt, &[&text])?;
-                let circuit = pins::circuits(def, &full, &dut, &netlist, &subckt, &ports)?.remove(0);
+                let circuit = cell_circuits(p, def, &full, &dut)?.remove(0);
                 let unloaded = crate::methods::PinCircuit { load_ff: 0.0, ..circuit };
                 note(crate::methods::ac::frequency_check(&pool, &setup, &unloaded)?, say);
             }
             let methods = cell_methods(p, &pool, &setup, def, &full, &dut)?;
             if fl == Flavour::R && *kind == DRIVER_KIND {
-                let pair = inverter_pair(p, &dut)?;
+                let pair = inverter_pair(p, &dut, pins::LOAD_UNITS * def.unit_load_ff)?;
                 for f in checks::inverter_pair(&pool, &setup, steps, &pair, &methods[0])? {
                     note(f, say);
                 }
@@ -532,7 +533,7 @@ pub fn check_methods(p: &Project, jobs: usize, say: &mut dyn FnMut(&str)) -> Res
 
 /// Pin A of tests/cases/methods/invpair.sp, two of `inverter` in a row, on a netlist that holds
 /// both; Y and the inner node M are clamped when held.
-fn inverter_pair(p: &Project, inverter: &CellNetlist) -> Result<crate::methods::PinCircuit> {
+fn inverter_pair(p: &Project, inverter: &CellNetlist, load_ff: f64) -> Result<crate::methods::PinCircuit> {
     let fixture = p.root.join("tests/cases/methods/invpair.sp");
     let text = std::fs::read_to_string(&fixture).with_context(|| format!("reading {}", fixture.display()))?;
     let netlist = write_netlist(&p.build().join("netlists"), "INVPAIR", &[&inverter.text, &text])?;
@@ -544,7 +545,7 @@ fn inverter_pair(p: &Project, inverter: &CellNetlist) -> Result<crate::methods::
         pin: "A".to_string(),
         state: Default::default(),
         outputs: vec!["Y".to_string()],
-        load_ff: pins::LOAD_UNITS,
+        load_ff,
         held: vec!["Y".to_string(), "M".to_string()],
     })
 }

@@ -578,3 +578,40 @@ fn a_replaying_pool_answers_hits_and_fails_on_a_miss() {
     assert!(replay.cache.get(&replay.cache.key(&unfiled).unwrap()).unwrap().is_none());
     std::fs::remove_dir_all(&dir).unwrap();
 }
+
+/// A deck's wave file is filed with its results and read back from the cache, by a replaying
+/// pool too; a wave the deck does not write fails the run and files nothing.
+#[test]
+fn waves_are_filed_with_the_results() {
+    let dir = work("waves");
+    let setup = kit_setup();
+    let with_wave = |name: &str, written: &str, declared: &str| {
+        let mut d = rc_deck(&setup, name, 1e3, 1e-15);
+        d.text = d.text.replace(".endc", &format!("wrdata {written} v(b)\n.endc"));
+        d.waves = vec![declared.to_string()];
+        d
+    };
+
+    // written and declared
+    let good = with_wave("wave", "wave_0.txt", "wave_0.txt");
+    let pool = Pool::new(&dir, 1).unwrap();
+    pool.run(std::slice::from_ref(&good)).unwrap();
+    let text = pool.wave(&good, "wave_0.txt").unwrap();
+    assert!(text.lines().count() > 10, "{text}");
+    assert!(pool.wave(&good, "wave_1.txt").unwrap_err().to_string().contains("writes no wave_1.txt"));
+    let replay = Pool::new(&dir, 1).unwrap().replaying();
+    replay.run(std::slice::from_ref(&good)).unwrap();
+    assert_eq!(replay.wave(&good, "wave_0.txt").unwrap(), text);
+    drop((pool, replay));
+
+    // declared, not written
+    let other = work("waves-missing");
+    let pool = Pool::new(&other, 1).unwrap();
+    let bad = with_wave("no wave", "wave_0.txt", "wave_1.txt");
+    let e = pool.run(std::slice::from_ref(&bad)).unwrap_err();
+    assert!(format!("{e:#}").contains("no wave_1.txt"), "{e:#}");
+    assert!(cache_is_empty(&pool));
+    drop(pool);
+    std::fs::remove_dir_all(&dir).unwrap();
+    std::fs::remove_dir_all(&other).unwrap();
+}
