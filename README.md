@@ -69,9 +69,9 @@ and 320 ps, 10 to 90 %), runs in a transient whose waveform ngspice saves (`deck
 project's integrator (`methods::charge::integrate`) sums the current into the pin by the trapezoid
 rule from the ramp's start until the pin and every output stay within 0.1 % of VDD of their final
 values, and C = |Q| / VDD for each edge, switching and held. The Miller part is C(switching) -
-C(held). The time step is the calibrated one, and at most a fiftieth of the ramp: ngspice's first
-step after the ramp's corner is short and carries the current of before the corner, and a coarse
-step there loses up to 0.8 % of the charge at 5 ps. A transient that has not settled, with a quiet
+C(held). The time step is the calibrated one, and at most a fiftieth of the ramp. ngspice's first
+step after the ramp's corner is short and carries the current of before the corner, so with the
+calibrated 1 ps step the 1 fF capacitor read 0.8 % low at 5 ps. A transient that has not settled, with a quiet
 tail of at least a quarter of its window, runs again with twice the room after the ramp, three
 times at most, and then fails naming the cell, pin, state, mode, edge and slew.
 
@@ -160,7 +160,8 @@ The kit is read in place from `$PDK_ROOT` (models, cell netlists) and `$FLOW_HOM
 Liberty, for its header and reference pin capacitances; the LEF, for area). A missing variable,
 file or tool stops with its name. `bash .ci/run` is what CI runs: it installs what it uses,
 builds, runs `make test`, `make sample` (the six sample cells from an empty cache, then the
-merge), `signoff run signoff/ledger-farad.toml` whole, and prints `signoff/pending`.
+merge), `make check-methods`, `signoff run signoff/ledger-farad.toml` whole, and prints
+`signoff/pending`.
 
 ## Tools the project needs
 
@@ -238,10 +239,10 @@ more, and OpenSTA reports the mapped netlist's paths (`sta/read.tcl`).
 
 ## Results
 
-Figures of the CI run of a fresh clone of commit 689e820 (`taskset -c 0,1 bash .ci/run`,
-2026-12-20, 10:04 to 10:37 UTC). The runs of 4f97245 (06:23 UTC), 1eb081a (08:47 UTC) and
-b35a4c6 (09:20 UTC) printed the same figures. The unseen rows are ratios to their tolerance, max 1. The chain rows
-are abs(OpenSTA - SPICE) / SPICE, max 10 %.
+Figures of the CI run of a fresh clone of commit cdb610d (`taskset -c 0,1 bash .ci/run`,
+2026-12-20, 12:56 to 13:26 UTC). The runs of 4f97245 (06:23 UTC), 1eb081a (08:47 UTC), b35a4c6
+(09:20 UTC) and 689e820 (10:04 UTC) printed the same figures. The unseen rows are ratios to their
+tolerance, max 1. The chain rows are abs(OpenSTA - SPICE) / SPICE, max 10 %.
 
 | flavour | cells written | worst unseen_cap | chain, max paths | chain, min paths | mapped cells |
 |---|---|---|---|---|---|
@@ -317,11 +318,17 @@ HOME and a cold cargo registry. The plan's estimates are beside them.
 
 | stage | minutes | plan |
 |---|---|---|
-| cargo build from a cold registry | 2.0 | 5 |
-| make test (cargo test; the method 3, pool and function tests run ngspice) | 1.6 | 1 |
-| make sample, cold cache (six cells, 2 slots) | 3.2 | 8-12 |
-| signoff run whole (spec benches 1134 s, faults 383 s, each other check under 60 s) | 25.4 | 16-20 |
-| whole `.ci/run` | 32.2 | 60 at most |
+| cargo build from a cold registry | 1.6 | 5 |
+| make test (cargo test; the method 1, 2 and 3, pool and function tests run ngspice) | 1.4 | 1 |
+| make sample, cold cache (six cells with methods 1 and 2, 2 slots) | 2.7 | 8-12 |
+| make check-methods (fixtures, BUFx8 and the inverter pair from a cold cache, the sample cells from make sample's) | 0.3 | not estimated |
+| signoff run whole (spec benches 840 s, faults 322 s, each other check under 60 s) | 19.4 | 16-20 |
+| whole `.ci/run` | 25.4 | 60 at most |
+
+The run of 770d450 (12:18 to 12:51 UTC), before the inverter pair, took 2.3, 2.6, 3.8, 0.4 and
+23.6 minutes for the same stages, 32.7 in all, and the run of 689e820, before methods 1 and 2,
+32.2 minutes with make sample at 3.2. Times move with the machine's load from run to run, as the
+next paragraph shows.
 
 The run of 4f97245 did the same simulations in 21.3 minutes (spec benches 812 s, faults 257 s).
 The difference is the machine's: the binaries of 3aeb4c3 and b35a4c6 characterised NAND2xp33_R
