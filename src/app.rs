@@ -121,8 +121,20 @@ impl Part {
     }
 }
 
-/// The deck templates a record's decks are filled from.
-pub const TEMPLATES: [&str; 4] = ["arc.sp", "arc-point.sp", "match.sp", "match-point.sp"];
+/// The deck templates a record's decks are filled from: the function check, the tables, method 3,
+/// the held levels, method 1 and method 2.
+pub const TEMPLATES: [&str; 10] = [
+    "function.sp",
+    "arc.sp",
+    "arc-point.sp",
+    "match.sp",
+    "match-point.sp",
+    "levels.sp",
+    "cv.sp",
+    "cv-point.sp",
+    "charge.sp",
+    "charge-point.sp",
+];
 
 /// One input of a record and the blake3 of its bytes.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
@@ -817,6 +829,20 @@ mod tests {
     }
 
     #[test]
+    fn templates_are_every_deck_but_the_benches() {
+        let decks = concat!(env!("CARGO_MANIFEST_DIR"), "/decks");
+        let mut found: Vec<String> = std::fs::read_dir(decks)
+            .unwrap()
+            .map(|e| e.unwrap().file_name().to_string_lossy().to_string())
+            .filter(|n| n.ends_with(".sp") && n != "chain.sp" && n != "fanout.sp")
+            .collect();
+        found.sort();
+        let mut listed: Vec<String> = TEMPLATES.iter().map(|t| t.to_string()).collect();
+        listed.sort();
+        assert_eq!(found, listed);
+    }
+
+    #[test]
     fn current_manifest_is_taken() {
         let c = Case::new("current");
         c.write_manifest(Part::Whole);
@@ -847,7 +873,11 @@ mod tests {
         }
 
         // files changed on disk after the build
-        for (file, name) in [("decks/match.sp", "template decks/match.sp"), ("decks/steps.toml", "decks/steps.toml")] {
+        for (file, name) in [
+            ("decks/match.sp", "template decks/match.sp"),
+            ("decks/charge-point.sp", "template decks/charge-point.sp"),
+            ("decks/steps.toml", "decks/steps.toml"),
+        ] {
             let path = c.root.join(file);
             let before = std::fs::read_to_string(&path).unwrap();
             std::fs::write(&path, format!("{before}* edited\n")).unwrap();

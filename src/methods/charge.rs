@@ -62,8 +62,8 @@ pub fn parse_wave(text: &str, outputs: usize) -> Result<Wave> {
         }
         wave.time_s.push(values[0]);
         wave.pin_v.push(values[1]);
-        // ngspice's i(vin) flows from the source into the pin's node through the source, so the
-        // current into the pin is its negative.
+        // ngspice's i(vin) flows from the + node through the source, so the current into the
+        // pin is its negative.
         wave.current_a.push(-values[2]);
         for (o, v) in wave.outputs_v.iter_mut().zip(&values[3..]) {
             o.push(*v);

@@ -71,13 +71,17 @@ rule from the ramp's start until the pin and every output stay within 0.1 % of V
 values, and C = |Q| / VDD for each edge, switching and held. The Miller part is C(switching) -
 C(held). The time step is the calibrated one, and at most a fiftieth of the ramp. ngspice's first
 step after the ramp's corner is short and carries the current of before the corner, so with the
-calibrated 1 ps step the 1 fF capacitor read 0.8 % low at 5 ps. A transient that has not settled, with a quiet
+calibrated 1 ps step the 1 fF capacitor read 0.9920 fF at 5 ps (the capacitor fixture of
+`make check-methods`, run while method 2 was written, 2026-12-20). A transient that has not settled, with a quiet
 tail of at least a quarter of its window, runs again with twice the room after the ramp, three
 times at most, and then fails naming the cell, pin, state, mode, edge and slew.
 
 The cv, levels and charge decks set `noopiter` and `rshunt`. Without them, ngspice's first Newton
-solve of INVx1_R at a bias of 0.45 V gave an output of 3e14 V with no warning, and with `noopiter`
-alone, gmin stepping met a singular matrix on an AOI221xp5_R gate node, which fails the run.
+solve of INVx1_R at a bias of 0.45 V gave an output of 3e14 V with no warning (a sweep of the cv
+deck over 141 biases, 2026-12-20). With `noopiter` alone, gmin stepping met a singular matrix on
+an AOI221xp5_R gate node, which fails the run (`make lib`, 2026-12-20 11:38 UTC). Both together
+ran clean on that deck and over 281 biases of INVx1_R, where `rshunt` moved C by 9 parts per
+million at most (runs of the decks outside the project's code, 2026-12-20).
 
 ### Checks of the methods
 
