@@ -13,3 +13,7 @@ echo "c_{i} = $&c_{i}" >> results.txt
 echo "vb_{i} = $&vb_{i}" >> results.txt
 echo "f_{i} = $&f_{i}" >> results.txt
 echo "vac_{i} = $&vac_{i}" >> results.txt
+* the operating point of the ac analysis
+setplot previous
+wrdata {operating_points} all
+destroy all

@@ -3,7 +3,7 @@ use crate::cells::{self, CellDef};
 use crate::kit::{cell_name, lef_area, Flavour, Kit};
 use crate::liberty::{header, merge, reader, writer};
 use crate::methods::checks::{self, Finding};
-use crate::methods::{fixtures, held, pins};
+use crate::methods::{fixtures, held, pins, METHODS_VERSION};
 use crate::netlist::{extract, CellNetlist, KitNetlist};
 use crate::pool::{Pool, Progress};
 use crate::sim::{read_steps, Setup, Steps, Thresholds};
@@ -123,7 +123,7 @@ impl Part {
 
 /// The deck templates a record's decks are filled from: the function check, the tables, method 3,
 /// the held levels, method 1 and method 2.
-pub const TEMPLATES: [&str; 10] = [
+pub const TEMPLATES: [&str; 12] = [
     "function.sp",
     "arc.sp",
     "arc-point.sp",
@@ -132,6 +132,8 @@ pub const TEMPLATES: [&str; 10] = [
     "levels.sp",
     "cv.sp",
     "cv-point.sp",
+    "confirm.sp",
+    "confirm-point.sp",
     "charge.sp",
     "charge-point.sp",
 ];
@@ -350,6 +352,13 @@ pub fn take_record(path: &Path, cell: &str) -> Result<Record> {
             rec.rule
         );
     }
+    if rec.methods_version != METHODS_VERSION {
+        bail!(
+            "{} holds methods 1 and 2 of another version ({}, this version's is {METHODS_VERSION}): run make lib",
+            path.display(),
+            rec.methods_version
+        );
+    }
     Ok(rec)
 }
 
@@ -455,7 +464,7 @@ pub fn make_record(p: &Project, fk: &FlavourKit, pool: &Pool, def: &CellDef, fl:
 
 /// The circuit of every pin of a cell in each sensitizing state, on a netlist whose cell
 /// subcircuit also has the held inner nodes as ports.
-fn cell_circuits(p: &Project, def: &CellDef, full: &str, dut: &CellNetlist) -> Result<Vec<crate::methods::PinCircuit>> {
+pub fn cell_circuits(p: &Project, def: &CellDef, full: &str, dut: &CellNetlist) -> Result<Vec<crate::methods::PinCircuit>> {
     let nodes = pins::inner_nodes(def, dut)?;
     let (text, subckt, ports) = held::exposed(dut, &nodes)?;
     let netlist = write_netlist(&p.build().join("netlists"), &subckt, &[&text])?;
@@ -479,8 +488,9 @@ pub const MILLER_KIND: &str = "BUFx8";
 pub const FREQUENCY_KIND: &str = "NAND2xp33";
 
 /// The checks of methods 1 and 2: the fixtures, the junction form, the frequency of method 1,
-/// the quasi-static agreement on the CI sample in every flavour, the inverter pair and BUFx8's
-/// Miller part. The lecture notes' example is printed and gates nothing.
+/// the quasi-static agreement on the CI sample in every flavour, the inverter pair, BUFx8's
+/// Miller part, and every curve of method 1 in the committed records resolved. The lecture notes'
+/// example is printed and gates nothing.
 pub fn check_methods(p: &Project, jobs: usize, say: &mut dyn FnMut(&str)) -> Result<Vec<Finding>> {
     let pool = Pool::new(&p.build(), jobs)?;
     let steps = &p.steps()?.arc;
@@ -495,6 +505,7 @@ pub fn check_methods(p: &Project, jobs: usize, say: &mut dyn FnMut(&str)) -> Res
     let setup = project_setup(&p.kit, &header)?;
     for f in [
         fixtures::capacitor(&pool, &setup, steps, &p.root)?,
+        fixtures::leaky(&pool, &setup, steps, &p.root)?,
         fixtures::junction(&pool, &setup, steps, &p.root)?,
         fixtures::edges(&pool, &setup, steps, &p.root)?,
         fixtures::miller(&pool, &setup, steps, &p.root)?,
@@ -535,6 +546,20 @@ pub fn check_methods(p: &Project, jobs: usize, say: &mut dyn FnMut(&str)) -> Res
                     for f in checks::quasi_static(&full, &m)? {
                         note(f, say);
                     }
+                }
+            }
+        }
+    }
+
+    // the records: every sensitizing state measured, every curve of method 1 resolved
+    for fl in crate::kit::FLAVOURS {
+        for def in p.cells.iter().filter(|c| c.built) {
+            let full = cell_name(&def.kind, fl);
+            let rec = take_record(&p.committed_dir().join(format!("{full}.json")), &full)?;
+            checks::methods_cover(def, &full, &rec.methods)?;
+            for m in &rec.methods {
+                for f in checks::curves_resolved(&full, m) {
+                    note(f, say);
                 }
             }
         }
@@ -976,6 +1001,11 @@ mod tests {
         assert!(take_record(&c.committed(), "INVx2_nokit").unwrap_err().to_string().contains("not of INVx2_nokit"));
         std::fs::write(c.committed(), text.replace(&format!("  \"rule\": \"{RULE_VERSION}\",\n"), "")).unwrap();
         assert!(take_record(&c.committed(), CELL).unwrap_err().to_string().contains("run make lib"));
+
+        // a record of other methods
+        std::fs::write(c.committed(), text.replace(METHODS_VERSION, "methods-1")).unwrap();
+        let e = take_record(&c.committed(), CELL).unwrap_err().to_string();
+        assert!(e.contains(&c.committed().display().to_string()) && e.contains("another version (methods-1"), "{e}");
     }
 
     #[test]

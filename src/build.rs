@@ -99,9 +99,11 @@ pub struct Refinement {
 pub struct Record {
     pub generated: String,
     pub cell: String,
-    /// The written-value rule and the Liberty writer that the record was made for.
+    /// The written-value rule, the Liberty writer and the methods 1 and 2 that the record was
+    /// made by.
     pub rule: String,
     pub writer: String,
+    pub methods_version: String,
     pub area_um2: f64,
     pub comments: Vec<String>,
     pub outputs: Vec<OutputPin>,
@@ -676,6 +678,9 @@ pub fn parse_record(text: &str) -> Result<Record> {
     if value.get("rule").is_none() {
         bail!("the record holds no rule stamp; it was made before records were stamped: run make lib");
     }
+    if value.get("methods_version").is_none() {
+        bail!("the record holds no methods_version stamp; it was made before methods 1 and 2 were stamped: run make lib");
+    }
     serde_json::from_value(value).map_err(|e| anyhow!("not a record of ledger-farad lib ({e})"))
 }
 
@@ -730,6 +735,7 @@ pub fn characterise(context: &Characterisation, cell: &CellDef, full: &str, port
         cell: full.to_string(),
         rule: RULE_VERSION.to_string(),
         writer: WRITER_VERSION.to_string(),
+        methods_version: crate::methods::METHODS_VERSION.to_string(),
         area_um2,
         comments: model.comments.clone(),
         outputs,
@@ -914,6 +920,8 @@ mod tests {
         assert!(read_record(&p).unwrap_err().to_string().contains("no rule stamp"));
         std::fs::write(&p, good.replacen("  \"writer\": \"liberty-writer-1\",\n", "", 1)).unwrap();
         assert!(read_record(&p).unwrap_err().to_string().contains("writer"));
+        std::fs::write(&p, good.replacen("  \"methods_version\": \"methods-2\",\n", "", 1)).unwrap();
+        assert!(read_record(&p).unwrap_err().to_string().contains("no methods_version stamp"));
         std::fs::remove_dir_all(&dir).unwrap();
     }
 

@@ -2,7 +2,7 @@ use ledger_farad::app::{project_setup, shipped_header};
 use ledger_farad::cells::Edge;
 use ledger_farad::kit::{cell_name, Flavour, Kit};
 use ledger_farad::methods::charge::{charges, ChargeJob, EXTENSIONS};
-use ledger_farad::methods::{fixtures, Mode};
+use ledger_farad::methods::{fixtures, Mode, PinCircuit};
 use ledger_farad::pool::Pool;
 use ledger_farad::sim::{read_steps, Setup, StepTable};
 use std::path::PathBuf;
@@ -59,25 +59,29 @@ fn fixtures_pass() {
     bench.done();
 }
 
-/// A window too short for a 320 ps ramp (400 ps at 10 % to 90 %) is doubled until the quiet tail
-/// is a quarter of it: 20 ps needs all three extensions, 10 ps runs out of them.
+/// The room after a ramp includes half the ramp, so a plain capacitor at 320 ps settles in the
+/// first window even with 20 ps of room. A window too short for the 100 ps tail of SLOW_1F (1 fF
+/// behind 100 kohm) is doubled until the quiet tail is a quarter of it: 150 ps of room needs all
+/// three extensions at 5 ps, and 100 ps runs out of them.
 #[test]
 fn short_windows_are_extended_then_fail() {
     let bench = Bench::new("charge-extensions");
-    let circuit = fixtures::fixture(&root(), "methods/capacitor.sp", "CAPACITOR_1F").unwrap();
-    let job = |settle_ps| ChargeJob { circuit: circuit.clone(), mode: Mode::Switching, edge: Edge::Fall, slews_ps: vec![5.0, 320.0], settle_ps };
+    let capacitor = fixtures::fixture(&root(), "methods/capacitor.sp", "CAPACITOR_1F").unwrap();
+    let slow = fixtures::fixture(&root(), "methods/slow.sp", "SLOW_1F").unwrap();
+    let job = |circuit: &PinCircuit, slew_ps: f64, settle_ps: f64| ChargeJob { circuit: circuit.clone(), mode: Mode::Switching, edge: Edge::Fall, slews_ps: vec![slew_ps], settle_ps };
 
-    let answers = charges(&bench.pool, &bench.setup, &bench.steps, &[job(20.0)]).unwrap();
-    let (fast, slow) = (&answers[0][0], &answers[0][1]);
-    eprintln!("{fast:?}\n{slow:?}");
-    assert_eq!((fast.slew_ps, fast.extensions), (5.0, 0));
-    assert_eq!((slow.slew_ps, slow.extensions), (320.0, EXTENSIONS));
-    assert!((slow.window_ps - 560.0).abs() < 1e-6, "{}", slow.window_ps);
-    assert!(slow.charge_fc < 0.0 && (slow.cap_ff - 1.0).abs() < 0.005, "{slow:?}");
+    let answers = charges(&bench.pool, &bench.setup, &bench.steps, &[job(&capacitor, 320.0, 20.0), job(&slow, 5.0, 150.0)]).unwrap();
+    let (plain, tail) = (&answers[0][0], &answers[1][0]);
+    eprintln!("{plain:?}\n{tail:?}");
+    assert_eq!(plain.extensions, 0);
+    assert!((plain.cap_ff - 1.0).abs() < 0.005, "{plain:?}");
+    assert_eq!(tail.extensions, EXTENSIONS);
+    assert!((tail.window_ps - (6.25 + 1200.0 + 3.125)).abs() < 1e-6, "{}", tail.window_ps);
+    assert!(tail.charge_fc < 0.0 && (tail.cap_ff - 1.0).abs() < 0.005, "{tail:?}");
 
-    let message = format!("{:#}", charges(&bench.pool, &bench.setup, &bench.steps, &[job(10.0)]).unwrap_err());
+    let message = format!("{:#}", charges(&bench.pool, &bench.setup, &bench.steps, &[job(&slow, 5.0, 100.0)]).unwrap_err());
     eprintln!("{message}");
-    for word in ["CAPACITOR_1F", "pin A", "side -", "switching", "fall", "slew 320 ps"] {
+    for word in ["SLOW_1F", "pin A", "side -", "switching", "fall", "slew 5 ps"] {
         assert!(message.contains(word), "{word} missing: {message}");
     }
     bench.done();

@@ -13,6 +13,10 @@ pub const SETTLE_BAND: f64 = 1e-3;
 /// How many times a slew that does not settle is run again with twice the room.
 pub const EXTENSIONS: usize = 3;
 
+/// Room after the ramp besides `settle_ps`, as a share of the ramp: the quiet tail must last a
+/// quarter of the window, ramp included.
+pub const RAMP_ROOM: f64 = 0.5;
+
 /// The time step is at most the ramp over STEPS_PER_RAMP. ngspice takes its first step after the
 /// ramp's start at a tenth of the step, backward Euler, and saves the current before the corner at
 /// the corner itself, so the trapezoid loses half that first step's charge.
@@ -75,16 +79,23 @@ pub fn parse_wave(text: &str, outputs: usize) -> Result<Wave> {
     Ok(wave)
 }
 
-/// The charge into the pin from the ramp's start until everything settled, and when that was.
+/// Settling band of the pin current around its final value, as a share of the current's
+/// largest distance from it after the ramp's start.
+pub const CURRENT_SHARE: f64 = 1e-3;
+
+/// The charge into the pin from the ramp's start until everything settled, when that was, and
+/// the final DC current that was taken off.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Integral {
     pub charge_c: f64,
     pub settled_s: f64,
+    pub final_current_a: f64,
 }
 
-/// Integrate the current into the pin from `start_s` until the pin and every output stay within
-/// SETTLE_BAND of VDD of their last samples. None when the quiet tail after that is shorter than a
-/// quarter of the window from `start_s` to the last sample.
+/// Integrate the current into the pin, less its final DC value (gate tunnelling), from `start_s`
+/// until the pin and every output stay within SETTLE_BAND of VDD of their last samples and the
+/// current stays within CURRENT_SHARE of its peak of its last sample. None when the quiet tail
+/// after that is shorter than a quarter of the window from `start_s` to the last sample.
 pub fn integrate(wave: &Wave, start_s: f64, vdd: f64) -> Result<Option<Integral>> {
     let t = &wave.time_s;
     let n = t.len();
@@ -100,8 +111,9 @@ pub fn integrate(wave: &Wave, start_s: f64, vdd: f64) -> Result<Option<Integral>
     if !(start_s >= t[0] && start_s < t[n - 1]) {
         bail!("start {start_s:e} s is outside the wave, {:e} s to {:e} s", t[0], t[n - 1]);
     }
+    let first = t.iter().position(|x| *x > start_s).expect("start lies before the last sample");
 
-    // settling time
+    // settling time of the voltages
     let band = SETTLE_BAND * vdd;
     let mut settled = 0;
     for signal in std::iter::once(&wave.pin_v).chain(&wave.outputs_v) {
@@ -110,27 +122,36 @@ pub fn integrate(wave: &Wave, start_s: f64, vdd: f64) -> Result<Option<Integral>
             settled = settled.max(k + 1);
         }
     }
-    let settled_s = t[settled].max(start_s);
+
+    // settling time of the current
+    let final_current = wave.current_a[n - 1];
+    let off: Vec<f64> = wave.current_a[first - 1..].iter().map(|i| (i - final_current).abs()).collect();
+    let peak = off.iter().copied().fold(0.0, f64::max);
+    if let Some(k) = off.iter().rposition(|x| *x > CURRENT_SHARE * peak) {
+        settled = settled.max(first - 1 + k + 1);
+    }
+
+    let settled_s = t[settled.min(n - 1)].max(start_s);
     if t[n - 1] - settled_s < 0.25 * (t[n - 1] - start_s) {
         return Ok(None);
     }
 
-    // trapezoid from the start
-    let first = t.iter().position(|x| *x > start_s).expect("start lies before the last sample");
+    // trapezoid from the start, the final current taken off
     let (t0, t1) = (t[first - 1], t[first]);
     let (i0, i1) = (wave.current_a[first - 1], wave.current_a[first]);
     let mut time = start_s;
-    let mut current = i0 + (i1 - i0) * (start_s - t0) / (t1 - t0);
+    let mut current = i0 + (i1 - i0) * (start_s - t0) / (t1 - t0) - final_current;
     let mut charge = 0.0;
     for k in first..n {
         if t[k] > settled_s {
             break;
         }
-        charge += 0.5 * (current + wave.current_a[k]) * (t[k] - time);
+        let next = wave.current_a[k] - final_current;
+        charge += 0.5 * (current + next) * (t[k] - time);
         time = t[k];
-        current = wave.current_a[k];
+        current = next;
     }
-    Ok(Some(Integral { charge_c: charge, settled_s }))
+    Ok(Some(Integral { charge_c: charge, settled_s, final_current_a: final_current }))
 }
 
 /// A pin, its circuit and mode, and the edge and slews to run.
@@ -164,8 +185,8 @@ impl ChargeJob {
     }
 }
 
-/// One deck of a job: a ramp at the pin and one transient a slew, each ending `settle_ps` after
-/// its ramp. Wave files: wave_<i>.txt. Result keys: ramp_<i>, tlast_<i>.
+/// One deck of a job: a ramp at the pin and one transient a slew, each ending `settle_ps` and
+/// half a ramp after its ramp. Wave files: wave_<i>.txt. Result keys: ramp_<i>, tlast_<i>.
 pub fn charge_deck(setup: &Setup, steps: &StepTable, job: &ChargeJob, slews_ps: &[f64], settle_ps: f64) -> Result<Deck> {
     let c = &job.circuit;
     if slews_ps.is_empty() {
@@ -194,7 +215,7 @@ pub fn charge_deck(setup: &Setup, steps: &StepTable, job: &ChargeJob, slews_ps: 
     let mut waves = Vec::new();
     for (i, slew) in slews_ps.iter().enumerate() {
         let ramp = slew / span;
-        let stop = TD_PS + ramp + settle_ps;
+        let stop = TD_PS + ramp + settle_ps + RAMP_ROOM * ramp;
         let step = steps.step(*slew)?.min(ramp / STEPS_PER_RAMP);
         let mut v = BTreeMap::new();
         v.insert("i", i.to_string());
@@ -289,7 +310,7 @@ pub fn charges(pool: &Pool, setup: &Setup, steps: &StepTable, jobs: &[ChargeJob]
                     None => bail!(
                         "{} slew {slew} ps: not settled within {} ps after the ramp, {EXTENSIONS} extensions",
                         job.label(),
-                        p.settle_ps
+                        p.settle_ps + RAMP_ROOM * slew / setup.th.span()?
                     ),
                 }
             }
@@ -345,9 +366,10 @@ mod tests {
         assert!(t.contains("wrdata wave_1.txt v(n_A) i(vin) v(n_Y)\n"), "{t}");
         assert!(t.contains(".options noopiter rshunt=1e12\n"), "{t}");
 
-        // the 6.25 ps ramp caps the step, the 400 ps ramp keeps the table's
-        assert!(t.contains("tran 1.250000000e-13 2.162500000e-10 0 1.250000000e-13\n"), "{t}");
-        assert!(t.contains("tran 2.000000000e-12 6.100000000e-10 0 2.000000000e-12\n"), "{t}");
+        // the 6.25 ps ramp caps the step, the 400 ps ramp keeps the table's; each window ends
+        // 200 ps and half a ramp after its ramp
+        assert!(t.contains("tran 1.250000000e-13 2.193750000e-10 0 1.250000000e-13\n"), "{t}");
+        assert!(t.contains("tran 2.000000000e-12 8.100000000e-10 0 2.000000000e-12\n"), "{t}");
         let ramp = deck.expect.iter().find_map(|e| match e {
             Expect::Echo { key, value } if key == "ramp_1" => Some(*value),
             _ => None,
@@ -357,7 +379,7 @@ mod tests {
             _ => None,
         });
         assert!((ramp.unwrap() - 400e-12).abs() < 1e-24, "{ramp:?}");
-        assert!((stop.unwrap() - 216.25e-12).abs() < 1e-24, "{stop:?}");
+        assert!((stop.unwrap() - 219.375e-12).abs() < 1e-24, "{stop:?}");
     }
 
     #[test]
@@ -413,13 +435,14 @@ mod tests {
         assert!(parse_wave(&format!("{HEADER}{}", good.concat()), 2).is_err(), "two outputs expected, one given");
     }
 
-    // the pin ramps from 0 to vdd over samples k0 to k1 into c, sampled every dt up to sample n
+    // the pin ramps from 0 to vdd over samples k0 to k1 into c, sampled every dt up to sample n;
+    // the current flows at samples k0 + 1 to k1, so that the trapezoid from k0 to k1 + 1 gives c vdd
     fn ramp(c: f64, vdd: f64, k0: usize, k1: usize, dt: f64, n: usize) -> Wave {
         let mut w = Wave { time_s: vec![], pin_v: vec![], current_a: vec![], outputs_v: vec![vec![]] };
         let current = c * vdd / ((k1 - k0) as f64 * dt);
         for k in 0..=n {
             let (v, i) = match k {
-                k if k < k0 => (0.0, 0.0),
+                k if k <= k0 => (0.0, 0.0),
                 k if k <= k1 => (vdd * (k - k0) as f64 / (k1 - k0) as f64, current),
                 _ => (vdd, 0.0),
             };
@@ -440,11 +463,12 @@ mod tests {
         let w = ramp(1e-15, 0.7, 10, 30, 1e-12, 100);
         let x = integrate(&w, 10e-12, 0.7).unwrap().unwrap();
         assert!(near(x.charge_c, 0.7e-15), "{}", x.charge_c);
-        assert!(near(x.settled_s, 30e-12), "{}", x.settled_s);
+        assert!(near(x.settled_s, 31e-12), "{}", x.settled_s);
+        assert_eq!(x.final_current_a, 0.0);
 
         // a start between samples takes the current interpolated there
         let x = integrate(&w, 20.5e-12, 0.7).unwrap().unwrap();
-        assert!(near(x.charge_c, 0.7e-15 * 9.5 / 20.0), "{}", x.charge_c);
+        assert!(near(x.charge_c, 0.7e-15 * 10.0 / 20.0), "{}", x.charge_c);
     }
 
     #[test]
@@ -463,17 +487,87 @@ mod tests {
         }
         let x = integrate(&w, 10e-12, 0.7).unwrap().unwrap();
         assert!(near(x.settled_s, 60e-12), "{}", x.settled_s);
-        // the trapezoid also takes half a step of the ramp's current past sample 30
-        let ramp_tail = 0.5 * 0.7e-15 / 20e-12 * 1e-12;
-        assert!(near(x.charge_c, 0.7e-15 + ramp_tail + 1e-6 * 19e-12), "{}", x.charge_c);
+        assert!(near(x.charge_c, 0.7e-15 + 1e-6 * 19e-12), "{}", x.charge_c);
 
-        // the pin settles last when the output moves first
+        // the pin's current settles last when the output moves first
         let mut w = ramp(1e-15, 0.7, 10, 30, 1e-12, 200);
         for k in 0..w.time_s.len() {
             w.outputs_v[0][k] = if k < 15 { 0.7 } else { 0.0 };
         }
         let x = integrate(&w, 10e-12, 0.7).unwrap().unwrap();
-        assert!(near(x.settled_s, 30e-12), "{}", x.settled_s);
+        assert!(near(x.settled_s, 31e-12), "{}", x.settled_s);
+    }
+
+    #[test]
+    fn the_final_dc_current_is_taken_off_the_whole_window() {
+        // 27.9 pA of gate tunnelling at every sample, over a window of 1 us at 1 ps
+        let mut w = ramp(1e-15, 0.7, 10, 30, 1e-12, 1_000_000);
+        for i in w.current_a.iter_mut() {
+            *i += 27.9e-12;
+        }
+        let x = integrate(&w, 10e-12, 0.7).unwrap().unwrap();
+        assert!((x.charge_c - 0.7e-15).abs() < 1e-9 * 0.7e-15, "{}", x.charge_c);
+        assert!(near(x.settled_s, 31e-12), "{}", x.settled_s);
+        assert_eq!(x.final_current_a, 27.9e-12);
+    }
+
+    // a 1 fF capacitor in parallel with r to ground, the pin ramped over 400 ps, sampled every
+    // 0.5 ps for `window` after the ramp's start
+    fn leaky(r: f64, window: f64) -> Wave {
+        let (c, vdd, ramp_s, dt) = (1e-15, 0.7, 400e-12, 0.5e-12);
+        let mut w = Wave { time_s: vec![], pin_v: vec![], current_a: vec![], outputs_v: vec![] };
+        let n = (window / dt).round() as usize;
+        for k in 0..=n {
+            let t = k as f64 * dt;
+            let (v, slope) = if t < ramp_s { (vdd * t / ramp_s, vdd / ramp_s) } else { (vdd, 0.0) };
+            w.time_s.push(t);
+            w.pin_v.push(v);
+            w.current_a.push(c * slope + v / r);
+        }
+        w
+    }
+
+    #[test]
+    fn a_leaky_capacitor_gives_its_c_at_two_windows() {
+        // the resistor's current over the ramp, half of VDD / r for 400 ps, is all that remains
+        for window in [2e-9, 200e-9] {
+            let x = integrate(&leaky(1e9, window), 0.0, 0.7).unwrap().unwrap();
+            let c_ff = x.charge_c.abs() / 0.7 * 1e15;
+            assert!((c_ff - 1.0).abs() < 0.005, "{window}: {c_ff}");
+            assert!((x.settled_s - 400e-12).abs() < 1e-12, "{window}: {}", x.settled_s);
+        }
+    }
+
+    #[test]
+    fn the_current_share_is_exclusive() {
+        // one late sample of current at the share of the peak, and just past it
+        let peak = 0.7e-15 / 20e-12;
+        for (scale, settled_ps) in [(0.999, 31e-12), (1.001, 51e-12)] {
+            let mut w = ramp(1e-15, 0.7, 10, 30, 1e-12, 200);
+            w.current_a[50] = scale * CURRENT_SHARE * peak;
+            let x = integrate(&w, 10e-12, 0.7).unwrap().unwrap();
+            assert!(near(x.settled_s, settled_ps), "{scale}: {}", x.settled_s);
+            w.current_a[50] = -scale * CURRENT_SHARE * peak;
+            assert!(near(integrate(&w, 10e-12, 0.7).unwrap().unwrap().settled_s, settled_ps), "{scale}, negative");
+        }
+    }
+
+    #[test]
+    fn a_tail_of_the_pin_wiring_is_integrated() {
+        // after a 2 ps ramp the current decays with 5 ps through the pin's wiring: the voltages
+        // settle at the ramp's end, 3 ps, the current some 23 ps later, and all but a share of the
+        // tail's charge is taken
+        let (dt, tau) = (0.1e-12, 5e-12);
+        let mut w = ramp(1e-15, 0.7, 10, 30, dt, 4000);
+        let peak = 0.7e-15 / 2e-12;
+        for k in 31..w.time_s.len() {
+            w.current_a[k] = 0.1 * peak * (-((k - 30) as f64 * dt) / tau).exp();
+        }
+        let whole: f64 = (11..w.time_s.len()).map(|k| 0.5 * (w.current_a[k] + w.current_a[k - 1]) * dt).sum();
+        let x = integrate(&w, 1e-12, 0.7).unwrap().unwrap();
+        assert!(((x.charge_c - whole) / whole).abs() < 2e-3, "{} against {whole}", x.charge_c);
+        assert!(whole > 1.2 * 0.7e-15, "the tail is a fifth of the charge: {whole}");
+        assert!(x.settled_s > 20e-12, "{}", x.settled_s);
     }
 
     #[test]
@@ -485,16 +579,19 @@ mod tests {
         let mut w = ramp(1e-15, 0.7, 10, 30, 1e-12, 100);
         w.outputs_v[0][n - 2] = 0.01;
         assert_eq!(integrate(&w, 10e-12, 0.7).unwrap(), None);
+        let mut w = ramp(1e-15, 0.7, 10, 30, 1e-12, 100);
+        w.current_a[n - 2] = 1e-6;
+        assert_eq!(integrate(&w, 10e-12, 0.7).unwrap(), None);
     }
 
     #[test]
     fn quiet_tail_of_a_quarter() {
-        // settled at sample 60 of a window from 0: a quarter of the window at sample 80
-        let under = ramp(1e-15, 0.7, 0, 60, 0.5e-12, 79);
+        // settled at sample 61 of a window from 0: a quarter of the window at sample 81.33
+        let under = ramp(1e-15, 0.7, 0, 60, 0.5e-12, 81);
         assert_eq!(integrate(&under, 0.0, 0.7).unwrap(), None);
-        let over = ramp(1e-15, 0.7, 0, 60, 0.5e-12, 81);
+        let over = ramp(1e-15, 0.7, 0, 60, 0.5e-12, 82);
         let x = integrate(&over, 0.0, 0.7).unwrap().unwrap();
-        assert!(near(x.settled_s, 30e-12), "{}", x.settled_s);
+        assert!(near(x.settled_s, 30.5e-12), "{}", x.settled_s);
     }
 
     #[test]

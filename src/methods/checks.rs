@@ -2,7 +2,7 @@ use super::ac::{self, AcJob};
 use super::charge::ChargeJob;
 use super::pins::PinMethods;
 use super::{Mode, PinCircuit};
-use crate::cells::{Edge, EDGES};
+use crate::cells::{self, CellDef, Edge, EDGES};
 use crate::pool::Pool;
 use crate::sim::{Setup, StepTable};
 use anyhow::{anyhow, bail, Result};
@@ -45,6 +45,51 @@ pub fn unlisted_misses<'a>(findings: &'a [Finding], listed: &[String]) -> Result
         }
     }
     Ok(findings.iter().filter(|f| !f.pass && !listed.contains(&pending_key(&f.check))).collect())
+}
+
+/// Method 1's three curves of a pin state, free and held before each edge: each resolved, or a
+/// miss named with its last two swing averages.
+pub fn curves_resolved(cell: &str, m: &PinMethods) -> Vec<Finding> {
+    [("free", &m.ac_free), ("held rise", &m.ac_held_rise), ("held fall", &m.ac_held_fall)]
+        .into_iter()
+        .map(|(mode, s)| {
+            let before = match s.previous_average_ff {
+                Some(x) => format!("{x:.4} fF the round before"),
+                None => "no round before".to_string(),
+            };
+            Finding {
+                check: format!("cv resolved {cell} {} {} {mode}", m.pin, m.state),
+                detail: format!("{} points, swing average {:.4} fF, {before}", s.points, s.average_ff),
+                pass: s.resolved,
+            }
+        })
+        .collect()
+}
+
+/// A record's methods must hold each sensitizing state of every input pin once, and no other.
+pub fn methods_cover(cell: &CellDef, full: &str, methods: &[PinMethods]) -> Result<()> {
+    let mut want = Vec::new();
+    for pin in &cell.inputs {
+        for state in cells::side_states(cell, pin) {
+            if cells::is_sensitizing(cell, pin, &state)? {
+                want.push((pin.clone(), cells::state_label(&state)));
+            }
+        }
+    }
+    let mut have: Vec<(String, String)> = methods.iter().map(|m| (m.pin.clone(), m.state.clone())).collect();
+    for (k, h) in have.iter().enumerate() {
+        if have[..k].contains(h) {
+            bail!("{full}: the record holds methods 1 and 2 of pin {} side {} twice", h.0, h.1);
+        }
+    }
+    if let Some((pin, state)) = want.iter().find(|w| !have.contains(w)) {
+        bail!("{full}: the record holds no methods 1 and 2 of pin {pin} side {state}: run make lib");
+    }
+    have.retain(|h| !want.contains(h));
+    if let Some((pin, state)) = have.first() {
+        bail!("{full}: the record holds methods 1 and 2 of pin {pin} side {state}, which is not a sensitizing state");
+    }
+    Ok(())
 }
 
 /// Method 2 at the slowest slew against method 1's swing average with the outputs free.
@@ -213,7 +258,7 @@ mod tests {
     use crate::methods::pins::ChargeRow;
 
     fn summary(average: f64) -> Summary {
-        Summary { average_ff: average, min_ff: average, max_ff: average, bias_at_max_v: 0.0, points: 15, refined_fully: true }
+        Summary { average_ff: average, previous_average_ff: Some(average), min_ff: average, max_ff: average, bias_at_max_v: 0.0, points: 29, resolved: true }
     }
 
     fn row(edge: Edge, slew: f64, switching: f64, held: f64) -> ChargeRow {
@@ -275,6 +320,39 @@ mod tests {
         let other = methods(vec![row(Edge::Rise, 5.0, 0.6, 0.45), row(Edge::Fall, 20.0, 0.6, 0.44)], 0.6);
         assert!(pair_findings(&[[0.6, 0.45, 0.6], [0.6, 0.44, 0.6]], &other).is_err());
         assert!(pair_findings(&[[0.0, 0.45, 0.6], [0.6, 0.44, 0.6]], &inverter).is_err());
+    }
+
+    #[test]
+    fn unresolved_curves_are_named_with_their_last_two_averages() {
+        let mut m = methods(vec![], 0.8);
+        m.ac_free.resolved = false;
+        m.ac_free.previous_average_ff = Some(0.8305);
+        let f = curves_resolved("XNOR2xp5_ASAP7_75t_R", &m);
+        assert_eq!(f.iter().map(|x| x.pass).collect::<Vec<_>>(), [false, true, true]);
+        assert_eq!(pending_key(&f[0].check), "methods:cv/resolved/XNOR2xp5_ASAP7_75t_R/A/B=1/free");
+        assert_eq!(pending_key(&f[2].check), "methods:cv/resolved/XNOR2xp5_ASAP7_75t_R/A/B=1/held/fall");
+        assert!(f[0].detail.contains("swing average 0.8000 fF, 0.8305 fF the round before"), "{}", f[0].detail);
+        m.ac_free.previous_average_ff = None;
+        assert!(curves_resolved("X", &m)[0].detail.contains("no round before"));
+    }
+
+    #[test]
+    fn methods_cover_every_sensitizing_state_once() {
+        let cell = cells::parse_cells(
+            "[[cell]]\nkind = \"NAND\"\ninputs = [\"A\", \"B\"]\noutputs = [{ pin = \"Y\", function = \"!(A * B)\" }]\nload_max_ff = 32.0\nunit_load_ff = 1.0\nsettle_ps_per_ff = 60.0\nbuilt = true\n",
+        )
+        .unwrap()
+        .remove(0);
+        let at = |pin: &str, state: &str| PinMethods { pin: pin.into(), state: state.into(), ..methods(vec![], 0.3) };
+        assert!(methods_cover(&cell, "NAND", &[at("A", "B=1"), at("B", "A=1")]).is_ok());
+        assert!(methods_cover(&cell, "NAND", &[at("B", "A=1"), at("A", "B=1")]).is_ok());
+        let e = methods_cover(&cell, "NAND", &[at("A", "B=1")]).unwrap_err().to_string();
+        assert!(e.contains("no methods 1 and 2 of pin B side A=1"), "{e}");
+        let e = methods_cover(&cell, "NAND", &[at("A", "B=1"), at("B", "A=1"), at("A", "B=0")]).unwrap_err().to_string();
+        assert!(e.contains("pin A side B=0, which is not"), "{e}");
+        let e = methods_cover(&cell, "NAND", &[at("A", "B=1"), at("B", "A=1"), at("A", "B=1")]).unwrap_err().to_string();
+        assert!(e.contains("twice"), "{e}");
+        assert!(methods_cover(&cell, "NAND", &[]).is_err());
     }
 
     #[test]

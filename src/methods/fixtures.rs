@@ -14,6 +14,7 @@ pub const SLEWS_PS: [f64; 2] = [5.0, 320.0];
 pub const SLEW_PS: f64 = 20.0;
 /// Limits, in % of the expected value.
 pub const CAPACITOR_PCT: f64 = 0.5;
+pub const LEAKY_PCT: f64 = 0.5;
 pub const JUNCTION_PCT: f64 = 0.5;
 pub const EDGES_PCT: f64 = 2.0;
 pub const MILLER_PCT: f64 = 2.0;
@@ -22,6 +23,8 @@ pub const MILLER_PCT: f64 = 2.0;
 const LOAD_FF: f64 = 1.0;
 /// Room after the ramp in the first window, ps.
 const SETTLE_PS: f64 = 200.0;
+/// The leaky capacitor's second window, ten times the first.
+const LONG_SETTLE_PS: f64 = 2000.0;
 
 /// The fixtures' elements, as tests/cases/methods and tests/cases/method3/edges.sp hold them.
 const CAPACITOR_FF: f64 = 1.0;
@@ -121,6 +124,26 @@ fn both_edges(pool: &Pool, setup: &Setup, steps: &StepTable, circuit: &PinCircui
 pub fn capacitor(pool: &Pool, setup: &Setup, steps: &StepTable, root: &Path) -> Result<Finding> {
     let circuit = fixture(root, "methods/capacitor.sp", "CAPACITOR_1F")?;
     both_edges(pool, setup, steps, &circuit, "method 2 capacitor", CAPACITOR_PCT, CAPACITOR_FF)
+}
+
+/// LEAKY_1F (1 fF in parallel with 1 Gohm from A to VSS), both edges at 5 and 320 ps, each in a
+/// window of 200 ps and of 2 ns after the ramp: the resistor's final current is taken off.
+pub fn leaky(pool: &Pool, setup: &Setup, steps: &StepTable, root: &Path) -> Result<Finding> {
+    let circuit = fixture(root, "methods/leaky.sp", "LEAKY_1F")?;
+    let mut jobs = Vec::new();
+    for settle_ps in [SETTLE_PS, LONG_SETTLE_PS] {
+        for e in EDGES {
+            jobs.push(ChargeJob { settle_ps, ..job(&circuit, Mode::Switching, e, &SLEWS_PS) });
+        }
+    }
+    let answers = charges(pool, setup, steps, &jobs)?;
+    let mut rows = Vec::new();
+    for (j, row_of_job) in jobs.iter().zip(&answers) {
+        for c in row_of_job {
+            rows.push(row(format!("{} {} ps, {} ps after the ramp", j.edge.name(), c.slew_ps, j.settle_ps), c, CAPACITOR_FF));
+        }
+    }
+    finding("method 2 leaky capacitor", LEAKY_PCT, &rows)
 }
 
 /// JUNCTION (a reverse-biased diode on A), both edges at 5 and 320 ps, against the closed form

@@ -1,3 +1,4 @@
+use super::ac::NODE_TOLERANCE_V;
 use super::{Mode, PinCircuit};
 use crate::cells::{CellDef, Edge};
 use crate::deck::{fill, num, read_template, Deck, Expect};
@@ -135,9 +136,23 @@ pub fn levels(pool: &Pool, setup: &Setup, circuits: &[PinCircuit]) -> Result<Vec
                 .map(|k| r.get(&format!("{tag}_{k}")).copied().ok_or_else(|| anyhow!("levels of {} {}: no {tag}_{k}", c.cell, c.pin)))
                 .collect()
         };
-        out.push(Levels { before_rise: get("low")?, before_fall: get("high")? });
+        let levels = Levels { before_rise: get("low")?, before_fall: get("high")? };
+        check_levels(c, &levels, setup.vdd)?;
+        out.push(levels);
     }
     Ok(out)
+}
+
+/// Every clamp level must lie within the rails, as method 1's operating points must.
+pub fn check_levels(c: &PinCircuit, levels: &Levels, vdd: f64) -> Result<()> {
+    for (tag, values) in [("low", &levels.before_rise), ("high", &levels.before_fall)] {
+        for (p, v) in c.held.iter().zip(values) {
+            if *v < -NODE_TOLERANCE_V || *v > vdd + NODE_TOLERANCE_V {
+                bail!("levels of {} pin {} side {}, pin {tag}: {p} at {v:e} V lies outside the rails 0 and {vdd} V", c.cell, c.pin, c.state_label());
+            }
+        }
+    }
+    Ok(())
 }
 
 #[cfg(test)]
@@ -212,6 +227,29 @@ x_PM_NAND%B vss B N_M1_g N_M3_g PM_NAND%B
         assert!(exposed(&net, &["Y".to_string()]).is_err());
         // a net of a PM_ subcircuit only is not the cell's
         assert!(exposed(&net, &["1".to_string()]).is_err());
+    }
+
+    #[test]
+    fn levels_outside_the_rails_fail() {
+        let (net, cell) = nand();
+        let held = held_nodes(&net, &cell, "A").unwrap();
+        let c = PinCircuit {
+            cell: "NAND".into(),
+            netlist: "n.sp".into(),
+            subckt: "NAND_nodes".into(),
+            ports: vec![],
+            pin: "A".into(),
+            state: Default::default(),
+            outputs: vec!["Y".into()],
+            load_ff: 0.0,
+            held,
+        };
+        let at = |low: f64, high: f64| Levels { before_rise: vec![0.7, low, 0.7], before_fall: vec![0.0, 0.3, high] };
+        assert!(check_levels(&c, &at(-0.0009, 0.7009), 0.7).is_ok());
+        let e = check_levels(&c, &at(-0.0011, 0.7), 0.7).unwrap_err().to_string();
+        assert!(e.contains("pin low: N_M0_d at"), "{e}");
+        let e = check_levels(&c, &at(0.0, 0.7011), 0.7).unwrap_err().to_string();
+        assert!(e.contains("pin high: N_M2_d at"), "{e}");
     }
 
     #[test]

@@ -12,6 +12,10 @@ use anyhow::{bail, Result};
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 
+/// Version of methods 1 and 2 (decks, refinement, integration), stamped in every record; a change
+/// to what they give for the same cell must bump it.
+pub const METHODS_VERSION: &str = "methods-2";
+
 /// The circuit around a pin under methods 1 and 2. Every port p other than VDD and VSS is the
 /// deck's net `n_p`; the deck drives the pin itself.
 #[derive(Debug, Clone, PartialEq)]
@@ -86,11 +90,14 @@ impl PinCircuit {
         s.push_str(&format!("xdut {} {}\n", nets.join(" "), self.subckt));
 
         match mode {
-            Mode::Switching => {
+            // An unloaded output gets no element: a 0 F capacitor on NAND2xp33_R's Y turned the
+            // operating point at a pin bias of 0.321875 V into nodes of 4e41 V.
+            Mode::Switching if self.load_ff > 0.0 => {
                 for o in &self.outputs {
                     s.push_str(&format!("cl_{o} n_{o} 0 {}\n", num(self.load_ff * 1e-15)));
                 }
             }
+            Mode::Switching => {}
             Mode::Held(levels) => {
                 if levels.len() != self.held.len() {
                     bail!("{}: {} clamp levels for {} held ports", self.cell, levels.len(), self.held.len());
