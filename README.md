@@ -33,8 +33,8 @@ late pessimism lives in the range.
 
 Each cell's record (`lib/tt/cells/<cell>.json`) holds its tables, its method 3 values in every
 state, E over the grid and the worst grid ratio of the written value, and is stamped with the
-version of the written-value rule and of the Liberty writer. `make merge` writes every cell's
-Liberty from its record through the current writer, with no simulation.
+version of the written-value rule, of the Liberty writer and of methods 1 and 2. `make merge`
+writes every cell's Liberty from its record through the current writer, with no simulation.
 
 ## Methods 1 and 2, and the held states
 
@@ -51,37 +51,106 @@ reach the inner nodes through a copy of the cell's rewritten subcircuit, `<cell>
 them as extra ports.
 
 Method 1 is the small-signal capacitance C(V) = Im(I_pin) / (2 pi f V_ac), with 1 mV of AC on a DC
-bias V of the pin (`decks/cv.sp`). The bias runs over 15 uniform points from 0 to VDD. Points are
-then added, round by round, at the middle of every interval across which C changes by more than
-10 %, up to 64 points. Across an interval whose two neighbours slope in opposite directions, a
-peak between two samples of about equal C, the change that the steeper neighbour's slope predicts
-counts as well. The record keeps the swing average (1 / VDD times the trapezoid integral of C dV),
-the least and greatest C and the bias of the greatest, with the outputs free (unloaded) and held
-before each edge. The curves are written to `build/report/cv/<cell>_<pin>_<state>_<mode>.csv` and
-never committed.
+bias V of the pin (`decks/cv.sp`). The bias runs over 15 uniform points from 0 to VDD, and every
+interval then gets its midpoint. An interval whose trapezoid and midpoint estimates of the integral
+of C dV differ by more than 0.05 % of the swing average times VDD opens its two halves, and so on
+round by round, down to a spacing of 10 uV between points and up to 400 points a curve. Where an
+output passes its switching point with high gain, C(V) carries lobes about a millivolt wide. On
+XNOR2xp5_R B with A = 1, Y follows B through two inversions and bootstraps the n-device NM7. C is
+below zero from 0.3413 to 0.3428 V, down to -143 fF, and that stretch takes 0.076 fF off a swing
+average of 0.7835 fF (its curve from `make lib` of 2026-12-20 18:17 UTC; the mechanism is that of
+ledger-farad: architecture, section 5.6). A curve with an interval that still differs at the least
+spacing or at the count limit is unresolved. Its record says so, and `make check-methods` fails
+on it unless it stands on
+`signoff/pending` by name with its last two swing averages. The record keeps the swing average (1
+/ VDD times the trapezoid integral of C dV), the average before the last round, the least and
+greatest C, the bias of the greatest and the count of points, with the outputs free (nothing on
+them) and held before each edge. The curves are written to
+`build/report/cv/<cell>_<pin>_<state>_<mode>.csv` and never committed.
 
 The AC frequency is 1 MHz. At 100 MHz, the stack node of NAND2xp33 A (held by an n-device in
 subthreshold) and the output near the switching point lag the pin and drop out of C. The frequency
 check of `make check-methods` measures this on NAND2xp33_R A with B = 1.
 
+### Operating points of method 1
+
+Every bias point's operating point is checked. The cv deck keeps the operating point of each AC
+analysis (`.options keepopinfo`) and writes its node voltages. A second deck (`decks/confirm.sp`)
+then solves each point again from another start: a `.nodeset` of every node at its voltage at the
+neighbouring bias, but the nodes that a source drives and the internal nodes of the OSDI devices,
+which a `.nodeset` line cannot name. The neighbour is the point below in the uniform round (above,
+for 0 V) and the lower end of the interval for a midpoint. Every node of the first solve must lie
+within the rails, within 1 mV, and the second solve must agree with it within 1 mV at every node,
+else the run fails naming the deck, the bias and the node. This confirming solve is the one
+exception to the rule that a failed run is never run again with other settings. No point is judged
+by its neighbours' trend: the lobes above are real, and refinement exists to resolve them. The
+clamp levels of the held runs must lie within the rails too.
+
+The check was written for NAND2xp33_R A with B = 1, outputs free, whose committed record of the
+first methods read a least C of 0.034 fF among values above 0.265 fF. That value came from a pin
+bias of 0.321875 V, at which ngspice's operating point held nodes of up to 3.8e41 V and the gate of
+the A device at 0 V, with no warning. The deck then solved by dynamic gmin stepping and put a 0 F
+capacitor on the unloaded output. Over 2,001 biases from 0.30 to 0.35 V, one operating point each,
+two such points came with that capacitor (0.3066 and 0.321875 V) and none without it (runs of the
+deck outside the project's code, 2026-12-20). An unloaded output now carries no element, and the cv
+deck solves by source stepping (Solver options, below). The unit test
+`nand2_at_0_321875_v_fails_by_name` holds the case: that operating point, as ngspice wrote it, fails
+the rails check by name. `tests/methods_ac.rs` runs the cell with the 0 F capacitor on Y
+(`tests/cases/methods/nand2-zero-load.sp`) at that bias through this version's decks, which solve
+it within the rails and confirm it.
+
+### Method 2
+
 Method 2 is the large-signal charge. A ramp at the pin, at each slew of method 3's grid (5, 20, 80
 and 320 ps, 10 to 90 %), runs in a transient whose waveform ngspice saves (`decks/charge.sp`). The
-project's integrator (`methods::charge::integrate`) sums the current into the pin by the trapezoid
-rule from the ramp's start until the pin and every output stay within 0.1 % of VDD of their final
-values, and C = |Q| / VDD for each edge, switching and held. The Miller part is C(switching) -
-C(held). The time step is the calibrated one, and at most a fiftieth of the ramp. ngspice's first
-step after the ramp's corner is short and carries the current of before the corner, so with the
-calibrated 1 ps step the 1 fF capacitor read 0.9920 fF at 5 ps (the capacitor fixture of
-`make check-methods`, run while method 2 was written, 2026-12-20). A transient that has not settled, with a quiet
-tail of at least a quarter of its window, runs again with twice the room after the ramp, three
-times at most, and then fails naming the cell, pin, state, mode, edge and slew.
+project's integrator (`methods::charge::integrate`) sums the current into the pin, less its final
+value, by the trapezoid rule from the ramp's start until the pin and every output stay within 0.1 %
+of VDD of their final values and the current stays within 0.1 % of its peak of its final value. C =
+|Q| / VDD for each edge, switching and held. The final value is the current at the end of the
+transient. The kit's models carry gate tunnelling (`igcmod = 1`), so a pin at rest draws a DC
+current that is no capacitance, and it is taken off over the whole window.
 
-The cv, levels and charge decks set `noopiter` and `rshunt`. Without them, ngspice's first Newton
-solve of INVx1_R at a bias of 0.45 V gave an output of 3e14 V with no warning (a sweep of the cv
-deck over 141 biases, 2026-12-20). With `noopiter` alone, gmin stepping met a singular matrix on
-an AOI221xp5_R gate node, which fails the run (`make lib`, 2026-12-20 11:38 UTC). Both together
-ran clean on that deck and over 281 biases of INVx1_R, where `rshunt` moved C by 9 parts per
-million at most (runs of the decks outside the project's code, 2026-12-20).
+The wait for the current matters on the fast ramps. The pin's own wiring inside the cell (the PM_
+RC network) still carries charge when the pin and the outputs have settled, and with the voltages
+alone deciding, the held values at 5 ps read up to 1.8 % below those at 320 ps (XNOR2xp5 B with A
+= 1, rising edge, in the committed records of the first methods). The time step is the calibrated
+one, and at most a fiftieth of the ramp. ngspice's first step after the ramp's corner
+is short and carries the current of before the corner, so with the calibrated 1 ps step the 1 fF
+capacitor read 0.9920 fF at 5 ps (the capacitor fixture of `make check-methods`, run while method
+2 was written, 2026-12-20). A transient runs 100 ps, the cell's `settle_ps_per_ff` times the load
+and half a ramp past its ramp. One that has not settled, with a quiet tail of at least a quarter
+of its window, runs again with twice the room after the ramp, three times at most, and then fails
+naming the cell, pin, state, mode, edge and slew.
+
+The Miller part is C(switching) - C(held). It can be below zero where an output moves with the pin,
+so that clamping it puts charge on the pin that switching never does. On XNOR2xp5 B with A = 1, Y
+follows B: held, Y stays at VDD while B falls, so NM7 inverts and draws its channel charge, which
+it never draws switching, where Y falls with B (ledger-farad: architecture, section 5.7, from decks
+written apart from the project's code). The falling edge's Miller part there is below zero at every
+slew, and the rising edge's above.
+
+### Solver options
+
+The levels and charge decks set `noopiter` and `rshunt`. Without them, ngspice's first Newton solve
+of INVx1_R at a bias of 0.45 V gave an output of 3e14 V with no warning (a sweep of the cv deck
+over 141 biases, 2026-12-20). With `noopiter` alone, gmin stepping met a singular matrix on an
+AOI221xp5_R gate node, which fails the run (`make lib`, 2026-12-20 11:38 UTC). Both together ran
+clean on that deck and over 281 biases of INVx1_R, where `rshunt` moved C by 9 parts per million
+at most (runs of the decks outside the project's code, 2026-12-20).
+
+The cv deck solves each operating point by source stepping (`noopiter gminsteps=0`), and the
+confirm deck by Newton's iteration from the neighbour's `.nodeset` with `reltol` at 1e-4, a tenth of
+the default. The project's method 1 over all eighteen cells (315 curves), run with other options
+in the two decks on 2026-12-20, gave these failures, each of which stops `make lib`:
+
+| cv deck | confirm deck | failures |
+|---|---|---|
+| gmin stepping | gmin stepping | a singular matrix in gmin stepping (AOI221xp5_R A1), and the two solves of AOI221xp5_L A1 at 0.365625 V 1.6 mV apart at Y |
+| source stepping | source stepping | source stepping from the nodeset failed (XNOR2xp5_SL A) |
+| source stepping | gmin stepping | a gate node of AOI221xp5_R tied to VDD solved to 0.6953 V (A2 at 0.34375 V) |
+| source stepping | Newton | the two solves of AOI221xp5_L C at 0.315625 V 1.09 mV apart at a node of NM0 near 0.61 V |
+| source stepping, `reltol` 1e-4 | Newton, `reltol` 1e-4 | source stepping failed (AOI221xp5_R C, XNOR2xp5_R B) |
+| source stepping | Newton, `reltol` 1e-4 | none |
 
 ### Checks of the methods
 
@@ -91,6 +160,7 @@ with its figure and limit.
 | check | compares | limit |
 |---|---|---|
 | method 2 capacitor | a 1 fF capacitor, both edges at 5 and 320 ps | 0.5 % |
+| method 2 leaky capacitor | a 1 fF capacitor in parallel with 1 Gohm, both edges at 5 and 320 ps, each with 200 ps and with 2 ns of room after the ramp | 0.5 % |
 | method 2 junction | a reverse-biased diode, whose charge over the swing follows from the closed form of the junction averaging form K_eq, both edges at 5 and 320 ps | 0.5 % |
 | method 2 edges | C1 to ground and C2 to a node that steps from VDD to 0 only on the pin's rising edge: rise C1 + 2 C2, fall C1 + C2, at 20 ps | 2 % |
 | method 2 Miller | C from the pin to a node driven inverted: switching 2C, held C, Miller C, both edges at 20 ps | 2 % |
@@ -101,8 +171,12 @@ with its figure and limit.
 | Miller above zero | BUFx8 in R, L and SL: the least Miller part over both edges and the four slews | above 0 |
 | inverter pair | two INVx1_R in a row (`tests/cases/methods/invpair.sp`) at 20 ps, both edges: switching against the lone inverter switching, held (Y and the inner node clamped) against the lone inverter held | 1 % |
 | inverter pair held at Y alone | the same pair with Y alone clamped, against the pair switching, since its first stage still switches | 1 % |
+| cv resolved | each curve of method 1 in every committed record, free and held before each edge | resolved |
 
 The fixtures are the subcircuits of `tests/cases/methods/` and `tests/cases/method3/edges.sp`. The
+command reads the committed record of every characterised cell through the merge's reader, so a
+record of another methods version stops it, and so does a record without methods 1 and 2 for each
+sensitizing state of every input pin. The
 command also prints the worked example of the junction capacitance in the lecture notes (EE222
 Lecture 3, the junction capacitance derivation), recomputed from its own formulas beside its
 printed figures. That example gates nothing.
@@ -130,7 +204,8 @@ It prints one line per cell, naming the file it took and why:
     merge: INVx1_ASAP7_75t_R from build/lib/tt/cells/INVx1_ASAP7_75t_R.json (current)
     merge: BUFx8_ASAP7_75t_R from lib/tt/cells/BUFx8_ASAP7_75t_R.json (build/lib/tt/cells/BUFx8_ASAP7_75t_R.json does not exist)
 
-A committed record stamped with another written-value rule stops the merge: run `make lib`.
+A committed record stamped with another written-value rule, or with methods 1 and 2 of another
+version (`methods_version`), stops the merge with the file and both versions: run `make lib`.
 With all eighteen built records current, `make merge` took 39 s on this machine, nearly all of
 it making the cells again from the cache (2026-12-20, after a full `ledger-farad lib --flavour
 all`).
@@ -261,54 +336,56 @@ fan-out of 16 INVx1 pins is up to 30.4 % short of SPICE.
 
 ### Methods 1, 2 and 3 beside the shipped values
 
-Pin A of NAND2xp33 (B = 1) and of INVx1, in fF, from the committed records, which
-`ledger-farad --jobs 6 lib --flavour all` made on 2026-12-20 (11:41 to 12:13 UTC, 32 minutes on
-six slots, tables and method 3 included). Each pair is rise / fall. Method 2 spans the four slews
-of the grid, and method 3 is the written value. The shipped values are the kit's TT Liberty.
+Pin A of NAND2xp33 (B = 1) and of INVx1, in fF, from the committed records, which `make lib
+JOBS=7` made on 2026-12-20 (18:17 to 18:41 UTC). Each pair is rise / fall. Method 2 spans the four
+slews of the grid, and method 3 is the written value. The shipped values are the kit's TT Liberty.
 
 | cell, pin (state) | method 1, free | method 1, held | method 2, switching | method 2, held | method 3 | shipped |
 |---|---|---|---|---|---|---|
-| NAND2xp33 R A (B=1) | 0.3321 | 0.2579 / 0.2633 | 0.3322 / 0.3243 to 0.3247 | 0.2571 to 0.2578 / 0.2627 to 0.2631 | 0.2418 / 0.2786 | 0.3367 / 0.3283 |
-| NAND2xp33 L A (B=1) | 0.3449 | 0.2692 / 0.2741 | 0.3443 to 0.3444 / 0.3388 to 0.3394 | 0.2683 to 0.2691 / 0.2735 to 0.2740 | 0.2798 / 0.2899 | 0.3495 / 0.3435 |
-| NAND2xp33 SL A (B=1) | 0.3567 | 0.2808 / 0.2848 | 0.3559 to 0.3560 / 0.3530 to 0.3536 | 0.2799 to 0.2807 / 0.2842 to 0.2847 | 0.3057 / 0.3044 | 0.3616 / 0.3578 |
-| INVx1 R A (-) | 0.6155 | 0.4498 / 0.4481 | 0.6149 / 0.6148 to 0.6149 | 0.4481 to 0.4497 / 0.4465 to 0.4479 | 0.4445 / 0.4466 | 0.6199 / 0.6196 |
-| INVx1 L A (-) | 0.6389 | 0.4722 / 0.4686 | 0.6378 to 0.6380 / 0.6379 to 0.6380 | 0.4703 to 0.4720 / 0.4670 to 0.4684 | 0.4825 / 0.4799 | 0.6429 / 0.6432 |
-| INVx1 SL A (-) | 0.6622 | 0.4954 / 0.4891 | 0.6608 to 0.6610 / 0.6609 to 0.6610 | 0.4935 to 0.4952 / 0.4875 to 0.4890 | 0.5443 / 0.5260 | 0.6670 / 0.6674 |
+| NAND2xp33 R A (B=1) | 0.3321 | 0.2579 / 0.2632 | 0.3322 to 0.3325 / 0.3236 to 0.3258 | 0.2578 to 0.2581 / 0.2631 to 0.2635 | 0.2418 / 0.2786 | 0.3367 / 0.3283 |
+| NAND2xp33 L A (B=1) | 0.3447 | 0.2691 / 0.2741 | 0.3444 to 0.3447 / 0.3385 to 0.3409 | 0.2690 to 0.2694 / 0.2740 to 0.2744 | 0.2798 / 0.2899 | 0.3495 / 0.3435 |
+| NAND2xp33 SL A (B=1) | 0.3562 | 0.2808 / 0.2848 | 0.3560 to 0.3563 / 0.3529 to 0.3549 | 0.2807 to 0.2810 / 0.2847 to 0.2851 | 0.3057 / 0.3044 | 0.3616 / 0.3578 |
+| INVx1 R A (-) | 0.6154 | 0.4498 / 0.4481 | 0.6149 to 0.6155 / 0.6149 to 0.6155 | 0.4497 to 0.4500 / 0.4479 to 0.4482 | 0.4445 / 0.4466 | 0.6199 / 0.6196 |
+| INVx1 L A (-) | 0.6381 | 0.4721 / 0.4686 | 0.6379 to 0.6385 / 0.6379 to 0.6385 | 0.4720 to 0.4723 / 0.4684 to 0.4687 | 0.4825 / 0.4799 | 0.6429 / 0.6432 |
+| INVx1 SL A (-) | 0.6615 | 0.4954 / 0.4891 | 0.6609 to 0.6615 / 0.6609 to 0.6615 | 0.4953 to 0.4956 / 0.4890 to 0.4892 | 0.5443 / 0.5260 | 0.6670 / 0.6674 |
 
-Method 2 switching lies 0.8 to 1.6 % below the shipped value on these pins, and keeps its
+Method 2 switching lies 0.67 to 1.56 % below the shipped value on these pins, and keeps its
 rise-above-fall order on NAND2xp33. Its Miller part (switching less held) is 0.06 to 0.08 fF on
-NAND2xp33 A and 0.17 fF on INVx1 A. The held values of methods 1 and 2 agree within 0.5 %.
+NAND2xp33 A and 0.17 fF on INVx1 A. The held values of methods 1 and 2 agree within 0.11 %.
 
-`make check-methods` (12:23 UTC, after that run) passed 28 of its 30 checks, and the two misses
-stand on `signoff/pending`. Quasi-static agreement, method 2 at 320 ps against method 1's swing
-average, in %:
+`make check-methods` (18:42 UTC, after that run) passed all 346 of its checks, 315 of them the
+curves of method 1 in the records, every one resolved. Quasi-static agreement, method 2 at 320 ps
+against method 1's swing average, in %:
 
 | cell | A rise | A fall | B rise | B fall |
 |---|---|---|---|---|
-| NAND2xp33 R | 0.03 | 2.35 | 0.19 | 0.18 |
-| NAND2xp33 L | 0.16 | 1.75 | 0.20 | 0.19 |
-| NAND2xp33 SL | 0.21 | 1.03 | 0.22 | 0.21 |
-| INVx1 R | 0.09 | 0.09 | | |
-| INVx1 L | 0.18 | 0.15 | | |
-| INVx1 SL | 0.21 | 0.19 | | |
+| NAND2xp33 R | 0.02 | 1.94 | 0.08 | 0.05 |
+| NAND2xp33 L | 0.09 | 1.15 | 0.09 | 0.07 |
+| NAND2xp33 SL | 0.06 | 0.43 | 0.09 | 0.07 |
+| INVx1 R | 0.06 | 0.06 | | |
+| INVx1 L | 0.02 | 0.01 | | |
+| INVx1 SL | 0.08 | 0.07 | | |
 
-NAND2xp33_R A fall misses the 2 % and stands on `signoff/pending` with its figure: after the
-falling edge the stack node between the n-devices is still rising in subthreshold when the pin and
-Y have settled, so method 2 holds less of its charge than method 1's DC path. The inverter pair
-matches the lone inverter within 0.14 %, switching and held. Held at Y alone, it draws 3.85 %
-(rise) and 7.67 % (fall) less than switching, where it should draw the same: the integration ends
-once the pin and Y have settled, and with Y clamped that comes before the inner node has finished
-its swing. This miss stands on `signoff/pending` too.
+NAND2xp33_R A fall comes closest to the 2 %: after the falling edge the stack node between the
+n-devices is still rising in subthreshold when the pin and Y have settled, so method 2 holds less
+of its charge than method 1's DC path. The inverter pair matches the lone inverter within 0.15 %,
+switching and held, and held at Y alone it draws what it draws switching within 0.02 %. Before the
+window waited for the pin current, the pair held at Y alone drew up to 7.67 % less, since the
+integration ended before its inner node had finished its swing.
 
 The records of the other cells allow the same comparison, which no check makes. It is above 2 %
-on MAJIxp5_R B and C (up to 2.93 %), MAJIxp5_L C (2.14 %) and XNOR2xp5_R B with A = 1 (4.84 %).
-On XNOR2xp5 B with A = 1 the Miller part falls below zero at some slews in every flavour (down to
--0.034 fF in SL): the pin draws less charge switching than held. Why was not examined.
+on MAJIxp5_R B and C (2.44 to 2.72 %), XNOR2xp5_SL B with A = 0 (2.24 %) and XNOR2xp5_L B with A =
+0 (2.03 %). XNOR2xp5_R B with A = 1, at 4.84 % with the first methods, is at 1.70 %: 64 points
+had missed most of its lobe, and its method 1 average of 0.8305 fF was 6.0 % above this version's
+0.7835 fF. On XNOR2xp5 B with A = 1 the
+falling edge's Miller part is below zero at all four slews in every flavour, from -0.0109 to
+-0.0092 fF in R, -0.0226 to -0.0213 fF in L and -0.0361 to -0.0340 fF in SL, for the reason given
+under Method 2, and the rising edge's is above zero.
 
-The fixtures met their closed forms within 0.12 %, and BUFx8's least Miller part is 0.222 fF in
-R, 0.223 fF in L and 0.223 fF in SL. On NAND2xp33_R A with B = 1, method 1 at 1 MHz is within 0.64 % of 100 kHz
-at every bias. Between 10 MHz and 1 GHz, C moves by up to 36.6 % at single biases near the
-switching point and by 6.1 % in the swing average.
+The fixtures met their closed forms within 0.04 %, and BUFx8's least Miller part is 0.222 fF in
+R, 0.223 fF in L and 0.223 fF in SL. On NAND2xp33_R A with B = 1, method 1 at 1 MHz is within
+0.65 % of 100 kHz at every bias. Between 10 MHz and 1 GHz, C moves by up to 36.6 % at single biases
+near the switching point and by 6.0 % in the swing average.
 
 The lecture notes' junction example, recomputed from its formulas, gives phi0 = 0.9713 V (printed
 0.97 V), C_j0 = 2.813e-7 F/cm^2 with q in the formula (printed 2.3e-2 F/cm^2), K_eq = 0.8249 for
@@ -383,3 +460,8 @@ UTC, for part of that time beside a CI run on two other cores). With methods 1 a
 same command took 32 minutes (11:41 to 12:13 UTC). In that run every deck ran again but those of
 NAND2xp33_R and INVx1_R and the driver's capacitor curves, which the cache held, and the
 committed Liberty files came out byte-identical.
+
+With this version's methods 1 and 2, `make lib JOBS=7` took 23.8 minutes on seven slots
+(2026-12-20 18:17 to 18:41 UTC). The cache then held the tables and method 3 of NAND2xp33,
+INVx1, AOI221xp5, XNOR2xp5 and MAJIxp5 in R, and every other deck ran. The committed Liberty files
+came out byte-identical again.

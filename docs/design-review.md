@@ -55,3 +55,21 @@ Three cases found by reading the plan; each was run where a part exists.
 | DR-18 | `make merge` writes every cell's Liberty from its record through the current writer, without simulation; the end-to-end doubled-L fault follows the swap fault's pending rule | `app::merge_all`, `build::model_of`, `build::read_record`; cargo test `build::tests::model_from_record`, `record_missing_or_garbled_fails`, `record_json_puts_number_lists_on_one_line_and_reads_back`; AOI221xp5_R is written, so the end-to-end fault runs with `--release` | built; the swap fault stands on signoff/pending |
 | DR-19 | the bench cache is keyed by content and shared with the clean run; a deck count times seconds per deck kind is estimated before cells are added | the unseen and chain benches use the project's cache (`build/cache`), with the files the signoff header includes hashed into the key; the estimate and the measured minutes stand in the README's budget table | built |
 | DR-20 | a built record is taken only when it was built from the current inputs: a manifest keyed by the cache keys of every deck that made it, with the written-value rule and the writer stamped in each record; a figure may move only where a named bug explains it | `lib` writes `<cell>.manifest.json` beside each built record (the input hashes, the slots of the run and the cache key of every deck); `make merge` takes the built record only when every input hash is current and the cell made again from the cache alone, with a pool that refuses to run a deck (`Pool::replaying`), gives the same deck keys and the same record; it says for each cell which record it took and why; a record of another rule fails. Cargo test `app::tests::current_manifest_is_taken`, `changed_input_makes_the_built_record_stale`, `missing_or_garbled_manifest_is_never_taken`, `committed_record_of_another_rule_fails`; tests/pool_cache.rs `a_replaying_pool_answers_hits_and_fails_on_a_miss`. The clean-clone CI run of 1eb081a (2026-12-20 08:47 to 09:16 UTC) printed the spec figures of the run of 4f97245 | built |
+
+## Third round (ledger-farad: design review, third round)
+
+| id | what the fix asks | covered by | state |
+|---|---|---|---|
+| DR-21 | no check of a bias point against its neighbours' trend, since the lobes of method 1 are real; a point is confirmed by a second solve from another start, a `.nodeset` from the neighbouring bias, within 1 mV at every node, the one named exception to the rule against running a deck again with other settings | `methods::ac::operating_points` (every node within the rails), `ac::start_nodes`, `ac::confirm_deck` (`decks/confirm.sp`) and `ac::check_confirmations`, run on every bias point of every curve by `ac::curves`; cargo test `ac::tests::operating_points_within_the_rails`, `confirming_solves_agree_within_a_millivolt`, `confirm_decks_start_from_the_neighbour`, `garbled_operating_points_fail`, `nand2_at_0_321875_v_fails_by_name`; tests/methods_ac.rs `nand2_case_bias_solves_and_is_confirmed`; README, Operating points of method 1 | built |
+| DR-22 | a methods version in each record, which the merge refuses when it is another; methods 1 and 2 run again on all eighteen cells; both pending rows of `make check-methods` measured again | `methods::METHODS_VERSION` stamped as `methods_version` by `build::characterise`, refused by `app::take_record` for the merge and `make check-methods`; cargo test `app::tests::committed_record_of_another_rule_fails` (a record of methods-1), `build::tests::record_missing_or_garbled_fails` (a record with no stamp); `make lib JOBS=7` of 2026-12-20 18:17 UTC made all eighteen records again with methods-2; `make check-methods` reads every committed record through the merge's reader, and of its two pending rows the quasi-static one now passes at 1.94 % and the inverter pair held at Y alone at 0.02 %, so both left signoff/pending | built |
+
+## Methods 1 and 2 against decks written apart (third round)
+
+Decks written apart from the project's code re-derived methods 1 and 2 on MAJIxp5_R B, XNOR2xp5_R B
+and NAND2xp33_R A, and disagreed with the records in three places.
+
+| part | what the fix asks | covered by | state |
+|---|---|---|---|
+| 1. narrow lobes of method 1 | refine by the integral: split an interval while its trapezoid and midpoint estimates differ by more than 0.05 % of the swing average, down to 10 uV, up to a count a curve; an unresolved curve is a listed miss with its last two averages | `methods::ac::Refiner` (`SPLIT_SHARE`, `LEAST_SPACING_V`, `MAX_POINTS` of 400); cargo test `ac::tests::a_narrow_lobe_of_known_area_integrates_within_a_tenth_of_a_percent`, `a_lobe_narrower_than_the_least_spacing_ends_unresolved`, `a_case_just_past_the_count_limit`, `the_split_share_is_exclusive`, `the_least_spacing_is_inclusive`, `the_room_goes_to_the_largest_difference_in_either_order`; `make check-methods` check cv resolved over every committed record; XNOR2xp5_R B (A = 1), outputs free, averages 0.7835 fF in its record, with a least C of -143.4 fF; unresolved free curves went from 51 of 105 to none of 105 (`make lib` of 2026-12-20 18:17 UTC) | built |
+| 2. an operating point nobody else finds | find the bias and the cause of NAND2xp33_R A's least C of 0.034 fF; check every bias point's operating point | the bias was 0.321875 V, where dynamic gmin stepping returned nodes of up to 3.8e41 V with a 0 F capacitor on the unloaded output; the output now carries no element, the cv deck solves by source stepping, and DR-21's checks hold every point (README, Operating points of method 1 and Solver options) | built |
+| 3. method 2's window | wait for the pin current to fall to its final value within a share of its peak, and take the final DC current off over the whole window | `methods::charge::integrate` (`CURRENT_SHARE` 0.1 %), `charge::RAMP_ROOM`; cargo test `charge::tests::the_final_dc_current_is_taken_off_the_whole_window`, `a_leaky_capacitor_gives_its_c_at_two_windows`, `the_current_share_is_exclusive`, `a_tail_of_the_pin_wiring_is_integrated`; `make check-methods` check method 2 leaky capacitor; held at 5 ps lies within 0.04 % of held at 320 ps on XNOR2xp5_R B and MAJIxp5_R B, and within 0.06 % on every pin-edge of the eighteen records (`make lib` of 2026-12-20 18:17 UTC); the falling edge's Miller part of XNOR2xp5 B with A = 1 is below zero at every slew (README, Method 2) | built |
