@@ -1,5 +1,5 @@
 use super::checks::Finding;
-use super::{Mode, PinCircuit};
+use super::{Mode, PinCircuit, NODE_TOLERANCE_V};
 use crate::deck::{fill, num, read_template, Deck, Expect};
 use crate::pool::Pool;
 use crate::sim::Setup;
@@ -28,9 +28,6 @@ pub const CHECK_FREQUENCIES_HZ: [f64; 5] = [100e3, 1e6, 10e6, 100e6, 1e9];
 pub const FREQUENCY_LIMIT: f64 = 0.01;
 /// Slack on the curve's ends against 0 and VDD.
 const END_SLACK_V: f64 = 1e-9;
-/// How far a node of an operating point may lie outside the rails, and how far the confirming
-/// solve may move it.
-pub const NODE_TOLERANCE_V: f64 = 1e-3;
 
 /// One C(V) sweep: a pin, its circuit state and the AC frequency.
 #[derive(Debug, Clone)]

@@ -1,5 +1,4 @@
-use super::ac::NODE_TOLERANCE_V;
-use super::{Mode, PinCircuit};
+use super::{Mode, PinCircuit, NODE_TOLERANCE_V};
 use crate::cells::{CellDef, Edge};
 use crate::deck::{fill, num, read_template, Deck, Expect};
 use crate::netlist::{gated_by, CellNetlist};

@@ -16,6 +16,10 @@ use std::path::PathBuf;
 /// to what they give for the same cell must bump it.
 pub const METHODS_VERSION: &str = "methods-2";
 
+/// How far a node of an operating point may lie outside the rails, and how far method 1's
+/// confirming solve may move it.
+pub const NODE_TOLERANCE_V: f64 = 1e-3;
+
 /// The circuit around a pin under methods 1 and 2. Every port p other than VDD and VSS is the
 /// deck's net `n_p`; the deck drives the pin itself.
 #[derive(Debug, Clone, PartialEq)]
