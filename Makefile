@@ -48,7 +48,8 @@ check-netlist: bin
 	$(LF) check-netlist
 
 # Methods 1 and 2 against closed forms and fixtures, the junction form, method 1's frequency,
-# method 2 against method 1 on NAND2xp33 and INVx1 in every flavour, and BUFx8's Miller part.
+# method 2 against method 1 on NAND2xp33 and INVx1 in every flavour, BUFx8's Miller part, and
+# every curve of method 1 in the committed records resolved.
 check-methods: bin
 	$(LF) check-methods
 
