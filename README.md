@@ -318,9 +318,10 @@ more, and OpenSTA reports the mapped netlist's paths (`sta/read.tcl`).
 
 ## Results
 
-Figures of the CI run of a fresh clone of commit 32d1ab5 (`taskset -c 0,1 bash .ci/run` with HOME
-unset, 2026-12-20, 18:47 to 19:28 UTC). The runs of cdb610d (12:56 UTC), 4f97245 (06:23 UTC),
-1eb081a (08:47 UTC), b35a4c6 (09:20 UTC) and 689e820 (10:04 UTC) printed the same figures. The unseen rows are ratios to their
+Figures of the CI run of a fresh clone of commit 9a62666 (`taskset -c 0,1 bash .ci/run` with HOME
+unset, 2026-12-20, 19:32 to 20:05 UTC). The runs of 32d1ab5 (18:47 UTC), cdb610d (12:56 UTC),
+4f97245 (06:23 UTC), 1eb081a (08:47 UTC), b35a4c6 (09:20 UTC) and 689e820 (10:04 UTC) printed the
+same figures. The unseen rows are ratios to their
 tolerance, max 1. The chain rows are abs(OpenSTA - SPICE) / SPICE, max 10 %.
 
 | flavour | cells written | worst unseen_cap | chain, max paths | chain, min paths | mapped cells |
@@ -400,19 +401,21 @@ HOME and a cold cargo registry. The plan's estimates are beside them.
 | stage | minutes | plan |
 |---|---|---|
 | cargo build from a cold registry | 2.2 | 5 |
-| make test (cargo test; the method 1, 2 and 3, pool and function tests run ngspice) | 1.7 | 1 |
-| make sample, cold cache (six cells with methods 1 and 2, 2 slots) | 4.9 | 8-12 |
-| make check-methods (fixtures, BUFx8 and the inverter pair from a cold cache, the sample cells from make sample's, the committed records) | 0.8 | under 1 |
-| signoff run whole (spec benches 1377 s, faults 495 s, each other check under 90 s) | 31.3 | 16-20 |
-| whole `.ci/run` | 40.9 | 60 at most |
+| make test (cargo test; the method 1, 2 and 3, pool and function tests run ngspice) | 1.8 | 1 |
+| make sample, cold cache (six cells with methods 1 and 2, 2 slots) | 2.9 | 8-12 |
+| make check-methods (fixtures, BUFx8 and the inverter pair from a cold cache, the sample cells from make sample's, the committed records) | 0.4 | under 1 |
+| signoff run whole (spec benches 1077 s, faults 464 s, each other check under 60 s) | 25.8 | 16-20 |
+| whole `.ci/run` | 33.1 | 60 at most |
 
-The run of cdb610d, before methods 1 and 2 were mended, took 1.6, 1.4, 2.7, 0.3 and 19.4 minutes
-for the same stages, 25.4 in all, with the spec benches at 840 s and the faults at 322 s. Method 1
-now takes one midpoint an interval at least and confirms every operating point, and method 2 waits
-for the pin current, so make sample and the pF fault's copy, which runs make sample again, take
-longer. This change touches no bench code and no deck of the benches. The machine was slower too:
-a NAND2xp33_R deck of method 3 with 12 analyses ran in 1.59 and 1.91 s on one core (19:31 UTC),
-0.13 to 0.16 s an analysis, against 0.058 s an analysis in the table of deck kinds below.
+The run of 32d1ab5, with compiling of this session beside its first stages, took 2.2, 1.7, 4.9,
+0.8 and 31.3 minutes, 40.9 in all (spec benches 1377 s, faults 495 s). The run of cdb610d, before
+methods 1 and 2 were mended, took 1.6, 1.4, 2.7, 0.3 and 19.4 minutes, 25.4 in all (spec benches
+840 s, faults 322 s). Method 1 now takes one midpoint an interval at least and confirms every
+operating point, and method 2 waits for the pin current, so make sample and the pF fault's copy,
+which runs make sample again, take longer. This change touches no bench code and no deck of the
+benches. The machine was slower as well: a NAND2xp33_R deck of method 3 with 12 analyses ran in
+1.59 and 1.91 s on one core (19:31 UTC), 0.13 to 0.16 s an analysis, against 0.058 s an analysis
+in the table of deck kinds below.
 
 The run of 770d450 (12:18 to 12:51 UTC), before the inverter pair, took 2.3, 2.6, 3.8, 0.4 and
 23.6 minutes for the same stages, 32.7 in all, and the run of 689e820, before methods 1 and 2,
