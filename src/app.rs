@@ -464,7 +464,7 @@ pub fn make_record(p: &Project, fk: &FlavourKit, pool: &Pool, def: &CellDef, fl:
 
 /// The circuit of every pin of a cell in each sensitizing state, on a netlist whose cell
 /// subcircuit also has the held inner nodes as ports.
-pub fn cell_circuits(p: &Project, def: &CellDef, full: &str, dut: &CellNetlist) -> Result<Vec<crate::methods::PinCircuit>> {
+fn cell_circuits(p: &Project, def: &CellDef, full: &str, dut: &CellNetlist) -> Result<Vec<crate::methods::PinCircuit>> {
     let nodes = pins::inner_nodes(def, dut)?;
     let (text, subckt, ports) = held::exposed(dut, &nodes)?;
     let netlist = write_netlist(&p.build().join("netlists"), &subckt, &[&text])?;

@@ -127,7 +127,9 @@ pub fn capacitor(pool: &Pool, setup: &Setup, steps: &StepTable, root: &Path) -> 
 }
 
 /// LEAKY_1F (1 fF in parallel with 1 Gohm from A to VSS), both edges at 5 and 320 ps, each in a
-/// window of 200 ps and of 2 ns after the ramp: the resistor's final current is taken off.
+/// window of 200 ps and of 2 ns after the ramp: the pin current settles on the resistor's current,
+/// not on zero. Its charge over the ramp alone is 0.02 % of C at 320 ps, so this fixture does not
+/// tell whether that current is taken off the integral; the integrator's unit tests do.
 pub fn leaky(pool: &Pool, setup: &Setup, steps: &StepTable, root: &Path) -> Result<Finding> {
     let circuit = fixture(root, "methods/leaky.sp", "LEAKY_1F")?;
     let mut jobs = Vec::new();

@@ -94,8 +94,9 @@ impl PinCircuit {
         s.push_str(&format!("xdut {} {}\n", nets.join(" "), self.subckt));
 
         match mode {
-            // An unloaded output gets no element: a 0 F capacitor on NAND2xp33_R's Y turned the
-            // operating point at a pin bias of 0.321875 V into nodes of 4e41 V.
+            // An unloaded output gets no element: under the gmin stepping of the first methods, a
+            // 0 F capacitor on NAND2xp33_R's Y turned the operating point at a pin bias of
+            // 0.321875 V into nodes of 4e41 V.
             Mode::Switching if self.load_ff > 0.0 => {
                 for o in &self.outputs {
                     s.push_str(&format!("cl_{o} n_{o} 0 {}\n", num(self.load_ff * 1e-15)));
