@@ -1,8 +1,8 @@
 use crate::cells::{self, side_states, CellDef, Edge, State, EDGES};
-use crate::methods::delay_match::{method3, MatchContext, PinCase};
+use crate::methods::delay_match::{m3_grid, method3, MatchContext, PinCase};
 use crate::methods::pins::PinMethods;
 use crate::model::{CellModel, InputPin, OutputPin, Sense, Table, Timing};
-use crate::bench::unseen::{ratio, CAP_FF, CAP_PCT};
+use crate::tolerance::{ratio, CAP_FF, CAP_PCT};
 use crate::pool::Pool;
 use crate::sim::{arc_deck, ArcPoint, Setup, Steps};
 use crate::tables::{self, bilinear, centres, insert_sorted, misses, MAX_AXIS_POINTS};
@@ -10,20 +10,6 @@ use anyhow::{anyhow, bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
-
-/// Method 3's grid: driver input slews, and loads as multiples of the unit load.
-pub const M3_SLEWS_PS: [f64; 4] = [5.0, 20.0, 80.0, 320.0];
-pub const M3_LOAD_UNITS: [f64; 3] = [0.5, 2.0, 8.0];
-
-pub fn m3_grid(cell: &CellDef) -> Vec<(f64, f64)> {
-    let mut v = Vec::new();
-    for s in M3_SLEWS_PS {
-        for u in M3_LOAD_UNITS {
-            v.push((s, u * cell.unit_load_ff));
-        }
-    }
-    v
-}
 
 pub const ARC_POINTS_PER_DECK: usize = 48;
 
@@ -749,19 +735,6 @@ pub fn characterise(context: &Characterisation, cell: &CellDef, full: &str, port
     Ok((model, record))
 }
 
-/// Write the netlist file that the decks of a cell include: the cell and its driver.
-pub fn write_netlist(dir: &Path, name: &str, texts: &[&str]) -> Result<PathBuf> {
-    std::fs::create_dir_all(dir)?;
-    let p = dir.join(format!("{name}.sp"));
-    let mut s = format!("* ledger-farad: rewritten kit netlist for {name}\n");
-    for t in texts {
-        s.push_str(t);
-        s.push('\n');
-    }
-    crate::app::write_file(&p, &s)?;
-    Ok(p)
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -1105,18 +1078,5 @@ mod tests {
             assert!(lib.contains(&format!("      rise_capacitance : {};\n", writer::fmt_sig(rise))), "{lib}");
             assert!(lib.contains(&format!("      fall_capacitance : {};\n", writer::fmt_sig(fall))), "{lib}");
         }
-    }
-
-    #[test]
-    fn m3_grid_shape() {
-        let c = crate::cells::parse_cells(
-            "[[cell]]\nkind='X'\ninputs=['A']\noutputs=[{pin='Y',function='!A'}]\nload_max_ff=32.0\nunit_load_ff=2.0\nsettle_ps_per_ff=60.0\nbuilt=true\n",
-        )
-        .unwrap()
-        .remove(0);
-        let g = m3_grid(&c);
-        assert_eq!(g.len(), 12);
-        assert_eq!(g[0], (5.0, 1.0));
-        assert_eq!(g[11], (320.0, 16.0));
     }
 }

@@ -1,6 +1,9 @@
 use anyhow::{bail, Result};
 use clap::{Parser, Subcommand};
-use ledger_farad::{app, calibrate, kit};
+use ledger_farad::files::write_file;
+use ledger_farad::project::Project;
+use ledger_farad::records::Part;
+use ledger_farad::{commands, kit};
 use std::path::PathBuf;
 use std::process::ExitCode;
 
@@ -33,7 +36,7 @@ enum Cmd {
     Merge,
     /// Rewrite every cell of cells.toml in every flavour and check the rewrite against the kit.
     CheckNetlist,
-    /// Calibrate the time step per slew and print decks/steps.toml.
+    /// Calibrate the time step per slew: writes decks/steps.toml and prints it.
     Calibrate,
     /// The checks of methods 1 and 2 against closed forms, fixtures and each other; exits
     /// non-zero when one misses.
@@ -107,43 +110,32 @@ fn main() -> ExitCode {
     }
 }
 
+/// The project root: the current folder, which must hold cells.toml.
+fn project_root() -> Result<PathBuf> {
+    let root = std::env::current_dir()?;
+    if !root.join("cells.toml").is_file() {
+        bail!("{} holds no cells.toml: run ledger-farad from the project root", root.display());
+    }
+    Ok(root)
+}
+
 fn run() -> Result<()> {
     let cli = Cli::parse();
-    let root = std::env::current_dir()?;
+    let root = project_root()?;
     match cli.cmd {
         Cmd::Lib { cells, flavour, caps_only } => {
-            let p = app::Project::open(&root)?;
-            let kinds: Vec<String> = if cells.is_empty() {
-                p.cells.iter().filter(|c| c.built).map(|c| c.kind.clone()).collect()
-            } else {
-                cell_kinds(cells)?
-            };
-
-            // every kind built, then each flavour under one progress bar
-            for k in &kinds {
-                let def = ledger_farad::cells::find(&p.cells, k)?;
-                if !def.built {
-                    bail!("{k} has built = false in cells.toml");
-                }
-            }
-            let flavour_list = flavours(&flavour)?;
-            let part = if caps_only { app::Part::CapsOnly } else { app::Part::Whole };
-            let progress = ledger_farad::progress::Progress::new(kinds.len() * flavour_list.len());
-            for fl in flavour_list {
-                app::lib(&p, &kinds, fl, cli.jobs, part, &progress)?;
-            }
-            progress.finish();
+            let part = if caps_only { Part::CapsOnly } else { Part::Whole };
+            commands::characterise::run(&Project::open(&root)?, &cell_kinds(cells)?, &flavours(&flavour)?, cli.jobs, part)?;
         }
 
         Cmd::Merge => {
-            let p = app::Project::open(&root)?;
-            for f in app::merge_all(&p)? {
+            for f in commands::merge::run(&Project::open(&root)?)? {
                 println!("{}", f.display());
             }
         }
 
         Cmd::CheckNetlist => {
-            let p = app::Project::open(&root)?;
+            let p = Project::open(&root)?;
             let mut names = Vec::new();
             for c in &p.cells {
                 for fl in kit::FLAVOURS {
@@ -155,36 +147,17 @@ fn run() -> Result<()> {
             println!("check-netlist: {} cells, {n} devices rewritten and equal to the kit lines ({:.1} s)", names.len(), started.elapsed().as_secs_f64());
         }
 
-        Cmd::CheckMethods => {
-            let p = app::Project::open(&root)?;
-            let started = std::time::Instant::now();
-            let findings = app::check_methods(&p, cli.jobs, &mut |line| println!("{line}"))?;
-            let pending = std::fs::read_to_string(root.join("signoff/pending")).map_err(|e| anyhow::anyhow!("reading signoff/pending: {e}"))?;
-            let listed = ledger_farad::methods::checks::listed_checks(&pending);
-            let missed = ledger_farad::methods::checks::unlisted_misses(&findings, &listed)?;
-            let passed = findings.iter().filter(|f| f.pass).count();
-            println!(
-                "check-methods: {passed} of {} checks pass, {} missed and listed in signoff/pending ({:.0} s)",
-                findings.len(),
-                findings.len() - passed - missed.len(),
-                started.elapsed().as_secs_f64()
-            );
-            if !missed.is_empty() {
-                let names: Vec<&str> = missed.iter().map(|f| f.check.as_str()).collect();
-                bail!("check-methods: {} missed and not listed in signoff/pending: {}", missed.len(), names.join("; "));
-            }
-        }
+        Cmd::CheckMethods => commands::check_methods::run(&Project::open(&root)?, cli.jobs)?,
 
         Cmd::Calibrate => {
-            let p = app::Project::open(&root)?;
-            let text = calibrate::run(&p, cli.jobs)?;
-            app::write_file(&PathBuf::from("decks/steps.toml"), &text)?;
+            let text = commands::calibrate::run(&Project::open(&root)?, cli.jobs)?;
+            write_file(&root.join("decks/steps.toml"), &text)?;
             print!("{text}");
         }
 
         Cmd::Bench { which } => match which {
             Bench::Unseen => {
-                let p = app::Project::open(&root)?;
+                let p = Project::open(&root)?;
                 print_figures(&ledger_farad::bench::unseen::run(&root, &p.cells, p.steps()?, cli.jobs)?);
             }
             Bench::Kit => {

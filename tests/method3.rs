@@ -1,5 +1,5 @@
-use ledger_farad::app::{project_setup, shipped_header};
-use ledger_farad::build::write_netlist;
+use ledger_farad::project::{project_setup, shipped_header};
+use ledger_farad::files::write_netlist;
 use ledger_farad::cells::Edge;
 use ledger_farad::methods::delay_match::{self, MatchContext, PinCase, Target};
 use ledger_farad::kit::{cell_name, Flavour, Kit};

@@ -1,4 +1,4 @@
-use ledger_farad::app::{project_setup, shipped_header};
+use ledger_farad::project::{project_setup, shipped_header};
 use ledger_farad::cells::Edge;
 use ledger_farad::kit::{cell_name, Flavour, Kit};
 use ledger_farad::methods::charge::{charges, ChargeJob, EXTENSIONS};

@@ -1,4 +1,4 @@
-use ledger_farad::app::{project_setup, shipped_header};
+use ledger_farad::project::{project_setup, shipped_header};
 use ledger_farad::deck::{fill, num, Deck, Expect};
 use ledger_farad::kit::{Flavour, Kit};
 use ledger_farad::pool::{Pool, Progress, Span};

@@ -1,5 +1,6 @@
 use super::env::{included_files, lib_dir, library_thresholds, merged_lib, work_dir, SignoffEnv};
 use super::fanout::{self, FanoutTiming, FANOUT_DRIVER, FANOUT_RECEIVER};
+use super::stage::{node_edges, pct, result, spice_instance, stage_def, Stage};
 use super::sta::{check_path, parse_chain_sta, parse_chain_sta_sdf, run_script, PathDelay, Paths, StaPoint, CHAIN_DELAYS};
 use super::worst;
 use crate::cells::{self, CellDef, Edge};
@@ -7,24 +8,11 @@ use crate::deck::{fill, num, read_template, Deck, Expect};
 use crate::kit::{self, Flavour, Kit};
 use crate::liberty::reader;
 use crate::measure::Results;
-use crate::netlist::subckt_ports;
 use crate::pool::Pool;
 use crate::sim::{Setup, Thresholds, TD_PS};
-use anyhow::{anyhow, bail, Context, Result};
+use anyhow::{bail, Context, Result};
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
-
-#[derive(Debug, Clone, Copy)]
-pub struct Stage {
-    /// Cell kind of cells.toml, e.g. NAND2xp33.
-    pub kind: &'static str,
-    /// The pin the path enters by.
-    pub input: &'static str,
-    /// The output the path leaves by.
-    pub output: &'static str,
-    /// Every other input and its value (true = VDD): the arc-edge's slowest state.
-    pub side: &'static [(&'static str, bool)],
-}
 
 /// INVx1 -> NAND2xp33 (A; B = 1, its only sensitizing state) -> INVx1 -> NAND2xp33 -> INVx1.
 pub const CHAIN: [Stage; 5] = [
@@ -54,58 +42,6 @@ pub const OUT_PORT: &str = "y";
 /// Bound on the chain's arrival with its own SDF against without (ps): the SDF holds the same
 /// delays, written with six decimals of a ps.
 pub const SDF_TOL_PS: f64 = 0.01;
-
-pub fn stage_def<'a>(cells: &'a [CellDef], st: &Stage) -> Result<&'a CellDef> {
-    let def = cells::find(cells, st.kind)?;
-    if !def.inputs.iter().any(|p| p == st.input) {
-        bail!("chain: {} has no input {}", st.kind, st.input);
-    }
-    if !def.outputs.iter().any(|o| o.pin == st.output) {
-        bail!("chain: {} has no output {}", st.kind, st.output);
-    }
-    let mut want: Vec<&str> = def.inputs.iter().map(|s| s.as_str()).filter(|p| *p != st.input).collect();
-    let mut have: Vec<&str> = st.side.iter().map(|(p, _)| *p).collect();
-    want.sort();
-    have.sort();
-    if want != have {
-        bail!("chain: {} pin {}: side inputs {have:?} must be exactly {want:?}", st.kind, st.input);
-    }
-    Ok(def)
-}
-
-fn side_state(st: &Stage) -> cells::State {
-    st.side.iter().map(|(p, v)| (p.to_string(), *v)).collect()
-}
-
-/// The edge at each node from..=stages.len() (node k is stage k's input, the last node the
-/// chain's output) for an edge `edge` at node `from`. A stage whose output does not follow its
-/// input in the given side state is an error.
-pub fn node_edges(cells: &[CellDef], stages: &[Stage], from: usize, edge: Edge) -> Result<Vec<Edge>> {
-    if from >= stages.len() {
-        bail!("chain: no stage {from}");
-    }
-    let mut out = vec![edge];
-    let mut e = edge;
-    for (k, st) in stages.iter().enumerate().skip(from) {
-        let def = stage_def(cells, st)?;
-        let r = cells::responses(def, st.input, &side_state(st), e)?;
-        let o = r
-            .iter()
-            .find(|r| r.output == st.output)
-            .ok_or_else(|| anyhow!("chain stage {k}: {} has no output {}", st.kind, st.output))?;
-        e = o.edge.ok_or_else(|| {
-            anyhow!(
-                "chain stage {k}: {}.{} holds when {} moves with {}",
-                st.kind,
-                st.output,
-                st.input,
-                cells::state_label(&side_state(st))
-            )
-        })?;
-        out.push(e);
-    }
-    Ok(out)
-}
 
 /// The chain as a Verilog module and the side input ports with their values.
 pub fn chain_verilog(cells: &[CellDef], stages: &[Stage], fl: Flavour) -> Result<(String, Vec<(String, bool)>)> {
@@ -324,54 +260,6 @@ fn stop_ps(slew_ps: f64, span: f64, stages: usize) -> f64 {
     TD_PS + slew_ps / span + SETTLE_PS_PER_STAGE * stages as f64 + SETTLE_TAIL_PS
 }
 
-/// One cell of a bench deck: instance `x<tag>` with the path's input pin on `in_net` and its
-/// output on `out_net`, each side input on a source of its own (`vs<tag>_<pin>` on
-/// `ns<tag>_<pin>`), every other output free (`no<tag>_<pin>`), in the port order of the cell's
-/// `.subckt` line. Returns the instance line and the side sources.
-#[allow(clippy::too_many_arguments)]
-pub fn spice_instance(
-    netlist: &Path,
-    netlist_text: &str,
-    cells: &[CellDef],
-    st: &Stage,
-    fl: Flavour,
-    tag: &str,
-    in_net: &str,
-    out_net: &str,
-) -> Result<(String, String)> {
-    let def = stage_def(cells, st)?;
-    let cell = kit::cell_name(st.kind, fl);
-    let ports = subckt_ports(netlist_text, &cell).with_context(|| format!("in {}", netlist.display()))?;
-    let mut side = String::new();
-    let mut nets = Vec::new();
-    for p in &ports {
-        let net = if p == "VDD" {
-            "n_vdd".to_string()
-        } else if p == "VSS" {
-            "n_vss".to_string()
-        } else if p == st.input {
-            in_net.to_string()
-        } else if p == st.output {
-            out_net.to_string()
-        } else if let Some((_, val)) = st.side.iter().find(|(s, _)| s == p) {
-            let net = format!("ns{tag}_{p}");
-            side.push_str(&format!("vs{tag}_{p} {net} 0 {}\n", if *val { "'vdd'" } else { "0" }));
-            net
-        } else if def.outputs.iter().any(|o| &o.pin == p) {
-            format!("no{tag}_{p}")
-        } else {
-            bail!("{cell}: port {p} of the .subckt line is neither a supply nor a pin of cells.toml");
-        };
-        nets.push(net);
-    }
-    for p in def.inputs.iter().chain(def.outputs.iter().map(|o| &o.pin)) {
-        if !ports.contains(p) {
-            bail!("{cell}: pin {p} is not a port of its .subckt line");
-        }
-    }
-    Ok((format!("x{tag} {} {cell}\n", nets.join(" ")), side))
-}
-
 /// A chain deck from node `from` (stages from.. of the chain; the earlier ones are left out and
 /// the ramp drives node `from`). Result keys per analysis i: d_<i> (node from to the output),
 /// d_<i>_<k> (stage k), t_<i>_<k> (transition at node k), and the echoes.
@@ -493,11 +381,6 @@ pub fn chain_deck(
     Ok(Deck { name: format!("chain {title}"), text, spiceinit: setup.spiceinit.clone(), files, expect, waves: vec![] })
 }
 
-/// A measured value of a bench deck, in s.
-pub fn result(r: &Results, k: &str) -> Result<f64> {
-    r.get(k).copied().ok_or_else(|| anyhow!("chain results lack {k}"))
-}
-
 /// Delays of analysis i of a chain deck from node `from`, in ps. stage_ps and slew_ps hold the
 /// stages and nodes from `from` on.
 pub fn spice_delays(r: &Results, i: usize, from: usize, n: usize) -> Result<ChainDelays> {
@@ -514,14 +397,6 @@ pub fn spice_delays(r: &Results, i: usize, from: usize, n: usize) -> Result<Chai
         bail!("SPICE path delay of analysis {i} is {path_ps} ps");
     }
     Ok(ChainDelays { path_ps, stage_ps, slew_ps })
-}
-
-/// 100 * |sta - spice| / spice.
-pub fn pct(sta: f64, spice: f64) -> Result<f64> {
-    if !(sta.is_finite() && spice.is_finite() && spice > 0.0) {
-        bail!("cannot compare OpenSTA {sta} ps with SPICE {spice} ps");
-    }
-    Ok(100.0 * (sta - spice).abs() / spice)
 }
 
 /// Path delays of one flavour and input edge, in ps.
@@ -634,8 +509,8 @@ pub fn timed_flavours(root: &Path) -> Result<Vec<Flavour>> {
     kinds.push(FANOUT_DRIVER.kind);
     kinds.push(FANOUT_RECEIVER.kind);
     let mut out = Vec::new();
-    for fl in crate::app::merged_flavours(root)? {
-        let merged = crate::app::merged_cells(root, fl)?;
+    for fl in crate::project::merged_flavours(root)? {
+        let merged = crate::project::merged_cells(root, fl)?;
         let lacks: BTreeSet<String> = kinds.iter().map(|k| kit::cell_name(k, fl)).filter(|c| !merged.contains(c)).collect();
         if lacks.is_empty() {
             out.push(fl);
@@ -702,7 +577,7 @@ pub fn run(root: &Path, jobs: usize) -> Result<Vec<(String, f64)>> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::app;
+    use crate::project;
     use crate::netlist::{extract, KitNetlist};
 
     fn cells_toml() -> Vec<CellDef> {
@@ -829,14 +704,6 @@ mod tests {
     }
 
     #[test]
-    fn pct_both_ways_and_garbled() {
-        assert!((pct(110.0, 100.0).unwrap() - 10.0).abs() < 1e-12);
-        assert!((pct(90.0, 100.0).unwrap() - 10.0).abs() < 1e-12);
-        assert!(pct(1.0, 0.0).is_err());
-        assert!(pct(f64::NAN, 1.0).is_err());
-    }
-
-    #[test]
     fn stage_sum_tolerance_just_past() {
         assert!(sum_check(104.99, 100.0, 5.0).is_ok());
         assert!(sum_check(105.01, 100.0, 5.0).is_err());
@@ -958,10 +825,10 @@ mod tests {
             texts.push(extract(&kit_netlist, &kit::cell_name(kind, fl)).unwrap().text);
         }
         let text_refs: Vec<&str> = texts.iter().map(|s| s.as_str()).collect();
-        let netlist = crate::build::write_netlist(&dir, "chain_R", &text_refs).unwrap();
+        let netlist = crate::files::write_netlist(&dir, "chain_R", &text_refs).unwrap();
         let netlist_text = std::fs::read_to_string(&netlist).unwrap();
-        let h = app::shipped_header(&kit, fl, &kit::cell_name("INVx1", fl)).unwrap();
-        let setup = app::project_setup(&kit, &h).unwrap();
+        let h = project::shipped_header(&kit, fl, &kit::cell_name("INVx1", fl)).unwrap();
+        let setup = project::project_setup(&kit, &h).unwrap();
         let pool = Pool::new(&dir, 2).unwrap();
         let n = CHAIN.len();
 

@@ -1,4 +1,4 @@
-use crate::app;
+use crate::project;
 use crate::kit;
 use crate::liberty::header::{self, Header};
 use crate::liberty::reader::Group;
@@ -109,7 +109,7 @@ pub fn library_thresholds(lib: &Path, g: &Group, env: &SignoffEnv) -> Result<Thr
     let h = header::header_of(g).with_context(|| format!("header of {}", lib.display()))?;
     h.check_supported().with_context(|| format!("header of {}", lib.display()))?;
     check_conditions(&h, env.vdd, env.temp).with_context(|| lib.display().to_string())?;
-    Ok(app::thresholds(&h))
+    Ok(project::thresholds(&h))
 }
 
 #[cfg(test)]

@@ -1,4 +1,4 @@
-use super::chain::{node_edges, pct, result, spice_instance, stage_def, Stage};
+use super::stage::{node_edges, pct, result, spice_instance, stage_def, Stage};
 use super::sta::{check_path, parse_fanout_sta, run_script, PathDelay, StaPoint};
 use super::worst;
 use crate::cells::{self, CellDef, Edge};

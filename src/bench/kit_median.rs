@@ -1,6 +1,6 @@
 use super::env::{env_var, lib_dir, merged_lib};
 use super::library::{same_cells, written_pins};
-use crate::app::{merged_cells, merged_flavours};
+use crate::project::{merged_cells, merged_flavours};
 use crate::kit::Kit;
 use crate::liberty::{header, reader};
 use anyhow::{anyhow, bail, Result};

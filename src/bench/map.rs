@@ -1,7 +1,7 @@
 use super::env::{env_var, lib_dir, merged_lib, work_dir};
 use super::library::cell_names;
 use super::sta::{parse_read_sta, run_script};
-use crate::app::{merged_cells, merged_flavours};
+use crate::project::{merged_cells, merged_flavours};
 use crate::deck::fill;
 use crate::kit::{self, Flavour};
 use crate::liberty::reader;

@@ -5,6 +5,7 @@ pub mod kit_median;
 pub mod library;
 pub mod map;
 pub mod sta;
+pub mod stage;
 pub mod unseen;
 
 use anyhow::Result;

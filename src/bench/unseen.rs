@@ -1,8 +1,9 @@
 use super::env::{included_files, lib_dir, library_thresholds, merged_lib, SignoffEnv};
 use super::library::{same_cells, written_pins, WrittenPin};
 use super::worst;
-use crate::app::{merged_cells, merged_flavours, DRIVER_KIND};
-use crate::build::m3_grid;
+use crate::project::{merged_cells, merged_flavours, DRIVER_KIND};
+use crate::methods::delay_match::m3_grid;
+use crate::tolerance::{ratio, CAP_FF, CAP_PCT, DELAY_PCT, DELAY_PS};
 use crate::cells::{self, CellDef, Edge, EDGES};
 use crate::kit::{cell_name, kind_of, Kit};
 use crate::liberty::reader;
@@ -17,17 +18,6 @@ use std::path::Path;
 /// Unseen points (s ps, load as a multiple of the unit load): off the grid in both axes, two
 /// inside the grid's span and one in its last interval (slew 80-320 ps, load 2-8 units).
 pub const UNSEEN: [(f64, f64); 3] = [(10.0, 1.0), (40.0, 3.0), (200.0, 5.0)];
-
-/// Tolerances of the rows.
-pub const CAP_PCT: f64 = 5.0;
-pub const CAP_FF: f64 = 0.05;
-pub const DELAY_PCT: f64 = 5.0;
-pub const DELAY_PS: f64 = 2.0;
-
-/// abs(a - b) over max(pct % of the reference, floor).
-pub fn ratio(a: f64, b: f64, reference: f64, pct: f64, floor: f64) -> f64 {
-    (a - b).abs() / (pct / 100.0 * reference.abs()).max(floor)
-}
 
 /// Excess of x outside [lo, hi], 0 inside.
 pub fn excess(x: f64, lo: f64, hi: f64) -> f64 {
@@ -261,20 +251,6 @@ fn written_delays(context: &MatchContext, w: &[(String, Edge, f64, f64)]) -> Res
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    #[test]
-    fn limits_just_past() {
-        // 1 fF: 5 % is 0.05 fF, the floor is 0.05 fF: 0.0501 fF off is just past
-        assert!(ratio(1.0501, 1.0, 1.0, CAP_PCT, CAP_FF) > 1.0);
-        assert!(ratio(1.0499, 1.0, 1.0, CAP_PCT, CAP_FF) < 1.0);
-        // 0.3 fF: the floor 0.05 fF governs
-        assert!(ratio(0.3501, 0.3, 0.3, CAP_PCT, CAP_FF) > 1.0);
-        assert!(ratio(0.3499, 0.3, 0.3, CAP_PCT, CAP_FF) < 1.0);
-        // 20 ps: 2 ps governs; 100 ps: 5 ps governs
-        assert!(ratio(22.01, 20.0, 20.0, DELAY_PCT, DELAY_PS) > 1.0);
-        assert!(ratio(104.99, 100.0, 100.0, DELAY_PCT, DELAY_PS) < 1.0);
-        assert!(ratio(105.01, 100.0, 100.0, DELAY_PCT, DELAY_PS) > 1.0);
-    }
 
     #[test]
     fn excess_both_sides() {

@@ -1,4 +1,4 @@
-use super::checks::Finding;
+use super::findings::Finding;
 use super::{Mode, PinCircuit, NODE_TOLERANCE_V};
 use crate::deck::{fill, num, read_template, Deck, Expect};
 use crate::pool::Pool;
@@ -592,7 +592,7 @@ pub fn write_csv(path: &Path, curve: &Curve) -> Result<()> {
     for (v, c) in curve.bias_v.iter().zip(&curve.cap_ff) {
         s.push_str(&format!("{v},{c}\n"));
     }
-    crate::app::write_file(path, &s)
+    crate::files::write_file(path, &s)
 }
 
 /// Largest relative difference of C at the biases both curves hold, and their count.

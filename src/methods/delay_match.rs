@@ -1,4 +1,4 @@
-use crate::cells::Edge;
+use crate::cells::{CellDef, Edge};
 use crate::deck::{Deck, Expect};
 use crate::measure::Results;
 use crate::pool::Pool;
@@ -8,6 +8,20 @@ use std::cell::Cell;
 use std::collections::BTreeMap;
 use std::fmt;
 use std::path::PathBuf;
+
+/// Method 3's grid: driver input slews, and loads as multiples of the unit load.
+pub const M3_SLEWS_PS: [f64; 4] = [5.0, 20.0, 80.0, 320.0];
+pub const M3_LOAD_UNITS: [f64; 3] = [0.5, 2.0, 8.0];
+
+pub fn m3_grid(cell: &CellDef) -> Vec<(f64, f64)> {
+    let mut v = Vec::new();
+    for s in M3_SLEWS_PS {
+        for u in M3_LOAD_UNITS {
+            v.push((s, u * cell.unit_load_ff));
+        }
+    }
+    v
+}
 
 pub const BRACKET_FF: f64 = 8.0;
 pub const HALVINGS: usize = 15;
@@ -583,6 +597,19 @@ pub fn method3(context: &MatchContext, cases: &[PinCase], points: &[(f64, f64)])
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn m3_grid_shape() {
+        let c = crate::cells::parse_cells(
+            "[[cell]]\nkind='X'\ninputs=['A']\noutputs=[{pin='Y',function='!A'}]\nload_max_ff=32.0\nunit_load_ff=2.0\nsettle_ps_per_ff=60.0\nbuilt=true\n",
+        )
+        .unwrap()
+        .remove(0);
+        let g = m3_grid(&c);
+        assert_eq!(g.len(), 12);
+        assert_eq!(g[0], (5.0, 1.0));
+        assert_eq!(g[11], (320.0, 16.0));
+    }
 
     #[test]
     fn ladder_levels() {

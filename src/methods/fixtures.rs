@@ -1,5 +1,5 @@
 use super::charge::{charges, Charge, ChargeJob};
-use super::checks::Finding;
+use super::findings::Finding;
 use super::junction::k_eq_closed;
 use super::{Mode, PinCircuit};
 use crate::cells::{Edge, EDGES};

@@ -1,4 +1,4 @@
-use super::checks::Finding;
+use super::findings::Finding;
 use anyhow::{bail, Result};
 
 /// Closed form against numeric integration, relative.

@@ -2,6 +2,7 @@ pub mod ac;
 pub mod charge;
 pub mod checks;
 pub mod delay_match;
+pub mod findings;
 pub mod fixtures;
 pub mod held;
 pub mod junction;

@@ -11,7 +11,7 @@ use serde::{Deserialize, Serialize};
 use std::path::{Path, PathBuf};
 
 /// Method 2's slews: the driver slews of method 3's grid, as ramps at the pin.
-pub const CHARGE_SLEWS_PS: [f64; 4] = crate::build::M3_SLEWS_PS;
+pub const CHARGE_SLEWS_PS: [f64; 4] = super::delay_match::M3_SLEWS_PS;
 
 /// The free outputs carry the middle load of method 3's grid, in unit loads.
 pub const LOAD_UNITS: f64 = 2.0;

@@ -1,5 +1,5 @@
-use crate::app::{project_setup, shipped_header, Project, DRIVER_KIND};
-use crate::build::write_netlist;
+use crate::project::{project_setup, shipped_header, Project, DRIVER_KIND};
+use crate::files::write_netlist;
 use crate::cells::EDGES;
 use crate::kit::{cell_name, Flavour};
 use crate::netlist::{extract, KitNetlist};

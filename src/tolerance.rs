@@ -1,0 +1,30 @@
+/// The specification's tolerances: a capacitance within max(5 %, 0.05 fF), a delay within
+/// max(5 %, 2 ps).
+pub const CAP_PCT: f64 = 5.0;
+pub const CAP_FF: f64 = 0.05;
+pub const DELAY_PCT: f64 = 5.0;
+pub const DELAY_PS: f64 = 2.0;
+
+/// abs(a - b) over max(pct % of the reference, floor).
+pub fn ratio(a: f64, b: f64, reference: f64, pct: f64, floor: f64) -> f64 {
+    (a - b).abs() / (pct / 100.0 * reference.abs()).max(floor)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn limits_just_past() {
+        // 1 fF: 5 % is 0.05 fF, the floor is 0.05 fF: 0.0501 fF off is just past
+        assert!(ratio(1.0501, 1.0, 1.0, CAP_PCT, CAP_FF) > 1.0);
+        assert!(ratio(1.0499, 1.0, 1.0, CAP_PCT, CAP_FF) < 1.0);
+        // 0.3 fF: the floor 0.05 fF governs
+        assert!(ratio(0.3501, 0.3, 0.3, CAP_PCT, CAP_FF) > 1.0);
+        assert!(ratio(0.3499, 0.3, 0.3, CAP_PCT, CAP_FF) < 1.0);
+        // 20 ps: 2 ps governs; 100 ps: 5 ps governs
+        assert!(ratio(22.01, 20.0, 20.0, DELAY_PCT, DELAY_PS) > 1.0);
+        assert!(ratio(104.99, 100.0, 100.0, DELAY_PCT, DELAY_PS) < 1.0);
+        assert!(ratio(105.01, 100.0, 100.0, DELAY_PCT, DELAY_PS) > 1.0);
+    }
+}
