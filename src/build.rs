@@ -586,6 +586,7 @@ pub fn model_of(rec: &Record, cell: &CellDef) -> Result<(CellModel, Vec<Written>
         bail!("{}: the record's method 3 grid ({}) is not cells.toml's ({})", rec.cell, grid_text(&rec.m3_grid), grid_text(&grid));
     }
     let (inputs, fits) = input_pins(cell, &rec.m3, &grid).with_context(|| rec.cell.clone())?;
+    same_written(&rec.cell, &rec.written, &fits)?;
     let want: Vec<&str> = cell.outputs.iter().map(|o| o.pin.as_str()).collect();
     let have: Vec<&str> = rec.outputs.iter().map(|o| o.name.as_str()).collect();
     if want != have {
@@ -599,6 +600,37 @@ pub fn model_of(rec: &Record, cell: &CellDef) -> Result<(CellModel, Vec<Written>
         comments: rec.comments.clone(),
     };
     Ok((model, fits))
+}
+
+/// A record's stored written values against those the rule gives from its method 3 rows: every
+/// pin-edge's value, range, worst grid ratio and its point, and the heaviest state at each grid
+/// point. A record edited after it was written, in its rows or in its written values, fails by
+/// cell, pin, edge and both values; nothing is taken from the stored values.
+pub fn same_written(cell: &str, stored: &[Written], rule: &[Written]) -> Result<()> {
+    for w in rule {
+        let at = format!("{cell} pin {} {}", w.pin, w.edge.name());
+        let s = stored
+            .iter()
+            .find(|s| s.pin == w.pin && s.edge == w.edge)
+            .ok_or_else(|| anyhow!("{at}: the record holds no written value; run make lib"))?;
+        let pairs = [
+            ("value_ff", format!("{}", s.value_ff), format!("{}", w.value_ff)),
+            ("range_ff", format!("{:?}", s.range_ff), format!("{:?}", w.range_ff)),
+            ("worst_grid_ratio", format!("{}", s.worst_grid_ratio), format!("{}", w.worst_grid_ratio)),
+            ("worst_grid_point", format!("{:?}", s.worst_grid_point), format!("{:?}", w.worst_grid_point)),
+            ("heaviest_ff", format!("{:?}", s.heaviest_ff), format!("{:?}", w.heaviest_ff)),
+            ("heaviest_states", format!("{:?}", s.heaviest_states), format!("{:?}", w.heaviest_states)),
+        ];
+        for (field, recorded, given) in pairs {
+            if recorded != given {
+                bail!("{at}: the record's {field} is {recorded}, the rule gives {given} from its method 3 rows; the record was edited after it was written");
+            }
+        }
+    }
+    if let Some(s) = stored.iter().find(|s| !rule.iter().any(|w| w.pin == s.pin && w.edge == s.edge)) {
+        bail!("{cell} pin {} {}: the record holds a written value for a pin-edge that cells.toml does not have", s.pin, s.edge.name());
+    }
+    Ok(())
 }
 
 /// A record as JSON, pretty but with each list of numbers on one line: the tables and method 3
@@ -860,6 +892,51 @@ mod tests {
     }
 
     #[test]
+    fn an_edited_record_is_refused_by_cell_pin_edge_and_both_values() {
+        let (rec, c) = record_case();
+        let refused = |edit: &dyn Fn(&mut Record)| -> String {
+            let mut r = rec.clone();
+            edit(&mut r);
+            format!("{:#}", model_of(&r, &c).unwrap_err())
+        };
+
+        // a written value raised by 0.1 fF
+        let e = refused(&|r| r.written[0].value_ff += 0.1);
+        assert!(e.contains("INVx1_nokit pin A rise: the record's value_ff is 0.64") && e.contains("the rule gives 0.54"), "{e}");
+        let e = refused(&|r| r.written[1].value_ff -= 0.1);
+        assert!(e.contains("pin A fall: the record's value_ff is 0.43") && e.contains("gives 0.53"), "{e}");
+
+        // a method 3 row raised by 0.1 fF where it sets the fit, and where it sets only the range
+        let e = refused(&|r| r.m3[0].caps_ff[9] += 0.1);
+        assert!(e.contains("pin A rise: the record's value_ff is 0.54"), "{e}");
+        let e = refused(&|r| r.m3[1].caps_ff[0] -= 0.1);
+        assert!(e.contains("pin A fall: the record's"), "{e}");
+
+        // the range, the worst ratio and its point, the heaviest states
+        let e = refused(&|r| r.written[0].range_ff.1 = 0.62);
+        assert!(e.contains("range_ff is (0.47, 0.62), the rule gives (0.47, 0.61)"), "{e}");
+        assert!(refused(&|r| r.written[1].worst_grid_ratio = 0.9).contains("worst_grid_ratio is 0.9"));
+        assert!(refused(&|r| r.written[1].worst_grid_point = (20.0, 0.5)).contains("worst_grid_point is (20.0, 0.5)"));
+        assert!(refused(&|r| r.written[0].heaviest_states[3] = "B=1".into()).contains("heaviest_states"));
+
+        // a pin-edge missing, or one cells.toml does not have
+        assert!(refused(&|r| { r.written.pop(); }).contains("pin A fall: the record holds no written value"));
+        let e = refused(&|r| {
+            let mut extra = r.written[0].clone();
+            extra.pin = "B".into();
+            r.written.push(extra);
+        });
+        assert!(e.contains("pin B rise: the record holds a written value for a pin-edge that cells.toml does not have"), "{e}");
+    }
+
+    #[test]
+    fn a_record_reads_back_to_the_last_bit() {
+        // serde_json without float_roundtrip reads this value of NAND2xp33_R's record one ulp high
+        let x: f64 = serde_json::from_str("0.24176718901845046").unwrap();
+        assert_eq!(x.to_bits(), 0.24176718901845046f64.to_bits());
+    }
+
+    #[test]
     fn record_json_puts_number_lists_on_one_line_and_reads_back() {
         let (rec, _) = record_case();
         let text = record_json(&rec).unwrap();
@@ -1072,6 +1149,7 @@ mod tests {
         for (rise, fall) in [(low, high), (high, low)] {
             rec.m3[0].caps_ff = vec![rise; 12];
             rec.m3[1].caps_ff = vec![fall; 12];
+            rec.written = input_pins(&c, &rec.m3, &rec.m3_grid).unwrap().1;
             let (m, _) = model_of(&rec, &c).unwrap();
             let lib = writer::write_library("one", &h, &[m], &[]).unwrap();
             assert!(lib.contains("      capacitance : 0.4123457;\n"), "{lib}");

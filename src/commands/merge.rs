@@ -85,7 +85,8 @@ pub fn run(p: &Project) -> Result<Vec<PathBuf>> {
                 }
             }
             let rec = take_record(&from, &full).with_context(|| format!("{full}: {why}"))?;
-            write_file(&p.built_dir().join(format!("{full}.lib")), &cell_liberty(&h, fl, &rec, def)?)?;
+            let liberty = cell_liberty(&h, fl, &rec, def).with_context(|| shown(&p.root, &from))?;
+            write_file(&p.built_dir().join(format!("{full}.lib")), &liberty)?;
             eprintln!("merge: {full} from {} ({why})", shown(&p.root, &from));
         }
 
