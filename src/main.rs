@@ -108,6 +108,7 @@ fn main() -> ExitCode {
 }
 
 fn run() -> Result<()> {
+    ledger_farad::pool::exit_on_signals()?;
     let cli = Cli::parse();
     let root = std::env::current_dir()?;
     match cli.cmd {
