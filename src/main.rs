@@ -120,7 +120,7 @@ fn project_root() -> Result<PathBuf> {
 }
 
 fn run() -> Result<()> {
-    ledger_farad::pool::exit_on_signals()?;
+    ledger_farad::signals::exit_on_signals()?;
     let cli = Cli::parse();
     let root = project_root()?;
     match cli.cmd {
