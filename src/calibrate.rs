@@ -10,6 +10,13 @@ use std::collections::BTreeMap;
 
 pub const LADDER_PS: [f64; 7] = [0.1, 0.2, 0.5, 1.0, 2.0, 5.0, 10.0];
 pub const AGREE_PCT: f64 = 0.3;
+/// Output load of the arc probe, fF.
+pub const CALIBRATION_LOAD_FF: f64 = 2.0;
+
+/// The one point of the arc probe's deck at slew `slew_ps`.
+pub fn arc_point(slew_ps: f64) -> ArcPoint {
+    ArcPoint { slew_ps, load_ff: CALIBRATION_LOAD_FF }
+}
 
 /// The largest step whose run, and every smaller step's, agrees with the reference (index 0).
 /// `deviations[k]` is the worst deviation (%) of step k against the reference.
@@ -81,7 +88,7 @@ pub fn run(p: &Project, jobs: usize) -> Result<String> {
                             e,
                             &[("Y".to_string(), e.other())],
                             &["Y".to_string()],
-                            &[ArcPoint { slew_ps: *s, load_ff: 2.0 }],
+                            &[arc_point(*s)],
                             settle_ps_per_ff,
                         )?
                     } else {
@@ -127,6 +134,12 @@ mod tests {
         assert_eq!(choose(&[0.0, 0.3, 0.3]), 2);
         assert_eq!(choose(&[0.0, 0.3, 0.3 * (1.0 + 1e-9)]), 1);
         assert_eq!(choose(&[0.0]), 0);
+    }
+
+    #[test]
+    fn arc_probe_loads_2_ff() {
+        let p = arc_point(40.0);
+        assert_eq!((p.slew_ps, p.load_ff), (40.0, 2.0));
     }
 
     #[test]

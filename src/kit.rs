@@ -234,6 +234,17 @@ mod tests {
     }
 
     #[test]
+    fn lef_area_skips_the_site_size() {
+        let lef = concat!(
+            "SITE asap7sc7p5t\n  CLASS CORE ;\n  SIZE 0.054 BY 0.270 ;\nEND asap7sc7p5t\n\n",
+            "MACRO A_ASAP7_75t_R\n  SIZE 0.216 BY 0.27 ;\nEND A_ASAP7_75t_R\nMACRO C\nEND C\n"
+        );
+        assert!((lef_area(lef, "A_ASAP7_75t_R").unwrap() - 0.05832).abs() < 1e-12);
+        assert!(lef_area(lef, "C").is_err());
+        assert!(lef_area(lef, "D").is_err());
+    }
+
+    #[test]
     fn missing_env_is_named() {
         let e = env_dir("LEDGER_FARAD_NOKIT_ROOT").unwrap_err().to_string();
         assert!(e.contains("LEDGER_FARAD_NOKIT_ROOT"));

@@ -420,6 +420,13 @@ mod tests {
         assert!(odd.span().is_err());
     }
 
+    #[test]
+    fn stop_time_adds_ramp_tail_and_load_settling() {
+        assert!((stop_ps(20.0, 0.8, 2.0, 60.0) - 255.0).abs() < 1e-9);
+        assert!((stop_ps(20.0, 0.8, 0.0, 60.0) - 135.0).abs() < 1e-9);
+        assert!((stop_ps(40.0, 0.5, 4.0, 30.0) - 310.0).abs() < 1e-9);
+    }
+
     const GOOD: &str = "[arc]\nslew_ps = [5, 20]\nstep_ps = [1, 2]\n[match]\nslew_ps = [5]\nstep_ps = [0.2]\n";
 
     // the steps file `text` in a folder of its own, read back

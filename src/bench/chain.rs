@@ -245,29 +245,29 @@ pub enum SdfMode {
     Read,
 }
 
-/// Run sta/chain.tcl on a library and a chain netlist; returns what it printed.
-pub fn run_sta(root: &Path, lib: &Path, verilog: &Path, case: &[(String, bool)], mode: SdfMode, sdf: &Path) -> Result<String> {
+/// The environment of sta/chain.tcl for a chain netlist, its case and its SDF.
+pub fn sta_vars(verilog: &Path, case: &[(String, bool)], mode: SdfMode, sdf: &Path) -> Vec<(&'static str, String)> {
     let case_list: Vec<String> = case.iter().map(|(p, v)| format!("{p} {}", *v as u8)).collect();
     let mode = match mode {
         SdfMode::Write => "write",
         SdfMode::Read => "read",
     };
-    run_script(
-        root,
-        "chain.tcl",
-        lib,
-        &[
-            ("LF_VERILOG", verilog.display().to_string()),
-            ("LF_TOP", TOP.to_string()),
-            ("LF_INPUT", IN_PORT.to_string()),
-            ("LF_OUTPUT", OUT_PORT.to_string()),
-            ("LF_SLEW_PS", format!("{SLEW_PS}")),
-            ("LF_LOAD_FF", format!("{LOAD_FF}")),
-            ("LF_CASE", case_list.join(" ")),
-            ("LF_SDF_MODE", mode.to_string()),
-            ("LF_SDF", sdf.display().to_string()),
-        ],
-    )
+    vec![
+        ("LF_VERILOG", verilog.display().to_string()),
+        ("LF_TOP", TOP.to_string()),
+        ("LF_INPUT", IN_PORT.to_string()),
+        ("LF_OUTPUT", OUT_PORT.to_string()),
+        ("LF_SLEW_PS", format!("{SLEW_PS}")),
+        ("LF_LOAD_FF", format!("{LOAD_FF}")),
+        ("LF_CASE", case_list.join(" ")),
+        ("LF_SDF_MODE", mode.to_string()),
+        ("LF_SDF", sdf.display().to_string()),
+    ]
+}
+
+/// Run sta/chain.tcl on a library and a chain netlist; returns what it printed.
+pub fn run_sta(root: &Path, lib: &Path, verilog: &Path, case: &[(String, bool)], mode: SdfMode, sdf: &Path) -> Result<String> {
+    run_script(root, "chain.tcl", lib, &sta_vars(verilog, case, mode, sdf))
 }
 
 /// One flavour's chain by OpenSTA: its paths from the Liberty and from the SDF written of them.
@@ -826,6 +826,24 @@ mod tests {
         // no SPICE path, no figure
         assert!(chain_figures(Flavour::R, Edge::Rise, &ChainPaths { spice_ps: 0.0, ..paths(1.0, 1.0) }).is_err());
         assert!(chain_figures(Flavour::R, Edge::Rise, &paths(100.0, f64::NAN)).is_err());
+    }
+
+    #[test]
+    fn deck_and_sta_load_the_chain_with_2_ff() {
+        let c = cells_toml();
+        let netlist_text = ".subckt INVx1_ASAP7_75t_R VSS VDD A Y\n.ends\n.subckt NAND2xp33_ASAP7_75t_R VSS VDD A B Y\n.ends\n";
+        let setup = Setup::project(Path::new("/models/tt.pm"), Path::new("/models/bsimcmg.osdi"), 25.0, 0.7, Thresholds::symmetric(50.0, 10.0, 90.0));
+        let analyses = [Analysis { edge: Edge::Rise, slew_ps: SLEW_PS }, Analysis { edge: Edge::Fall, slew_ps: SLEW_PS }];
+        let deck = chain_deck(&setup, Path::new("/netlists/chain_R.sp"), netlist_text, &c, &CHAIN, Flavour::R, 0, &analyses, STEP_PS).unwrap();
+        let cl: Vec<&str> = deck.text.lines().filter(|l| l.starts_with("cl ")).collect();
+        assert_eq!(cl, ["cl n5 0 2.000000000e-15"]);
+        for i in 0..2 {
+            assert!(deck.expect.contains(&Expect::Echo { key: format!("cl_{i}"), value: 2e-15 }), "{:?}", deck.expect);
+        }
+
+        let vars = sta_vars(Path::new("chain_R.v"), &[("s1_B".to_string(), true)], SdfMode::Write, Path::new("chain_R.sdf"));
+        let load: Vec<&str> = vars.iter().filter(|(k, _)| *k == "LF_LOAD_FF").map(|(_, v)| v.as_str()).collect();
+        assert_eq!(load, ["2"]);
     }
 
     #[test]

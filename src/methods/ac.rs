@@ -1062,4 +1062,10 @@ mod tests {
         let bad = AcJob { frequency_hz: 0.0, ..job };
         assert!(cv_deck(&setup, &bad, &[0.0]).is_err());
     }
+
+    #[test]
+    fn frequency_labels_change_unit_at_each_thousand() {
+        let labels: Vec<String> = [2.5e9, 1e9, 999e6, 1e6, 999e3, 1e3, 999.0].into_iter().map(frequency_label).collect();
+        assert_eq!(labels, ["2.5 GHz", "1 GHz", "999 MHz", "1 MHz", "999 kHz", "1 kHz", "999 Hz"]);
+    }
 }

@@ -323,6 +323,32 @@ mod tests {
     }
 
     #[test]
+    fn pair_findings_pick_the_worst_edge_in_either_order() {
+        let inverter = methods(vec![row(Edge::Fall, 20.0, 0.5, 0.4), row(Edge::Rise, 20.0, 0.6, 0.45)], 0.55);
+        let passes = |measured: [[f64; 3]; 2]| {
+            let [pair, only_y] = pair_findings(&measured, &inverter).unwrap();
+            [pair.pass, only_y.pass]
+        };
+        assert_eq!(passes([[0.6059, 0.4456, 0.6059], [0.4951, 0.4039, 0.4951]]), [true, true]);
+        assert_eq!(passes([[0.5941, 0.4544, 0.5941], [0.5049, 0.3961, 0.5049]]), [true, true]);
+
+        // the pair against the inverter
+        assert_eq!(passes([[0.6061, 0.45, 0.6061], [0.4975, 0.4, 0.4975]]), [false, true]);
+        assert_eq!(passes([[0.597, 0.45, 0.597], [0.5051, 0.4, 0.5051]]), [false, true]);
+        assert_eq!(passes([[0.6, 0.4546, 0.6], [0.5, 0.398, 0.5]]), [false, true]);
+        assert_eq!(passes([[0.6, 0.4478, 0.6], [0.5, 0.3959, 0.5]]), [false, true]);
+
+        // held at Y alone against the pair switching, not the inverter
+        assert_eq!(passes([[0.6, 0.45, 0.5939], [0.5, 0.4, 0.4975]]), [true, false]);
+        assert_eq!(passes([[0.6, 0.45, 0.597], [0.5, 0.4, 0.5051]]), [true, false]);
+        assert_eq!(passes([[0.6054, 0.45, 0.597], [0.5, 0.4, 0.5]]), [true, false]);
+
+        // no edge, or one too many
+        assert!(pair_findings(&[], &inverter).is_err());
+        assert!(pair_findings(&[[0.6, 0.45, 0.6], [0.5, 0.4, 0.5], [0.6, 0.45, 0.6]], &inverter).is_err());
+    }
+
+    #[test]
     fn unresolved_curves_are_named_with_their_last_two_averages() {
         let mut m = methods(vec![], 0.8);
         m.ac_free.resolved = false;
