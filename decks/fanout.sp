@@ -1,9 +1,7 @@
 * ledger-farad fan-out deck: {title}
 {setup}
 .include {netlist}
-* rshunt puts 1 Tohm from every node to ground, as in the arc and match decks. This deck solves
-* without it too, and it moved the R fan-out's measured times by 0.0003 ps at most (the deck run
-* both ways by hand on 2026-12-20 with the project's TT set-up).
+* 1 Tohm from every node to ground
 .options rshunt=1e12
 .param slew=20p vstart=0 vend=0
 vdd n_vdd 0 'vdd'

@@ -101,11 +101,14 @@ fn check_cell(cell: &CellDef, label: &str) -> Result<()> {
     if cell.inputs.is_empty() || cell.outputs.is_empty() {
         bail!("{label}: cell {kind} needs inputs and outputs");
     }
-    if !(cell.settle_ps_per_ff > 0.0) {
-        bail!("{label}: cell {kind}: settle_ps_per_ff must be positive");
+    if !(cell.settle_ps_per_ff.is_finite() && cell.settle_ps_per_ff > 0.0) {
+        bail!("{label}: cell {kind}: settle_ps_per_ff is {}; it must be a finite number above 0", cell.settle_ps_per_ff);
     }
-    if !(cell.load_max_ff > 0.25 && cell.unit_load_ff > 0.0) {
-        bail!("{label}: cell {kind}: load_max_ff must exceed 0.25 and unit_load_ff be positive");
+    if !(cell.load_max_ff.is_finite() && cell.load_max_ff > 0.25) {
+        bail!("{label}: cell {kind}: load_max_ff is {}; it must be a finite number above 0.25 fF", cell.load_max_ff);
+    }
+    if !(cell.unit_load_ff.is_finite() && cell.unit_load_ff > 0.0) {
+        bail!("{label}: cell {kind}: unit_load_ff is {}; it must be a finite number above 0 fF", cell.unit_load_ff);
     }
 
     // pin names once
@@ -651,6 +654,19 @@ mod tests {
         let text = |load: &str| one_cell("'A'", "{ pin = 'Y', function = '!A' }").replace("load_max_ff = 32.0", &format!("load_max_ff = {load}"));
         assert!(parse_cells(&text("0.25")).is_err());
         parse_cells(&text("0.2500001")).unwrap();
+        assert!(parse_cells(&text("inf")).unwrap_err().to_string().contains("load_max_ff is inf"));
+    }
+
+    #[test]
+    fn unit_load_and_settling_are_finite_and_positive_each_named_alone() {
+        let cell = one_cell("'A'", "{ pin = 'Y', function = '!A' }");
+        for bad in ["0.0", "-1.0", "inf", "nan"] {
+            let e = parse_cells(&cell.replace("unit_load_ff = 1.0", &format!("unit_load_ff = {bad}"))).unwrap_err().to_string();
+            assert!(e.contains("unit_load_ff is") && !e.contains("load_max_ff"), "{e}");
+            let e = parse_cells(&cell.replace("settle_ps_per_ff = 60.0", &format!("settle_ps_per_ff = {bad}"))).unwrap_err().to_string();
+            assert!(e.contains("settle_ps_per_ff is"), "{e}");
+        }
+        parse_cells(&cell.replace("unit_load_ff = 1.0", "unit_load_ff = 1e-6")).unwrap();
     }
 
     #[test]

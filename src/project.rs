@@ -144,6 +144,28 @@ mod tests {
     use super::*;
 
     #[test]
+    fn header_vdd_must_equal_nom_voltage_within_a_nanovolt() {
+        let kit = Kit::from_env().unwrap();
+        let shipped = shipped_header(&kit, Flavour::R, &cell_name(DRIVER_KIND, Flavour::R)).unwrap();
+        let with_vdd = |dv: f64| {
+            let mut h = shipped.clone();
+            for (name, v) in h.voltage_map.iter_mut() {
+                if name == "VDD" {
+                    *v = h.nom_voltage + dv;
+                }
+            }
+            project_setup(&kit, &h)
+        };
+        for dv in [0.0, 0.5e-9, -0.5e-9] {
+            assert!(with_vdd(dv).is_ok(), "{dv}");
+        }
+        for dv in [1.5e-9, -1.5e-9] {
+            let e = with_vdd(dv).unwrap_err().to_string();
+            assert!(e.contains("voltage_map VDD") && e.contains("differs from nom_voltage"), "{e}");
+        }
+    }
+
+    #[test]
     fn merged_cells_missing_or_garbled_cells_toml_fails() {
         let root = std::env::temp_dir().join(format!("lf-merged-cells-{}", std::process::id()));
         std::fs::create_dir_all(&root).unwrap();

@@ -46,7 +46,7 @@ pub fn make_record(p: &Project, fk: &FlavourKit, pool: &Pool, def: &CellDef, fl:
     let driver = fk.driver.clone();
     let header = shipped_header(&p.kit, fl, &full)?;
     let setup = project_setup(&p.kit, &header)?;
-    let dut = extract(&fk.netlist, &full)?;
+    let dut = extract(&fk.netlist, &full).with_context(|| format!("cells.toml kind {}", def.kind))?;
     let texts: Vec<&str> = if full == driver { vec![&dut.text] } else { vec![&dut.text, &fk.driver_text] };
     let netlist = write_netlist(&p.build().join("netlists"), &full, &texts)?;
     let driver_netlist = write_netlist(&p.build().join("netlists"), &driver, &[&fk.driver_text])?;

@@ -84,8 +84,8 @@ pub fn run(p: &Project) -> Result<Vec<PathBuf>> {
                     from = committed.clone();
                 }
             }
-            let rec = take_record(&from, &full).with_context(|| format!("{full}: {why}"))?;
-            let liberty = cell_liberty(&h, fl, &rec, def).with_context(|| shown(&p.root, &from))?;
+            let rec = take_record(&from, &full).with_context(|| format!("{full}: the merge cannot take {} (taken since {why})", shown(&p.root, &from)))?;
+            let liberty = cell_liberty(&h, fl, &rec, def).with_context(|| format!("{full}: the merge cannot write the Liberty of {}", shown(&p.root, &from)))?;
             write_file(&p.built_dir().join(format!("{full}.lib")), &liberty)?;
             eprintln!("merge: {full} from {} ({why})", shown(&p.root, &from));
         }

@@ -13,7 +13,6 @@ pub struct OperatingConditions {
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Header {
-    /// The library group's name.
     pub library: String,
     pub delay_model: String,
     /// e.g. "1ps"

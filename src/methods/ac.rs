@@ -112,7 +112,6 @@ impl Refiner {
         Ok(Refiner { vdd, share, least_v, limit, bias_v: vec![], cap_ff: vec![], open: vec![], asked: None, first: true, stuck: 0, averages: vec![] })
     }
 
-    /// The project's refinement.
     pub fn standard(vdd: f64) -> Result<Refiner> {
         Refiner::new(vdd, SPLIT_SHARE, LEAST_SPACING_V, MAX_POINTS)
     }

@@ -66,7 +66,9 @@ on it unless it stands on
 / VDD times the trapezoid integral of C dV), the average before the last round, the least and
 greatest C, the bias of the greatest and the count of points, with the outputs free (nothing on
 them) and held before each edge. The curves are written to
-`build/report/cv/<cell>_<pin>_<state>_<mode>.csv` and never committed.
+`build/report/cv/<cell>_<pin>_<state>_<mode>.csv` and never committed. The state is the side
+inputs' names and levels run together (`A21B10B20C0` for A2 = 1, B1 = 0, B2 = 0, C = 0; `none` for a
+one-input cell), and the mode is `free`, `held_rise` or `held_fall`.
 
 The AC frequency is 1 MHz. At 100 MHz, the stack node of NAND2xp33 A (held by an n-device in
 subthreshold) and the output near the switching point lag the pin and drop out of C. The frequency
@@ -138,6 +140,15 @@ AOI221xp5_R gate node, which fails the run (`make lib`, 2026-12-20 11:38 UTC). B
 clean on that deck and over 281 biases of INVx1_R, where `rshunt` moved C by 9 parts per million
 at most (runs of the decks outside the project's code, 2026-12-20).
 
+The arc and match decks set `rshunt` alone. ngspice-45 finds their operating points without it as
+well, and it moved measured times by 2.3 parts per million at most in an XNOR2xp5_R arc deck and an
+INVx1_SL capacitor deck, each run with and without it outside the project's code (2026-12-20). It
+stays so that the committed records keep the values they were characterised with. The fan-out deck
+sets it too, and it moved the R fan-out's measured times by 0.0003 ps at most. The chain deck leaves
+it out, since 1 Tohm from every node to ground moved the R chain's falling-input path from
+52.0531 ps to 52.0467 ps (both decks run with and without it outside the project's code, with the
+project's TT set-up, 2026-12-20).
+
 The cv deck solves each operating point by source stepping (`noopiter gminsteps=0`), and the
 confirm deck by Newton's iteration from the neighbour's `.nodeset` with `reltol` at 1e-4, a tenth of
 the default. The project's method 1 over all eighteen cells (315 curves), run with other options
@@ -206,9 +217,31 @@ It prints one line per cell, naming the file it took and why:
 
 A committed record stamped with another written-value rule, or with methods 1 and 2 of another
 version (`methods_version`), stops the merge with the file and both versions: run `make lib`.
+The merge also applies the rule to each record's method 3 rows and compares every stored written
+value, range, worst grid ratio and its point, and the heaviest state at each grid point with what
+the rule gives, to the last bit. A record edited after it was written, in a row or in a written
+value, stops the merge with the cell, pin, edge, field and both values. Records are read with
+serde_json's `float_roundtrip`, since without it some numbers read back one unit in the last place
+off.
 With all eighteen built records current, `make merge` took 39 s on this machine, nearly all of
 it making the cells again from the cache (2026-12-20, after a full `ledger-farad lib --flavour
 all`).
+
+## Runs, slots and interruptions
+
+Each ngspice run takes one of `JOBS` slots, flock'd files in the system temp folder's
+`ledger-farad-slots/` that every checkout on the machine shares. A slot's holder writes its pid
+and project folder into the slot file. A pool that finds every slot taken says so once and names
+the holder of the slot it waits for:
+
+    ledger-farad: all 2 ngspice slots in /tmp/ledger-farad-slots are taken; waiting for slot 0 (pid 1234, /work/other)
+
+Every deck runs in a folder of its own under `build/runs/<pid>-<n>/`, removed when the run ends
+well. SIGINT or SIGTERM passes the signal on to the ngspice runs under way, prints that the run
+was interrupted and exits with 128 plus the signal's number (130 for SIGINT). The next run
+removes the run folders of processes that have ended and says how many it removed and of which
+pids. Deck results enter the cache through a temporary name and a rename, so an interrupted run
+never leaves a half entry that a later run reads.
 
 ## Function check
 
@@ -230,7 +263,7 @@ corners and faults of the plan stand on `signoff/pending` too, with their reason
 Two commands, from the project root:
 
     make lib        # the main job: characterise every built cell in R, L and SL, commit-ready
-    make test       # the tests (cargo test)
+    make test       # the tests (cargo test --release --locked)
 
 A long run shows one progress bar on stderr for the whole job: cells done, decks done of decks
 planned so far and cache hits. The bar is drawn only when stderr is a terminal.
@@ -254,18 +287,21 @@ written libraries again and runs the project's benches; its last line is the ver
 
 | command | what |
 |---|---|
-| `make lib [FLAVOUR=R\|L\|SL\|R,L]` | characterise the built cells of `cells.toml` into records in `build/lib/tt/cells/`, merge, copy records and Liberty to `lib/tt/cells/` (committed, generated) |
-| `make sample` | the CI sample: NAND2xp33 and INVx1 in every flavour, from an empty cache, then the merge (the other built kinds from `lib/tt/cells/`) |
+| `make lib [CELLS=K,K] [FLAVOUR=R\|L\|SL\|R,L]` | characterise the built cells of `cells.toml` (or the kinds named) into records in `build/lib/tt/cells/`, merge, copy records and Liberty to `lib/tt/cells/` (committed, generated) |
+| `make sample` | the CI sample: removes `build/cache` and `build/lib/tt/cells`, then characterises NAND2xp33 and INVx1 in every flavour and merges (the other built kinds from `lib/tt/cells/`) |
 | `make caps CELLS=K FLAVOUR=F` | the pin capacitances alone of a built cell, tables kept from its committed record, then the merge |
 | `make merge` | every characterised cell's Liberty from its record (the one in `build/` when current, else the committed one), and `build/lib/tt/ledger_farad_<fl>_tt.lib` per flavour |
 | `make check-netlist` | rewrite every cell of `cells.toml` in every flavour and compare each device with the kit line |
 | `make check-methods` | the checks of methods 1 and 2 (closed forms, fixtures, frequency, quasi-static agreement on NAND2xp33 and INVx1, BUFx8's Miller part, the committed records' curves of method 1 resolved) |
-| `make calibrate` | the time step per slew, written to `decks/steps.toml` |
-| `make test` | `cargo test` |
+| `make calibrate` | the time step per slew; overwrites `decks/steps.toml` and prints it |
+| `make test` | `cargo test --release --locked` |
+| `make` | this list of targets; it runs nothing |
 | `make signoff` | `signoff run signoff/ledger-farad.toml` |
 
 `JOBS=N` sets the ngspice slots, which are shared machine-wide (default 2). `FLAVOUR` takes R, L,
-SL, a list such as R,L, or all (the default); `ledger-farad lib --cells` takes a list of kinds.
+SL, a list such as R,L, or all (the default), and `CELLS` a list of kinds. Only `make lib` and `make
+caps` take them; every other target refuses them rather than run on all cells. Run the tool from
+the project root, the folder that holds `cells.toml`; elsewhere it stops and says so.
 
 ## Layout
 
@@ -273,17 +309,20 @@ SL, a list such as R,L, or all (the default); `ledger-farad lib --cells` takes a
 |---|---|
 | `cells.toml` | the cell kinds, their pins and functions, and the cells left out |
 | `decks/` | SPICE deck templates: `arc.sp` and `arc-point.sp` (tables), `match.sp` and `match-point.sp` (method 3), `cv.sp` and `cv-point.sp` (method 1), `confirm.sp` and `confirm-point.sp` (method 1's confirming solves), `charge.sp` and `charge-point.sp` (method 2), `levels.sp` (the held levels), `function.sp` (function check), `chain.sp` and `fanout.sp` (benches); `steps.toml`, the time step per slew |
-| `src/app.rs` | the `lib` and `merge` commands, records' manifests |
+| `src/main.rs`, `src/commands/` | the command line, and one module a command: `characterise.rs` (`lib`), `merge.rs`, `check_methods.rs`, `calibrate.rs` |
+| `src/records.rs` | records' manifests, staleness, the checks a record passes before the merge takes it, and a record's Liberty |
+| `src/project.rs` | the project's set-up: kit, corner, shipped header and thresholds, the flavour's netlist and LEF, the merged cells |
 | `src/build.rs` | one cell's tables, slowest states, refinement and written capacitance; the record |
 | `src/methods/delay_match.rs` | method 3 |
 | `src/methods/ac.rs`, `charge.rs`, `held.rs`, `pins.rs` | method 1, method 2 and its integrator, the held nodes and levels, both methods over a cell's pins |
-| `src/methods/junction.rs`, `fixtures.rs`, `checks.rs` | the junction averaging form and the lecture example, the fixture checks, the other checks of `make check-methods` |
+| `src/methods/junction.rs`, `fixtures.rs`, `checks.rs`, `findings.rs` | the junction averaging form and the lecture example, the fixture checks, the other checks of `make check-methods`, and a check's finding against `signoff/pending` |
 | `src/function.rs` | the function check |
 | `src/sim.rs`, `src/deck.rs`, `src/measure.rs` | deck filling, set-up and the checks of ngspice's results |
-| `src/pool.rs`, `src/cache.rs`, `src/progress.rs` | the ngspice pool, its content-keyed cache and the progress bar |
+| `src/pool.rs`, `src/cache.rs`, `src/progress.rs`, `src/signals.rs` | the ngspice pool, its content-keyed cache, the progress bar, and the ending on SIGINT or SIGTERM |
+| `src/tolerance.rs`, `src/files.rs` | the specification's tolerances, read by characterisation and benches alike; file writing |
 | `src/netlist/mod.rs`, `src/netlist/check.rs` | the kit netlist rewriter, and the check of its rewrite against the kit lines |
 | `src/liberty/` | the Liberty reader, writer, merge and the shipped header |
-| `src/bench/` | the signoff benches: `unseen.rs`, `kit_median.rs`, `chain.rs`, `fanout.rs`, `map.rs`, with the OpenSTA runner and report parsers (`sta.rs`), the signoff environment (`env.rs`) and the written pins of a library (`library.rs`) |
+| `src/bench/` | the signoff benches: `unseen.rs`, `kit_median.rs`, `chain.rs`, `fanout.rs`, `map.rs`, with the OpenSTA runner and report parsers (`sta.rs`), the stage code that the chain and fan-out share (`stage.rs`), the signoff environment (`env.rs`) and the written pins of a library (`library.rs`) |
 | `sta/`, `synth/` | Tcl for OpenSTA, the Yosys script and design of the map bench |
 | `signoff/` | configuration, the locked limits' copy, the pending list |
 | `lib/tt/cells/` | committed Liberty and records, generated by `make lib` |

@@ -7,7 +7,7 @@ signoff/ledger-farad.toml`, which `.ci/run` runs whole.
 
 | id | what the fix asks | covered by | state |
 |---|---|---|---|
-| DR-1 | consumers read merged libraries built from rebuilt cells, else committed ones | `make merge` (`app::merge_all`); signoff's corner `lib`, the benches, `sta/`, `synth/` read only `build/lib/tt/ledger_farad_<fl>_tt.lib`; fault `ff_written_as_pf` (build `make sample`) is caught by signoff `arcs` | built |
+| DR-1 | consumers read merged libraries built from rebuilt cells, else committed ones | `make merge` (`commands::merge::run`); signoff's corner `lib`, the benches, `sta/`, `synth/` read only `build/lib/tt/ledger_farad_<fl>_tt.lib`; fault `ff_written_as_pf` (build `make sample`) is caught by signoff `arcs` | built |
 | DR-2 | `alterparam` + `reset` only; echoed inputs and last time point checked; failing log lines; an aborting deck is rejected and not cached; two bisections in one deck | decks/*.sp; cargo test `measure::tests::echo_and_last_time_limits`, `measure::tests::log_rules`; tests/pool_cache.rs (aborting deck, not cached); tests/method3.rs (two slews in one deck return both plain capacitors) | built |
 | DR-3 | written rise/fall from method 3 of the heaviest sensitizing state; ranges over every state; unseen_cap and unseen_range rows. Revised rule: at each grid point E(p) is the heaviest sensitizing state's value, and the written value is the c that minimises the worst of abs(c - E(p)) / max(5 % of E(p), 0.05 fF) over the grid; each record keeps E and the worst grid ratio | `build::minimax`, `build::written`, `build::input_pins`; cargo test `build::tests::minimax_extremes_both_orders_by_hand`, `minimax_single_point_and_limit`, `minimax_bad_input_fails`, `heaviest_state_per_point_both_orders_and_range_over_all_states`, `input_pin_takes_each_edge_from_its_own_rows`; signoff spec rows unseen_cap, unseen_range, range_ends | built; the swap fault stands on signoff/pending (no written XNOR2xp5 pin differs beyond tolerance) |
 | DR-4 | one `[[rebuilt]]` entry per sample cell | signoff/ledger-farad.toml, signoff `rebuilt` (6 items) | built |
@@ -19,7 +19,7 @@ signoff/ledger-farad.toml`, which `.ci/run` runs whole.
 | DR-10 | bracket [0, 8 fF] checked at its upper end; no method 2 in a method 3 deck. Since the second round: the driver's delay into a ladder of capacitors sampled once per flavour, slew and edge, inverted by a monotone cubic, confirmed by a run, mended by secant steps | `methods::delay_match::invert` (curve deck per slew and edge on the driver-only netlist, shared by every cell); cargo test `delay_match::tests::curve_*`, `secant_steps_both_orders`, `settles_just_inside_the_tolerance`; tests/method3.rs `invert_matches_bisection` (within 0.001 fF of a 15-halving `bisect` on eight targets, R and SL, both edges, 5 and 320 ps) and `bracket_ends_and_resolution` (8.5 fF fails naming the upper end) | built |
 | DR-11 | INVx1 in the library | cells.toml; `synth/map.ys`; spec row map_foreign_cells, which maps on every flavour whose library holds three cell kinds or more (R, L and SL since the second round) | built; INVx1_SL is left out (signoff/pending), so SL maps on NAND2xp33, AOI221xp5 and BUFx8 |
 | DR-12 | rewrite check in every build and `make check-netlist` | `netlist::check` (src/netlist/check.rs, its own tokenizer, apart from the rewriter), called by `netlist::extract`; fault `doubled_l_aoi221` (command `make check-netlist`); release fault `doubled_l_aoi221_end_to_end` (build `make caps CELLS=AOI221xp5 FLAVOUR=R`, pin capacitances only, caught by spec unseen_cap: 1.46 in the release run of 2026-12-20 05:13 UTC) | built |
-| DR-13 | slots machine-wide by flock; run folders per process; cache key from included files' bytes | `pool.rs` (workers on a rayon thread pool of `--jobs` threads, one ngspice run a thread, a run folder per deck removed when its run ends well), `cache.rs`; tests/pool_cache.rs (changed model byte misses, same model at another path hits, `two_pools_contend_for_one_slot`, `good_runs_leave_no_run_folder`, `a_failed_run_keeps_its_folder`) | built |
+| DR-13 | slots machine-wide by flock; run folders per process; cache key from included files' bytes | `pool.rs` (workers on a rayon thread pool of `--jobs` threads, one ngspice run a thread, a run folder per deck removed when its run ends well), `cache.rs`; tests/pool_cache.rs (changed model byte misses, same model at another path hits, `two_pools_contend_for_one_slot`, `good_runs_leave_no_run_folder`, `a_failed_run_keeps_its_folder`); a pool that waits names the slot's holder once (cargo test `pool::tests::wait_line_names_the_holder`, `a_waiting_pool_names_the_holder_and_then_holds`); the next run clears run folders of ended processes (`pool::tests::stale_run_folders_of_ended_processes_are_cleared`, `run_folder_names`); SIGINT ends a run with status 130 and a line on stderr (`signals.rs`; tests/interrupt.rs `an_interrupted_run_says_so_and_the_next_clears_its_folders`) | built |
 | DR-14 | one run per (pin, state, edge) for every output; per-slew time step calibrated; held runs once per slew | `sim::arc_deck` measures every output of a case; `make calibrate` writes decks/steps.toml (0.3 % against a 0.1 ps run); method 2's held runs are one transient per slew and edge, with no output load | built |
 | DR-15 | C(V) curves to build/report/cv/, never committed | `methods::pins::pin_methods` writes each curve to build/report/cv/ through `methods::ac::write_csv`; the records keep the swing average, the extremes and the bias of the greatest | built |
 
@@ -52,16 +52,17 @@ Three cases found by reading the plan; each was run where a part exists.
 |---|---|---|---|
 | DR-16 | kit_median and the chain never decide which cell is left out | cells.toml `[[left_out]]` holds the five cells that miss unseen_cap, each with its error from the unseen bench with all eighteen characterised cells merged (signoff run --only spec, 2026-12-20 04:48 UTC); kit_median is a spec row over the written pins | built |
 | DR-17 | range_ends proves each range end; the chain also times min paths, which OpenSTA loads with the range's lower end, within 10 % | spec rows range_ends and chain_min (figure `chain_min_worst_pct`); cargo test `bench::chain::tests::opensta_min_path_takes_the_range_lower_end` (on a library whose range ends lie far from the nominal, the min path's stage delay is the table at the lower end, the max path's at the upper end) | built |
-| DR-18 | `make merge` writes every cell's Liberty from its record through the current writer, without simulation; the end-to-end doubled-L fault follows the swap fault's pending rule | `app::merge_all`, `build::model_of`, `build::read_record`; cargo test `build::tests::model_from_record`, `record_missing_or_garbled_fails`, `record_json_puts_number_lists_on_one_line_and_reads_back`; AOI221xp5_R is written, so the end-to-end fault runs with `--release` | built; the swap fault stands on signoff/pending |
+| DR-18 | `make merge` writes every cell's Liberty from its record through the current writer, without simulation; the end-to-end doubled-L fault follows the swap fault's pending rule | `commands::merge::run`, `build::model_of`, `build::read_record`; cargo test `build::tests::model_from_record`, `record_missing_or_garbled_fails`, `record_json_puts_number_lists_on_one_line_and_reads_back`; AOI221xp5_R is written, so the end-to-end fault runs with `--release` | built; the swap fault stands on signoff/pending |
 | DR-19 | the bench cache is keyed by content and shared with the clean run; a deck count times seconds per deck kind is estimated before cells are added | the unseen and chain benches use the project's cache (`build/cache`), with the files the signoff header includes hashed into the key; the estimate and the measured minutes stand in the README's budget table | built |
-| DR-20 | a built record is taken only when it was built from the current inputs: a manifest keyed by the cache keys of every deck that made it, with the written-value rule and the writer stamped in each record; a figure may move only where a named bug explains it | `lib` writes `<cell>.manifest.json` beside each built record (the input hashes, the slots of the run and the cache key of every deck); `make merge` takes the built record only when every input hash is current and the cell made again from the cache alone, with a pool that refuses to run a deck (`Pool::replaying`), gives the same deck keys and the same record; it says for each cell which record it took and why; a record of another rule fails. Cargo test `app::tests::current_manifest_is_taken`, `changed_input_makes_the_built_record_stale`, `missing_or_garbled_manifest_is_never_taken`, `committed_record_of_another_rule_fails`; tests/pool_cache.rs `a_replaying_pool_answers_hits_and_fails_on_a_miss`. The clean-clone CI run of 1eb081a (2026-12-20 08:47 to 09:16 UTC) printed the spec figures of the run of 4f97245 | built |
+| DR-20 | a built record is taken only when it was built from the current inputs: a manifest keyed by the cache keys of every deck that made it, with the written-value rule and the writer stamped in each record; a figure may move only where a named bug explains it | `lib` writes `<cell>.manifest.json` beside each built record (the input hashes, the slots of the run and the cache key of every deck); `make merge` takes the built record only when every input hash is current and the cell made again from the cache alone, with a pool that refuses to run a deck (`Pool::replaying`), gives the same deck keys and the same record; it says for each cell which record it took and why; a record of another rule fails. Cargo test `records::tests::current_manifest_is_taken`, `changed_input_makes_the_built_record_stale`, `missing_or_garbled_manifest_is_never_taken`, `committed_record_of_another_rule_fails`; tests/pool_cache.rs `a_replaying_pool_answers_hits_and_fails_on_a_miss`. The clean-clone CI run of 1eb081a (2026-12-20 08:47 to 09:16 UTC) printed the spec figures of the run of 4f97245 | built |
 
 ## Third round (ledger-farad: design review, third round)
 
 | id | what the fix asks | covered by | state |
 |---|---|---|---|
 | DR-21 | no check of a bias point against its neighbours' trend, since the lobes of method 1 are real; a point is confirmed by a second solve from another start, a `.nodeset` from the neighbouring bias, within 1 mV at every node, the one named exception to the rule against running a deck again with other settings | `methods::ac::operating_points` (every node within the rails), `ac::start_nodes`, `ac::confirm_deck` (`decks/confirm.sp`) and `ac::check_confirmations`, run on every bias point of every curve by `ac::curves`; cargo test `ac::tests::operating_points_within_the_rails`, `confirming_solves_agree_within_a_millivolt`, `confirm_decks_start_from_the_neighbour`, `garbled_operating_points_fail`, `nand2_at_0_321875_v_fails_by_name`; tests/methods_ac.rs `nand2_case_bias_solves_and_is_confirmed`; README, Operating points of method 1 | built |
-| DR-22 | a methods version in each record, which the merge refuses when it is another; methods 1 and 2 run again on all eighteen cells; both pending rows of `make check-methods` measured again | `methods::METHODS_VERSION` stamped as `methods_version` by `build::characterise`, refused by `app::take_record` for the merge and `make check-methods`; cargo test `app::tests::committed_record_of_another_rule_fails` (a record of methods-1), `build::tests::record_missing_or_garbled_fails` (a record with no stamp); `make lib JOBS=7` of 2026-12-20 18:17 UTC made all eighteen records again with methods-2; `make check-methods` reads every committed record through the merge's reader, and of its two pending rows the quasi-static one now passes at 1.94 % and the inverter pair held at Y alone at 0.02 %, so both left signoff/pending | built |
+| DR-22 | a methods version in each record, which the merge refuses when it is another; methods 1 and 2 run again on all eighteen cells; both pending rows of `make check-methods` measured again | `methods::METHODS_VERSION` stamped as `methods_version` by `build::characterise`, refused by `records::take_record` for the merge and `make check-methods`; cargo test `records::tests::committed_record_of_another_rule_fails` (a record of methods-1), `build::tests::record_missing_or_garbled_fails` (a record with no stamp); `make lib JOBS=7` of 2026-12-20 18:17 UTC made all eighteen records again with methods-2; `make check-methods` reads every committed record through the merge's reader, and of its two pending rows the quasi-static one now passes at 1.94 % and the inverter pair held at Y alone at 0.02 %, so both left signoff/pending | built |
+| DR-23 | the merge refuses a committed record whose stored written values differ from what the current rule gives from its method 3 rows, naming the cell, pin, edge and both values | `build::same_written`, called by `build::model_of` on every record the merge writes; cargo test `build::tests::an_edited_record_is_refused_by_cell_pin_edge_and_both_values` (a written value raised by 0.1 fF, a method 3 row raised by 0.1 fF where it sets the fit and where it sets the range, the range, the worst ratio and its point, the heaviest states, a pin-edge missing or extra) and `build::tests::a_record_reads_back_to_the_last_bit` (records are read with serde_json's `float_roundtrip`; without it NAND2xp33_R's value 0.24176718901845046 read one unit in the last place high, and the committed records could not pass the check) | built |
 
 ## Methods 1 and 2 against decks written apart (third round)
 
