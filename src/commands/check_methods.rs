@@ -24,79 +24,88 @@ pub const FREQUENCY_KIND: &str = "NAND2xp33";
 /// example is printed and gates nothing.
 pub fn check_methods(p: &Project, jobs: usize, say: &mut dyn FnMut(&str)) -> Result<Vec<Finding>> {
     let pool = Pool::new(&p.build(), jobs)?;
-    let steps = &p.steps()?.arc;
     let mut findings = Vec::new();
-    let mut note = |f: Finding, say: &mut dyn FnMut(&str)| {
-        say(&format!("check-methods: {} {}: {}", if f.pass { "pass" } else { "MISS" }, f.check, f.detail));
-        findings.push(f);
+    let mut note = |found: Vec<Finding>, say: &mut dyn FnMut(&str)| {
+        for f in &found {
+            say(&format!("check-methods: {} {}: {}", if f.pass { "pass" } else { "MISS" }, f.check, f.detail));
+        }
+        findings.extend(found);
     };
 
-    // fixtures on the RVT corner set-up
-    let header = shipped_header(&p.kit, Flavour::R, &cell_name(DRIVER_KIND, Flavour::R))?;
-    let setup = project_setup(&p.kit, &header)?;
-    for f in [
-        fixtures::capacitor(&pool, &setup, steps, &p.root)?,
-        fixtures::leaky(&pool, &setup, steps, &p.root)?,
-        fixtures::junction(&pool, &setup, steps, &p.root)?,
-        fixtures::edges(&pool, &setup, steps, &p.root)?,
-        fixtures::miller(&pool, &setup, steps, &p.root)?,
-        checks::ac_capacitor(&pool, &setup, &p.root)?,
-        junction::keq_check(),
-    ] {
-        note(f, say);
-    }
+    note(fixture_findings(p, &pool)?, say);
     for line in junction::lecture_example()? {
         say(&format!("check-methods: lecture example (gates nothing): {line}"));
     }
-
-    // cells of every flavour
     for fl in FLAVOURS {
-        let fk = FlavourKit::read(&p.kit, fl)?;
-        for kind in QUASI_STATIC_KINDS.iter().chain([&MILLER_KIND]) {
-            let def = cells::find(&p.cells, kind)?;
-            let full = cell_name(kind, fl);
-            let header = shipped_header(&p.kit, fl, &full)?;
-            let setup = project_setup(&p.kit, &header)?;
-            let dut = extract(&fk.netlist, &full)?;
-            if fl == Flavour::R && *kind == FREQUENCY_KIND {
-                let circuit = cell_circuits(p, def, &full, &dut)?.remove(0);
-                let unloaded = PinCircuit { load_ff: 0.0, ..circuit };
-                note(ac::frequency_check(&pool, &setup, &unloaded)?, say);
-            }
-            let methods = cell_methods(p, &pool, &setup, def, &full, &dut)?;
-            if fl == Flavour::R && *kind == DRIVER_KIND {
-                let pair = inverter_pair(p, &dut, pins::LOAD_UNITS * def.unit_load_ff)?;
-                for f in checks::inverter_pair(&pool, &setup, steps, &pair, &methods[0])? {
-                    note(f, say);
-                }
-            }
-            for m in methods {
-                if *kind == MILLER_KIND {
-                    note(checks::miller_above_zero(&full, &m)?, say);
-                } else {
-                    for f in checks::quasi_static(&full, &m)? {
-                        note(f, say);
-                    }
-                }
+        note(cell_findings(p, &pool, fl)?, say);
+    }
+    note(record_findings(p)?, say);
+    Ok(findings)
+}
+
+/// The fixtures and the junction form, on the RVT corner set-up.
+fn fixture_findings(p: &Project, pool: &Pool) -> Result<Vec<Finding>> {
+    let steps = &p.steps()?.arc;
+    let header = shipped_header(&p.kit, Flavour::R, &cell_name(DRIVER_KIND, Flavour::R))?;
+    let setup = project_setup(&p.kit, &header)?;
+    Ok(vec![
+        fixtures::capacitor(pool, &setup, steps, &p.root)?,
+        fixtures::leaky(pool, &setup, steps, &p.root)?,
+        fixtures::junction(pool, &setup, steps, &p.root)?,
+        fixtures::edges(pool, &setup, steps, &p.root)?,
+        fixtures::miller(pool, &setup, steps, &p.root)?,
+        checks::ac_capacitor(pool, &setup, &p.root)?,
+        junction::keq_check(),
+    ])
+}
+
+/// The checks on cells of one flavour: the quasi-static agreement and BUFx8's Miller part, and
+/// in R method 1's frequency and the inverter pair.
+fn cell_findings(p: &Project, pool: &Pool, fl: Flavour) -> Result<Vec<Finding>> {
+    let steps = &p.steps()?.arc;
+    let fk = FlavourKit::read(&p.kit, fl)?;
+    let mut found = Vec::new();
+    for kind in QUASI_STATIC_KINDS.iter().chain([&MILLER_KIND]) {
+        let def = cells::find(&p.cells, kind)?;
+        let full = cell_name(kind, fl);
+        let header = shipped_header(&p.kit, fl, &full)?;
+        let setup = project_setup(&p.kit, &header)?;
+        let dut = extract(&fk.netlist, &full)?;
+        if fl == Flavour::R && *kind == FREQUENCY_KIND {
+            let circuit = cell_circuits(p, def, &full, &dut)?.remove(0);
+            let unloaded = PinCircuit { load_ff: 0.0, ..circuit };
+            found.push(ac::frequency_check(pool, &setup, &unloaded)?);
+        }
+        let methods = cell_methods(p, pool, &setup, def, &full, &dut)?;
+        if fl == Flavour::R && *kind == DRIVER_KIND {
+            let pair = inverter_pair(p, &dut, pins::LOAD_UNITS * def.unit_load_ff)?;
+            found.extend(checks::inverter_pair(pool, &setup, steps, &pair, &methods[0])?);
+        }
+        for m in methods {
+            if *kind == MILLER_KIND {
+                found.push(checks::miller_above_zero(&full, &m)?);
+            } else {
+                found.extend(checks::quasi_static(&full, &m)?);
             }
         }
     }
+    Ok(found)
+}
 
-    // the records: every sensitizing state measured, every curve of method 1 resolved
+/// The committed records: every sensitizing state measured, every curve of method 1 resolved.
+fn record_findings(p: &Project) -> Result<Vec<Finding>> {
+    let mut found = Vec::new();
     for fl in FLAVOURS {
         for def in p.cells.iter().filter(|c| c.built) {
             let full = cell_name(&def.kind, fl);
             let rec = take_record(&p.committed_dir().join(format!("{full}.json")), &full)?;
             checks::methods_cover(def, &full, &rec.methods)?;
             for m in &rec.methods {
-                for f in checks::curves_resolved(&full, m) {
-                    note(f, say);
-                }
+                found.extend(checks::curves_resolved(&full, m));
             }
         }
     }
-    drop(note);
-    Ok(findings)
+    Ok(found)
 }
 
 /// Pin A of tests/cases/methods/invpair.sp, two of `inverter` in a row, on a netlist that holds
