@@ -13,9 +13,17 @@ pub const AGREE_PCT: f64 = 0.3;
 /// Output load of the arc probe, fF.
 pub const CALIBRATION_LOAD_FF: f64 = 2.0;
 
+/// Capacitor of the match probe, fF.
+pub const CALIBRATION_CAP_FF: f64 = 0.5;
+
 /// The one point of the arc probe's deck at slew `slew_ps`.
 pub fn arc_point(slew_ps: f64) -> ArcPoint {
     ArcPoint { slew_ps, load_ff: CALIBRATION_LOAD_FF }
+}
+
+/// The one point of the match probe's deck at slew `slew_ps`.
+pub fn match_point(slew_ps: f64) -> MatchPoint {
+    MatchPoint { slew_ps, value_ff: CALIBRATION_CAP_FF }
 }
 
 /// The largest step whose run, and every smaller step's, agrees with the reference (index 0).
@@ -92,7 +100,7 @@ pub fn run(p: &Project, jobs: usize) -> Result<String> {
                             settle_ps_per_ff,
                         )?
                     } else {
-                        match_deck(&setup, &table, &netlist, &driver, &MatchLoad::Cap, e, &[MatchPoint { slew_ps: *s, value_ff: 0.5 }])?
+                        match_deck(&setup, &table, &netlist, &driver, &MatchLoad::Cap, e, &[match_point(*s)])?
                     });
                 }
                 let (results, _) = pool.run(&decks)?;
@@ -140,6 +148,12 @@ mod tests {
     fn arc_probe_loads_2_ff() {
         let p = arc_point(40.0);
         assert_eq!((p.slew_ps, p.load_ff), (40.0, 2.0));
+    }
+
+    #[test]
+    fn match_probe_drives_half_a_femtofarad() {
+        let p = match_point(40.0);
+        assert_eq!((p.slew_ps, p.value_ff), (40.0, 0.5));
     }
 
     #[test]
