@@ -357,9 +357,10 @@ more, and OpenSTA reports the mapped netlist's paths (`sta/read.tcl`).
 
 ## Results
 
-Figures of the CI run of a fresh clone of commit 9a62666 (`taskset -c 0,1 bash .ci/run` with HOME
-unset, 2026-12-20, 19:32 to 20:05 UTC). The runs of 32d1ab5 (18:47 UTC), cdb610d (12:56 UTC),
-4f97245 (06:23 UTC), 1eb081a (08:47 UTC), b35a4c6 (09:20 UTC) and 689e820 (10:04 UTC) printed the
+Figures of the CI run of a fresh clone of commit e156145 (`taskset -c 0,1 bash .ci/run` with HOME
+unset, 2026-12-20, 22:26 to 23:06 UTC). The runs of c023714 (21:45 UTC), 9a62666 (19:32 UTC),
+32d1ab5 (18:47 UTC), cdb610d (12:56 UTC), 4f97245 (06:23 UTC), 1eb081a (08:47 UTC), b35a4c6
+(09:20 UTC) and 689e820 (10:04 UTC) printed the
 same figures. The unseen rows are ratios to their
 tolerance, max 1. The chain rows are abs(OpenSTA - SPICE) / SPICE, max 10 %.
 
@@ -440,26 +441,20 @@ HOME and a cold cargo registry. The plan's estimates are beside them.
 | stage | minutes | plan |
 |---|---|---|
 | cargo build from a cold registry | 2.2 | 5 |
-| make test (cargo test; the method 1, 2 and 3, pool and function tests run ngspice) | 1.8 | 1 |
-| make sample, cold cache (six cells with methods 1 and 2, 2 slots) | 2.9 | 8-12 |
-| make check-methods (fixtures, BUFx8 and the inverter pair from a cold cache, the sample cells from make sample's, the committed records) | 0.4 | under 1 |
-| signoff run whole (spec benches 1077 s, faults 464 s, each other check under 60 s) | 25.8 | 16-20 |
-| whole `.ci/run` | 33.1 | 60 at most |
+| make test (cargo test; the method 1, 2 and 3, pool, interrupt and function tests run ngspice) | 2.0 | 1 |
+| make sample, cold cache (six cells with methods 1 and 2, 2 slots) | 4.2 | 8-12 |
+| make check-methods (fixtures, BUFx8 and the inverter pair from a cold cache, the sample cells from make sample's, the committed records) | 0.7 | under 1 |
+| signoff run whole (spec benches 1158 s, faults 436 s, each other check under 70 s) | 26.6 | 16-20 |
+| whole `.ci/run` | 35.7 | 60 at most |
 
-The run of 32d1ab5, with compiling of this session beside its first stages, took 2.2, 1.7, 4.9,
-0.8 and 31.3 minutes, 40.9 in all (spec benches 1377 s, faults 495 s). The run of cdb610d, before
-methods 1 and 2 were mended, took 1.6, 1.4, 2.7, 0.3 and 19.4 minutes, 25.4 in all (spec benches
-840 s, faults 322 s). Method 1 now takes one midpoint an interval at least and confirms every
-operating point, and method 2 waits for the pin current, so make sample and the pF fault's copy,
-which runs make sample again, take longer. This change touches no bench code and no deck of the
-benches. The machine was slower as well: a NAND2xp33_R deck of method 3 with 12 analyses ran in
-1.59 and 1.91 s on one core (19:31 UTC), 0.13 to 0.16 s an analysis, against 0.058 s an analysis
-in the table of deck kinds below.
-
-The run of 770d450 (12:18 to 12:51 UTC), before the inverter pair, took 2.3, 2.6, 3.8, 0.4 and
-23.6 minutes for the same stages, 32.7 in all, and the run of 689e820, before methods 1 and 2,
-32.2 minutes with make sample at 3.2. Times move with the machine's load from run to run, as the
-next paragraph shows.
+These are the figures of the run of e156145 named under Results. The run of c023714 took 2.4,
+2.1, 3.8, 0.7 and 29.1 minutes, 38.1 in all. The run of 9a62666 took 33.1 minutes, and the run of
+cdb610d, before methods 1 and 2 were mended, 25.4. Method 1 now takes one midpoint an interval at
+least and confirms every operating point, and method 2 waits for the pin current, so make sample
+and the pF fault's copy, which runs make sample again, take longer. The machine's load moves the
+times as well: a NAND2xp33_R deck of method 3 with 12 analyses ran in 1.59 and 1.91 s on one core
+(19:31 UTC), 0.13 to 0.16 s an analysis, against 0.058 s an analysis in the table of deck kinds
+below.
 
 The run of 4f97245 did the same simulations in 21.3 minutes (spec benches 812 s, faults 257 s).
 The difference is the machine's: the binaries of 3aeb4c3 and b35a4c6 characterised NAND2xp33_R
