@@ -2,7 +2,7 @@ use crate::cells::{self, side_states, CellDef, Edge, State, EDGES};
 use crate::methods::delay_match::{m3_grid, method3, MatchContext, PinCase};
 use crate::methods::pins::PinMethods;
 use crate::model::{CellModel, InputPin, OutputPin, Sense, Table, Timing};
-use crate::tolerance::{ratio, CAP_FF, CAP_PCT};
+use crate::tolerance::{cap_band, ratio, CAP_FF, CAP_PCT};
 use crate::pool::Pool;
 use crate::sim::{arc_deck, ArcPoint, Setup, Steps};
 use crate::tables::{self, bilinear, centres, insert_sorted, misses, MAX_AXIS_POINTS};
@@ -476,20 +476,19 @@ pub fn minimax(e: &[f64]) -> Result<(f64, f64, usize)> {
     if let Some(x) = e.iter().find(|x| !(x.is_finite() && **x > 0.0)) {
         bail!("method 3 value {x} fF is not a positive number");
     }
-    let weight = |x: f64| (CAP_PCT / 100.0 * x).max(CAP_FF);
 
     // least worst ratio: the widest pair sets it
     let mut t = 0.0f64;
     for a in e {
         for b in e {
             if b > a {
-                t = t.max((b - a) / (weight(*a) + weight(*b)));
+                t = t.max((b - a) / (cap_band(*a) + cap_band(*b)));
             }
         }
     }
 
     // the value where the widest pair's bands meet
-    let c = e.iter().map(|x| x - t * weight(*x)).fold(f64::NEG_INFINITY, f64::max);
+    let c = e.iter().map(|x| x - t * cap_band(*x)).fold(f64::NEG_INFINITY, f64::max);
     let ratios: Vec<f64> = e.iter().map(|x| ratio(c, *x, *x, CAP_PCT, CAP_FF)).collect();
     let k = cells::argmax(&ratios)?;
     Ok((c, ratios[k], k))
@@ -906,11 +905,20 @@ mod tests {
         let e = refused(&|r| r.written[1].value_ff -= 0.1);
         assert!(e.contains("pin A fall: the record's value_ff is 0.43") && e.contains("gives 0.53"), "{e}");
 
-        // a method 3 row raised by 0.1 fF where it sets the fit, and where it sets only the range
+        // a method 3 row raised by 0.1 fF where it sets the fit, or lowered where it sets the least
         let e = refused(&|r| r.m3[0].caps_ff[9] += 0.1);
         assert!(e.contains("pin A rise: the record's value_ff is 0.54"), "{e}");
         let e = refused(&|r| r.m3[1].caps_ff[0] -= 0.1);
-        assert!(e.contains("pin A fall: the record's"), "{e}");
+        assert!(e.contains("pin A fall: the record's value_ff is 0.53"), "{e}");
+
+        // a row of a state that does not sensitize sets the range alone
+        let mut with_other = rec.clone();
+        with_other.m3.push(M3Row { pin: "A".into(), edge: Edge::Rise, state: "X".into(), sensitizing: false, caps_ff: vec![0.5; 12] });
+        with_other.written = input_pins(&c, &with_other.m3, &with_other.m3_grid).unwrap().1;
+        model_of(&with_other, &c).unwrap();
+        with_other.m3[2].caps_ff[0] = 0.4;
+        let e = format!("{:#}", model_of(&with_other, &c).unwrap_err());
+        assert!(e.contains("pin A rise: the record's range_ff is (0.47, 0.61), the rule gives (0.4, 0.61)"), "{e}");
 
         // the range, the worst ratio and its point, the heaviest states
         let e = refused(&|r| r.written[0].range_ff.1 = 0.62);

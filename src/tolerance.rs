@@ -10,6 +10,11 @@ pub fn ratio(a: f64, b: f64, reference: f64, pct: f64, floor: f64) -> f64 {
     (a - b).abs() / (pct / 100.0 * reference.abs()).max(floor)
 }
 
+/// The capacitance band about x fF: max(5 % of x, 0.05 fF).
+pub fn cap_band(x: f64) -> f64 {
+    (CAP_PCT / 100.0 * x).max(CAP_FF)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -26,5 +31,14 @@ mod tests {
         assert!(ratio(22.01, 20.0, 20.0, DELAY_PCT, DELAY_PS) > 1.0);
         assert!(ratio(104.99, 100.0, 100.0, DELAY_PCT, DELAY_PS) < 1.0);
         assert!(ratio(105.01, 100.0, 100.0, DELAY_PCT, DELAY_PS) > 1.0);
+    }
+
+    #[test]
+    fn cap_band_meets_its_floor_at_one_femtofarad() {
+        assert_eq!(cap_band(0.3), 0.05);
+        assert!((cap_band(1.0) - 0.05).abs() < 1e-15);
+        assert!((cap_band(2.0) - 0.1).abs() < 1e-15);
+        assert_eq!(cap_band(0.999), 0.05);
+        assert!(cap_band(1.001) > 0.05);
     }
 }

@@ -3,7 +3,7 @@ use super::library::{same_cells, written_pins, WrittenPin};
 use super::worst;
 use crate::project::{merged_cells, merged_flavours, DRIVER_KIND};
 use crate::methods::delay_match::m3_grid;
-use crate::tolerance::{ratio, CAP_FF, CAP_PCT, DELAY_PCT, DELAY_PS};
+use crate::tolerance::{cap_band, ratio, CAP_FF, CAP_PCT, DELAY_PCT, DELAY_PS};
 use crate::cells::{self, CellDef, Edge, EDGES};
 use crate::kit::{cell_name, kind_of, Kit};
 use crate::liberty::reader;
@@ -32,7 +32,7 @@ pub fn excess(x: f64, lo: f64, hi: f64) -> f64 {
 
 /// A state's method 3 capacitance x (fF) outside a written range, over max(5 % of x, 0.05 fF).
 pub fn range_excess(x: f64, range: (f64, f64)) -> f64 {
-    excess(x, range.0, range.1) / (CAP_PCT / 100.0 * x).max(CAP_FF)
+    excess(x, range.0, range.1) / cap_band(x)
 }
 
 /// The least and the greatest of a list; empty or non-finite fails.
