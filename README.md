@@ -358,7 +358,7 @@ more, and OpenSTA reports the mapped netlist's paths (`sta/read.tcl`).
 ## Results
 
 Figures of the CI run of a fresh clone of commit e156145 (`taskset -c 0,1 bash .ci/run` with HOME
-unset, 2026-12-20, 22:26 to 23:06 UTC). The runs of c023714 (21:45 UTC), 9a62666 (19:32 UTC),
+unset, 2026-12-20, 22:26 to 23:06 UTC). The runs of ef08555 (23:10 and 23:50 UTC), c023714 (21:45 UTC), 9a62666 (19:32 UTC),
 32d1ab5 (18:47 UTC), cdb610d (12:56 UTC), 4f97245 (06:23 UTC), 1eb081a (08:47 UTC), b35a4c6
 (09:20 UTC) and 689e820 (10:04 UTC) printed the
 same figures. The unseen rows are ratios to their
