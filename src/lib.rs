@@ -16,6 +16,7 @@ pub mod pool;
 pub mod progress;
 pub mod project;
 pub mod records;
+pub mod report;
 pub mod signals;
 pub mod sim;
 pub mod tables;
