@@ -5,7 +5,7 @@ FLAVOUR ?= all
 BIN     := target/release/ledger-farad
 LF      := $(BIN) --jobs $(JOBS)
 
-.PHONY: help bin lib sample caps merge check-netlist check-methods calibrate test signoff clean
+.PHONY: help bin lib sample caps merge check-netlist check-methods report calibrate test signoff clean
 
 .DEFAULT_GOAL := help
 
@@ -20,6 +20,7 @@ help:
 	@echo 'make merge          every cell'"'"'s Liberty from its record, then the merged library of each flavour'
 	@echo 'make check-netlist  the rewrite check of every cell of cells.toml'
 	@echo 'make check-methods  the checks of methods 1 and 2'
+	@echo 'make report         reports/pin-capacitance-tt.md and its figures, from the committed records and the driver runs of its part 3'
 	@echo 'make calibrate      the time step per slew; overwrites decks/steps.toml'
 	@echo 'make test           cargo test --release --locked'
 	@echo 'make signoff        signoff run signoff/ledger-farad.toml'
@@ -74,6 +75,12 @@ check-netlist: bin
 check-methods: bin
 	$(refuse_choice)
 	$(LF) check-methods
+
+# The pin capacitance report from the committed records, the shipped Liberty and the driver runs
+# of its part 3; CI writes it again and fails when it differs from the committed one.
+report: bin
+	$(refuse_choice)
+	$(LF) report
 
 # Time step per slew; overwrites decks/steps.toml and prints it.
 calibrate: bin

@@ -32,6 +32,8 @@ pub struct LeftOut {
     pub cell: String,
     pub row: String,
     pub measured: String,
+    /// The run that measured the error: command, date and time.
+    pub run: String,
 }
 
 #[derive(Debug, Deserialize)]
@@ -89,8 +91,8 @@ fn parse_file(text: &str, label: &str) -> Result<CellsFile> {
         if !cell.built {
             bail!("{label}: left_out names {}, whose kind is not built", entry.cell);
         }
-        if entry.row.trim().is_empty() || entry.measured.trim().is_empty() {
-            bail!("{label}: left_out {}: row and measured error are required", entry.cell);
+        if entry.row.trim().is_empty() || entry.measured.trim().is_empty() || entry.run.trim().is_empty() {
+            bail!("{label}: left_out {}: row, measured error and run are required", entry.cell);
         }
     }
     Ok(file)
@@ -755,7 +757,8 @@ mod tests {
             ("garbled.toml", "garbled.toml line 23, column 11: invalid table header"),
             ("left-out-no-kind.toml", "kind NOR2xp33 has no [[cell]]"),
             ("left-out-not-built.toml", "whose kind is not built"),
-            ("left-out-no-row.toml", "row and measured error are required"),
+            ("left-out-no-row.toml", "row, measured error and run are required"),
+            ("left-out-no-run.toml", "row, measured error and run are required"),
             ("left-out-no-measured.toml", "missing field `measured`"),
             ("left-out-twice.toml", "left_out INVx1_ASAP7_75t_SL is named twice, entries 1 and 2"),
             ("left-out-not-asap7.toml", "is not an ASAP7 7.5-track name"),

@@ -41,6 +41,9 @@ enum Cmd {
     /// The checks of methods 1 and 2 against closed forms, fixtures and each other; exits
     /// non-zero when one misses.
     CheckMethods,
+    /// The pin capacitance report: reports/pin-capacitance-tt.md and its figures, from the
+    /// committed records, the shipped Liberty and the driver runs of its part 3.
+    Report,
     /// A signoff bench: prints `name = number` figures; exits non-zero when anything fails.
     Bench {
         #[command(subcommand)]
@@ -149,6 +152,8 @@ fn run() -> Result<()> {
         }
 
         Cmd::CheckMethods => commands::check_methods::run(&Project::open(&root)?, cli.jobs)?,
+
+        Cmd::Report => ledger_farad::report::run(&Project::open(&root)?, cli.jobs)?,
 
         Cmd::Calibrate => {
             let text = commands::calibrate::run(&Project::open(&root)?, cli.jobs)?;

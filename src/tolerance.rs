@@ -1,3 +1,5 @@
+use anyhow::{bail, Result};
+
 /// The specification's tolerances: a capacitance within max(5 %, 0.05 fF), a delay within
 /// max(5 %, 2 ps).
 pub const CAP_PCT: f64 = 5.0;
@@ -15,9 +17,51 @@ pub fn cap_band(x: f64) -> f64 {
     (CAP_PCT / 100.0 * x).max(CAP_FF)
 }
 
+/// Signed error of a value against a reference, in % of the reference.
+pub fn error_pct(value: f64, reference: f64) -> Result<f64> {
+    if !(reference > 0.0 && value.is_finite()) {
+        bail!("cannot compare {value} against a reference of {reference}");
+    }
+    Ok(100.0 * (value - reference) / reference)
+}
+
+/// Median of a list (mean of the two middle values for an even count); errors when empty.
+pub fn median(v: &[f64]) -> Result<f64> {
+    if v.is_empty() {
+        bail!("median of an empty list");
+    }
+    if v.iter().any(|x| !x.is_finite()) {
+        bail!("median: a value is not finite");
+    }
+    let mut s = v.to_vec();
+    s.sort_by(|a, b| a.partial_cmp(b).expect("finite"));
+    let n = s.len();
+    Ok(if n % 2 == 1 { s[n / 2] } else { 0.5 * (s[n / 2 - 1] + s[n / 2]) })
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn kit_error_by_hand() {
+        // INVx1_R A as probed: 0.463 fF written against 0.620 fF shipped is -25.3 %
+        assert!((error_pct(0.463, 0.620).unwrap() + 25.3226).abs() < 1e-3);
+        // the sense: a written value above the shipped one is positive
+        assert!(error_pct(0.7, 0.5).unwrap() > 0.0);
+        assert!(error_pct(0.5, 0.0).is_err());
+        assert!(error_pct(f64::NAN, 0.5).is_err());
+    }
+
+    #[test]
+    fn median_in_any_order() {
+        assert_eq!(median(&[3.0, 1.0, 2.0]).unwrap(), 2.0);
+        assert_eq!(median(&[1.0, 3.0, 2.0]).unwrap(), 2.0);
+        assert_eq!(median(&[4.0, 1.0, 2.0, 3.0]).unwrap(), 2.5);
+        assert_eq!(median(&[1.0, 4.0, 3.0, 2.0]).unwrap(), 2.5);
+        assert!(median(&[]).is_err());
+        assert!(median(&[1.0, f64::NAN]).is_err());
+    }
 
     #[test]
     fn limits_just_past() {

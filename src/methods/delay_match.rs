@@ -408,22 +408,13 @@ pub fn settled(step_ff: f64) -> bool {
     step_ff.abs() < SETTLE_FF
 }
 
-/// The capacitance (fF) whose driver delay equals each target's: the driver's delay curve per
-/// (slew, edge) inverted, each answer confirmed by a run and mended by secant steps.
-pub fn invert(context: &MatchContext, targets: &[Target]) -> Result<Vec<f64>> {
-    for t in targets {
-        // a fast driver into a light pin can cross 50 % before its input does: only a
-        // non-number is refused
-        if !t.delay_s.is_finite() {
-            bail!("method 3: target delay {} s is not a number", t.delay_s);
-        }
-    }
-
-    // delay curves
+/// The driver's delay curve into a capacitor for each (slew ps, edge at the pin), over the rungs,
+/// keyed by the slew's bits and the edge. Shared by every pin, cell and bench of a flavour.
+pub fn delay_curves(context: &MatchContext, pairs: &[(f64, Edge)]) -> Result<BTreeMap<(u64, Edge), Curve>> {
     let ladder = rungs();
     let mut groups: BTreeMap<(u64, Edge), f64> = BTreeMap::new();
-    for t in targets {
-        groups.insert(key(t.slew_ps, t.edge), t.slew_ps);
+    for (slew, edge) in pairs {
+        groups.insert(key(*slew, *edge), *slew);
     }
     let mut decks = Vec::new();
     for (k, slew) in &groups {
@@ -438,6 +429,57 @@ pub fn invert(context: &MatchContext, targets: &[Target]) -> Result<Vec<f64>> {
             .with_context(|| format!("method 3: {} into a capacitor at slew {slew} ps, {}", context.driver, k.1.name()))?;
         curves.insert(*k, curve);
     }
+    Ok(curves)
+}
+
+/// The curve of a (slew ps, edge) pair among `delay_curves`' answer.
+pub fn curve_of(curves: &BTreeMap<(u64, Edge), Curve>, slew_ps: f64, edge: Edge) -> Result<&Curve> {
+    curves.get(&key(slew_ps, edge)).ok_or_else(|| anyhow!("no delay curve at slew {slew_ps} ps, {}", edge.name()))
+}
+
+/// The driver's delay (s) into each capacitor asked, (edge at the pin, slew and capacitor), in the
+/// order asked: decks per edge, each edge's points split among `parts` decks of at most
+/// `MAX_POINTS_PER_DECK`, counted as `kind`.
+pub fn cap_delays(context: &MatchContext, asked: &[(Edge, MatchPoint)], parts: usize, kind: fn(&mut Counts) -> &mut Tally) -> Result<Vec<f64>> {
+    let mut by_edge: BTreeMap<Edge, Vec<usize>> = BTreeMap::new();
+    for (i, (edge, _)) in asked.iter().enumerate() {
+        by_edge.entry(*edge).or_default().push(i);
+    }
+
+    let mut decks = Vec::new();
+    let mut members: Vec<Vec<usize>> = Vec::new();
+    for (edge, indices) in &by_edge {
+        let per = indices.len().div_ceil(parts.max(1)).clamp(1, MAX_POINTS_PER_DECK);
+        for chunk in indices.chunks(per) {
+            let points: Vec<MatchPoint> = chunk.iter().map(|i| asked[*i].1).collect();
+            decks.push(match_deck(context.setup, context.steps, &context.driver_netlist, &context.driver, &MatchLoad::Cap, *edge, &points)?);
+            members.push(chunk.to_vec());
+        }
+    }
+    let results = run_counted(context, &decks, kind)?;
+
+    let mut out = vec![f64::NAN; asked.len()];
+    for (r, indices) in results.iter().zip(&members) {
+        for (j, i) in indices.iter().enumerate() {
+            out[*i] = r[&format!("d_{j}")];
+        }
+    }
+    Ok(out)
+}
+
+/// The capacitance (fF) whose driver delay equals each target's: the driver's delay curve per
+/// (slew, edge) inverted, each answer confirmed by a run and mended by secant steps.
+pub fn invert(context: &MatchContext, targets: &[Target]) -> Result<Vec<f64>> {
+    for t in targets {
+        // a fast driver into a light pin can cross 50 % before its input does: only a
+        // non-number is refused
+        if !t.delay_s.is_finite() {
+            bail!("method 3: target delay {} s is not a number", t.delay_s);
+        }
+    }
+
+    let slew_edges: Vec<(f64, Edge)> = targets.iter().map(|t| (t.slew_ps, t.edge)).collect();
+    let curves = delay_curves(context, &slew_edges)?;
 
     // first guesses
     let mut pairs: Vec<Vec<(f64, f64)>> = Vec::with_capacity(targets.len());
@@ -471,69 +513,53 @@ pub fn invert(context: &MatchContext, targets: &[Target]) -> Result<Vec<f64>> {
     let mut open: Vec<usize> = (0..targets.len()).collect();
     let mut round = 0;
     while !open.is_empty() {
-        let mut by_edge: BTreeMap<Edge, Vec<usize>> = BTreeMap::new();
-        for i in &open {
-            by_edge.entry(targets[*i].edge).or_default().push(*i);
-        }
-
-        let mut decks = Vec::new();
-        let mut members: Vec<Vec<usize>> = Vec::new();
-        for (edge, indices) in &by_edge {
-            let per = indices.len().div_ceil(context.pool.jobs).clamp(1, MAX_POINTS_PER_DECK);
-            for chunk in indices.chunks(per) {
-                let points: Vec<MatchPoint> =
-                    chunk.iter().map(|i| MatchPoint { slew_ps: targets[*i].slew_ps, value_ff: next[*i] }).collect();
-                decks.push(match_deck(context.setup, context.steps, &context.driver_netlist, &context.driver, &MatchLoad::Cap, *edge, &points)?);
-                members.push(chunk.to_vec());
-            }
-        }
-        let results = if round == 0 {
-            run_counted(context, &decks, |c| &mut c.confirmations)?
+        let asked: Vec<(Edge, MatchPoint)> =
+            open.iter().map(|i| (targets[*i].edge, MatchPoint { slew_ps: targets[*i].slew_ps, value_ff: next[*i] })).collect();
+        let ran = if round == 0 {
+            cap_delays(context, &asked, context.pool.jobs, |c| &mut c.confirmations)?
         } else {
-            run_counted(context, &decks, |c| &mut c.secants)?
+            cap_delays(context, &asked, context.pool.jobs, |c| &mut c.secants)?
         };
 
         let mut still = Vec::new();
-        for (r, indices) in results.iter().zip(&members) {
-            for (j, i) in indices.iter().enumerate() {
-                let t = &targets[*i];
-                let got = (next[*i], r[&format!("d_{j}")]);
-                pairs[*i].push(got);
-                if got.1 == t.delay_s {
-                    answer[*i] = got.0;
-                    continue;
-                }
-                let tried = &pairs[*i];
-                let c = secant(tried[tried.len() - 2], got, t.delay_s).with_context(|| {
-                    format!("method 3: matching the pin's {:e} s (slew {} ps, {})", t.delay_s, t.slew_ps, t.edge.name())
-                })?;
-                if settled(c - got.0) {
-                    answer[*i] = c;
-                    continue;
-                }
-                if round == SECANT_STEPS {
-                    bail!(
-                        "method 3: no capacitor settles on the pin's {:e} s after {SECANT_STEPS} secant steps (slew {} ps, {}): the last, {} fF, gives {:e} s",
-                        t.delay_s,
-                        t.slew_ps,
-                        t.edge.name(),
-                        got.0,
-                        got.1
-                    );
-                }
-                if !(c > 0.0 && c <= BRACKET_FF) {
-                    bail!(
-                        "method 3: a secant step toward the pin's {:e} s leaves the bracket at {c} fF (slew {} ps, {}): the last, {} fF, gives {:e} s",
-                        t.delay_s,
-                        t.slew_ps,
-                        t.edge.name(),
-                        got.0,
-                        got.1
-                    );
-                }
-                next[*i] = c;
-                still.push(*i);
+        for (&i, delay) in open.iter().zip(ran) {
+            let t = &targets[i];
+            let got = (next[i], delay);
+            pairs[i].push(got);
+            if got.1 == t.delay_s {
+                answer[i] = got.0;
+                continue;
             }
+            let tried = &pairs[i];
+            let c = secant(tried[tried.len() - 2], got, t.delay_s).with_context(|| {
+                format!("method 3: matching the pin's {:e} s (slew {} ps, {})", t.delay_s, t.slew_ps, t.edge.name())
+            })?;
+            if settled(c - got.0) {
+                answer[i] = c;
+                continue;
+            }
+            if round == SECANT_STEPS {
+                bail!(
+                    "method 3: no capacitor settles on the pin's {:e} s after {SECANT_STEPS} secant steps (slew {} ps, {}): the last, {} fF, gives {:e} s",
+                    t.delay_s,
+                    t.slew_ps,
+                    t.edge.name(),
+                    got.0,
+                    got.1
+                );
+            }
+            if !(c > 0.0 && c <= BRACKET_FF) {
+                bail!(
+                    "method 3: a secant step toward the pin's {:e} s leaves the bracket at {c} fF (slew {} ps, {}): the last, {} fF, gives {:e} s",
+                    t.delay_s,
+                    t.slew_ps,
+                    t.edge.name(),
+                    got.0,
+                    got.1
+                );
+            }
+            next[i] = c;
+            still.push(i);
         }
         open = still;
         round += 1;

@@ -19,3 +19,4 @@ built = false
 [[left_out]]
 cell = "INVx1_ASAP7_75t_SL"
 row = "unseen_cap"
+run = "signoff run signoff/ledger-farad.toml --only spec, 2026-12-20 04:48 to 05:01 UTC"

@@ -20,3 +20,4 @@ built = false
 cell = "XNOR2xp5_ASAP7_75t_L"
 row = "unseen_cap"
 measured = "1.15: A rise at 10 ps / 1 fF"
+run = "signoff run signoff/ledger-farad.toml --only spec, 2026-12-20 04:48 to 05:01 UTC"
