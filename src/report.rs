@@ -174,7 +174,7 @@ pub fn figures(study: &Study) -> Result<(String, String)> {
     for method in 1..=2 {
         for fl in FLAVOURS {
             let values = study.pin_edges.iter().filter(|e| e.flavour == fl).map(|e| e.against_method3(method)).collect::<Result<Vec<f64>>>()?;
-            method3_panels.push(Panel { title: format!("method {method} against method 3, {}", fl.suffix()), values });
+            method3_panels.push(Panel { title: format!("method {method}, {}", fl.suffix()), values });
         }
     }
     Ok((

@@ -10,28 +10,28 @@ Methods 1 and 2 measure the charge over the whole swing. Method 3 measures the c
 
 ### Records
 
-Each record names the versions of the methods, the written-value rule and the Liberty writer that made it, and the run that made it: the simulator, kit netlist, model and driver. The hash is blake3 of the committed file.
+The records were made by the methods, written-value rule and Liberty writer of methods-2, minimax-worst-ratio-1 and liberty-writer-1. Each record names the run that made it, and the hash is blake3 of the committed file.
 
-| cell | in the library | versions | run | record blake3 |
-|---|---|---|---|---|
-| NAND2xp33_ASAP7_75t_R | yes | methods-2, minimax-worst-ratio-1, liberty-writer-1 | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_R.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_R | `ac845971ac798178` |
-| INVx1_ASAP7_75t_R | yes | methods-2, minimax-worst-ratio-1, liberty-writer-1 | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_R.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_R | `7ffb2260b7d4c02f` |
-| AOI221xp5_ASAP7_75t_R | yes | methods-2, minimax-worst-ratio-1, liberty-writer-1 | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_R.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_R | `30c27933ed1ba691` |
-| XNOR2xp5_ASAP7_75t_R | yes | methods-2, minimax-worst-ratio-1, liberty-writer-1 | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_R.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_R | `a2213e4e5a61b7e2` |
-| MAJIxp5_ASAP7_75t_R | yes | methods-2, minimax-worst-ratio-1, liberty-writer-1 | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_R.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_R | `198420edf4d635df` |
-| BUFx8_ASAP7_75t_R | yes | methods-2, minimax-worst-ratio-1, liberty-writer-1 | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_R.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_R | `877c7b577cdc4da2` |
-| NAND2xp33_ASAP7_75t_L | yes | methods-2, minimax-worst-ratio-1, liberty-writer-1 | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_L.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_L | `66790972dc20ef81` |
-| INVx1_ASAP7_75t_L | yes | methods-2, minimax-worst-ratio-1, liberty-writer-1 | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_L.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_L | `bbda0411b3135e4a` |
-| AOI221xp5_ASAP7_75t_L | yes | methods-2, minimax-worst-ratio-1, liberty-writer-1 | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_L.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_L | `476ab4612539f259` |
-| XNOR2xp5_ASAP7_75t_L | left out | methods-2, minimax-worst-ratio-1, liberty-writer-1 | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_L.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_L | `2bb975264e1fb4d5` |
-| MAJIxp5_ASAP7_75t_L | left out | methods-2, minimax-worst-ratio-1, liberty-writer-1 | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_L.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_L | `6e40904fa2fb7063` |
-| BUFx8_ASAP7_75t_L | yes | methods-2, minimax-worst-ratio-1, liberty-writer-1 | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_L.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_L | `d8bc0f578281000a` |
-| NAND2xp33_ASAP7_75t_SL | yes | methods-2, minimax-worst-ratio-1, liberty-writer-1 | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_SL.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_SL | `5081a9baf6200cc7` |
-| INVx1_ASAP7_75t_SL | left out | methods-2, minimax-worst-ratio-1, liberty-writer-1 | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_SL.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_SL | `14eed55b9a9f161d` |
-| AOI221xp5_ASAP7_75t_SL | yes | methods-2, minimax-worst-ratio-1, liberty-writer-1 | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_SL.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_SL | `64eb3b2e3c083e19` |
-| XNOR2xp5_ASAP7_75t_SL | left out | methods-2, minimax-worst-ratio-1, liberty-writer-1 | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_SL.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_SL | `77f9cc2317c666ff` |
-| MAJIxp5_ASAP7_75t_SL | left out | methods-2, minimax-worst-ratio-1, liberty-writer-1 | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_SL.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_SL | `70963f306ac92b72` |
-| BUFx8_ASAP7_75t_SL | yes | methods-2, minimax-worst-ratio-1, liberty-writer-1 | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_SL.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_SL | `8722e6f8d5a7edbd` |
+| cell | run | record blake3 |
+|---|---|---|
+| NAND2xp33_ASAP7_75t_R | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_R.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_R | `ac845971ac798178` |
+| INVx1_ASAP7_75t_R | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_R.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_R | `7ffb2260b7d4c02f` |
+| AOI221xp5_ASAP7_75t_R | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_R.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_R | `30c27933ed1ba691` |
+| XNOR2xp5_ASAP7_75t_R | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_R.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_R | `a2213e4e5a61b7e2` |
+| MAJIxp5_ASAP7_75t_R | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_R.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_R | `198420edf4d635df` |
+| BUFx8_ASAP7_75t_R | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_R.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_R | `877c7b577cdc4da2` |
+| NAND2xp33_ASAP7_75t_L | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_L.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_L | `66790972dc20ef81` |
+| INVx1_ASAP7_75t_L | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_L.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_L | `bbda0411b3135e4a` |
+| AOI221xp5_ASAP7_75t_L | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_L.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_L | `476ab4612539f259` |
+| XNOR2xp5_ASAP7_75t_L (left out) | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_L.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_L | `2bb975264e1fb4d5` |
+| MAJIxp5_ASAP7_75t_L (left out) | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_L.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_L | `6e40904fa2fb7063` |
+| BUFx8_ASAP7_75t_L | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_L.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_L | `d8bc0f578281000a` |
+| NAND2xp33_ASAP7_75t_SL | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_SL.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_SL | `5081a9baf6200cc7` |
+| INVx1_ASAP7_75t_SL (left out) | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_SL.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_SL | `14eed55b9a9f161d` |
+| AOI221xp5_ASAP7_75t_SL | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_SL.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_SL | `64eb3b2e3c083e19` |
+| XNOR2xp5_ASAP7_75t_SL (left out) | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_SL.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_SL | `77f9cc2317c666ff` |
+| MAJIxp5_ASAP7_75t_SL (left out) | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_SL.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_SL | `70963f306ac92b72` |
+| BUFx8_ASAP7_75t_SL | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_SL.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_SL | `8722e6f8d5a7edbd` |
 
 ## 1. Pin by pin
 
@@ -252,7 +252,7 @@ Median and worst of the absolute error in %, the worst shown with its sign and p
 
 The flavour's INVx1, its input ramped in 20 and 80 ps, drives the pin in its heaviest state at that point with 2 unit loads on the pin's outputs; its delay from input to the pin's 50 % point is the reference. The same driver then drives a plain capacitor equal to each value: method 1's free average and method 2's switching value at that slew, both in that state, the shipped value and the written value. The delays into the pin are method 3's own runs at those grid points. Each delay into a capacitor is read off method 3's shared delay curve of the flavour, slew and edge and confirmed by one run; the tables give the run, in ps, with its error against the delay into the pin in %.
 
-The curves' answers lie within 0.003 ps of their confirming runs over all 672 capacitors (the largest difference at XNOR2xp5_ASAP7_75t_R A rise at 20 ps, shipped).
+The curves' answers lie within 0.003 ps of their confirming runs over all 672 capacitors, the largest difference at XNOR2xp5_ASAP7_75t_R A rise at 20 ps, shipped.
 
 ### R
 
@@ -563,7 +563,7 @@ The Miller part's share of method 2's switching value, %, at each slew in the st
 
 The share is largest on AOI221xp5_ASAP7_75t_R B1 fall with A1=0,A2=1,B2=1,C=0 at 320 ps, 29.1 % of the switching value.
 
-The share is below zero on XNOR2xp5 B fall with A=1, in R at every slew, L at every slew and SL at every slew, least -4.3 % (SL at 320 ps). In that state Y falls with B: the held run keeps it at its level while B moves, and the switching run lets it move with it, so the switching run draws less charge through the pin's coupling to that output than the held run.
+The share is below zero on XNOR2xp5 B fall with A=1, in every flavour at every slew, least -4.3 % (SL at 320 ps). In that state Y falls with B: the held run keeps it at its level while B moves, and the switching run lets it move with it, so the switching run draws less charge through the pin's coupling to that output than the held run.
 
 ## 6. Misses
 
