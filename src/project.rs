@@ -172,7 +172,7 @@ mod tests {
         let _ = std::fs::remove_file(root.join("cells.toml"));
         assert!(merged_cells(&root, Flavour::R).is_err());
 
-        let good = "[[cell]]\nkind = \"INVx1\"\ninputs = [\"A\"]\noutputs = [{ pin = \"Y\", function = \"!A\" }]\nload_max_ff = 64.0\nunit_load_ff = 1.0\nsettle_ps_per_ff = 60.0\nbuilt = true\n\n[[left_out]]\ncell = \"INVx1_ASAP7_75t_SL\"\nrow = \"unseen_cap\"\nmeasured = \"1.2\"\n";
+        let good = "[[cell]]\nkind = \"INVx1\"\ninputs = [\"A\"]\noutputs = [{ pin = \"Y\", function = \"!A\" }]\nload_max_ff = 64.0\nunit_load_ff = 1.0\nsettle_ps_per_ff = 60.0\nbuilt = true\n\n[[left_out]]\ncell = \"INVx1_ASAP7_75t_SL\"\nrow = \"unseen_cap\"\nmeasured = \"1.2\"\nrun = \"a run\"\n";
         std::fs::write(root.join("cells.toml"), good).unwrap();
         assert_eq!(merged_cells(&root, Flavour::R).unwrap(), vec!["INVx1_ASAP7_75t_R"]);
         assert!(merged_cells(&root, Flavour::SL).unwrap().is_empty());

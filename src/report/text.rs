@@ -45,6 +45,15 @@ fn table(out: &mut String, head: &[&str], rows: &[Vec<String>]) {
     out.push('\n');
 }
 
+/// A least and a greatest value, fF.
+fn span(ends: (f64, f64)) -> String {
+    format!("{} to {}", ff(ends.0), ff(ends.1))
+}
+
+fn pin_edge_columns(e: &PinEdge) -> Vec<String> {
+    vec![cell_shown(&e.cell, e.written), e.pin.clone(), e.edge.name().into()]
+}
+
 fn cell_shown(cell: &str, written: bool) -> String {
     if written {
         cell.to_string()
@@ -158,22 +167,21 @@ in a second table per flavour, in %.\n"
         let _ = writeln!(out, "### {}\n", fl.suffix());
         let mut rows = Vec::new();
         for e in &edges {
-            rows.push(vec![
-                cell_shown(&e.cell, e.written),
-                e.pin.clone(),
-                e.edge.name().into(),
+            let mut row = pin_edge_columns(e);
+            row.extend([
                 e.state.clone(),
                 ff(e.m1_free),
                 ff(e.m1_held),
-                format!("{} to {}", ff(e.m2_switching.0), ff(e.m2_switching.1)),
-                format!("{} to {}", ff(e.m2_held.0), ff(e.m2_held.1)),
+                span(e.m2_switching),
+                span(e.m2_held),
                 ff(e.miller_ff),
                 pct(e.miller_share()?),
                 ff(e.m3_value),
-                format!("{} to {}", ff(e.m3_range.0), ff(e.m3_range.1)),
-                format!("{} to {}", ff(e.m3_spread.0), ff(e.m3_spread.1)),
+                span(e.m3_range),
+                span(e.m3_spread),
                 ff(e.shipped),
             ]);
+            rows.push(row);
         }
         table(
             out,
@@ -185,16 +193,15 @@ in a second table per flavour, in %.\n"
         );
         let mut rows = Vec::new();
         for e in &edges {
-            rows.push(vec![
-                cell_shown(&e.cell, e.written),
-                e.pin.clone(),
-                e.edge.name().into(),
+            let mut row = pin_edge_columns(e);
+            row.extend([
                 pct(e.against_shipped(1)?),
                 pct(e.against_shipped(2)?),
                 pct(e.against_shipped(3)?),
                 pct(e.against_method3(1)?),
                 pct(e.against_method3(2)?),
             ]);
+            rows.push(row);
         }
         table(
             out,

@@ -63,6 +63,7 @@ Three cases found by reading the plan; each was run where a part exists.
 | DR-21 | no check of a bias point against its neighbours' trend, since the lobes of method 1 are real; a point is confirmed by a second solve from another start, a `.nodeset` from the neighbouring bias, within 1 mV at every node, the one named exception to the rule against running a deck again with other settings | `methods::ac::operating_points` (every node within the rails), `ac::start_nodes`, `ac::confirm_deck` (`decks/confirm.sp`) and `ac::check_confirmations`, run on every bias point of every curve by `ac::curves`; cargo test `ac::tests::operating_points_within_the_rails`, `confirming_solves_agree_within_a_millivolt`, `confirm_decks_start_from_the_neighbour`, `garbled_operating_points_fail`, `nand2_at_0_321875_v_fails_by_name`; tests/methods_ac.rs `nand2_case_bias_solves_and_is_confirmed`; README, Operating points of method 1 | built |
 | DR-22 | a methods version in each record, which the merge refuses when it is another; methods 1 and 2 run again on all eighteen cells; both pending rows of `make check-methods` measured again | `methods::METHODS_VERSION` stamped as `methods_version` by `build::characterise`, refused by `records::take_record` for the merge and `make check-methods`; cargo test `records::tests::committed_record_of_another_rule_fails` (a record of methods-1), `build::tests::record_missing_or_garbled_fails` (a record with no stamp); `make lib JOBS=7` of 2026-12-20 18:17 UTC made all eighteen records again with methods-2; `make check-methods` reads every committed record through the merge's reader, and of its two pending rows the quasi-static one now passes at 1.94 % and the inverter pair held at Y alone at 0.02 %, so both left signoff/pending | built |
 | DR-23 | the merge refuses a committed record whose stored written values differ from what the current rule gives from its method 3 rows, naming the cell, pin, edge and both values | `build::same_written`, called by `build::model_of` on every record the merge writes; cargo test `build::tests::an_edited_record_is_refused_by_cell_pin_edge_and_both_values` (a written value raised by 0.1 fF, a method 3 row raised by 0.1 fF where it sets the fit, one lowered where it sets the least, a row of a state that does not sensitize, which sets the range alone, the range, the worst ratio and its point, the heaviest states, a pin-edge missing or extra) and `build::tests::a_record_reads_back_to_the_last_bit` (records are read with serde_json's `float_roundtrip`; without it NAND2xp33_R's value 0.24176718901845046 read one unit in the last place high, and the committed records could not pass the check) | built |
+| DR-25 | the report's list of disagreements holds only methods that measure one quantity, method 1 unloaded against method 2 switching at the slowest slew and method 1 held against method 2 held there, beyond max(5 %, 0.05 fF), in every sensitizing state; method 3 is judged by the delay each value gives the flavour's INVx1, against max(5 %, 2 ps) | `report::study::disagreements` and `report::delays::cell_delays`, printed by `make report` under Misses; cargo test `report::study::tests::a_disagreement_just_past_the_band_on_either_side` (method 1 0.0501 fF above and below method 2, against a band of 0.05 fF, and 0.0499 fF on either side, held against held), `report::delays::tests::a_delay_error_just_past_the_band`, and tests/report_delays.rs `part_3_delays_at_nand2_pin_a_rise_agree_with_direct_decks` (part 3 at one point against decks written apart, within 0.5 %) | built |
 
 ## Methods 1 and 2 against decks written apart (third round)
 
