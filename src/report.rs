@@ -42,6 +42,8 @@ pub struct Study {
     pub not_built: Vec<String>,
     pub vdd: f64,
     pub temperature: f64,
+    /// The delay threshold of the shipped header, % of VDD, on both edges at input and output.
+    pub threshold_pct: f64,
 }
 
 /// The committed record and shipped pins of one cell, checked.
@@ -111,6 +113,10 @@ pub fn gather(p: &Project, jobs: usize, say: &mut dyn FnMut(&str)) -> Result<Stu
     let project_text = std::fs::read_to_string(&project_path).with_context(|| format!("reading {}", project_path.display()))?;
     let kit_bound_pct = spec_bound(&project_text, "kit_median").with_context(|| project_path.display().to_string())?;
     let h = shipped_header(&p.kit, Flavour::R, &cell_name(DRIVER_KIND, Flavour::R))?;
+    let thresholds = [h.input_threshold_pct_rise, h.input_threshold_pct_fall, h.output_threshold_pct_rise, h.output_threshold_pct_fall];
+    if thresholds.iter().any(|t| *t != thresholds[0]) {
+        bail!("the shipped header's delay thresholds differ by edge or side ({thresholds:?} %); the report names one");
+    }
 
     let pool = Pool::new(&p.build(), jobs)?;
     let mut study = Study {
@@ -128,6 +134,7 @@ pub fn gather(p: &Project, jobs: usize, say: &mut dyn FnMut(&str)) -> Result<Stu
         not_built: p.cells.iter().filter(|c| !c.built).map(|c| c.kind.clone()).collect(),
         vdd: h.nom_voltage,
         temperature: h.nom_temperature,
+        threshold_pct: thresholds[0],
     };
     for fl in FLAVOURS {
         let fk = FlavourKit::read(&p.kit, fl)?;

@@ -14,8 +14,14 @@ fn ff(x: f64) -> String {
     format!("{x:.4}")
 }
 
+/// A signed percentage to a tenth; a value that rounds to zero is written without a sign.
 fn pct(x: f64) -> String {
-    format!("{x:+.1}")
+    let text = format!("{x:+.1}");
+    if text == "+0.0" || text == "-0.0" {
+        "0.0".to_string()
+    } else {
+        text
+    }
 }
 
 fn ps(x: f64) -> String {
@@ -106,7 +112,7 @@ Method 1 sweeps the pin's DC bias over the swing and averages its small-signal c
 and unloaded, and with the outputs and inner nodes held at their levels before the edge. Method 2 ramps the pin in {} ps \
 with {} unit loads on the outputs and integrates the pin's current, C = |Q| / VDD, with the outputs free to switch and held; \
 the Miller part is the switching value less the held one. Method 3 finds the capacitor that gives the flavour's INVx1 the \
-same delay to its 50 % point as the pin itself, at driver slews of {} ps and loads of {} unit loads on the pin's outputs. Its \
+same delay to its {} % point as the pin itself, at driver slews of {} ps and loads of {} unit loads on the pin's outputs. Its \
 written value is the one value that best fits, within max({CAP_PCT} %, {CAP_FF} fF), the heaviest sensitizing state at each grid \
 point, E(p), and its written range spans every state.\n",
         s.cells.len(),
@@ -116,12 +122,14 @@ point, E(p), and its written range spans every state.\n",
         s.temperature,
         numbers(&CHARGE_SLEWS_PS),
         CHARGE_LOAD_UNITS,
+        s.threshold_pct,
         numbers(&M3_SLEWS_PS),
         numbers(&M3_LOAD_UNITS),
     );
+    let threshold = s.threshold_pct;
     let _ = writeln!(
         out,
-        "Methods 1 and 2 measure the charge over the whole swing. Method 3 measures the charge up to the 50 % point as the driver sees \
+        "Methods 1 and 2 measure the charge over the whole swing. Method 3 measures the charge up to the {threshold} % point as the driver sees \
 it, another quantity, so it is judged by the delay each value gives (part 3). In parts 1 and 2, methods 1 and 2 of a pin-edge \
 are taken in the sensitizing state with the greatest method 2 switching value at {slow} ps, and the values compared are method \
 1's free average, method 2's switching value at {slow} ps, the slowest ramp, and method 3's written value. Errors are signed, \
@@ -275,12 +283,13 @@ fn delays(out: &mut String, s: &Study) -> Result<()> {
     let _ = writeln!(
         out,
         "The flavour's INVx1, its input ramped in {} ps, drives the pin in its heaviest state at that point with {LOAD_UNITS} unit loads on \
-the pin's outputs; its delay from input to the pin's 50 % point is the reference. The same driver then drives a plain capacitor \
+the pin's outputs; its delay from input to the pin's {} % point is the reference. The same driver then drives a plain capacitor \
 equal to each value: method 1's free average and method 2's switching value at that slew, both in that state, the shipped value \
 and the written value. The delays into the pin are method 3's own runs at those grid points. Each delay into a capacitor is \
 read off method 3's shared delay curve of the flavour, slew and edge and confirmed by one run; the tables give the run, in ps, \
 with its error against the delay into the pin in %.\n",
-        numbers(&SLEWS_PS)
+        numbers(&SLEWS_PS),
+        s.threshold_pct
     );
     let (difference, at) = curve_difference(&s.delays)?;
     let _ = writeln!(
@@ -339,7 +348,8 @@ of the delay into the pin.\n"
             ]);
         }
     }
-    table(out, &["flavour", "value", "median %", "worst", "at", "within max(5 %, 2 ps)"], &rows);
+    let within = format!("within max({DELAY_PCT} %, {DELAY_PS} ps)");
+    table(out, &["flavour", "value", "median %", "worst", "at", &within], &rows);
     let medians: Vec<f64> = all_medians.iter().map(|m| m.0).collect();
     let best = all_medians[cells::argmin(&medians)?].clone();
     let others: Vec<String> = all_medians.iter().filter(|m| m.1 != best.1).map(|m| format!("{} {:.1} %", m.1, m.0)).collect();
@@ -613,6 +623,7 @@ mod tests {
             not_built: vec![],
             vdd: 0.7,
             temperature: 25.0,
+            threshold_pct: 50.0,
         }
     }
 
@@ -629,6 +640,14 @@ mod tests {
         assert!(lines[0].starts_with("The share is largest on NAND2xp33_ASAP7_75t_R B rise with A=1"), "{}", lines[0]);
         assert_eq!(lines[1], "No share is below zero in the 24 method 2 rows of the records.");
         assert!(miller_sentences(&study_of(&[])).is_err());
+    }
+
+    #[test]
+    fn a_percentage_that_rounds_to_zero_has_no_sign() {
+        assert_eq!(pct(-0.04), "0.0");
+        assert_eq!(pct(0.04), "0.0");
+        assert_eq!(pct(-0.05001), "-0.1");
+        assert_eq!(pct(2.35), "+2.4");
     }
 
     #[test]

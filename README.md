@@ -386,7 +386,7 @@ after `make check-methods` and fails when the report or a figure differs from th
 ## Results
 
 Figures of the CI run of a fresh clone of commit e156145 (`taskset -c 0,1 bash .ci/run` with HOME
-unset, 2026-12-20, 22:26 to 23:06 UTC). The runs of ef08555 (23:10 and 23:50 UTC), c023714 (21:45 UTC), 9a62666 (19:32 UTC),
+unset, 2026-12-20, 22:26 to 23:06 UTC). The runs of 84b2f34 (2026-12-21, 01:22 UTC), ef08555 (23:10 and 23:50 UTC), c023714 (21:45 UTC), 9a62666 (19:32 UTC),
 32d1ab5 (18:47 UTC), cdb610d (12:56 UTC), 4f97245 (06:23 UTC), 1eb081a (08:47 UTC), b35a4c6
 (09:20 UTC) and 689e820 (10:04 UTC) printed the
 same figures. The unseen rows are ratios to their
@@ -402,6 +402,28 @@ Over all written pins, unseen_delay is at most 0.30, unseen_range 0 and range_en
 kit_median is 19.3 % over the 31 written pins. SL is not timed in a chain because INVx1_SL is left
 out. The fan-out rows (stretch, gating nothing) stay open: OpenSTA's driver transition at a
 fan-out of 16 INVx1 pins is up to 30.4 % short of SPICE.
+
+### The pin capacitance report
+
+`reports/pin-capacitance-tt.md` holds every pin-edge; its two figures are
+`reports/figures/error-against-shipped.svg` and `reports/figures/error-against-method3.svg`. The
+figures below are from that report, which `make report` wrote on 2026-12-21 from the committed
+records of `make lib JOBS=7` (2026-12-20, 18:17 to 18:41 UTC). The clean-clone CI run of 84b2f34
+(01:22 UTC) wrote the same report again from a cache that held only the sample cells.
+
+| value | median abs error against shipped, 84 pin-edges | points of part 3 within max(5 %, 2 ps) of the delay into the pin | median abs delay error |
+|---|---|---|---|
+| method 1, free average | 1.3 % | 162 of 168 | 8.7 % |
+| method 2, switching at 320 ps | 1.5 % | 163 of 168 | 8.7 % |
+| shipped | | 159 of 168 | 9.2 % |
+| written (method 3) | 20.7 % | 168 of 168 | 0.5 % |
+
+Methods 1 and 2 measure the charge over the swing and lie close to the shipped values. Each of
+them, and the shipped value, makes the driver's delay into the capacitor longer than its delay
+into the pin, since the pin draws part of that charge only after the 50 % point. The written value, matched to that point, gives the delay a timer needs. No pair
+of methods 1 and 2 disagrees beyond max(5 %, 0.05 fF) in any of the 420 pairs compared. XNOR2xp5
+B fall stands apart: methods 1 and 2 lie 14.1 to 16.6 % below the shipped value there in every
+flavour.
 
 ### Methods 1, 2 and 3 beside the shipped values
 
@@ -468,21 +490,26 @@ HOME and a cold cargo registry. The plan's estimates are beside them.
 
 | stage | minutes | plan |
 |---|---|---|
-| cargo build from a cold registry | 2.2 | 5 |
-| make test (cargo test; the method 1, 2 and 3, pool, interrupt and function tests run ngspice) | 2.0 | 1 |
-| make sample, cold cache (six cells with methods 1 and 2, 2 slots) | 4.2 | 8-12 |
-| make check-methods (fixtures, BUFx8 and the inverter pair from a cold cache, the sample cells from make sample's, the committed records) | 0.7 | under 1 |
-| signoff run whole (spec benches 1158 s, faults 436 s, each other check under 70 s) | 26.6 | 16-20 |
-| whole `.ci/run` | 35.7 | 60 at most |
+| cargo build from a cold registry | 2.3 | 5 |
+| make test (cargo test; the method 1, 2 and 3, pool, interrupt, function and report delay tests run ngspice) | 1.9 | 1 |
+| make sample, cold cache (six cells with methods 1 and 2, 2 slots) | 3.0 | 8-12 |
+| make check-methods (fixtures, BUFx8 and the inverter pair from a cold cache, the sample cells from make sample's, the committed records) | 0.6 | under 1 |
+| make report (the pin runs of the twelve cells outside the sample from a cold cache) | 2.3 | none given |
+| signoff run whole (spec benches 1457 s, faults 620 s, each other check under 75 s) | 34.7 | 16-20 |
+| whole `.ci/run` | 44.8 | 60 at most |
 
-These are the figures of the run of e156145 named under Results. The run of c023714 took 2.4,
-2.1, 3.8, 0.7 and 29.1 minutes, 38.1 in all. The run of 9a62666 took 33.1 minutes, and the run of
-cdb610d, before methods 1 and 2 were mended, 25.4. Method 1 now takes one midpoint an interval at
-least and confirms every operating point, and method 2 waits for the pin current, so make sample
-and the pF fault's copy, which runs make sample again, take longer. The machine's load moves the
-times as well: a NAND2xp33_R deck of method 3 with 12 analyses ran in 1.59 and 1.91 s on one core
-(19:31 UTC), 0.13 to 0.16 s an analysis, against 0.058 s an analysis in the table of deck kinds
-below.
+These are the figures of the clean-clone run of 84b2f34 (2026-12-21, 01:22 to 02:07 UTC), which
+printed the figures under Results. The run of e156145 named there took 2.2, 2.0, 4.2, 0.7 and
+26.6 minutes, 35.7 in all, with spec benches of 1158 s and faults of 436 s. The simulations of
+signoff are the same decks in both: the method 3 decks of NAND2xp33_R made by the binaries of
+e0ea1f8 and 84b2f34 hit the same cache entries, every one. Nothing in this change adds a
+simulation to signoff, and its times move with the machine from run to run. The run of c023714
+took 38.1 minutes, the run of 9a62666 33.1, and the run of cdb610d, before methods 1 and 2 were
+mended, 25.4. Method 1 now takes one midpoint an interval at least
+and confirms every operating point, and method 2 waits for the pin current, so make sample and
+the pF fault's copy, which runs make sample again, take longer. A NAND2xp33_R deck of method 3
+with 12 analyses ran in 1.59 and 1.91 s on one core (2026-12-20, 19:31 UTC), 0.13 to 0.16 s an
+analysis, against 0.058 s an analysis in the table of deck kinds below.
 
 The run of 4f97245 did the same simulations in 21.3 minutes (spec benches 812 s, faults 257 s).
 The difference is the machine's: the binaries of 3aeb4c3 and b35a4c6 characterised NAND2xp33_R
