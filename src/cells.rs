@@ -497,6 +497,11 @@ pub fn argmin(v: &[f64]) -> Result<usize> {
     argmax(&neg)
 }
 
+/// The least and the greatest of a list; empty or non-finite fails.
+pub fn least_and_greatest(values: &[f64]) -> Result<(f64, f64)> {
+    Ok((values[argmin(values)?], values[argmax(values)?]))
+}
+
 /// A TOML error as " line L, column C: message", on one line.
 pub fn toml_error(text: &str, e: &toml::de::Error) -> String {
     let message = e.message().trim().replace('\n', " ");
@@ -767,6 +772,15 @@ mod tests {
             let message = format!("{:#}", read_left_out(&cases(file)).unwrap_err());
             assert!(message.contains(says), "{file}: {message}");
         }
+    }
+
+    #[test]
+    fn least_and_greatest_in_both_orders() {
+        assert_eq!(least_and_greatest(&[0.31, 0.27, 0.35]).unwrap(), (0.27, 0.35));
+        assert_eq!(least_and_greatest(&[0.35, 0.27, 0.31]).unwrap(), (0.27, 0.35));
+        assert_eq!(least_and_greatest(&[0.3]).unwrap(), (0.3, 0.3));
+        assert!(least_and_greatest(&[]).is_err());
+        assert!(least_and_greatest(&[0.3, f64::NAN]).is_err());
     }
 
     #[test]

@@ -59,8 +59,12 @@ pub fn lib_name(fl: Flavour) -> String {
 
 /// The header of the shipped Liberty that holds a cell, checked to be one we support.
 pub fn shipped_header(kit: &Kit, fl: Flavour, cell: &str) -> Result<header::Header> {
-    let p = header::find_cell_lib(kit, fl, CORNER, cell)?;
-    let g = reader::read_file(&p)?;
+    header_of_file(&header::find_cell_lib(kit, fl, CORNER, cell)?)
+}
+
+/// The header of a shipped Liberty file, checked to be one we support.
+pub fn header_of_file(p: &Path) -> Result<header::Header> {
+    let g = reader::read_file(p)?;
     let h = header::header_of(&g).with_context(|| format!("header of {}", p.display()))?;
     h.check_supported().with_context(|| format!("header of {}", p.display()))?;
     Ok(h)

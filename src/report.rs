@@ -69,6 +69,7 @@ pub fn read_cell(def: &cells::CellDef, fl: Flavour, record_path: &Path, shipped_
             written: !left_out.iter().any(|l| l.cell == cell),
             record,
             record_hash: blake3::hash(text.as_bytes()).to_hex()[..16].to_string(),
+            shipped_lib: shipped_lib.to_path_buf(),
             shipped,
         })
     };

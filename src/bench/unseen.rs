@@ -35,11 +35,6 @@ pub fn range_excess(x: f64, range: (f64, f64)) -> f64 {
     excess(x, range.0, range.1) / cap_band(x)
 }
 
-/// The least and the greatest of a list; empty or non-finite fails.
-pub fn range_ends(values: &[f64]) -> Result<(f64, f64)> {
-    Ok((values[cells::argmin(values)?], values[cells::argmax(values)?]))
-}
-
 /// Index of the heaviest sensitizing state among (sensitizing, capacitance) pairs, the first on
 /// a tie; no sensitizing state fails.
 pub fn heaviest_sensitizing(states: &[(bool, f64)]) -> Result<usize> {
@@ -198,7 +193,7 @@ fn bench_cell(context: &MatchContext, cells_def: &[CellDef], netlist_text: &str,
 
             // two-sided range over the written grid and every state
             let all: Vec<f64> = mine.iter().flat_map(|i| caps[*i][..grid_count].iter().copied()).collect();
-            let (lo, hi) = range_ends(&all)?;
+            let (lo, hi) = cells::least_and_greatest(&all)?;
             let (written_lo, written_hi) = p.range(e);
             rows.ends.push((format!("{label} low"), ratio(written_lo, lo, lo, CAP_PCT, CAP_FF)));
             rows.ends.push((format!("{label} high"), ratio(written_hi, hi, hi, CAP_PCT, CAP_FF)));
@@ -274,15 +269,6 @@ mod tests {
         // the floor and 5 % meet at 1 fF
         assert!((range_excess(1.0, (0.5, 0.95)) - 1.0).abs() < 1e-9);
         assert_eq!(range_excess(0.3, (0.2, 0.4)), 0.0);
-    }
-
-    #[test]
-    fn range_ends_in_both_orders() {
-        assert_eq!(range_ends(&[0.31, 0.27, 0.35]).unwrap(), (0.27, 0.35));
-        assert_eq!(range_ends(&[0.35, 0.27, 0.31]).unwrap(), (0.27, 0.35));
-        assert_eq!(range_ends(&[0.3]).unwrap(), (0.3, 0.3));
-        assert!(range_ends(&[]).is_err());
-        assert!(range_ends(&[0.3, f64::NAN]).is_err());
     }
 
     #[test]

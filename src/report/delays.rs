@@ -1,4 +1,4 @@
-use super::study::{charge_row, shipped_of, CellStudy};
+use super::study::{charge_row, shipped_of, written_of, CellStudy};
 use crate::cells::{self, Edge, EDGES};
 use crate::files::write_netlist;
 use crate::kit::Flavour;
@@ -6,7 +6,7 @@ use crate::methods::delay_match::{cap_delays, curve_of, delay_curves, m3_grid, p
 use crate::methods::pins::PinMethods;
 use crate::netlist::extract;
 use crate::pool::Pool;
-use crate::project::{project_setup, shipped_header, FlavourKit, Project};
+use crate::project::{header_of_file, project_setup, FlavourKit, Project};
 use crate::sim::MatchPoint;
 use crate::tolerance::{error_pct, ratio, DELAY_PCT, DELAY_PS};
 use anyhow::{anyhow, bail, Context, Result};
@@ -91,12 +91,7 @@ pub fn asks(c: &CellStudy) -> Result<Vec<Ask>> {
         let mut out = Vec::new();
         for pin in &c.def.inputs {
             for edge in EDGES {
-                let w = c
-                    .record
-                    .written
-                    .iter()
-                    .find(|w| &w.pin == pin && w.edge == edge)
-                    .ok_or_else(|| anyhow!("the record has no written value of {pin} {}", edge.name()))?;
+                let w = written_of(&c.record, pin, edge)?;
                 let shipped = shipped_of(&c.shipped, pin, edge)?;
                 for slew in SLEWS_PS {
                     let i = point_index(c, slew)?;
@@ -121,7 +116,7 @@ pub fn cell_delays(p: &Project, pool: &Pool, fk: &FlavourKit, c: &CellStudy) -> 
         let asked = asks(c)?;
 
         // netlists and set-up, as make lib writes them
-        let header = shipped_header(&p.kit, c.flavour, &c.cell)?;
+        let header = header_of_file(&c.shipped_lib)?;
         let setup = project_setup(&p.kit, &header)?;
         let dut = extract(&fk.netlist, &c.cell)?;
         let texts: Vec<&str> = if c.cell == fk.driver { vec![&dut.text] } else { vec![&dut.text, &fk.driver_text] };

@@ -6,6 +6,7 @@ use crate::methods::ac::Summary;
 use crate::methods::pins::{ChargeRow, PinMethods, CHARGE_SLEWS_PS};
 use crate::tolerance::{error_pct, ratio, CAP_FF, CAP_PCT};
 use anyhow::{anyhow, bail, Context, Result};
+use std::path::PathBuf;
 
 /// One characterised cell of a flavour: its committed record and the shipped pins.
 #[derive(Debug, Clone)]
@@ -18,6 +19,8 @@ pub struct CellStudy {
     pub record: Record,
     /// blake3 of the record file, its first 16 hex digits.
     pub record_hash: String,
+    /// The shipped Liberty file that holds the cell, and its input pins.
+    pub shipped_lib: PathBuf,
     pub shipped: Vec<ShippedPin>,
 }
 
@@ -112,12 +115,7 @@ pub fn held(m: &PinMethods, edge: Edge) -> &Summary {
     }
 }
 
-/// Least and greatest of a list.
-pub fn ends(v: &[f64]) -> Result<(f64, f64)> {
-    Ok((v[cells::argmin(v)?], v[cells::argmax(v)?]))
-}
-
-fn written_of<'a>(rec: &'a Record, pin: &str, edge: Edge) -> Result<&'a Written> {
+pub fn written_of<'a>(rec: &'a Record, pin: &str, edge: Edge) -> Result<&'a Written> {
     rec.written
         .iter()
         .find(|w| w.pin == pin && w.edge == edge)
@@ -165,14 +163,14 @@ pub fn pin_edges(c: &CellStudy) -> Result<Vec<PinEdge>> {
                     state: m.state.clone(),
                     m1_free: m.ac_free.average_ff,
                     m1_held: held(m, edge).average_ff,
-                    m2_switching: ends(&switching)?,
-                    m2_held: ends(&held_values)?,
+                    m2_switching: cells::least_and_greatest(&switching)?,
+                    m2_held: cells::least_and_greatest(&held_values)?,
                     m2_slow: slow_row.switching_ff,
                     m2_slow_held: slow_row.held_ff,
                     miller_ff: slow_row.switching_ff - slow_row.held_ff,
                     m3_value: w.value_ff,
                     m3_range: w.range_ff,
-                    m3_spread: ends(&w.heaviest_ff)?,
+                    m3_spread: cells::least_and_greatest(&w.heaviest_ff)?,
                     shipped: shipped_of(&c.shipped, pin, edge)?,
                 });
             }
@@ -190,6 +188,7 @@ pub struct Spread {
     pub median_abs: f64,
     pub worst: f64,
     pub worst_at: String,
+    pub worst_index: usize,
 }
 
 pub fn spread(values: &[(String, f64)]) -> Result<Spread> {
@@ -199,7 +198,7 @@ pub fn spread(values: &[(String, f64)]) -> Result<Spread> {
     let abs: Vec<f64> = values.iter().map(|(_, v)| v.abs()).collect();
     let median_abs = crate::tolerance::median(&abs)?;
     let i = cells::argmax(&abs)?;
-    Ok(Spread { count: values.len(), median_abs, worst: values[i].1, worst_at: values[i].0.clone() })
+    Ok(Spread { count: values.len(), median_abs, worst: values[i].1, worst_at: values[i].0.clone(), worst_index: i })
 }
 
 /// Method 1 and method 2 of one pin, state and edge that measure one quantity, beyond
@@ -311,7 +310,7 @@ pub(crate) mod tests {
             .iter()
             .map(|p| ShippedPin { pin: p.clone(), capacitance: shipped, rise_capacitance: Some(shipped), fall_capacitance: Some(shipped) })
             .collect();
-        CellStudy { flavour: Flavour::R, def, cell, written: true, record, record_hash: String::new(), shipped: pins }
+        CellStudy { flavour: Flavour::R, def, cell, written: true, record, record_hash: String::new(), shipped_lib: PathBuf::new(), shipped: pins }
     }
 
     #[test]
@@ -370,7 +369,7 @@ pub(crate) mod tests {
         let a = spread(&v(&[("a", 1.0), ("b", -3.0), ("c", 2.0)])).unwrap();
         let b = spread(&v(&[("c", 2.0), ("b", -3.0), ("a", 1.0)])).unwrap();
         for s in [&a, &b] {
-            assert_eq!((s.count, s.median_abs, s.worst, s.worst_at.as_str()), (3, 2.0, -3.0, "b"));
+            assert_eq!((s.count, s.median_abs, s.worst, s.worst_at.as_str(), s.worst_index), (3, 2.0, -3.0, "b", 1));
         }
         let even = spread(&v(&[("a", 4.0), ("b", -1.0), ("c", 2.0), ("d", -3.0)])).unwrap();
         assert_eq!((even.median_abs, even.worst_at.as_str()), (2.5, "a"));

@@ -334,7 +334,7 @@ of the delay into the pin.\n"
             let errors: Vec<(String, f64)> = these.iter().map(|r| Ok((r.label(), r.error_pct(k)?))).collect::<Result<_>>()?;
             let a = spread(&errors)?;
             let near = these.iter().filter(|r| r.ratio(k) <= 1.0).count();
-            let worst = these.iter().find(|r| r.label() == a.worst_at).ok_or_else(|| anyhow!("no point {}", a.worst_at))?;
+            let worst = these[a.worst_index];
             if group.is_none() {
                 all_medians.push((a.median_abs, kind.to_string()));
             }
