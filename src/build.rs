@@ -537,6 +537,26 @@ pub fn written(rows: &[M3Row], grid: &[(f64, f64)], pin: &str, edge: Edge) -> Re
     })
 }
 
+/// Whether a cell may go into the merged library: every written value within max(5 %, 0.05 fF)
+/// of E at every grid point, which spans the tables' axes. A miss fails by its worst pin-edge.
+pub fn admit(cell: &str, grid: &[(f64, f64)], fits: &[Written]) -> Result<()> {
+    let ratios: Vec<f64> = fits.iter().map(|w| w.worst_grid_ratio).collect();
+    let w = &fits[cells::argmax(&ratios).with_context(|| format!("{cell}: the written values' grid ratios"))?];
+    if w.worst_grid_ratio <= 1.0 {
+        return Ok(());
+    }
+    let (s, l) = w.worst_grid_point;
+    let k = grid.iter().position(|p| *p == (s, l)).ok_or_else(|| anyhow!("{cell}: the grid has no point {s} ps / {l} fF"))?;
+    let e = w.heaviest_ff.get(k).ok_or_else(|| anyhow!("{cell} pin {} {}: no E at grid point {k}", w.pin, w.edge.name()))?;
+    bail!(
+        "{cell} pin {} {}: written {:.4} fF against E {e:.4} fF at {s} ps / {l} fF, ratio {:.2} (max 1); a cell whose written value misses its grid is left out: name it in cells.toml [[left_out]] with this error",
+        w.pin,
+        w.edge.name(),
+        w.value_ff,
+        w.worst_grid_ratio
+    )
+}
+
 /// The written input pins of a cell from its method 3 rows, in the order of cells.toml.
 pub fn input_pins(cell: &CellDef, rows: &[M3Row], grid: &[(f64, f64)]) -> Result<(Vec<InputPin>, Vec<Written>)> {
     let mut inputs = Vec::new();
@@ -809,6 +829,35 @@ mod tests {
     }
 
     #[test]
+    fn admit_just_past_the_limit_and_the_worst_pin_edge_both_orders() {
+        let grid = [(5.0, 0.25), (320.0, 0.25)];
+        let fit = |pin: &str, ratio: f64| Written {
+            pin: pin.into(),
+            edge: Edge::Rise,
+            heaviest_states: vec!["B=1".into(), "B=1".into()],
+            heaviest_ff: vec![0.40, 0.52],
+            value_ff: 0.45,
+            worst_grid_ratio: ratio,
+            worst_grid_point: (320.0, 0.25),
+            range_ff: (0.3, 0.6),
+        };
+        admit("X", &grid, &[fit("A", 1.0), fit("B", 0.2)]).unwrap();
+        let e = admit("X", &grid, &[fit("A", 0.9999), fit("B", 1.0001)]).unwrap_err().to_string();
+        assert!(e.contains("X pin B rise: written 0.4500 fF against E 0.5200 fF at 320 ps / 0.25 fF, ratio 1.00"), "{e}");
+        assert!(e.contains("[[left_out]]"), "{e}");
+        let e = admit("X", &grid, &[fit("A", 1.4), fit("B", 1.2)]).unwrap_err().to_string();
+        assert!(e.contains("pin A") && e.contains("ratio 1.40"), "{e}");
+        let e = admit("X", &grid, &[fit("A", 1.2), fit("B", 1.4)]).unwrap_err().to_string();
+        assert!(e.contains("pin B") && e.contains("ratio 1.40"), "{e}");
+        // a point off the grid, a NaN ratio and no fits fail
+        let mut off = fit("A", 1.2);
+        off.worst_grid_point = (80.0, 0.25);
+        assert!(admit("X", &grid, &[off]).unwrap_err().to_string().contains("no point 80 ps / 0.25 fF"));
+        assert!(admit("X", &grid, &[fit("A", f64::NAN)]).is_err());
+        assert!(admit("X", &grid, &[]).is_err());
+    }
+
+    #[test]
     fn minimax_bad_input_fails() {
         assert!(minimax(&[]).is_err());
         assert!(minimax(&[0.3, f64::NAN]).is_err());
@@ -906,14 +955,14 @@ mod tests {
         assert!(e.contains("pin A fall: the record's value_ff is 0.43") && e.contains("gives 0.53"), "{e}");
 
         // a method 3 row raised by 0.1 fF where it sets the fit, or lowered where it sets the least
-        let e = refused(&|r| r.m3[0].caps_ff[9] += 0.1);
+        let e = refused(&|r| r.m3[0].caps_ff[16] += 0.1);
         assert!(e.contains("pin A rise: the record's value_ff is 0.54"), "{e}");
-        let e = refused(&|r| r.m3[1].caps_ff[0] -= 0.1);
+        let e = refused(&|r| r.m3[1].caps_ff[1] -= 0.1);
         assert!(e.contains("pin A fall: the record's value_ff is 0.53"), "{e}");
 
         // a row of a state that does not sensitize sets the range alone
         let mut with_other = rec.clone();
-        with_other.m3.push(M3Row { pin: "A".into(), edge: Edge::Rise, state: "X".into(), sensitizing: false, caps_ff: vec![0.5; 12] });
+        with_other.m3.push(M3Row { pin: "A".into(), edge: Edge::Rise, state: "X".into(), sensitizing: false, caps_ff: vec![0.5; 20] });
         with_other.written = input_pins(&c, &with_other.m3, &with_other.m3_grid).unwrap().1;
         model_of(&with_other, &c).unwrap();
         with_other.m3[2].caps_ff[0] = 0.4;
@@ -948,7 +997,7 @@ mod tests {
     fn record_json_puts_number_lists_on_one_line_and_reads_back() {
         let (rec, _) = record_case();
         let text = record_json(&rec).unwrap();
-        assert!(text.contains("\"caps_ff\": [0.47, 0.48, 0.49, 0.5, 0.49, 0.5, 0.54, 0.52, 0.51, 0.61, 0.56, 0.53]"), "{text}");
+        assert!(text.contains("\"caps_ff\": [0.48, 0.47, 0.48, 0.49, 0.49, 0.5, 0.5, 0.49, 0.5, 0.49, 0.55, 0.54, 0.52, 0.51, 0.51, 0.6, 0.61, 0.56, 0.53, 0.53]"), "{text}");
         assert!(text.contains("[5.0, 0.5]"));
         assert!(text.contains("\"values\": [\n"));
         assert!(text.contains("{ \"edge\": \"Rise\", \"slew_ps\": 5.0, \"switching_ff\": 0.61, \"held_ff\": 0.45, \"miller_ff\": 0.16 }"), "{text}");
@@ -1155,8 +1204,8 @@ mod tests {
         let (low, high) = (0.4123456, 0.4123457);
         assert_ne!(writer::fmt_sig(low), writer::fmt_sig(high));
         for (rise, fall) in [(low, high), (high, low)] {
-            rec.m3[0].caps_ff = vec![rise; 12];
-            rec.m3[1].caps_ff = vec![fall; 12];
+            rec.m3[0].caps_ff = vec![rise; 20];
+            rec.m3[1].caps_ff = vec![fall; 20];
             rec.written = input_pins(&c, &rec.m3, &rec.m3_grid).unwrap().1;
             let (m, _) = model_of(&rec, &c).unwrap();
             let lib = writer::write_library("one", &h, &[m], &[]).unwrap();

@@ -3,6 +3,7 @@ use super::library::{same_cells, written_pins, WrittenPin};
 use super::worst;
 use crate::project::{merged_cells, merged_flavours, DRIVER_KIND};
 use crate::methods::delay_match::m3_grid;
+use crate::tables::{load_axis, slew_axis};
 use crate::tolerance::{cap_band, ratio, CAP_FF, CAP_PCT, DELAY_PCT, DELAY_PS};
 use crate::cells::{self, CellDef, Edge, EDGES};
 use crate::kit::{cell_name, kind_of, Kit};
@@ -15,9 +16,41 @@ use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
 use std::path::Path;
 
-/// Unseen points (s ps, load as a multiple of the unit load): off the grid in both axes, two
-/// inside the grid's span and one in its last interval (slew 80-320 ps, load 2-8 units).
+/// Unseen points (s ps, load as a multiple of the unit load): off the grid in both axes and
+/// inside its span, the last in the grid's last interval of slew (80 to 320 ps).
 pub const UNSEEN: [(f64, f64); 3] = [(10.0, 1.0), (40.0, 3.0), (200.0, 5.0)];
+
+/// The corners of a cell's written tables (slew ps, load fF): the first and the last load, each
+/// with the fastest and the slowest slew.
+pub fn table_ends(def: &CellDef) -> Result<Vec<(f64, f64)>> {
+    let slews = slew_axis();
+    let loads = load_axis(def.load_max_ff)?;
+    let (fast, slow) = (slews[0], slews[slews.len() - 1]);
+    let (first, last) = (loads[0], loads[loads.len() - 1]);
+    Ok(vec![(fast, first), (slow, first), (fast, last), (slow, last)])
+}
+
+/// The points a cell is checked at, the unseen points then the table ends, and the points that
+/// method 3 runs: the grid, then each checked point that the grid does not hold. Answer: the
+/// points run, and each checked point with its index among them.
+pub fn bench_points(grid: &[(f64, f64)], unseen: &[(f64, f64)], ends: &[(f64, f64)]) -> (Vec<(f64, f64)>, Vec<((f64, f64), usize)>) {
+    let mut run = grid.to_vec();
+    let mut checked = Vec::new();
+    for p in unseen.iter().chain(ends) {
+        if checked.iter().any(|(q, _)| q == p) {
+            continue;
+        }
+        let column = match run.iter().position(|q| q == p) {
+            Some(k) => k,
+            None => {
+                run.push(*p);
+                run.len() - 1
+            }
+        };
+        checked.push((*p, column));
+    }
+    (run, checked)
+}
 
 /// Excess of x outside [lo, hi], 0 inside.
 pub fn excess(x: f64, lo: f64, hi: f64) -> f64 {
@@ -134,8 +167,7 @@ fn bench_cell(context: &MatchContext, cells_def: &[CellDef], netlist_text: &str,
     let outputs: Vec<String> = def.outputs.iter().map(|o| o.pin.clone()).collect();
     let unseen_points: Vec<(f64, f64)> = UNSEEN.iter().map(|(s, u)| (*s, u * def.unit_load_ff)).collect();
     let grid = m3_grid(def);
-    let mut points = grid.clone();
-    points.extend(&unseen_points);
+    let (points, checked) = bench_points(&grid, &unseen_points, &table_ends(def)?);
 
     // every state of every pin and edge
     let mut cases = Vec::new();
@@ -170,11 +202,14 @@ fn bench_cell(context: &MatchContext, cells_def: &[CellDef], netlist_text: &str,
         }
     }
 
-    // the driver with each written value, at the unseen points
+    // the driver with each written value, at the slews of the checked points
+    let mut slews: Vec<f64> = checked.iter().map(|((s, _), _)| *s).collect();
+    slews.sort_by(f64::total_cmp);
+    slews.dedup();
     let mut written_targets = Vec::new();
     for p in pins {
         for e in EDGES {
-            for (s, _) in &unseen_points {
+            for s in &slews {
                 written_targets.push((p.pin.clone(), e, *s, p.value(e)));
             }
         }
@@ -198,8 +233,8 @@ fn bench_cell(context: &MatchContext, cells_def: &[CellDef], netlist_text: &str,
             rows.ends.push((format!("{label} low"), ratio(written_lo, lo, lo, CAP_PCT, CAP_FF)));
             rows.ends.push((format!("{label} high"), ratio(written_hi, hi, hi, CAP_PCT, CAP_FF)));
 
-            for (k, (s, l)) in unseen_points.iter().enumerate() {
-                let column = grid_count + k;
+            for ((s, l), column) in &checked {
+                let column = *column;
                 let states: Vec<(bool, f64)> = mine.iter().map(|i| (cases[*i].sensitizing, caps[*i][column])).collect();
                 let heaviest = mine[heaviest_sensitizing(&states).with_context(|| format!("{label} @{s}ps/{l}fF"))?];
                 let m3 = caps[heaviest][column];
@@ -246,6 +281,35 @@ fn written_delays(context: &MatchContext, w: &[(String, Edge, f64, f64)]) -> Res
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn cell(unit: f64, max: f64) -> CellDef {
+        cells::parse_cells(&format!(
+            "[[cell]]\nkind='X'\ninputs=['A']\noutputs=[{{pin='Y',function='!A'}}]\nload_max_ff={max}\nunit_load_ff={unit}\nsettle_ps_per_ff=60.0\nbuilt=true\n"
+        ))
+        .unwrap()
+        .remove(0)
+    }
+
+    #[test]
+    fn table_ends_are_the_corners_of_the_axes() {
+        assert_eq!(table_ends(&cell(1.0, 64.0)).unwrap(), vec![(5.0, 0.25), (320.0, 0.25), (5.0, 64.0), (320.0, 64.0)]);
+        assert_eq!(table_ends(&cell(8.0, 23.04)).unwrap(), vec![(5.0, 0.25), (320.0, 0.25), (5.0, 23.04), (320.0, 23.04)]);
+    }
+
+    #[test]
+    fn checked_points_take_a_grid_column_or_a_new_one_once() {
+        let grid = [(5.0, 0.5), (5.0, 2.0), (320.0, 0.5), (320.0, 2.0)];
+        let unseen = [(10.0, 1.0), (5.0, 2.0)];
+        let ends = [(5.0, 0.25), (320.0, 2.0), (10.0, 1.0)];
+        let (run, checked) = bench_points(&grid, &unseen, &ends);
+        assert_eq!(run, vec![(5.0, 0.5), (5.0, 2.0), (320.0, 0.5), (320.0, 2.0), (10.0, 1.0), (5.0, 0.25)]);
+        assert_eq!(checked, vec![((10.0, 1.0), 4), ((5.0, 2.0), 1), ((5.0, 0.25), 5), ((320.0, 2.0), 3)]);
+        // the method 3 grid of a cell holds its table ends
+        let c = cell(1.0, 32.0);
+        let (run, checked) = bench_points(&m3_grid(&c), &[], &table_ends(&c).unwrap());
+        assert_eq!(run, m3_grid(&c));
+        assert_eq!(checked.len(), 4);
+    }
 
     #[test]
     fn excess_both_sides() {

@@ -1,5 +1,5 @@
 use super::characterise::{inputs_now, make_record};
-use crate::build::record_json;
+use crate::build::{admit, record_json, Record};
 use crate::cells::CellDef;
 use crate::files::write_file;
 use crate::kit::{cell_name, ngspice_version, Flavour, FLAVOURS};
@@ -46,20 +46,24 @@ pub fn replay_difference(
 }
 
 /// Every characterised cell's Liberty from its record into build/lib/tt/cells/, then per
-/// flavour the merged library of the cells not left out. A flavour with none left has no library.
-/// A built record is taken only when its manifest matches the inputs now; each cell says on
-/// stderr which record it took and why.
+/// flavour the merged library of the cells not left out, each of which `admit` must pass. A
+/// flavour with none left has no library. A built record is taken only when its manifest matches
+/// the inputs now; each cell says on stderr which record it took and why.
 pub fn run(p: &Project) -> Result<Vec<PathBuf>> {
     std::fs::create_dir_all(p.built_dir())?;
     let mut choice = Choice { p, ngspice: ngspice_version()?, pools: BTreeMap::new(), kit: None };
     let mut written = Vec::new();
     for fl in FLAVOURS {
         choice.kit = None;
+        let merged = merged_cells(&p.root, fl)?;
         for def in p.cells.iter().filter(|c| c.built) {
             let full = cell_name(&def.kind, fl);
             let h = shipped_header(&p.kit, fl, &full)?;
             let (from, why) = choice.record(def, fl, &full, &h)?;
-            write_cell(p, def, fl, &h, &from, &why)?;
+            let rec = write_cell(p, def, fl, &h, &from, &why)?;
+            if merged.contains(&full) {
+                admit(&full, &rec.m3_grid, &rec.written).with_context(|| format!("the merge of {}", shown(&p.root, &from)))?;
+            }
         }
         written.extend(merge_flavour(p, fl)?);
     }
@@ -113,13 +117,13 @@ fn flavour_kit<'k>(kit: &'k mut Option<FlavourKit>, p: &Project, fl: Flavour) ->
 }
 
 /// A cell's Liberty from the record taken, and the line that says which and why.
-fn write_cell(p: &Project, def: &CellDef, fl: Flavour, h: &Header, from: &Path, why: &str) -> Result<()> {
+fn write_cell(p: &Project, def: &CellDef, fl: Flavour, h: &Header, from: &Path, why: &str) -> Result<Record> {
     let full = cell_name(&def.kind, fl);
     let rec = take_record(from, &full).with_context(|| format!("{full}: the merge cannot take {} (taken since {why})", shown(&p.root, from)))?;
     let liberty = cell_liberty(h, fl, &rec, def).with_context(|| format!("{full}: the merge cannot write the Liberty of {}", shown(&p.root, from)))?;
     write_file(&p.built_dir().join(format!("{full}.lib")), &liberty)?;
     eprintln!("merge: {full} from {} ({why})", shown(&p.root, from));
-    Ok(())
+    Ok(rec)
 }
 
 /// The merged library of a flavour from the cells not left out, or none, removing an old one.

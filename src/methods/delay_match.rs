@@ -3,6 +3,7 @@ use crate::deck::{Deck, Expect};
 use crate::measure::Results;
 use crate::pool::Pool;
 use crate::sim::{match_deck, MatchLoad, MatchPoint, Setup, StepTable};
+use crate::tables::FIRST_LOAD_FF;
 use anyhow::{anyhow, bail, Context, Result};
 use std::cell::Cell;
 use std::collections::BTreeMap;
@@ -13,11 +14,26 @@ use std::path::PathBuf;
 pub const M3_SLEWS_PS: [f64; 4] = [5.0, 20.0, 80.0, 320.0];
 pub const M3_LOAD_UNITS: [f64; 3] = [0.5, 2.0, 8.0];
 
+/// Method 3's loads (fF): the table's first load, the unit loads, and the table's last load.
+/// The ends are there because the written value must hold over every load the tables offer,
+/// and a pin's delay-matched value keeps moving below half a unit load.
+pub fn m3_loads(cell: &CellDef) -> Vec<f64> {
+    let mut v = vec![FIRST_LOAD_FF];
+    v.extend(M3_LOAD_UNITS.iter().map(|u| u * cell.unit_load_ff));
+    v.push(cell.load_max_ff);
+    v.sort_by(f64::total_cmp);
+    v.dedup();
+    v
+}
+
+/// The grid, slew by slew, each over `m3_loads`; its slews are the first and last of the
+/// tables' slew axis and two between.
 pub fn m3_grid(cell: &CellDef) -> Vec<(f64, f64)> {
+    let loads = m3_loads(cell);
     let mut v = Vec::new();
     for s in M3_SLEWS_PS {
-        for u in M3_LOAD_UNITS {
-            v.push((s, u * cell.unit_load_ff));
+        for l in &loads {
+            v.push((s, *l));
         }
     }
     v
@@ -632,9 +648,29 @@ mod tests {
         .unwrap()
         .remove(0);
         let g = m3_grid(&c);
-        assert_eq!(g.len(), 12);
-        assert_eq!(g[0], (5.0, 1.0));
-        assert_eq!(g[11], (320.0, 16.0));
+        assert_eq!(g.len(), 20);
+        assert_eq!(g[..5], [(5.0, 0.25), (5.0, 1.0), (5.0, 4.0), (5.0, 16.0), (5.0, 32.0)]);
+        assert_eq!(g[19], (320.0, 32.0));
+    }
+
+    #[test]
+    fn m3_loads_span_the_table_axis_and_drop_a_repeat() {
+        let cell = |unit: f64, max: f64| {
+            crate::cells::parse_cells(&format!(
+                "[[cell]]\nkind='X'\ninputs=['A']\noutputs=[{{pin='Y',function='!A'}}]\nload_max_ff={max}\nunit_load_ff={unit}\nsettle_ps_per_ff=60.0\nbuilt=true\n"
+            ))
+            .unwrap()
+            .remove(0)
+        };
+        assert_eq!(m3_loads(&cell(1.0, 64.0)), vec![0.25, 0.5, 2.0, 8.0, 64.0]);
+        assert_eq!(m3_loads(&cell(8.0, 512.0)), vec![0.25, 4.0, 16.0, 64.0, 512.0]);
+        // half a unit load on the table's first load, and the largest unit load on its last
+        assert_eq!(m3_loads(&cell(0.5, 4.0)), vec![0.25, 1.0, 4.0]);
+        let tables = crate::tables::load_axis(64.0).unwrap();
+        let loads = m3_loads(&cell(1.0, 64.0));
+        assert_eq!((loads[0], loads[loads.len() - 1]), (tables[0], tables[tables.len() - 1]));
+        let slews = crate::tables::slew_axis();
+        assert_eq!((M3_SLEWS_PS[0], M3_SLEWS_PS[3]), (slews[0], slews[slews.len() - 1]));
     }
 
     #[test]

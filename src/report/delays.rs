@@ -196,12 +196,12 @@ mod tests {
     #[test]
     fn the_capacitances_asked_at_each_point_by_hand() {
         // INVx1_R A rise at 20 ps: method 1 0.61535 fF free, method 2 0.61517 fF switching at
-        // 20 ps, shipped 0.62 fF, written 0.44449 fF; at 80 ps method 2 gives 0.61551 fF
+        // 20 ps, shipped 0.62 fF, written 0.44161 fF; at 80 ps method 2 gives 0.61551 fF
         let c = study("INVx1", 0.62);
         let a = asks(&c).unwrap();
         assert_eq!(a.len(), 4);
         assert_eq!((a[0].pin.as_str(), a[0].edge, a[0].slew_ps, a[0].state.as_str()), ("A", Edge::Rise, 20.0, "-"));
-        let want = [0.615351, 0.615169, 0.62, 0.444487];
+        let want = [0.615351, 0.615169, 0.62, 0.441609];
         for (got, want) in a[0].caps_ff.iter().zip(want) {
             assert!((got - want).abs() < 1e-6, "{:?}", a[0].caps_ff);
         }
@@ -225,10 +225,10 @@ mod tests {
     #[test]
     fn a_grid_without_the_point_fails() {
         let mut c = study("INVx1", 0.62);
-        assert_eq!(point_index(&c, 20.0).unwrap(), 4);
-        assert_eq!(point_index(&c, 80.0).unwrap(), 7);
+        assert_eq!(point_index(&c, 20.0).unwrap(), 7);
+        assert_eq!(point_index(&c, 80.0).unwrap(), 12);
         assert!(point_index(&c, 40.0).unwrap_err().to_string().contains("no point at 40 ps"));
-        c.record.m3_grid[4].1 = 2.5;
+        c.record.m3_grid[7].1 = 2.5;
         assert!(point_index(&c, 20.0).unwrap_err().to_string().contains("not cells.toml's"));
     }
 

@@ -333,13 +333,13 @@ pub(crate) mod tests {
 
     #[test]
     fn errors_against_the_shipped_value_and_method_3_by_hand() {
-        // method 1 0.61535 fF and the written 0.44449 fF against 0.62 fF shipped
+        // method 1 0.61535 fF and the written 0.44161 fF against 0.62 fF shipped
         let c = study("INVx1", 0.62);
         let e = &pin_edges(&c).unwrap()[0];
         assert!((e.against_shipped(1).unwrap() + 0.750).abs() < 1e-3, "{}", e.against_shipped(1).unwrap());
-        assert!((e.against_shipped(3).unwrap() + 28.309).abs() < 1e-3, "{}", e.against_shipped(3).unwrap());
-        // method 1 against the written value: 0.61535 / 0.44449 - 1
-        assert!((e.against_method3(1).unwrap() - 38.44).abs() < 1e-2, "{}", e.against_method3(1).unwrap());
+        assert!((e.against_shipped(3).unwrap() + 28.773).abs() < 1e-3, "{}", e.against_shipped(3).unwrap());
+        // method 1 against the written value: 0.61535 / 0.44161 - 1
+        assert!((e.against_method3(1).unwrap() - 39.34).abs() < 1e-2, "{}", e.against_method3(1).unwrap());
         assert!(!e.near_method3(1));
     }
 

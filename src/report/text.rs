@@ -6,6 +6,7 @@ use super::{Study, AGAINST_METHOD3_SVG, AGAINST_SHIPPED_SVG};
 use crate::kit::{Flavour, FLAVOURS};
 use crate::methods::delay_match::{M3_LOAD_UNITS, M3_SLEWS_PS};
 use crate::methods::pins::{CHARGE_SLEWS_PS, LOAD_UNITS as CHARGE_LOAD_UNITS};
+use crate::tables::FIRST_LOAD_FF;
 use crate::tolerance::{CAP_FF, CAP_PCT, DELAY_PCT, DELAY_PS};
 use anyhow::{anyhow, bail, Context, Result};
 use std::fmt::Write;
@@ -112,7 +113,8 @@ Method 1 sweeps the pin's DC bias over the swing and averages its small-signal c
 and unloaded, and with the outputs and inner nodes held at their levels before the edge. Method 2 ramps the pin in {} ps \
 with {} unit loads on the outputs and integrates the pin's current, C = |Q| / VDD, with the outputs free to switch and held; \
 the Miller part is the switching value less the held one. Method 3 finds the capacitor that gives the flavour's INVx1 the \
-same delay to its {} % point as the pin itself, at driver slews of {} ps and loads of {} unit loads on the pin's outputs. Its \
+same delay to its {} % point as the pin itself, at driver slews of {} ps and loads of {} unit loads on the pin's outputs, and \
+at the first and the last load of the cell's tables ({} fF and the cell's largest). Its \
 written value is the one value that best fits, within max({CAP_PCT} %, {CAP_FF} fF), the heaviest sensitizing state at each grid \
 point, E(p), and its written range spans every state.\n",
         s.cells.len(),
@@ -125,6 +127,7 @@ point, E(p), and its written range spans every state.\n",
         s.threshold_pct,
         numbers(&M3_SLEWS_PS),
         numbers(&M3_LOAD_UNITS),
+        FIRST_LOAD_FF,
     );
     let threshold = s.threshold_pct;
     let _ = writeln!(

@@ -20,21 +20,24 @@ capacitor that gives the driver the same delay is then read off the driver's del
 cell. A monotone cubic inverts that curve, one run of the driver into the capacitor found confirms
 it, and up to three secant steps mend a miss, else the run fails by name.
 
-Method 3 is measured over a grid of driver slews (5, 20, 80 and 320 ps) and output loads (0.5, 2
-and 8 unit loads). At each grid point p, E(p) is the largest value among the states in which the
-pin moves an output. The written `rise_capacitance` and `fall_capacitance` are the value c that
-minimises the worst of abs(c - E(p)) / max(5 % of E(p), 0.05 fF) over the grid. The
-`rise_capacitance_range` and `fall_capacitance_range` span every state over the grid, and
-`capacitance` is the larger of rise and fall. The ranges hold the sensitizing and the
-non-sensitizing states only: the held runs of methods 1 and 2 clamp nodes that no input state
-holds, so they are measurement states, not circuit states, and stay out of the ranges. OpenSTA loads a net with the range's upper end on max
-paths and with its lower end on min paths, so the nominal value is the best single value and the
-late pessimism lives in the range.
+Method 3 is measured over a grid of driver slews (5, 20, 80 and 320 ps) and output loads: 0.5, 2
+and 8 unit loads, and the first and last load of the cell's tables (0.25 fF and `load_max_ff`), so
+that the grid spans every slew and load the written tables offer. At each grid point p, E(p) is the
+largest value among the states in which the pin moves an output. The written `rise_capacitance`
+and `fall_capacitance` are the value c that minimises the worst of abs(c - E(p)) / max(5 % of
+E(p), 0.05 fF) over the grid. The `rise_capacitance_range` and `fall_capacitance_range` span every
+state over the grid, and `capacitance` is the larger of rise and fall. The ranges hold the
+sensitizing and the non-sensitizing states only: the held runs of methods 1 and 2 clamp nodes that
+no input state holds, so they are measurement states, not circuit states, and stay out of the
+ranges. OpenSTA loads a net with the range's upper end on max paths and with its lower end on min
+paths, so the nominal value is the best single value and the late pessimism lives in the range.
 
 Each cell's record (`lib/tt/cells/<cell>.json`) holds its tables, its method 3 values in every
 state, E over the grid and the worst grid ratio of the written value, and is stamped with the
 version of the written-value rule, of the Liberty writer and of methods 1 and 2. `make merge`
-writes every cell's Liberty from its record through the current writer, with no simulation.
+writes every cell's Liberty from its record through the current writer, with no simulation. It
+refuses a cell that is not left out (`cells.toml`, `[[left_out]]`) while any of its written values
+has a worst grid ratio above 1, and names the pin, the edge, the point and the ratio.
 
 ## Methods 1 and 2, and the held states
 
@@ -251,12 +254,13 @@ Before its arcs, each cell is checked against its function in `cells.toml`. One 
 function, stops the run with a message that names `cells.toml`, the cell, the output, the
 function, the input combination and both levels.
 
-A cell is written into the merged library only if its model meets every accuracy row. Today that
-is all six kinds in R, NAND2xp33, INVx1, AOI221xp5 and BUFx8 in L, and NAND2xp33, AOI221xp5 and
-BUFx8 in SL. The other five are kept in `lib/tt/cells/` and stand on `signoff/pending` with their
-measured error (`cells.toml`, `[[left_out]]`): their method 3 value moves with the driver's slew
-by more than the rows allow on either side of the best single value. The other cells, methods,
-corners and faults of the plan stand on `signoff/pending` too, with their reasons.
+A cell is written into the merged library only if its model meets every accuracy row and its
+written values meet E over the whole grid. Today that is NAND2xp33, INVx1, AOI221xp5, XNOR2xp5
+and BUFx8 in R, NAND2xp33, INVx1, AOI221xp5 and BUFx8 in L, and NAND2xp33 and BUFx8 in SL. The
+other seven are kept in `lib/tt/cells/` and stand on `signoff/pending` with their measured error
+(`cells.toml`, `[[left_out]]`): their method 3 value moves with the driver's slew and the output
+load by more than max(5 %, 0.05 fF) on either side of the best single value. The other cells,
+methods, corners and faults of the plan stand on `signoff/pending` too, with their reasons.
 
 ## Set-up on a fresh machine
 
@@ -338,9 +342,11 @@ the project root, the folder that holds `cells.toml`; elsewhere it stops and say
 `build/lib/$SIGNOFF_CORNER/`. The simulating ones take the cells from `$SIGNOFF_NETLIST` and the
 models from `$SIGNOFF_HEADER`, never the project's rewriter, and share the project's cache.
 
-The unseen bench measures method 3 again at three points off the grid (10 ps and 1 fF, 40 ps and
-3 fF, 200 ps and 5 fF) in every state, and the range ends over the whole grid, and compares them
-with the written values. The kit bench compares each written capacitance with the shipped one.
+The unseen bench measures method 3 again in every state at three points off the grid (10 ps and 1
+unit load, 40 ps and 3, 200 ps and 5) and at the four corners of the cell's tables (5 and 320 ps,
+each at 0.25 fF and at `load_max_ff`), and the range ends over the whole grid, and compares them
+with the written values. The corners are grid points as well, so there the bench measures again,
+on signoff's netlist, what the merge's rule judged from the record. The kit bench compares each written capacitance with the shipped one.
 
 The chain bench times, per flavour, INVx1, NAND2xp33, INVx1, NAND2xp33 and INVx1 in a chain,
 driven by an ideal ramp and loaded at its end. OpenSTA times it on the merged library
@@ -356,7 +362,8 @@ Beside the chain, one INVx1 drives 16 INVx1 input pins in each flavour (`sta/fan
 
 The map bench has Yosys map `synth/adder_maj.v`, a 4-bit ripple adder with carry in and out and a
 3-input majority, with `abc -liberty` on each merged library that holds three cell kinds or
-more, and OpenSTA reports the mapped netlist's paths (`sta/read.tcl`).
+more, and OpenSTA reports the mapped netlist's paths (`sta/read.tcl`). The SL library holds two,
+NAND2xp33 and BUFx8, and is not mapped.
 
 ## The pin capacitance report
 
@@ -394,29 +401,29 @@ tolerance, max 1. The chain rows are abs(OpenSTA - SPICE) / SPICE, max 10 %.
 
 | flavour | cells written | worst unseen_cap | chain, max paths | chain, min paths | mapped cells |
 |---|---|---|---|---|---|
-| R | NAND2xp33, INVx1, AOI221xp5, XNOR2xp5, MAJIxp5, BUFx8 | 0.80 (MAJIxp5 B) | 4.33 % | 8.34 % | 29 |
-| L | NAND2xp33, INVx1, AOI221xp5, BUFx8 | 0.64 (NAND2xp33 A) | 1.02 % | 7.83 % | 51 |
-| SL | NAND2xp33, AOI221xp5, BUFx8 | 0.86 (AOI221xp5 A1) | not timed | not timed | 36 |
+| R | NAND2xp33, INVx1, AOI221xp5, XNOR2xp5, BUFx8 | 0.82 (XNOR2xp5 B fall, 320 ps and 32 fF) | 4.24 % | 8.91 % | 40 |
+| L | NAND2xp33, INVx1, AOI221xp5, BUFx8 | 0.85 (INVx1 A rise, 320 ps and 0.25 fF) | 0.28 % | 8.19 % | 51 |
+| SL | NAND2xp33, BUFx8 | 0.97 (NAND2xp33 A rise, 320 ps and 0.25 fF) | not timed | not timed | not mapped |
 
-Over all written pins, unseen_delay is at most 0.30, unseen_range 0 and range_ends below 1e-5.
-kit_median is 19.3 % over the 31 written pins. SL is not timed in a chain because INVx1_SL is left
-out. The fan-out rows (stretch, gating nothing) stay open: OpenSTA's driver transition at a
-fan-out of 16 INVx1 pins is up to 30.4 % short of SPICE.
+Over all written pins, unseen_delay is at most 0.40, unseen_range 0 and range_ends below 1e-5.
+kit_median is 20.1 % over the 23 written pins. SL is not timed in a chain because INVx1_SL is left
+out, and not mapped because its library holds two cell kinds. The fan-out rows (stretch, gating nothing) stay open: OpenSTA's driver transition at a
+fan-out of 16 INVx1 pins is up to 30.1 % short of SPICE.
 
 ### The pin capacitance report
 
 `reports/pin-capacitance-tt.md` holds every pin-edge; its two figures are
 `reports/figures/error-against-shipped.svg` and `reports/figures/error-against-method3.svg`. The
-figures below are from that report, which `make report` wrote on 2026-12-21 from the committed
-records of `make lib JOBS=7` (2026-12-20, 18:17 to 18:41 UTC). The clean-clone CI run of 84b2f34
-(01:22 UTC) wrote the same report again from a cache that held only the sample cells.
+figures below are from that report, which `ledger-farad --jobs 8 report` wrote on 2026-12-21
+(19:28 to 19:30 UTC) from the committed records of `ledger-farad --jobs 8 lib` (18:52 to 19:24
+UTC).
 
 | value | median abs error against shipped, 84 pin-edges | points of part 3 within max(5 %, 2 ps) of the delay into the pin | median abs delay error |
 |---|---|---|---|
 | method 1, free average | 1.3 % | 162 of 168 | 8.7 % |
 | method 2, switching at 320 ps | 1.5 % | 163 of 168 | 8.7 % |
 | shipped | | 159 of 168 | 9.2 % |
-| written (method 3) | 20.7 % | 168 of 168 | 0.5 % |
+| written (method 3) | 20.7 % | 168 of 168 | 0.6 % |
 
 Methods 1 and 2 measure the charge over the swing and lie close to the shipped values. Each of
 them, and the shipped value, makes the driver's delay into the capacitor longer than its delay
@@ -427,18 +434,20 @@ flavour.
 
 ### Methods 1, 2 and 3 beside the shipped values
 
-Pin A of NAND2xp33 (B = 1) and of INVx1, in fF, from the committed records, which `make lib
-JOBS=7` made on 2026-12-20 (18:17 to 18:41 UTC). Each pair is rise / fall. Method 2 spans the four
+Pin A of NAND2xp33 (B = 1) and of INVx1, in fF, from the committed records, which `ledger-farad
+--jobs 8 lib` made on 2026-12-21 (18:52 to 19:24 UTC, one process per flavour). Its tables and
+methods 1 and 2 came out equal to those of `make lib JOBS=7` of 2026-12-20 (18:17 to 18:41 UTC)
+in every record. Each pair is rise / fall. Method 2 spans the four
 slews of the grid, and method 3 is the written value. The shipped values are the kit's TT Liberty.
 
 | cell, pin (state) | method 1, free | method 1, held | method 2, switching | method 2, held | method 3 | shipped |
 |---|---|---|---|---|---|---|
-| NAND2xp33 R A (B=1) | 0.3321 | 0.2579 / 0.2632 | 0.3322 to 0.3325 / 0.3236 to 0.3258 | 0.2578 to 0.2581 / 0.2631 to 0.2635 | 0.2418 / 0.2786 | 0.3367 / 0.3283 |
-| NAND2xp33 L A (B=1) | 0.3447 | 0.2691 / 0.2741 | 0.3444 to 0.3447 / 0.3385 to 0.3409 | 0.2690 to 0.2694 / 0.2740 to 0.2744 | 0.2798 / 0.2899 | 0.3495 / 0.3435 |
-| NAND2xp33 SL A (B=1) | 0.3562 | 0.2808 / 0.2848 | 0.3560 to 0.3563 / 0.3529 to 0.3549 | 0.2807 to 0.2810 / 0.2847 to 0.2851 | 0.3057 / 0.3044 | 0.3616 / 0.3578 |
-| INVx1 R A (-) | 0.6154 | 0.4498 / 0.4481 | 0.6149 to 0.6155 / 0.6149 to 0.6155 | 0.4497 to 0.4500 / 0.4479 to 0.4482 | 0.4445 / 0.4466 | 0.6199 / 0.6196 |
-| INVx1 L A (-) | 0.6381 | 0.4721 / 0.4686 | 0.6379 to 0.6385 / 0.6379 to 0.6385 | 0.4720 to 0.4723 / 0.4684 to 0.4687 | 0.4825 / 0.4799 | 0.6429 / 0.6432 |
-| INVx1 SL A (-) | 0.6615 | 0.4954 / 0.4891 | 0.6609 to 0.6615 / 0.6609 to 0.6615 | 0.4953 to 0.4956 / 0.4890 to 0.4892 | 0.5443 / 0.5260 | 0.6670 / 0.6674 |
+| NAND2xp33 R A (B=1) | 0.3321 | 0.2579 / 0.2632 | 0.3322 to 0.3325 / 0.3236 to 0.3258 | 0.2578 to 0.2581 / 0.2631 to 0.2635 | 0.2412 / 0.2778 | 0.3367 / 0.3283 |
+| NAND2xp33 L A (B=1) | 0.3447 | 0.2691 / 0.2741 | 0.3444 to 0.3447 / 0.3385 to 0.3409 | 0.2690 to 0.2694 / 0.2740 to 0.2744 | 0.2797 / 0.2895 | 0.3495 / 0.3435 |
+| NAND2xp33 SL A (B=1) | 0.3562 | 0.2808 / 0.2848 | 0.3560 to 0.3563 / 0.3529 to 0.3549 | 0.2807 to 0.2810 / 0.2847 to 0.2851 | 0.3090 / 0.3049 | 0.3616 / 0.3578 |
+| INVx1 R A (-) | 0.6154 | 0.4498 / 0.4481 | 0.6149 to 0.6155 / 0.6149 to 0.6155 | 0.4497 to 0.4500 / 0.4479 to 0.4482 | 0.4416 / 0.4443 | 0.6199 / 0.6196 |
+| INVx1 L A (-) | 0.6381 | 0.4721 / 0.4686 | 0.6379 to 0.6385 / 0.6379 to 0.6385 | 0.4720 to 0.4723 / 0.4684 to 0.4687 | 0.4858 / 0.4800 | 0.6429 / 0.6432 |
+| INVx1 SL A (-) | 0.6615 | 0.4954 / 0.4891 | 0.6609 to 0.6615 / 0.6609 to 0.6615 | 0.4953 to 0.4956 / 0.4890 to 0.4892 | 0.5554 / 0.5290 | 0.6670 / 0.6674 |
 
 Method 2 switching lies 0.67 to 1.56 % below the shipped value on these pins, and keeps its
 rise-above-fall order on NAND2xp33. Its Miller part (switching less held) is 0.06 to 0.08 fF on
@@ -565,3 +574,12 @@ With this version's methods 1 and 2, `make lib JOBS=7` took 23.8 minutes on seve
 (2026-12-20 18:17 to 18:41 UTC). The cache then held the tables and method 3 of NAND2xp33,
 INVx1, AOI221xp5, XNOR2xp5 and MAJIxp5 in R, and every other deck ran. The committed Liberty files
 came out byte-identical again.
+
+Method 3's grid now holds the first and last load of the tables, 20 points a state against 12.
+`ledger-farad --jobs 8 lib`, one process per flavour on eight shared slots, made all eighteen
+cells from an empty cache in 31.5 minutes (2026-12-21 18:52 to 19:24 UTC), for 24 of them beside
+the unseen bench. AOI221xp5 took 18 minutes in each flavour. Every table and methods 1 and 2 came
+out equal to the committed ones. Before CI ran, the unseen bench was estimated by its count of pin
+analyses: with the eleven written cells it holds 362 state decks of 23 points (20 on the grid and
+3 unseen), 8,326 analyses, against 546 decks of 15 points, 8,190 analyses, with the thirteen cells
+written before, so it was expected to take about as long as before.

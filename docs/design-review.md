@@ -17,7 +17,7 @@ signoff/ledger-farad.toml`, which `.ci/run` runs whole.
 | DR-8 | edge-asymmetric fixture; rise and fall named at the pin | method 3: tests/method3.rs (rise above fall by at least C2/2); method 2: `make check-methods` check `method 2 edges` and tests/methods_charge.rs (rise C1 + 2 C2, fall C1 + C2, within 2 %) | built |
 | DR-9 | slowest state recorded; chain ties each stage to it; load axis from 0.25 fF | `build::pin_tables` records `slowest` in lib/tt/cells/*.json; `tables::load_axis`, cargo test `tables::tests::axes`; the chain bench ties NAND2xp33 B to 1 in OpenSTA and SPICE | built for the cells built |
 | DR-10 | bracket [0, 8 fF] checked at its upper end; no method 2 in a method 3 deck. Since the second round: the driver's delay into a ladder of capacitors sampled once per flavour, slew and edge, inverted by a monotone cubic, confirmed by a run, mended by secant steps | `methods::delay_match::invert` (curve deck per slew and edge on the driver-only netlist, shared by every cell); cargo test `delay_match::tests::curve_*`, `secant_steps_both_orders`, `settles_just_inside_the_tolerance`; tests/method3.rs `invert_matches_bisection` (within 0.001 fF of a 15-halving `bisect` on eight targets, R and SL, both edges, 5 and 320 ps) and `bracket_ends_and_resolution` (8.5 fF fails naming the upper end) | built |
-| DR-11 | INVx1 in the library | cells.toml; `synth/map.ys`; spec row map_foreign_cells, which maps on every flavour whose library holds three cell kinds or more (R, L and SL since the second round) | built; INVx1_SL is left out (signoff/pending), so SL maps on NAND2xp33, AOI221xp5 and BUFx8 |
+| DR-11 | INVx1 in the library | cells.toml; `synth/map.ys`; spec row map_foreign_cells, which maps on every flavour whose library holds three cell kinds or more (R and L) | built; INVx1_SL is left out (signoff/pending), and the SL library holds NAND2xp33 and BUFx8 alone, so SL is not mapped |
 | DR-12 | rewrite check in every build and `make check-netlist` | `netlist::check` (src/netlist/check.rs, its own tokenizer, apart from the rewriter), called by `netlist::extract`; fault `doubled_l_aoi221` (command `make check-netlist`); release fault `doubled_l_aoi221_end_to_end` (build `make caps CELLS=AOI221xp5 FLAVOUR=R`, pin capacitances only, caught by spec unseen_cap: 1.46 in the release run of 2026-12-20 05:13 UTC) | built |
 | DR-13 | slots machine-wide by flock; run folders per process; cache key from included files' bytes | `pool.rs` (workers on a rayon thread pool of `--jobs` threads, one ngspice run a thread, a run folder per deck removed when its run ends well), `cache.rs`; tests/pool_cache.rs (changed model byte misses, same model at another path hits, `two_pools_contend_for_one_slot`, `good_runs_leave_no_run_folder`, `a_failed_run_keeps_its_folder`); a pool that waits names the slot's holder once (cargo test `pool::tests::wait_line_names_the_holder`, `a_waiting_pool_names_the_holder_and_then_holds`); the next run clears run folders of ended processes (`pool::tests::stale_run_folders_of_ended_processes_are_cleared`, `run_folder_names`); SIGINT ends a run with status 130 and a line on stderr (`signals.rs`; tests/interrupt.rs `an_interrupted_run_says_so_and_the_next_clears_its_folders`) | built |
 | DR-14 | one run per (pin, state, edge) for every output; per-slew time step calibrated; held runs once per slew | `sim::arc_deck` measures every output of a case; `make calibrate` writes decks/steps.toml (0.3 % against a 0.1 ps run); method 2's held runs are one transient per slew and edge, with no output load | built |
@@ -75,3 +75,9 @@ and NAND2xp33_R A, and disagreed with the records in three places.
 | 1. narrow lobes of method 1 | refine by the integral: split an interval while its trapezoid and midpoint estimates differ by more than 0.05 % of the swing average, down to 10 uV, up to a count a curve; an unresolved curve is a listed miss with its last two averages | `methods::ac::Refiner` (`SPLIT_SHARE`, `LEAST_SPACING_V`, `MAX_POINTS` of 400); cargo test `ac::tests::a_narrow_lobe_of_known_area_integrates_within_a_tenth_of_a_percent`, `a_lobe_narrower_than_the_least_spacing_ends_unresolved`, `a_case_just_past_the_count_limit`, `the_split_share_is_exclusive`, `the_least_spacing_is_inclusive`, `the_room_goes_to_the_largest_difference_in_either_order`; `make check-methods` check cv resolved over every committed record; XNOR2xp5_R B (A = 1), outputs free, averages 0.7835 fF in its record, with a least C of -143.4 fF; unresolved free curves went from 51 of 105 to none of 105 (`make lib` of 2026-12-20 18:17 UTC) | built |
 | 2. an operating point nobody else finds | find the bias and the cause of NAND2xp33_R A's least C of 0.034 fF; check every bias point's operating point | the bias was 0.321875 V, where dynamic gmin stepping returned nodes of up to 3.8e41 V with a 0 F capacitor on the unloaded output; the output now carries no element, the cv deck solves by source stepping, and DR-21's checks hold every point (README, Operating points of method 1 and Solver options) | built |
 | 3. method 2's window | wait for the pin current to fall to its final value within a share of its peak, and take the final DC current off over the whole window | `methods::charge::integrate` (`CURRENT_SHARE` 0.1 %), `charge::RAMP_ROOM`; cargo test `charge::tests::the_final_dc_current_is_taken_off_the_whole_window`, `a_leaky_capacitor_gives_its_c_at_two_windows`, `the_current_share_is_exclusive`, `a_tail_of_the_pin_wiring_is_integrated`; `make check-methods` check method 2 leaky capacitor; held at 5 ps lies within 0.04 % of held at 320 ps on XNOR2xp5_R B and MAJIxp5_R B, and within 0.06 % on every pin-edge of the eighteen records (`make lib` of 2026-12-20 18:17 UTC); the falling edge's Miller part of XNOR2xp5 B with A = 1 is below zero at every slew (README, Method 2) | built |
+
+## Findings after the reviews
+
+| finding | what the fix asks | covered by | state |
+|---|---|---|---|
+| written capacitance below the grid's lightest load | the written value and the merge's admission hold over every slew and load of the tables | `delay_match::m3_loads`; `build::admit`, cargo test `admit_just_past_the_limit_and_the_worst_pin_edge_both_orders`; the unseen bench's table corners | built |
