@@ -392,12 +392,11 @@ after `make check-methods` and fails when the report or a figure differs from th
 
 ## Results
 
-Figures of the CI run of a fresh clone of commit e156145 (`taskset -c 0,1 bash .ci/run` with HOME
-unset, 2026-12-20, 22:26 to 23:06 UTC). The runs of 84b2f34 (2026-12-21, 01:22 UTC), ef08555 (23:10 and 23:50 UTC), c023714 (21:45 UTC), 9a62666 (19:32 UTC),
-32d1ab5 (18:47 UTC), cdb610d (12:56 UTC), 4f97245 (06:23 UTC), 1eb081a (08:47 UTC), b35a4c6
-(09:20 UTC) and 689e820 (10:04 UTC) printed the
-same figures. The unseen rows are ratios to their
-tolerance, max 1. The chain rows are abs(OpenSTA - SPICE) / SPICE, max 10 %.
+Figures of the CI run of a fresh clone of commit 4d4e899 (`taskset -c 0,1 bash .ci/run` with HOME
+unset, 2026-12-21, 19:43 to 20:27 UTC). The signoff run of the same tree at 19:30 UTC, beside
+other runs on eight cores, printed the same figures. The unseen rows are ratios to their
+tolerance, max 1, and the point of each worst unseen_cap is named by its driver slew and load.
+The chain rows are abs(OpenSTA - SPICE) / SPICE, max 10 %.
 
 | flavour | cells written | worst unseen_cap | chain, max paths | chain, min paths | mapped cells |
 |---|---|---|---|---|---|
@@ -416,7 +415,8 @@ fan-out of 16 INVx1 pins is up to 30.1 % short of SPICE.
 `reports/figures/error-against-shipped.svg` and `reports/figures/error-against-method3.svg`. The
 figures below are from that report, which `ledger-farad --jobs 8 report` wrote on 2026-12-21
 (19:28 to 19:30 UTC) from the committed records of `ledger-farad --jobs 8 lib` (18:52 to 19:24
-UTC).
+UTC). The clean-clone CI run of 4d4e899 wrote the same report again from a cache that held only
+the sample cells.
 
 | value | median abs error against shipped, 84 pin-edges | points of part 3 within max(5 %, 2 ps) of the delay into the pin | median abs delay error |
 |---|---|---|---|
@@ -499,24 +499,21 @@ HOME and a cold cargo registry. The plan's estimates are beside them.
 
 | stage | minutes | plan |
 |---|---|---|
-| cargo build from a cold registry | 2.3 | 5 |
-| make test (cargo test; the method 1, 2 and 3, pool, interrupt, function and report delay tests run ngspice) | 1.9 | 1 |
-| make sample, cold cache (six cells with methods 1 and 2, 2 slots) | 3.0 | 8-12 |
-| make check-methods (fixtures, BUFx8 and the inverter pair from a cold cache, the sample cells from make sample's, the committed records) | 0.6 | under 1 |
-| make report (the pin runs of the twelve cells outside the sample from a cold cache) | 2.3 | none given |
-| signoff run whole (spec benches 1457 s, faults 620 s, each other check under 75 s) | 34.7 | 16-20 |
-| whole `.ci/run` | 44.8 | 60 at most |
+| cargo build from a cold registry | 2.1 | 5 |
+| make test (cargo test; the method 1, 2 and 3, pool, interrupt, function and report delay tests run ngspice) | 2.2 | 1 |
+| make sample, cold cache (six cells with methods 1 and 2, 2 slots) | 4.5 | 8-12 |
+| make check-methods (fixtures, BUFx8 and the inverter pair from a cold cache, the sample cells from make sample's, the committed records) | 0.7 | under 1 |
+| make report (the pin runs of the twelve cells outside the sample from a cold cache) | 4.1 | none given |
+| signoff run whole (spec benches 1216 s, faults 560 s, each other check under 60 s) | 29.6 | 16-20 |
+| whole `.ci/run` | 43.2 | 60 at most |
 
-These are the figures of the clean-clone run of 84b2f34 (2026-12-21, 01:22 to 02:07 UTC), which
-printed the figures under Results. The run of e156145 named there took 2.2, 2.0, 4.2, 0.7 and
-26.6 minutes, 35.7 in all, with spec benches of 1158 s and faults of 436 s. The simulations of
-signoff are the same decks in both: the method 3 decks of NAND2xp33_R made by the binaries of
-e0ea1f8 and 84b2f34 hit the same cache entries, every one. Nothing in this change adds a
-simulation to signoff, and its times move with the machine from run to run. The run of c023714
-took 38.1 minutes, the run of 9a62666 33.1, and the run of cdb610d, before methods 1 and 2 were
-mended, 25.4. Method 1 now takes one midpoint an interval at least
-and confirms every operating point, and method 2 waits for the pin current, so make sample and
-the pF fault's copy, which runs make sample again, take longer. A NAND2xp33_R deck of method 3
+These are the figures of the clean-clone run of 4d4e899 (2026-12-21, 19:43 to 20:27 UTC), which
+printed the figures under Results. Its method 3 grid has 20 points a state, where the run of
+84b2f34 (01:22 to 02:07 UTC) had 12: make sample took 4.5 minutes against 3.0 and make report 4.1
+against 2.3. The spec benches took less than its 1457 s, since the unseen bench's count of pin
+analyses is about the same with two cells fewer written (below). Those runs' times also move with
+the machine: the run of 84b2f34 took 44.8 minutes in all, and the runs of e156145, c023714 and
+9a62666 took 35.7, 38.1 and 33.1 minutes with the 12-point grid. A NAND2xp33_R deck of method 3
 with 12 analyses ran in 1.59 and 1.91 s on one core (2026-12-20, 19:31 UTC), 0.13 to 0.16 s an
 analysis, against 0.058 s an analysis in the table of deck kinds below.
 
