@@ -349,7 +349,8 @@ with the written values. The corners are grid points as well, so there the bench
 on signoff's netlist, what the merge's rule judged from the record. The kit bench compares each written capacitance with the shipped one.
 
 The chain bench times, per flavour, INVx1, NAND2xp33, INVx1, NAND2xp33 and INVx1 in a chain,
-driven by an ideal ramp and loaded at its end. OpenSTA times it on the merged library
+driven by an ideal ramp of 20 ps. Each stage drives the next stage alone, and the last drives 2 fF,
+so the chain's figures hold at a fan-out of 1. OpenSTA times it on the merged library
 (`sta/chain.tcl`, late and early analysis) and ngspice with `decks/chain.sp`. OpenSTA loads a net
 with the upper end of each pin's capacitance range on a max path and with the lower end on a min
 path. Both are compared with the one SPICE chain, whose side inputs hold the arc's slowest state.
@@ -363,7 +364,11 @@ Beside the chain, one INVx1 drives 16 INVx1 input pins in each flavour (`sta/fan
 The map bench has Yosys map `synth/adder_maj.v`, a 4-bit ripple adder with carry in and out and a
 3-input majority, with `abc -liberty` on each merged library that holds three cell kinds or
 more, and OpenSTA reports the mapped netlist's paths (`sta/read.tcl`). The SL library holds two,
-NAND2xp33 and BUFx8, and is not mapped.
+NAND2xp33 and BUFx8, and is not mapped. The bench runs ABC's classic mapper with the script
+`+strash;dch,-f;map,-a;topo` (`synth/map.ys`), since Yosys's default `abc -liberty` script stops
+with "ABC failed with status B" on an SL library of NAND2xp33, AOI221xp5 and BUFx8, which holds no
+inverter, where the classic script maps the design on 36 NAND2xp33 (Yosys 0.69 on the Liberty of
+those three records, 2026-12-21).
 
 ## The pin capacitance report
 
@@ -406,7 +411,12 @@ The chain rows are abs(OpenSTA - SPICE) / SPICE, max 10 %.
 
 Over all written pins, unseen_delay is at most 0.40, unseen_range 0 and range_ends below 1e-5.
 kit_median is 20.1 % over the 23 written pins. SL is not timed in a chain because INVx1_SL is left
-out, and not mapped because its library holds two cell kinds. The fan-out rows (stretch, gating nothing) stay open: OpenSTA's driver transition at a
+out, and not mapped because its library holds two cell kinds. The chain figures are for each
+stage driving only the next. With further receivers on each stage, OpenSTA's path delay falls
+short of SPICE by more than 10 %, on min paths from a fan-out of 2 and on max paths at a fan-out
+of 4, for the reason of `review2:case2-fanout-transition` on `signoff/pending`: the written
+capacitance does not carry the charge of the 10-90 % swing, so OpenSTA's transitions come out
+short. The fan-out rows (stretch, gating nothing) stay open: OpenSTA's driver transition at a
 fan-out of 16 INVx1 pins is up to 30.1 % short of SPICE.
 
 ### The pin capacitance report
