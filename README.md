@@ -346,7 +346,8 @@ The unseen bench measures method 3 again in every state at three points off the 
 unit load, 40 ps and 3, 200 ps and 5) and at the four corners of the cell's tables (5 and 320 ps,
 each at 0.25 fF and at `load_max_ff`), and the range ends over the whole grid, and compares them
 with the written values. The corners are grid points as well, so there the bench measures again,
-on signoff's netlist, what the merge's rule judged from the record. The kit bench compares each written capacitance with the shipped one.
+on signoff's netlist, what the merge's rule judged from the record. The kit bench compares each
+written capacitance with the shipped one.
 
 The chain bench times, per flavour, INVx1, NAND2xp33, INVx1, NAND2xp33 and INVx1 in a chain,
 driven by an ideal ramp of 20 ps. Each stage drives the next stage alone, and the last drives 2 fF,
@@ -412,11 +413,12 @@ The chain rows are abs(OpenSTA - SPICE) / SPICE, max 10 %.
 Over all written pins, unseen_delay is at most 0.40, unseen_range 0 and range_ends below 1e-5.
 kit_median is 20.1 % over the 23 written pins. SL is not timed in a chain because INVx1_SL is left
 out, and not mapped because its library holds two cell kinds. The chain figures are for each
-stage driving only the next. With further receivers on each stage, OpenSTA's path delay falls
+stage driving only the next. With further receivers on each stage, OpenSTA's path delay fell
 short of SPICE by more than 10 %, on min paths from a fan-out of 2 and on max paths at a fan-out
-of 4, for the reason of `review2:case2-fanout-transition` on `signoff/pending`: the written
-capacitance does not carry the charge of the 10-90 % swing, so OpenSTA's transitions come out
-short. The fan-out rows (stretch, gating nothing) stay open: OpenSTA's driver transition at a
+of 4, in runs outside the project's benches on the library written before the grid held the
+tables' end loads. No bench has repeated them on this library. The cause is that of
+`review2:case2-fanout-transition` on `signoff/pending`: the written capacitance does not carry
+the charge of the 10-90 % swing, so OpenSTA's transitions come out short. The fan-out rows (stretch, gating nothing) stay open: OpenSTA's driver transition at a
 fan-out of 16 INVx1 pins is up to 30.1 % short of SPICE.
 
 ### The pin capacitance report
