@@ -173,7 +173,13 @@ fn run() -> Result<()> {
                 }
                 print_figures(&f);
             }
-            Bench::Chain => print_figures(&ledger_farad::bench::chain::run(&root, cli.jobs)?),
+            Bench::Chain => {
+                let out = ledger_farad::bench::chain::run(&root, cli.jobs)?;
+                print_figures(&out.figures);
+                if !out.misses.is_empty() {
+                    bail!("chain: the SDF read back misses in {} side-state chains:\n  {}", out.misses.len(), out.misses.join("\n  "));
+                }
+            }
             Bench::Map => print_figures(&ledger_farad::bench::map::run(&root)?),
         },
     }

@@ -15,7 +15,7 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
 
 /// INVx1 -> NAND2xp33 (A; B = 1, its only sensitizing state) -> INVx1 -> NAND2xp33 -> INVx1.
-pub const CHAIN: [Stage; 5] = [
+pub const CHAIN: [Stage<'static>; 5] = [
     Stage { kind: "INVx1", input: "A", output: "Y", side: &[] },
     Stage { kind: "NAND2xp33", input: "A", output: "Y", side: &[("B", true)] },
     Stage { kind: "INVx1", input: "A", output: "Y", side: &[] },
@@ -42,6 +42,125 @@ pub const OUT_PORT: &str = "y";
 /// Bound on the chain's arrival with its own SDF against without (ps): the SDF holds the same
 /// delays, written with six decimals of a ps.
 pub const SDF_TOL_PS: f64 = 0.01;
+
+/// A bench chain: its stages, the node its timed path ends at and the load on the last stage's
+/// output. Stages after `end` are receivers off the timed path. `name` heads its decks.
+#[derive(Debug, Clone, Copy)]
+pub struct Chain<'a> {
+    pub name: &'a str,
+    pub stages: &'a [Stage<'a>],
+    pub end: usize,
+    /// Load on the last stage's output (fF).
+    pub load_ff: f64,
+}
+
+/// The chain of [`CHAIN`], timed to its output, which carries [`LOAD_FF`].
+pub const MAIN: Chain<'static> = Chain { name: "chain", stages: &CHAIN, end: CHAIN.len(), load_ff: LOAD_FF };
+
+impl Chain<'_> {
+    fn checked(&self) -> Result<&Self> {
+        let n = self.stages.len();
+        if n == 0 {
+            bail!("chain {}: no stage", self.name);
+        }
+        if self.end == 0 || self.end > n {
+            bail!("chain {}: its path ends at node {}, not one of 1 to {n}", self.name, self.end);
+        }
+        if !(self.load_ff.is_finite() && self.load_ff > 0.0) {
+            bail!("chain {}: load {} fF", self.name, self.load_ff);
+        }
+        Ok(self)
+    }
+}
+
+/// The flavour's inverter before and after the cell of a side-state chain, and its receiver.
+pub const SIDE_INVERTER: Stage<'static> = Stage { kind: "INVx1", input: "A", output: "Y", side: &[] };
+/// Load on the receiver's output (fF).
+pub const SIDE_LOAD_FF: f64 = 1.0;
+/// Node at which a side-state chain's timed path ends: the output of the inverter after the cell.
+pub const SIDE_END: usize = 3;
+
+/// One cell held in one sensitizing state of its other inputs, timed from `pin` to `output`
+/// between two inverters; the second drives one receiver.
+#[derive(Debug, Clone, PartialEq)]
+pub struct SideChain<'a> {
+    pub kind: &'a str,
+    pub pin: &'a str,
+    pub output: &'a str,
+    /// The other inputs by name, each with its value (true = VDD).
+    pub side: Vec<(&'a str, bool)>,
+    /// The cell has more than one output, so the name carries the output.
+    pub named_output: bool,
+}
+
+impl SideChain<'_> {
+    /// INVx1, the cell, INVx1 and the receiving INVx1.
+    pub fn stages(&self) -> [Stage<'_>; 4] {
+        let cell = Stage { kind: self.kind, input: self.pin, output: self.output, side: &self.side };
+        [SIDE_INVERTER, cell, SIDE_INVERTER, SIDE_INVERTER]
+    }
+
+    /// `side_<fl>_<kind>_<pin>[_<output>]_<side pin><0|1>_...`, e.g. side_R_XNOR2xp5_A_B0.
+    pub fn name(&self, fl: Flavour) -> String {
+        let mut parts = vec!["side".to_string(), fl.suffix().to_string(), self.kind.to_string(), self.pin.to_string()];
+        if self.named_output {
+            parts.push(self.output.to_string());
+        }
+        parts.extend(self.side.iter().map(|(p, v)| format!("{p}{}", *v as u8)));
+        parts.join("_")
+    }
+}
+
+/// The side-state chains of one flavour: for each kind of cells.toml with more than one input
+/// whose cell is in `merged`, each input pin, each sensitizing state of the other inputs and
+/// each output that moves in it, in the order of cells.toml.
+pub fn side_chains<'a>(cells: &'a [CellDef], merged: &[String], fl: Flavour) -> Result<Vec<SideChain<'a>>> {
+    let mut out = Vec::new();
+    for def in cells.iter().filter(|c| c.inputs.len() > 1 && merged.contains(&kit::cell_name(&c.kind, fl))) {
+        for pin in &def.inputs {
+            for state in cells::side_states(def, pin) {
+                if !cells::is_sensitizing(def, pin, &state)? {
+                    continue;
+                }
+                let mut side: Vec<(&str, bool)> = def.inputs.iter().filter(|p| *p != pin).map(|p| (p.as_str(), state[p])).collect();
+                side.sort();
+                for (o, r) in def.outputs.iter().zip(cells::responses(def, pin, &state, Edge::Rise)?) {
+                    if r.edge.is_some() {
+                        out.push(SideChain {
+                            kind: &def.kind,
+                            pin,
+                            output: &o.pin,
+                            side: side.clone(),
+                            named_output: def.outputs.len() > 1,
+                        });
+                    }
+                }
+            }
+        }
+    }
+    Ok(out)
+}
+
+/// The side-state chains of every flavour of `merged` (each with its merged cells) whose library
+/// holds [`SIDE_INVERTER`]'s cell; any other flavour is named on stderr. None at all fails.
+pub fn side_plan<'a>(cells: &'a [CellDef], merged: &[(Flavour, Vec<String>)]) -> Result<Vec<(Flavour, Vec<SideChain<'a>>)>> {
+    let mut out = Vec::new();
+    for (fl, cells_of) in merged {
+        let inverter = kit::cell_name(SIDE_INVERTER.kind, *fl);
+        if !cells_of.contains(&inverter) {
+            eprintln!("side chains: flavour {} not timed, its library lacks {inverter}", fl.suffix());
+            continue;
+        }
+        let chains = side_chains(cells, cells_of, *fl)?;
+        if !chains.is_empty() {
+            out.push((*fl, chains));
+        }
+    }
+    if out.is_empty() {
+        bail!("side chains: no merged library holds {} and a cell with more than one input", SIDE_INVERTER.kind);
+    }
+    Ok(out)
+}
 
 /// The chain as a Verilog module and the side input ports with their values.
 pub fn chain_verilog(cells: &[CellDef], stages: &[Stage], fl: Flavour) -> Result<(String, Vec<(String, bool)>)> {
@@ -124,8 +243,9 @@ pub struct ChainDelays {
 }
 
 /// Check an OpenSTA path against the chain (pins in order, the edge at each node) and take
-/// its delays.
-pub fn sta_delays(cells: &[CellDef], stages: &[Stage], input: Edge, points: &[StaPoint]) -> Result<ChainDelays> {
+/// its delays. The path delay runs from the input port to the last pin on node `end`.
+pub fn sta_delays(cells: &[CellDef], chain: &Chain, input: Edge, points: &[StaPoint]) -> Result<ChainDelays> {
+    let stages = chain.checked()?.stages;
     let pins = sta_pins(cells, stages)?;
     let edges = node_edges(cells, stages, 0, input)?;
     check_path(points, &pins, &edges, input, "chain")?;
@@ -134,7 +254,7 @@ pub fn sta_delays(cells: &[CellDef], stages: &[Stage], input: Edge, points: &[St
         slew[*node] = p.slew_ps;
     }
     let stage_ps: Vec<f64> = (0..stages.len()).map(|k| points[2 * k + 2].arrival_ps - points[2 * k + 1].arrival_ps).collect();
-    let path_ps = points[points.len() - 1].arrival_ps - points[0].arrival_ps;
+    let path_ps = points[2 * chain.end + 1].arrival_ps - points[0].arrival_ps;
     if !(path_ps > 0.0) {
         bail!("OpenSTA path delay for a {} input is {path_ps} ps", input.name());
     }
@@ -181,8 +301,9 @@ pub enum SdfMode {
     Read,
 }
 
-/// The environment of sta/chain.tcl for a chain netlist, its case and its SDF.
-pub fn sta_vars(verilog: &Path, case: &[(String, bool)], mode: SdfMode, sdf: &Path) -> Vec<(&'static str, String)> {
+/// The environment of sta/chain.tcl for a chain netlist, its case, the load on its output port
+/// and its SDF.
+pub fn sta_vars(verilog: &Path, case: &[(String, bool)], load_ff: f64, mode: SdfMode, sdf: &Path) -> Vec<(&'static str, String)> {
     let case_list: Vec<String> = case.iter().map(|(p, v)| format!("{p} {}", *v as u8)).collect();
     let mode = match mode {
         SdfMode::Write => "write",
@@ -194,7 +315,7 @@ pub fn sta_vars(verilog: &Path, case: &[(String, bool)], mode: SdfMode, sdf: &Pa
         ("LF_INPUT", IN_PORT.to_string()),
         ("LF_OUTPUT", OUT_PORT.to_string()),
         ("LF_SLEW_PS", format!("{SLEW_PS}")),
-        ("LF_LOAD_FF", format!("{LOAD_FF}")),
+        ("LF_LOAD_FF", format!("{load_ff}")),
         ("LF_CASE", case_list.join(" ")),
         ("LF_SDF_MODE", mode.to_string()),
         ("LF_SDF", sdf.display().to_string()),
@@ -202,11 +323,12 @@ pub fn sta_vars(verilog: &Path, case: &[(String, bool)], mode: SdfMode, sdf: &Pa
 }
 
 /// Run sta/chain.tcl on a library and a chain netlist; returns what it printed.
-pub fn run_sta(root: &Path, lib: &Path, verilog: &Path, case: &[(String, bool)], mode: SdfMode, sdf: &Path) -> Result<String> {
-    run_script(root, "chain.tcl", lib, &sta_vars(verilog, case, mode, sdf))
+pub fn run_sta(root: &Path, lib: &Path, verilog: &Path, case: &[(String, bool)], load_ff: f64, mode: SdfMode, sdf: &Path) -> Result<String> {
+    run_script(root, "chain.tcl", lib, &sta_vars(verilog, case, load_ff, mode, sdf))
 }
 
-/// One flavour's chain by OpenSTA: its paths from the Liberty and from the SDF written of them.
+/// One flavour's chain by OpenSTA: its paths from the Liberty and from the SDF written of them,
+/// and the largest difference in arrival between the two, which [`sdf_check`] judges.
 struct ChainTiming {
     flavour: Flavour,
     paths: BTreeMap<(PathDelay, Edge), ChainDelays>,
@@ -214,36 +336,36 @@ struct ChainTiming {
     sdf_diff_ps: f64,
 }
 
-fn sta_chain(root: &Path, cells: &[CellDef], lib: &Path, work: &Path, fl: Flavour) -> Result<ChainTiming> {
+/// Time a chain in OpenSTA, writing its Verilog and SDF in `work` as `<stem>.v` and `<stem>.sdf`.
+/// An SDF that leaves an arc unannotated, or paths that differ with it, fail here.
+fn sta_chain(root: &Path, cells: &[CellDef], lib: &Path, work: &Path, fl: Flavour, chain: &Chain, stem: &str) -> Result<ChainTiming> {
     let f = fl.suffix();
-    let (v, case) = chain_verilog(cells, &CHAIN, fl)?;
-    let verilog = work.join(format!("chain_{f}.v"));
+    let (v, case) = chain_verilog(cells, chain.checked()?.stages, fl)?;
+    let verilog = work.join(format!("{stem}.v"));
     std::fs::write(&verilog, v).with_context(|| format!("writing {}", verilog.display()))?;
 
     // from the Liberty, writing the SDF
-    let sdf = work.join(format!("chain_{f}.sdf"));
+    let sdf = work.join(format!("{stem}.sdf"));
     if sdf.exists() {
         std::fs::remove_file(&sdf).with_context(|| format!("removing {}", sdf.display()))?;
     }
-    let out = run_sta(root, lib, &verilog, &case, SdfMode::Write, &sdf)?;
-    let points = parse_chain_sta(&out).with_context(|| format!("sta/chain.tcl on {}", lib.display()))?;
+    let out = run_sta(root, lib, &verilog, &case, chain.load_ff, SdfMode::Write, &sdf)?;
+    let points = parse_chain_sta(&out).with_context(|| format!("sta/chain.tcl on {} and {}", lib.display(), verilog.display()))?;
     kit::need_file(&sdf).context("sta/chain.tcl in write mode wrote no SDF")?;
 
     // from the SDF
-    let out = run_sta(root, lib, &verilog, &case, SdfMode::Read, &sdf)?;
+    let out = run_sta(root, lib, &verilog, &case, chain.load_ff, SdfMode::Read, &sdf)?;
     let points_sdf = parse_chain_sta_sdf(&out).with_context(|| format!("sta/chain.tcl with {}", sdf.display()))?;
-    let sdf_diff_ps = sdf_check(sdf_diff(&points, &points_sdf)?).with_context(|| format!("flavour {f}"))?;
+    let sdf_diff_ps = sdf_diff(&points, &points_sdf).with_context(|| format!("flavour {f}, {}", chain.name))?;
 
     let mut paths = BTreeMap::new();
     let mut paths_sdf = BTreeMap::new();
     for d in CHAIN_DELAYS {
         for e in cells::EDGES {
             let k = (d, e);
-            paths.insert(k, sta_delays(cells, &CHAIN, e, &points[&k]).with_context(|| format!("flavour {f}, {} path", d.name()))?);
-            paths_sdf.insert(
-                k,
-                sta_delays(cells, &CHAIN, e, &points_sdf[&k]).with_context(|| format!("flavour {f}, {} path with SDF", d.name()))?,
-            );
+            let at = || format!("flavour {f}, {} {} path", chain.name, d.name());
+            paths.insert(k, sta_delays(cells, chain, e, &points[&k]).with_context(at)?);
+            paths_sdf.insert(k, sta_delays(cells, chain, e, &points_sdf[&k]).with_context(|| format!("{} with SDF", at()))?);
         }
     }
     Ok(ChainTiming { flavour: fl, paths, sdf: paths_sdf, sdf_diff_ps })
@@ -261,7 +383,7 @@ fn stop_ps(slew_ps: f64, span: f64, stages: usize) -> f64 {
 }
 
 /// A chain deck from node `from` (stages from.. of the chain; the earlier ones are left out and
-/// the ramp drives node `from`). Result keys per analysis i: d_<i> (node from to the output),
+/// the ramp drives node `from`). Result keys per analysis i: d_<i> (node from to node `end`),
 /// d_<i>_<k> (stage k), t_<i>_<k> (transition at node k), and the echoes.
 #[allow(clippy::too_many_arguments)]
 pub fn chain_deck(
@@ -269,13 +391,17 @@ pub fn chain_deck(
     netlist: &Path,
     netlist_text: &str,
     cells: &[CellDef],
-    stages: &[Stage],
+    chain: &Chain,
     fl: Flavour,
     from: usize,
     analyses: &[Analysis],
     step_ps: f64,
 ) -> Result<Deck> {
-    let n = stages.len();
+    let stages = chain.checked()?.stages;
+    let (n, end) = (stages.len(), chain.end);
+    if from >= end {
+        bail!("chain {}: a deck from node {from} has no path to node {end}", chain.name);
+    }
     let th: &Thresholds = &setup.th;
     let span = th.span()?;
     let v = |pct: f64| num(setup.vdd * pct / 100.0);
@@ -307,11 +433,11 @@ pub fn chain_deck(
 
         let mut keys = Vec::new();
         s.push_str(&format!(
-            "meas tran d_{i} trig v(n{from}) val={} {}=1 targ v(n{n}) val={} {}=1\n",
+            "meas tran d_{i} trig v(n{from}) val={} {}=1 targ v(n{end}) val={} {}=1\n",
             v(th.input(e(from))),
             e(from).name(),
-            v(th.output(e(n))),
-            e(n).name()
+            v(th.output(e(end))),
+            e(end).name()
         ));
         keys.push(format!("d_{i}"));
         for k in from..n {
@@ -355,14 +481,14 @@ pub fn chain_deck(
         expect.push(Expect::Echo { key: format!("vstart_{i}"), value: v0 });
         expect.push(Expect::Echo { key: format!("vend_{i}"), value: v1 });
         expect.push(Expect::Echo { key: format!("ramp_{i}"), value: a.slew_ps * 1e-12 / span });
-        expect.push(Expect::Echo { key: format!("cl_{i}"), value: LOAD_FF * 1e-15 });
+        expect.push(Expect::Echo { key: format!("cl_{i}"), value: chain.load_ff * 1e-15 });
         expect.push(Expect::LastTime { key: format!("tlast_{i}"), stop: stop * 1e-12 });
         analyses_text.push_str(&s);
     }
 
     // the template
     let label: Vec<String> = analyses.iter().map(|a| format!("{} {} ps", a.edge.name(), a.slew_ps)).collect();
-    let title = format!("{} stages {from} to {}, {}", fl.suffix(), n - 1, label.join(", "));
+    let title = format!("{} {} stages {from} to {}, {}", chain.name, fl.suffix(), n - 1, label.join(", "));
     let mut values = BTreeMap::new();
     values.insert("title", title.clone());
     values.insert("setup", setup.text.clone());
@@ -373,12 +499,12 @@ pub fn chain_deck(
     values.insert("td", num(TD_PS * 1e-12));
     values.insert("side_sources", side.trim_end().to_string());
     values.insert("stages", instances.trim_end().to_string());
-    values.insert("cl", num(LOAD_FF * 1e-15));
+    values.insert("cl", num(chain.load_ff * 1e-15));
     values.insert("analyses", analyses_text.trim_end().to_string());
     let text = fill(&read_template("chain.sp")?, &values)?;
     let mut files = setup.files.clone();
     files.push(netlist.to_path_buf());
-    Ok(Deck { name: format!("chain {title}"), text, spiceinit: setup.spiceinit.clone(), files, expect, waves: vec![] })
+    Ok(Deck { name: title, text, spiceinit: setup.spiceinit.clone(), files, expect, waves: vec![] })
 }
 
 /// Delays of analysis i of a chain deck from node `from`, in ps. stage_ps and slew_ps hold the
@@ -464,30 +590,11 @@ fn chain_report(chains: &[ChainTiming], results: &[Results]) -> Result<Vec<(Stri
         let f = timing.flavour.suffix();
         for (i, e) in cells::EDGES.iter().enumerate() {
             let (max, min) = (&timing.paths[&(PathDelay::Max, *e)], &timing.paths[&(PathDelay::Min, *e)]);
-            let (max_sdf, min_sdf) = (&timing.sdf[&(PathDelay::Max, *e)], &timing.sdf[&(PathDelay::Min, *e)]);
+            let max_sdf = &timing.sdf[&(PathDelay::Max, *e)];
             let spice = spice_delays(r, i, 0, CHAIN.len())?;
             let paths = ChainPaths { max_ps: max.path_ps, min_ps: min.path_ps, sdf_ps: max_sdf.path_ps, spice_ps: spice.path_ps };
             figures.extend(chain_figures(timing.flavour, *e, &paths)?);
-            eprintln!(
-                "chain {f} {} input: stage, delay by OpenSTA max, min and SPICE (ps); output transition by OpenSTA max, min and SPICE (ps)",
-                e.name()
-            );
-            for (k, st) in CHAIN.iter().enumerate() {
-                eprintln!(
-                    "  {k} {:10} {:8.3} {:8.3} {:8.3}   {:8.3} {:8.3} {:8.3}",
-                    st.kind,
-                    max.stage_ps[k],
-                    min.stage_ps[k],
-                    spice.stage_ps[k],
-                    max.slew_ps[k + 1],
-                    min.slew_ps[k + 1],
-                    spice.slew_ps[k + 1]
-                );
-            }
-            eprintln!(
-                "  path with the SDF read back: max {:.6} ps, min {:.6} ps; without: max {:.6} ps, min {:.6} ps",
-                max_sdf.path_ps, min_sdf.path_ps, max.path_ps, min.path_ps
-            );
+            print_stages(&format!("chain {f} {} input", e.name()), &CHAIN, timing, *e, &spice);
         }
         figures.push((format!("chain_{f}_sdf_diff_ps"), timing.sdf_diff_ps));
     }
@@ -498,6 +605,100 @@ fn chain_report(chains: &[ChainTiming], results: &[Results]) -> Result<Vec<(Stri
     figures.push(("chain_min_worst_pct".to_string(), min_w));
     eprintln!("chain: worst {name} = {w:.3} %");
     eprintln!("chain: worst {min_name} = {min_w:.3} %");
+    Ok(figures)
+}
+
+/// Each timed stage of one input edge of a chain by OpenSTA and SPICE, and the path with the SDF
+/// read back, on stderr.
+fn print_stages(head: &str, stages: &[Stage], timing: &ChainTiming, e: Edge, spice: &ChainDelays) {
+    let (max, min) = (&timing.paths[&(PathDelay::Max, e)], &timing.paths[&(PathDelay::Min, e)]);
+    let (max_sdf, min_sdf) = (&timing.sdf[&(PathDelay::Max, e)], &timing.sdf[&(PathDelay::Min, e)]);
+    eprintln!("{head}: stage, delay by OpenSTA max, min and SPICE (ps); output transition by OpenSTA max, min and SPICE (ps)");
+    for (k, st) in stages.iter().enumerate() {
+        eprintln!(
+            "  {k} {:10} {:8.3} {:8.3} {:8.3}   {:8.3} {:8.3} {:8.3}",
+            st.kind,
+            max.stage_ps[k],
+            min.stage_ps[k],
+            spice.stage_ps[k],
+            max.slew_ps[k + 1],
+            min.slew_ps[k + 1],
+            spice.slew_ps[k + 1]
+        );
+    }
+    eprintln!(
+        "  path with the SDF read back: max {:.6} ps, min {:.6} ps; without: max {:.6} ps, min {:.6} ps",
+        max_sdf.path_ps, min_sdf.path_ps, max.path_ps, min.path_ps
+    );
+}
+
+/// Figures of one side-state chain and input edge (`name` from [`SideChain::name`]): OpenSTA's
+/// max and min path and SPICE's in ps, `<name>_<edge>_sta_ps`, `_min_sta_ps` and `_spice_ps`,
+/// and each OpenSTA path's difference in percent of SPICE, `<name>_<edge>_pct` and `_min_pct`.
+pub fn side_figures(name: &str, input: Edge, p: &ChainPaths) -> Result<Vec<(String, f64)>> {
+    let n = format!("{name}_{}", input.name());
+    Ok(vec![
+        (format!("{n}_sta_ps"), p.max_ps),
+        (format!("{n}_min_sta_ps"), p.min_ps),
+        (format!("{n}_spice_ps"), p.spice_ps),
+        (format!("{n}_pct"), pct(p.max_ps, p.spice_ps).with_context(|| format!("{n} max path"))?),
+        (format!("{n}_min_pct"), pct(p.min_ps, p.spice_ps).with_context(|| format!("{n} min path"))?),
+    ])
+}
+
+/// The worst difference of one path delay among the figures of [`side_figures`]; none fails.
+pub fn side_worst(figures: &[(String, f64)], delay: PathDelay) -> Result<(String, f64)> {
+    let picked: Vec<(String, f64)> = figures
+        .iter()
+        .filter(|(n, _)| {
+            let t: Vec<&str> = n.split('_').collect();
+            let edge = match (delay, t.as_slice()) {
+                (PathDelay::Max, ["side", _, _, _, .., e, "pct"]) | (PathDelay::Min, ["side", _, _, _, .., e, "min", "pct"]) => e,
+                _ => return false,
+            };
+            cells::EDGES.iter().any(|x| x.name() == *edge)
+        })
+        .cloned()
+        .collect();
+    if picked.is_empty() {
+        bail!("no side-state chain {} path figure to take the worst of", delay.name());
+    }
+    worst(&picked)
+}
+
+/// One side-state chain of a flavour, its name and its timing by OpenSTA.
+struct SideTiming<'a> {
+    name: String,
+    chain: SideChain<'a>,
+    timing: ChainTiming,
+}
+
+/// The figures of the side-state chains, per chain and input edge, and the worst max and min
+/// path, with each timed stage printed on stderr. `results` holds one deck's results per chain.
+fn side_report(sides: &[SideTiming], results: &[Results]) -> Result<Vec<(String, f64)>> {
+    if sides.len() != results.len() {
+        bail!("side chains: {} results for {} chains", results.len(), sides.len());
+    }
+    let mut figures = Vec::new();
+    for (side, r) in sides.iter().zip(results) {
+        let stages = side.chain.stages();
+        for (i, e) in cells::EDGES.iter().enumerate() {
+            let t = &side.timing;
+            let (max, min) = (&t.paths[&(PathDelay::Max, *e)], &t.paths[&(PathDelay::Min, *e)]);
+            let spice = spice_delays(r, i, 0, stages.len()).with_context(|| side.name.clone())?;
+            let paths = ChainPaths { max_ps: max.path_ps, min_ps: min.path_ps, sdf_ps: t.sdf[&(PathDelay::Max, *e)].path_ps, spice_ps: spice.path_ps };
+            figures.extend(side_figures(&side.name, *e, &paths)?);
+            print_stages(&format!("{} {} input", side.name, e.name()), &stages[..SIDE_END], t, *e, &spice);
+        }
+        eprintln!("  {}: largest difference in arrival with the SDF read back {:.6} ps", side.name, side.timing.sdf_diff_ps);
+    }
+
+    let (name, w) = side_worst(&figures, PathDelay::Max)?;
+    let (min_name, min_w) = side_worst(&figures, PathDelay::Min)?;
+    figures.push(("side_worst_pct".to_string(), w));
+    figures.push(("side_min_worst_pct".to_string(), min_w));
+    eprintln!("side chains: worst {name} = {w:.3} %");
+    eprintln!("side chains: worst {min_name} = {min_w:.3} %");
     Ok(figures)
 }
 
@@ -528,8 +729,22 @@ pub fn timed_flavours(root: &Path) -> Result<Vec<Flavour>> {
     Ok(out)
 }
 
-/// The chain bench, with the fan-out beside it. Returns the figures to print, `name = number`.
-pub fn run(root: &Path, jobs: usize) -> Result<Vec<(String, f64)>> {
+/// What the chain bench measured: the figures to print, `name = number`, and the side-state
+/// chains whose arrivals with their SDF read back miss [`SDF_TOL_PS`], each with its difference.
+/// A miss fails the bench once the figures are printed.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Outcome {
+    pub figures: Vec<(String, f64)>,
+    pub misses: Vec<String>,
+}
+
+/// The side-state chains whose SDF read back misses [`SDF_TOL_PS`], by name and difference.
+fn side_sdf_misses(sides: &[SideTiming]) -> Vec<String> {
+    sides.iter().filter_map(|s| sdf_check(s.timing.sdf_diff_ps).err().map(|e| format!("{}: {e}", s.name))).collect()
+}
+
+/// The chain bench, with the fan-out and the side-state chains beside it.
+pub fn run(root: &Path, jobs: usize) -> Result<Outcome> {
     let env = SignoffEnv::from_env()?;
     let libs = lib_dir(root, &env.corner)?;
     let work = work_dir(root, "chain")?;
@@ -541,6 +756,13 @@ pub fn run(root: &Path, jobs: usize) -> Result<Vec<(String, f64)>> {
     let header_files = included_files(&env.header)?;
     let pool = Pool::new(&root.join("build"), jobs)?;
     let start = std::time::Instant::now();
+    let analyses: Vec<Analysis> = cells::EDGES.iter().map(|e| Analysis { edge: *e, slew_ps: SLEW_PS }).collect();
+    let setup_of = |lib: &Path| -> Result<Setup> {
+        let th = library_thresholds(lib, &reader::read_file(lib)?, &env)?;
+        let mut setup = Setup::signoff_header(&env.header, &osdi, env.vdd, th);
+        setup.files.extend(header_files.iter().cloned());
+        Ok(setup)
+    };
 
     // OpenSTA, and the decks of each flavour
     let mut chains: Vec<ChainTiming> = Vec::new();
@@ -549,29 +771,54 @@ pub fn run(root: &Path, jobs: usize) -> Result<Vec<(String, f64)>> {
     let mut fanout_decks = Vec::new();
     for fl in timed_flavours(root)? {
         let lib = merged_lib(&libs, &env.corner, fl)?;
-        let th = library_thresholds(&lib, &reader::read_file(&lib)?, &env)?;
-        chains.push(sta_chain(root, &cells, &lib, &work, fl)?);
+        let setup = setup_of(&lib)?;
+        let timing = sta_chain(root, &cells, &lib, &work, fl, &MAIN, &format!("chain_{}", fl.suffix()))?;
+        sdf_check(timing.sdf_diff_ps).with_context(|| format!("flavour {}", fl.suffix()))?;
+        chains.push(timing);
         fanouts.push((fl, fanout::sta_timing(root, &cells, &lib, &work, fl)?));
-
-        let mut setup = Setup::signoff_header(&env.header, &osdi, env.vdd, th);
-        setup.files.extend(header_files.iter().cloned());
-        let analyses: Vec<Analysis> = cells::EDGES.iter().map(|e| Analysis { edge: *e, slew_ps: SLEW_PS }).collect();
-        decks.push(chain_deck(&setup, &env.netlist, &netlist_text, &cells, &CHAIN, fl, 0, &analyses, STEP_PS)?);
+        decks.push(chain_deck(&setup, &env.netlist, &netlist_text, &cells, &MAIN, fl, 0, &analyses, STEP_PS)?);
         fanout_decks.push(fanout::fanout_deck(&setup, &env.netlist, &netlist_text, &cells, fl, &cells::EDGES, STEP_PS)?);
     }
 
-    // SPICE, one batch for both
-    let count = decks.len();
+    // the side-state chains
+    let mut merged = Vec::new();
+    for fl in crate::project::merged_flavours(root)? {
+        merged.push((fl, crate::project::merged_cells(root, fl)?));
+    }
+    let mut sides: Vec<SideTiming> = Vec::new();
+    let mut side_decks = Vec::new();
+    for (fl, side_chains) in side_plan(&cells, &merged)? {
+        let lib = merged_lib(&libs, &env.corner, fl)?;
+        let setup = setup_of(&lib)?;
+        for side in side_chains {
+            let name = side.name(fl);
+            let stages = side.stages();
+            let chain = Chain { name: &name, stages: &stages, end: SIDE_END, load_ff: SIDE_LOAD_FF };
+            let timing = sta_chain(root, &cells, &lib, &work, fl, &chain, &name)?;
+            side_decks.push(chain_deck(&setup, &env.netlist, &netlist_text, &cells, &chain, fl, 0, &analyses, STEP_PS)?);
+            sides.push(SideTiming { name, chain: side, timing });
+        }
+    }
+
+    // SPICE, one batch for all
+    let (count, side_count) = (decks.len(), side_decks.len());
     decks.extend(fanout_decks);
+    decks.extend(side_decks);
     let (results, counts) = pool.run(&decks)?;
-    if results.len() != 2 * count || chains.len() != count {
-        bail!("the pool returned {} results for {} decks", results.len(), 2 * count);
+    if results.len() != 2 * count + side_count || chains.len() != count || sides.len() != side_count {
+        bail!("the pool returned {} results for {} decks", results.len(), 2 * count + side_count);
     }
 
     let mut figures = chain_report(&chains, &results[..count])?;
-    figures.extend(fanout::report(&fanouts, &results[count..])?);
-    eprintln!("chain and fanout: {} decks run, {} cached, {:.1} s", counts.run, counts.cached, start.elapsed().as_secs_f64());
-    Ok(figures)
+    figures.extend(fanout::report(&fanouts, &results[count..2 * count])?);
+    figures.extend(side_report(&sides, &results[2 * count..])?);
+    eprintln!(
+        "chain, fanout and side chains: {} decks run, {} cached, {:.1} s",
+        counts.run,
+        counts.cached,
+        start.elapsed().as_secs_f64()
+    );
+    Ok(Outcome { figures, misses: side_sdf_misses(&sides) })
 }
 
 #[cfg(test)]
@@ -622,21 +869,21 @@ mod tests {
         let c = cells_toml();
         let points = parse_chain_sta(&case("sta-good.txt")).unwrap();
         assert_eq!(points.len(), 4);
-        let r = sta_delays(&c, &CHAIN, Edge::Rise, &points[&MAX_RISE]).unwrap();
+        let r = sta_delays(&c, &MAIN, Edge::Rise, &points[&MAX_RISE]).unwrap();
         assert!((r.path_ps - 60.0).abs() < 1e-9);
         assert_eq!(r.stage_ps, vec![10.0, 15.0, 10.0, 15.0, 10.0]);
         assert_eq!(r.slew_ps[0], 20.0);
-        let f = sta_delays(&c, &CHAIN, Edge::Fall, &points[&(PathDelay::Max, Edge::Fall)]).unwrap();
+        let f = sta_delays(&c, &MAIN, Edge::Fall, &points[&(PathDelay::Max, Edge::Fall)]).unwrap();
         assert!((f.path_ps - 50.0).abs() < 1e-9);
-        let r = sta_delays(&c, &CHAIN, Edge::Rise, &points[&(PathDelay::Min, Edge::Rise)]).unwrap();
+        let r = sta_delays(&c, &MAIN, Edge::Rise, &points[&(PathDelay::Min, Edge::Rise)]).unwrap();
         assert!((r.path_ps - 54.0).abs() < 1e-9);
         assert_eq!(r.stage_ps, vec![9.0, 13.5, 9.0, 13.5, 9.0]);
         assert_eq!((r.slew_ps[0], r.slew_ps[5]), (20.0, 11.0));
-        let f = sta_delays(&c, &CHAIN, Edge::Fall, &points[&(PathDelay::Min, Edge::Fall)]).unwrap();
+        let f = sta_delays(&c, &MAIN, Edge::Fall, &points[&(PathDelay::Min, Edge::Fall)]).unwrap();
         assert!((f.path_ps - 45.0).abs() < 1e-9);
         // the rising input's points do not fit a falling input
-        assert!(sta_delays(&c, &CHAIN, Edge::Fall, &points[&MAX_RISE]).is_err());
-        assert!(sta_delays(&c, &CHAIN, Edge::Fall, &points[&(PathDelay::Min, Edge::Rise)]).is_err());
+        assert!(sta_delays(&c, &MAIN, Edge::Fall, &points[&MAX_RISE]).is_err());
+        assert!(sta_delays(&c, &MAIN, Edge::Fall, &points[&(PathDelay::Min, Edge::Rise)]).is_err());
     }
 
     #[test]
@@ -644,7 +891,7 @@ mod tests {
         let c = cells_toml();
         for name in ["sta-missing-pin.txt", "sta-wrong-edge.txt"] {
             let points = parse_chain_sta(&case(name)).unwrap();
-            assert!(sta_delays(&c, &CHAIN, Edge::Rise, &points[&MAX_RISE]).is_err(), "{name}");
+            assert!(sta_delays(&c, &MAIN, Edge::Rise, &points[&MAX_RISE]).is_err(), "{name}");
         }
     }
 
@@ -709,14 +956,14 @@ mod tests {
         let netlist_text = ".subckt INVx1_ASAP7_75t_R VSS VDD A Y\n.ends\n.subckt NAND2xp33_ASAP7_75t_R VSS VDD A B Y\n.ends\n";
         let setup = Setup::project(Path::new("/models/tt.pm"), Path::new("/models/bsimcmg.osdi"), 25.0, 0.7, Thresholds::symmetric(50.0, 10.0, 90.0));
         let analyses = [Analysis { edge: Edge::Rise, slew_ps: SLEW_PS }, Analysis { edge: Edge::Fall, slew_ps: SLEW_PS }];
-        let deck = chain_deck(&setup, Path::new("/netlists/chain_R.sp"), netlist_text, &c, &CHAIN, Flavour::R, 0, &analyses, STEP_PS).unwrap();
+        let deck = chain_deck(&setup, Path::new("/netlists/chain_R.sp"), netlist_text, &c, &MAIN, Flavour::R, 0, &analyses, STEP_PS).unwrap();
         let cl: Vec<&str> = deck.text.lines().filter(|l| l.starts_with("cl ")).collect();
         assert_eq!(cl, ["cl n5 0 2.000000000e-15"]);
         for i in 0..2 {
             assert!(deck.expect.contains(&Expect::Echo { key: format!("cl_{i}"), value: 2e-15 }), "{:?}", deck.expect);
         }
 
-        let vars = sta_vars(Path::new("chain_R.v"), &[("s1_B".to_string(), true)], SdfMode::Write, Path::new("chain_R.sdf"));
+        let vars = sta_vars(Path::new("chain_R.v"), &[("s1_B".to_string(), true)], LOAD_FF, SdfMode::Write, Path::new("chain_R.sdf"));
         let load: Vec<&str> = vars.iter().filter(|(k, _)| *k == "LF_LOAD_FF").map(|(_, v)| v.as_str()).collect();
         assert_eq!(load, ["2"]);
     }
@@ -793,8 +1040,8 @@ mod tests {
         let verilog = d.join("chain.v");
         std::fs::write(&verilog, v).unwrap();
         let sdf = d.join("chain.sdf");
-        let points = parse_chain_sta(&run_sta(root, &lib, &verilog, &case, SdfMode::Write, &sdf).unwrap()).unwrap();
-        let points_sdf = parse_chain_sta_sdf(&run_sta(root, &lib, &verilog, &case, SdfMode::Read, &sdf).unwrap()).unwrap();
+        let points = parse_chain_sta(&run_sta(root, &lib, &verilog, &case, LOAD_FF, SdfMode::Write, &sdf).unwrap()).unwrap();
+        let points_sdf = parse_chain_sta_sdf(&run_sta(root, &lib, &verilog, &case, LOAD_FF, SdfMode::Read, &sdf).unwrap()).unwrap();
         assert!(sdf_check(sdf_diff(&points, &points_sdf).unwrap()).is_ok());
 
         // u0 falls for a rising input: INVx1's cell_fall at 20 ps and u1/A's fall capacitance
@@ -806,8 +1053,8 @@ mod tests {
             (1.0 - f1) * ((1.0 - f2) * v[0][0] + f2 * v[0][1]) + f1 * ((1.0 - f2) * v[1][0] + f2 * v[1][1])
         };
         let (lo, hi) = nand.inputs[0].fall_capacitance_range_ff;
-        let max = sta_delays(&c, &CHAIN, Edge::Rise, &points[&MAX_RISE]).unwrap();
-        let min = sta_delays(&c, &CHAIN, Edge::Rise, &points[&(PathDelay::Min, Edge::Rise)]).unwrap();
+        let max = sta_delays(&c, &MAIN, Edge::Rise, &points[&MAX_RISE]).unwrap();
+        let min = sta_delays(&c, &MAIN, Edge::Rise, &points[&(PathDelay::Min, Edge::Rise)]).unwrap();
         eprintln!(
             "u0 fall: max path {:.6} ps (table at {hi} fF {:.6}), min path {:.6} ps (table at {lo} fF {:.6}, at the nominal {:.6})",
             max.stage_ps[0],
@@ -819,8 +1066,8 @@ mod tests {
         assert!((max.stage_ps[0] - at(SLEW_PS, hi)).abs() < 1e-3);
         assert!((min.stage_ps[0] - at(SLEW_PS, lo)).abs() < 1e-3);
         assert!(min.stage_ps[0] < max.stage_ps[0] && min.path_ps < max.path_ps);
-        let max = sta_delays(&c, &CHAIN, Edge::Fall, &points[&(PathDelay::Max, Edge::Fall)]).unwrap();
-        let min = sta_delays(&c, &CHAIN, Edge::Fall, &points[&(PathDelay::Min, Edge::Fall)]).unwrap();
+        let max = sta_delays(&c, &MAIN, Edge::Fall, &points[&(PathDelay::Max, Edge::Fall)]).unwrap();
+        let min = sta_delays(&c, &MAIN, Edge::Fall, &points[&(PathDelay::Min, Edge::Fall)]).unwrap();
         assert!(min.stage_ps[0] < max.stage_ps[0] && min.path_ps < max.path_ps);
         std::fs::remove_dir_all(&d).unwrap();
     }
@@ -851,7 +1098,7 @@ mod tests {
         let n = CHAIN.len();
 
         let whole =
-            chain_deck(&setup, &netlist, &netlist_text, &c, &CHAIN, fl, 0, &[Analysis { edge: Edge::Rise, slew_ps: SLEW_PS }], STEP_PS)
+            chain_deck(&setup, &netlist, &netlist_text, &c, &MAIN, fl, 0, &[Analysis { edge: Edge::Rise, slew_ps: SLEW_PS }], STEP_PS)
                 .unwrap();
         let (r, _) = pool.run(&[whole]).unwrap();
         let chain = spice_delays(&r[0], 0, 0, n).unwrap();
@@ -860,7 +1107,7 @@ mod tests {
         let mut decks = Vec::new();
         for k in 0..n {
             let a = Analysis { edge: edges[k], slew_ps: chain.slew_ps[k] };
-            decks.push(chain_deck(&setup, &netlist, &netlist_text, &c, &CHAIN, fl, k, &[a], STEP_PS).unwrap());
+            decks.push(chain_deck(&setup, &netlist, &netlist_text, &c, &MAIN, fl, k, &[a], STEP_PS).unwrap());
         }
         let (rs, _) = pool.run(&decks).unwrap();
         let mut sum = 0.0;
@@ -875,5 +1122,289 @@ mod tests {
         let d = sum_check(sum, chain.path_ps, TOL_PCT).unwrap();
         eprintln!("chain R rise: path {:.3} ps, sum of stages alone {sum:.3} ps, difference {d:.3} % (tolerance {TOL_PCT} %)", chain.path_ps);
         std::fs::remove_dir_all(&dir).unwrap();
+    }
+
+    fn made_up_cells(name: &str) -> Vec<CellDef> {
+        cells::read_cells(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/chain").join(name)).unwrap()
+    }
+
+    fn merged_of(kinds: &[&str], fl: Flavour) -> Vec<String> {
+        kinds.iter().map(|k| kit::cell_name(k, fl)).collect()
+    }
+
+    fn names(chains: &[SideChain], fl: Flavour) -> Vec<String> {
+        chains.iter().map(|c| c.name(fl)).collect()
+    }
+
+    #[test]
+    fn side_chains_of_a_made_up_cells_toml_in_both_orders_of_pins() {
+        let kinds = ["INVx1", "NAND2xp33", "XNOR2xp5", "AOI221xp5", "FAx1", "BUFx8"];
+        let merged = merged_of(&kinds, Flavour::R);
+        let (c, reversed) = (made_up_cells("side-cells.toml"), made_up_cells("side-cells-reversed.toml"));
+        let a = side_chains(&c, &merged, Flavour::R).unwrap();
+        let b = side_chains(&reversed, &merged, Flavour::R).unwrap();
+        let (na, nb) = (names(&a, Flavour::R), names(&b, Flavour::R));
+
+        // NAND2 2, XNOR2 4, AOI221 3 per A or B pin and 9 for C, FAx1 6 per pin; MAJIxp5 is not merged
+        assert_eq!(a.len(), 2 + 4 + 4 * 3 + 9 + 3 * 6);
+        let of = |n: &[String], prefix: &str| -> Vec<String> { n.iter().filter(|x| x.starts_with(prefix)).cloned().collect() };
+        assert_eq!(of(&na, "side_R_XNOR2xp5_A_"), ["side_R_XNOR2xp5_A_B0", "side_R_XNOR2xp5_A_B1"]);
+        assert_eq!(of(&na, "side_R_NAND2xp33_"), ["side_R_NAND2xp33_A_B1", "side_R_NAND2xp33_B_A1"]);
+        let c_states = [
+            "A10_A20_B10_B20",
+            "A10_A20_B10_B21",
+            "A10_A20_B11_B20",
+            "A10_A21_B10_B20",
+            "A10_A21_B10_B21",
+            "A10_A21_B11_B20",
+            "A11_A20_B10_B20",
+            "A11_A20_B10_B21",
+            "A11_A20_B11_B20",
+        ];
+        let want: Vec<String> = c_states.iter().map(|s| format!("side_R_AOI221xp5_C_{s}")).collect();
+        assert_eq!(of(&na, "side_R_AOI221xp5_C_"), want);
+        assert_eq!(of(&na, "side_R_AOI221xp5_A1_"), ["side_R_AOI221xp5_A1_A21_B10_B20_C0", "side_R_AOI221xp5_A1_A21_B10_B21_C0", "side_R_AOI221xp5_A1_A21_B11_B20_C0"]);
+        assert_eq!(
+            of(&na, "side_R_FAx1_A_"),
+            ["side_R_FAx1_A_SN_B0_CI0", "side_R_FAx1_A_CON_B0_CI1", "side_R_FAx1_A_SN_B0_CI1", "side_R_FAx1_A_CON_B1_CI0", "side_R_FAx1_A_SN_B1_CI0", "side_R_FAx1_A_SN_B1_CI1"]
+        );
+        assert!(na.iter().all(|n| !n.contains("INVx1") && !n.contains("BUFx8") && !n.contains("MAJIxp5")));
+        let x = a.iter().find(|x| x.name(Flavour::R) == "side_R_XNOR2xp5_A_B0").unwrap();
+        assert_eq!((x.kind, x.pin, x.output, x.side.clone()), ("XNOR2xp5", "A", "Y", vec![("B", false)]));
+
+        // the reversed pin lists give the same chains, each kind's pins in the file's order
+        let (mut sa, mut sb) = (na.clone(), nb.clone());
+        sa.sort();
+        sb.sort();
+        assert_eq!(sa, sb);
+        assert_eq!(of(&nb, "side_R_XNOR2xp5_")[0], "side_R_XNOR2xp5_B_A0");
+        assert_eq!(of(&nb, "side_R_AOI221xp5_")[0], "side_R_AOI221xp5_C_A10_A20_B10_B20");
+        assert_eq!(of(&nb, "side_R_AOI221xp5_")[1], "side_R_AOI221xp5_C_A11_A20_B10_B20");
+        for (x, y) in a.iter().zip(&b) {
+            assert!(x.side.windows(2).all(|w| w[0].0 < w[1].0) && y.side.windows(2).all(|w| w[0].0 < w[1].0));
+        }
+
+        // one-input cells, or none merged, give none
+        assert!(side_chains(&c, &merged_of(&["INVx1", "BUFx8"], Flavour::R), Flavour::R).unwrap().is_empty());
+        assert!(side_chains(&c, &merged_of(&kinds, Flavour::L), Flavour::R).unwrap().is_empty());
+        assert_eq!(names(&side_chains(&c, &merged_of(&["XNOR2xp5"], Flavour::L), Flavour::L).unwrap(), Flavour::L)[0], "side_L_XNOR2xp5_A_B0");
+    }
+
+    #[test]
+    fn side_plan_skips_a_flavour_without_the_inverter_and_none_fails() {
+        let c = made_up_cells("side-cells.toml");
+        let merged = vec![
+            (Flavour::R, merged_of(&["INVx1", "XNOR2xp5"], Flavour::R)),
+            (Flavour::L, merged_of(&["NAND2xp33", "XNOR2xp5"], Flavour::L)),
+            (Flavour::SL, merged_of(&["INVx1", "BUFx8"], Flavour::SL)),
+        ];
+        let plan = side_plan(&c, &merged).unwrap();
+        assert_eq!(plan.len(), 1);
+        assert_eq!(plan[0].0, Flavour::R);
+        assert_eq!(names(&plan[0].1, Flavour::R), ["side_R_XNOR2xp5_A_B0", "side_R_XNOR2xp5_A_B1", "side_R_XNOR2xp5_B_A0", "side_R_XNOR2xp5_B_A1"]);
+        assert!(side_plan(&c, &merged[1..]).is_err());
+        assert!(side_plan(&c, &[]).is_err());
+    }
+
+    #[test]
+    fn side_worst_picks_in_both_orders_and_a_figure_just_past_10_pct() {
+        let paths = |max_ps: f64, min_ps: f64| ChainPaths { max_ps, min_ps, sdf_ps: max_ps, spice_ps: 100.0 };
+        // XNOR2 A with B = 0: max 10.01 % off, min 5 %; AOI221 C: max 4 %, min 12 %
+        let x = side_figures("side_R_XNOR2xp5_A_B0", Edge::Fall, &paths(110.01, 95.0)).unwrap();
+        let a = side_figures("side_L_AOI221xp5_C_A10_A20_B10_B20", Edge::Rise, &paths(104.0, 88.0)).unwrap();
+        assert_eq!(x.len(), 5);
+        assert!(x.contains(&("side_R_XNOR2xp5_A_B0_fall_sta_ps".to_string(), 110.01)));
+        assert!(x.contains(&("side_R_XNOR2xp5_A_B0_fall_min_sta_ps".to_string(), 95.0)));
+        assert!(x.contains(&("side_R_XNOR2xp5_A_B0_fall_spice_ps".to_string(), 100.0)));
+        let near = |got: (String, f64), name: &str, want: f64| got.0 == name && (got.1 - want).abs() < 1e-9;
+        for figures in [[x.clone(), a.clone()].concat(), [a.clone(), x.clone()].concat()] {
+            assert!(near(side_worst(&figures, PathDelay::Max).unwrap(), "side_R_XNOR2xp5_A_B0_fall_pct", 10.01));
+            assert!(near(side_worst(&figures, PathDelay::Min).unwrap(), "side_L_AOI221xp5_C_A10_A20_B10_B20_rise_min_pct", 12.0));
+        }
+
+        // the rows that gate these figures, and the figure just past their bound
+        let spec: toml::Value = toml::from_str(&std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/ledger-farad.toml")).unwrap()).unwrap();
+        let rows = spec["spec"].as_array().unwrap();
+        let row = |name: &str| rows.iter().find(|r| r["name"].as_str() == Some(name)).unwrap_or_else(|| panic!("no row {name}"));
+        for (name, figure) in [("chain_side", "chain.side_worst_pct"), ("chain_side_min", "chain.side_min_worst_pct")] {
+            let r = row(name);
+            assert_eq!(r["figure"].as_str(), Some(figure));
+            assert_eq!(r["max"].as_integer(), Some(10));
+            assert!(r.get("stretch").is_none());
+        }
+        let (_, w) = side_worst(&[x.clone(), a.clone()].concat(), PathDelay::Max).unwrap();
+        assert!(w > row("chain_side")["max"].as_integer().unwrap() as f64);
+
+        // only per-chain figures count, never a worst or the main chain's
+        let mut figures = vec![
+            ("side_worst_pct".to_string(), 99.0),
+            ("side_min_worst_pct".to_string(), 99.0),
+            ("chain_R_rise_pct".to_string(), 99.0),
+            ("side_R_XNOR2xp5_A_B0_fall_sta_ps".to_string(), 99.0),
+        ];
+        assert!(side_worst(&figures, PathDelay::Max).is_err());
+        assert!(side_worst(&figures, PathDelay::Min).is_err());
+        figures.push(("side_R_XNOR2xp5_A_B0_fall_min_pct".to_string(), 1.0));
+        assert!(side_worst(&figures, PathDelay::Max).is_err());
+        assert!(near(side_worst(&figures, PathDelay::Min).unwrap(), "side_R_XNOR2xp5_A_B0_fall_min_pct", 1.0));
+        assert!(side_figures("side_R_XNOR2xp5_A_B0", Edge::Rise, &ChainPaths { spice_ps: 0.0, ..paths(1.0, 1.0) }).is_err());
+        assert!(side_figures("side_R_XNOR2xp5_A_B0", Edge::Rise, &paths(100.0, f64::NAN)).is_err());
+    }
+
+    fn xnor_b0<'a>() -> SideChain<'a> {
+        SideChain { kind: "XNOR2xp5", pin: "A", output: "Y", side: vec![("B", false)], named_output: false }
+    }
+
+    /// The side-state chain XNOR2xp5 A with B = 0 timed by a report of `name`, with its SDF
+    /// read back moved by `sdf_ps` at the max rising path's end.
+    fn side_timing<'a>(c: &[CellDef], side: SideChain<'a>, name: &str, sdf_ps: f64) -> Result<SideTiming<'a>> {
+        let text = case(name);
+        let points = parse_chain_sta(&text)?;
+        let moved = text.replace("lf_point max rise y ^ 48.000000", &format!("lf_point max rise y ^ {:.6}", 48.0 + sdf_ps));
+        let points_sdf = parse_chain_sta(&moved)?;
+        let sdf_diff_ps = sdf_diff(&points, &points_sdf)?;
+        let stages = side.stages();
+        let chain = Chain { name: "side", stages: &stages, end: SIDE_END, load_ff: SIDE_LOAD_FF };
+        let (mut paths, mut sdf) = (BTreeMap::new(), BTreeMap::new());
+        for d in CHAIN_DELAYS {
+            for e in cells::EDGES {
+                paths.insert((d, e), sta_delays(c, &chain, e, &points[&(d, e)])?);
+                sdf.insert((d, e), sta_delays(c, &chain, e, &points_sdf[&(d, e)])?);
+            }
+        }
+        let timing = ChainTiming { flavour: Flavour::R, paths, sdf, sdf_diff_ps };
+        Ok(SideTiming { name: side.name(Flavour::R), chain: side, timing })
+    }
+
+    #[test]
+    fn side_report_takes_the_path_to_the_receiver_and_fails_on_a_missing_or_garbled_result() {
+        let c = cells_toml();
+        let t = side_timing(&c, xnor_b0(), "side-sta-good.txt", 0.0).unwrap();
+        let rise = &t.timing.paths[&MAX_RISE];
+        assert_eq!(rise.stage_ps, vec![11.0, 20.0, 9.0, 8.0]);
+        assert!((rise.path_ps - 40.0).abs() < 1e-9);
+        assert!((t.timing.paths[&(PathDelay::Min, Edge::Fall)].path_ps - 39.5).abs() < 1e-9);
+
+        let r = crate::measure::parse_results(&case("side-spice-results.txt")).unwrap();
+        let figures = side_report(std::slice::from_ref(&t), std::slice::from_ref(&r)).unwrap();
+        let get = |n: &str| figures.iter().find(|(k, _)| k == n).unwrap_or_else(|| panic!("no {n}")).1;
+        assert!((get("side_R_XNOR2xp5_A_B0_rise_spice_ps") - 31.0).abs() < 1e-9);
+        assert!((get("side_R_XNOR2xp5_A_B0_rise_pct") - 100.0 * 9.0 / 31.0).abs() < 1e-9);
+        assert!((get("side_R_XNOR2xp5_A_B0_fall_min_pct") - 100.0 * 7.5 / 32.0).abs() < 1e-9);
+        assert!((get("side_worst_pct") - 100.0 * 9.5 / 32.0).abs() < 1e-9);
+        assert!((get("side_min_worst_pct") - 100.0 * 7.5 / 32.0).abs() < 1e-9);
+        assert!(side_sdf_misses(std::slice::from_ref(&t)).is_empty());
+
+        // a missing SPICE result, or none, fails
+        let r = crate::measure::parse_results(&case("side-spice-no-fall.txt")).unwrap();
+        let e = side_report(std::slice::from_ref(&t), std::slice::from_ref(&r)).unwrap_err();
+        assert!(format!("{e:#}").contains("d_1"), "{e:#}");
+        assert!(side_report(std::slice::from_ref(&t), &[]).is_err());
+
+        // a report off the chain, garbled, empty or of the other state fails
+        assert!(side_timing(&c, xnor_b0(), "side-sta-no-receiver.txt", 0.0).is_err());
+        assert!(format!("{:#}", side_timing(&c, xnor_b0(), "side-sta-garbled.txt", 0.0).err().unwrap()).contains("not a number"));
+        assert!(side_timing(&c, xnor_b0(), "sta-empty.txt", 0.0).is_err());
+        let b1 = SideChain { side: vec![("B", true)], ..xnor_b0() };
+        assert!(format!("{:#}", side_timing(&c, b1, "side-sta-good.txt", 0.0).err().unwrap()).contains("functions give"));
+
+        // the SDF read back just inside and just past its bound
+        assert!(side_sdf_misses(&[side_timing(&c, xnor_b0(), "side-sta-good.txt", 0.0099).unwrap()]).is_empty());
+        let misses = side_sdf_misses(&[side_timing(&c, xnor_b0(), "side-sta-good.txt", 0.0101).unwrap()]);
+        assert_eq!(misses.len(), 1);
+        assert!(misses[0].starts_with("side_R_XNOR2xp5_A_B0: "), "{misses:?}");
+    }
+
+    #[test]
+    fn side_deck_and_verilog_carry_the_receiver_and_1_ff() {
+        let c = cells_toml();
+        let side = xnor_b0();
+        let stages = side.stages();
+        let name = side.name(Flavour::R);
+        let chain = Chain { name: &name, stages: &stages, end: SIDE_END, load_ff: SIDE_LOAD_FF };
+        let netlist_text = ".subckt INVx1_ASAP7_75t_R VSS VDD A Y\n.ends\n.subckt XNOR2xp5_ASAP7_75t_R VSS VDD A B Y\n.ends\n";
+        let setup = Setup::project(Path::new("/nokit/model.pm"), Path::new("/nokit/bsimcmg.osdi"), 25.0, 0.7, Thresholds::symmetric(50.0, 10.0, 90.0));
+        let analyses = [Analysis { edge: Edge::Rise, slew_ps: SLEW_PS }, Analysis { edge: Edge::Fall, slew_ps: SLEW_PS }];
+        let deck = chain_deck(&setup, Path::new("/nokit/cells.spice"), netlist_text, &c, &chain, Flavour::R, 0, &analyses, STEP_PS).unwrap();
+        let t = &deck.text;
+        assert!(t.contains("\nx1 n_vss n_vdd n1 ns1_B n2 XNOR2xp5_ASAP7_75t_R\n"), "{t}");
+        assert!(t.contains("\nvs1_B ns1_B 0 0\n"));
+        assert!(t.contains("\nx2 n_vss n_vdd n2 n3 INVx1_ASAP7_75t_R\n"));
+        assert!(t.contains("\nx3 n_vss n_vdd n3 n4 INVx1_ASAP7_75t_R\n"));
+        let cl: Vec<&str> = t.lines().filter(|l| l.starts_with("cl ")).collect();
+        assert_eq!(cl, ["cl n4 0 1.000000000e-15"]);
+        // the path ends at the receiver's input, which falls for a rising input (B = 0 inverts)
+        assert!(t.contains("meas tran d_0 trig v(n0) val=3.500000000e-1 rise=1 targ v(n3) val=3.500000000e-1 fall=1\n"), "{t}");
+        assert!(t.contains("meas tran d_1 trig v(n0) val=3.500000000e-1 fall=1 targ v(n3) val=3.500000000e-1 rise=1\n"));
+        assert!(t.contains("meas tran d_0_3 trig v(n3)"));
+        for i in 0..2 {
+            assert!(deck.expect.contains(&Expect::Echo { key: format!("cl_{i}"), value: 1e-15 }), "{:?}", deck.expect);
+        }
+        assert!(deck.name.starts_with("side_R_XNOR2xp5_A_B0 R stages 0 to 3"), "{}", deck.name);
+        assert!(chain_deck(&setup, Path::new("/nokit/cells.spice"), netlist_text, &c, &chain, Flavour::R, SIDE_END, &analyses, STEP_PS).is_err());
+
+        let (v, case) = chain_verilog(&c, &stages, Flavour::R).unwrap();
+        assert_eq!(case, vec![("s1_B".to_string(), false)]);
+        assert!(v.contains("module chain (a, s1_B, y);"));
+        assert!(v.contains("  XNOR2xp5_ASAP7_75t_R u1 (.A(n1), .B(s1_B), .Y(n2));\n"));
+        assert!(v.contains("  INVx1_ASAP7_75t_R u2 (.A(n2), .Y(n3));\n"));
+        assert!(v.contains("  INVx1_ASAP7_75t_R u3 (.A(n3), .Y(y));\n"));
+        let vars = sta_vars(Path::new("side.v"), &case, chain.load_ff, SdfMode::Write, Path::new("side.sdf"));
+        let var = |k: &str| vars.iter().find(|(n, _)| *n == k).map(|(_, v)| v.clone()).unwrap();
+        assert_eq!((var("LF_OUTPUT"), var("LF_LOAD_FF"), var("LF_CASE")), ("y".to_string(), "1".to_string(), "s1_B 0".to_string()));
+    }
+
+    /// A bilinear lookup in a 2x2 table of when.lib (index_1 5 and 40 ps, index_2 0.25 and 2 fF).
+    fn when_table(v: [[f64; 2]; 2], slew_ps: f64, load_ff: f64) -> f64 {
+        let f1 = (slew_ps - 5.0) / 35.0;
+        let f2 = (load_ff - 0.25) / 1.75;
+        (1.0 - f1) * ((1.0 - f2) * v[0][0] + f2 * v[0][1]) + f1 * ((1.0 - f2) * v[1][0] + f2 * v[1][1])
+    }
+
+    /// OpenSTA on a hand-written library whose made-up CONDx1 has one arc from A per state of B,
+    /// `when : "B"` and `when : "!B"`: with B tied by set_case_analysis, the stage takes the arc
+    /// of that state, and its SDF (COND B and COND ~B) read back gives the same arrivals.
+    #[test]
+    fn opensta_takes_the_when_arc_of_the_tied_state() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let c = made_up_cells("when-cells.toml");
+        let lib = root.join("tests/cases/chain/when.lib");
+        let d = std::env::temp_dir().join(format!("lf-chain-when-{}", std::process::id()));
+        std::fs::create_dir_all(&d).unwrap();
+
+        // CONDx1's input transition is INVx1's, 10 ps throughout; its load is INVx1's A, 0.5 fF
+        let b1_rise = [[20.0, 34.0], [27.0, 48.0]];
+        let b1_fall = [[30.0, 44.0], [37.0, 58.0]];
+        let b0_rise = [[12.0, 26.0], [19.0, 40.0]];
+        let b0_fall = [[14.0, 28.0], [21.0, 42.0]];
+        // B = 0 inverts, B = 1 follows: a rising input makes u1/A fall
+        for (b, rise_in, fall_in) in [(false, b0_rise, b0_fall), (true, b1_fall, b1_rise)] {
+            let side = SideChain { kind: "CONDx1", pin: "A", output: "Y", side: vec![("B", b)], named_output: false };
+            let stages = side.stages();
+            let name = side.name(Flavour::R);
+            let chain = Chain { name: &name, stages: &stages, end: SIDE_END, load_ff: SIDE_LOAD_FF };
+            let (v, case) = chain_verilog(&c, &stages, Flavour::R).unwrap();
+            let verilog = d.join(format!("{name}.v"));
+            std::fs::write(&verilog, v).unwrap();
+            let sdf = d.join(format!("{name}.sdf"));
+            let points = parse_chain_sta(&run_sta(root, &lib, &verilog, &case, SIDE_LOAD_FF, SdfMode::Write, &sdf).unwrap()).unwrap();
+            let points_sdf = parse_chain_sta_sdf(&run_sta(root, &lib, &verilog, &case, SIDE_LOAD_FF, SdfMode::Read, &sdf).unwrap()).unwrap();
+            assert!(sdf_check(sdf_diff(&points, &points_sdf).unwrap()).is_ok());
+            let text = std::fs::read_to_string(&sdf).unwrap();
+            assert!(text.contains("(COND B") && text.contains("(COND ~B"), "{text}");
+
+            for (e, table) in [(Edge::Rise, rise_in), (Edge::Fall, fall_in)] {
+                let want = when_table(table, 10.0, 0.5);
+                for delay in CHAIN_DELAYS {
+                    for (what, p) in [("Liberty", &points), ("SDF", &points_sdf)] {
+                        let got = sta_delays(&c, &chain, e, &p[&(delay, e)]).unwrap();
+                        eprintln!("B = {} {} input, {} path from the {what}: u1 {:.6} ps, the arc of the state {want:.6} ps", b as u8, e.name(), delay.name(), got.stage_ps[1]);
+                        assert!((got.slew_ps[1] - 10.0).abs() < 1e-6);
+                        assert!((got.stage_ps[1] - want).abs() < 1e-4);
+                    }
+                }
+            }
+        }
+        std::fs::remove_dir_all(&d).unwrap();
     }
 }

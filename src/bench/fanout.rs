@@ -16,8 +16,8 @@ use std::path::Path;
 /// net of many pins shows whether OpenSTA, which looks the driver's output transition up at the
 /// sum of the written pin capacitances, times that transition and the receivers after it as
 /// SPICE does. Its figures gate nothing.
-pub const FANOUT_DRIVER: Stage = Stage { kind: "INVx1", input: "A", output: "Y", side: &[] };
-pub const FANOUT_RECEIVER: Stage = Stage { kind: "INVx1", input: "A", output: "Y", side: &[] };
+pub const FANOUT_DRIVER: Stage<'static> = Stage { kind: "INVx1", input: "A", output: "Y", side: &[] };
+pub const FANOUT_RECEIVER: Stage<'static> = Stage { kind: "INVx1", input: "A", output: "Y", side: &[] };
 /// Receivers on the driver's net.
 pub const FANOUT_COUNT: usize = 16;
 /// Load on each receiver's output (fF).
@@ -65,7 +65,7 @@ impl FanoutTiming {
 }
 
 /// The driver and receiver stages, checked: the fan-out takes cells with no side input.
-fn fanout_stages(cells: &[CellDef]) -> Result<[Stage; 2]> {
+fn fanout_stages(cells: &[CellDef]) -> Result<[Stage<'static>; 2]> {
     for st in [&FANOUT_DRIVER, &FANOUT_RECEIVER] {
         stage_def(cells, st)?;
         if !st.side.is_empty() {

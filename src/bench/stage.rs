@@ -8,18 +8,18 @@ use std::path::Path;
 /// One cell of a bench path: the pin it is entered by, the output it is left by, and the
 /// levels of its other inputs.
 #[derive(Debug, Clone, Copy)]
-pub struct Stage {
+pub struct Stage<'a> {
     /// Cell kind of cells.toml, e.g. NAND2xp33.
-    pub kind: &'static str,
+    pub kind: &'a str,
     /// The pin the path enters by.
-    pub input: &'static str,
+    pub input: &'a str,
     /// The output the path leaves by.
-    pub output: &'static str,
-    /// Every other input and its value (true = VDD): the arc-edge's slowest state.
-    pub side: &'static [(&'static str, bool)],
+    pub output: &'a str,
+    /// Every other input and its value (true = VDD).
+    pub side: &'a [(&'a str, bool)],
 }
 
-pub fn stage_def<'a>(cells: &'a [CellDef], st: &Stage) -> Result<&'a CellDef> {
+pub fn stage_def<'c>(cells: &'c [CellDef], st: &Stage) -> Result<&'c CellDef> {
     let def = cells::find(cells, st.kind)?;
     if !def.inputs.iter().any(|p| p == st.input) {
         bail!("stage: {} has no input {}", st.kind, st.input);
