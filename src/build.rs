@@ -244,6 +244,39 @@ fn arc_values(cases: &[Case], known: &[BTreeMap<(u64, u64), PointVals>], out: &s
     Ok((delays, transitions))
 }
 
+/// Delay and transition tables of one case's output over the axes.
+#[allow(clippy::type_complexity)]
+fn case_values(known: &BTreeMap<(u64, u64), PointVals>, out: &str, slews: &[f64], loads: &[f64]) -> Result<(Vec<Vec<f64>>, Vec<Vec<f64>>)> {
+    let mut delays = vec![vec![0.0; loads.len()]; slews.len()];
+    let mut transitions = delays.clone();
+    for (i, s) in slews.iter().enumerate() {
+        for (j, l) in loads.iter().enumerate() {
+            let (d, t) = case_at(known, out, *s, *l)?;
+            delays[i][j] = d;
+            transitions[i][j] = t;
+        }
+    }
+    Ok((delays, transitions))
+}
+
+fn case_at(known: &BTreeMap<(u64, u64), PointVals>, out: &str, s: f64, l: f64) -> Result<(f64, f64)> {
+    known.get(&point_key(s, l)).and_then(|m| m.get(out)).copied().ok_or_else(|| anyhow!("no value of {out} at ({s}, {l})"))
+}
+
+/// The tables of one side state of a pin: per moving output and output edge, delay and transition.
+#[derive(Debug, Clone)]
+pub struct StateTables {
+    pub state: State,
+    pub tables: Vec<(String, Edge, Table, Table)>,
+}
+
+/// What `pin_tables` gives: per arc the slowest state's tables at each point, and each
+/// sensitizing state's own, all on the pin's axes.
+pub struct PinTables {
+    pub slowest_tables: Vec<(String, Edge, Table, Table)>,
+    pub states: Vec<StateTables>,
+}
+
 /// Interpolated against simulated at the centre of a grid cell, one table of one arc.
 struct CentreMiss {
     arc: String,
@@ -291,8 +324,9 @@ fn add_capped(axis: &mut Vec<f64>, points: &[f64]) {
     }
 }
 
-/// Tables of one pin, refined. Returns per (output, output edge) the delay and
-/// transition tables on the final axes, the slowest states, and the refinement record.
+/// Tables of one pin, refined until every sensitizing state's tables interpolate to their
+/// simulated centres. Returns the tables on the final axes, the slowest states, and the
+/// refinement record.
 #[allow(clippy::type_complexity)]
 fn pin_tables(
     context: &Characterisation,
@@ -300,7 +334,7 @@ fn pin_tables(
     full: &str,
     ports: &[String],
     pin: &str,
-) -> Result<(Vec<(String, Edge, Table, Table)>, Vec<Slowest>, Refinement)> {
+) -> Result<(PinTables, Vec<Slowest>, Refinement)> {
     // the sensitizing states, each edge
     let mut cases = Vec::new();
     for st in side_states(cell, pin) {
@@ -330,6 +364,14 @@ fn pin_tables(
     }
     arcs.sort();
 
+    let mut states: Vec<State> = Vec::new();
+    for c in &cases {
+        if !states.contains(&c.state) {
+            states.push(c.state.clone());
+        }
+    }
+    let several_states = states.len() > 1;
+
     let mut slews = tables::slew_axis();
     let mut loads = tables::load_axis(cell.load_max_ff)?;
     let (first_slews, first_loads) = (slews.len(), loads.len());
@@ -351,21 +393,24 @@ fn pin_tables(
         points.extend(centre_points.iter().map(|(_, _, x, y)| (*x, *y)));
         fill_points(context, cell, full, ports, pin, &cases, &points, &mut known)?;
 
-        // interpolation against simulation at the centres
+        // interpolation against simulation at the centres, each state's own tables
         let mut new_slews: Vec<f64> = Vec::new();
         let mut new_loads: Vec<f64> = Vec::new();
         let mut centre_misses = Vec::new();
         for (o, oe) in &arcs {
-            let (delays, transitions) = arc_values(&cases, &known, o, *oe, &slews, &loads)?;
-            for (i, j, x, y) in &centre_points {
-                let (d, t, _) = slowest_at(&cases, &known, o, *oe, *x, *y)?;
-                let di = bilinear(&slews, &loads, &delays, *x, *y)?;
-                let ti = bilinear(&slews, &loads, &transitions, *x, *y)?;
-                for (what, interpolated, simulated) in [("delay", di, d), ("transition", ti, t)] {
-                    centre_misses.push(CentreMiss { arc: format!("{o} {}", oe.name()), what, slew_ps: *x, load_ff: *y, interpolated, simulated });
-                    if misses(interpolated, simulated) {
-                        new_slews.push(0.5 * (slews[*i] + slews[i + 1]));
-                        new_loads.push(0.5 * (loads[*j] + loads[j + 1]));
+            for (ci, c) in cases.iter().enumerate().filter(|(_, c)| c.outs.contains(&(o.clone(), *oe))) {
+                let (delays, transitions) = case_values(&known[ci], o, &slews, &loads)?;
+                let arc = if several_states { format!("{o} {} {}", oe.name(), cells::state_label(&c.state)) } else { format!("{o} {}", oe.name()) };
+                for (i, j, x, y) in &centre_points {
+                    let (d, t) = case_at(&known[ci], o, *x, *y)?;
+                    let di = bilinear(&slews, &loads, &delays, *x, *y)?;
+                    let ti = bilinear(&slews, &loads, &transitions, *x, *y)?;
+                    for (what, interpolated, simulated) in [("delay", di, d), ("transition", ti, t)] {
+                        centre_misses.push(CentreMiss { arc: arc.clone(), what, slew_ps: *x, load_ff: *y, interpolated, simulated });
+                        if misses(interpolated, simulated) {
+                            new_slews.push(0.5 * (slews[*i] + slews[i + 1]));
+                            new_loads.push(0.5 * (loads[*j] + loads[j + 1]));
+                        }
                     }
                 }
             }
@@ -406,6 +451,24 @@ fn pin_tables(
         ));
     }
 
+    // each state's own tables
+    let mut state_tables = Vec::new();
+    for st in &states {
+        let mut tables = Vec::new();
+        for (ci, c) in cases.iter().enumerate().filter(|(_, c)| &c.state == st) {
+            for (o, oe) in &c.outs {
+                let (delays, transitions) = case_values(&known[ci], o, &slews, &loads)?;
+                tables.push((
+                    o.clone(),
+                    *oe,
+                    Table { index_1: slews.clone(), index_2: loads.clone(), values: delays },
+                    Table { index_1: slews.clone(), index_2: loads.clone(), values: transitions },
+                ));
+            }
+        }
+        state_tables.push(StateTables { state: st.clone(), tables });
+    }
+
     let refinement = Refinement {
         pin: pin.to_string(),
         added_slews: slews.len() - first_slews,
@@ -417,7 +480,7 @@ fn pin_tables(
         worst_centre_pct: worst_pct,
         worst_centre_at: worst_at,
     };
-    Ok((out, slowest, refinement))
+    Ok((PinTables { slowest_tables: out, states: state_tables }, slowest, refinement))
 }
 
 /// Method 3 rows over every pin, edge and state.
@@ -732,7 +795,31 @@ fn timing_of(tables: &[(String, Edge, Table, Table)], full: &str, pin: &str, out
     };
     let (cell_rise, rise_transition) = get(Edge::Rise)?;
     let (cell_fall, fall_transition) = get(Edge::Fall)?;
-    Ok(Timing { related_pin: pin.to_string(), timing_sense: sense, cell_rise, cell_fall, rise_transition, fall_transition })
+    Ok(Timing { related_pin: pin.to_string(), timing_sense: sense, condition: None, cell_rise, cell_fall, rise_transition, fall_transition })
+}
+
+/// The timing groups of one input to one output: one arc where a single side state moves the
+/// output, else one arc per state with its `when`, `sdf_cond`, sense and own tables.
+pub fn timings_of(cell: &CellDef, full: &str, pin: &str, output: &str, tables: &PinTables) -> Result<Vec<Timing>> {
+    let states = cells::output_states(cell, pin, output)?;
+    if states.len() <= 1 {
+        let Some(sense) = cells::sense(cell, pin, output)? else { return Ok(Vec::new()) };
+        return Ok(vec![timing_of(&tables.slowest_tables, full, pin, output, sense)?]);
+    }
+    let mut out = Vec::new();
+    for st in &states {
+        let label = cells::state_label(st);
+        let sense = cells::state_sense(cell, pin, st, output)?.ok_or_else(|| anyhow!("{full}: {pin} does not move {output} with {label}"))?;
+        let own = tables
+            .states
+            .iter()
+            .find(|s| &s.state == st)
+            .ok_or_else(|| anyhow!("{full}: no tables of {pin} with {label}"))?;
+        let mut t = timing_of(&own.tables, full, pin, output, sense).with_context(|| format!("{pin} with {label}"))?;
+        t.condition = Some(cells::condition(cell, st)?);
+        out.push(t);
+    }
+    Ok(out)
 }
 
 /// Characterise a cell: tables, method 3, the CellModel and its record.
@@ -746,8 +833,7 @@ pub fn characterise(context: &Characterisation, cell: &CellDef, full: &str, port
         slowest.extend(pin_slowest);
         refinement.push(pin_refinement);
         for o in &cell.outputs {
-            let Some(sense) = cells::sense(cell, pin, &o.pin)? else { continue };
-            timings.entry(o.pin.clone()).or_default().push(timing_of(&tables, full, pin, &o.pin, sense)?);
+            timings.entry(o.pin.clone()).or_default().extend(timings_of(cell, full, pin, &o.pin, &tables)?);
         }
     }
 
@@ -887,6 +973,53 @@ mod tests {
         // a row that does not cover the grid
         let short = row("A", Edge::Rise, "B=1", true, &[0.30]);
         assert!(written(&[short], &GRID, "A", Edge::Rise).is_err());
+    }
+
+    fn made_up(kind: &str, inputs: &str, function: &str) -> CellDef {
+        crate::cells::parse_cells(&format!(
+            "[[cell]]\nkind='{kind}'\ninputs=[{inputs}]\noutputs=[{{pin='Y',function='{function}'}}]\nload_max_ff=32.0\nunit_load_ff=1.0\nsettle_ps_per_ff=60.0\nbuilt=true\n"
+        ))
+        .unwrap()
+        .remove(0)
+    }
+
+    fn tables(out: &str, rise: f64, fall: f64) -> Vec<(String, Edge, Table, Table)> {
+        vec![(out.into(), Edge::Rise, table(rise), table(rise + 1.0)), (out.into(), Edge::Fall, table(fall), table(fall + 1.0))]
+    }
+
+    #[test]
+    fn one_arc_per_state_with_its_own_tables_and_sense() {
+        let xnor = made_up("XNOR2", "'A', 'B'", "!(A ^ B)");
+        let low: State = [("B".to_string(), false)].into_iter().collect();
+        let high: State = [("B".to_string(), true)].into_iter().collect();
+
+        // B=0 is the fast state: 10 and 8 ps against 20 and 18 ps
+        let pin = PinTables {
+            slowest_tables: tables("Y", 20.0, 18.0),
+            states: vec![StateTables { state: high.clone(), tables: tables("Y", 20.0, 18.0) }, StateTables { state: low.clone(), tables: tables("Y", 10.0, 8.0) }],
+        };
+        let t = timings_of(&xnor, "XNOR2_nokit", "A", "Y", &pin).unwrap();
+        assert_eq!(t.len(), 2);
+        assert_eq!(t[0].condition.as_ref().unwrap().when, "!B");
+        assert_eq!(t[0].condition.as_ref().unwrap().sdf_cond, "~B");
+        assert_eq!(t[0].timing_sense, Sense::NegativeUnate);
+        assert_eq!((t[0].cell_rise.values[0][0], t[0].cell_fall.values[0][0]), (10.0, 8.0));
+        assert_eq!((t[0].rise_transition.values[0][0], t[0].fall_transition.values[0][0]), (11.0, 9.0));
+        assert_eq!(t[1].condition.as_ref().unwrap().when, "B");
+        assert_eq!(t[1].timing_sense, Sense::PositiveUnate);
+        assert_eq!((t[1].cell_rise.values[0][0], t[1].cell_fall.values[0][0]), (20.0, 18.0));
+
+        // a state without its tables fails
+        let missing = PinTables { slowest_tables: tables("Y", 20.0, 18.0), states: vec![StateTables { state: high.clone(), tables: tables("Y", 20.0, 18.0) }] };
+        assert!(timings_of(&xnor, "XNOR2_nokit", "A", "Y", &missing).unwrap_err().to_string().contains("B=0"));
+
+        // one sensitizing state: one arc, no condition, the slowest tables
+        let nand = made_up("NAND2", "'A', 'B'", "!(A * B)");
+        let pin = PinTables { slowest_tables: tables("Y", 12.0, 9.0), states: vec![StateTables { state: high.clone(), tables: tables("Y", 99.0, 99.0) }] };
+        let t = timings_of(&nand, "NAND2_nokit", "A", "Y", &pin).unwrap();
+        assert_eq!(t.len(), 1);
+        assert!(t[0].condition.is_none());
+        assert_eq!((t[0].cell_rise.values[0][0], t[0].timing_sense), (12.0, Sense::NegativeUnate));
     }
 
     #[test]

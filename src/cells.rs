@@ -474,6 +474,47 @@ pub fn sense(cell: &CellDef, pin: &str, output: &str) -> Result<Option<crate::mo
     })
 }
 
+/// The side states in which an edge at `pin` moves `output`, in the order of `side_states`.
+pub fn output_states(cell: &CellDef, pin: &str, output: &str) -> Result<Vec<State>> {
+    let mut out = Vec::new();
+    for st in side_states(cell, pin) {
+        if responses(cell, pin, &st, Edge::Rise)?.iter().any(|r| r.output == output && r.edge.is_some()) {
+            out.push(st);
+        }
+    }
+    Ok(out)
+}
+
+/// The sense of `pin` to `output` in one side state, or None where the output holds.
+pub fn state_sense(cell: &CellDef, pin: &str, st: &State, output: &str) -> Result<Option<crate::model::Sense>> {
+    use crate::model::Sense;
+    let r = responses(cell, pin, st, Edge::Rise)?;
+    let r = r.iter().find(|r| r.output == output).ok_or_else(|| anyhow!("{}: no output {output}", cell.kind))?;
+    Ok(match r.edge {
+        Some(Edge::Rise) => Some(Sense::PositiveUnate),
+        Some(Edge::Fall) => Some(Sense::NegativeUnate),
+        None => None,
+    })
+}
+
+/// A side state as Liberty's `when` and SDF's `sdf_cond`, pins in the cell's input order: `when`
+/// as the kit's shipped Liberty writes it, `(A2 * !B1)`, and `sdf_cond` without the outer
+/// parentheses, `A2 & ~B1`. OpenSTA 3.1.0 reads back no SDF COND whose parenthesised expression
+/// ends in a plain pin, such as `(~B1 & B2)`, and so leaves that arc unannotated.
+pub fn condition(cell: &CellDef, st: &State) -> Result<crate::model::Condition> {
+    if st.is_empty() {
+        bail!("{}: a condition needs a side input", cell.kind);
+    }
+    if let Some(p) = st.keys().find(|p| !cell.inputs.contains(p)) {
+        bail!("{}: {p} is not an input", cell.kind);
+    }
+    let pins: Vec<(&String, bool)> = cell.inputs.iter().filter_map(|p| st.get(p).map(|v| (p, *v))).collect();
+    let terms = |not: &str| -> Vec<String> { pins.iter().map(|(p, v)| if *v { p.to_string() } else { format!("{not}{p}") }).collect() };
+    let when = terms("!");
+    let when = if when.len() == 1 { when[0].clone() } else { format!("({})", when.join(" * ")) };
+    Ok(crate::model::Condition { when, sdf_cond: terms("~").join(" & ") })
+}
+
 /// Index of the largest value; the first one on a tie. Errors on an empty list or a non-finite value.
 pub fn argmax(v: &[f64]) -> Result<usize> {
     if v.is_empty() {
@@ -595,6 +636,52 @@ mod tests {
         assert_eq!(Edge::Fall.other(), Edge::Rise);
         assert!(!Edge::Rise.start_high());
         assert!(Edge::Fall.start_high());
+    }
+
+    #[test]
+    fn output_states_and_their_senses() {
+        use crate::model::Sense;
+        let xnor = cell("'A', 'B'", "!(A ^ B)");
+        let st = output_states(&xnor, "A", "Y").unwrap();
+        assert_eq!(st.iter().map(state_label).collect::<Vec<_>>(), ["B=0", "B=1"]);
+        assert_eq!(state_sense(&xnor, "A", &st[0], "Y").unwrap(), Some(Sense::NegativeUnate));
+        assert_eq!(state_sense(&xnor, "A", &st[1], "Y").unwrap(), Some(Sense::PositiveUnate));
+
+        // AOI221 C moves Y while neither pair is high: 3 x 3 states
+        let aoi = cell("'A1', 'A2', 'B1', 'B2', 'C'", "!((A1 * A2) + (B1 * B2) + C)");
+        let st = output_states(&aoi, "C", "Y").unwrap();
+        assert_eq!(st.len(), 9);
+        assert_eq!(state_label(&st[0]), "A1=0,A2=0,B1=0,B2=0");
+        assert_eq!(output_states(&aoi, "A1", "Y").unwrap().len(), 3);
+
+        // one state, a holding state, a missing output
+        assert_eq!(output_states(&nand2(), "A", "Y").unwrap().len(), 1);
+        let held: State = [("B".to_string(), false)].into_iter().collect();
+        assert_eq!(state_sense(&nand2(), "A", &held, "Y").unwrap(), None);
+        assert!(state_sense(&nand2(), "A", &held, "Z").is_err());
+    }
+
+    #[test]
+    fn condition_follows_the_input_order_and_the_kit_form() {
+        let state = |v: &[(&str, bool)]| -> State { v.iter().map(|(p, b)| (p.to_string(), *b)).collect() };
+        let xnor = cell("'A', 'B'", "!(A ^ B)");
+        let c = condition(&xnor, &state(&[("B", false)])).unwrap();
+        assert_eq!((c.when.as_str(), c.sdf_cond.as_str()), ("!B", "~B"));
+        let c = condition(&xnor, &state(&[("B", true)])).unwrap();
+        assert_eq!((c.when.as_str(), c.sdf_cond.as_str()), ("B", "B"));
+
+        let aoi = cell("'A1', 'A2', 'B1', 'B2', 'C'", "!((A1 * A2) + (B1 * B2) + C)");
+        let c = condition(&aoi, &state(&[("A2", true), ("B1", true), ("B2", false), ("C", false)])).unwrap();
+        assert_eq!(c.when, "(A2 * B1 * !B2 * !C)");
+        assert_eq!(c.sdf_cond, "A2 & B1 & ~B2 & ~C");
+
+        // the cell's order, not the state's: B before A
+        let ba = cell("'C', 'B', 'A'", "!(A * B * C)");
+        let c = condition(&ba, &state(&[("A", true), ("B", false)])).unwrap();
+        assert_eq!(c.when, "(!B * A)");
+
+        assert!(condition(&xnor, &State::new()).is_err());
+        assert!(condition(&xnor, &state(&[("Q", true)])).is_err());
     }
 
     #[test]
@@ -751,7 +838,7 @@ mod tests {
     #[test]
     fn left_out_reads_the_project_file() {
         let left = read_left_out(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/cells.toml"))).unwrap();
-        assert_eq!(left.len(), 7);
+        assert_eq!(left.len(), 8);
     }
 
     #[test]

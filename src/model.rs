@@ -55,10 +55,20 @@ pub struct OutputPin {
 pub struct Timing {
     pub related_pin: String,
     pub timing_sense: Sense,
+    /// The side-input state this arc holds in, where the pin has more than one sensitizing state.
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub condition: Option<Condition>,
     pub cell_rise: Table,
     pub cell_fall: Table,
     pub rise_transition: Table,
     pub fall_transition: Table,
+}
+
+/// A state of the side inputs as Liberty's `when` and SDF's `sdf_cond` write it.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Condition {
+    pub when: String,
+    pub sdf_cond: String,
 }
 
 /// An NLDM table: index_1 is the input transition (ps), index_2 the output load (fF),

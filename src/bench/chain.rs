@@ -554,12 +554,18 @@ pub fn chain_figures(fl: Flavour, input: Edge, p: &ChainPaths) -> Result<Vec<(St
 
 /// The worst difference of one path delay among the figures of [`chain_figures`]; none fails.
 pub fn chain_worst(figures: &[(String, f64)], delay: PathDelay) -> Result<(String, f64)> {
+    path_worst(figures, delay, "chain").context("no chain path figure to take the worst of")
+}
+
+/// The worst of the figures named `<head>_..._<edge>_pct` (max paths) or `<head>_..._<edge>_min_pct`
+/// (min paths); none fails.
+fn path_worst(figures: &[(String, f64)], delay: PathDelay, head: &str) -> Result<(String, f64)> {
     let picked: Vec<(String, f64)> = figures
         .iter()
         .filter(|(n, _)| {
             let t: Vec<&str> = n.split('_').collect();
             let edge = match (delay, t.as_slice()) {
-                (PathDelay::Max, ["chain", _, e, "pct"]) | (PathDelay::Min, ["chain", _, e, "min", "pct"]) => e,
+                (PathDelay::Max, [h, .., e, "pct"]) | (PathDelay::Min, [h, .., e, "min", "pct"]) if *h == head => e,
                 _ => return false,
             };
             cells::EDGES.iter().any(|x| x.name() == *edge)
@@ -567,7 +573,7 @@ pub fn chain_worst(figures: &[(String, f64)], delay: PathDelay) -> Result<(Strin
         .cloned()
         .collect();
     if picked.is_empty() {
-        bail!("no chain {} path figure to take the worst of", delay.name());
+        bail!("no {} path figure", delay.name());
     }
     worst(&picked)
 }
@@ -648,22 +654,7 @@ pub fn side_figures(name: &str, input: Edge, p: &ChainPaths) -> Result<Vec<(Stri
 
 /// The worst difference of one path delay among the figures of [`side_figures`]; none fails.
 pub fn side_worst(figures: &[(String, f64)], delay: PathDelay) -> Result<(String, f64)> {
-    let picked: Vec<(String, f64)> = figures
-        .iter()
-        .filter(|(n, _)| {
-            let t: Vec<&str> = n.split('_').collect();
-            let edge = match (delay, t.as_slice()) {
-                (PathDelay::Max, ["side", _, _, _, .., e, "pct"]) | (PathDelay::Min, ["side", _, _, _, .., e, "min", "pct"]) => e,
-                _ => return false,
-            };
-            cells::EDGES.iter().any(|x| x.name() == *edge)
-        })
-        .cloned()
-        .collect();
-    if picked.is_empty() {
-        bail!("no side-state chain {} path figure to take the worst of", delay.name());
-    }
-    worst(&picked)
+    path_worst(figures, delay, "side").context("no side-state chain path figure to take the worst of")
 }
 
 /// One side-state chain of a flavour, its name and its timing by OpenSTA.
@@ -1006,6 +997,7 @@ mod tests {
         let timing = |related: &str| Timing {
             related_pin: related.into(),
             timing_sense: Sense::NegativeUnate,
+            condition: None,
             cell_rise: table(12.0),
             cell_fall: table(9.5),
             rise_transition: table(14.0),

@@ -1,6 +1,6 @@
 use super::header::header_of;
 use super::reader::Group;
-use crate::model::{CellModel, InputPin, OutputPin, Sense, Table, Timing};
+use crate::model::{CellModel, Condition, InputPin, OutputPin, Sense, Table, Timing};
 use anyhow::{anyhow, bail, Context, Result};
 
 fn table(g: &Group, kind: &str, ps_per_unit: f64, ff_per_unit: f64) -> Result<Table> {
@@ -74,9 +74,15 @@ pub fn cell_model(lib: &Group, cell: &str) -> Result<CellModel> {
                         "non_unate" => Sense::NonUnate,
                         s => bail!("{cell}.{name}: timing_sense '{s}'"),
                     };
+                    let condition = match (t.simple("when"), t.simple("sdf_cond")) {
+                        (None, None) => None,
+                        (Some(_), Some(_)) => Some(Condition { when: t.str("when")?.to_string(), sdf_cond: t.str("sdf_cond")?.to_string() }),
+                        _ => bail!("{cell}.{name}: a timing group holds one of when and sdf_cond without the other"),
+                    };
                     timings.push(Timing {
                         related_pin: t.str("related_pin")?.to_string(),
                         timing_sense: sense,
+                        condition,
                         cell_rise: table(t, "cell_rise", ps_per_unit, ff_per_unit)?,
                         cell_fall: table(t, "cell_fall", ps_per_unit, ff_per_unit)?,
                         rise_transition: table(t, "rise_transition", ps_per_unit, ff_per_unit)?,

@@ -322,8 +322,8 @@ fn write_output(out: &mut String, h: &Header, cell: &CellModel, p: &OutputPin) -
     writeln!(out, "      related_power_pin : VDD;")?;
     writeln!(out, "      related_ground_pin : VSS;")?;
 
-    // one timing group per related pin
-    let mut seen: Vec<&str> = Vec::new();
+    // one timing group per related pin, or one per side state, each with its condition
+    let mut seen: Vec<(&str, Option<&str>)> = Vec::new();
     for t in &p.timings {
         if !cell.inputs.iter().any(|i| i.name == t.related_pin) {
             bail!(
@@ -331,18 +331,33 @@ fn write_output(out: &mut String, h: &Header, cell: &CellModel, p: &OutputPin) -
                 t.related_pin
             );
         }
-        if seen.contains(&t.related_pin.as_str()) {
-            bail!(
-                "{place}: two timing groups from related_pin '{}'",
-                t.related_pin
-            );
+        let when = t.condition.as_ref().map(|c| c.when.as_str());
+        for (pin, other) in &seen {
+            if *pin == t.related_pin && (other.is_none() || when.is_none() || *other == when) {
+                bail!(
+                    "{place}: two timing groups from related_pin '{}' that no distinct when tells apart",
+                    t.related_pin
+                );
+            }
         }
-        seen.push(&t.related_pin);
-        let arc = format!("{place} timing from {}", t.related_pin);
+        seen.push((&t.related_pin, when));
+        let arc = match when {
+            None => format!("{place} timing from {}", t.related_pin),
+            Some(w) => format!("{place} timing from {} when {w}", t.related_pin),
+        };
         writeln!(out, "      timing () {{")?;
         writeln!(out, "        related_pin : \"{}\";", t.related_pin)?;
         writeln!(out, "        timing_sense : {};", t.timing_sense.liberty())?;
         writeln!(out, "        timing_type : combinational;")?;
+        if let Some(c) = &t.condition {
+            for (name, text) in [("when", &c.when), ("sdf_cond", &c.sdf_cond)] {
+                need_text(&format!("{arc} {name}"), text)?;
+                if text.trim().is_empty() {
+                    bail!("{arc}: {name} is empty");
+                }
+                writeln!(out, "        {name} : \"{text}\";")?;
+            }
+        }
         write_table(out, h, "cell_rise", &arc, &t.cell_rise)?;
         write_table(out, h, "rise_transition", &arc, &t.rise_transition)?;
         write_table(out, h, "cell_fall", &arc, &t.cell_fall)?;
@@ -585,6 +600,7 @@ pub(crate) mod tests {
                 timings: vec![Timing {
                     related_pin: "A".into(),
                     timing_sense: Sense::NegativeUnate,
+                    condition: None,
                     cell_rise: table(10.0),
                     cell_fall: table(8.123456789),
                     rise_transition: table(12.0),
@@ -593,6 +609,77 @@ pub(crate) mod tests {
             }],
             comments: vec!["made-up inverter for the writer's tests".into()],
         }
+    }
+
+    /// A made-up XNOR2 whose arcs hold one side state each, the B=0 arcs the fast ones.
+    pub(crate) fn xnor(name: &str) -> CellModel {
+        let mut c = inverter(name);
+        c.inputs.push(InputPin { name: "B".into(), ..c.inputs[0].clone() });
+        let arc = |pin: &str, when: &str, sdf_cond: &str, sense: Sense, base: f64| Timing {
+            related_pin: pin.into(),
+            timing_sense: sense,
+            condition: Some(crate::model::Condition { when: when.into(), sdf_cond: sdf_cond.into() }),
+            cell_rise: table(base),
+            cell_fall: table(base - 1.0),
+            rise_transition: table(base + 2.0),
+            fall_transition: table(base + 1.0),
+        };
+        c.outputs[0].function = "(!(A ^ B))".into();
+        c.outputs[0].timings = vec![
+            arc("A", "!B", "~B", Sense::NegativeUnate, 6.0),
+            arc("A", "B", "B", Sense::PositiveUnate, 12.0),
+            arc("B", "!A", "~A", Sense::NegativeUnate, 7.0),
+            arc("B", "A", "A", Sense::PositiveUnate, 13.0),
+        ];
+        c.comments = vec!["made-up XNOR2 for the writer's tests".into()];
+        c
+    }
+
+    #[test]
+    fn state_arcs_are_written_with_when_and_sdf_cond_and_read_back() {
+        let h = header("1ps", (1.0, "ff"));
+        let cell = xnor("XNOR2_nokit");
+        let text = write_library("ledger_test", &h, std::slice::from_ref(&cell), &[]).unwrap();
+        assert!(text.contains("        when : \"!B\";\n        sdf_cond : \"~B\";\n"), "{text}");
+        let lib = parse(&text).unwrap();
+        let back = crate::liberty::model::cell_model(&lib, "XNOR2_nokit").unwrap();
+        let conditions: Vec<(String, String, String)> = back.outputs[0]
+            .timings
+            .iter()
+            .map(|t| {
+                let c = t.condition.clone().unwrap();
+                (t.related_pin.clone(), c.when, c.sdf_cond)
+            })
+            .collect();
+        assert_eq!(
+            conditions,
+            [("A", "!B", "~B"), ("A", "B", "B"), ("B", "!A", "~A"), ("B", "A", "A")].map(|(a, b, c)| (a.to_string(), b.to_string(), c.to_string()))
+        );
+        assert_eq!(back.outputs[0].timings[1].timing_sense, Sense::PositiveUnate);
+        assert!(close(back.outputs[0].timings[0].cell_rise.values[1][1], 6.0 * 3.1));
+
+        // one when without its sdf_cond is refused on reading
+        let half = text.replacen("        sdf_cond : \"~B\";\n", "", 1);
+        assert!(crate::liberty::model::cell_model(&parse(&half).unwrap(), "XNOR2_nokit").is_err());
+    }
+
+    #[test]
+    fn arcs_from_one_pin_need_distinct_conditions() {
+        let mut c = xnor("X");
+        c.outputs[0].timings[1].condition.as_mut().unwrap().when = "!B".into();
+        refused(c, "no distinct when");
+        let mut c = xnor("X");
+        c.outputs[0].timings[1].condition = None;
+        refused(c, "no distinct when");
+        let mut c = xnor("X");
+        c.outputs[0].timings[0].condition = None;
+        refused(c, "no distinct when");
+        let mut c = xnor("X");
+        c.outputs[0].timings[0].condition.as_mut().unwrap().sdf_cond = "B == \"0\"".into();
+        refused(c, "sdf_cond");
+        let mut c = xnor("X");
+        c.outputs[0].timings[0].condition.as_mut().unwrap().when = " ".into();
+        refused(c, "when is empty");
     }
 
     fn table_of(g: &Group, kind: &str) -> (Vec<f64>, Vec<f64>, Vec<Vec<f64>>) {
@@ -1018,8 +1105,15 @@ report_checks -fall_from [get_ports a] -fields {slew cap} -digits 4
             "want '{fall}' and '{rise}' in {sta}"
         );
 
-        // Yosys reads both
-        for f in ["inv.lib", "merged.lib"] {
+        // a cell of state arcs, read with no warning by both
+        let x = write_library("ledger_test", &h, &[super::tests::xnor("XNOR2xp5_ASAP7_75t_R")], &["writer test".into()]).unwrap();
+        std::fs::write(d.join("xnor.lib"), &x).unwrap();
+        std::fs::write(d.join("xnor.tcl"), "read_liberty xnor.lib\nreport_lib_cell ledger_test/XNOR2xp5_ASAP7_75t_R\n").unwrap();
+        let sta = run(&d, "sta", &["-no_init", "-exit", "xnor.tcl"]);
+        assert!(!sta.contains("Warning") && !sta.contains("Error") && sta.contains("XNOR2xp5_ASAP7_75t_R"), "{sta}");
+
+        // Yosys reads all three
+        for f in ["inv.lib", "merged.lib", "xnor.lib"] {
             let y = run(&d, "yosys", &["-p", &format!("read_liberty -lib {f}")]);
             assert!(!y.contains("Warning") && !y.contains("ERROR"), "{y}");
         }

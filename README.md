@@ -4,12 +4,12 @@ Characterises the input pin capacitance of ASAP7 combinational cells and writes 
 OpenSTA and Yosys read, with every written number taken from the project's own ngspice runs of
 the kit netlists. For a timing sign-off engineer who does not trust the shipped pin capacitances.
 
-Release 1 (corner TT, 0.7 V, 25 C) characterises NAND2xp33, INVx1, AOI221xp5, XNOR2xp5, MAJIxp5
-and BUFx8 in the R, L and SL flavours: NLDM tables (cell_rise, cell_fall, rise_transition,
-fall_transition, refined between grid points) and pin capacitances by method 3, the delay-matched
-capacitance, which the Liberty carries. Each pin is also measured by method 1 (small-signal C(V)
-from AC analysis) and method 2 (the charge over the swing, per edge), switching and with every
-stage it drives held; these stay in the records.
+Release 1 (corner TT, 0.7 V, 25 C) characterises NAND2xp33, INVx1, AOI221xp5, XNOR2xp5, MAJIxp5 and
+BUFx8 in the R, L and SL flavours: NLDM tables (cell_rise, cell_fall, rise_transition,
+fall_transition, refined between grid points, one timing arc per state of the other inputs) and pin
+capacitances by method 3, the delay-matched capacitance, which the Liberty carries. Each pin is
+also measured by method 1 (small-signal C(V) from AC analysis) and method 2 (the charge over the
+swing, per edge), switching and with every stage it drives held; these stay in the records.
 
 ## Method 3 and the written capacitance
 
@@ -38,6 +38,22 @@ version of the written-value rule, of the Liberty writer and of methods 1 and 2.
 writes every cell's Liberty from its record through the current writer, with no simulation. It
 refuses a cell that is not left out (`cells.toml`, `[[left_out]]`) while any of its written values
 has a worst grid ratio above 1, and names the pin, the edge, the point and the ratio.
+
+## Timing arcs
+
+The tables of each arc are simulated over input transitions from 5 to 320 ps and output loads
+from 0.25 fF to `load_max_ff`, each by factors of 2. The centre of every grid cell is simulated as
+well, and where bilinear interpolation misses it by more than 1.5 % and 0.5 ps, that row or column
+is added, up to 13 points an axis. Where a single state of the other inputs lets a pin move an
+output, as on NAND2xp33, the pin has one timing group to that output. Where several states do, as
+on AOI221xp5, XNOR2xp5 and MAJIxp5, it has one timing group per state, with that state's own tables
+and `timing_sense` and its `when` and `sdf_cond`, such as `when : "(!A1 * !A2 * !B1 * B2)"` and
+`sdf_cond : "~A1 & ~A2 & ~B1 & B2"`. The `when` is written as the kit's shipped Liberty writes it.
+The `sdf_cond` lacks the kit's outer parentheses, since OpenSTA 3.1.0 reads back no SDF `COND`
+whose parenthesised expression ends in a plain pin, as this one does, and leaves that arc
+unannotated. No timing group without a condition stands beside them. The refinement holds for the
+tables of every state. A gate held in a fast state is then timed by that state's tables, where
+`set_case_analysis` ties its side inputs, and not by those of its slowest state.
 
 ## Methods 1 and 2, and the held states
 
@@ -318,7 +334,7 @@ the project root, the folder that holds `cells.toml`; elsewhere it stops and say
 | `src/report.rs`, `src/report/` | `ledger-farad report`: the records and shipped pins read and checked, the comparisons of methods 1, 2 and 3 (`study.rs`), the driver runs of part 3 (`delays.rs`), the Markdown (`text.rs`) and the histograms (`figures.rs`) |
 | `src/records.rs` | records' manifests, staleness, the checks a record passes before the merge takes it, and a record's Liberty |
 | `src/project.rs` | the project's set-up: kit, corner, shipped header and thresholds, the flavour's netlist and LEF, the merged cells |
-| `src/build.rs` | one cell's tables, slowest states, refinement and written capacitance; the record |
+| `src/build.rs` | one cell's tables in each side state, slowest states, refinement and written capacitance; the record |
 | `src/methods/delay_match.rs` | method 3 |
 | `src/methods/ac.rs`, `charge.rs`, `held.rs`, `pins.rs` | method 1, method 2 and its integrator, the held nodes and levels, both methods over a cell's pins |
 | `src/methods/junction.rs`, `fixtures.rs`, `checks.rs`, `findings.rs` | the junction averaging form and the lecture example, the fixture checks, the other checks of `make check-methods`, and a check's finding against `signoff/pending` |
@@ -354,11 +370,31 @@ driven by an ideal ramp of 20 ps. Each stage drives the next stage alone, and th
 so the chain's figures hold at a fan-out of 1. OpenSTA times it on the merged library
 (`sta/chain.tcl`, late and early analysis) and ngspice with `decks/chain.sp`. OpenSTA loads a net
 with the upper end of each pin's capacitance range on a max path and with the lower end on a min
-path. Both are compared with the one SPICE chain, whose side inputs hold the arc's slowest state.
-Each stage names its cell kind, the pin the path enters, the output it leaves by and the value of
-every side input, which `set_case_analysis` ties in OpenSTA and a source ties in SPICE. OpenSTA
-also writes the chain's delays as SDF and a second run reads them back. Every timing arc must be
-annotated with no warning, and the arrivals with and without the SDF must agree within 0.01 ps.
+path. Both are compared with the one SPICE chain, whose side inputs hold NAND2xp33's one
+sensitizing state. Each stage names its cell kind, the pin the path enters, the output it leaves
+by and the value of every side input, which `set_case_analysis` ties in OpenSTA and a source ties
+in SPICE. OpenSTA also writes the chain's delays as SDF and a second run reads them back. Every
+timing arc must be annotated with no warning, and the arrivals with and without the SDF must agree
+within 0.01 ps.
+
+The side-state chains time every state of each written cell with more than one input, in each
+flavour whose library holds INVx1. For each input pin and each state of the other inputs in which
+the pin moves the output, INVx1 drives the pin, the cell drives an INVx1, and that INVx1 drives one
+more INVx1, the receiver, whose output carries 1 fF. The path ends at the receiver's input, so each
+figure holds at a fan-out of 1. The ramp, the ties, the max and min paths and the SDF read back are
+those of the chain. The rows `chain_side` and `chain_side_min` take the worst over every pin,
+state, edge and flavour, and a figure such as `side_R_XNOR2xp5_A_B0_fall_pct` names one chain and
+edge.
+
+`sta/chain.tcl` also disables the timing arcs of every pin that case analysis ties. OpenSTA 3.1.0,
+the version on this machine, merges the slew of each arc from a constant pin into the output that
+the arc drives, a fault fixed upstream in OpenSTA pull request 401. Without the disables, the
+side-state chains' worst figures were 11.6 % on max paths and 14.6 % on min paths, against 7.5 %
+and 10.2 % with them, both on the library in which AOI221xp5_R was still written (ledger-farad
+--jobs 6 bench chain, 2026-12-22 00:11 and 00:12 UTC).
+The same OpenSTA also takes a cell's output slew over all arcs from the switching pin, including
+those whose `when` the ties make false. On a min path it so takes the fastest state's slew, and
+that stands in the figures.
 Beside the chain, one INVx1 drives 16 INVx1 input pins in each flavour (`sta/fanout.tcl`,
 `decks/fanout.sp`), and these figures gate nothing.
 
@@ -398,37 +434,43 @@ after `make check-methods` and fails when the report or a figure differs from th
 
 ## Results
 
-Figures of the CI run of a fresh clone of commit 4d4e899 (`taskset -c 0,1 bash .ci/run` with HOME
-unset, 2026-12-21, 19:43 to 20:27 UTC). The signoff run of the same tree at 19:30 UTC, beside
-other runs on eight cores, printed the same figures. The unseen rows are ratios to their
-tolerance, max 1, and the point of each worst unseen_cap is named by its driver slew and load.
-The chain rows are abs(OpenSTA - SPICE) / SPICE, max 10 %.
+Figures of the signoff run of the tree of the commit that wrote one timing arc per side state
+(`signoff run signoff/ledger-farad.toml`, 2026-12-22, 00:13 to 00:22 UTC, beside other runs on
+eight cores). The unseen rows are ratios to their tolerance, max 1, and the point of each worst
+unseen_cap is named by its driver slew and load. The chain rows are abs(OpenSTA - SPICE) / SPICE,
+max 10 %. The side-state columns take the worst over every written cell of more than one input,
+pin, state and edge of the flavour.
 
-| flavour | cells written | worst unseen_cap | chain, max paths | chain, min paths | mapped cells |
-|---|---|---|---|---|---|
-| R | NAND2xp33, INVx1, AOI221xp5, XNOR2xp5, BUFx8 | 0.82 (XNOR2xp5 B fall, 320 ps and 32 fF) | 4.24 % | 8.91 % | 40 |
-| L | NAND2xp33, INVx1, AOI221xp5, BUFx8 | 0.85 (INVx1 A rise, 320 ps and 0.25 fF) | 0.28 % | 8.19 % | 51 |
-| SL | NAND2xp33, BUFx8 | 0.97 (NAND2xp33 A rise, 320 ps and 0.25 fF) | not timed | not timed | not mapped |
+| flavour | cells written | worst unseen_cap | chain, max paths | chain, min paths | side-state chains, max paths | side-state chains, min paths | mapped cells |
+|---|---|---|---|---|---|---|---|
+| R | NAND2xp33, INVx1, XNOR2xp5, BUFx8 | 0.82 (XNOR2xp5 B fall, 320 ps and 32 fF) | 4.24 % | 7.18 % | 5.54 % (XNOR2xp5 B, A = 1, fall) | 9.71 % (XNOR2xp5 B, A = 0, rise) | 40 |
+| L | NAND2xp33, INVx1, AOI221xp5, BUFx8 | 0.85 (INVx1 A rise, 320 ps and 0.25 fF) | 0.28 % | 6.12 % | 7.54 % (AOI221xp5 C, A1 = A2 = B1 = B2 = 0, rise) | 8.89 % (AOI221xp5 C, A1 = B1 = 1, A2 = B2 = 0, fall) | 51 |
+| SL | NAND2xp33, BUFx8 | 0.97 (NAND2xp33 A rise, 320 ps and 0.25 fF) | not timed | not timed | not timed | not timed | not mapped |
 
 Over all written pins, unseen_delay is at most 0.40, unseen_range 0 and range_ends below 1e-5.
-kit_median is 20.1 % over the 23 written pins. SL is not timed in a chain because INVx1_SL is left
-out, and not mapped because its library holds two cell kinds. The chain figures are for each
-stage driving only the next. With further receivers on each stage, OpenSTA's path delay fell
-short of SPICE by more than 10 %, on min paths from a fan-out of 2 and on max paths at a fan-out
-of 4, in runs outside the project's benches on the library written before the grid held the
-tables' end loads. No bench has repeated them on this library. The cause is that of
+kit_median is 20.7 % over the 18 written pins. The chain figures hold for NAND2xp33 in its one
+sensitizing state, and the side-state figures for every sensitizing state of every pin of
+NAND2xp33 and XNOR2xp5 in R and of NAND2xp33 and AOI221xp5 in L, each gate alone between two
+INVx1. AOI221xp5_R is left out: on its C pin with A1 = B1 = 1 and A2 = B2 = 0, OpenSTA's min path
+for a falling input came out 10.19 % short of SPICE. SL is not timed because INVx1_SL is left out,
+and not mapped because its library holds two cell kinds. All chain figures are for each stage
+driving only the next. With further receivers on each stage, OpenSTA's path delay fell short of
+SPICE by more than 10 %, on min paths from a fan-out of 2 and on max paths at a fan-out of 4, in
+runs outside the project's benches on the library written before the grid held the tables' end
+loads. No bench has repeated them on this library. The cause is that of
 `review2:case2-fanout-transition` on `signoff/pending`: the written capacitance does not carry
-the charge of the 10-90 % swing, so OpenSTA's transitions come out short. The fan-out rows (stretch, gating nothing) stay open: OpenSTA's driver transition at a
-fan-out of 16 INVx1 pins is up to 30.1 % short of SPICE.
+the charge of the 10-90 % swing, so OpenSTA's transitions come out short. The fan-out rows
+(stretch, gating nothing) stay open: OpenSTA's driver transition at a fan-out of 16 INVx1 pins is
+up to 30.1 % short of SPICE.
 
 ### The pin capacitance report
 
 `reports/pin-capacitance-tt.md` holds every pin-edge; its two figures are
 `reports/figures/error-against-shipped.svg` and `reports/figures/error-against-method3.svg`. The
-figures below are from that report, which `ledger-farad --jobs 8 report` wrote on 2026-12-21
-(19:28 to 19:30 UTC) from the committed records of `ledger-farad --jobs 8 lib` (18:52 to 19:24
-UTC). The clean-clone CI run of 4d4e899 wrote the same report again from a cache that held only
-the sample cells.
+figures below are from that report, which `ledger-farad --jobs 4 report` wrote on 2026-12-22
+(00:22 UTC) from the committed records: those of AOI221xp5, XNOR2xp5 and MAJIxp5 from `ledger-farad
+--jobs 8 lib --cells AOI221xp5,XNOR2xp5,MAJIxp5` (2026-12-21, 23:49 to 23:59 UTC), the others from
+`ledger-farad --jobs 8 lib` (18:52 to 19:24 UTC). The report names each record's run and hash.
 
 | value | median abs error against shipped, 84 pin-edges | points of part 3 within max(5 %, 2 ps) of the delay into the pin | median abs delay error |
 |---|---|---|---|
