@@ -1007,6 +1007,7 @@ mod tools {
     use super::super::merge::merge;
     use super::super::reader::read_file;
     use super::tests::inverter;
+    use crate::model::Timing;
     use super::*;
     use std::path::{Path, PathBuf};
     use std::process::Command;
@@ -1117,6 +1118,75 @@ report_checks -fall_from [get_ports a] -fields {slew cap} -digits 4
             let y = run(&d, "yosys", &["-p", &format!("read_liberty -lib {f}")]);
             assert!(!y.contains("Warning") && !y.contains("ERROR"), "{y}");
         }
+        if std::env::var_os("LEDGER_FARAD_KEEP").is_none() {
+            std::fs::remove_dir_all(&d).unwrap();
+        }
+    }
+
+    // a made-up AOI21 whose B arcs carry one condition per state of A1 and A2
+    fn aoi21(sdf_cond_of: &dyn Fn(&str) -> String) -> CellModel {
+        let def = crate::cells::parse_cells(
+            "[[cell]]\nkind='AOI21'\ninputs=['A1','A2','B']\noutputs=[{pin='Y',function='!((A1 * A2) + B)'}]\nload_max_ff=2.0\nunit_load_ff=1.0\nsettle_ps_per_ff=60.0\nbuilt=true\n",
+        )
+        .unwrap()
+        .remove(0);
+        let mut c = inverter("AOI21_nokit");
+        for pin in ["A2", "B"] {
+            c.inputs.push(InputPin { name: pin.into(), ..c.inputs[0].clone() });
+        }
+        c.inputs[0].name = "A1".into();
+        c.outputs[0].function = "(!((A1 * A2) + B))".into();
+        let one = c.outputs[0].timings[0].clone();
+        let mut timings = vec![Timing { related_pin: "A1".into(), ..one.clone() }, Timing { related_pin: "A2".into(), ..one.clone() }];
+        for st in crate::cells::output_states(&def, "B", "Y").unwrap() {
+            let mut cond = crate::cells::condition(&def, &st).unwrap();
+            cond.sdf_cond = sdf_cond_of(&cond.sdf_cond);
+            timings.push(Timing { related_pin: "B".into(), condition: Some(cond), ..one.clone() });
+        }
+        c.outputs[0].timings = timings;
+        c
+    }
+
+    // OpenSTA writes each state arc's SDF COND and reads it back onto that arc alone
+    #[test]
+    fn opensta_reads_back_the_sdf_cond_of_every_state_arc() {
+        let flow = PathBuf::from(std::env::var("FLOW_HOME").expect("$FLOW_HOME is not set"));
+        let shipped = flow.join("platforms/asap7/lib/NLDM/asap7sc7p5t_INVBUF_RVT_TT_nldm_220122.lib.gz");
+        let h = header_of(&read_file(&shipped).unwrap()).unwrap();
+        let d = std::env::temp_dir().join(format!("ledger-farad-sdf-cond-{}", std::process::id()));
+        std::fs::create_dir_all(&d).unwrap();
+        std::fs::write(
+            d.join("t.v"),
+            "module t (a, s1, s2, y);\n  input a, s1, s2;\n  output y;\n  wire n;\n  INVx1_ASAP7_75t_R u0 (.A(a), .Y(n));\n  AOI21_nokit u1 (.A1(s1), .A2(s2), .B(n), .Y(y));\nendmodule\n",
+        )
+        .unwrap();
+        std::fs::write(
+            d.join("t.tcl"),
+            "read_liberty t.lib\nread_verilog t.v\nlink_design t\nwrite_sdf -no_timestamp -no_version t.sdf\nread_sdf t.sdf\nreport_annotated_delay\n",
+        )
+        .unwrap();
+        let annotate = |cell: CellModel| -> String {
+            let text = write_library("ledger_test", &h, &[inverter("INVx1_ASAP7_75t_R"), cell], &["writer test".into()]).unwrap();
+            std::fs::write(d.join("t.lib"), text).unwrap();
+            run(&d, "sta", &["-no_init", "-exit", "t.tcl"])
+        };
+
+        // the written form: B's three arcs, one of them "~A1 & A2", all annotated
+        let sta = annotate(aoi21(&|c| c.to_string()));
+        let sdf = std::fs::read_to_string(d.join("t.sdf")).unwrap();
+        assert!(sdf.contains("(COND ~A1 & A2"), "{sdf}");
+        assert!(!sta.contains("Warning") && !sta.contains("Error"), "{sta}");
+        let totals = sta.lines().filter_map(|l| {
+            let n: Vec<usize> = l.split_whitespace().filter_map(|w| w.parse().ok()).collect();
+            (n.len() == 3 && l.trim_start().starts_with(char::is_numeric)).then_some(n)
+        });
+        let last = totals.last().expect("report_annotated_delay printed no totals");
+        assert_eq!((last[1], last[2]), (last[0], 0), "{sta}");
+
+        // the kit's parenthesised form loses the arc whose COND ends in a plain pin, the reason
+        // the writer drops the parentheses
+        let sta = annotate(aoi21(&|c| format!("({c})")));
+        assert!(sta.contains("Warning 191") && sta.contains("IOPATH B -> Y not found"), "{sta}");
         if std::env::var_os("LEDGER_FARAD_KEEP").is_none() {
             std::fs::remove_dir_all(&d).unwrap();
         }

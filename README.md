@@ -365,17 +365,18 @@ with the written values. The corners are grid points as well, so there the bench
 on signoff's netlist, what the merge's rule judged from the record. The kit bench compares each
 written capacitance with the shipped one.
 
-The chain bench times, per flavour, INVx1, NAND2xp33, INVx1, NAND2xp33 and INVx1 in a chain,
-driven by an ideal ramp of 20 ps. Each stage drives the next stage alone, and the last drives 2 fF,
-so the chain's figures hold at a fan-out of 1. OpenSTA times it on the merged library
-(`sta/chain.tcl`, late and early analysis) and ngspice with `decks/chain.sp`. OpenSTA loads a net
-with the upper end of each pin's capacitance range on a max path and with the lower end on a min
-path. Both are compared with the one SPICE chain, whose side inputs hold NAND2xp33's one
-sensitizing state. Each stage names its cell kind, the pin the path enters, the output it leaves
-by and the value of every side input, which `set_case_analysis` ties in OpenSTA and a source ties
-in SPICE. OpenSTA also writes the chain's delays as SDF and a second run reads them back. Every
-timing arc must be annotated with no warning, and the arrivals with and without the SDF must agree
-within 0.01 ps.
+The chain bench times, per flavour, INVx1, NAND2xp33, INVx1, NAND2xp33 and INVx1 in a chain, driven
+by an ideal ramp of 20 ps. Each stage drives the next stage alone, and the last drives 2 fF, so the
+chain's figures hold at a fan-out of 1. OpenSTA times it on the merged library (`sta/chain.tcl`,
+late and early analysis) and ngspice with `decks/chain.sp`. OpenSTA loads a net with the upper end
+of each pin's capacitance range on a max path and with the lower end on a min path. Both are
+compared with the one SPICE chain, whose side inputs hold NAND2xp33's one sensitizing state. Each
+stage names its cell kind, the pin the path enters, the output it leaves by and the value of every
+side input, which `set_case_analysis` ties in OpenSTA and a source ties in SPICE. OpenSTA also
+writes the chain's delays as SDF and a second run reads them back. Every timing arc must be
+annotated with no warning, and the arrivals with and without the SDF must agree within 0.01 ps.
+Beside the chain, one INVx1 drives 16 INVx1 input pins in each flavour (`sta/fanout.tcl`,
+`decks/fanout.sp`), and these figures gate nothing.
 
 The side-state chains time every state of each written cell with more than one input, in each
 flavour whose library holds INVx1. For each input pin and each state of the other inputs in which
@@ -388,15 +389,9 @@ edge.
 
 `sta/chain.tcl` also disables the timing arcs of every pin that case analysis ties. OpenSTA 3.1.0,
 the version on this machine, merges the slew of each arc from a constant pin into the output that
-the arc drives, a fault fixed upstream in OpenSTA pull request 401. Without the disables, the
-side-state chains' worst figures were 11.6 % on max paths and 14.6 % on min paths, against 7.5 %
-and 10.2 % with them, both on the library in which AOI221xp5_R was still written (ledger-farad
---jobs 6 bench chain, 2026-12-22 00:11 and 00:12 UTC).
-The same OpenSTA also takes a cell's output slew over all arcs from the switching pin, including
-those whose `when` the ties make false. On a min path it so takes the fastest state's slew, and
-that stands in the figures.
-Beside the chain, one INVx1 drives 16 INVx1 input pins in each flavour (`sta/fanout.tcl`,
-`decks/fanout.sp`), and these figures gate nothing.
+the arc drives, a fault fixed upstream in OpenSTA pull request 401. The same OpenSTA also takes a
+cell's output slew over all arcs from the switching pin, including those whose `when` the ties make
+false. On a min path it so takes the fastest state's slew, and that stands in the figures.
 
 The map bench has Yosys map `synth/adder_maj.v`, a 4-bit ripple adder with carry in and out and a
 3-input majority, with `abc -liberty` on each merged library that holds three cell kinds or
@@ -434,12 +429,12 @@ after `make check-methods` and fails when the report or a figure differs from th
 
 ## Results
 
-Figures of the signoff run of the tree of the commit that wrote one timing arc per side state
-(`signoff run signoff/ledger-farad.toml`, 2026-12-22, 00:13 to 00:22 UTC, beside other runs on
-eight cores). The unseen rows are ratios to their tolerance, max 1, and the point of each worst
-unseen_cap is named by its driver slew and load. The chain rows are abs(OpenSTA - SPICE) / SPICE,
-max 10 %. The side-state columns take the worst over every written cell of more than one input,
-pin, state and edge of the flavour.
+Figures of the CI run of a fresh clone of commit f87527a (`taskset -c 0,1 bash .ci/run` with HOME
+unset, 2026-12-22, 00:23 to 00:40 UTC). The signoff run of the same tree at 00:13 UTC, beside other
+runs on eight cores, printed the same figures. The unseen rows are ratios to their tolerance, max
+1, and the point of each worst unseen_cap is named by its driver slew and load. The chain rows are
+abs(OpenSTA - SPICE) / SPICE, max 10 %. The side-state columns take the worst over every written
+cell of more than one input, pin, state and edge of the flavour.
 
 | flavour | cells written | worst unseen_cap | chain, max paths | chain, min paths | side-state chains, max paths | side-state chains, min paths | mapped cells |
 |---|---|---|---|---|---|---|---|
@@ -553,23 +548,27 @@ HOME and a cold cargo registry. The plan's estimates are beside them.
 
 | stage | minutes | plan |
 |---|---|---|
-| cargo build from a cold registry | 2.1 | 5 |
-| make test (cargo test; the method 1, 2 and 3, pool, interrupt, function and report delay tests run ngspice) | 2.2 | 1 |
-| make sample, cold cache (six cells with methods 1 and 2, 2 slots) | 4.5 | 8-12 |
-| make check-methods (fixtures, BUFx8 and the inverter pair from a cold cache, the sample cells from make sample's, the committed records) | 0.7 | under 1 |
-| make report (the pin runs of the twelve cells outside the sample from a cold cache) | 4.1 | none given |
-| signoff run whole (spec benches 1216 s, faults 560 s, each other check under 60 s) | 29.6 | 16-20 |
-| whole `.ci/run` | 43.2 | 60 at most |
+| cargo build from a cold registry | 1.2 | 5 |
+| make test (cargo test; the method 1, 2 and 3, pool, interrupt, function and report delay tests run ngspice) | 1.1 | 1 |
+| make sample, cold cache (six cells with methods 1 and 2, 2 slots) | 1.9 | 8-12 |
+| make check-methods (fixtures, BUFx8 and the inverter pair from a cold cache, the sample cells from make sample's, the committed records) | 0.3 | under 1 |
+| make report (the pin runs of the twelve cells outside the sample from a cold cache) | 1.9 | none given |
+| signoff run whole (spec benches 338 s, faults 253 s, each other check under 60 s) | 9.9 | 16-20 |
+| whole `.ci/run` | 16.4 | 60 at most |
 
-These are the figures of the clean-clone run of 4d4e899 (2026-12-21, 19:43 to 20:27 UTC), which
-printed the figures under Results. Its method 3 grid has 20 points a state, where the run of
-84b2f34 (01:22 to 02:07 UTC) had 12: make sample took 4.5 minutes against 3.0 and make report 4.1
-against 2.3. The spec benches took less than its 1457 s, since the unseen bench's count of pin
-analyses is about the same with two cells fewer written (below). Those runs' times also move with
-the machine: the run of 84b2f34 took 44.8 minutes in all, and the runs of e156145, c023714 and
-9a62666 took 35.7, 38.1 and 33.1 minutes with the 12-point grid. A NAND2xp33_R deck of method 3
-with 12 analyses ran in 1.59 and 1.91 s on one core (2026-12-20, 19:31 UTC), 0.13 to 0.16 s an
-analysis, against 0.058 s an analysis in the table of deck kinds below.
+These are the figures of the clean-clone run of f87527a (2026-12-22, 00:23 to 00:40 UTC), which
+printed the figures under Results. Every stage before signoff took about half the minutes of the
+run of 4d4e899 (2026-12-21, 19:43 to 20:27 UTC, 43.2 minutes in all, spec benches 1216 s) for about
+the same simulations, on the same two cores. The cause was not measured. The spec benches took a
+quarter, with AOI221xp5_R left out of the unseen bench as well. The run of 4d4e899 had the same
+method 3 grid of 20 points a state, where the run of 84b2f34 (01:22 to 02:07 UTC) had 12: make
+sample took 4.5 minutes against 3.0 and make report 4.1 against 2.3. The spec benches took less
+than its 1457 s, since the unseen bench's count of pin analyses is about the same with two cells
+fewer written (below). Those runs' times also move with the machine: the run of 84b2f34 took 44.8
+minutes in all, and the runs of e156145, c023714 and 9a62666 took 35.7, 38.1 and 33.1 minutes with
+the 12-point grid. A NAND2xp33_R deck of method 3 with 12 analyses ran in 1.59 and 1.91 s on one
+core (2026-12-20, 19:31 UTC), 0.13 to 0.16 s an analysis, against 0.058 s an analysis in the table
+of deck kinds below.
 
 The run of 4f97245 did the same simulations in 21.3 minutes (spec benches 812 s, faults 257 s).
 The difference is the machine's: the binaries of 3aeb4c3 and b35a4c6 characterised NAND2xp33_R
