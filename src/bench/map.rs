@@ -73,21 +73,23 @@ pub fn yosys_warnings(text: &str) -> Vec<String> {
         .collect()
 }
 
-/// The flavours whose merged library ABC reads, from each flavour's count of merged cells. Any
-/// other is named on stderr; none at all is an error.
-pub fn mapped_flavours(counts: &[(Flavour, usize)]) -> Result<Vec<Flavour>> {
+/// The flavours whose merged library ABC reads, and those whose library it cannot read, each of
+/// which is named on stderr. No merged library at all is an error.
+pub fn mapped_flavours(counts: &[(Flavour, usize)]) -> Result<(Vec<Flavour>, Vec<Flavour>)> {
+    if counts.is_empty() {
+        bail!("map: no merged library");
+    }
     let mut mapped = Vec::new();
+    let mut unmapped = Vec::new();
     for (fl, n) in counts {
         if *n >= MIN_CELLS {
             mapped.push(*fl);
         } else {
             eprintln!("map: flavour {} not mapped, its library holds {n} cells and ABC needs {MIN_CELLS}", fl.suffix());
+            unmapped.push(*fl);
         }
     }
-    if mapped.is_empty() {
-        bail!("map: no merged library holds {MIN_CELLS} cells, the least ABC reads");
-    }
-    Ok(mapped)
+    Ok((mapped, unmapped))
 }
 
 fn run_yosys(work: &Path, script: &Path, log: &Path) -> Result<()> {
@@ -185,7 +187,8 @@ pub fn run(root: &Path) -> Result<Vec<(String, f64)>> {
     }
     let mut figures = Vec::new();
     let mut foreign = 0u64;
-    for fl in mapped_flavours(&counts)? {
+    let (mapped, unmapped) = mapped_flavours(&counts)?;
+    for fl in mapped {
         let lib = merged_lib(&libs, &corner, fl)?;
         let (all, foreign_here, paths) =
             map_flavour(root, &work, &template, &design, &lib, fl).with_context(|| format!("map bench, flavour {}", fl.suffix()))?;
@@ -194,6 +197,7 @@ pub fn run(root: &Path) -> Result<Vec<(String, f64)>> {
         foreign += foreign_here;
     }
     figures.push(("map_foreign_cells".to_string(), foreign as f64));
+    figures.push(("map_unmapped_libraries".to_string(), unmapped.len() as f64));
     Ok(figures)
 }
 
@@ -262,11 +266,11 @@ mod tests {
 
     #[test]
     fn three_cell_gate_just_past_its_limit() {
-        assert_eq!(mapped_flavours(&[(Flavour::R, 3), (Flavour::L, 2)]).unwrap(), vec![Flavour::R]);
-        assert_eq!(mapped_flavours(&[(Flavour::L, 2), (Flavour::R, 3)]).unwrap(), vec![Flavour::R]);
-        assert_eq!(mapped_flavours(&[(Flavour::SL, 4)]).unwrap(), vec![Flavour::SL]);
-        let e = mapped_flavours(&[(Flavour::R, 2), (Flavour::L, 0)]).unwrap_err();
-        assert!(e.to_string().contains("no merged library"), "{e:#}");
-        assert!(mapped_flavours(&[]).is_err());
+        let (r, l) = (Flavour::R, Flavour::L);
+        assert_eq!(mapped_flavours(&[(r, 3), (l, 2)]).unwrap(), (vec![r], vec![l]));
+        assert_eq!(mapped_flavours(&[(l, 2), (r, 3)]).unwrap(), (vec![r], vec![l]));
+        assert_eq!(mapped_flavours(&[(Flavour::SL, 4)]).unwrap(), (vec![Flavour::SL], vec![]));
+        assert_eq!(mapped_flavours(&[(r, 2), (l, 0)]).unwrap(), (vec![], vec![r, l]));
+        assert!(mapped_flavours(&[]).unwrap_err().to_string().contains("no merged library"));
     }
 }
