@@ -17,6 +17,29 @@ pub const TOP: &str = "adder_maj";
 /// The fewest cell classes ABC's read_lib accepts ("Library with only 2 cell classes cannot be used").
 pub const MIN_CELLS: usize = 3;
 
+/// The cells that Yosys's NAND mapping puts in place of its gates, in a library ABC cannot read.
+pub const NAND_KIND: &str = "NAND2xp33";
+pub const BUFFER_KIND: &str = "BUFx8";
+
+/// How a flavour's merged library is mapped onto.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Flow {
+    /// ABC reads the Liberty: synth/map.ys.
+    Abc,
+    /// Yosys's NAND and NOT gates, then a techmap onto the library's NAND2 and buffer:
+    /// synth/map-nand.ys with synth/nand-cells.v.
+    Nand,
+}
+
+impl Flow {
+    pub fn script(self) -> &'static str {
+        match self {
+            Flow::Abc => "map.ys",
+            Flow::Nand => "map-nand.ys",
+        }
+    }
+}
+
 /// Names of the cells of a Liberty file.
 pub fn library_cells(lib: &Path) -> Result<BTreeSet<String>> {
     cell_names(&reader::read_file(lib)?).with_context(|| format!("in {}", lib.display()))
@@ -73,23 +96,36 @@ pub fn yosys_warnings(text: &str) -> Vec<String> {
         .collect()
 }
 
-/// The flavours whose merged library ABC reads, and those whose library it cannot read, each of
-/// which is named on stderr. No merged library at all is an error.
-pub fn mapped_flavours(counts: &[(Flavour, usize)]) -> Result<(Vec<Flavour>, Vec<Flavour>)> {
-    if counts.is_empty() {
+/// The flow of each flavour from its merged cells: ABC's where the library holds MIN_CELLS kinds,
+/// else Yosys's NAND mapping where it holds the NAND2. A library with neither is not mapped; it is
+/// named on stderr and returned apart. No merged library at all is an error.
+pub fn map_flows(merged: &[(Flavour, Vec<String>)]) -> Result<(Vec<(Flavour, Flow)>, Vec<Flavour>)> {
+    if merged.is_empty() {
         bail!("map: no merged library");
     }
     let mut mapped = Vec::new();
     let mut unmapped = Vec::new();
-    for (fl, n) in counts {
-        if *n >= MIN_CELLS {
-            mapped.push(*fl);
+    for (fl, cells) in merged {
+        let n = cells.len();
+        if n >= MIN_CELLS {
+            mapped.push((*fl, Flow::Abc));
+        } else if cells.contains(&kit::cell_name(NAND_KIND, *fl)) {
+            eprintln!("map: flavour {} holds {n} cells, fewer than ABC reads ({MIN_CELLS}): Yosys's NAND mapping", fl.suffix());
+            mapped.push((*fl, Flow::Nand));
         } else {
-            eprintln!("map: flavour {} not mapped, its library holds {n} cells and ABC needs {MIN_CELLS}", fl.suffix());
+            eprintln!("map: flavour {} not mapped, its library holds {n} cells, fewer than ABC reads ({MIN_CELLS}), and no {NAND_KIND}", fl.suffix());
             unmapped.push(*fl);
         }
     }
     Ok((mapped, unmapped))
+}
+
+/// synth/nand-cells.v for a flavour: its NAND2 and buffer in place of Yosys's gates.
+pub fn nand_cells(template: &str, fl: Flavour) -> Result<String> {
+    let mut v = BTreeMap::new();
+    v.insert("nand", kit::cell_name(NAND_KIND, fl));
+    v.insert("buffer", kit::cell_name(BUFFER_KIND, fl));
+    fill(template, &v).context("filling synth/nand-cells.v")
 }
 
 fn run_yosys(work: &Path, script: &Path, log: &Path) -> Result<()> {
@@ -123,7 +159,7 @@ fn run_yosys(work: &Path, script: &Path, log: &Path) -> Result<()> {
 }
 
 /// One flavour: map, count, time. Returns (cells, foreign cells, paths).
-fn map_flavour(root: &Path, work: &Path, template: &str, design: &Path, lib: &Path, fl: Flavour) -> Result<(u64, u64, usize)> {
+fn map_flavour(root: &Path, work: &Path, flow: Flow, design: &Path, lib: &Path, fl: Flavour) -> Result<(u64, u64, usize)> {
     let lib_cells = library_cells(lib)?;
     let f = fl.suffix();
     let stat = work.join(format!("map_{f}.stat.json"));
@@ -143,7 +179,13 @@ fn map_flavour(root: &Path, work: &Path, template: &str, design: &Path, lib: &Pa
     v.insert("top", TOP.to_string());
     v.insert("stat_json", stat.display().to_string());
     v.insert("netlist", netlist.display().to_string());
-    std::fs::write(&script, fill(template, &v).context("filling synth/map.ys")?)?;
+    if flow == Flow::Nand {
+        let cells = work.join(format!("map_{f}.cells.v"));
+        std::fs::write(&cells, nand_cells(&read_synth(root, "nand-cells.v")?, fl)?)?;
+        v.insert("cells", cells.display().to_string());
+    }
+    let template = read_synth(root, flow.script())?;
+    std::fs::write(&script, fill(&template, &v).with_context(|| format!("filling synth/{}", flow.script()))?)?;
     let start = std::time::Instant::now();
     run_yosys(work, &script, &log)?;
 
@@ -170,6 +212,11 @@ fn map_flavour(root: &Path, work: &Path, template: &str, design: &Path, lib: &Pa
     Ok((all, foreign, paths.len()))
 }
 
+fn read_synth(root: &Path, name: &str) -> Result<String> {
+    let p = kit::need_file(&root.join("synth").join(name))?;
+    std::fs::read_to_string(&p).with_context(|| format!("reading {}", p.display()))
+}
+
 /// The map bench. Returns the figures to print, `name = number`.
 pub fn run(root: &Path) -> Result<Vec<(String, f64)>> {
     let corner = env_var("SIGNOFF_CORNER")?;
@@ -177,21 +224,19 @@ pub fn run(root: &Path) -> Result<Vec<(String, f64)>> {
     let work = work_dir(root, "map")?;
     kit::need_tool("yosys")?;
     kit::need_tool("sta")?;
-    let template_path = kit::need_file(&root.join("synth").join("map.ys"))?;
-    let template = std::fs::read_to_string(&template_path).with_context(|| format!("reading {}", template_path.display()))?;
     let design = kit::need_file(&root.join(DESIGN))?;
 
-    let mut counts = Vec::new();
+    let mut merged = Vec::new();
     for fl in merged_flavours(root)? {
-        counts.push((fl, merged_cells(root, fl)?.len()));
+        merged.push((fl, merged_cells(root, fl)?));
     }
     let mut figures = Vec::new();
     let mut foreign = 0u64;
-    let (mapped, unmapped) = mapped_flavours(&counts)?;
-    for fl in mapped {
+    let (mapped, unmapped) = map_flows(&merged)?;
+    for (fl, flow) in mapped {
         let lib = merged_lib(&libs, &corner, fl)?;
         let (all, foreign_here, paths) =
-            map_flavour(root, &work, &template, &design, &lib, fl).with_context(|| format!("map bench, flavour {}", fl.suffix()))?;
+            map_flavour(root, &work, flow, &design, &lib, fl).with_context(|| format!("map bench, flavour {}", fl.suffix()))?;
         figures.push((format!("map_cells_{}", fl.suffix()), all as f64));
         figures.push((format!("map_sta_paths_{}", fl.suffix()), paths as f64));
         foreign += foreign_here;
@@ -251,26 +296,54 @@ mod tests {
     }
 
     #[test]
-    fn the_script_template_fills() {
+    fn the_script_templates_fill() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-        let template = std::fs::read_to_string(root.join("synth/map.ys")).unwrap();
         let mut v = BTreeMap::new();
         for k in ["liberty", "design", "top", "stat_json", "netlist"] {
             v.insert(k, format!("<{k}>"));
         }
-        let script = fill(&template, &v).unwrap();
+        let script = fill(&read_synth(root, Flow::Abc.script()).unwrap(), &v).unwrap();
         assert!(script.contains("abc -liberty <liberty> -script +strash;dch,-f;map,-a;topo\n"));
+
+        // the NAND flow takes the techmap as well, and refuses to run without it
+        let nand = read_synth(root, Flow::Nand.script()).unwrap();
+        assert!(fill(&nand, &v).is_err());
+        v.insert("cells", "<cells>".to_string());
+        let script = fill(&nand, &v).unwrap();
+        assert!(script.contains("abc -g NAND\ntechmap -map <cells>\n"), "{script}");
         v.remove("netlist");
-        assert!(fill(&template, &v).is_err());
+        assert!(fill(&read_synth(root, Flow::Abc.script()).unwrap(), &v).is_err());
+    }
+
+    #[test]
+    fn nand_cells_name_the_flavours_nand2_and_buffer() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let t = read_synth(root, "nand-cells.v").unwrap();
+        let v = nand_cells(&t, Flavour::SL).unwrap();
+        assert!(v.contains("NAND2xp33_ASAP7_75t_SL _TECHMAP_REPLACE_ (.A(A), .B(B), .Y(Y));"), "{v}");
+        assert!(v.contains("NAND2xp33_ASAP7_75t_SL _TECHMAP_REPLACE_ (.A(A), .B(A), .Y(Y));"), "{v}");
+        assert!(v.contains("BUFx8_ASAP7_75t_SL _TECHMAP_REPLACE_ (.A(A), .Y(Y));"), "{v}");
+        assert!(!v.contains('{'));
+        assert!(nand_cells("{nand} {other}", Flavour::R).is_err());
+    }
+
+    fn names(fl: Flavour, kinds: &[&str]) -> (Flavour, Vec<String>) {
+        (fl, kinds.iter().map(|k| kit::cell_name(k, fl)).collect())
     }
 
     #[test]
     fn three_cell_gate_just_past_its_limit() {
-        let (r, l) = (Flavour::R, Flavour::L);
-        assert_eq!(mapped_flavours(&[(r, 3), (l, 2)]).unwrap(), (vec![r], vec![l]));
-        assert_eq!(mapped_flavours(&[(l, 2), (r, 3)]).unwrap(), (vec![r], vec![l]));
-        assert_eq!(mapped_flavours(&[(Flavour::SL, 4)]).unwrap(), (vec![Flavour::SL], vec![]));
-        assert_eq!(mapped_flavours(&[(r, 2), (l, 0)]).unwrap(), (vec![], vec![r, l]));
-        assert!(mapped_flavours(&[]).unwrap_err().to_string().contains("no merged library"));
+        let (r, l, sl) = (Flavour::R, Flavour::L, Flavour::SL);
+        let three = names(r, &["NAND2xp33", "INVx1", "BUFx8"]);
+        let two = names(l, &["NAND2xp33", "BUFx8"]);
+        assert_eq!(map_flows(&[three.clone(), two.clone()]).unwrap(), (vec![(r, Flow::Abc), (l, Flow::Nand)], vec![]));
+        assert_eq!(map_flows(&[two.clone(), three.clone()]).unwrap(), (vec![(l, Flow::Nand), (r, Flow::Abc)], vec![]));
+
+        // fewer than three kinds and no NAND2: not mapped, in either order
+        let no_nand = names(sl, &["INVx1", "BUFx8"]);
+        assert_eq!(map_flows(&[no_nand.clone(), two.clone()]).unwrap(), (vec![(l, Flow::Nand)], vec![sl]));
+        assert_eq!(map_flows(&[two.clone(), no_nand.clone()]).unwrap(), (vec![(l, Flow::Nand)], vec![sl]));
+        assert_eq!(map_flows(&[names(r, &["INVx1", "XNOR2xp5", "BUFx8"])]).unwrap(), (vec![(r, Flow::Abc)], vec![]));
+        assert!(map_flows(&[]).unwrap_err().to_string().contains("no merged library"));
     }
 }
