@@ -453,17 +453,19 @@ kit_median is 20.7 % over the 18 written pins. The chain figures hold for NAND2x
 sensitizing state, and the side-state figures for every sensitizing state of every pin of NAND2xp33
 and XNOR2xp5 in R and of NAND2xp33 and AOI221xp5 in L, each gate alone between two INVx1.
 AOI221xp5_R is left out: on its C pin with A1 = B1 = 1 and A2 = B2 = 0, OpenSTA's min path for a
-falling input came out 10.19 % short of SPICE. SL is not timed because INVx1_SL is left out, and
-its library of two cell kinds is mapped through Yosys's NAND mapping, whose 54 cells and longest
-path of 155.78 ps come from the map bench alone (SIGNOFF_CORNER=tt ledger-farad bench map,
-2026-12-22 01:02 UTC), not from that CI run. All chain figures are for each stage driving only the
-next. With further receivers on each stage, OpenSTA's path delay fell short of SPICE by more than
-10 %, on min paths from a fan-out of 2 and on max paths at a fan-out of 4, in runs outside the
-project's benches on the library written before the grid held the tables' end loads. No bench has
-repeated them on this library. The cause is that of `review2:case2-fanout-transition` on
-`signoff/pending`: the written capacitance does not carry the charge of the 10-90 % swing, so
-OpenSTA's transitions come out short. The fan-out rows (stretch, gating nothing) stay open:
-OpenSTA's driver transition at a fan-out of 16 INVx1 pins is up to 30.1 % short of SPICE.
+falling input came out 10.19 % short of SPICE in the chain bench run before it was left out
+(ledger-farad --jobs 6 bench chain on signoff's header and netlist, 2026-12-22 00:12 UTC). SL is
+not timed because INVx1_SL is left out, and its library of two cell kinds is mapped through Yosys's
+NAND mapping, whose 54 cells and longest path of 155.78 ps come from the map bench alone
+(SIGNOFF_CORNER=tt ledger-farad bench map, 2026-12-22 01:02 UTC), not from that CI run. All chain
+figures are for each stage driving only the next. With further receivers on each stage, OpenSTA's
+path delay fell short of SPICE by more than 10 %, on min paths from a fan-out of 2 and on max paths
+at a fan-out of 4, in runs outside the project's benches on the library written before the grid
+held the tables' end loads. No bench has repeated them on this library. The cause is that of
+`review2:case2-fanout-transition` on `signoff/pending`: the written capacitance does not carry the
+charge of the 10-90 % swing, so OpenSTA's transitions come out short. The fan-out rows (stretch,
+gating nothing) stay open: OpenSTA's driver transition at a fan-out of 16 INVx1 pins is up to 30.1
+% short of SPICE.
 
 ### The pin capacitance report
 
