@@ -75,13 +75,40 @@ impl Chain<'_> {
 
 /// The flavour's inverter before and after the cell of a side-state chain, and its receiver.
 pub const SIDE_INVERTER: Stage<'static> = Stage { kind: "INVx1", input: "A", output: "Y", side: &[] };
+/// The flavour's buffer, which follows the cell in a second chain of each side state: its delay
+/// follows its input transition more closely than the inverter's.
+pub const SIDE_BUFFER: Stage<'static> = Stage { kind: "BUFx8", input: "A", output: "Y", side: &[] };
 /// Load on the receiver's output (fF).
 pub const SIDE_LOAD_FF: f64 = 1.0;
-/// Node at which a side-state chain's timed path ends: the output of the inverter after the cell.
-pub const SIDE_END: usize = 3;
+
+/// A bench stage that owns the levels of its side inputs.
+#[derive(Debug, Clone, PartialEq)]
+pub struct HeldStage<'a> {
+    pub kind: &'a str,
+    pub input: &'a str,
+    pub output: &'a str,
+    /// The other inputs by name, each with its value (true = VDD).
+    pub side: Vec<(&'a str, bool)>,
+}
+
+impl<'a> HeldStage<'a> {
+    pub fn of(st: &Stage<'a>) -> Self {
+        HeldStage { kind: st.kind, input: st.input, output: st.output, side: st.side.to_vec() }
+    }
+
+    pub fn stage(&self) -> Stage<'_> {
+        Stage { kind: self.kind, input: self.input, output: self.output, side: &self.side }
+    }
+}
+
+/// The stages of a held chain. Its timed path ends at the input of the last, the receiver.
+pub fn held_stages<'b>(held: &'b [HeldStage]) -> Vec<Stage<'b>> {
+    held.iter().map(HeldStage::stage).collect()
+}
 
 /// One cell held in one sensitizing state of its other inputs, timed from `pin` to `output`
-/// between two inverters; the second drives one receiver.
+/// between two inverters, with the buffer after the cell where `buffer` is set; the second
+/// inverter drives one receiver.
 #[derive(Debug, Clone, PartialEq)]
 pub struct SideChain<'a> {
     pub kind: &'a str,
@@ -91,30 +118,46 @@ pub struct SideChain<'a> {
     pub side: Vec<(&'a str, bool)>,
     /// The cell has more than one output, so the name carries the output.
     pub named_output: bool,
+    pub buffer: bool,
 }
 
-impl SideChain<'_> {
-    /// INVx1, the cell, INVx1 and the receiving INVx1.
-    pub fn stages(&self) -> [Stage<'_>; 4] {
-        let cell = Stage { kind: self.kind, input: self.pin, output: self.output, side: &self.side };
-        [SIDE_INVERTER, cell, SIDE_INVERTER, SIDE_INVERTER]
+impl<'a> SideChain<'a> {
+    /// The cell alone, in its state.
+    pub fn cell(&self) -> HeldStage<'a> {
+        HeldStage { kind: self.kind, input: self.pin, output: self.output, side: self.side.clone() }
     }
 
-    /// `side_<fl>_<kind>_<pin>[_<output>]_<side pin><0|1>_...`, e.g. side_R_XNOR2xp5_A_B0.
+    /// INVx1, the cell, BUFx8 where `buffer` is set, INVx1 and the receiving INVx1.
+    pub fn held(&self) -> Vec<HeldStage<'a>> {
+        let mut v = vec![HeldStage::of(&SIDE_INVERTER), self.cell()];
+        if self.buffer {
+            v.push(HeldStage::of(&SIDE_BUFFER));
+        }
+        v.push(HeldStage::of(&SIDE_INVERTER));
+        v.push(HeldStage::of(&SIDE_INVERTER));
+        v
+    }
+
+    /// `side_<fl>_<kind>_<pin>[_<output>]_<side pin><0|1>_...[_BUFx8]`, e.g. side_R_XNOR2xp5_A_B0.
     pub fn name(&self, fl: Flavour) -> String {
         let mut parts = vec!["side".to_string(), fl.suffix().to_string(), self.kind.to_string(), self.pin.to_string()];
         if self.named_output {
             parts.push(self.output.to_string());
         }
         parts.extend(self.side.iter().map(|(p, v)| format!("{p}{}", *v as u8)));
+        if self.buffer {
+            parts.push(SIDE_BUFFER.kind.to_string());
+        }
         parts.join("_")
     }
 }
 
 /// The side-state chains of one flavour: for each kind of cells.toml with more than one input
 /// whose cell is in `merged`, each input pin, each sensitizing state of the other inputs and
-/// each output that moves in it, in the order of cells.toml.
+/// each output that moves in it, in the order of cells.toml; each chain is followed by its copy
+/// with the buffer where `merged` holds the buffer.
 pub fn side_chains<'a>(cells: &'a [CellDef], merged: &[String], fl: Flavour) -> Result<Vec<SideChain<'a>>> {
+    let buffered = merged.contains(&kit::cell_name(SIDE_BUFFER.kind, fl));
     let mut out = Vec::new();
     for def in cells.iter().filter(|c| c.inputs.len() > 1 && merged.contains(&kit::cell_name(&c.kind, fl))) {
         for pin in &def.inputs {
@@ -126,19 +169,66 @@ pub fn side_chains<'a>(cells: &'a [CellDef], merged: &[String], fl: Flavour) -> 
                 side.sort();
                 for (o, r) in def.outputs.iter().zip(cells::responses(def, pin, &state, Edge::Rise)?) {
                     if r.edge.is_some() {
-                        out.push(SideChain {
+                        let chain = SideChain {
                             kind: &def.kind,
                             pin,
                             output: &o.pin,
                             side: side.clone(),
                             named_output: def.outputs.len() > 1,
-                        });
+                            buffer: false,
+                        };
+                        let copy = SideChain { buffer: true, ..chain.clone() };
+                        out.push(chain);
+                        if buffered {
+                            out.push(copy);
+                        }
                     }
                 }
             }
         }
     }
     Ok(out)
+}
+
+/// The chain through every written kind of a flavour, `kinds_<fl>`, each stage driving the next
+/// alone: INVx1, each cell of `side` chains' kinds by its first pin, every other kind of one
+/// input in `merged` (BUFx8), INVx1, each of those cells by its last pin, INVx1 and the
+/// receiving INVx1. Each cell stands in the state of its first side-state chain of that pin
+/// without the buffer. None without a cell of more than one input.
+pub fn kinds_chain<'a>(cells: &'a [CellDef], merged: &[String], fl: Flavour, side: &[SideChain<'a>]) -> Result<Option<Vec<HeldStage<'a>>>> {
+    let plain: Vec<&SideChain> = side.iter().filter(|c| !c.buffer).collect();
+    let mut kinds: Vec<&CellDef> = Vec::new();
+    for c in &plain {
+        if !kinds.iter().any(|d| d.kind == c.kind) {
+            kinds.push(cells::find(cells, c.kind)?);
+        }
+    }
+    if kinds.is_empty() {
+        return Ok(None);
+    }
+    let through = |def: &CellDef, pin: &str| -> Result<HeldStage<'a>> {
+        let c = plain
+            .iter()
+            .find(|c| c.kind == def.kind && c.pin == pin)
+            .ok_or_else(|| anyhow::anyhow!("kinds chain: {} pin {pin} has no side-state chain", def.kind))?;
+        Ok(c.cell())
+    };
+    let inverter = HeldStage::of(&SIDE_INVERTER);
+
+    let mut v = vec![inverter.clone()];
+    for def in &kinds {
+        v.push(through(def, &def.inputs[0])?);
+    }
+    for def in cells.iter().filter(|c| c.inputs.len() == 1 && c.kind != SIDE_INVERTER.kind && merged.contains(&kit::cell_name(&c.kind, fl))) {
+        v.push(HeldStage { kind: &def.kind, input: &def.inputs[0], output: &def.outputs[0].pin, side: vec![] });
+    }
+    v.push(inverter.clone());
+    for def in &kinds {
+        v.push(through(def, def.inputs.last().expect("more than one input"))?);
+    }
+    v.push(inverter.clone());
+    v.push(inverter);
+    Ok(Some(v))
 }
 
 /// The side-state chains of every flavour of `merged` (each with its merged cells) whose library
@@ -638,9 +728,10 @@ fn print_stages(head: &str, stages: &[Stage], timing: &ChainTiming, e: Edge, spi
     );
 }
 
-/// Figures of one side-state chain and input edge (`name` from [`SideChain::name`]): OpenSTA's
-/// max and min path and SPICE's in ps, `<name>_<edge>_sta_ps`, `_min_sta_ps` and `_spice_ps`,
-/// and each OpenSTA path's difference in percent of SPICE, `<name>_<edge>_pct` and `_min_pct`.
+/// Figures of one held chain and input edge (`name` from [`SideChain::name`], or `kinds_<fl>`):
+/// OpenSTA's max and min path and SPICE's in ps, `<name>_<edge>_sta_ps`, `_min_sta_ps` and
+/// `_spice_ps`, and each OpenSTA path's difference in percent of SPICE, `<name>_<edge>_pct` and
+/// `_min_pct`.
 pub fn side_figures(name: &str, input: Edge, p: &ChainPaths) -> Result<Vec<(String, f64)>> {
     let n = format!("{name}_{}", input.name());
     Ok(vec![
@@ -652,44 +743,51 @@ pub fn side_figures(name: &str, input: Edge, p: &ChainPaths) -> Result<Vec<(Stri
     ])
 }
 
-/// The worst difference of one path delay among the figures of [`side_figures`]; none fails.
+/// The worst difference of one path delay among the side-state chains' figures; none fails.
 pub fn side_worst(figures: &[(String, f64)], delay: PathDelay) -> Result<(String, f64)> {
     path_worst(figures, delay, "side").context("no side-state chain path figure to take the worst of")
 }
 
-/// One side-state chain of a flavour, its name and its timing by OpenSTA.
-struct SideTiming<'a> {
+/// The worst difference of one path delay among the figures of the chains through every
+/// written kind; none fails.
+pub fn kinds_worst(figures: &[(String, f64)], delay: PathDelay) -> Result<(String, f64)> {
+    path_worst(figures, delay, "kinds").context("no path figure of a chain through every kind to take the worst of")
+}
+
+/// One held chain of a flavour, its name and its timing by OpenSTA.
+struct HeldTiming<'a> {
     name: String,
-    chain: SideChain<'a>,
+    held: Vec<HeldStage<'a>>,
     timing: ChainTiming,
 }
 
-/// The figures of the side-state chains, per chain and input edge, and the worst max and min
-/// path, with each timed stage printed on stderr. `results` holds one deck's results per chain.
-fn side_report(sides: &[SideTiming], results: &[Results]) -> Result<Vec<(String, f64)>> {
-    if sides.len() != results.len() {
-        bail!("side chains: {} results for {} chains", results.len(), sides.len());
+/// The figures of held chains whose names begin with `head` (side or kinds), per chain and input
+/// edge, and the worst max and min path, `<head>_worst_pct` and `<head>_min_worst_pct`, with each
+/// timed stage printed on stderr. `results` holds one deck's results per chain.
+fn held_report(head: &str, chains: &[HeldTiming], results: &[Results]) -> Result<Vec<(String, f64)>> {
+    if chains.len() != results.len() {
+        bail!("{head} chains: {} results for {} chains", results.len(), chains.len());
     }
     let mut figures = Vec::new();
-    for (side, r) in sides.iter().zip(results) {
-        let stages = side.chain.stages();
+    for (chain, r) in chains.iter().zip(results) {
+        let stages = held_stages(&chain.held);
         for (i, e) in cells::EDGES.iter().enumerate() {
-            let t = &side.timing;
+            let t = &chain.timing;
             let (max, min) = (&t.paths[&(PathDelay::Max, *e)], &t.paths[&(PathDelay::Min, *e)]);
-            let spice = spice_delays(r, i, 0, stages.len()).with_context(|| side.name.clone())?;
+            let spice = spice_delays(r, i, 0, stages.len()).with_context(|| chain.name.clone())?;
             let paths = ChainPaths { max_ps: max.path_ps, min_ps: min.path_ps, sdf_ps: t.sdf[&(PathDelay::Max, *e)].path_ps, spice_ps: spice.path_ps };
-            figures.extend(side_figures(&side.name, *e, &paths)?);
-            print_stages(&format!("{} {} input", side.name, e.name()), &stages[..SIDE_END], t, *e, &spice);
+            figures.extend(side_figures(&chain.name, *e, &paths)?);
+            print_stages(&format!("{} {} input", chain.name, e.name()), &stages[..stages.len() - 1], t, *e, &spice);
         }
-        eprintln!("  {}: largest difference in arrival with the SDF read back {:.6} ps", side.name, side.timing.sdf_diff_ps);
+        eprintln!("  {}: largest difference in arrival with the SDF read back {:.6} ps", chain.name, chain.timing.sdf_diff_ps);
     }
 
-    let (name, w) = side_worst(&figures, PathDelay::Max)?;
-    let (min_name, min_w) = side_worst(&figures, PathDelay::Min)?;
-    figures.push(("side_worst_pct".to_string(), w));
-    figures.push(("side_min_worst_pct".to_string(), min_w));
-    eprintln!("side chains: worst {name} = {w:.3} %");
-    eprintln!("side chains: worst {min_name} = {min_w:.3} %");
+    let (name, w) = path_worst(&figures, PathDelay::Max, head)?;
+    let (min_name, min_w) = path_worst(&figures, PathDelay::Min, head)?;
+    figures.push((format!("{head}_worst_pct"), w));
+    figures.push((format!("{head}_min_worst_pct"), min_w));
+    eprintln!("{head} chains: worst {name} = {w:.3} %");
+    eprintln!("{head} chains: worst {min_name} = {min_w:.3} %");
     Ok(figures)
 }
 
@@ -720,21 +818,22 @@ pub fn timed_flavours(root: &Path) -> Result<Vec<Flavour>> {
     Ok(out)
 }
 
-/// What the chain bench measured: the figures to print, `name = number`, and the side-state
-/// chains whose arrivals with their SDF read back miss [`SDF_TOL_PS`], each with its difference.
-/// A miss fails the bench once the figures are printed.
+/// What the chain bench measured: the figures to print, `name = number`, and the held chains
+/// (side-state chains and chains through every kind) whose arrivals with their SDF read back miss
+/// [`SDF_TOL_PS`], each with its difference. A miss fails the bench once the figures are printed.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Outcome {
     pub figures: Vec<(String, f64)>,
     pub misses: Vec<String>,
 }
 
-/// The side-state chains whose SDF read back misses [`SDF_TOL_PS`], by name and difference.
-fn side_sdf_misses(sides: &[SideTiming]) -> Vec<String> {
-    sides.iter().filter_map(|s| sdf_check(s.timing.sdf_diff_ps).err().map(|e| format!("{}: {e}", s.name))).collect()
+/// The held chains whose SDF read back misses [`SDF_TOL_PS`], by name and difference.
+fn held_sdf_misses(chains: &[HeldTiming]) -> Vec<String> {
+    chains.iter().filter_map(|s| sdf_check(s.timing.sdf_diff_ps).err().map(|e| format!("{}: {e}", s.name))).collect()
 }
 
-/// The chain bench, with the fan-out and the side-state chains beside it.
+/// The chain bench, with the fan-out, the side-state chains and the chains through every kind
+/// beside it.
 pub fn run(root: &Path, jobs: usize) -> Result<Outcome> {
     let env = SignoffEnv::from_env()?;
     let libs = lib_dir(root, &env.corner)?;
@@ -771,45 +870,64 @@ pub fn run(root: &Path, jobs: usize) -> Result<Outcome> {
         fanout_decks.push(fanout::fanout_deck(&setup, &env.netlist, &netlist_text, &cells, fl, &cells::EDGES, STEP_PS)?);
     }
 
-    // the side-state chains
+    // the side-state chains and the chain through every kind
     let mut merged = Vec::new();
     for fl in crate::project::merged_flavours(root)? {
         merged.push((fl, crate::project::merged_cells(root, fl)?));
     }
-    let mut sides: Vec<SideTiming> = Vec::new();
+    let mut sides: Vec<HeldTiming> = Vec::new();
+    let mut kinds: Vec<HeldTiming> = Vec::new();
     let mut side_decks = Vec::new();
+    let mut kinds_decks = Vec::new();
     for (fl, side_chains) in side_plan(&cells, &merged)? {
         let lib = merged_lib(&libs, &env.corner, fl)?;
         let setup = setup_of(&lib)?;
-        for side in side_chains {
-            let name = side.name(fl);
-            let stages = side.stages();
-            let chain = Chain { name: &name, stages: &stages, end: SIDE_END, load_ff: SIDE_LOAD_FF };
-            let timing = sta_chain(root, &cells, &lib, &work, fl, &chain, &name)?;
-            side_decks.push(chain_deck(&setup, &env.netlist, &netlist_text, &cells, &chain, fl, 0, &analyses, STEP_PS)?);
-            sides.push(SideTiming { name, chain: side, timing });
+        let time = |name: &str, held: &[HeldStage]| -> Result<(ChainTiming, Deck)> {
+            let stages = held_stages(held);
+            let chain = Chain { name, stages: &stages, end: stages.len() - 1, load_ff: SIDE_LOAD_FF };
+            let timing = sta_chain(root, &cells, &lib, &work, fl, &chain, name)?;
+            let deck = chain_deck(&setup, &env.netlist, &netlist_text, &cells, &chain, fl, 0, &analyses, STEP_PS)?;
+            Ok((timing, deck))
+        };
+        for side in &side_chains {
+            let (name, held) = (side.name(fl), side.held());
+            let (timing, deck) = time(&name, &held)?;
+            sides.push(HeldTiming { name, held, timing });
+            side_decks.push(deck);
+        }
+        let cells_of = &merged.iter().find(|(f, _)| *f == fl).expect("planned from merged").1;
+        if let Some(held) = kinds_chain(&cells, cells_of, fl, &side_chains)? {
+            let name = format!("kinds_{}", fl.suffix());
+            let (timing, deck) = time(&name, &held)?;
+            kinds.push(HeldTiming { name, held, timing });
+            kinds_decks.push(deck);
         }
     }
 
     // SPICE, one batch for all
-    let (count, side_count) = (decks.len(), side_decks.len());
+    let (count, side_count, kinds_count) = (decks.len(), side_decks.len(), kinds_decks.len());
     decks.extend(fanout_decks);
     decks.extend(side_decks);
+    decks.extend(kinds_decks);
     let (results, counts) = pool.run(&decks)?;
-    if results.len() != 2 * count + side_count || chains.len() != count || sides.len() != side_count {
-        bail!("the pool returned {} results for {} decks", results.len(), 2 * count + side_count);
+    if results.len() != 2 * count + side_count + kinds_count || chains.len() != count || sides.len() != side_count || kinds.len() != kinds_count {
+        bail!("the pool returned {} results for {} decks", results.len(), 2 * count + side_count + kinds_count);
     }
 
     let mut figures = chain_report(&chains, &results[..count])?;
     figures.extend(fanout::report(&fanouts, &results[count..2 * count])?);
-    figures.extend(side_report(&sides, &results[2 * count..])?);
+    let side_end = 2 * count + side_count;
+    figures.extend(held_report("side", &sides, &results[2 * count..side_end])?);
+    figures.extend(held_report("kinds", &kinds, &results[side_end..])?);
     eprintln!(
-        "chain, fanout and side chains: {} decks run, {} cached, {:.1} s",
+        "chain, fanout, side and kinds chains: {} decks run, {} cached, {:.1} s",
         counts.run,
         counts.cached,
         start.elapsed().as_secs_f64()
     );
-    Ok(Outcome { figures, misses: side_sdf_misses(&sides) })
+    let mut misses = held_sdf_misses(&sides);
+    misses.extend(held_sdf_misses(&kinds));
+    Ok(Outcome { figures, misses })
 }
 
 #[cfg(test)]
@@ -1137,8 +1255,12 @@ mod tests {
         let b = side_chains(&reversed, &merged, Flavour::R).unwrap();
         let (na, nb) = (names(&a, Flavour::R), names(&b, Flavour::R));
 
-        // NAND2 2, XNOR2 4, AOI221 3 per A or B pin and 9 for C, FAx1 6 per pin; MAJIxp5 is not merged
-        assert_eq!(a.len(), 2 + 4 + 4 * 3 + 9 + 3 * 6);
+        // NAND2 2, XNOR2 4, AOI221 3 per A or B pin and 9 for C, FAx1 6 per pin; MAJIxp5 is not
+        // merged; each chain once with INVx1 after the cell and once with BUFx8
+        assert_eq!(a.len(), 2 * (2 + 4 + 4 * 3 + 9 + 3 * 6));
+        assert!(a.chunks(2).all(|p| !p[0].buffer && p[1] == SideChain { buffer: true, ..p[0].clone() }));
+        let (na, nb): (Vec<String>, Vec<String>) = (na.into_iter().step_by(2).collect(), nb.into_iter().step_by(2).collect());
+        assert_eq!(a[1].name(Flavour::R), format!("{}_BUFx8", na[0]));
         let of = |n: &[String], prefix: &str| -> Vec<String> { n.iter().filter(|x| x.starts_with(prefix)).cloned().collect() };
         assert_eq!(of(&na, "side_R_XNOR2xp5_A_"), ["side_R_XNOR2xp5_A_B0", "side_R_XNOR2xp5_A_B1"]);
         assert_eq!(of(&na, "side_R_NAND2xp33_"), ["side_R_NAND2xp33_A_B1", "side_R_NAND2xp33_B_A1"]);
@@ -1162,6 +1284,7 @@ mod tests {
         );
         assert!(na.iter().all(|n| !n.contains("INVx1") && !n.contains("BUFx8") && !n.contains("MAJIxp5")));
         let x = a.iter().find(|x| x.name(Flavour::R) == "side_R_XNOR2xp5_A_B0").unwrap();
+        assert!(!x.buffer);
         assert_eq!((x.kind, x.pin, x.output, x.side.clone()), ("XNOR2xp5", "A", "Y", vec![("B", false)]));
 
         // the reversed pin lists give the same chains, each kind's pins in the file's order
@@ -1173,13 +1296,15 @@ mod tests {
         assert_eq!(of(&nb, "side_R_AOI221xp5_")[0], "side_R_AOI221xp5_C_A10_A20_B10_B20");
         assert_eq!(of(&nb, "side_R_AOI221xp5_")[1], "side_R_AOI221xp5_C_A11_A20_B10_B20");
         for (x, y) in a.iter().zip(&b) {
+            assert_eq!(x.buffer, y.buffer);
             assert!(x.side.windows(2).all(|w| w[0].0 < w[1].0) && y.side.windows(2).all(|w| w[0].0 < w[1].0));
         }
 
-        // one-input cells, or none merged, give none
+        // one-input cells, or none merged, give none; without BUFx8, no copy
         assert!(side_chains(&c, &merged_of(&["INVx1", "BUFx8"], Flavour::R), Flavour::R).unwrap().is_empty());
         assert!(side_chains(&c, &merged_of(&kinds, Flavour::L), Flavour::R).unwrap().is_empty());
-        assert_eq!(names(&side_chains(&c, &merged_of(&["XNOR2xp5"], Flavour::L), Flavour::L).unwrap(), Flavour::L)[0], "side_L_XNOR2xp5_A_B0");
+        let l = side_chains(&c, &merged_of(&["XNOR2xp5"], Flavour::L), Flavour::L).unwrap();
+        assert_eq!(names(&l, Flavour::L), ["side_L_XNOR2xp5_A_B0", "side_L_XNOR2xp5_A_B1", "side_L_XNOR2xp5_B_A0", "side_L_XNOR2xp5_B_A1"]);
     }
 
     #[test]
@@ -1243,20 +1368,123 @@ mod tests {
         assert!(side_figures("side_R_XNOR2xp5_A_B0", Edge::Rise, &paths(100.0, f64::NAN)).is_err());
     }
 
+    fn kinds_of(c: &[CellDef], kinds: &[&str], fl: Flavour) -> Option<Vec<String>> {
+        let merged = merged_of(kinds, fl);
+        let side = side_chains(c, &merged, fl).unwrap();
+        let held = kinds_chain(c, &merged, fl, &side).unwrap()?;
+        let stages = held_stages(&held);
+        for e in cells::EDGES {
+            node_edges(c, &stages, 0, e).unwrap();
+        }
+        let label = |h: &HeldStage| {
+            let side: Vec<String> = h.side.iter().map(|(p, v)| format!("{p}{}", *v as u8)).collect();
+            [vec![h.kind.to_string(), h.input.to_string()], side].concat().join(" ")
+        };
+        Some(held.iter().map(label).collect())
+    }
+
+    #[test]
+    fn kinds_chain_runs_through_every_written_kind_by_first_and_last_pin() {
+        let c = cells_toml();
+        let r = kinds_of(&c, &["NAND2xp33", "INVx1", "XNOR2xp5", "BUFx8"], Flavour::R).unwrap();
+        let want = ["INVx1 A", "NAND2xp33 A B1", "XNOR2xp5 A B0", "BUFx8 A", "INVx1 A", "NAND2xp33 B A1", "XNOR2xp5 B A0", "INVx1 A", "INVx1 A"];
+        assert_eq!(r, want);
+        let l = kinds_of(&c, &["NAND2xp33", "INVx1", "AOI221xp5", "BUFx8"], Flavour::L).unwrap();
+        let want = [
+            "INVx1 A",
+            "NAND2xp33 A B1",
+            "AOI221xp5 A1 A21 B10 B20 C0",
+            "BUFx8 A",
+            "INVx1 A",
+            "NAND2xp33 B A1",
+            "AOI221xp5 C A10 A20 B10 B20",
+            "INVx1 A",
+            "INVx1 A",
+        ];
+        assert_eq!(l, want);
+
+        // without BUFx8, no buffer stage; one-input cells alone, no chain
+        let r = kinds_of(&c, &["INVx1", "XNOR2xp5"], Flavour::R).unwrap();
+        assert_eq!(r, ["INVx1 A", "XNOR2xp5 A B0", "INVx1 A", "XNOR2xp5 B A0", "INVx1 A", "INVx1 A"]);
+        assert!(kinds_of(&c, &["INVx1", "BUFx8"], Flavour::R).is_none());
+
+        // the pins' order of cells.toml picks first and last
+        let reversed = made_up_cells("side-cells-reversed.toml");
+        let r = kinds_of(&reversed, &["INVx1", "XNOR2xp5"], Flavour::R).unwrap();
+        assert_eq!(r, ["INVx1 A", "XNOR2xp5 B A0", "INVx1 A", "XNOR2xp5 A B0", "INVx1 A", "INVx1 A"]);
+    }
+
+    #[test]
+    fn kinds_worst_picks_in_both_orders_and_a_figure_just_past_10_pct() {
+        let paths = |max_ps: f64, min_ps: f64| ChainPaths { max_ps, min_ps, sdf_ps: max_ps, spice_ps: 100.0 };
+        let r = side_figures("kinds_R", Edge::Fall, &paths(103.0, 89.99)).unwrap();
+        let l = side_figures("kinds_L", Edge::Rise, &paths(105.0, 96.0)).unwrap();
+        let near = |got: (String, f64), name: &str, want: f64| got.0 == name && (got.1 - want).abs() < 1e-9;
+        for figures in [[r.clone(), l.clone()].concat(), [l.clone(), r.clone()].concat()] {
+            assert!(near(kinds_worst(&figures, PathDelay::Max).unwrap(), "kinds_L_rise_pct", 5.0));
+            assert!(near(kinds_worst(&figures, PathDelay::Min).unwrap(), "kinds_R_fall_min_pct", 10.01));
+        }
+        let spec: toml::Value = toml::from_str(&std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/ledger-farad.toml")).unwrap()).unwrap();
+        let rows = spec["spec"].as_array().unwrap();
+        let row = |name: &str| rows.iter().find(|r| r["name"].as_str() == Some(name)).unwrap_or_else(|| panic!("no row {name}"));
+        for (name, figure) in [("chain_kinds", "chain.kinds_worst_pct"), ("chain_kinds_min", "chain.kinds_min_worst_pct")] {
+            let r = row(name);
+            assert_eq!(r["figure"].as_str(), Some(figure));
+            assert_eq!(r["max"].as_integer(), Some(10));
+            assert!(r.get("stretch").is_none());
+        }
+        let (_, w) = kinds_worst(&[r.clone(), l.clone()].concat(), PathDelay::Min).unwrap();
+        assert!(w > row("chain_kinds_min")["max"].as_integer().unwrap() as f64);
+
+        // the side chains' figures and the worsts are not the kinds chain's
+        let figures = vec![
+            ("kinds_worst_pct".to_string(), 99.0),
+            ("kinds_min_worst_pct".to_string(), 99.0),
+            ("side_R_XNOR2xp5_A_B0_fall_pct".to_string(), 99.0),
+        ];
+        assert!(kinds_worst(&figures, PathDelay::Max).is_err());
+        assert!(kinds_worst(&figures, PathDelay::Min).is_err());
+    }
+
+    #[test]
+    fn buffered_side_chain_puts_bufx8_after_the_cell_and_ends_at_the_receiver() {
+        let c = cells_toml();
+        let side = SideChain { buffer: true, ..xnor_b0() };
+        assert_eq!(side.name(Flavour::R), "side_R_XNOR2xp5_A_B0_BUFx8");
+        let held = side.held();
+        let stages = held_stages(&held);
+        let kinds: Vec<&str> = stages.iter().map(|s| s.kind).collect();
+        assert_eq!(kinds, ["INVx1", "XNOR2xp5", "BUFx8", "INVx1", "INVx1"]);
+        let chain = Chain { name: "buffered", stages: &stages, end: stages.len() - 1, load_ff: SIDE_LOAD_FF };
+        let netlist_text = ".subckt INVx1_ASAP7_75t_R VSS VDD A Y\n.ends\n.subckt XNOR2xp5_ASAP7_75t_R VSS VDD A B Y\n.ends\n.subckt BUFx8_ASAP7_75t_R VSS VDD A Y\n.ends\n";
+        let setup = Setup::project(Path::new("/nokit/model.pm"), Path::new("/nokit/bsimcmg.osdi"), 25.0, 0.7, Thresholds::symmetric(50.0, 10.0, 90.0));
+        let analyses = [Analysis { edge: Edge::Rise, slew_ps: SLEW_PS }, Analysis { edge: Edge::Fall, slew_ps: SLEW_PS }];
+        let deck = chain_deck(&setup, Path::new("/nokit/cells.spice"), netlist_text, &c, &chain, Flavour::R, 0, &analyses, STEP_PS).unwrap();
+        let t = &deck.text;
+        assert!(t.contains("\nx2 n_vss n_vdd n2 n3 BUFx8_ASAP7_75t_R\n"), "{t}");
+        assert_eq!(t.lines().filter(|l| l.starts_with("cl ")).collect::<Vec<_>>(), ["cl n5 0 1.000000000e-15"]);
+        // B = 0 inverts and the rest follow or invert twice: the receiver's input falls
+        assert!(t.contains("meas tran d_0 trig v(n0) val=3.500000000e-1 rise=1 targ v(n4) val=3.500000000e-1 fall=1\n"), "{t}");
+        let (v, _) = chain_verilog(&c, &stages, Flavour::R).unwrap();
+        assert!(v.contains("  BUFx8_ASAP7_75t_R u2 (.A(n2), .Y(n3));\n"));
+        assert!(v.contains("  INVx1_ASAP7_75t_R u4 (.A(n4), .Y(y));\n"));
+    }
+
     fn xnor_b0<'a>() -> SideChain<'a> {
-        SideChain { kind: "XNOR2xp5", pin: "A", output: "Y", side: vec![("B", false)], named_output: false }
+        SideChain { kind: "XNOR2xp5", pin: "A", output: "Y", side: vec![("B", false)], named_output: false, buffer: false }
     }
 
     /// The side-state chain XNOR2xp5 A with B = 0 timed by a report of `name`, with its SDF
     /// read back moved by `sdf_ps` at the max rising path's end.
-    fn side_timing<'a>(c: &[CellDef], side: SideChain<'a>, name: &str, sdf_ps: f64) -> Result<SideTiming<'a>> {
+    fn side_timing<'a>(c: &[CellDef], side: SideChain<'a>, name: &str, sdf_ps: f64) -> Result<HeldTiming<'a>> {
         let text = case(name);
         let points = parse_chain_sta(&text)?;
         let moved = text.replace("lf_point max rise y ^ 48.000000", &format!("lf_point max rise y ^ {:.6}", 48.0 + sdf_ps));
         let points_sdf = parse_chain_sta(&moved)?;
         let sdf_diff_ps = sdf_diff(&points, &points_sdf)?;
-        let stages = side.stages();
-        let chain = Chain { name: "side", stages: &stages, end: SIDE_END, load_ff: SIDE_LOAD_FF };
+        let held = side.held();
+        let stages = held_stages(&held);
+        let chain = Chain { name: "side", stages: &stages, end: 3, load_ff: SIDE_LOAD_FF };
         let (mut paths, mut sdf) = (BTreeMap::new(), BTreeMap::new());
         for d in CHAIN_DELAYS {
             for e in cells::EDGES {
@@ -1265,7 +1493,7 @@ mod tests {
             }
         }
         let timing = ChainTiming { flavour: Flavour::R, paths, sdf, sdf_diff_ps };
-        Ok(SideTiming { name: side.name(Flavour::R), chain: side, timing })
+        Ok(HeldTiming { name: side.name(Flavour::R), held, timing })
     }
 
     #[test]
@@ -1278,20 +1506,20 @@ mod tests {
         assert!((t.timing.paths[&(PathDelay::Min, Edge::Fall)].path_ps - 39.5).abs() < 1e-9);
 
         let r = crate::measure::parse_results(&case("side-spice-results.txt")).unwrap();
-        let figures = side_report(std::slice::from_ref(&t), std::slice::from_ref(&r)).unwrap();
+        let figures = held_report("side", std::slice::from_ref(&t), std::slice::from_ref(&r)).unwrap();
         let get = |n: &str| figures.iter().find(|(k, _)| k == n).unwrap_or_else(|| panic!("no {n}")).1;
         assert!((get("side_R_XNOR2xp5_A_B0_rise_spice_ps") - 31.0).abs() < 1e-9);
         assert!((get("side_R_XNOR2xp5_A_B0_rise_pct") - 100.0 * 9.0 / 31.0).abs() < 1e-9);
         assert!((get("side_R_XNOR2xp5_A_B0_fall_min_pct") - 100.0 * 7.5 / 32.0).abs() < 1e-9);
         assert!((get("side_worst_pct") - 100.0 * 9.5 / 32.0).abs() < 1e-9);
         assert!((get("side_min_worst_pct") - 100.0 * 7.5 / 32.0).abs() < 1e-9);
-        assert!(side_sdf_misses(std::slice::from_ref(&t)).is_empty());
+        assert!(held_sdf_misses(std::slice::from_ref(&t)).is_empty());
 
         // a missing SPICE result, or none, fails
         let r = crate::measure::parse_results(&case("side-spice-no-fall.txt")).unwrap();
-        let e = side_report(std::slice::from_ref(&t), std::slice::from_ref(&r)).unwrap_err();
+        let e = held_report("side", std::slice::from_ref(&t), std::slice::from_ref(&r)).unwrap_err();
         assert!(format!("{e:#}").contains("d_1"), "{e:#}");
-        assert!(side_report(std::slice::from_ref(&t), &[]).is_err());
+        assert!(held_report("side", std::slice::from_ref(&t), &[]).is_err());
 
         // a report off the chain, garbled, empty or of the other state fails
         assert!(side_timing(&c, xnor_b0(), "side-sta-no-receiver.txt", 0.0).is_err());
@@ -1301,8 +1529,8 @@ mod tests {
         assert!(format!("{:#}", side_timing(&c, b1, "side-sta-good.txt", 0.0).err().unwrap()).contains("functions give"));
 
         // the SDF read back just inside and just past its bound
-        assert!(side_sdf_misses(&[side_timing(&c, xnor_b0(), "side-sta-good.txt", 0.0099).unwrap()]).is_empty());
-        let misses = side_sdf_misses(&[side_timing(&c, xnor_b0(), "side-sta-good.txt", 0.0101).unwrap()]);
+        assert!(held_sdf_misses(&[side_timing(&c, xnor_b0(), "side-sta-good.txt", 0.0099).unwrap()]).is_empty());
+        let misses = held_sdf_misses(&[side_timing(&c, xnor_b0(), "side-sta-good.txt", 0.0101).unwrap()]);
         assert_eq!(misses.len(), 1);
         assert!(misses[0].starts_with("side_R_XNOR2xp5_A_B0: "), "{misses:?}");
     }
@@ -1311,9 +1539,10 @@ mod tests {
     fn side_deck_and_verilog_carry_the_receiver_and_1_ff() {
         let c = cells_toml();
         let side = xnor_b0();
-        let stages = side.stages();
+        let held = side.held();
+        let stages = held_stages(&held);
         let name = side.name(Flavour::R);
-        let chain = Chain { name: &name, stages: &stages, end: SIDE_END, load_ff: SIDE_LOAD_FF };
+        let chain = Chain { name: &name, stages: &stages, end: 3, load_ff: SIDE_LOAD_FF };
         let netlist_text = ".subckt INVx1_ASAP7_75t_R VSS VDD A Y\n.ends\n.subckt XNOR2xp5_ASAP7_75t_R VSS VDD A B Y\n.ends\n";
         let setup = Setup::project(Path::new("/nokit/model.pm"), Path::new("/nokit/bsimcmg.osdi"), 25.0, 0.7, Thresholds::symmetric(50.0, 10.0, 90.0));
         let analyses = [Analysis { edge: Edge::Rise, slew_ps: SLEW_PS }, Analysis { edge: Edge::Fall, slew_ps: SLEW_PS }];
@@ -1333,7 +1562,7 @@ mod tests {
             assert!(deck.expect.contains(&Expect::Echo { key: format!("cl_{i}"), value: 1e-15 }), "{:?}", deck.expect);
         }
         assert!(deck.name.starts_with("side_R_XNOR2xp5_A_B0 R stages 0 to 3"), "{}", deck.name);
-        assert!(chain_deck(&setup, Path::new("/nokit/cells.spice"), netlist_text, &c, &chain, Flavour::R, SIDE_END, &analyses, STEP_PS).is_err());
+        assert!(chain_deck(&setup, Path::new("/nokit/cells.spice"), netlist_text, &c, &chain, Flavour::R, 3, &analyses, STEP_PS).is_err());
 
         let (v, case) = chain_verilog(&c, &stages, Flavour::R).unwrap();
         assert_eq!(case, vec![("s1_B".to_string(), false)]);
@@ -1371,10 +1600,11 @@ mod tests {
         let b0_fall = [[14.0, 28.0], [21.0, 42.0]];
         // B = 0 inverts, B = 1 follows: a rising input makes u1/A fall
         for (b, rise_in, fall_in) in [(false, b0_rise, b0_fall), (true, b1_fall, b1_rise)] {
-            let side = SideChain { kind: "CONDx1", pin: "A", output: "Y", side: vec![("B", b)], named_output: false };
-            let stages = side.stages();
+            let side = SideChain { kind: "CONDx1", pin: "A", output: "Y", side: vec![("B", b)], named_output: false, buffer: false };
+            let held = side.held();
+            let stages = held_stages(&held);
             let name = side.name(Flavour::R);
-            let chain = Chain { name: &name, stages: &stages, end: SIDE_END, load_ff: SIDE_LOAD_FF };
+            let chain = Chain { name: &name, stages: &stages, end: 3, load_ff: SIDE_LOAD_FF };
             let (v, case) = chain_verilog(&c, &stages, Flavour::R).unwrap();
             let verilog = d.join(format!("{name}.v"));
             std::fs::write(&verilog, v).unwrap();

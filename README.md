@@ -381,11 +381,22 @@ Beside the chain, one INVx1 drives 16 INVx1 input pins in each flavour (`sta/fan
 The side-state chains time every state of each written cell with more than one input, in each
 flavour whose library holds INVx1. For each input pin and each state of the other inputs in which
 the pin moves the output, INVx1 drives the pin, the cell drives an INVx1, and that INVx1 drives one
-more INVx1, the receiver, whose output carries 1 fF. The path ends at the receiver's input, so each
+more INVx1, the receiver, whose output carries 1 fF. Where the flavour's library holds BUFx8, each
+such chain is timed again with BUFx8 between the cell and that INVx1, since BUFx8's delay follows
+its input transition more closely than INVx1's. The path ends at the receiver's input, so each
 figure holds at a fan-out of 1. The ramp, the ties, the max and min paths and the SDF read back are
 those of the chain. The rows `chain_side` and `chain_side_min` take the worst over every pin,
-state, edge and flavour, and a figure such as `side_R_XNOR2xp5_A_B0_fall_pct` names one chain and
-edge.
+state, edge and flavour, with and without BUFx8. A figure such as `side_R_XNOR2xp5_A_B0_fall_pct`
+names one chain and edge, and `side_R_XNOR2xp5_A_B0_BUFx8_fall_pct` its copy with BUFx8.
+
+The chain through every kind runs, in each flavour whose library holds INVx1, through INVx1, each
+written cell of more than one input by its first pin, BUFx8, INVx1, each of those cells by its last
+pin, INVx1 and the receiving INVx1 with 1 fF, each stage driving the next alone. In R that is
+INVx1, NAND2xp33 A, XNOR2xp5 A, BUFx8, INVx1, NAND2xp33 B, XNOR2xp5 B and INVx1. Each cell stands
+in the first sensitizing state of its side inputs in the order of the side-state chains, such as B
+= 0 for XNOR2xp5 A and A1 = A2 = B1 = B2 = 0 for AOI221xp5 C. The rows `chain_kinds` and
+`chain_kinds_min` take the worst over both edges and every flavour, and `kinds_R_fall_min_pct`
+names one flavour, edge and path delay.
 
 `sta/chain.tcl` also disables the timing arcs of every pin that case analysis ties. OpenSTA 3.1.0,
 the version on this machine, merges the slew of each arc from a constant pin into the output that
