@@ -33,13 +33,16 @@ set in [get_ports $::env(LF_INPUT)]
 set out [get_ports $::env(LF_OUTPUT)]
 set_input_transition $::env(LF_SLEW_PS) $in
 set_load $::env(LF_LOAD_FF) $out
-# OpenSTA 3.1.0 merges into a cell's output the slew of every arc from a pin that case analysis
-# holds constant (fixed upstream in OpenSTA pull request 401), so the arcs of each tied pin are
-# disabled as well.
 foreach {port value} $::env(LF_CASE) {
   set_case_analysis $value [get_ports $port]
-  foreach pin [get_pins -quiet -of_objects [get_nets $port]] {
-    set_disable_timing $pin
+}
+# OpenSTA 3.1.0 merges into a cell's output the slew of every arc that the constants disable, so
+# each such edge is disabled as well: the arcs of a tied pin (fixed upstream in OpenSTA pull
+# request 401) and the arcs whose when the ties make false, which on a min path would give the
+# output the slew of the fastest state.
+foreach edge [concat {*}[get_timing_edges -of_objects [get_cells *]]] {
+  if {[$edge is_disabled_constant]} {
+    set_disable_timing $edge
   }
 }
 

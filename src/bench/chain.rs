@@ -1408,6 +1408,12 @@ mod tests {
         assert_eq!(r, ["INVx1 A", "XNOR2xp5 A B0", "INVx1 A", "XNOR2xp5 B A0", "INVx1 A", "INVx1 A"]);
         assert!(kinds_of(&c, &["INVx1", "BUFx8"], Flavour::R).is_none());
 
+        // a last pin without its side-state chain fails
+        let merged = merged_of(&["INVx1", "XNOR2xp5"], Flavour::R);
+        let side: Vec<SideChain> = side_chains(&c, &merged, Flavour::R).unwrap().into_iter().filter(|s| s.pin != "B").collect();
+        let e = kinds_chain(&c, &merged, Flavour::R, &side).unwrap_err();
+        assert!(e.to_string().contains("XNOR2xp5 pin B"), "{e}");
+
         // the pins' order of cells.toml picks first and last
         let reversed = made_up_cells("side-cells-reversed.toml");
         let r = kinds_of(&reversed, &["INVx1", "XNOR2xp5"], Flavour::R).unwrap();
@@ -1583,8 +1589,10 @@ mod tests {
     }
 
     /// OpenSTA on a hand-written library whose made-up CONDx1 has one arc from A per state of B,
-    /// `when : "B"` and `when : "!B"`: with B tied by set_case_analysis, the stage takes the arc
-    /// of that state, and its SDF (COND B and COND ~B) read back gives the same arrivals.
+    /// `when : "B"` and `when : "!B"`, the first with transitions near 7 ps and the second near
+    /// 17 ps: with B tied by set_case_analysis, the stage takes the delay and, on max and min
+    /// paths alike, the output transition of that state's arc, and its SDF (COND B and COND ~B)
+    /// read back gives the same arrivals.
     #[test]
     fn opensta_takes_the_when_arc_of_the_tied_state() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
@@ -1598,8 +1606,16 @@ mod tests {
         let b1_fall = [[30.0, 44.0], [37.0, 58.0]];
         let b0_rise = [[12.0, 26.0], [19.0, 40.0]];
         let b0_fall = [[14.0, 28.0], [21.0, 42.0]];
+        let b1_fall_transition = [[6.5, 7.5], [8.5, 10.0]];
+        let b1_rise_transition = [[6.0, 7.0], [8.0, 9.5]];
+        let b0_rise_transition = [[16.0, 17.0], [18.0, 19.5]];
+        let b0_fall_transition = [[16.5, 17.5], [18.5, 20.0]];
         // B = 0 inverts, B = 1 follows: a rising input makes u1/A fall
-        for (b, rise_in, fall_in) in [(false, b0_rise, b0_fall), (true, b1_fall, b1_rise)] {
+        let states = [
+            (false, (b0_rise, b0_rise_transition), (b0_fall, b0_fall_transition)),
+            (true, (b1_fall, b1_fall_transition), (b1_rise, b1_rise_transition)),
+        ];
+        for (b, rise_in, fall_in) in states {
             let side = SideChain { kind: "CONDx1", pin: "A", output: "Y", side: vec![("B", b)], named_output: false, buffer: false };
             let held = side.held();
             let stages = held_stages(&held);
@@ -1615,14 +1631,23 @@ mod tests {
             let text = std::fs::read_to_string(&sdf).unwrap();
             assert!(text.contains("(COND B") && text.contains("(COND ~B"), "{text}");
 
-            for (e, table) in [(Edge::Rise, rise_in), (Edge::Fall, fall_in)] {
+            for (e, (table, transition)) in [(Edge::Rise, rise_in), (Edge::Fall, fall_in)] {
                 let want = when_table(table, 10.0, 0.5);
+                let want_transition = when_table(transition, 10.0, 0.5);
                 for delay in CHAIN_DELAYS {
                     for (what, p) in [("Liberty", &points), ("SDF", &points_sdf)] {
                         let got = sta_delays(&c, &chain, e, &p[&(delay, e)]).unwrap();
-                        eprintln!("B = {} {} input, {} path from the {what}: u1 {:.6} ps, the arc of the state {want:.6} ps", b as u8, e.name(), delay.name(), got.stage_ps[1]);
+                        eprintln!(
+                            "B = {} {} input, {} path from the {what}: u1 {:.6} ps and transition {:.6} ps, the arc of the state {want:.6} ps and {want_transition:.6} ps",
+                            b as u8,
+                            e.name(),
+                            delay.name(),
+                            got.stage_ps[1],
+                            got.slew_ps[2]
+                        );
                         assert!((got.slew_ps[1] - 10.0).abs() < 1e-6);
                         assert!((got.stage_ps[1] - want).abs() < 1e-4);
+                        assert!((got.slew_ps[2] - want_transition).abs() < 1e-4);
                     }
                 }
             }

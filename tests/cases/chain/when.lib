@@ -153,16 +153,16 @@ library (ledger_when_test) {
           index_1 ("5, 40");
           index_2 ("0.25, 2");
           values ( \
-            "10, 10", \
-            "10, 10" \
+            "6, 7", \
+            "8, 9.5" \
           );
         }
         fall_transition (delay_2x2) {
           index_1 ("5, 40");
           index_2 ("0.25, 2");
           values ( \
-            "10, 10", \
-            "10, 10" \
+            "6.5, 7.5", \
+            "8.5, 10" \
           );
         }
       }
@@ -192,16 +192,16 @@ library (ledger_when_test) {
           index_1 ("5, 40");
           index_2 ("0.25, 2");
           values ( \
-            "10, 10", \
-            "10, 10" \
+            "16, 17", \
+            "18, 19.5" \
           );
         }
         fall_transition (delay_2x2) {
           index_1 ("5, 40");
           index_2 ("0.25, 2");
           values ( \
-            "10, 10", \
-            "10, 10" \
+            "16.5, 17.5", \
+            "18.5, 20" \
           );
         }
       }
@@ -231,16 +231,16 @@ library (ledger_when_test) {
           index_1 ("5, 40");
           index_2 ("0.25, 2");
           values ( \
-            "10, 10", \
-            "10, 10" \
+            "6, 7", \
+            "8, 9.5" \
           );
         }
         fall_transition (delay_2x2) {
           index_1 ("5, 40");
           index_2 ("0.25, 2");
           values ( \
-            "10, 10", \
-            "10, 10" \
+            "6.5, 7.5", \
+            "8.5, 10" \
           );
         }
       }
@@ -270,16 +270,16 @@ library (ledger_when_test) {
           index_1 ("5, 40");
           index_2 ("0.25, 2");
           values ( \
-            "10, 10", \
-            "10, 10" \
+            "16, 17", \
+            "18, 19.5" \
           );
         }
         fall_transition (delay_2x2) {
           index_1 ("5, 40");
           index_2 ("0.25, 2");
           values ( \
-            "10, 10", \
-            "10, 10" \
+            "16.5, 17.5", \
+            "18.5, 20" \
           );
         }
       }

@@ -391,18 +391,19 @@ names one chain and edge, and `side_R_XNOR2xp5_A_B0_BUFx8_fall_pct` its copy wit
 
 The chain through every kind runs, in each flavour whose library holds INVx1, through INVx1, each
 written cell of more than one input by its first pin, BUFx8, INVx1, each of those cells by its last
-pin, INVx1 and the receiving INVx1 with 1 fF, each stage driving the next alone. In R that is
-INVx1, NAND2xp33 A, XNOR2xp5 A, BUFx8, INVx1, NAND2xp33 B, XNOR2xp5 B and INVx1. Each cell stands
-in the first sensitizing state of its side inputs in the order of the side-state chains, such as B
-= 0 for XNOR2xp5 A and A1 = A2 = B1 = B2 = 0 for AOI221xp5 C. The rows `chain_kinds` and
-`chain_kinds_min` take the worst over both edges and every flavour, and `kinds_R_fall_min_pct`
-names one flavour, edge and path delay.
+pin, INVx1 and the receiving INVx1 with 1 fF, each stage driving the next alone. In R that is INVx1,
+NAND2xp33 A, AOI221xp5 A1, XNOR2xp5 A, BUFx8, INVx1, NAND2xp33 B, AOI221xp5 C, XNOR2xp5 B and INVx1.
+Each cell stands in the first sensitizing state of its side inputs in the order of the side-state
+chains, such as B = 0 for XNOR2xp5 A and A1 = A2 = B1 = B2 = 0 for AOI221xp5 C. The rows
+`chain_kinds` and `chain_kinds_min` take the worst over both edges and every flavour, and
+`kinds_R_fall_min_pct` names one flavour, edge and path delay.
 
-`sta/chain.tcl` also disables the timing arcs of every pin that case analysis ties. OpenSTA 3.1.0,
-the version on this machine, merges the slew of each arc from a constant pin into the output that
-the arc drives, a fault fixed upstream in OpenSTA pull request 401. The same OpenSTA also takes a
-cell's output slew over all arcs from the switching pin, including those whose `when` the ties make
-false. On a min path it so takes the fastest state's slew, and that stands in the figures.
+`sta/chain.tcl` also disables, with `set_disable_timing`, each timing arc that the constants
+disable, as `report_edges` shows it: the arcs of every pin that case analysis ties, and the arcs
+whose `when` the ties make false. OpenSTA 3.1.0, the version on this machine, merges the slews of
+those arcs into the output that they drive. For the arcs of a tied pin this is a fault fixed
+upstream in OpenSTA pull request 401. Through the arcs of the other states, a min path would take
+the output slew of the fastest state.
 
 The map bench has Yosys map `synth/adder_maj.v`, a 4-bit ripple adder with carry in and out and a
 3-input majority, onto every merged library, and OpenSTA reports the mapped netlist's paths
@@ -446,37 +447,46 @@ after `make check-methods` and fails when the report or a figure differs from th
 
 ## Results
 
-Figures of the CI run of a fresh clone of commit f87527a (`taskset -c 0,1 bash .ci/run` with HOME
-unset, 2026-12-22, 00:23 to 00:40 UTC). The signoff run of the same tree at 00:13 UTC, beside other
-runs on eight cores, printed the same figures. The unseen rows are ratios to their tolerance, max
-1, and the point of each worst unseen_cap is named by its driver slew and load. The chain rows are
-abs(OpenSTA - SPICE) / SPICE, max 10 %. The side-state columns take the worst over every written
-cell of more than one input, pin, state and edge of the flavour.
+Figures of `signoff run signoff/ledger-farad.toml` on eight cores (2026-12-22, 02:39 to 02:53
+UTC), with the sources and library of the commit that wrote this section. The unseen rows are
+ratios to their tolerance, max 1, and the point of each worst unseen_cap is named by its driver
+slew and load.
 
-| flavour | cells written | worst unseen_cap | chain, max paths | chain, min paths | side-state chains, max paths | side-state chains, min paths | mapped cells |
-|---|---|---|---|---|---|---|---|
-| R | NAND2xp33, INVx1, XNOR2xp5, BUFx8 | 0.82 (XNOR2xp5 B fall, 320 ps and 32 fF) | 4.24 % | 7.18 % | 5.54 % (XNOR2xp5 B, A = 1, fall) | 9.71 % (XNOR2xp5 B, A = 0, rise) | 40 |
-| L | NAND2xp33, INVx1, AOI221xp5, BUFx8 | 0.85 (INVx1 A rise, 320 ps and 0.25 fF) | 0.28 % | 6.12 % | 7.54 % (AOI221xp5 C, A1 = A2 = B1 = B2 = 0, rise) | 8.89 % (AOI221xp5 C, A1 = B1 = 1, A2 = B2 = 0, fall) | 51 |
-| SL | NAND2xp33, BUFx8 | 0.97 (NAND2xp33 A rise, 320 ps and 0.25 fF) | not timed | not timed | not timed | not timed | 54, all NAND2xp33 |
+| flavour | cells written | worst unseen_cap | mapped cells |
+|---|---|---|---|
+| R | NAND2xp33, INVx1, AOI221xp5, XNOR2xp5, BUFx8 | 0.82 (XNOR2xp5 B fall, 320 ps and 32 fF) | 40 |
+| L | NAND2xp33, INVx1, AOI221xp5, BUFx8 | 0.85 (INVx1 A rise, 320 ps and 0.25 fF) | 51 |
+| SL | NAND2xp33, BUFx8 | 0.97 (NAND2xp33 A rise, 320 ps and 0.25 fF) | 54, all NAND2xp33 |
 
 Over all written pins, unseen_delay is at most 0.40, unseen_range 0 and range_ends below 1e-5.
-kit_median is 20.7 % over the 18 written pins. The chain figures hold for NAND2xp33 in its one
-sensitizing state, and the side-state figures for every sensitizing state of every pin of NAND2xp33
-and XNOR2xp5 in R and of NAND2xp33 and AOI221xp5 in L, each gate alone between two INVx1.
-AOI221xp5_R is left out: on its C pin with A1 = B1 = 1 and A2 = B2 = 0, OpenSTA's min path for a
-falling input came out 10.19 % short of SPICE in the chain bench run before it was left out
-(ledger-farad --jobs 6 bench chain on signoff's header and netlist, 2026-12-22 00:12 UTC). SL is
-not timed because INVx1_SL is left out, and its library of two cell kinds is mapped through Yosys's
-NAND mapping, whose 54 cells and longest path of 155.78 ps come from the map bench alone
-(SIGNOFF_CORNER=tt ledger-farad bench map, 2026-12-22 01:02 UTC), not from that CI run. All chain
-figures are for each stage driving only the next. With further receivers on each stage, OpenSTA's
-path delay fell short of SPICE by more than 10 %, on min paths from a fan-out of 2 and on max paths
-at a fan-out of 4, in runs outside the project's benches on the library written before the grid
-held the tables' end loads. No bench has repeated them on this library. The cause is that of
-`review2:case2-fanout-transition` on `signoff/pending`: the written capacitance does not carry the
-charge of the 10-90 % swing, so OpenSTA's transitions come out short. The fan-out rows (stretch,
-gating nothing) stay open: OpenSTA's driver transition at a fan-out of 16 INVx1 pins is up to 30.1
-% short of SPICE.
+kit_median is 20.1 % over the 23 written pins.
+
+The chain rows are abs(OpenSTA - SPICE) / SPICE, max 10 %. The side-state rows take the worst over
+every written cell of more than one input, pin, state and edge of the flavour, with INVx1 or BUFx8
+after the cell.
+
+| chain | flavour | max paths | min paths |
+|---|---|---|---|
+| INVx1 and NAND2xp33 | R | 4.24 % | 7.18 % |
+| INVx1 and NAND2xp33 | L | 0.28 % | 6.12 % |
+| side-state | R | 5.39 % (NAND2xp33 B, A = 1, BUFx8, rise) | 8.33 % (AOI221xp5 C, A1 = B1 = 1, A2 = B2 = 0, fall) |
+| side-state | L | 3.54 % (NAND2xp33 A, B = 1, fall) | 8.07 % (NAND2xp33 B, A = 1, rise) |
+| through every kind | R | 2.96 % (fall) | 7.98 % (rise) |
+| through every kind | L | 1.77 % (fall) | 9.78 % (fall) |
+
+The chain figures hold for NAND2xp33 in its one sensitizing state. The side-state figures hold for
+every sensitizing state of every pin of NAND2xp33, AOI221xp5 and XNOR2xp5 in R and of NAND2xp33 and
+AOI221xp5 in L, each gate between two INVx1 and again with BUFx8 after it. SL is not timed because
+INVx1_SL is left out, and its library of two cell kinds is mapped through Yosys's NAND mapping,
+whose longest path is 155.78 ps (SIGNOFF_CORNER=tt ledger-farad bench map, 2026-12-22 01:02 UTC).
+All chain figures are for each stage driving only the next. With further receivers on each stage,
+OpenSTA's path delay fell short of SPICE by more than 10 %, on min paths from a fan-out of 2 and on
+max paths at a fan-out of 4, in runs outside the project's benches on the library written before
+the grid held the tables' end loads. No bench has repeated them on this library. The cause is that
+of `review2:case2-fanout-transition` on `signoff/pending`: the written capacitance does not carry
+the charge of the 10-90 % swing, so OpenSTA's transitions come out short. The fan-out rows
+(stretch, gating nothing) stay open: OpenSTA's driver transition at a fan-out of 16 INVx1 pins is
+up to 30.1 % short of SPICE.
 
 ### The pin capacitance report
 
@@ -576,19 +586,18 @@ HOME and a cold cargo registry. The plan's estimates are beside them.
 | signoff run whole (spec benches 338 s, faults 253 s, each other check under 60 s) | 9.9 | 16-20 |
 | whole `.ci/run` | 16.4 | 60 at most |
 
-These are the figures of the clean-clone run of f87527a (2026-12-22, 00:23 to 00:40 UTC), which
-printed the figures under Results. Every stage before signoff took about half the minutes of the
-run of 4d4e899 (2026-12-21, 19:43 to 20:27 UTC, 43.2 minutes in all, spec benches 1216 s) for about
-the same simulations, on the same two cores. The cause was not measured. The spec benches took a
-quarter, with AOI221xp5_R left out of the unseen bench as well. The run of 4d4e899 had the same
-method 3 grid of 20 points a state, where the run of 84b2f34 (01:22 to 02:07 UTC) had 12: make
-sample took 4.5 minutes against 3.0 and make report 4.1 against 2.3. The spec benches took less
-than its 1457 s, since the unseen bench's count of pin analyses is about the same with two cells
-fewer written (below). Those runs' times also move with the machine: the run of 84b2f34 took 44.8
-minutes in all, and the runs of e156145, c023714 and 9a62666 took 35.7, 38.1 and 33.1 minutes with
-the 12-point grid. A NAND2xp33_R deck of method 3 with 12 analyses ran in 1.59 and 1.91 s on one
-core (2026-12-20, 19:31 UTC), 0.13 to 0.16 s an analysis, against 0.058 s an analysis in the table
-of deck kinds below.
+These are the minutes of the clean-clone run of f87527a (2026-12-22, 00:23 to 00:40 UTC). Every
+stage before signoff took about half the minutes of the run of 4d4e899 (2026-12-21, 19:43 to 20:27
+UTC, 43.2 minutes in all, spec benches 1216 s) for about the same simulations, on the same two
+cores. The cause was not measured. The spec benches took a quarter, with AOI221xp5_R left out of the
+unseen bench as well. The run of 4d4e899 had the same method 3 grid of 20 points a state, where the
+run of 84b2f34 (01:22 to 02:07 UTC) had 12: make sample took 4.5 minutes against 3.0 and make report
+4.1 against 2.3. The spec benches took less than its 1457 s, since the unseen bench's count of pin
+analyses is about the same with two cells fewer written (below). Those runs' times also move with
+the machine: the run of 84b2f34 took 44.8 minutes in all, and the runs of e156145, c023714 and
+9a62666 took 35.7, 38.1 and 33.1 minutes with the 12-point grid. A NAND2xp33_R deck of method 3 with
+12 analyses ran in 1.59 and 1.91 s on one core (2026-12-20, 19:31 UTC), 0.13 to 0.16 s an analysis,
+against 0.058 s an analysis in the table of deck kinds below.
 
 The run of 4f97245 did the same simulations in 21.3 minutes (spec benches 812 s, faults 257 s).
 The difference is the machine's: the binaries of 3aeb4c3 and b35a4c6 characterised NAND2xp33_R
