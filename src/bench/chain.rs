@@ -1323,6 +1323,20 @@ mod tests {
         assert!(side_plan(&c, &[]).is_err());
     }
 
+    /// Rows of signoff/ledger-farad.toml, by name and figure, that gate at 10 % and are no
+    /// stretch rows; returns that bound.
+    fn gating_rows(rows: &[(&str, &str)]) -> f64 {
+        let spec: toml::Value = toml::from_str(&std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/ledger-farad.toml")).unwrap()).unwrap();
+        let all = spec["spec"].as_array().unwrap();
+        for (name, figure) in rows {
+            let r = all.iter().find(|r| r["name"].as_str() == Some(name)).unwrap_or_else(|| panic!("no row {name}"));
+            assert_eq!(r["figure"].as_str(), Some(*figure));
+            assert_eq!(r["max"].as_integer(), Some(10));
+            assert!(r.get("stretch").is_none());
+        }
+        10.0
+    }
+
     #[test]
     fn side_worst_picks_in_both_orders_and_a_figure_just_past_10_pct() {
         let paths = |max_ps: f64, min_ps: f64| ChainPaths { max_ps, min_ps, sdf_ps: max_ps, spice_ps: 100.0 };
@@ -1340,17 +1354,9 @@ mod tests {
         }
 
         // the rows that gate these figures, and the figure just past their bound
-        let spec: toml::Value = toml::from_str(&std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/ledger-farad.toml")).unwrap()).unwrap();
-        let rows = spec["spec"].as_array().unwrap();
-        let row = |name: &str| rows.iter().find(|r| r["name"].as_str() == Some(name)).unwrap_or_else(|| panic!("no row {name}"));
-        for (name, figure) in [("chain_side", "chain.side_worst_pct"), ("chain_side_min", "chain.side_min_worst_pct")] {
-            let r = row(name);
-            assert_eq!(r["figure"].as_str(), Some(figure));
-            assert_eq!(r["max"].as_integer(), Some(10));
-            assert!(r.get("stretch").is_none());
-        }
+        let max = gating_rows(&[("chain_side", "chain.side_worst_pct"), ("chain_side_min", "chain.side_min_worst_pct")]);
         let (_, w) = side_worst(&[x.clone(), a.clone()].concat(), PathDelay::Max).unwrap();
-        assert!(w > row("chain_side")["max"].as_integer().unwrap() as f64);
+        assert!(w > max);
 
         // only per-chain figures count, never a worst or the main chain's
         let mut figures = vec![
@@ -1430,17 +1436,9 @@ mod tests {
             assert!(near(kinds_worst(&figures, PathDelay::Max).unwrap(), "kinds_L_rise_pct", 5.0));
             assert!(near(kinds_worst(&figures, PathDelay::Min).unwrap(), "kinds_R_fall_min_pct", 10.01));
         }
-        let spec: toml::Value = toml::from_str(&std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/ledger-farad.toml")).unwrap()).unwrap();
-        let rows = spec["spec"].as_array().unwrap();
-        let row = |name: &str| rows.iter().find(|r| r["name"].as_str() == Some(name)).unwrap_or_else(|| panic!("no row {name}"));
-        for (name, figure) in [("chain_kinds", "chain.kinds_worst_pct"), ("chain_kinds_min", "chain.kinds_min_worst_pct")] {
-            let r = row(name);
-            assert_eq!(r["figure"].as_str(), Some(figure));
-            assert_eq!(r["max"].as_integer(), Some(10));
-            assert!(r.get("stretch").is_none());
-        }
+        let max = gating_rows(&[("chain_kinds", "chain.kinds_worst_pct"), ("chain_kinds_min", "chain.kinds_min_worst_pct")]);
         let (_, w) = kinds_worst(&[r.clone(), l.clone()].concat(), PathDelay::Min).unwrap();
-        assert!(w > row("chain_kinds_min")["max"].as_integer().unwrap() as f64);
+        assert!(w > max);
 
         // the side chains' figures and the worsts are not the kinds chain's
         let figures = vec![
