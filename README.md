@@ -447,10 +447,10 @@ after `make check-methods` and fails when the report or a figure differs from th
 
 ## Results
 
-Figures of `signoff run signoff/ledger-farad.toml` on eight cores (2026-12-22, 02:39 to 02:53
-UTC), with the sources and library of the commit that wrote this section. The unseen rows are
-ratios to their tolerance, max 1, and the point of each worst unseen_cap is named by its driver
-slew and load.
+Figures of the CI run of a fresh clone of the sources of commit e21d157
+(`taskset -c 0,1 bash .ci/run` with HOME unset, 2026-12-22, 02:57 to 03:20 UTC). The signoff run of
+the same tree at 02:39 UTC on eight cores printed the same figures. The unseen rows are ratios to
+their tolerance, max 1, and the point of each worst unseen_cap is named by its driver slew and load.
 
 | flavour | cells written | worst unseen_cap | mapped cells |
 |---|---|---|---|
@@ -579,25 +579,30 @@ HOME and a cold cargo registry. The plan's estimates are beside them.
 | stage | minutes | plan |
 |---|---|---|
 | cargo build from a cold registry | 1.2 | 5 |
-| make test (cargo test; the method 1, 2 and 3, pool, interrupt, function and report delay tests run ngspice) | 1.1 | 1 |
-| make sample, cold cache (six cells with methods 1 and 2, 2 slots) | 1.9 | 8-12 |
-| make check-methods (fixtures, BUFx8 and the inverter pair from a cold cache, the sample cells from make sample's, the committed records) | 0.3 | under 1 |
-| make report (the pin runs of the twelve cells outside the sample from a cold cache) | 1.9 | none given |
-| signoff run whole (spec benches 338 s, faults 253 s, each other check under 60 s) | 9.9 | 16-20 |
-| whole `.ci/run` | 16.4 | 60 at most |
+| make test (cargo test; the method 1, 2 and 3, pool, interrupt, function and report delay tests run ngspice) | 1.2 | 1 |
+| make sample, cold cache (six cells with methods 1 and 2, 2 slots) | 2.5 | 8-12 |
+| make check-methods (fixtures, BUFx8 and the inverter pair from a cold cache, the sample cells from make sample's, the committed records) | 0.4 | under 1 |
+| make report (the pin runs of the twelve cells outside the sample from a cold cache) | 2.1 | none given |
+| signoff run whole (spec benches 656 s, faults 259 s, logic 251 s, arcs 253 s, each other check under 60 s) | 15.3 | 16-20 |
+| whole `.ci/run` | 22.8 | 60 at most |
 
-These are the minutes of the clean-clone run of f87527a (2026-12-22, 00:23 to 00:40 UTC). Every
-stage before signoff took about half the minutes of the run of 4d4e899 (2026-12-21, 19:43 to 20:27
-UTC, 43.2 minutes in all, spec benches 1216 s) for about the same simulations, on the same two
-cores. The cause was not measured. The spec benches took a quarter, with AOI221xp5_R left out of the
-unseen bench as well. The run of 4d4e899 had the same method 3 grid of 20 points a state, where the
-run of 84b2f34 (01:22 to 02:07 UTC) had 12: make sample took 4.5 minutes against 3.0 and make report
-4.1 against 2.3. The spec benches took less than its 1457 s, since the unseen bench's count of pin
-analyses is about the same with two cells fewer written (below). Those runs' times also move with
-the machine: the run of 84b2f34 took 44.8 minutes in all, and the runs of e156145, c023714 and
-9a62666 took 35.7, 38.1 and 33.1 minutes with the 12-point grid. A NAND2xp33_R deck of method 3 with
-12 analyses ran in 1.59 and 1.91 s on one core (2026-12-20, 19:31 UTC), 0.13 to 0.16 s an analysis,
-against 0.058 s an analysis in the table of deck kinds below.
+These are the minutes of the clean-clone run of the sources of e21d157 (2026-12-22, 02:57 to 03:20
+UTC). The run of f87527a (00:23 to 00:40 UTC) took 16.4 minutes in all, 9.9 of them in signoff, with
+spec benches of 338 s and every other check under 60 s. Between the two, AOI221xp5_R was written
+again, so the unseen bench and signoff's logic and arcs checks judge it, and the chain bench gained
+the side-state chains with BUFx8 and the chains through every kind. Which of these took the added
+minutes was not measured. In the run of f87527a every stage before signoff took about half the
+minutes of the run of 4d4e899 (2026-12-21, 19:43 to 20:27 UTC, 43.2 minutes in all, spec benches
+1216 s) for about the same simulations, on the same two cores. The cause was not measured. The spec
+benches took a quarter, with AOI221xp5_R left out of the unseen bench as well. The run of 4d4e899
+had the same method 3 grid of 20 points a state, where the run of 84b2f34 (01:22 to 02:07 UTC) had
+12: make sample took 4.5 minutes against 3.0 and make report 4.1 against 2.3. The spec benches took
+less than its 1457 s, since the unseen bench's count of pin analyses is about the same with two
+cells fewer written (below). Those runs' times also move with the machine: the run of 84b2f34 took
+44.8 minutes in all, and the runs of e156145, c023714 and 9a62666 took 35.7, 38.1 and 33.1 minutes
+with the 12-point grid. A NAND2xp33_R deck of method 3 with 12 analyses ran in 1.59 and 1.91 s on
+one core (2026-12-20, 19:31 UTC), 0.13 to 0.16 s an analysis, against 0.058 s an analysis in the
+table of deck kinds below.
 
 The run of 4f97245 did the same simulations in 21.3 minutes (spec benches 812 s, faults 257 s).
 The difference is the machine's: the binaries of 3aeb4c3 and b35a4c6 characterised NAND2xp33_R
