@@ -52,8 +52,13 @@ and `timing_sense` and its `when` and `sdf_cond`, such as `when : "(!A1 * !A2 * 
 The `sdf_cond` lacks the kit's outer parentheses, since OpenSTA 3.1.0 reads back no SDF `COND`
 whose parenthesised expression ends in a plain pin, as this one does, and leaves that arc
 unannotated. No timing group without a condition stands beside them. The refinement holds for the
-tables of every state. A gate held in a fast state is then timed by that state's tables, where
-`set_case_analysis` ties its side inputs, and not by those of its slowest state.
+tables of every state. A gate held in a fast state is then timed by that state's tables, and not by
+those of its slowest state, where `set_case_analysis` ties its side inputs and `set_disable_timing`
+disables every arc that the ties disable. These are the arcs of the tied pins and the arcs whose
+`when` the ties make false, whose slews OpenSTA 3.1.0 otherwise merges into the output (see
+Benches). `sta/chain.tcl` disables each timing edge for which OpenSTA's `is_disabled_constant`
+holds. With case analysis alone the side-state chains fail the 10 % (the chain bench with those
+disables taken out of `sta/chain.tcl`, 2026-12-22 03:27 UTC).
 
 ## Methods 1 and 2, and the held states
 
@@ -479,14 +484,16 @@ every sensitizing state of every pin of NAND2xp33, AOI221xp5 and XNOR2xp5 in R a
 AOI221xp5 in L, each gate between two INVx1 and again with BUFx8 after it. SL is not timed because
 INVx1_SL is left out, and its library of two cell kinds is mapped through Yosys's NAND mapping,
 whose longest path is 155.78 ps (SIGNOFF_CORNER=tt ledger-farad bench map, 2026-12-22 01:02 UTC).
-All chain figures are for each stage driving only the next. With further receivers on each stage,
-OpenSTA's path delay fell short of SPICE by more than 10 %, on min paths from a fan-out of 2 and on
-max paths at a fan-out of 4, in runs outside the project's benches on the library written before
-the grid held the tables' end loads. No bench has repeated them on this library. The cause is that
-of `review2:case2-fanout-transition` on `signoff/pending`: the written capacitance does not carry
-the charge of the 10-90 % swing, so OpenSTA's transitions come out short. The fan-out rows
-(stretch, gating nothing) stay open: OpenSTA's driver transition at a fan-out of 16 INVx1 pins is
-up to 30.1 % short of SPICE.
+All chain figures are for each stage driving only the next and for an input ramp of 20 ps. With a
+5 ps ramp, min paths fail the 10 %, through NAND2xp33 as well as through the cells with one arc per
+state (the chain bench with its ramp set to 5 ps in a local build, 2026-12-22 03:26 UTC). With
+further receivers on each stage, OpenSTA's path delay fell short of SPICE by more than 10 %, on min
+paths from a fan-out of 2 and on max paths at a fan-out of 4, in runs outside the project's benches
+on the library written before the grid held the tables' end loads. No bench has repeated them on
+this library. The cause is that of `review2:case2-fanout-transition` on `signoff/pending`: the
+written capacitance does not carry the charge of the 10-90 % swing, so OpenSTA's transitions come
+out short. The fan-out rows (stretch, gating nothing) stay open: OpenSTA's driver transition at a
+fan-out of 16 INVx1 pins is up to 30.1 % short of SPICE.
 
 ### The pin capacitance report
 
