@@ -231,6 +231,30 @@ pub fn kinds_chain<'a>(cells: &'a [CellDef], merged: &[String], fl: Flavour, sid
     Ok(Some(v))
 }
 
+/// The chain through every kind of a flavour, `kinds_<fl>`, and, where it holds more than one
+/// cell of more than one input, the same chain without each of them in turn,
+/// `kinds_<fl>_without_<kind>`. None without a cell of more than one input.
+pub fn kinds_chains<'a>(cells: &'a [CellDef], merged: &[String], fl: Flavour, side: &[SideChain<'a>]) -> Result<Vec<(String, Vec<HeldStage<'a>>)>> {
+    let mut out = Vec::new();
+    let Some(all) = kinds_chain(cells, merged, fl, side)? else { return Ok(out) };
+    out.push((format!("kinds_{}", fl.suffix()), all));
+    let mut kinds: Vec<&str> = Vec::new();
+    for c in side {
+        if !kinds.contains(&c.kind) {
+            kinds.push(c.kind);
+        }
+    }
+    if kinds.len() > 1 {
+        for k in &kinds {
+            let rest: Vec<SideChain> = side.iter().filter(|c| c.kind != *k).cloned().collect();
+            if let Some(held) = kinds_chain(cells, merged, fl, &rest)? {
+                out.push((format!("kinds_{}_without_{k}", fl.suffix()), held));
+            }
+        }
+    }
+    Ok(out)
+}
+
 /// The side-state chains of every flavour of `merged` (each with its merged cells) whose library
 /// holds [`SIDE_INVERTER`]'s cell; any other flavour is named on stderr. None at all fails.
 pub fn side_plan<'a>(cells: &'a [CellDef], merged: &[(Flavour, Vec<String>)]) -> Result<Vec<(Flavour, Vec<SideChain<'a>>)>> {
@@ -896,8 +920,7 @@ pub fn run(root: &Path, jobs: usize) -> Result<Outcome> {
             side_decks.push(deck);
         }
         let cells_of = &merged.iter().find(|(f, _)| *f == fl).expect("planned from merged").1;
-        if let Some(held) = kinds_chain(&cells, cells_of, fl, &side_chains)? {
-            let name = format!("kinds_{}", fl.suffix());
+        for (name, held) in kinds_chains(&cells, cells_of, fl, &side_chains)? {
             let (timing, deck) = time(&name, &held)?;
             kinds.push(HeldTiming { name, held, timing });
             kinds_decks.push(deck);
@@ -1424,6 +1447,33 @@ mod tests {
         let reversed = made_up_cells("side-cells-reversed.toml");
         let r = kinds_of(&reversed, &["INVx1", "XNOR2xp5"], Flavour::R).unwrap();
         assert_eq!(r, ["INVx1 A", "XNOR2xp5 B A0", "INVx1 A", "XNOR2xp5 A B0", "INVx1 A", "INVx1 A"]);
+    }
+
+    #[test]
+    fn kinds_chains_leave_out_each_cell_of_more_than_one_input_in_turn() {
+        let c = cells_toml();
+        let label = |h: &HeldStage| [vec![h.kind.to_string(), h.input.to_string()], h.side.iter().map(|(p, v)| format!("{p}{}", *v as u8)).collect()].concat().join(" ");
+        let merged = merged_of(&["NAND2xp33", "INVx1", "AOI221xp5", "XNOR2xp5", "BUFx8"], Flavour::R);
+        let side = side_chains(&c, &merged, Flavour::R).unwrap();
+        let chains = kinds_chains(&c, &merged, Flavour::R, &side).unwrap();
+        let names: Vec<&str> = chains.iter().map(|(n, _)| n.as_str()).collect();
+        assert_eq!(names, ["kinds_R", "kinds_R_without_NAND2xp33", "kinds_R_without_AOI221xp5", "kinds_R_without_XNOR2xp5"]);
+        assert_eq!(chains[0].1.len(), 11);
+        let without_aoi: Vec<String> = chains[2].1.iter().map(label).collect();
+        let want = ["INVx1 A", "NAND2xp33 A B1", "XNOR2xp5 A B0", "BUFx8 A", "INVx1 A", "NAND2xp33 B A1", "XNOR2xp5 B A0", "INVx1 A", "INVx1 A"];
+        assert_eq!(without_aoi, want);
+        for (_, held) in &chains {
+            for e in cells::EDGES {
+                node_edges(&c, &held_stages(held), 0, e).unwrap();
+            }
+        }
+
+        // one cell of more than one input: the chain alone; none: no chain
+        let merged = merged_of(&["INVx1", "XNOR2xp5", "BUFx8"], Flavour::L);
+        let side = side_chains(&c, &merged, Flavour::L).unwrap();
+        let names: Vec<String> = kinds_chains(&c, &merged, Flavour::L, &side).unwrap().into_iter().map(|(n, _)| n).collect();
+        assert_eq!(names, ["kinds_L"]);
+        assert!(kinds_chains(&c, &merged_of(&["INVx1", "BUFx8"], Flavour::L), Flavour::L, &[]).unwrap().is_empty());
     }
 
     #[test]

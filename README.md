@@ -399,9 +399,11 @@ written cell of more than one input by its first pin, BUFx8, INVx1, each of thos
 pin, INVx1 and the receiving INVx1 with 1 fF, each stage driving the next alone. In R that is INVx1,
 NAND2xp33 A, AOI221xp5 A1, XNOR2xp5 A, BUFx8, INVx1, NAND2xp33 B, AOI221xp5 C, XNOR2xp5 B and INVx1.
 Each cell stands in the first sensitizing state of its side inputs in the order of the side-state
-chains, such as B = 0 for XNOR2xp5 A and A1 = A2 = B1 = B2 = 0 for AOI221xp5 C. The rows
-`chain_kinds` and `chain_kinds_min` take the worst over both edges and every flavour, and
-`kinds_R_fall_min_pct` names one flavour, edge and path delay.
+chains, such as B = 0 for XNOR2xp5 A and A1 = A2 = B1 = B2 = 0 for AOI221xp5 C. Where the flavour
+writes more than one cell of more than one input, the same chain is timed again without each of them
+in turn, such as `kinds_R_without_XNOR2xp5`. The rows `chain_kinds` and `chain_kinds_min` take the
+worst over these chains, both edges and every flavour, and `kinds_R_fall_min_pct` names one chain,
+edge and path delay.
 
 `sta/chain.tcl` also disables, with `set_disable_timing`, each timing arc that the constants
 disable, as `report_edges` shows it: the arcs of every pin that case analysis ties, and the arcs
