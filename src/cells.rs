@@ -838,7 +838,7 @@ mod tests {
     #[test]
     fn left_out_reads_the_project_file() {
         let left = read_left_out(Path::new(concat!(env!("CARGO_MANIFEST_DIR"), "/cells.toml"))).unwrap();
-        assert_eq!(left.len(), 7);
+        assert_eq!(left.len(), 8);
     }
 
     #[test]

@@ -397,13 +397,13 @@ names one chain and edge, and `side_R_XNOR2xp5_A_B0_BUFx8_fall_pct` its copy wit
 The chain through every kind runs, in each flavour whose library holds INVx1, through INVx1, each
 written cell of more than one input by its first pin, BUFx8, INVx1, each of those cells by its last
 pin, INVx1 and the receiving INVx1 with 1 fF, each stage driving the next alone. In R that is INVx1,
-NAND2xp33 A, AOI221xp5 A1, XNOR2xp5 A, BUFx8, INVx1, NAND2xp33 B, AOI221xp5 C, XNOR2xp5 B and INVx1.
-Each cell stands in the first sensitizing state of its side inputs in the order of the side-state
-chains, such as B = 0 for XNOR2xp5 A and A1 = A2 = B1 = B2 = 0 for AOI221xp5 C. Where the flavour
-writes more than one cell of more than one input, the same chain is timed again without each of them
-in turn, such as `kinds_R_without_XNOR2xp5`. The rows `chain_kinds` and `chain_kinds_min` take the
-worst over these chains, both edges and every flavour, and `kinds_R_fall_min_pct` names one chain,
-edge and path delay.
+NAND2xp33 A, XNOR2xp5 A, BUFx8, INVx1, NAND2xp33 B, XNOR2xp5 B and INVx1. Each cell stands in the
+first sensitizing state of its side inputs in the order of the side-state chains, such as B = 0 for
+XNOR2xp5 A and A1 = A2 = B1 = B2 = 0 for AOI221xp5 C. Where the flavour writes more than one cell of
+more than one input, the same chain is timed again without each of them in turn, such as
+`kinds_R_without_XNOR2xp5`. The rows `chain_kinds` and `chain_kinds_min` take the worst over these
+chains, both edges and every flavour, and `kinds_R_fall_min_pct` names one chain, edge and path
+delay.
 
 `sta/chain.tcl` also disables, with `set_disable_timing`, each timing arc that the constants
 disable, as `report_edges` shows it: the arcs of every pin that case analysis ties, and the arcs
@@ -454,19 +454,18 @@ after `make check-methods` and fails when the report or a figure differs from th
 
 ## Results
 
-Figures of the CI run of a fresh clone of the sources of commit e21d157
-(`taskset -c 0,1 bash .ci/run` with HOME unset, 2026-12-22, 02:57 to 03:20 UTC). The signoff run of
-the same tree at 02:39 UTC on eight cores printed the same figures. The unseen rows are ratios to
+Figures of `signoff run signoff/ledger-farad.toml` on eight cores (2026-12-22, 04:24 to 04:28 UTC),
+on the sources and library of the commit that wrote this section. The unseen rows are ratios to
 their tolerance, max 1, and the point of each worst unseen_cap is named by its driver slew and load.
 
 | flavour | cells written | worst unseen_cap | mapped cells |
 |---|---|---|---|
-| R | NAND2xp33, INVx1, AOI221xp5, XNOR2xp5, BUFx8 | 0.82 (XNOR2xp5 B fall, 320 ps and 32 fF) | 40 |
+| R | NAND2xp33, INVx1, XNOR2xp5, BUFx8 | 0.82 (XNOR2xp5 B fall, 320 ps and 32 fF) | 40 |
 | L | NAND2xp33, INVx1, AOI221xp5, BUFx8 | 0.85 (INVx1 A rise, 320 ps and 0.25 fF) | 51 |
 | SL | NAND2xp33, BUFx8 | 0.97 (NAND2xp33 A rise, 320 ps and 0.25 fF) | 54, all NAND2xp33 |
 
 Over all written pins, unseen_delay is at most 0.40, unseen_range 0 and range_ends below 1e-5.
-kit_median is 20.1 % over the 23 written pins.
+kit_median is 20.7 % over the 18 written pins.
 
 The chain rows are abs(OpenSTA - SPICE) / SPICE, max 10 %. The side-state rows take the worst over
 every written cell of more than one input, pin, state and edge of the flavour, with INVx1 or BUFx8
@@ -476,26 +475,30 @@ after the cell.
 |---|---|---|---|
 | INVx1 and NAND2xp33 | R | 4.24 % | 7.18 % |
 | INVx1 and NAND2xp33 | L | 0.28 % | 6.12 % |
-| side-state | R | 5.39 % (NAND2xp33 B, A = 1, BUFx8, rise) | 8.33 % (AOI221xp5 C, A1 = B1 = 1, A2 = B2 = 0, fall) |
+| side-state | R | 5.39 % (NAND2xp33 B, A = 1, BUFx8, rise) | 8.01 % (NAND2xp33 B, A = 1, rise) |
 | side-state | L | 3.54 % (NAND2xp33 A, B = 1, fall) | 8.07 % (NAND2xp33 B, A = 1, rise) |
-| through every kind | R | 2.96 % (fall) | 7.98 % (rise) |
-| through every kind | L | 1.77 % (fall) | 9.78 % (fall) |
+| through every kind | R | 4.83 % (without XNOR2xp5, rise) | 7.73 % (fall) |
+| through every kind | L | 2.16 % (without AOI221xp5, rise) | 9.78 % (fall) |
 
 The chain figures hold for NAND2xp33 in its one sensitizing state. The side-state figures hold for
-every sensitizing state of every pin of NAND2xp33, AOI221xp5 and XNOR2xp5 in R and of NAND2xp33 and
-AOI221xp5 in L, each gate between two INVx1 and again with BUFx8 after it. SL is not timed because
-INVx1_SL is left out, and its library of two cell kinds is mapped through Yosys's NAND mapping,
-whose longest path is 155.78 ps (SIGNOFF_CORNER=tt ledger-farad bench map, 2026-12-22 01:02 UTC).
-All chain figures are for each stage driving only the next and for an input ramp of 20 ps. With a
-5 ps ramp, min paths fail the 10 %, through NAND2xp33 as well as through the cells with one arc per
-state (the chain bench with its ramp set to 5 ps in a local build, 2026-12-22 03:26 UTC). With
-further receivers on each stage, OpenSTA's path delay fell short of SPICE by more than 10 %, on min
-paths from a fan-out of 2 and on max paths at a fan-out of 4, in runs outside the project's benches
-on the library written before the grid held the tables' end loads. No bench has repeated them on
-this library. The cause is that of `review2:case2-fanout-transition` on `signoff/pending`: the
-written capacitance does not carry the charge of the 10-90 % swing, so OpenSTA's transitions come
-out short. The fan-out rows (stretch, gating nothing) stay open: OpenSTA's driver transition at a
-fan-out of 16 INVx1 pins is up to 30.1 % short of SPICE.
+every sensitizing state of every pin of NAND2xp33 and XNOR2xp5 in R and of NAND2xp33 and AOI221xp5
+in L, each gate between two INVx1 and again with BUFx8 after it. AOI221xp5_R is left out. In the R
+chain through every kind without XNOR2xp5, which then holds AOI221xp5, OpenSTA's min path for a
+falling input came out 10.70 % short of SPICE, with AOI221xp5's output transition into BUFx8
+25.50 ps against 31.27 ps (ledger-farad --jobs 7 bench chain on signoff's header and netlist,
+2026-12-22 04:21 UTC). SL is not timed because INVx1_SL is left out, and its library of two cell
+kinds is mapped through Yosys's NAND mapping, whose longest path is 155.78 ps (SIGNOFF_CORNER=tt
+ledger-farad bench map, 2026-12-22 01:02 UTC). All chain figures are for each stage driving only the
+next and for an input ramp of 20 ps. With a 5 ps ramp, min paths fail the 10 %, through NAND2xp33_R
+B alone between two INVx1 and in the L chain through every kind (the chain bench with its ramp set
+to 5 ps in a local build, 2026-12-22 03:26 UTC). With further receivers on each stage, OpenSTA's
+path delay fell short of SPICE by more than 10 %, on min paths from a fan-out of 2 and on max paths
+at a fan-out of 4, in runs outside the project's benches on the library written before the grid held
+the tables' end loads. No bench has repeated them on this library. The cause is that of
+`review2:case2-fanout-transition` on `signoff/pending`: the written capacitance does not carry the
+charge of the 10-90 % swing, so OpenSTA's transitions come out short. The fan-out rows (stretch,
+gating nothing) stay open: OpenSTA's driver transition at a fan-out of 16 INVx1 pins is up to 30.1 %
+short of SPICE.
 
 ### The pin capacitance report
 
@@ -582,8 +585,8 @@ m = 1/2 from 0 to -1 V (printed 0.97, and 0.82 in the next line) and C_jf = 232 
 
 ## Budget
 
-Minutes per CI stage, as `.ci/run` printed them in that run: a fresh clone, two cores, an empty
-HOME and a cold cargo registry. The plan's estimates are beside them.
+Minutes per CI stage, as `.ci/run` printed them in the clean-clone run named below: a fresh clone,
+two cores, an empty HOME and a cold cargo registry. The plan's estimates are beside them.
 
 | stage | minutes | plan |
 |---|---|---|

@@ -84,5 +84,5 @@ and NAND2xp33_R A, and disagreed with the records in three places.
 | chain figures at a fan-out of 1 only, and Yosys's default script on SL | the README says both | README, Benches and Results; Yosys 0.69 with the default and the classic script on SL's NAND2xp33, AOI221xp5 and BUFx8 | written |
 | timing arcs of the slowest side state alone | one timing group per sensitizing state with its when, sdf_cond and tables; side-state chains timed at fan-out 1 | `build::timings_of`, `cells::condition`; chain bench rows chain_side, chain_side_min | built |
 | a written library of two kinds not mapped | map every written library; fewer than three kinds through Yosys's NAND mapping | `map::map_flows`, `synth/map-nand.ys`, `synth/nand-cells.v`; row map_unmapped | built |
-| OpenSTA 3.1.0 merges the slews of `when`-false arcs on min paths | disable every edge the constants disable; time each state before BUFx8, and a chain through every written kind | `sta/chain.tcl`; rows chain_side_min, chain_kinds, chain_kinds_min | built; AOI221xp5_R written again |
+| OpenSTA 3.1.0 merges the slews of `when`-false arcs on min paths | disable every edge the constants disable; time each state before BUFx8, and a chain through every written kind | `sta/chain.tcl`; rows chain_side_min, chain_kinds, chain_kinds_min | built; AOI221xp5_R left out on chain_kinds_min |
 | chain figures for a 20 ps ramp only, and case analysis alone in OpenSTA 3.1.0 | the README says both | README, Timing arcs and Results; the chain bench at 5 ps and without the disables, local runs | written |

@@ -16,7 +16,7 @@ The records were made by the methods, written-value rule and Liberty writer of m
 |---|---|---|
 | NAND2xp33_ASAP7_75t_R | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_R.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_R | `0c0fd9d2be17b359` |
 | INVx1_ASAP7_75t_R | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_R.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_R | `9cc27aba17f4867d` |
-| AOI221xp5_ASAP7_75t_R | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_R.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_R | `49d44e58f1f9402a` |
+| AOI221xp5_ASAP7_75t_R (left out) | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_R.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_R | `49d44e58f1f9402a` |
 | XNOR2xp5_ASAP7_75t_R | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_R.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_R | `8be9db90550f6438` |
 | MAJIxp5_ASAP7_75t_R (left out) | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_R.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_R | `a9dddace428b3dc2` |
 | BUFx8_ASAP7_75t_R | characterised by ledger-farad (ngspice-45), kit netlist asap7sc7p5t_28_R.sp, model 7nm_TT.pm, driver INVx1_ASAP7_75t_R | `f8b6de0fa9e12eaa` |
@@ -47,16 +47,16 @@ Values in fF. Method 2's switching and held values are the least and greatest ov
 | NAND2xp33_ASAP7_75t_R | B | fall | A=1 | 0.3546 | 0.2566 | 0.3544 to 0.3548 | 0.2565 to 0.2567 | 0.0979 | +27.6 | 0.2570 | 0.1727 to 0.2757 | 0.2383 to 0.2757 | 0.3467 |
 | INVx1_ASAP7_75t_R | A | rise | - | 0.6154 | 0.4498 | 0.6149 to 0.6155 | 0.4497 to 0.4500 | 0.1653 | +26.9 | 0.4416 | 0.4191 to 0.4641 | 0.4191 to 0.4641 | 0.6199 |
 | INVx1_ASAP7_75t_R | A | fall | - | 0.6154 | 0.4481 | 0.6149 to 0.6155 | 0.4479 to 0.4482 | 0.1671 | +27.2 | 0.4443 | 0.4239 to 0.4646 | 0.4239 to 0.4646 | 0.6196 |
-| AOI221xp5_ASAP7_75t_R | A1 | rise | A2=1,B1=0,B2=0,C=0 | 0.4633 | 0.3692 | 0.4545 to 0.4562 | 0.3691 to 0.3692 | 0.0871 | +19.1 | 0.3845 | 0.3709 to 0.3926 | 0.3794 to 0.3896 | 0.4626 |
-| AOI221xp5_ASAP7_75t_R | A1 | fall | A2=1,B1=0,B2=0,C=0 | 0.4633 | 0.3614 | 0.4631 to 0.4632 | 0.3613 to 0.3615 | 0.1017 | +22.0 | 0.3513 | 0.2724 to 0.3676 | 0.3351 to 0.3676 | 0.4706 |
-| AOI221xp5_ASAP7_75t_R | A2 | rise | A1=1,B1=0,B2=0,C=0 | 0.4355 | 0.3708 | 0.4270 to 0.4286 | 0.3707 to 0.3708 | 0.0579 | +13.5 | 0.3902 | 0.3785 to 0.4013 | 0.3791 to 0.4013 | 0.4330 |
-| AOI221xp5_ASAP7_75t_R | A2 | fall | A1=1,B1=0,B2=0,C=0 | 0.4355 | 0.3629 | 0.4302 to 0.4311 | 0.3628 to 0.3630 | 0.0681 | +15.8 | 0.3579 | 0.3448 to 0.3693 | 0.3465 to 0.3693 | 0.4349 |
-| AOI221xp5_ASAP7_75t_R | B1 | rise | A1=0,A2=0,B2=1,C=0 | 0.5090 | 0.3684 | 0.5086 to 0.5089 | 0.3683 to 0.3685 | 0.1404 | +27.6 | 0.3611 | 0.2355 to 0.3879 | 0.3342 to 0.3879 | 0.5157 |
-| AOI221xp5_ASAP7_75t_R | B1 | fall | A1=0,A2=0,B2=1,C=0 | 0.5090 | 0.3606 | 0.5085 to 0.5088 | 0.3605 to 0.3608 | 0.1482 | +29.1 | 0.3334 | 0.2442 to 0.3534 | 0.3135 to 0.3534 | 0.5151 |
-| AOI221xp5_ASAP7_75t_R | B2 | rise | A1=0,A2=1,B1=1,C=0 | 0.4773 | 0.3691 | 0.4772 to 0.4774 | 0.3690 to 0.3692 | 0.1082 | +22.7 | 0.3745 | 0.2518 to 0.3992 | 0.3499 to 0.3992 | 0.4859 |
-| AOI221xp5_ASAP7_75t_R | B2 | fall | A1=0,A2=1,B1=1,C=0 | 0.4773 | 0.3613 | 0.4718 to 0.4727 | 0.3612 to 0.3614 | 0.1115 | +23.6 | 0.3455 | 0.3224 to 0.3634 | 0.3365 to 0.3545 | 0.4799 |
-| AOI221xp5_ASAP7_75t_R | C | rise | A1=1,A2=0,B1=0,B2=0 | 0.4716 | 0.3786 | 0.4659 to 0.4678 | 0.3785 to 0.3787 | 0.0893 | +19.1 | 0.3921 | 0.2656 to 0.4010 | 0.3833 to 0.4008 | 0.4741 |
-| AOI221xp5_ASAP7_75t_R | C | fall | A1=0,A2=0,B1=0,B2=0 | 0.4745 | 0.3708 | 0.4743 to 0.4745 | 0.3707 to 0.3709 | 0.1036 | +21.8 | 0.3603 | 0.3297 to 0.3734 | 0.3472 to 0.3734 | 0.4805 |
+| AOI221xp5_ASAP7_75t_R (left out) | A1 | rise | A2=1,B1=0,B2=0,C=0 | 0.4633 | 0.3692 | 0.4545 to 0.4562 | 0.3691 to 0.3692 | 0.0871 | +19.1 | 0.3845 | 0.3709 to 0.3926 | 0.3794 to 0.3896 | 0.4626 |
+| AOI221xp5_ASAP7_75t_R (left out) | A1 | fall | A2=1,B1=0,B2=0,C=0 | 0.4633 | 0.3614 | 0.4631 to 0.4632 | 0.3613 to 0.3615 | 0.1017 | +22.0 | 0.3513 | 0.2724 to 0.3676 | 0.3351 to 0.3676 | 0.4706 |
+| AOI221xp5_ASAP7_75t_R (left out) | A2 | rise | A1=1,B1=0,B2=0,C=0 | 0.4355 | 0.3708 | 0.4270 to 0.4286 | 0.3707 to 0.3708 | 0.0579 | +13.5 | 0.3902 | 0.3785 to 0.4013 | 0.3791 to 0.4013 | 0.4330 |
+| AOI221xp5_ASAP7_75t_R (left out) | A2 | fall | A1=1,B1=0,B2=0,C=0 | 0.4355 | 0.3629 | 0.4302 to 0.4311 | 0.3628 to 0.3630 | 0.0681 | +15.8 | 0.3579 | 0.3448 to 0.3693 | 0.3465 to 0.3693 | 0.4349 |
+| AOI221xp5_ASAP7_75t_R (left out) | B1 | rise | A1=0,A2=0,B2=1,C=0 | 0.5090 | 0.3684 | 0.5086 to 0.5089 | 0.3683 to 0.3685 | 0.1404 | +27.6 | 0.3611 | 0.2355 to 0.3879 | 0.3342 to 0.3879 | 0.5157 |
+| AOI221xp5_ASAP7_75t_R (left out) | B1 | fall | A1=0,A2=0,B2=1,C=0 | 0.5090 | 0.3606 | 0.5085 to 0.5088 | 0.3605 to 0.3608 | 0.1482 | +29.1 | 0.3334 | 0.2442 to 0.3534 | 0.3135 to 0.3534 | 0.5151 |
+| AOI221xp5_ASAP7_75t_R (left out) | B2 | rise | A1=0,A2=1,B1=1,C=0 | 0.4773 | 0.3691 | 0.4772 to 0.4774 | 0.3690 to 0.3692 | 0.1082 | +22.7 | 0.3745 | 0.2518 to 0.3992 | 0.3499 to 0.3992 | 0.4859 |
+| AOI221xp5_ASAP7_75t_R (left out) | B2 | fall | A1=0,A2=1,B1=1,C=0 | 0.4773 | 0.3613 | 0.4718 to 0.4727 | 0.3612 to 0.3614 | 0.1115 | +23.6 | 0.3455 | 0.3224 to 0.3634 | 0.3365 to 0.3545 | 0.4799 |
+| AOI221xp5_ASAP7_75t_R (left out) | C | rise | A1=1,A2=0,B1=0,B2=0 | 0.4716 | 0.3786 | 0.4659 to 0.4678 | 0.3785 to 0.3787 | 0.0893 | +19.1 | 0.3921 | 0.2656 to 0.4010 | 0.3833 to 0.4008 | 0.4741 |
+| AOI221xp5_ASAP7_75t_R (left out) | C | fall | A1=0,A2=0,B1=0,B2=0 | 0.4745 | 0.3708 | 0.4743 to 0.4745 | 0.3707 to 0.3709 | 0.1036 | +21.8 | 0.3603 | 0.3297 to 0.3734 | 0.3472 to 0.3734 | 0.4805 |
 | XNOR2xp5_ASAP7_75t_R | A | rise | B=1 | 0.9618 | 0.8257 | 0.9536 to 0.9562 | 0.8254 to 0.8260 | 0.1308 | +13.7 | 0.8037 | 0.7710 to 0.8316 | 0.7757 to 0.8316 | 0.9695 |
 | XNOR2xp5_ASAP7_75t_R | A | fall | B=1 | 0.9618 | 0.8303 | 0.9491 to 0.9512 | 0.8301 to 0.8307 | 0.1203 | +12.7 | 0.8402 | 0.8111 to 0.8660 | 0.8143 to 0.8660 | 0.9665 |
 | XNOR2xp5_ASAP7_75t_R | B | rise | A=0 | 0.8205 | 0.7738 | 0.8251 to 0.8276 | 0.7737 to 0.7741 | 0.0515 | +6.2 | 0.7240 | 0.6054 to 0.7605 | 0.6876 to 0.7605 | 0.8791 |
@@ -78,16 +78,16 @@ Values in fF. Method 2's switching and held values are the least and greatest ov
 | NAND2xp33_ASAP7_75t_R | B | fall | +2.3 | +2.2 | -25.9 | +38.0 | +37.9 |
 | INVx1_ASAP7_75t_R | A | rise | -0.7 | -0.8 | -28.8 | +39.3 | +39.3 |
 | INVx1_ASAP7_75t_R | A | fall | -0.7 | -0.8 | -28.3 | +38.5 | +38.4 |
-| AOI221xp5_ASAP7_75t_R | A1 | rise | +0.1 | -1.4 | -16.9 | +20.5 | +18.6 |
-| AOI221xp5_ASAP7_75t_R | A1 | fall | -1.6 | -1.6 | -25.3 | +31.9 | +31.8 |
-| AOI221xp5_ASAP7_75t_R | A2 | rise | +0.6 | -1.0 | -9.9 | +11.6 | +9.8 |
-| AOI221xp5_ASAP7_75t_R | A2 | fall | +0.1 | -0.9 | -17.7 | +21.7 | +20.4 |
-| AOI221xp5_ASAP7_75t_R | B1 | rise | -1.3 | -1.4 | -30.0 | +41.0 | +40.9 |
-| AOI221xp5_ASAP7_75t_R | B1 | fall | -1.2 | -1.2 | -35.3 | +52.6 | +52.6 |
-| AOI221xp5_ASAP7_75t_R | B2 | rise | -1.8 | -1.8 | -22.9 | +27.4 | +27.4 |
-| AOI221xp5_ASAP7_75t_R | B2 | fall | -0.5 | -1.5 | -28.0 | +38.1 | +36.8 |
-| AOI221xp5_ASAP7_75t_R | C | rise | -0.5 | -1.3 | -17.3 | +20.3 | +19.3 |
-| AOI221xp5_ASAP7_75t_R | C | fall | -1.2 | -1.3 | -25.0 | +31.7 | +31.6 |
+| AOI221xp5_ASAP7_75t_R (left out) | A1 | rise | +0.1 | -1.4 | -16.9 | +20.5 | +18.6 |
+| AOI221xp5_ASAP7_75t_R (left out) | A1 | fall | -1.6 | -1.6 | -25.3 | +31.9 | +31.8 |
+| AOI221xp5_ASAP7_75t_R (left out) | A2 | rise | +0.6 | -1.0 | -9.9 | +11.6 | +9.8 |
+| AOI221xp5_ASAP7_75t_R (left out) | A2 | fall | +0.1 | -0.9 | -17.7 | +21.7 | +20.4 |
+| AOI221xp5_ASAP7_75t_R (left out) | B1 | rise | -1.3 | -1.4 | -30.0 | +41.0 | +40.9 |
+| AOI221xp5_ASAP7_75t_R (left out) | B1 | fall | -1.2 | -1.2 | -35.3 | +52.6 | +52.6 |
+| AOI221xp5_ASAP7_75t_R (left out) | B2 | rise | -1.8 | -1.8 | -22.9 | +27.4 | +27.4 |
+| AOI221xp5_ASAP7_75t_R (left out) | B2 | fall | -0.5 | -1.5 | -28.0 | +38.1 | +36.8 |
+| AOI221xp5_ASAP7_75t_R (left out) | C | rise | -0.5 | -1.3 | -17.3 | +20.3 | +19.3 |
+| AOI221xp5_ASAP7_75t_R (left out) | C | fall | -1.2 | -1.3 | -25.0 | +31.7 | +31.6 |
 | XNOR2xp5_ASAP7_75t_R | A | rise | -0.8 | -1.4 | -17.1 | +19.7 | +19.0 |
 | XNOR2xp5_ASAP7_75t_R | A | fall | -0.5 | -1.7 | -13.1 | +14.5 | +13.1 |
 | XNOR2xp5_ASAP7_75t_R | B | rise | -6.7 | -6.1 | -17.6 | +13.3 | +14.0 |
@@ -270,26 +270,26 @@ The curves' answers lie within 0.003 ps of their confirming runs over all 672 ca
 | INVx1_ASAP7_75t_R | A | rise | 80 | - | 18.53 | 20.49 (+10.6) | 20.49 (+10.6) | 20.55 (+10.9) | 18.37 (-0.9) |
 | INVx1_ASAP7_75t_R | A | fall | 20 | - | 8.88 | 9.74 (+9.8) | 9.74 (+9.8) | 9.76 (+10.0) | 8.84 (-0.4) |
 | INVx1_ASAP7_75t_R | A | fall | 80 | - | 16.53 | 18.29 (+10.6) | 18.29 (+10.6) | 18.34 (+10.9) | 16.40 (-0.8) |
-| AOI221xp5_ASAP7_75t_R | A1 | rise | 20 | A2=1,B1=0,B2=0,C=0 | 9.39 | 9.87 (+5.1) | 9.82 (+4.5) | 9.87 (+5.1) | 9.39 (-0.1) |
-| AOI221xp5_ASAP7_75t_R | A1 | rise | 80 | A2=1,B1=0,B2=0,C=0 | 17.65 | 18.65 (+5.7) | 18.56 (+5.1) | 18.64 (+5.6) | 17.61 (-0.2) |
-| AOI221xp5_ASAP7_75t_R | A1 | fall | 20 | A2=1,B1=1,B2=0,C=0 | 8.27 | 8.93 (+8.1) | 8.94 (+8.2) | 8.98 (+8.7) | 8.30 (+0.4) |
-| AOI221xp5_ASAP7_75t_R | A1 | fall | 80 | A2=1,B1=1,B2=0,C=0 | 15.28 | 16.60 (+8.6) | 16.62 (+8.7) | 16.71 (+9.3) | 15.27 (-0.1) |
-| AOI221xp5_ASAP7_75t_R | A2 | rise | 20 | A1=1,B1=0,B2=0,C=0 | 9.38 | 9.71 (+3.5) | 9.65 (+2.9) | 9.69 (+3.3) | 9.42 (+0.5) |
-| AOI221xp5_ASAP7_75t_R | A2 | rise | 80 | A1=1,B1=0,B2=0,C=0 | 17.67 | 18.29 (+3.5) | 18.20 (+3.0) | 18.25 (+3.3) | 17.68 (+0.1) |
-| AOI221xp5_ASAP7_75t_R | A2 | fall | 20 | A1=1,B1=0,B2=0,C=0 | 8.29 | 8.79 (+6.0) | 8.76 (+5.6) | 8.79 (+6.0) | 8.34 (+0.5) |
-| AOI221xp5_ASAP7_75t_R | A2 | fall | 80 | A1=1,B1=0,B2=0,C=0 | 15.33 | 16.30 (+6.3) | 16.25 (+6.0) | 16.29 (+6.3) | 15.35 (+0.2) |
-| AOI221xp5_ASAP7_75t_R | B1 | rise | 20 | A1=0,A2=0,B2=1,C=0 | 9.31 | 10.14 (+8.9) | 10.14 (+8.9) | 10.18 (+9.3) | 9.24 (-0.8) |
-| AOI221xp5_ASAP7_75t_R | B1 | rise | 80 | A1=0,A2=0,B2=1,C=0 | 17.51 | 19.22 (+9.8) | 19.22 (+9.8) | 19.31 (+10.2) | 17.29 (-1.3) |
-| AOI221xp5_ASAP7_75t_R | B1 | fall | 20 | A1=0,A2=0,B2=1,C=0 | 8.24 | 9.19 (+11.6) | 9.19 (+11.6) | 9.23 (+12.0) | 8.19 (-0.6) |
-| AOI221xp5_ASAP7_75t_R | B1 | fall | 80 | A1=0,A2=0,B2=1,C=0 | 15.20 | 17.14 (+12.8) | 17.14 (+12.8) | 17.21 (+13.2) | 15.04 (-1.1) |
-| AOI221xp5_ASAP7_75t_R | B2 | rise | 20 | A1=0,A2=0,B1=1,C=0 | 9.32 | 9.96 (+6.8) | 9.96 (+6.8) | 10.01 (+7.4) | 9.33 (+0.1) |
-| AOI221xp5_ASAP7_75t_R | B2 | rise | 80 | A1=0,A2=0,B1=1,C=0 | 17.56 | 18.83 (+7.2) | 18.83 (+7.2) | 18.93 (+7.8) | 17.47 (-0.5) |
-| AOI221xp5_ASAP7_75t_R | B2 | fall | 20 | A1=0,A2=0,B1=1,C=0 | 8.28 | 9.02 (+8.9) | 8.99 (+8.6) | 9.03 (+9.1) | 8.26 (-0.2) |
-| AOI221xp5_ASAP7_75t_R | B2 | fall | 80 | A1=0,A2=0,B1=1,C=0 | 15.27 | 16.79 (+9.9) | 16.73 (+9.6) | 16.81 (+10.1) | 15.20 (-0.5) |
-| AOI221xp5_ASAP7_75t_R | C | rise | 20 | A1=0,A2=0,B1=0,B2=0 | 9.45 | 9.94 (+5.2) | 9.89 (+4.6) | 9.94 (+5.1) | 9.44 (-0.2) |
-| AOI221xp5_ASAP7_75t_R | C | rise | 80 | A1=0,A2=0,B1=0,B2=0 | 17.78 | 18.79 (+5.7) | 18.71 (+5.2) | 18.78 (+5.6) | 17.71 (-0.4) |
-| AOI221xp5_ASAP7_75t_R | C | fall | 20 | A1=0,A2=0,B1=1,B2=0 | 8.32 | 9.00 (+8.2) | 9.00 (+8.2) | 9.04 (+8.7) | 8.35 (+0.4) |
-| AOI221xp5_ASAP7_75t_R | C | fall | 80 | A1=0,A2=0,B1=0,B2=0 | 15.38 | 16.75 (+8.9) | 16.75 (+8.9) | 16.82 (+9.4) | 15.38 (0.0) |
+| AOI221xp5_ASAP7_75t_R (left out) | A1 | rise | 20 | A2=1,B1=0,B2=0,C=0 | 9.39 | 9.87 (+5.1) | 9.82 (+4.5) | 9.87 (+5.1) | 9.39 (-0.1) |
+| AOI221xp5_ASAP7_75t_R (left out) | A1 | rise | 80 | A2=1,B1=0,B2=0,C=0 | 17.65 | 18.65 (+5.7) | 18.56 (+5.1) | 18.64 (+5.6) | 17.61 (-0.2) |
+| AOI221xp5_ASAP7_75t_R (left out) | A1 | fall | 20 | A2=1,B1=1,B2=0,C=0 | 8.27 | 8.93 (+8.1) | 8.94 (+8.2) | 8.98 (+8.7) | 8.30 (+0.4) |
+| AOI221xp5_ASAP7_75t_R (left out) | A1 | fall | 80 | A2=1,B1=1,B2=0,C=0 | 15.28 | 16.60 (+8.6) | 16.62 (+8.7) | 16.71 (+9.3) | 15.27 (-0.1) |
+| AOI221xp5_ASAP7_75t_R (left out) | A2 | rise | 20 | A1=1,B1=0,B2=0,C=0 | 9.38 | 9.71 (+3.5) | 9.65 (+2.9) | 9.69 (+3.3) | 9.42 (+0.5) |
+| AOI221xp5_ASAP7_75t_R (left out) | A2 | rise | 80 | A1=1,B1=0,B2=0,C=0 | 17.67 | 18.29 (+3.5) | 18.20 (+3.0) | 18.25 (+3.3) | 17.68 (+0.1) |
+| AOI221xp5_ASAP7_75t_R (left out) | A2 | fall | 20 | A1=1,B1=0,B2=0,C=0 | 8.29 | 8.79 (+6.0) | 8.76 (+5.6) | 8.79 (+6.0) | 8.34 (+0.5) |
+| AOI221xp5_ASAP7_75t_R (left out) | A2 | fall | 80 | A1=1,B1=0,B2=0,C=0 | 15.33 | 16.30 (+6.3) | 16.25 (+6.0) | 16.29 (+6.3) | 15.35 (+0.2) |
+| AOI221xp5_ASAP7_75t_R (left out) | B1 | rise | 20 | A1=0,A2=0,B2=1,C=0 | 9.31 | 10.14 (+8.9) | 10.14 (+8.9) | 10.18 (+9.3) | 9.24 (-0.8) |
+| AOI221xp5_ASAP7_75t_R (left out) | B1 | rise | 80 | A1=0,A2=0,B2=1,C=0 | 17.51 | 19.22 (+9.8) | 19.22 (+9.8) | 19.31 (+10.2) | 17.29 (-1.3) |
+| AOI221xp5_ASAP7_75t_R (left out) | B1 | fall | 20 | A1=0,A2=0,B2=1,C=0 | 8.24 | 9.19 (+11.6) | 9.19 (+11.6) | 9.23 (+12.0) | 8.19 (-0.6) |
+| AOI221xp5_ASAP7_75t_R (left out) | B1 | fall | 80 | A1=0,A2=0,B2=1,C=0 | 15.20 | 17.14 (+12.8) | 17.14 (+12.8) | 17.21 (+13.2) | 15.04 (-1.1) |
+| AOI221xp5_ASAP7_75t_R (left out) | B2 | rise | 20 | A1=0,A2=0,B1=1,C=0 | 9.32 | 9.96 (+6.8) | 9.96 (+6.8) | 10.01 (+7.4) | 9.33 (+0.1) |
+| AOI221xp5_ASAP7_75t_R (left out) | B2 | rise | 80 | A1=0,A2=0,B1=1,C=0 | 17.56 | 18.83 (+7.2) | 18.83 (+7.2) | 18.93 (+7.8) | 17.47 (-0.5) |
+| AOI221xp5_ASAP7_75t_R (left out) | B2 | fall | 20 | A1=0,A2=0,B1=1,C=0 | 8.28 | 9.02 (+8.9) | 8.99 (+8.6) | 9.03 (+9.1) | 8.26 (-0.2) |
+| AOI221xp5_ASAP7_75t_R (left out) | B2 | fall | 80 | A1=0,A2=0,B1=1,C=0 | 15.27 | 16.79 (+9.9) | 16.73 (+9.6) | 16.81 (+10.1) | 15.20 (-0.5) |
+| AOI221xp5_ASAP7_75t_R (left out) | C | rise | 20 | A1=0,A2=0,B1=0,B2=0 | 9.45 | 9.94 (+5.2) | 9.89 (+4.6) | 9.94 (+5.1) | 9.44 (-0.2) |
+| AOI221xp5_ASAP7_75t_R (left out) | C | rise | 80 | A1=0,A2=0,B1=0,B2=0 | 17.78 | 18.79 (+5.7) | 18.71 (+5.2) | 18.78 (+5.6) | 17.71 (-0.4) |
+| AOI221xp5_ASAP7_75t_R (left out) | C | fall | 20 | A1=0,A2=0,B1=1,B2=0 | 8.32 | 9.00 (+8.2) | 9.00 (+8.2) | 9.04 (+8.7) | 8.35 (+0.4) |
+| AOI221xp5_ASAP7_75t_R (left out) | C | fall | 80 | A1=0,A2=0,B1=0,B2=0 | 15.38 | 16.75 (+8.9) | 16.75 (+8.9) | 16.82 (+9.4) | 15.38 (0.0) |
 | XNOR2xp5_ASAP7_75t_R | A | rise | 20 | B=1 | 11.59 | 12.44 (+7.3) | 12.40 (+7.0) | 12.47 (+7.6) | 11.69 (+0.9) |
 | XNOR2xp5_ASAP7_75t_R | A | rise | 80 | B=1 | 22.51 | 24.13 (+7.2) | 24.07 (+6.9) | 24.20 (+7.5) | 22.55 (+0.2) |
 | XNOR2xp5_ASAP7_75t_R | A | fall | 20 | B=0 | 10.72 | 11.10 (+3.5) | 11.01 (+2.6) | 11.34 (+5.7) | 10.80 (+0.7) |
@@ -482,16 +482,16 @@ The Miller part's share of method 2's switching value, %, at each slew in the st
 | R | NAND2xp33_ASAP7_75t_R | B | fall | A=1 | +27.6 | +27.6 | +27.7 | +27.6 | +27.6 (A=1, 5 ps) |
 | R | INVx1_ASAP7_75t_R | A | rise | - | +26.9 | +26.9 | +26.9 | +26.9 | +26.9 (-, 5 ps) |
 | R | INVx1_ASAP7_75t_R | A | fall | - | +27.1 | +27.2 | +27.2 | +27.2 | +27.1 (-, 5 ps) |
-| R | AOI221xp5_ASAP7_75t_R | A1 | rise | A2=1,B1=0,B2=0,C=0 | +18.8 | +18.8 | +19.1 | +19.1 | +18.7 (A2=1,B1=0,B2=1,C=0, 20 ps) |
-| R | AOI221xp5_ASAP7_75t_R | A1 | fall | A2=1,B1=0,B2=0,C=0 | +22.0 | +22.0 | +22.0 | +22.0 | +21.9 (A2=1,B1=1,B2=0,C=0, 5 ps) |
-| R | AOI221xp5_ASAP7_75t_R | A2 | rise | A1=1,B1=0,B2=0,C=0 | +13.2 | +13.2 | +13.5 | +13.5 | +13.1 (A1=1,B1=0,B2=1,C=0, 5 ps) |
-| R | AOI221xp5_ASAP7_75t_R | A2 | fall | A1=1,B1=0,B2=0,C=0 | +15.6 | +15.6 | +15.8 | +15.8 | +15.6 (A1=1,B1=1,B2=0,C=0, 20 ps) |
-| R | AOI221xp5_ASAP7_75t_R | B1 | rise | A1=0,A2=0,B2=1,C=0 | +27.6 | +27.6 | +27.6 | +27.6 | +27.6 (A1=0,A2=1,B2=1,C=0, 5 ps) |
-| R | AOI221xp5_ASAP7_75t_R | B1 | fall | A1=0,A2=0,B2=1,C=0 | +29.1 | +29.1 | +29.1 | +29.1 | +29.0 (A1=0,A2=1,B2=1,C=0, 5 ps) |
-| R | AOI221xp5_ASAP7_75t_R | B2 | rise | A1=0,A2=1,B1=1,C=0 | +22.7 | +22.7 | +22.7 | +22.7 | +22.7 (A1=0,A2=0,B1=1,C=0, 5 ps) |
-| R | AOI221xp5_ASAP7_75t_R | B2 | fall | A1=0,A2=1,B1=1,C=0 | +23.5 | +23.4 | +23.5 | +23.6 | +23.4 (A1=1,A2=0,B1=1,C=0, 20 ps) |
-| R | AOI221xp5_ASAP7_75t_R | C | rise | A1=1,A2=0,B1=0,B2=0 | +18.8 | +18.8 | +19.1 | +19.1 | +18.6 (A1=0,A2=1,B1=0,B2=1, 5 ps) |
-| R | AOI221xp5_ASAP7_75t_R | C | fall | A1=0,A2=0,B1=0,B2=0 | +21.8 | +21.8 | +21.8 | +21.8 | +21.7 (A1=0,A2=1,B1=1,B2=0, 5 ps) |
+| R | AOI221xp5_ASAP7_75t_R (left out) | A1 | rise | A2=1,B1=0,B2=0,C=0 | +18.8 | +18.8 | +19.1 | +19.1 | +18.7 (A2=1,B1=0,B2=1,C=0, 20 ps) |
+| R | AOI221xp5_ASAP7_75t_R (left out) | A1 | fall | A2=1,B1=0,B2=0,C=0 | +22.0 | +22.0 | +22.0 | +22.0 | +21.9 (A2=1,B1=1,B2=0,C=0, 5 ps) |
+| R | AOI221xp5_ASAP7_75t_R (left out) | A2 | rise | A1=1,B1=0,B2=0,C=0 | +13.2 | +13.2 | +13.5 | +13.5 | +13.1 (A1=1,B1=0,B2=1,C=0, 5 ps) |
+| R | AOI221xp5_ASAP7_75t_R (left out) | A2 | fall | A1=1,B1=0,B2=0,C=0 | +15.6 | +15.6 | +15.8 | +15.8 | +15.6 (A1=1,B1=1,B2=0,C=0, 20 ps) |
+| R | AOI221xp5_ASAP7_75t_R (left out) | B1 | rise | A1=0,A2=0,B2=1,C=0 | +27.6 | +27.6 | +27.6 | +27.6 | +27.6 (A1=0,A2=1,B2=1,C=0, 5 ps) |
+| R | AOI221xp5_ASAP7_75t_R (left out) | B1 | fall | A1=0,A2=0,B2=1,C=0 | +29.1 | +29.1 | +29.1 | +29.1 | +29.0 (A1=0,A2=1,B2=1,C=0, 5 ps) |
+| R | AOI221xp5_ASAP7_75t_R (left out) | B2 | rise | A1=0,A2=1,B1=1,C=0 | +22.7 | +22.7 | +22.7 | +22.7 | +22.7 (A1=0,A2=0,B1=1,C=0, 5 ps) |
+| R | AOI221xp5_ASAP7_75t_R (left out) | B2 | fall | A1=0,A2=1,B1=1,C=0 | +23.5 | +23.4 | +23.5 | +23.6 | +23.4 (A1=1,A2=0,B1=1,C=0, 20 ps) |
+| R | AOI221xp5_ASAP7_75t_R (left out) | C | rise | A1=1,A2=0,B1=0,B2=0 | +18.8 | +18.8 | +19.1 | +19.1 | +18.6 (A1=0,A2=1,B1=0,B2=1, 5 ps) |
+| R | AOI221xp5_ASAP7_75t_R (left out) | C | fall | A1=0,A2=0,B1=0,B2=0 | +21.8 | +21.8 | +21.8 | +21.8 | +21.7 (A1=0,A2=1,B1=1,B2=0, 5 ps) |
 | R | XNOR2xp5_ASAP7_75t_R | A | rise | B=1 | +13.4 | +13.5 | +13.6 | +13.7 | +8.7 (B=0, 5 ps) |
 | R | XNOR2xp5_ASAP7_75t_R | A | fall | B=1 | +12.5 | +12.5 | +12.7 | +12.7 | +7.2 (B=0, 5 ps) |
 | R | XNOR2xp5_ASAP7_75t_R | B | rise | A=0 | +6.4 | +6.4 | +6.5 | +6.2 | +6.2 (A=0, 320 ps) |
@@ -573,6 +573,7 @@ From cells.toml; each stands on signoff/pending by name.
 
 | cell | row | measured | run |
 |---|---|---|---|
+| AOI221xp5_ASAP7_75t_R | chain_kinds_min | 10.70 %: INVx1, NAND2xp33 A, AOI221xp5 A1, BUFx8, INVx1, NAND2xp33 B, AOI221xp5 C, INVx1, falling input, OpenSTA min path 90.76 ps against SPICE 101.64 ps | ledger-farad --jobs 7 bench chain on signoff's header and netlist, 2026-12-22 04:21 UTC |
 | AOI221xp5_ASAP7_75t_SL | worst grid ratio | 1.33: B2 rise at 320 ps / 0.25 fF, written 0.4538 fF, E 0.5202 fF | ledger-farad --jobs 8 lib --cells AOI221xp5,XNOR2xp5,MAJIxp5, one process per flavour, 2026-12-21 23:49 to 23:59 UTC |
 | INVx1_ASAP7_75t_SL | worst grid ratio | 1.64: A rise at 5 ps / 0.25 fF, written 0.5554 fF, E 0.4736 fF | ledger-farad --jobs 8 lib, one process per flavour, 2026-12-21 18:52 to 19:24 UTC |
 | XNOR2xp5_ASAP7_75t_L | worst grid ratio | 1.29: B fall at 320 ps / 32 fF, written 0.8251 fF, E 0.8898 fF | ledger-farad --jobs 8 lib --cells AOI221xp5,XNOR2xp5,MAJIxp5, one process per flavour, 2026-12-21 23:49 to 23:59 UTC |
@@ -600,11 +601,11 @@ The specification bounds the median over written pins of the error against the s
 | NAND2xp33_ASAP7_75t_R | B | fall | 0.2570 | 0.3467 | -25.9 |
 | INVx1_ASAP7_75t_R | A | rise | 0.4416 | 0.6199 | -28.8 |
 | INVx1_ASAP7_75t_R | A | fall | 0.4443 | 0.6196 | -28.3 |
-| AOI221xp5_ASAP7_75t_R | A1 | fall | 0.3513 | 0.4706 | -25.3 |
-| AOI221xp5_ASAP7_75t_R | B1 | rise | 0.3611 | 0.5157 | -30.0 |
-| AOI221xp5_ASAP7_75t_R | B1 | fall | 0.3334 | 0.5151 | -35.3 |
-| AOI221xp5_ASAP7_75t_R | B2 | fall | 0.3455 | 0.4799 | -28.0 |
-| AOI221xp5_ASAP7_75t_R | C | fall | 0.3603 | 0.4805 | -25.0 |
+| AOI221xp5_ASAP7_75t_R (left out) | A1 | fall | 0.3513 | 0.4706 | -25.3 |
+| AOI221xp5_ASAP7_75t_R (left out) | B1 | rise | 0.3611 | 0.5157 | -30.0 |
+| AOI221xp5_ASAP7_75t_R (left out) | B1 | fall | 0.3334 | 0.5151 | -35.3 |
+| AOI221xp5_ASAP7_75t_R (left out) | B2 | fall | 0.3455 | 0.4799 | -28.0 |
+| AOI221xp5_ASAP7_75t_R (left out) | C | fall | 0.3603 | 0.4805 | -25.0 |
 | MAJIxp5_ASAP7_75t_R (left out) | A | rise | 0.4010 | 0.5945 | -32.5 |
 | MAJIxp5_ASAP7_75t_R (left out) | A | fall | 0.3991 | 0.5949 | -32.9 |
 | MAJIxp5_ASAP7_75t_R (left out) | B | rise | 0.8165 | 1.1137 | -26.7 |
