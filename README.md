@@ -600,21 +600,21 @@ two cores, an empty HOME and a cold cargo registry. The plan's estimates are bes
 
 These are the minutes of the clean-clone run of the sources of e21d157 (2026-12-22, 02:57 to 03:20
 UTC). The run of f87527a (00:23 to 00:40 UTC) took 16.4 minutes in all, 9.9 of them in signoff, with
-spec benches of 338 s and every other check under 60 s. Between the two, AOI221xp5_R was written
-again, so the unseen bench and signoff's logic and arcs checks judge it, and the chain bench gained
-the side-state chains with BUFx8 and the chains through every kind. Which of these took the added
-minutes was not measured. In the run of f87527a every stage before signoff took about half the
-minutes of the run of 4d4e899 (2026-12-21, 19:43 to 20:27 UTC, 43.2 minutes in all, spec benches
-1216 s) for about the same simulations, on the same two cores. The cause was not measured. The spec
-benches took a quarter, with AOI221xp5_R left out of the unseen bench as well. The run of 4d4e899
-had the same method 3 grid of 20 points a state, where the run of 84b2f34 (01:22 to 02:07 UTC) had
-12: make sample took 4.5 minutes against 3.0 and make report 4.1 against 2.3. The spec benches took
-less than its 1457 s, since the unseen bench's count of pin analyses is about the same with two
-cells fewer written (below). Those runs' times also move with the machine: the run of 84b2f34 took
-44.8 minutes in all, and the runs of e156145, c023714 and 9a62666 took 35.7, 38.1 and 33.1 minutes
-with the 12-point grid. A NAND2xp33_R deck of method 3 with 12 analyses ran in 1.59 and 1.91 s on
-one core (2026-12-20, 19:31 UTC), 0.13 to 0.16 s an analysis, against 0.058 s an analysis in the
-table of deck kinds below.
+spec benches of 338 s and every other check under 60 s. In the later run AOI221xp5_R was written, so
+the unseen bench and signoff's logic and arcs checks judged it, and the chain bench had gained the
+side-state chains with BUFx8 and the chain through every kind. Which of these took the added minutes
+was not measured. AOI221xp5_R has been left out again since. In the run of f87527a every stage
+before signoff took about half the minutes of the run of 4d4e899 (2026-12-21, 19:43 to 20:27 UTC,
+43.2 minutes in all, spec benches 1216 s) for about the same simulations, on the same two cores. The
+cause was not measured. The spec benches took a quarter, with AOI221xp5_R left out of the unseen
+bench as well. The run of 4d4e899 had the same method 3 grid of 20 points a state, where the run of
+84b2f34 (01:22 to 02:07 UTC) had 12: make sample took 4.5 minutes against 3.0 and make report 4.1
+against 2.3. The spec benches took less than its 1457 s, since the unseen bench's count of pin
+analyses is about the same with two cells fewer written (below). Those runs' times also move with
+the machine: the run of 84b2f34 took 44.8 minutes in all, and the runs of e156145, c023714 and
+9a62666 took 35.7, 38.1 and 33.1 minutes with the 12-point grid. A NAND2xp33_R deck of method 3 with
+12 analyses ran in 1.59 and 1.91 s on one core (2026-12-20, 19:31 UTC), 0.13 to 0.16 s an analysis,
+against 0.058 s an analysis in the table of deck kinds below.
 
 The run of 4f97245 did the same simulations in 21.3 minutes (spec benches 812 s, faults 257 s).
 The difference is the machine's: the binaries of 3aeb4c3 and b35a4c6 characterised NAND2xp33_R
